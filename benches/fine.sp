@@ -1,0 +1,229 @@
+fine line steps and span on one mismatch sample, codes 0 to 16 against the coarse line
+
+.include circuits/coarse_line.spice
+.include circuits/tap_mux.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vfine vdd_fine 0 {vdd}
+
+* CODE
+* Code f steps from 0 to 16, one step a cycle, in the middle of the high phase that precedes the
+* rising edge it is meant for. In thermometer order every bit falls exactly once, so each source is
+* a single step. The first two rising edges run at code 0.
+vfa0 fa0_src 0 pwl(0 {vdd} 21.125n {vdd} 21.175n 0)
+vfa1 fa1_src 0 pwl(0 {vdd} 18.625n {vdd} 18.675n 0)
+vfa2 fa2_src 0 pwl(0 {vdd} 16.125n {vdd} 16.175n 0)
+vfa3 fa3_src 0 pwl(0 {vdd} 13.625n {vdd} 13.675n 0)
+vfa4 fa4_src 0 pwl(0 {vdd} 11.125n {vdd} 11.175n 0)
+vfa5 fa5_src 0 pwl(0 {vdd} 8.625n {vdd} 8.675n 0)
+vfa6 fa6_src 0 pwl(0 {vdd} 6.125n {vdd} 6.175n 0)
+vfa7 fa7_src 0 pwl(0 {vdd} 3.625n {vdd} 3.675n 0)
+vfb0 fb0_src 0 pwl(0 {vdd} 19.875n {vdd} 19.925n 0)
+vfb1 fb1_src 0 pwl(0 {vdd} 17.375n {vdd} 17.425n 0)
+vfb2 fb2_src 0 pwl(0 {vdd} 14.875n {vdd} 14.925n 0)
+vfb3 fb3_src 0 pwl(0 {vdd} 12.375n {vdd} 12.425n 0)
+vfb4 fb4_src 0 pwl(0 {vdd} 9.875n {vdd} 9.925n 0)
+vfb5 fb5_src 0 pwl(0 {vdd} 7.375n {vdd} 7.425n 0)
+vfb6 fb6_src 0 pwl(0 {vdd} 4.875n {vdd} 4.925n 0)
+vfb7 fb7_src 0 pwl(0 {vdd} 2.375n {vdd} 2.425n 0)
+rfa0 fa0_src fa0 1k
+rfa1 fa1_src fa1 1k
+rfa2 fa2_src fa2 1k
+rfa3 fa3_src fa3 1k
+rfa4 fa4_src fa4 1k
+rfa5 fa5_src fa5 1k
+rfa6 fa6_src fa6 1k
+rfa7 fa7_src fa7 1k
+rfb0 fb0_src fb0 1k
+rfb1 fb1_src fb1 1k
+rfb2 fb2_src fb2 1k
+rfb3 fb3_src fb3 1k
+rfb4 fb4_src fb4 1k
+rfb5 fb5_src fb5 1k
+rfb6 fb6_src fb6 1k
+rfb7 fb7_src fb7 1k
+
+* FINE LINE INPUT
+* The clock starts high, so the first latches are transparent at the operating point.
+* 100 ps full swing is 60 ps from 20 to 80%
+vclk clk_src 0 pulse({vdd} 0 0.2n 100p 100p 525p 1250p)
+rclk clk_src clk 200
+
+* mux output buffer, last two stages
+xbp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbn1 clk_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbp2 in clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xbn2 in clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* FINE LINE AND SPINE LOAD
+xfine in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 vdd_fine 0 fine_line
+xrep1 out spine_a vdd 0 repeater size=4
+xwire1 spine_a spine_b 0 wire_1mm
+xrep2 spine_b spine_c vdd 0 repeater size=4
+* next millimetre lumped
+cspine spine_c 0 200f
+
+* COARSE LINE
+* One rising edge runs down the line while the fine codes step.
+vref ref_src 0 pulse(0 {vdd} 0.3n 100p 100p 40n 80n)
+rref ref_src ref_in 200
+xrx ref_in line_in vdd 0 rx
+xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd 0 coarse_line
+
+* TAP LOAD
+* A tap sees only the tap mux's input inverter. The rest of the mux sits behind those inverters and
+* is left out, since its select logic would triple the run time.
+xtapinv0 tap0 tapb0 vdd 0 tap_mux_inv
+xtapinv1 tap1 tapb1 vdd 0 tap_mux_inv
+xtapinv2 tap2 tapb2 vdd 0 tap_mux_inv
+xtapinv3 tap3 tapb3 vdd 0 tap_mux_inv
+xtapinv4 tap4 tapb4 vdd 0 tap_mux_inv
+xtapinv5 tap5 tapb5 vdd 0 tap_mux_inv
+xtapinv6 tap6 tapb6 vdd 0 tap_mux_inv
+xtapinv7 tap7 tapb7 vdd 0 tap_mux_inv
+xtapinv8 tap8 tapb8 vdd 0 tap_mux_inv
+xtapinv9 tap9 tapb9 vdd 0 tap_mux_inv
+xtapinv10 tap10 tapb10 vdd 0 tap_mux_inv
+xtapinv11 tap11 tapb11 vdd 0 tap_mux_inv
+xtapinv12 tap12 tapb12 vdd 0 tap_mux_inv
+xtapinv13 tap13 tapb13 vdd 0 tap_mux_inv
+xtapinv14 tap14 tapb14 vdd 0 tap_mux_inv
+xtapinv15 tap15 tapb15 vdd 0 tap_mux_inv
+xtapinv16 tap16 tapb16 vdd 0 tap_mux_inv
+xtapinv17 tap17 tapb17 vdd 0 tap_mux_inv
+xtapinv18 tap18 tapb18 vdd 0 tap_mux_inv
+xtapinv19 tap19 tapb19 vdd 0 tap_mux_inv
+xtapinv20 tap20 tapb20 vdd 0 tap_mux_inv
+xtapinv21 tap21 tapb21 vdd 0 tap_mux_inv
+xtapinv22 tap22 tapb22 vdd 0 tap_mux_inv
+xtapinv23 tap23 tapb23 vdd 0 tap_mux_inv
+xtapinv24 tap24 tapb24 vdd 0 tap_mux_inv
+xtapinv25 tap25 tapb25 vdd 0 tap_mux_inv
+xtapinv26 tap26 tapb26 vdd 0 tap_mux_inv
+xtapinv27 tap27 tapb27 vdd 0 tap_mux_inv
+xtapinv28 tap28 tapb28 vdd 0 tap_mux_inv
+xtapinv29 tap29 tapb29 vdd 0 tap_mux_inv
+xtapinv30 tap30 tapb30 vdd 0 tap_mux_inv
+xtapinv31 tap31 tapb31 vdd 0 tap_mux_inv
+xtapinv32 tap32 tapb32 vdd 0 tap_mux_inv
+xtapinv33 tap33 tapb33 vdd 0 tap_mux_inv
+xtapinv34 tap34 tapb34 vdd 0 tap_mux_inv
+xtapinv35 tap35 tapb35 vdd 0 tap_mux_inv
+xtapinv36 tap36 tapb36 vdd 0 tap_mux_inv
+xtapinv37 tap37 tapb37 vdd 0 tap_mux_inv
+xtapinv38 tap38 tapb38 vdd 0 tap_mux_inv
+xtapinv39 tap39 tapb39 vdd 0 tap_mux_inv
+xtapinv40 tap40 tapb40 vdd 0 tap_mux_inv
+xtapinv41 tap41 tapb41 vdd 0 tap_mux_inv
+xtapinv42 tap42 tapb42 vdd 0 tap_mux_inv
+xtapinv43 tap43 tapb43 vdd 0 tap_mux_inv
+xtapinv44 tap44 tapb44 vdd 0 tap_mux_inv
+xtapinv45 tap45 tapb45 vdd 0 tap_mux_inv
+xtapinv46 tap46 tapb46 vdd 0 tap_mux_inv
+xtapinv47 tap47 tapb47 vdd 0 tap_mux_inv
+xtapinv48 tap48 tapb48 vdd 0 tap_mux_inv
+xtapinv49 tap49 tapb49 vdd 0 tap_mux_inv
+xtapinv50 tap50 tapb50 vdd 0 tap_mux_inv
+xtapinv51 tap51 tapb51 vdd 0 tap_mux_inv
+xtapinv52 tap52 tapb52 vdd 0 tap_mux_inv
+xtapinv53 tap53 tapb53 vdd 0 tap_mux_inv
+xtapinv54 tap54 tapb54 vdd 0 tap_mux_inv
+xtapinv55 tap55 tapb55 vdd 0 tap_mux_inv
+xtapinv56 tap56 tapb56 vdd 0 tap_mux_inv
+xtapinv57 tap57 tapb57 vdd 0 tap_mux_inv
+xtapinv58 tap58 tapb58 vdd 0 tap_mux_inv
+xtapinv59 tap59 tapb59 vdd 0 tap_mux_inv
+xtapinv60 tap60 tapb60 vdd 0 tap_mux_inv
+xtapinv61 tap61 tapb61 vdd 0 tap_mux_inv
+xtapinv62 tap62 tapb62 vdd 0 tap_mux_inv
+xtapinv63 tap63 tapb63 vdd 0 tap_mux_inv
+
+.options method=trap
+
+.control
+tran 6p 23.4n
+
+* FINE CODES
+* Rising edge k + 2 of the fine line input runs at code k, the first two at code 0.
+let half = v(vdd)[0]/2
+let rise_ps = vector(17)
+let fall_ps = vector(17)
+let k = 0
+while k < 17
+  let edge = k + 2
+  let rise = -1
+  let fall = -1
+  meas tran rise trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge
+  let edge = k + 3
+  meas tran fall trig v(in) val=$&half fall=$&edge targ v(out) val=$&half fall=$&edge
+  if rise <= 0 or rise > 1e-9 or fall <= 0 or fall > 1e-9
+    echo "error: fine delay not measured at code $&k"
+    quit 1
+  end
+  let rise_ps[k] = rise*1e12
+  let fall_ps[k] = fall*1e12
+  let k = k + 1
+end
+
+* POWER
+* one period at code 0, after the first code load
+let energy = 1
+meas tran energy integ i(vfine) from=0.825n to=2.075n
+if energy >= 0
+  echo "error: fine line supply not measured"
+  quit 1
+end
+let power_mw = -energy*v(vdd)[0]/1.25e-9*1e3
+
+* COARSE TAPS
+let tap_ps = vector(64)
+let k = 0
+while k < 64
+  let tap = -1
+  meas tran tap when v(tap$&k)=$&half rise=1
+  if tap <= 0
+    echo "error: coarse tap $&k not measured"
+    quit 1
+  end
+  let tap_ps[k] = tap*1e12
+  let k = k + 1
+end
+
+* FIGURES
+let fine_steps = rise_ps[1,16] - rise_ps[0,15]
+let coarse_steps = tap_ps[1,63] - tap_ps[0,62]
+let step_max = vecmax(fine_steps)
+let step_min = vecmin(fine_steps)
+let fine_span = rise_ps[16] - rise_ps[0]
+let step_mean = fine_span/16
+let coarse_max = vecmax(coarse_steps)
+let ratio = fine_span/coarse_max
+let rise_0 = rise_ps[0]
+let rise_16 = rise_ps[16]
+let skew = vecmax(abs(rise_ps - fall_ps))
+echo "step_max_ps = $&step_max"
+echo "step_min_ps = $&step_min"
+echo "span_ratio = $&ratio"
+echo "fine_span_ps = $&fine_span"
+echo "fine_step_mean_ps = $&step_mean"
+echo "coarse_step_max_ps = $&coarse_max"
+echo "delay_fine0_ps = $&rise_0"
+echo "delay_fine16_ps = $&rise_16"
+echo "rise_fall_diff_ps = $&skew"
+echo "power_mw = $&power_mw"
+* TABLES FOR THE LOOP MODEL
+let k = 0
+while k < 17
+  let value = rise_ps[k]
+  echo "fine_code_$&k = $&value"
+  let k = k + 1
+end
+let k = 0
+while k < 64
+  let value = tap_ps[k]
+  echo "coarse_tap_$&k = $&value"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+import numpy as np
+
+from cahdel import measure, model
+from cahdel.spice import ROOT, SimulationError, figures, prepare, require, run
+
+PERIOD_PS = 1250.0
+
+
+def line_tables(corner):
+    """Coarse tap and fine code delays at this corner, as model tables with d0 = 0.
+
+    The fine bench measures both in one run; at a corner without mismatch it is the nominal line.
+    """
+    deck = prepare(ROOT / "benches" / "fine.sp", corner, name="tables")
+    text, _ = run(deck)
+    found = figures(text)
+    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], deck.name))
+    fine = np.array(require(found, [f"fine_code_{k}" for k in range(model.FINE_CODES)], deck.name))
+    tables = model.Tables(0.0, taps - taps[0], fine - fine[0])
+    steps = np.diff(tables.coarse_ps)
+    fine_steps = np.diff(tables.fine_ps)
+    summary = {
+        "coarse_step_mean_ps": float(np.mean(steps)),
+        "coarse_step_max_ps": float(np.max(steps)),
+        "fine_span_ps": float(tables.fine_ps[-1]),
+        "fine_step_max_ps": float(np.max(fine_steps)),
+    }
+    return tables, summary
+
+
+def open_loop(corner, coarse, fine, name):
+    deck = prepare(ROOT / "benches" / "loop_open.sp", corner, name=name,
+                   replace={"OPEN_COARSE": coarse, "OPEN_FINE": fine})
+    text, _ = run(deck)
+    detector, leaf = require(figures(text), ["open_detector_ps", "open_leaf_ps"], deck.name)
+    return float(measure.wrap(detector, PERIOD_PS)), float(measure.wrap(leaf, PERIOD_PS))
+
+
+def loop_phase(corner, tables, period_ps=PERIOD_PS):
+    """Tables whose delay(c, f), wrapped, is the detector's fbk - refd phase at (c, f).
+
+    A first open-loop run at the sweep's start code places the table, a second at the code
+    where it then predicts lock corrects the accumulated table error there.
+    """
+    start = (0, model.FINE_RESET)
+    phase, _ = open_loop(corner, *start, name="open_start")
+    placed = model.Tables(phase - tables.delay(*start), tables.coarse_ps, tables.fine_ps)
+
+    seen = measure.wrap(np.array([placed.delay(c, model.FINE_RESET)
+                                  for c in range(model.COARSE_CODES)]), period_ps)
+    crossings = [c for c in range(1, model.COARSE_CODES) if seen[c - 1] < 0 <= seen[c]]
+    if not crossings:
+        raise SimulationError("no late-to-early crossing over the coarse range")
+    near = (crossings[0], model.FINE_RESET)
+    phase, _ = open_loop(corner, *near, name="open_lock")
+    return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps)

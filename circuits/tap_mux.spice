@@ -1,0 +1,291 @@
+.subckt tap_mux_inv in out vdd vss
+* copy of the coarse cell's mid dummy, so every tap sees the load the cell was balanced for
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_inv
+
+.subckt tap_mux_tgate a b en enb vdd vss
+xmn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_tgate
+
+.subckt tap_mux_buf in out vdd vss wn=0.42 wp=0.84
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tap_mux_buf
+
+.subckt tap_mux_nand2 a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_nand2
+
+.subckt tap_mux_nand3 a b c y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna y a na vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmnb na b nb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmnc nb c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends tap_mux_nand3
+
+.subckt tap_mux_latch d q qn en enb vdd vss
+xin d x en enb vdd vss tap_mux_tgate
+xmp1 qn x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1 qn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold q x enb en vdd vss tap_mux_tgate
+.ends tap_mux_latch
+
+.subckt tap_mux_delay in out vdd vss
+* copy of coarse_cell, so the select window scales with the line step
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp3 dummy mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn3 dummy mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_delay
+
+.subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 out vdd vss
+
+* TAP INPUT INVERTERS
+xin0 tap0 tapb0 vdd vss tap_mux_inv
+xin1 tap1 tapb1 vdd vss tap_mux_inv
+xin2 tap2 tapb2 vdd vss tap_mux_inv
+xin3 tap3 tapb3 vdd vss tap_mux_inv
+xin4 tap4 tapb4 vdd vss tap_mux_inv
+xin5 tap5 tapb5 vdd vss tap_mux_inv
+xin6 tap6 tapb6 vdd vss tap_mux_inv
+xin7 tap7 tapb7 vdd vss tap_mux_inv
+xin8 tap8 tapb8 vdd vss tap_mux_inv
+xin9 tap9 tapb9 vdd vss tap_mux_inv
+xin10 tap10 tapb10 vdd vss tap_mux_inv
+xin11 tap11 tapb11 vdd vss tap_mux_inv
+xin12 tap12 tapb12 vdd vss tap_mux_inv
+xin13 tap13 tapb13 vdd vss tap_mux_inv
+xin14 tap14 tapb14 vdd vss tap_mux_inv
+xin15 tap15 tapb15 vdd vss tap_mux_inv
+xin16 tap16 tapb16 vdd vss tap_mux_inv
+xin17 tap17 tapb17 vdd vss tap_mux_inv
+xin18 tap18 tapb18 vdd vss tap_mux_inv
+xin19 tap19 tapb19 vdd vss tap_mux_inv
+xin20 tap20 tapb20 vdd vss tap_mux_inv
+xin21 tap21 tapb21 vdd vss tap_mux_inv
+xin22 tap22 tapb22 vdd vss tap_mux_inv
+xin23 tap23 tapb23 vdd vss tap_mux_inv
+xin24 tap24 tapb24 vdd vss tap_mux_inv
+xin25 tap25 tapb25 vdd vss tap_mux_inv
+xin26 tap26 tapb26 vdd vss tap_mux_inv
+xin27 tap27 tapb27 vdd vss tap_mux_inv
+xin28 tap28 tapb28 vdd vss tap_mux_inv
+xin29 tap29 tapb29 vdd vss tap_mux_inv
+xin30 tap30 tapb30 vdd vss tap_mux_inv
+xin31 tap31 tapb31 vdd vss tap_mux_inv
+xin32 tap32 tapb32 vdd vss tap_mux_inv
+xin33 tap33 tapb33 vdd vss tap_mux_inv
+xin34 tap34 tapb34 vdd vss tap_mux_inv
+xin35 tap35 tapb35 vdd vss tap_mux_inv
+xin36 tap36 tapb36 vdd vss tap_mux_inv
+xin37 tap37 tapb37 vdd vss tap_mux_inv
+xin38 tap38 tapb38 vdd vss tap_mux_inv
+xin39 tap39 tapb39 vdd vss tap_mux_inv
+xin40 tap40 tapb40 vdd vss tap_mux_inv
+xin41 tap41 tapb41 vdd vss tap_mux_inv
+xin42 tap42 tapb42 vdd vss tap_mux_inv
+xin43 tap43 tapb43 vdd vss tap_mux_inv
+xin44 tap44 tapb44 vdd vss tap_mux_inv
+xin45 tap45 tapb45 vdd vss tap_mux_inv
+xin46 tap46 tapb46 vdd vss tap_mux_inv
+xin47 tap47 tapb47 vdd vss tap_mux_inv
+xin48 tap48 tapb48 vdd vss tap_mux_inv
+xin49 tap49 tapb49 vdd vss tap_mux_inv
+xin50 tap50 tapb50 vdd vss tap_mux_inv
+xin51 tap51 tapb51 vdd vss tap_mux_inv
+xin52 tap52 tapb52 vdd vss tap_mux_inv
+xin53 tap53 tapb53 vdd vss tap_mux_inv
+xin54 tap54 tapb54 vdd vss tap_mux_inv
+xin55 tap55 tapb55 vdd vss tap_mux_inv
+xin56 tap56 tapb56 vdd vss tap_mux_inv
+xin57 tap57 tapb57 vdd vss tap_mux_inv
+xin58 tap58 tapb58 vdd vss tap_mux_inv
+xin59 tap59 tapb59 vdd vss tap_mux_inv
+xin60 tap60 tapb60 vdd vss tap_mux_inv
+xin61 tap61 tapb61 vdd vss tap_mux_inv
+xin62 tap62 tapb62 vdd vss tap_mux_inv
+xin63 tap63 tapb63 vdd vss tap_mux_inv
+
+* FIRST LEVEL
+* Odd groups run in reverse, so a step of one code moves either the group or the position select, never both.
+xtg0_0 tapb0 group0 pos0 posb0 vdd vss tap_mux_tgate
+xtg0_1 tapb1 group0 pos1 posb1 vdd vss tap_mux_tgate
+xtg0_2 tapb2 group0 pos2 posb2 vdd vss tap_mux_tgate
+xtg0_3 tapb3 group0 pos3 posb3 vdd vss tap_mux_tgate
+xtg0_4 tapb4 group0 pos4 posb4 vdd vss tap_mux_tgate
+xtg0_5 tapb5 group0 pos5 posb5 vdd vss tap_mux_tgate
+xtg0_6 tapb6 group0 pos6 posb6 vdd vss tap_mux_tgate
+xtg0_7 tapb7 group0 pos7 posb7 vdd vss tap_mux_tgate
+xtg1_0 tapb15 group1 pos0 posb0 vdd vss tap_mux_tgate
+xtg1_1 tapb14 group1 pos1 posb1 vdd vss tap_mux_tgate
+xtg1_2 tapb13 group1 pos2 posb2 vdd vss tap_mux_tgate
+xtg1_3 tapb12 group1 pos3 posb3 vdd vss tap_mux_tgate
+xtg1_4 tapb11 group1 pos4 posb4 vdd vss tap_mux_tgate
+xtg1_5 tapb10 group1 pos5 posb5 vdd vss tap_mux_tgate
+xtg1_6 tapb9 group1 pos6 posb6 vdd vss tap_mux_tgate
+xtg1_7 tapb8 group1 pos7 posb7 vdd vss tap_mux_tgate
+xtg2_0 tapb16 group2 pos0 posb0 vdd vss tap_mux_tgate
+xtg2_1 tapb17 group2 pos1 posb1 vdd vss tap_mux_tgate
+xtg2_2 tapb18 group2 pos2 posb2 vdd vss tap_mux_tgate
+xtg2_3 tapb19 group2 pos3 posb3 vdd vss tap_mux_tgate
+xtg2_4 tapb20 group2 pos4 posb4 vdd vss tap_mux_tgate
+xtg2_5 tapb21 group2 pos5 posb5 vdd vss tap_mux_tgate
+xtg2_6 tapb22 group2 pos6 posb6 vdd vss tap_mux_tgate
+xtg2_7 tapb23 group2 pos7 posb7 vdd vss tap_mux_tgate
+xtg3_0 tapb31 group3 pos0 posb0 vdd vss tap_mux_tgate
+xtg3_1 tapb30 group3 pos1 posb1 vdd vss tap_mux_tgate
+xtg3_2 tapb29 group3 pos2 posb2 vdd vss tap_mux_tgate
+xtg3_3 tapb28 group3 pos3 posb3 vdd vss tap_mux_tgate
+xtg3_4 tapb27 group3 pos4 posb4 vdd vss tap_mux_tgate
+xtg3_5 tapb26 group3 pos5 posb5 vdd vss tap_mux_tgate
+xtg3_6 tapb25 group3 pos6 posb6 vdd vss tap_mux_tgate
+xtg3_7 tapb24 group3 pos7 posb7 vdd vss tap_mux_tgate
+xtg4_0 tapb32 group4 pos0 posb0 vdd vss tap_mux_tgate
+xtg4_1 tapb33 group4 pos1 posb1 vdd vss tap_mux_tgate
+xtg4_2 tapb34 group4 pos2 posb2 vdd vss tap_mux_tgate
+xtg4_3 tapb35 group4 pos3 posb3 vdd vss tap_mux_tgate
+xtg4_4 tapb36 group4 pos4 posb4 vdd vss tap_mux_tgate
+xtg4_5 tapb37 group4 pos5 posb5 vdd vss tap_mux_tgate
+xtg4_6 tapb38 group4 pos6 posb6 vdd vss tap_mux_tgate
+xtg4_7 tapb39 group4 pos7 posb7 vdd vss tap_mux_tgate
+xtg5_0 tapb47 group5 pos0 posb0 vdd vss tap_mux_tgate
+xtg5_1 tapb46 group5 pos1 posb1 vdd vss tap_mux_tgate
+xtg5_2 tapb45 group5 pos2 posb2 vdd vss tap_mux_tgate
+xtg5_3 tapb44 group5 pos3 posb3 vdd vss tap_mux_tgate
+xtg5_4 tapb43 group5 pos4 posb4 vdd vss tap_mux_tgate
+xtg5_5 tapb42 group5 pos5 posb5 vdd vss tap_mux_tgate
+xtg5_6 tapb41 group5 pos6 posb6 vdd vss tap_mux_tgate
+xtg5_7 tapb40 group5 pos7 posb7 vdd vss tap_mux_tgate
+xtg6_0 tapb48 group6 pos0 posb0 vdd vss tap_mux_tgate
+xtg6_1 tapb49 group6 pos1 posb1 vdd vss tap_mux_tgate
+xtg6_2 tapb50 group6 pos2 posb2 vdd vss tap_mux_tgate
+xtg6_3 tapb51 group6 pos3 posb3 vdd vss tap_mux_tgate
+xtg6_4 tapb52 group6 pos4 posb4 vdd vss tap_mux_tgate
+xtg6_5 tapb53 group6 pos5 posb5 vdd vss tap_mux_tgate
+xtg6_6 tapb54 group6 pos6 posb6 vdd vss tap_mux_tgate
+xtg6_7 tapb55 group6 pos7 posb7 vdd vss tap_mux_tgate
+xtg7_0 tapb63 group7 pos0 posb0 vdd vss tap_mux_tgate
+xtg7_1 tapb62 group7 pos1 posb1 vdd vss tap_mux_tgate
+xtg7_2 tapb61 group7 pos2 posb2 vdd vss tap_mux_tgate
+xtg7_3 tapb60 group7 pos3 posb3 vdd vss tap_mux_tgate
+xtg7_4 tapb59 group7 pos4 posb4 vdd vss tap_mux_tgate
+xtg7_5 tapb58 group7 pos5 posb5 vdd vss tap_mux_tgate
+xtg7_6 tapb57 group7 pos6 posb6 vdd vss tap_mux_tgate
+xtg7_7 tapb56 group7 pos7 posb7 vdd vss tap_mux_tgate
+
+* SECOND LEVEL
+xtg0 group0 merge grp0 grpb0 vdd vss tap_mux_tgate
+xtg1 group1 merge grp1 grpb1 vdd vss tap_mux_tgate
+xtg2 group2 merge grp2 grpb2 vdd vss tap_mux_tgate
+xtg3 group3 merge grp3 grpb3 vdd vss tap_mux_tgate
+xtg4 group4 merge grp4 grpb4 vdd vss tap_mux_tgate
+xtg5 group5 merge grp5 grpb5 vdd vss tap_mux_tgate
+xtg6 group6 merge grp6 grpb6 vdd vss tap_mux_tgate
+xtg7 group7 merge grp7 grpb7 vdd vss tap_mux_tgate
+
+* OUTPUT BUFFER
+* Low threshold: the merge node rises slower than it falls through the pass gates, and this restores the duty cycle.
+xob1 merge out1 vdd vss tap_mux_buf wn=1.26 wp=0.42
+xob2 out1 out2 vdd vss tap_mux_buf wn=0.42 wp=1.68
+* 4x: drives the fine line input, the window chain and the latch clocks
+xob3 out2 out vdd vss tap_mux_buf wn=1.68 wp=3.36
+xoutb out outb vdd vss tap_mux_buf
+
+* SELECT WINDOW
+xdel1 out late1 vdd vss tap_mux_delay
+xdel2 late1 late2 vdd vss tap_mux_delay
+xdel3 late2 late3 vdd vss tap_mux_delay
+xdel4 late3 late4 vdd vss tap_mux_delay
+xlate2b late2 late2b vdd vss tap_mux_buf
+xwin late2b late4 windowb vdd vss tap_mux_nand2
+
+* IDLE DETECT
+* Each window recharges idle_n, which bleeds away in a few periods without a clock. With no clock
+* every latch turns transparent, so the selects always settle to one tap at power-up and after a gated input.
+xmpidle idle_n windowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four 4 um devices in series: a discharge of several ns at ff (a single 20 um device upsets the ss operating point)
+xmnbleed1 idle_n vdd bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnbleed2 bleed1 vdd bleed2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnbleed3 bleed2 vdd bleed3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnbleed4 bleed3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate cap of about 17 fF holds idle_n over the 2 ns period at 500 MHz
+xmcidle vss idle_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwen windowb idle_n win vdd vss tap_mux_nand2
+xwb1 win winb vdd vss tap_mux_buf wn=0.84 wp=1.68
+xwb2 winb wen vdd vss tap_mux_buf wn=0.84 wp=1.68
+xcen outb idle_n cen vdd vss tap_mux_nand2
+xcb1 cen cenb vdd vss tap_mux_buf
+xcb2 cenb cenl vdd vss tap_mux_buf
+
+* CODE LATCHES
+* transparent while out is high, closed on its falling edge
+xcl0 sel0 c0 cn0 cenl cenb vdd vss tap_mux_latch
+xcl1 sel1 c1 cn1 cenl cenb vdd vss tap_mux_latch
+xcl2 sel2 c2 cn2 cenl cenb vdd vss tap_mux_latch
+xcl3 sel3 c3 cn3 cenl cenb vdd vss tap_mux_latch
+xcl4 sel4 c4 cn4 cenl cenb vdd vss tap_mux_latch
+xcl5 sel5 c5 cn5 cenl cenb vdd vss tap_mux_latch
+
+* POSITION CODE
+* j = c[2:0] inverted in odd groups (c3 = 1)
+xjt0 c0 j0 cn3 c3 vdd vss tap_mux_tgate
+xjf0 cn0 j0 c3 cn3 vdd vss tap_mux_tgate
+xjnt0 cn0 jn0 cn3 c3 vdd vss tap_mux_tgate
+xjnf0 c0 jn0 c3 cn3 vdd vss tap_mux_tgate
+xjt1 c1 j1 cn3 c3 vdd vss tap_mux_tgate
+xjf1 cn1 j1 c3 cn3 vdd vss tap_mux_tgate
+xjnt1 cn1 jn1 cn3 c3 vdd vss tap_mux_tgate
+xjnf1 c1 jn1 c3 cn3 vdd vss tap_mux_tgate
+xjt2 c2 j2 cn3 c3 vdd vss tap_mux_tgate
+xjf2 cn2 j2 c3 cn3 vdd vss tap_mux_tgate
+xjnt2 cn2 jn2 cn3 c3 vdd vss tap_mux_tgate
+xjnf2 c2 jn2 c3 cn3 vdd vss tap_mux_tgate
+
+* DECODE
+xdp0 jn0 jn1 jn2 posd0 vdd vss tap_mux_nand3
+xdp1 j0 jn1 jn2 posd1 vdd vss tap_mux_nand3
+xdp2 jn0 j1 jn2 posd2 vdd vss tap_mux_nand3
+xdp3 j0 j1 jn2 posd3 vdd vss tap_mux_nand3
+xdp4 jn0 jn1 j2 posd4 vdd vss tap_mux_nand3
+xdp5 j0 jn1 j2 posd5 vdd vss tap_mux_nand3
+xdp6 jn0 j1 j2 posd6 vdd vss tap_mux_nand3
+xdp7 j0 j1 j2 posd7 vdd vss tap_mux_nand3
+xdg0 cn3 cn4 cn5 grpd0 vdd vss tap_mux_nand3
+xdg1 c3 cn4 cn5 grpd1 vdd vss tap_mux_nand3
+xdg2 cn3 c4 cn5 grpd2 vdd vss tap_mux_nand3
+xdg3 c3 c4 cn5 grpd3 vdd vss tap_mux_nand3
+xdg4 cn3 cn4 c5 grpd4 vdd vss tap_mux_nand3
+xdg5 c3 cn4 c5 grpd5 vdd vss tap_mux_nand3
+xdg6 cn3 c4 c5 grpd6 vdd vss tap_mux_nand3
+xdg7 c3 c4 c5 grpd7 vdd vss tap_mux_nand3
+
+* SELECT LATCHES
+* Decoded selects are active low at the latch input, so q drives the pfet gates and qn the nfet gates.
+xlp0 posd0 posb0 pos0 wen winb vdd vss tap_mux_latch
+xlp1 posd1 posb1 pos1 wen winb vdd vss tap_mux_latch
+xlp2 posd2 posb2 pos2 wen winb vdd vss tap_mux_latch
+xlp3 posd3 posb3 pos3 wen winb vdd vss tap_mux_latch
+xlp4 posd4 posb4 pos4 wen winb vdd vss tap_mux_latch
+xlp5 posd5 posb5 pos5 wen winb vdd vss tap_mux_latch
+xlp6 posd6 posb6 pos6 wen winb vdd vss tap_mux_latch
+xlp7 posd7 posb7 pos7 wen winb vdd vss tap_mux_latch
+xlg0 grpd0 grpb0 grp0 wen winb vdd vss tap_mux_latch
+xlg1 grpd1 grpb1 grp1 wen winb vdd vss tap_mux_latch
+xlg2 grpd2 grpb2 grp2 wen winb vdd vss tap_mux_latch
+xlg3 grpd3 grpb3 grp3 wen winb vdd vss tap_mux_latch
+xlg4 grpd4 grpb4 grp4 wen winb vdd vss tap_mux_latch
+xlg5 grpd5 grpb5 grp5 wen winb vdd vss tap_mux_latch
+xlg6 grpd6 grpb6 grp6 wen winb vdd vss tap_mux_latch
+xlg7 grpd7 grpb7 grp7 wen winb vdd vss tap_mux_latch
+.ends tap_mux

@@ -1,0 +1,55 @@
+Design notes
+============
+
+Each note is a failure met while building the first closed loop, with its cause and fix. Figures
+name the run that made them and are schematic figures at tt unless stated.
+
+Loop deck run time
+------------------
+
+The first loop deck spent 180 s expanding its netlist and 44 s on 2 ns of transient (12 ns took
+5.9 minutes). We found two causes.
+
+- ngspice's subcircuit expansion grows with the square of the instance count: 16 kit flops expand
+  in 2.4 s and 64 in 43 s. The 64 flops of the leaf hold 1,536 of the deck's MOSFETs. We keep them,
+  since the specification loads the leaf with kit flop clock pins, and accept about three minutes
+  of expansion a run.
+- A 4 ps maximum step held the transient at 525 points for 2 ns. With KLU and a 15 ps maximum
+  step the same window runs about three times faster (KLU alone cut 22 s to 15 s, and a 20 ps
+  maximum step with KLU took 5.3 s). The step stays well under the 40 to 70 ps edges of the
+  detector inputs, and crossings are interpolated.
+
+The loop run length is then set from the model: the updates it predicts to lock from the preset,
+plus eight updates held in lock and six of margin.
+
+Detector aperture and its latch
+-------------------------------
+
+With the NAND SR latch driven straight from the StrongARM's sense nodes, the aperture moved by
+about 4 ps with the previous decision, because the latch loads the sense nodes unequally in its
+two states. An inverter now sits between each sense node and the latch, which is a NOR pair.
+
+Receiver edge and twin loads
+----------------------------
+
+The receiver's output edge with its real load is 34 to 44 ps (tt to ss), not the 60 to 70 ps
+planned, because the first coarse cell is a minimum inverter. The leaf driver was therefore sized
+for a 45 ps far-leaf edge, so the return repeater and its dummy twin see input edges within 8 ps
+at every corner (block deck ``spine``).
+
+The receiver's delay moves about 4 ps per fF of load (block deck ``rx``), so load matching matters
+more than edge matching. The first closed loop put the dividers and capture directly on refd and
+copies of them on fbk and on the first return copy. The open-loop run at the lock code then showed
+the leaf 22 ps early of the reference while the detector was 32 ps late (``loop`` bench,
+``open_lock``), because the main receiver drives far less than its twin on fbk. The dividers and
+capture now hang behind a receiver copy on refd, fbk carries only the detector pin, and the first
+return copy carries one extra receiver input in place of the detector's clock pin.
+
+Controller reset under co-simulation
+------------------------------------
+
+Icarus under d_cosim sets the inputs to 0 before any process waits on them, so a deck that holds
+rst_n low from time 0 gives no falling edge and the controller's outputs stay unknown. The
+co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset codes on the first
+low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
+so the loop bench checks that the first codes it reads are the preset.

@@ -1,0 +1,280 @@
+import io
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cahdel import measure
+from cahdel.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+WRDATA = CASES / "rc_pulse_wrdata.txt"
+RAW = CASES / "rc_pulse_raw.txt"
+
+PERIOD = 1000.0
+
+
+def clock(rise_times, high=400.0, edge=50.0, stop=None, vdd=1.8, step=1.0):
+    """Trapezoid clock in ps with linear edges (0 to 100% in `edge`), so crossings are exact."""
+    stop = rise_times[-1] + 2 * PERIOD if stop is None else stop
+    points_t, points_v = [0.0], [0.0]
+    for rise in rise_times:
+        points_t += [rise, rise + edge, rise + edge + high, rise + 2 * edge + high]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(stop)
+    points_v.append(0.0)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, points_t, points_v)
+
+
+# READERS
+
+def test_wrdata_reads_names_and_values():
+    table = measure.read_wrdata(WRDATA)
+    assert list(table) == ["time", "v(a)", "v(b)"]
+    assert table["time"][-1] == pytest.approx(2e-9)
+    assert table["v(a)"].max() == pytest.approx(1.8)
+
+    # RC of 100 ps behind a 50 ps ramp: 50% delay a little over ln 2 * RC
+    delays = measure.delay(table["time"], table["v(a)"], table["v(b)"], level_a=0.9, level_b=0.9)
+    assert delays[0] == pytest.approx(math.log(2) * 100e-12 + 0.5e-12, abs=2e-12)
+
+
+def test_raw_matches_wrdata():
+    raw = measure.read_raw(RAW)
+    table = measure.read_wrdata(WRDATA)
+    assert set(raw) == {"time", "v(a)", "v(b)"}
+    for name in table:
+        assert np.allclose(raw[name], table[name], rtol=1e-6, atol=1e-15)
+
+
+def test_selected_vectors_ignore_case():
+    raw = measure.read_raw(RAW, vectors=["V(B)"])
+    assert list(raw) == ["v(b)"]
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "none.txt")
+    with pytest.raises(FileNotFoundError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_missing_vector_raises():
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.read_wrdata(WRDATA, vectors=["v(c)"])
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.read_raw(RAW, vectors=["v(c)"])
+
+
+def test_garbled_wrdata_raises(tmp_path):
+    lines = WRDATA.read_text().splitlines()
+    cases = {
+        "empty": "",
+        "header only": lines[0] + "\n",
+        "no header": "\n".join(lines[1:]),
+        "bad number": "\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]),
+        "short row": "\n".join(lines[:5] + [" ".join(lines[5].split()[:2])] + lines[6:]),
+        "nan": "\n".join(lines[:5] + [" 1e-12 nan 0"] + lines[6:]),
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.txt"
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            measure.read_wrdata(path)
+
+
+def test_garbled_raw_raises(tmp_path):
+    text = RAW.read_text()
+    cases = {
+        "empty": "",
+        "truncated": text[: len(text) // 2],
+        "bad value": text.replace("1.800000000000000e+00", "1.8O0000000000000e+00", 1),
+        "no points": text.replace("No. Points: 130", "No. Points: 0"),
+        "binary": text.replace("Flags: real", "Flags: real binary"),
+    }
+    for name, body in cases.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.raw"
+        path.write_text(body)
+        with pytest.raises(MeasureError):
+            measure.read_raw(path)
+
+
+def test_raw_with_two_plots_needs_a_choice(tmp_path):
+    path = tmp_path / "two.raw"
+    path.write_text(RAW.read_text() * 2)
+    with pytest.raises(MeasureError, match="2 plots"):
+        measure.read_raw(path)
+    assert measure.read_raw(path, plot=-1)["v(b)"].size == 130
+
+
+# EDGES
+
+def test_crossings_interpolate_both_edges():
+    t = np.array([0.0, 10.0, 20.0, 30.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([2.5])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([27.5])
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5, "up")
+
+
+def test_edges_delay_and_transition():
+    t, a = clock([100.0, 1100.0, 2100.0], stop=4000.0)
+    _, b = clock([130.0, 1130.0, 2130.0], edge=100.0, stop=4000.0)
+    assert measure.edge_times(t, a) == pytest.approx([125.0, 1125.0, 2125.0])
+    assert measure.edge_times(t, a, "fall") == pytest.approx([575.0, 1575.0, 2575.0])
+
+    # b is 30 ps later and 50 ps slower: 55 ps at 50%, and -55 ps in the other order
+    assert measure.delay(t, a, b) == pytest.approx([55.0] * 3)
+    assert measure.delay(t, b, a, pairing="index") == pytest.approx([-55.0] * 3)
+    assert measure.delay(t, b, a) == pytest.approx([945.0] * 2)
+
+    assert measure.transition_times(t, a) == pytest.approx([30.0] * 3)
+    assert measure.transition_times(t, b) == pytest.approx([60.0] * 3)
+    assert measure.transition_times(t, b, "fall") == pytest.approx([60.0] * 3)
+
+
+def test_period_frequency_duty():
+    t, v = clock([0.0, 1250.0, 2500.0, 3750.0], high=300.0, edge=50.0)
+    assert measure.periods(t, v) == pytest.approx([1250.0] * 3)
+    assert measure.frequency(t * 1e-12, v) == pytest.approx(800e6)
+
+    # high from 25 to 375 at mid level: 350 of 1250
+    assert measure.duty_cycle(t, v) == pytest.approx([0.28] * 3)
+
+
+def test_flat_or_edgeless_signal_raises():
+    t = np.arange(10.0)
+    with pytest.raises(MeasureError):
+        measure.edge_times(t, np.ones(10))
+    with pytest.raises(MeasureError):
+        measure.periods(*clock([100.0]))
+    with pytest.raises(MeasureError):
+        measure.delay(t, np.zeros(10), np.ones(10))
+    with pytest.raises(MeasureError):
+        measure.edge_times(t, np.r_[np.zeros(5), np.full(5, np.nan)])
+    with pytest.raises(MeasureError):
+        measure.edge_times(t[::-1], np.arange(10.0))
+
+
+# PHASE ERROR
+
+def test_phase_error_sign_and_wrap():
+    reference = np.arange(10) * PERIOD
+    assert measure.phase_error(reference + 30.0, reference, PERIOD) == pytest.approx([30.0] * 10)
+    assert measure.phase_error(reference - 30.0, reference, PERIOD) == pytest.approx([-30.0] * 10)
+
+    # a leaf exactly half a period off is reported at +T/2
+    assert measure.phase_error([500.0], reference, PERIOD) == pytest.approx([500.0])
+    assert measure.phase_error([1600.0], reference, PERIOD) == pytest.approx([-400.0])
+    assert measure.wrap(np.array([-500.0, 500.0, 1499.0]), PERIOD) == pytest.approx([500.0, 500.0, 499.0])
+
+
+def test_skew_and_dither_in_window():
+    times = np.arange(8) * PERIOD
+    errors = np.array([200.0, -100.0, 10.0, 20.0, 10.0, 20.0, 10.0, 40.0])
+    assert measure.skew(times, errors, start=2000.0, stop=6000.0) == pytest.approx(14.0)
+    assert measure.dither(times, errors, start=2000.0, stop=6000.0) == pytest.approx(10.0)
+    assert measure.dither(times, errors) == pytest.approx(300.0)
+    with pytest.raises(MeasureError):
+        measure.skew(times, errors, start=9000.0)
+    with pytest.raises(MeasureError):
+        measure.dither(times, errors, start=7000.0)
+    with pytest.raises(MeasureError):
+        measure.skew(times, np.r_[errors[:-1], np.nan])
+
+
+# FIGURES
+
+def test_figures_print_and_refuse():
+    stream = io.StringIO()
+    lines = measure.print_figures({"cold_lock_cycles": 632, "skew_ps": -12.345678, "locked": True}, stream)
+    assert stream.getvalue().splitlines() == lines == [
+        "cold_lock_cycles = 632", "skew_ps = -12.3457", "locked = 1"]
+    for bad in ({"x": float("nan")}, {"x": float("inf")}, {"x": "12"}, {"x y": 1.0}, {}):
+        with pytest.raises(MeasureError):
+            measure.print_figures(bad, io.StringIO())
+    with pytest.raises(MeasureError):
+        measure.print_figures([("a", 1.0), ("A", 2.0)], io.StringIO())
+
+
+# CODE TRACES
+
+def bus(values, width, vdd=1.8, step=100.0):
+    """Bit waveforms holding each value for one step, LSB first, and the mid-step sample times."""
+    t = np.arange(len(values) * 10) * step / 10
+    index = (t // step).astype(int)
+    bits = [vdd * ((np.array(values)[index] >> bit) & 1) for bit in range(width)]
+    return t, bits, (np.arange(len(values)) + 0.5) * step
+
+
+def test_bus_codes_lsb_first():
+    t, bits, times = bus([0, 1, 2, 37, 63, 5], 6)
+    assert measure.bus_codes(t, bits, times, 1.8).tolist() == [0, 1, 2, 37, 63, 5]
+    assert measure.bus_codes(t, bits[::-1], times, 1.8).tolist() == [0, 32, 16, 41, 63, 40]
+
+
+def test_bus_sampled_mid_edge_raises():
+    t, bits, times = bus([0, 1], 1)
+    with pytest.raises(MeasureError, match="neither"):
+        measure.bus_codes(t, bits, [95.0], 1.8)
+    with pytest.raises(MeasureError):
+        measure.bus_codes(t, bits, [500.0], 1.8)
+    with pytest.raises(MeasureError):
+        measure.bus_codes(t, [], times, 1.8)
+
+
+def test_fine_codes_from_thermometers():
+    # code 8 enables 4 + 4 sections, code 3 enables 7 + 6, code 16 none
+    ones_a = [0b1111, 0b1111111, 0]
+    ones_b = [0b1111, 0b111111, 0]
+    t, bits_a, times = bus(ones_a, 8)
+    _, bits_b, _ = bus(ones_b, 8)
+    assert measure.fine_codes(t, bits_a, bits_b, times, 1.8).tolist() == [8, 3, 16]
+    _, bits_bad, _ = bus([0b1011, 0b1111111, 0], 8)
+    with pytest.raises(MeasureError, match="thermometer"):
+        measure.fine_codes(t, bits_bad, bits_b, times, 1.8)
+    with pytest.raises(MeasureError):
+        measure.fine_codes(t, bits_b, bits_a, times, 1.8)
+
+
+def test_update_times_from_clock():
+    t, clk = clock([0.0, 1000.0, 2000.0])
+    assert measure.update_times(t, clk, offset=100.0) == pytest.approx([125.0, 1125.0, 2125.0])
+
+
+def test_first_reversal_both_directions():
+    down = [230, 229, 228, 228, 227, 226, 227, 226]
+    assert measure.first_reversal(down) == 6
+    assert measure.first_reversal([-code for code in down]) == 6
+
+    # a move up before the slew starts is not the reversal
+    assert measure.first_reversal([230, 231, 230, 229, 230], direction=-1) == 4
+    assert measure.first_reversal([230, 231, 230, 229, 230]) == 2
+
+
+def test_first_reversal_refuses():
+    with pytest.raises(MeasureError, match="never reverses"):
+        measure.first_reversal([5, 4, 3, 2, 1])
+    with pytest.raises(MeasureError, match="never moves"):
+        measure.first_reversal([5, 5, 5])
+    with pytest.raises(MeasureError):
+        measure.first_reversal([5, 4])
+    with pytest.raises(MeasureError):
+        measure.first_reversal([5.0, 4.5, 5.0])
+
+
+def test_reversal_cycles_counts_from_the_step():
+    times = np.arange(10) * 8 * PERIOD
+    codes = [241, 240, 241, 240, 239, 238, 237, 238, 237, 238]
+    # step 2 cycles after update 2, reversal at update 7
+    assert measure.reversal_cycles(times, codes, 2 * 8 * PERIOD + 2 * PERIOD, PERIOD, -1) == 38.0
+    with pytest.raises(MeasureError):
+        measure.reversal_cycles(times, codes, -1.0, PERIOD)
+
+
+def test_linear_codes_hide_carry():
+    assert measure.linear_codes([20, 21], [16, 5]).tolist() == [236, 236]
+    assert measure.linear_codes([20, 19], [0, 11]).tolist() == [220, 220]
