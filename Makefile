@@ -12,12 +12,15 @@ all: rtl
 # TOOLS
 $(BUILD)/deps.stamp:
 	mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 	touch $@
 
 deps: $(BUILD)/deps.stamp
 
 include rtl/Makefile.inc
+
+# CONTROLLER
+rtl: ctrl-cosim
 
 # MAIN JOB
 # The closed transistor loop at typical, with dll_ctrl co-simulated in Icarus.

@@ -53,9 +53,9 @@ actrl [dclk drst dlate] [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 d
 aout [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock] [qc5 qc4 qc3 qc2 qc1 qc0 qfa7 qfa6 qfa5 qfa4 qfa3 qfa2 qfa1 qfa0 qfb7 qfb6 qfb5 qfb4 qfb3 qfb2 qfb1 qfb0 lock] to_analog
 rlock lock 0 1meg
 
-.options method=trap klu
+.options method=trap klu reltol=2e-3
 .save v(ref_in) v(leaf_far) v(clk_ctl) v(ref_late) v(lock) v(xcore.refd) v(xcore.fbk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) i(vdd) i(vsink)
-.tran 10p STOP_TIME 0 15p
+.tran 10p STOP_TIME 0 25p
 
 .control
 run

@@ -66,8 +66,8 @@ vqfb5 qfb5 0 {floor((16-fine)/2) > 5 ? vdd : 0}
 vqfb6 qfb6 0 {floor((16-fine)/2) > 6 ? vdd : 0}
 vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
 
-.options method=trap klu
-.tran 10p 12n 0 15p
+.options method=trap klu reltol=2e-3
+.tran 10p 12n 0 25p
 
 .control
 run

@@ -80,10 +80,33 @@ while k <= crossings
 end
 let min_pulse_ps = min_pulse*1e12
 
+* TRACKING
+* While the code climbs one step a period the output period is T plus one coarse step, and T minus
+* one step on the way down. Half their difference is the step that the mux really took, which
+* is zero when the selects never move.
+let above_up = (v(out) gt 0.9)*(time gt 20e-9)*(time lt 80e-9)
+let above_down = (v(out) gt 0.9)*(time gt 100e-9)*(time lt 160e-9)
+let up_count = floor(mean((above_up[1,points-1] - above_up[0,points-2]) gt 0.5)*(points-1) + 0.5)
+let down_count = floor(mean((above_down[1,points-1] - above_down[0,points-2]) gt 0.5)*(points-1) + 0.5)
+meas tran up_first when v(out)=0.9 rise=1 from=20n
+meas tran down_first when v(out)=0.9 rise=1 from=100n
+let up_last_index = up_count
+let down_last_index = down_count
+meas tran up_last when v(out)=0.9 rise=$&up_last_index from=20n
+meas tran down_last when v(out)=0.9 rise=$&down_last_index from=100n
+if up_count < 10 or down_count < 10
+  echo "error: too few output edges to measure tracking"
+  quit 1
+end
+let period_up = (up_last - up_first)/(up_count - 1)
+let period_down = (down_last - down_first)/(down_count - 1)
+let tracked_step_ps = (period_up - period_down)/2*1e12
+
 let changes = 126
 echo "expected_edges = $&periods"
 echo "extra_edges = $&extra"
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "code_changes = $&changes"
+echo "tracked_step_ps = $&tracked_step_ps"
 .endc
 .end

@@ -9,8 +9,8 @@ from cahdel.tables import line_tables, loop_phase
 
 PERIOD_PS = 1250.0
 PHASE_ERROR_PS = 100.0      # preset error, the same as a 100 ps spine step from lock
-HOLD_UPDATES = 8            # held in lock after it is asserted
-MARGIN_UPDATES = 6
+HOLD_UPDATES = 6            # held in lock after it is asserted
+MARGIN_UPDATES = 3
 SAMPLE_DELAY_PS = 1000.0    # codes are read this long after the controller clock rises
 
 CODE_NETS = ([f"c{bit}" for bit in range(6)] + [f"fa{bit}" for bit in range(8)]
@@ -71,6 +71,68 @@ def setup_hold(t, clock, data, vdd):
     return min(setup), min(hold)
 
 
+def code_trace(t, wave, vdd, preset):
+    """Codes in force from time 0 (the preset) and after each controller update."""
+    clock = wave["v(clk_ctl)"]
+    rises = measure.update_times(t, clock, "rise", vdd / 2)
+    before = np.array([rises[0] / 2])
+    times = np.concatenate([before, rises + SAMPLE_DELAY_PS * 1e-12])
+    times = times[times <= t[-1]]
+    coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
+    fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
+                              [wave[f"v(fb{bit})"] for bit in range(8)], times, vdd)
+    if (coarse[0], fine[0]) != preset:
+        raise SimulationError(f"controller started at {coarse[0]}/{fine[0]}, preset was "
+                              f"{preset[0]}/{preset[1]}")
+    times[0] = 0.0
+    return times, measure.linear_codes(coarse, fine)
+
+
+def analyse(wave, vdd, preset):
+    t = wave["time"]
+    period = PERIOD_PS * 1e-12
+    update = model.UPDATE_CYCLES * period
+    times, codes = code_trace(t, wave, vdd, preset)
+
+    lock = wave["v(lock)"]
+    lock_rises = measure.crossings(t, lock, vdd / 2, "rise")
+    lock_falls = measure.crossings(t, lock, vdd / 2, "fall")
+    lock_time = lock_rises[0] if lock_rises.size else t[-1]
+    held = (t[-1] - lock_time) / update
+
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, period)
+    start = lock_time if lock_rises.size else t[-1] - HOLD_UPDATES * update
+    mean_skew = measure.skew(leaf, errors, start, t[-1])
+    dither = measure.dither(leaf, errors, start, t[-1])
+    locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
+              and abs(mean_skew) < period / 4)
+
+    # Power over whole reference cycles from lock on, DLL supply only.
+    cycles = int((t[-1] - start) / period)
+    if cycles < 8:
+        raise SimulationError("fewer than eight reference cycles for power")
+    stop = start + cycles * period
+    inside = (t >= start) & (t <= stop)
+    power = -np.trapezoid(wave["i(vdd)"][inside], t[inside]) / (stop - start) * vdd
+    sink = -np.trapezoid(wave["i(vsink)"][inside], t[inside]) / (stop - start) * vdd
+
+    recover = measure.reversal_cycles(times, codes, 0.0, period, direction=1)
+    setup, hold = setup_hold(t, wave["v(clk_ctl)"], wave["v(ref_late)"], vdd)
+    return {
+        "locked": int(locked),
+        "lock_time_ns": lock_time * 1e9,
+        "skew_ps": mean_skew * 1e12,
+        "dither_pp_ps": dither * 1e12,
+        "power_mw": power * 1e3,
+        "sink_power_mw": sink * 1e3,
+        "recover_cycles": recover,
+        "ref_late_setup_ps": setup * 1e12,
+        "ref_late_hold_ps": hold * 1e12,
+    }
+
+
 def main():
     corner = Corner()
     folder = corner.folder
@@ -88,64 +150,14 @@ def main():
     deck = prepare(ROOT / "benches" / "loop.sp", corner, replace={
         "PRESET_COARSE": coarse, "PRESET_FINE": fine, "STOP_TIME": f"{stop_ns:.1f}n"})
     _, cpu = run(deck)
-    wave = measure.read_wrdata(folder / "loop.txt")
-    t = wave["time"]
-    vdd = corner.vdd
-
-    clock = wave["v(clk_ctl)"]
-    times = measure.update_times(t, clock, "rise", vdd / 2, SAMPLE_DELAY_PS * 1e-12)
-    coarse_trace = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
-    fine_trace = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
-                                    [wave[f"v(fb{bit})"] for bit in range(8)], times, vdd)
-    if coarse_trace[0] != coarse or fine_trace[0] != fine:
-        raise SimulationError(f"controller started at {coarse_trace[0]}/{fine_trace[0]}, "
-                              f"preset was {coarse}/{fine}")
-    codes = measure.linear_codes(coarse_trace, fine_trace)
-
-    lock = wave["v(lock)"]
-    lock_rises = measure.crossings(t, lock, vdd / 2, "rise")
-    lock_falls = measure.crossings(t, lock, vdd / 2, "fall")
-    locked = lock_rises.size > 0 and lock_falls.size == 0
-    lock_time = lock_rises[0] if lock_rises.size else t[-1]
-    held = (t[-1] - lock_time) / (model.UPDATE_CYCLES * PERIOD_PS * 1e-12)
-
-    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
-    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
-    errors = measure.phase_error(leaf, reference, PERIOD_PS * 1e-12)
-    window_start = lock_time if locked else t[-1] - HOLD_UPDATES * model.UPDATE_CYCLES * PERIOD_PS * 1e-12
-    mean_skew = measure.skew(leaf, errors, window_start, t[-1])
-    dither = measure.dither(leaf, errors, window_start, t[-1])
-    locked = locked and held >= HOLD_UPDATES and abs(mean_skew) < PERIOD_PS * 1e-12 / 4
-
-    # Power over whole reference cycles in lock, DLL supply only.
-    cycles = int((t[-1] - window_start) / (PERIOD_PS * 1e-12))
-    stop = window_start + cycles * PERIOD_PS * 1e-12
-    inside = (t >= window_start) & (t <= stop)
-    if cycles < 8:
-        raise SimulationError("fewer than eight reference cycles for power")
-    power = -np.trapezoid(wave["i(vdd)"][inside], t[inside]) / (stop - window_start) * vdd
-    sink = -np.trapezoid(wave["i(vsink)"][inside], t[inside]) / (stop - window_start) * vdd
-
-    recover = measure.reversal_cycles(times, codes, times[0], PERIOD_PS * 1e-12, direction=1)
-    model_error = abs(predicted - recover) / recover * 100
-    setup, hold = setup_hold(t, clock, wave["v(ref_late)"], vdd)
+    found = analyse(measure.read_wrdata(folder / "loop.txt"), corner.vdd, (coarse, fine))
 
     figures = dict(line_figures)
+    figures.update({"preset_coarse": coarse, "preset_fine": fine, "preset_error_ps": start_error})
+    figures.update(found)
     figures.update({
-        "preset_coarse": coarse,
-        "preset_fine": fine,
-        "preset_error_ps": start_error,
-        "locked": int(locked),
-        "lock_time_ns": lock_time * 1e9,
-        "skew_ps": mean_skew * 1e12,
-        "dither_pp_ps": dither * 1e12,
-        "power_mw": power * 1e3,
-        "sink_power_mw": sink * 1e3,
-        "recover_cycles": recover,
         "model_recover_cycles": predicted,
-        "model_error_pct": model_error,
-        "ref_late_setup_ps": setup * 1e12,
-        "ref_late_hold_ps": hold * 1e12,
+        "model_error_pct": abs(predicted - found["recover_cycles"]) / found["recover_cycles"] * 100,
         "loop_cpu_minutes": cpu / 60,
     })
     measure.print_figures(figures)

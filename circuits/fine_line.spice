@@ -80,45 +80,46 @@ xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 * always-on section: sets the stage's half of the span and keeps rise and fall equal
 * Sections are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a
 * longer channel stores enough charge on the stack node to make the section faster again.
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* section 0: 6.8 ps rising and 7.0 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=1.93 wp=0.84 wpe=0.42 lpe=0.46
-* section 1: 6.9 ps rising and 7.0 ps falling step at tt
-xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=1.63 wp=0.84 wpe=0.42 lpe=0.38
-* section 2: 7.0 ps rising and 7.0 ps falling step at tt
-xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=1.3 wp=0.84 wpe=0.42 lpe=0.29
-* section 3: 7.0 ps rising and 7.1 ps falling step at tt
-xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=1 wp=0.84 wpe=0.42 lpe=0.21
-* section 4: 7.0 ps rising and 7.0 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.42 lne=0.77 wp=0.84 wpe=0.42 lpe=0.16
-* section 5: 7.0 ps rising and 7.0 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.42 lne=0.57 wp=0.84 wpe=0.55 lpe=0.15
-* section 6: 7.0 ps rising and 7.0 ps falling step at tt
-xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.42 lne=0.38 wp=0.84 wpe=0.81 lpe=0.15
-* section 7: 7.0 ps rising and 7.0 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=0.42 lne=0.22 wp=1.09 wpe=1.09 lpe=0.15
+* A section weaker than that gets a narrower data pfet instead.
+xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.09 l=0.15 ad=0.6061 as=0.6061 pd=4.76 ps=4.76
+xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* section 0: 8.2 ps rising and 8.6 ps falling step at tt
+xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=2 wp=0.84 wpe=0.42 lpe=0.37
+* section 1: 8.0 ps rising and 8.4 ps falling step at tt
+xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=1.69 wp=0.84 wpe=0.42 lpe=0.3
+* section 2: 8.1 ps rising and 8.2 ps falling step at tt
+xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=1.35 wp=0.84 wpe=0.42 lpe=0.23
+* section 3: 8.1 ps rising and 8.2 ps falling step at tt
+xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=1.01 wp=0.84 wpe=0.42 lpe=0.18
+* section 4: 8.2 ps rising and 8.3 ps falling step at tt
+xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.42 lne=0.76 wp=0.84 wpe=0.49 lpe=0.15
+* section 5: 8.1 ps rising and 8.2 ps falling step at tt
+xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.42 lne=0.54 wp=0.84 wpe=0.68 lpe=0.15
+* section 6: 8.2 ps rising and 8.2 ps falling step at tt
+xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.42 lne=0.34 wp=0.97 wpe=0.97 lpe=0.15
+* section 7: 8.1 ps rising and 8.2 ps falling step at tt
+xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=0.43 lne=0.15 wp=1.29 wpe=1.29 lpe=0.15
 
 * STAGE B
 * always-on section: sets the stage's half of the span and keeps rise and fall equal
-xbonp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xbonn out mid vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
-* section 0: 8.4 ps rising and 7.7 ps falling step at tt
-xbsec0 mid out fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=2 wp=0.84 wpe=0.42 lpe=0.5
-* section 1: 6.9 ps rising and 7.1 ps falling step at tt
-xbsec1 mid out fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=1.97 wp=0.84 wpe=0.42 lpe=0.46
-* section 2: 7.0 ps rising and 7.0 ps falling step at tt
-xbsec2 mid out fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=1.12 wp=0.84 wpe=0.42 lpe=0.26
-* section 3: 7.0 ps rising and 6.9 ps falling step at tt
-xbsec3 mid out fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.75 wp=0.84 wpe=0.42 lpe=0.17
-* section 4: 7.2 ps rising and 6.9 ps falling step at tt
-xbsec4 mid out fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.68 lpe=0.15
-* section 5: 7.1 ps rising and 6.8 ps falling step at tt
-xbsec5 mid out fb5_en fb5_enb vdd vss fine_line_section wn=0.42 lne=0.25 wp=1.13 wpe=1.13 lpe=0.15
-* section 6: 7.1 ps rising and 6.9 ps falling step at tt
-xbsec6 mid out fb6_en fb6_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.83 wpe=1.83 lpe=0.15
-* section 7: 5.2 ps rising and 6.9 ps falling step at tt
-xbsec7 mid out fb7_en fb7_enb vdd vss fine_line_section wn=0.8 lne=0.15 wp=2.1 wpe=2.1 lpe=0.15
+xbonp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xbonn out mid vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+* section 0: 8.5 ps rising and 8.5 ps falling step at tt
+xbsec0 mid out fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.2 wp=0.42 wpe=0.42 lpe=0.5
+* section 1: 8.2 ps rising and 8.4 ps falling step at tt
+xbsec1 mid out fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=1 wp=0.84 wpe=0.42 lpe=0.49
+* section 2: 8.2 ps rising and 8.3 ps falling step at tt
+xbsec2 mid out fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.72 wp=0.84 wpe=0.42 lpe=0.27
+* section 3: 8.3 ps rising and 8.1 ps falling step at tt
+xbsec3 mid out fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.53 wp=0.84 wpe=0.42 lpe=0.16
+* section 4: 8.2 ps rising and 8.0 ps falling step at tt
+xbsec4 mid out fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.35 wp=0.84 wpe=0.77 lpe=0.15
+* section 5: 8.2 ps rising and 7.6 ps falling step at tt
+xbsec5 mid out fb5_en fb5_enb vdd vss fine_line_section wn=0.42 lne=0.19 wp=1.28 wpe=1.28 lpe=0.15
+* section 6: 8.2 ps rising and 8.1 ps falling step at tt
+xbsec6 mid out fb6_en fb6_enb vdd vss fine_line_section wn=0.58 lne=0.15 wp=2.27 wpe=2.27 lpe=0.15
+* section 7: 7.7 ps rising and 8.0 ps falling step at tt
+xbsec7 mid out fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=4.2 wpe=4.2 lpe=0.15
 .ends fine_line
 
 * Tristate inverter with the enable devices on the rails. A weak section gets a long enable

@@ -9,6 +9,17 @@ xmn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xmp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_tgate
 
+.subckt tap_mux_pass a b en enb vdd vss
+* The low-Vt nfet passes the weak rising edge of the tap inverters about 30 ps sooner at tt.
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_pass
+
+.subckt tap_mux_fast in out vdd vss wn=0.84 wp=1.26
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tap_mux_fast
+
 .subckt tap_mux_buf in out vdd vss wn=0.42 wp=0.84
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -119,101 +130,115 @@ xin63 tap63 tapb63 vdd vss tap_mux_inv
 
 * FIRST LEVEL
 * Odd groups run in reverse, so a step of one code moves either the group or the position select, never both.
-xtg0_0 tapb0 group0 pos0 posb0 vdd vss tap_mux_tgate
-xtg0_1 tapb1 group0 pos1 posb1 vdd vss tap_mux_tgate
-xtg0_2 tapb2 group0 pos2 posb2 vdd vss tap_mux_tgate
-xtg0_3 tapb3 group0 pos3 posb3 vdd vss tap_mux_tgate
-xtg0_4 tapb4 group0 pos4 posb4 vdd vss tap_mux_tgate
-xtg0_5 tapb5 group0 pos5 posb5 vdd vss tap_mux_tgate
-xtg0_6 tapb6 group0 pos6 posb6 vdd vss tap_mux_tgate
-xtg0_7 tapb7 group0 pos7 posb7 vdd vss tap_mux_tgate
-xtg1_0 tapb15 group1 pos0 posb0 vdd vss tap_mux_tgate
-xtg1_1 tapb14 group1 pos1 posb1 vdd vss tap_mux_tgate
-xtg1_2 tapb13 group1 pos2 posb2 vdd vss tap_mux_tgate
-xtg1_3 tapb12 group1 pos3 posb3 vdd vss tap_mux_tgate
-xtg1_4 tapb11 group1 pos4 posb4 vdd vss tap_mux_tgate
-xtg1_5 tapb10 group1 pos5 posb5 vdd vss tap_mux_tgate
-xtg1_6 tapb9 group1 pos6 posb6 vdd vss tap_mux_tgate
-xtg1_7 tapb8 group1 pos7 posb7 vdd vss tap_mux_tgate
-xtg2_0 tapb16 group2 pos0 posb0 vdd vss tap_mux_tgate
-xtg2_1 tapb17 group2 pos1 posb1 vdd vss tap_mux_tgate
-xtg2_2 tapb18 group2 pos2 posb2 vdd vss tap_mux_tgate
-xtg2_3 tapb19 group2 pos3 posb3 vdd vss tap_mux_tgate
-xtg2_4 tapb20 group2 pos4 posb4 vdd vss tap_mux_tgate
-xtg2_5 tapb21 group2 pos5 posb5 vdd vss tap_mux_tgate
-xtg2_6 tapb22 group2 pos6 posb6 vdd vss tap_mux_tgate
-xtg2_7 tapb23 group2 pos7 posb7 vdd vss tap_mux_tgate
-xtg3_0 tapb31 group3 pos0 posb0 vdd vss tap_mux_tgate
-xtg3_1 tapb30 group3 pos1 posb1 vdd vss tap_mux_tgate
-xtg3_2 tapb29 group3 pos2 posb2 vdd vss tap_mux_tgate
-xtg3_3 tapb28 group3 pos3 posb3 vdd vss tap_mux_tgate
-xtg3_4 tapb27 group3 pos4 posb4 vdd vss tap_mux_tgate
-xtg3_5 tapb26 group3 pos5 posb5 vdd vss tap_mux_tgate
-xtg3_6 tapb25 group3 pos6 posb6 vdd vss tap_mux_tgate
-xtg3_7 tapb24 group3 pos7 posb7 vdd vss tap_mux_tgate
-xtg4_0 tapb32 group4 pos0 posb0 vdd vss tap_mux_tgate
-xtg4_1 tapb33 group4 pos1 posb1 vdd vss tap_mux_tgate
-xtg4_2 tapb34 group4 pos2 posb2 vdd vss tap_mux_tgate
-xtg4_3 tapb35 group4 pos3 posb3 vdd vss tap_mux_tgate
-xtg4_4 tapb36 group4 pos4 posb4 vdd vss tap_mux_tgate
-xtg4_5 tapb37 group4 pos5 posb5 vdd vss tap_mux_tgate
-xtg4_6 tapb38 group4 pos6 posb6 vdd vss tap_mux_tgate
-xtg4_7 tapb39 group4 pos7 posb7 vdd vss tap_mux_tgate
-xtg5_0 tapb47 group5 pos0 posb0 vdd vss tap_mux_tgate
-xtg5_1 tapb46 group5 pos1 posb1 vdd vss tap_mux_tgate
-xtg5_2 tapb45 group5 pos2 posb2 vdd vss tap_mux_tgate
-xtg5_3 tapb44 group5 pos3 posb3 vdd vss tap_mux_tgate
-xtg5_4 tapb43 group5 pos4 posb4 vdd vss tap_mux_tgate
-xtg5_5 tapb42 group5 pos5 posb5 vdd vss tap_mux_tgate
-xtg5_6 tapb41 group5 pos6 posb6 vdd vss tap_mux_tgate
-xtg5_7 tapb40 group5 pos7 posb7 vdd vss tap_mux_tgate
-xtg6_0 tapb48 group6 pos0 posb0 vdd vss tap_mux_tgate
-xtg6_1 tapb49 group6 pos1 posb1 vdd vss tap_mux_tgate
-xtg6_2 tapb50 group6 pos2 posb2 vdd vss tap_mux_tgate
-xtg6_3 tapb51 group6 pos3 posb3 vdd vss tap_mux_tgate
-xtg6_4 tapb52 group6 pos4 posb4 vdd vss tap_mux_tgate
-xtg6_5 tapb53 group6 pos5 posb5 vdd vss tap_mux_tgate
-xtg6_6 tapb54 group6 pos6 posb6 vdd vss tap_mux_tgate
-xtg6_7 tapb55 group6 pos7 posb7 vdd vss tap_mux_tgate
-xtg7_0 tapb63 group7 pos0 posb0 vdd vss tap_mux_tgate
-xtg7_1 tapb62 group7 pos1 posb1 vdd vss tap_mux_tgate
-xtg7_2 tapb61 group7 pos2 posb2 vdd vss tap_mux_tgate
-xtg7_3 tapb60 group7 pos3 posb3 vdd vss tap_mux_tgate
-xtg7_4 tapb59 group7 pos4 posb4 vdd vss tap_mux_tgate
-xtg7_5 tapb58 group7 pos5 posb5 vdd vss tap_mux_tgate
-xtg7_6 tapb57 group7 pos6 posb6 vdd vss tap_mux_tgate
-xtg7_7 tapb56 group7 pos7 posb7 vdd vss tap_mux_tgate
+xtg0_0 tapb0 group0 pos0 posb0 vdd vss tap_mux_pass
+xtg0_1 tapb1 group0 pos1 posb1 vdd vss tap_mux_pass
+xtg0_2 tapb2 group0 pos2 posb2 vdd vss tap_mux_pass
+xtg0_3 tapb3 group0 pos3 posb3 vdd vss tap_mux_pass
+xtg0_4 tapb4 group0 pos4 posb4 vdd vss tap_mux_pass
+xtg0_5 tapb5 group0 pos5 posb5 vdd vss tap_mux_pass
+xtg0_6 tapb6 group0 pos6 posb6 vdd vss tap_mux_pass
+xtg0_7 tapb7 group0 pos7 posb7 vdd vss tap_mux_pass
+xtg1_0 tapb15 group1 pos0 posb0 vdd vss tap_mux_pass
+xtg1_1 tapb14 group1 pos1 posb1 vdd vss tap_mux_pass
+xtg1_2 tapb13 group1 pos2 posb2 vdd vss tap_mux_pass
+xtg1_3 tapb12 group1 pos3 posb3 vdd vss tap_mux_pass
+xtg1_4 tapb11 group1 pos4 posb4 vdd vss tap_mux_pass
+xtg1_5 tapb10 group1 pos5 posb5 vdd vss tap_mux_pass
+xtg1_6 tapb9 group1 pos6 posb6 vdd vss tap_mux_pass
+xtg1_7 tapb8 group1 pos7 posb7 vdd vss tap_mux_pass
+xtg2_0 tapb16 group2 pos0 posb0 vdd vss tap_mux_pass
+xtg2_1 tapb17 group2 pos1 posb1 vdd vss tap_mux_pass
+xtg2_2 tapb18 group2 pos2 posb2 vdd vss tap_mux_pass
+xtg2_3 tapb19 group2 pos3 posb3 vdd vss tap_mux_pass
+xtg2_4 tapb20 group2 pos4 posb4 vdd vss tap_mux_pass
+xtg2_5 tapb21 group2 pos5 posb5 vdd vss tap_mux_pass
+xtg2_6 tapb22 group2 pos6 posb6 vdd vss tap_mux_pass
+xtg2_7 tapb23 group2 pos7 posb7 vdd vss tap_mux_pass
+xtg3_0 tapb31 group3 pos0 posb0 vdd vss tap_mux_pass
+xtg3_1 tapb30 group3 pos1 posb1 vdd vss tap_mux_pass
+xtg3_2 tapb29 group3 pos2 posb2 vdd vss tap_mux_pass
+xtg3_3 tapb28 group3 pos3 posb3 vdd vss tap_mux_pass
+xtg3_4 tapb27 group3 pos4 posb4 vdd vss tap_mux_pass
+xtg3_5 tapb26 group3 pos5 posb5 vdd vss tap_mux_pass
+xtg3_6 tapb25 group3 pos6 posb6 vdd vss tap_mux_pass
+xtg3_7 tapb24 group3 pos7 posb7 vdd vss tap_mux_pass
+xtg4_0 tapb32 group4 pos0 posb0 vdd vss tap_mux_pass
+xtg4_1 tapb33 group4 pos1 posb1 vdd vss tap_mux_pass
+xtg4_2 tapb34 group4 pos2 posb2 vdd vss tap_mux_pass
+xtg4_3 tapb35 group4 pos3 posb3 vdd vss tap_mux_pass
+xtg4_4 tapb36 group4 pos4 posb4 vdd vss tap_mux_pass
+xtg4_5 tapb37 group4 pos5 posb5 vdd vss tap_mux_pass
+xtg4_6 tapb38 group4 pos6 posb6 vdd vss tap_mux_pass
+xtg4_7 tapb39 group4 pos7 posb7 vdd vss tap_mux_pass
+xtg5_0 tapb47 group5 pos0 posb0 vdd vss tap_mux_pass
+xtg5_1 tapb46 group5 pos1 posb1 vdd vss tap_mux_pass
+xtg5_2 tapb45 group5 pos2 posb2 vdd vss tap_mux_pass
+xtg5_3 tapb44 group5 pos3 posb3 vdd vss tap_mux_pass
+xtg5_4 tapb43 group5 pos4 posb4 vdd vss tap_mux_pass
+xtg5_5 tapb42 group5 pos5 posb5 vdd vss tap_mux_pass
+xtg5_6 tapb41 group5 pos6 posb6 vdd vss tap_mux_pass
+xtg5_7 tapb40 group5 pos7 posb7 vdd vss tap_mux_pass
+xtg6_0 tapb48 group6 pos0 posb0 vdd vss tap_mux_pass
+xtg6_1 tapb49 group6 pos1 posb1 vdd vss tap_mux_pass
+xtg6_2 tapb50 group6 pos2 posb2 vdd vss tap_mux_pass
+xtg6_3 tapb51 group6 pos3 posb3 vdd vss tap_mux_pass
+xtg6_4 tapb52 group6 pos4 posb4 vdd vss tap_mux_pass
+xtg6_5 tapb53 group6 pos5 posb5 vdd vss tap_mux_pass
+xtg6_6 tapb54 group6 pos6 posb6 vdd vss tap_mux_pass
+xtg6_7 tapb55 group6 pos7 posb7 vdd vss tap_mux_pass
+xtg7_0 tapb63 group7 pos0 posb0 vdd vss tap_mux_pass
+xtg7_1 tapb62 group7 pos1 posb1 vdd vss tap_mux_pass
+xtg7_2 tapb61 group7 pos2 posb2 vdd vss tap_mux_pass
+xtg7_3 tapb60 group7 pos3 posb3 vdd vss tap_mux_pass
+xtg7_4 tapb59 group7 pos4 posb4 vdd vss tap_mux_pass
+xtg7_5 tapb58 group7 pos5 posb5 vdd vss tap_mux_pass
+xtg7_6 tapb57 group7 pos6 posb6 vdd vss tap_mux_pass
+xtg7_7 tapb56 group7 pos7 posb7 vdd vss tap_mux_pass
+
+* GROUP INVERTERS
+* Each group node is restored before the second level, and the minimum tap inverter then drives
+* only eight pass gates and one small gate. At 0.84/1.26, group to merge takes 80 to 100 ps at tt.
+xgi0 group0 groupb0 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi1 group1 groupb1 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi2 group2 groupb2 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi3 group3 groupb3 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi4 group4 groupb4 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi5 group5 groupb5 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi6 group6 groupb6 vdd vss tap_mux_fast wn=0.84 wp=1.26
+xgi7 group7 groupb7 vdd vss tap_mux_fast wn=0.84 wp=1.26
 
 * SECOND LEVEL
-xtg0 group0 merge grp0 grpb0 vdd vss tap_mux_tgate
-xtg1 group1 merge grp1 grpb1 vdd vss tap_mux_tgate
-xtg2 group2 merge grp2 grpb2 vdd vss tap_mux_tgate
-xtg3 group3 merge grp3 grpb3 vdd vss tap_mux_tgate
-xtg4 group4 merge grp4 grpb4 vdd vss tap_mux_tgate
-xtg5 group5 merge grp5 grpb5 vdd vss tap_mux_tgate
-xtg6 group6 merge grp6 grpb6 vdd vss tap_mux_tgate
-xtg7 group7 merge grp7 grpb7 vdd vss tap_mux_tgate
+xtg0 groupb0 merge grp0 grpb0 vdd vss tap_mux_pass
+xtg1 groupb1 merge grp1 grpb1 vdd vss tap_mux_pass
+xtg2 groupb2 merge grp2 grpb2 vdd vss tap_mux_pass
+xtg3 groupb3 merge grp3 grpb3 vdd vss tap_mux_pass
+xtg4 groupb4 merge grp4 grpb4 vdd vss tap_mux_pass
+xtg5 groupb5 merge grp5 grpb5 vdd vss tap_mux_pass
+xtg6 groupb6 merge grp6 grpb6 vdd vss tap_mux_pass
+xtg7 groupb7 merge grp7 grpb7 vdd vss tap_mux_pass
 
 * OUTPUT BUFFER
-* Low threshold: the merge node rises slower than it falls through the pass gates, and this restores the duty cycle.
-xob1 merge out1 vdd vss tap_mux_buf wn=1.26 wp=0.42
-xob2 out1 out2 vdd vss tap_mux_buf wn=0.42 wp=1.68
-* 4x: drives the fine line input, the window chain and the latch clocks
-xob3 out2 out vdd vss tap_mux_buf wn=1.68 wp=3.36
-xoutb out outb vdd vss tap_mux_buf
+* High threshold, to advance the falling path that the weak pull-up of the tap inverters holds back.
+* At 0.55/1.5 the high time at out is within 10 ps of the taps' at tt and 22 ps at ss.
+xob1 merge out1 vdd vss tap_mux_fast wn=0.55 wp=1.5
+* drives the fine line input (about 15 um of gate), the window chain and outb
+xob2 out1 out vdd vss tap_mux_fast wn=2.1 wp=3.36
+xoutb out outb vdd vss tap_mux_fast wn=0.42 wp=0.84
 
 * SELECT WINDOW
+* Open from two cells after out falls until out rises. The code latches stay closed through the low
+* phase, so the selects move once, at the opening, when the old and the new tap are both low. A
+* window closed two cells after it opened was a runt of about 100 ps at tt that never opened the
+* select latches once the clock was running.
 xdel1 out late1 vdd vss tap_mux_delay
 xdel2 late1 late2 vdd vss tap_mux_delay
-xdel3 late2 late3 vdd vss tap_mux_delay
-xdel4 late3 late4 vdd vss tap_mux_delay
 xlate2b late2 late2b vdd vss tap_mux_buf
-xwin late2b late4 windowb vdd vss tap_mux_nand2
+xwin late2b outb windowb vdd vss tap_mux_nand2
 
 * IDLE DETECT
-* Each window recharges idle_n, which bleeds away in a few periods without a clock. With no clock
+* Each code-latch phase recharges idle_n, which bleeds away in a few periods without a clock. With no clock
 * every latch turns transparent, so the selects always settle to one tap at power-up and after a gated input.
-xmpidle idle_n windowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpidle idle_n codeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four 4 um devices in series: a discharge of several ns at ff (a single 20 um device upsets the ss operating point)
 xmnbleed1 idle_n vdd bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnbleed2 bleed1 vdd bleed2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -224,12 +249,14 @@ xmcidle vss idle_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 p
 xwen windowb idle_n win vdd vss tap_mux_nand2
 xwb1 win winb vdd vss tap_mux_buf wn=0.84 wp=1.68
 xwb2 winb wen vdd vss tap_mux_buf wn=0.84 wp=1.68
-xcen outb idle_n cen vdd vss tap_mux_nand2
+* The code latches open two cells after out rises, so they never overlap the select window.
+xcand out late2 codeb vdd vss tap_mux_nand2
+xcen codeb idle_n cen vdd vss tap_mux_nand2
 xcb1 cen cenb vdd vss tap_mux_buf
 xcb2 cenb cenl vdd vss tap_mux_buf
 
 * CODE LATCHES
-* transparent while out is high, closed on its falling edge
+* transparent from two cells after out rises until out falls
 xcl0 sel0 c0 cn0 cenl cenb vdd vss tap_mux_latch
 xcl1 sel1 c1 cn1 cenl cenb vdd vss tap_mux_latch
 xcl2 sel2 c2 cn2 cenl cenb vdd vss tap_mux_latch

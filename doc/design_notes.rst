@@ -53,3 +53,31 @@ rst_n low from time 0 gives no falling edge and the controller's outputs stay un
 co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset codes on the first
 low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
 so the loop bench checks that the first codes it reads are the preset.
+
+Tap mux select window
+---------------------
+
+The first closed loop at tt walked the fine code up from a preset 100 ps early, carried into the
+coarse code, and lost about 120 ps at every carry instead of gaining 15 ps, so it never locked.
+The coarse code had no effect once the clock was running. The select latches' window opened two
+cells after ``out`` fell and closed two cells later, about 100 ps at tt, and through a minimum NAND
+gate and a buffer that drives 16 latches it never rose above mid-rail. The mux had only ever
+taken the code present at the operating point, where an idle detector holds every latch open.
+
+The window now opens two cells after ``out`` falls and stays open until ``out`` rises. The code
+latches are closed through the whole low phase, so the decoded selects change once, when the
+window opens, while the old and the new tap are both low. The plan closed the window two cells
+before ``out`` rises, but with no data moving after the opening that edge carries no hazard. A
+fixed-code deck stepped from coarse 2 to 3 with the clock running now moves the mux output by
+76.5 ps, one coarse step (tt).
+
+The tap-mux bench had passed the broken mux because it counted edges only, and a mux that never
+switches adds no edge. It now also prints ``tracked_step_ps``, half the difference between the
+output period while the code climbs and while it falls, which is the coarse step when the mux
+follows its code and zero when it does not.
+
+With the wide window the tap-mux bench at tt counted one extra edge and a 261 ps pulse. The code
+latches opened on the rising edge of ``out`` while the select latches were still closing, so a
+code that changed during the low phase could reach the selects early in the high phase. The
+code latches now open two cells after ``out`` rises, which leaves two cells between the two
+latch phases on both edges.

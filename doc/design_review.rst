@@ -21,10 +21,13 @@ the test or run that covers it. A finding whose part is not built yet is marked 
        and binary steps such as 011 to 100 pass taps up to four away.
      - glitches the leaf clock
      - Odd groups are wired in reverse, so a ±1 step moves one select level. The decoded selects
-       are latched in a window that opens two cells after ``out`` falls and closes two cells
-       before it rises.
+       are latched in a window that opens two cells after ``out`` falls. As built, the window
+       stays open until ``out`` rises, and the code latches ahead of the decode are open only from
+       two cells after ``out`` rises until it falls, so the selects cannot move once the window
+       has opened (see the design notes, "Tap mux select window").
      - ``tapmux`` bench (``make tapmux``): every adjacent code pair both ways at 800 MHz at tt,
-       ss and ff, counting output edges and the narrowest pulse.
+       ss and ff, counting output edges and the narrowest pulse, and checking that the output
+       follows the code (``tracked_step_ps``).
    * - 2
      - The sweep never starts when code 0 samples early (tt at 500 MHz, forward delay 900 ps
        below T/2): ``ref_late`` stays 0 and neither lock nor ``range_error`` is set.

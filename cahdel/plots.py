@@ -1,0 +1,83 @@
+"""Datasheet plots from a loop bench run folder.
+
+    python3 -m cahdel.plots RUN_FOLDER OUTPUT_FOLDER
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from cahdel import measure, model  # noqa: E402
+from cahdel.spice import figures, require  # noqa: E402
+
+PERIOD_PS = 1250.0
+
+
+def delay_tables(folder, output):
+    found = figures((folder / "tables.log").read_text())
+    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], "tables.log"))
+    fine = np.array(require(found, [f"fine_code_{k}" for k in range(model.FINE_CODES)], "tables.log"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    left.plot(np.arange(1, 64), np.diff(taps), ".-")
+    left.set_xlabel("coarse code")
+    left.set_ylabel("step (ps)")
+    left.set_title("coarse steps")
+    right.plot(np.arange(1, 17), np.diff(fine), ".-")
+    right.set_xlabel("fine code")
+    right.set_ylabel("step (ps)")
+    right.set_title("fine steps")
+    for axis, steps in ((left, np.diff(taps)), (right, np.diff(fine))):
+        axis.grid(alpha=0.3)
+        axis.set_ylim(0, 1.2 * np.max(steps))
+    figure.suptitle(f"Delay steps, schematic, {folder.name} (loop bench block run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "delay_tables.png", dpi=90)
+    plt.close(figure)
+
+
+def lock_transient(folder, output):
+    wave = measure.read_wrdata(folder / "loop.txt")
+    t = wave["time"]
+    vdd = float(np.max(wave["v(ref_in)"]))
+    times = measure.update_times(t, wave["v(clk_ctl)"], "rise", vdd / 2, 1e-9)
+    coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
+    fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
+                              [wave[f"v(fb{bit})"] for bit in range(8)], times, vdd)
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, PERIOD_PS * 1e-12)
+    lock = measure.crossings(t, wave["v(lock)"], vdd / 2, "rise")
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.step(times * 1e9, coarse * 11 + fine, where="post")
+    top.set_ylabel("coarse × 11 + fine")
+    bottom.plot(leaf * 1e9, errors * 1e12, ".", markersize=3)
+    bottom.set_ylabel("leaf − ref_in (ps)")
+    bottom.set_xlabel("time (ns)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        if lock.size:
+            axis.axvline(lock[0] * 1e9, color="k", linestyle="--", linewidth=0.8)
+    figure.suptitle(f"Closed loop on transistors at {folder.name}, 800 MHz (lock asserted at the dashed line)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / f"lock_transient_{folder.name}.png", dpi=90)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    output.mkdir(parents=True, exist_ok=True)
+    delay_tables(folder, output)
+    lock_transient(folder, output)
+
+
+if __name__ == "__main__":
+    main()
