@@ -9,8 +9,9 @@ vdd vdd 0 {vdd}
 vline vdd_line 0 {vdd}
 
 * REFERENCE
-* Three 800 MHz pulses load the fine line's code latches. After a 2 ns gap a single rising edge
-* (the fourth) gives each delay without period ambiguity. The free-running clock is used for the
+* Three 800 MHz pulses load the code latches. After a 2 ns gap a single rising edge (the fourth)
+* gives each delay without period ambiguity; the output's last rising edge is its answer, since
+* the mux can take its first edges from the tap that its code latches held at the operating point. The free-running clock is used for the
 * supply current only. 100 ps full swing is 60 ps from 20 to 80%.
 vstep ref_step 0 pwl(0 0 0.200n 0 0.300n {vdd} 0.825n {vdd} 0.925n 0 1.450n 0 1.550n {vdd} 2.075n {vdd} 2.175n 0 2.700n 0 2.800n {vdd} 3.325n {vdd} 3.425n 0 5.3n 0 5.4n {vdd})
 vclock ref_clock 0 pulse(0 {vdd} 1n 100p 100p 525p 1250p)
@@ -65,7 +66,7 @@ while k < 64
   let t_last = t_tap
   let k = k + 1
 end
-meas tran t_out when v(fine_out)=0.9 rise=4
+meas tran t_out when v(fine_out)=0.9 rise=last
 let delay00 = t_out - t_in
 let step_mean = step_sum/63
 set delay00 = $&delay00
@@ -77,7 +78,7 @@ alterparam fine_on=0
 reset
 run
 meas tran t_in when v(ref_in)=0.9 rise=4
-meas tran t_out when v(fine_out)=0.9 rise=4
+meas tran t_out when v(fine_out)=0.9 rise=last
 let delay0f = t_out - t_in
 set delay0f = $&delay0f
 
@@ -91,7 +92,7 @@ alterparam code5=1
 reset
 run
 meas tran t_in when v(ref_in)=0.9 rise=4
-meas tran t_out when v(fine_out)=0.9 rise=4
+meas tran t_out when v(fine_out)=0.9 rise=last
 let delay62 = t_out - t_in
 set delay62 = $&delay62
 
@@ -100,7 +101,7 @@ alterparam code0=1
 reset
 run
 meas tran t_in when v(ref_in)=0.9 rise=4
-meas tran t_out when v(fine_out)=0.9 rise=4
+meas tran t_out when v(fine_out)=0.9 rise=last
 let delay63 = t_out - t_in
 set delay63 = $&delay63
 

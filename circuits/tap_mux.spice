@@ -236,9 +236,9 @@ xlate2b late2 late2b vdd vss tap_mux_buf
 xwin late2b outb windowb vdd vss tap_mux_nand2
 
 * IDLE DETECT
-* Each code-latch phase recharges idle_n, which bleeds away in a few periods without a clock. With no clock
+* Each window recharges idle_n, which bleeds away in a few periods without a clock. With no clock
 * every latch turns transparent, so the selects always settle to one tap at power-up and after a gated input.
-xmpidle idle_n codeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpidle idle_n windowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four 4 um devices in series: a discharge of several ns at ff (a single 20 um device upsets the ss operating point)
 xmnbleed1 idle_n vdd bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnbleed2 bleed1 vdd bleed2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -249,14 +249,12 @@ xmcidle vss idle_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 p
 xwen windowb idle_n win vdd vss tap_mux_nand2
 xwb1 win winb vdd vss tap_mux_buf wn=0.84 wp=1.68
 xwb2 winb wen vdd vss tap_mux_buf wn=0.84 wp=1.68
-* The code latches open two cells after out rises, so they never overlap the select window.
-xcand out late2 codeb vdd vss tap_mux_nand2
-xcen codeb idle_n cen vdd vss tap_mux_nand2
+xcen outb idle_n cen vdd vss tap_mux_nand2
 xcb1 cen cenb vdd vss tap_mux_buf
 xcb2 cenb cenl vdd vss tap_mux_buf
 
 * CODE LATCHES
-* transparent from two cells after out rises until out falls
+* transparent while out is high, closed on its falling edge
 xcl0 sel0 c0 cn0 cenl cenb vdd vss tap_mux_latch
 xcl1 sel1 c1 cn1 cenl cenb vdd vss tap_mux_latch
 xcl2 sel2 c2 cn2 cenl cenb vdd vss tap_mux_latch

@@ -28,7 +28,7 @@ Delays
      - ``fine`` bench
    * - forward delay at code 0, ref_in to leaf
      - 900
-     - LINE_DELAY + 251 = FORWARD
+     - 528 + 251 = 779
      - ``line`` bench (ref_in to fine line output) plus block deck ``spine``
    * - return path against dummy (repeater, wire and receiver copy)
      - 500 each
@@ -52,7 +52,7 @@ Power at 800 MHz
      - Run
    * - coarse line and tap mux
      - 2.1
-     - LINE_POWER
+     - 2.13
      - ``line`` bench
    * - fine line
      - 0.4
@@ -72,9 +72,12 @@ Power at 800 MHz
      - block deck ``spine``
    * - whole first loop, DLL supply, in lock
      - 
-     - LOOP_POWER
+     - 5.58 (0.87 more on the flops' own supply)
      - ``loop`` bench
 
-The receiver copies, detector, capture and dividers were not measured on their own. The first
+The coarse line and mux are 0.03 mW over their budget at tt (2.30 mW at ff) since the mux got
+its faster group inverters and output chain. The ``line`` figures at tt were run before the last
+two changes of the mux's latch timing, which add no switching on the signal path. The receiver
+copies, detector, capture and dividers were not measured on their own. The first
 loop has one of the four spine segments and one of the two leaves, so its total is not comparable
 with the 15 mW row, which covers the full spine.
