@@ -76,8 +76,17 @@ switches adds no edge. It now also prints ``tracked_step_ps``, half the differen
 output period while the code climbs and while it falls, which is the coarse step when the mux
 follows its code and zero when it does not.
 
-With the wide window the tap-mux bench at tt counted one extra edge and a 261 ps pulse. The code
-latches opened on the rising edge of ``out`` while the select latches were still closing, so a
-code that changed during the low phase could reach the selects early in the high phase. The
-code latches now open two cells after ``out`` rises, which leaves two cells between the two
-latch phases on both edges.
+With the wide window the tap-mux bench at tt counts one extra edge in 126 code changes, with a
+261 ps pulse, while the output follows the code (``tracked_step_ps`` 76.4 ps). The code latches
+are open while ``out`` is high and close as it falls, so a code that changes inside their closing
+aperture can be caught half old and half new and select another tap for one cycle. We tried
+opening the code latches two cells after ``out`` rises and recharging the idle detector from that
+phase. At tt the bench then showed a 27 ps pulse, and at ss and ff the output stopped, because a
+mux whose output sticks high no longer bleeds into the idle state. That change was taken back,
+and the aperture hazard stays open (``signoff/pending``).
+
+At the operating point the select window is open, so the idle detector holds the select latches
+open but not the code latches. The mux's first edges after power-up can come from the tap that
+its code latches held at the operating point (coarse code 20 or so at ss in the ``line`` bench),
+and it takes the code on the first high phase of ``out``. The ``line`` bench therefore reads each
+delay from the last output edge, the answer to its single edge after a 2 ns gap.

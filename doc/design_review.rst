@@ -22,9 +22,9 @@ the test or run that covers it. A finding whose part is not built yet is marked 
      - glitches the leaf clock
      - Odd groups are wired in reverse, so a ±1 step moves one select level. The decoded selects
        are latched in a window that opens two cells after ``out`` falls. As built, the window
-       stays open until ``out`` rises, and the code latches ahead of the decode are open only from
-       two cells after ``out`` rises until it falls, so the selects cannot move once the window
-       has opened (see the design notes, "Tap mux select window").
+       stays open until ``out`` rises. The code latches ahead of the decode close when ``out``
+       falls, so the selects move once, at the opening. A code that changes inside the code
+       latches' closing aperture is still open (see the design notes, "Tap mux select window").
      - ``tapmux`` bench (``make tapmux``): every adjacent code pair both ways at 800 MHz at tt,
        ss and ff, counting output edges and the narrowest pulse, and checking that the output
        follows the code (``tracked_step_ps``).
