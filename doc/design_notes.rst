@@ -11,16 +11,21 @@ The first loop deck spent 180 s expanding its netlist and 44 s on 2 ns of transi
 5.9 minutes). We found two causes.
 
 - ngspice's subcircuit expansion grows with the square of the instance count: 16 kit flops expand
-  in 2.4 s and 64 in 43 s. The 64 flops of the leaf hold 1,536 of the deck's MOSFETs. We keep them,
-  since the specification loads the leaf with kit flop clock pins, and accept about three minutes
-  of expansion a run.
-- A 4 ps maximum step held the transient at 525 points for 2 ns. With KLU and a 15 ps maximum
-  step the same window runs about three times faster (KLU alone cut 22 s to 15 s, and a 20 ps
-  maximum step with KLU took 5.3 s). The step stays well under the 40 to 70 ps edges of the
-  detector inputs, and crossings are interpolated.
+  in 2.4 s and 64 in 43 s (without signoff's start-up file). The 64 flops of the leaf hold 1,536
+  of the deck's MOSFETs. We keep them, since the specification loads the leaf with kit flop clock
+  pins. With signoff's start-up file the whole loop expands in about 12 s.
+- A 4 ps maximum step held the transient at 525 points for 2 ns. KLU alone cut that window from
+  22 s to 15 s. Over 20 ns of the closed loop, KLU with a 15 ps maximum step took 114 s, and with
+  a 25 ps maximum step and reltol 2e-3 it took 86 s, which the loop deck now uses. The step stays
+  under the 40 to 70 ps edges of the detector inputs, and crossings are interpolated. The same
+  20 ns with the leaf flops lumped as capacitors took 54 s, so the flops are about half the cost.
 
 The loop run length is then set from the model: the updates it predicts to lock from the preset,
-plus eight updates held in lock and six of margin.
+plus six updates held in lock and three of margin. With a 100 ps preset error and a 25 ps maximum
+step, the loop deck took 26.1 minutes of CPU at tt (282 ns), 16.6 at ss and more than 42 at ff
+(352 ns), where it ran past the bench's limit (``signoff sim signoff/cahdel.toml loop --corner
+tt,ss,ff``). The ff run is over the 30-minute target, and a shorter ff run or the two-run form
+is still to come.
 
 Detector aperture and its latch
 -------------------------------
@@ -76,8 +81,10 @@ switches adds no edge. It now also prints ``tracked_step_ps``, half the differen
 output period while the code climbs and while it falls, which is the coarse step when the mux
 follows its code and zero when it does not.
 
-With the wide window the tap-mux bench at tt counts one extra edge in 126 code changes, with a
-261 ps pulse, while the output follows the code (``tracked_step_ps`` 76.4 ps). The code latches
+With the wide window the tap-mux bench (``make tapmux``) counts one extra edge in 126 code
+changes at tt (narrowest pulse 261 ps) and at ss (51 ps), and none at ff (529 ps), while the
+output follows the code (``tracked_step_ps`` 76.4, 91.9 and 59.5 ps, the coarse step at each
+corner). The code latches
 are open while ``out`` is high and close as it falls, so a code that changes inside their closing
 aperture can be caught half old and half new and select another tap for one cycle. We tried
 opening the code latches two cells after ``out`` rises and recharging the idle detector from that
