@@ -22,10 +22,11 @@ The first loop deck spent 180 s expanding its netlist and 44 s on 2 ns of transi
 
 The loop run length is then set from the model: the updates it predicts to lock from the preset,
 plus six updates held in lock and three of margin. With a 100 ps preset error and a 25 ps maximum
-step, the loop deck took 26.1 minutes of CPU at tt (282 ns), 16.6 at ss and more than 42 at ff
-(352 ns), where it ran past the bench's limit (``signoff sim signoff/cahdel.toml loop --corner
-tt,ss,ff``). The ff run is over the 30-minute target, and a shorter ff run or the two-run form
-is still to come.
+step, the loop deck took 16.8 minutes of CPU at tt (282 ns), 10.5 at ss and 29.8 at ff (352 ns)
+in a clean-clone run of ``.ci/run``. On a machine loaded with other simulations the same decks
+took 26.1 and 16.6 minutes, and ff ran past a 45-minute limit, so the bench allows 60 minutes.
+The ff run sits at the 30-minute target, and a shorter ff run or the two-run form is still to
+come.
 
 Detector aperture and its latch
 -------------------------------

@@ -20,14 +20,14 @@ The figures below are from the schematic (no layout is drawn yet), at 800 MHz, m
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| closed loop locks and holds lock | locked | yes | yes | open | `loop` (transistors) |
-| mean static skew at the leaf | ±30 ps | −1.9 ps | 3.4 ps | open | `loop` (transistors) |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 14.4 ps | 12.3 ps | open | `loop` (transistors) |
-| cycles to recover from the 100 ps error, transistors against model | within 20 % | 121.5 / 128 (5.3 %) | 89.7 / 88 (1.9 %) | open | `loop` (transistors and model) |
+| closed loop locks and holds lock | locked | yes | yes | yes | `loop` (transistors) |
+| mean static skew at the leaf | ±30 ps | −1.9 ps | 3.4 ps | −0.3 ps | `loop` (transistors) |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 14.4 ps | 12.3 ps | 18.0 ps | `loop` (transistors) |
+| cycles to recover from the 100 ps error, transistors against model | within 20 % | 121.5 / 128 (5.3 %) | 89.7 / 88 (1.9 %) | 201.4 / 184 (8.6 %) | `loop` (transistors and model) |
 | power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 5.58 mW | | | `loop` (transistors) |
 | leaf flops' own clock power, own supply | reported | 0.87 mW | | | `loop` (transistors) |
-| setup and hold of ref_late at the controller clock | > 0 | 1.79 ns, 8.18 ns | 1.74 ns, 8.23 ns | open | `loop` (transistors) |
-| CPU time of the loop deck | ≤ 30 min a corner | 26.1 min | 16.6 min | over 40 min | `loop` |
+| setup and hold of ref_late at the controller clock | > 0 | 1.79 ns, 8.18 ns | 1.74 ns, 8.23 ns | 1.83 ns, 8.15 ns | `loop` (transistors) |
+| CPU time of the loop deck, clean-clone CI run | ≤ 30 min a corner | 16.8 min | 10.5 min | 29.8 min | `loop` |
 | range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 2762 ps | 4557 ps | 1654 ps | `line` (schematic) |
 | sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 2645 ps | 4394 ps | 1558 ps | `line` (schematic) |
 | largest fine step, worst of 10 mismatch samples | ≤ 20 ps | 10.1 ps | 14.1 ps | 9.2 ps | `fine` (schematic) |
@@ -36,7 +36,7 @@ The figures below are from the schematic (no layout is drawn yet), at 800 MHz, m
 | cold lock, worst start phase, 500 and 800 MHz | ≤ 1000 cycles | 384 | 328 | 416 | `blocks` (model) |
 | relock after 100 ps of drift | ≤ 256 cycles | 184 | 152 | 224 | `blocks` (model) |
 
-The loop figures come from `signoff sim signoff/cahdel.toml loop --corner tt,ss,ff` on the committed blocks. At ff the loop deck ran past its 40-minute limit, so the ff loop figures are open. Rows that are not met or not built yet are listed in `signoff/pending`.
+The tt and ss loop figures come from `signoff sim signoff/cahdel.toml loop --corner tt,ss,ff` on the committed blocks, and the ff figures and the CPU times from `.ci/run` in a clean clone, whose tt and ss figures were the same. Rows that are not met or not built yet are listed in `signoff/pending`.
 
 ![Closed loop at tt](doc/plots/lock_transient_tt.png)
 
