@@ -87,4 +87,4 @@ the test or run that covers it. A finding whose part is not built yet is marked 
        4 ps.
      - CI time
      - Run length sized from the first deck's measured time.
-     - ``loop`` bench prints its CPU time; the figures are in the datasheet notes.
+     - ``loop`` bench prints its CPU time; the figures are in the design notes ("Loop deck run time").
