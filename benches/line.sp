@@ -10,8 +10,9 @@ vline vdd_line 0 {vdd}
 
 * REFERENCE
 * Three 800 MHz pulses load the code latches. After a 2 ns gap a single rising edge (the fourth)
-* gives each delay without period ambiguity; the output's last rising edge is its answer, since
-* the mux can take its first edges from the tap that its code latches held at the operating point. The free-running clock is used for the
+* gives each delay without period ambiguity. The output's last rising edge is its answer, since
+* the mux can take its first edges from the tap that its code latches held at the operating point.
+* The free-running clock is used for the
 * supply current only. 100 ps full swing is 60 ps from 20 to 80%.
 vstep ref_step 0 pwl(0 0 0.200n 0 0.300n {vdd} 0.825n {vdd} 0.925n 0 1.450n 0 1.550n {vdd} 2.075n {vdd} 2.175n 0 2.700n 0 2.800n {vdd} 3.325n {vdd} 3.425n 0 5.3n 0 5.4n {vdd})
 vclock ref_clock 0 pulse(0 {vdd} 1n 100p 100p 525p 1250p)
