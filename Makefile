@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test loop signoff tapmux crossings clean
+.PHONY: all deps rtl test loop loop-corners signoff tapmux crossings clean
 
 all: rtl
 
@@ -23,9 +23,13 @@ include rtl/Makefile.inc
 rtl: ctrl-cosim
 
 # MAIN JOB
-# The closed transistor loop at typical, with dll_ctrl co-simulated in Icarus.
+# The whole closed loop on transistors at typical, with dll_ctrl co-simulated in Icarus.
 loop: deps rtl
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+
+# The same at every corner, over an hour of CPU each; its figures go in the design notes.
+loop-corners: deps rtl
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt,ss,ff
 
 # TESTS
 test: deps rtl

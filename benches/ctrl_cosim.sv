@@ -25,6 +25,11 @@ module ctrl_cosim (
   assign controller_rst_n = rst_n & power_on_n;
 
   // CONTROLLER
+  logic [5:0] coarse_q;
+  logic [7:0] fine_a_q;
+  logic [7:0] fine_b_q;
+  logic       lock_q;
+
   dll_ctrl controller (
     .clk         (clk),
     .rst_n       (controller_rst_n),
@@ -34,13 +39,29 @@ module ctrl_cosim (
     .reg_addr    (3'd0),
     .reg_wdata   (8'd0),
     .reg_rdata   (),
-    .coarse      (coarse),
-    .fine_a      (fine_a),
-    .fine_b      (fine_b),
-    .lock        (lock),
+    .coarse      (coarse_q),
+    .fine_a      (fine_a_q),
+    .fine_b      (fine_b_q),
+    .lock        (lock_q),
     .lost        (),
     .range_error ()
   );
+
+  // CLOCK TREE AND CLOCK TO Q
+  // The synthesised controller moves its codes this long after clk_ctl rises;
+  // the bench sets it by corner from the kit's Liberty. The outputs follow the
+  // controller only once the preset is in, so the deck starts at the preset.
+  real  code_delay_ps = 1.0;
+  logic following = 1'b0;
+
+  initial
+    if ($value$plusargs("code_delay_ps=%f", code_delay_ps) && code_delay_ps < 1.0)
+      $fatal(1, "ctrl_cosim: code_delay_ps %f below 1 ps", code_delay_ps);
+
+  always @(coarse_q or following) if (following) coarse <= #(code_delay_ps) coarse_q;
+  always @(fine_a_q or following) if (following) fine_a <= #(code_delay_ps) fine_a_q;
+  always @(fine_b_q or following) if (following) fine_b <= #(code_delay_ps) fine_b_q;
+  always @(lock_q or following)   if (following) lock   <= #(code_delay_ps) lock_q;
 
   // PRESET
   int preset_coarse;
@@ -50,34 +71,36 @@ module ctrl_cosim (
     return 8'((9'd1 << count) - 9'd1);
   endfunction
 
-  // Deposit the preset after reset, while clk is low, so that the next rising
-  // edge is already a tracking update. The fill and sweep are skipped.
+  // The preset is on the outputs from time 0 and goes into the controller right
+  // after the power-on reset, before any clock edge, so the first rising edge is
+  // already a tracking update. Fill and sweep are skipped.
   initial begin
     if ($value$plusargs("preset_coarse=%d", preset_coarse)) begin
       if (!$value$plusargs("preset_fine=%d", preset_fine))
         preset_fine = 8;
       if (preset_coarse < 0 || preset_coarse > 63 || preset_fine < 0 || preset_fine > 16)
         $fatal(1, "ctrl_cosim: preset out of range (coarse %0d, fine %0d)", preset_coarse, preset_fine);
+      coarse = 6'(preset_coarse);
+      fine_a = thermometer((16 - preset_fine + 1) / 2);
+      fine_b = thermometer((16 - preset_fine) / 2);
+      lock   = 1'b0;
 
       @(posedge power_on_n);
-      if (controller_rst_n !== 1'b1)
-        @(posedge controller_rst_n);
-      if (clk !== 1'b0)
-        @(negedge clk);
-
+      #1;
       controller.state            = controller.TRACK;
       controller.fill_done        = 1'b1;
       controller.late_run         = 2'd0;
       controller.coarse           = 6'(preset_coarse);
       controller.fine             = 5'(preset_fine);
-      controller.fine_a           = thermometer((16 - preset_fine + 1) / 2);
-      controller.fine_b           = thermometer((16 - preset_fine) / 2);
+      controller.fine_a           = fine_a;
+      controller.fine_b           = fine_b;
       controller.previous_late    = 1'b0;
       controller.previous_tracked = 1'b0;
       controller.reversal_history = '0;
       controller.lock             = 1'b0;
       $display("ctrl_cosim: preset coarse %0d fine %0d at %0t", preset_coarse, preset_fine, $time);
     end
+    following = 1'b1;
   end
 
 endmodule

@@ -3,7 +3,10 @@ Cahdel closed loop with dll_ctrl in co-simulation
 .include circuits/leaf.spice
 .include circuits/dll_core.spice
 
-.param half=0.625n edge=100p
+.param half=HALF_PERIOD edge=100p
+
+* START STATE
+INITIAL_CONDITIONS
 
 * SUPPLIES
 * The flops of the leaf sit on vsink, so their own clock power stays apart from the DLL's.
@@ -42,12 +45,14 @@ xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
 xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
 
 * CONTROLLER
-* rst_n stays high: the wrapper resets the controller at power-on and then loads the preset.
+* rst_n stays high: the wrapper resets the controller at power-on and then loads the preset. Its
+* outputs follow clk_ctl by the synthesised controller's clock tree and clock to Q.
 vrst rst_n 0 {vdd}
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 .model controller d_cosim simulation="ivlng" delay=1p
-+ sim_args=["ctrl_cosim.vvp" "+preset_coarse=PRESET_COARSE" "+preset_fine=PRESET_FINE"]
++ sim_args=["ctrl_cosim.vvp" "+preset_coarse=PRESET_COARSE" "+preset_fine=PRESET_FINE"
++ "+code_delay_ps=CODE_DELAY_PS"]
 aclk [clk_ctl rst_n ref_late] [dclk drst dlate] to_digital
 actrl [dclk drst dlate] [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock] controller
 aout [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock] [qc5 qc4 qc3 qc2 qc1 qc0 qfa7 qfa6 qfa5 qfa4 qfa3 qfa2 qfa1 qfa0 qfb7 qfb6 qfb5 qfb4 qfb3 qfb2 qfb1 qfb0 lock] to_analog

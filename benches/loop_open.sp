@@ -3,7 +3,10 @@ Cahdel loop opened at fixed codes
 .include circuits/leaf.spice
 .include circuits/dll_core.spice
 
-.param half=0.625n edge=100p
+.param half=HALF_PERIOD edge=100p
+
+* START STATE
+INITIAL_CONDITIONS
 
 * SUPPLIES
 * The flops of the leaf sit on vsink, so their own clock power stays apart from the DLL's.
@@ -77,9 +80,15 @@ meas tran t_refd when v(xcore.refd)=$mid rise=last
 meas tran t_fbk when v(xcore.fbk)=$mid rise=last
 meas tran t_ref when v(ref_in)=$mid rise=last
 meas tran t_leaf when v(leaf_far)=$mid rise=last
+* The line's output edge from the source edge that launched it: the second of each, since the
+* line starts empty and passes its first edge as the first output edge.
+meas tran t_src2 when v(ref_src)=$mid rise=2
+meas tran t_line2 when v(xcore.fine_out)=$mid rise=2
 let detector = (t_fbk-t_refd)*1e12
 let leaf = (t_leaf-t_ref)*1e12
+let line = (t_line2-t_src2)*1e12
 echo "open_detector_ps = $&detector"
 echo "open_leaf_ps = $&leaf"
+echo "open_line_ps = $&line"
 .endc
 .end

@@ -1,29 +1,55 @@
+import argparse
+import re
 import subprocess
 import sys
 
 import numpy as np
 
 from cahdel import measure, model
-from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
-from cahdel.tables import line_tables, loop_phase
+from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, require, run
+from cahdel.tables import line_tables, loop_phase, start_state
 
 PERIOD_PS = 1250.0
+SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %
+SOURCE_START_PS = 200.0
 PHASE_ERROR_PS = 100.0      # preset error, the same as a 100 ps spine step from lock
 HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3
-SAMPLE_DELAY_PS = 1000.0    # codes are read this long after the controller clock rises
+SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
+PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
+CHECK_CYCLES = 16           # ten cycles in lock, one update, and the return of its code to fbk
+MOVE_THRESHOLD_PS = 2.0
+
+# CONTROLLER TIMING
+# Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
+# the kit's Liberty (dfxtp_1 and two clock buffer levels): up to 1 ns of tree at the slow corner.
+CODE_DELAY_PS = {"tt": 800.0, "ss": 1700.0, "ff": 500.0}
+
+# The ripple divider counts down (p3 p2 p1) on refd rising edges and clk_ctl is p3, so from 111
+# (start_state) clk_ctl rises on the eighth refd edge and the capture takes the decision of the sixth.
+FIRST_UPDATE_EDGE = 8
+DECISION_EDGE = 6
 
 CODE_NETS = ([f"c{bit}" for bit in range(6)] + [f"fa{bit}" for bit in range(8)]
              + [f"fb{bit}" for bit in range(8)])
 
 
-def build_controller(folder):
-    image = folder / "ctrl_cosim.vvp"
-    sources = [ROOT / "benches" / "ctrl_cosim.sv", ROOT / "rtl" / "dll_ctrl.sv"]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "ctrl_cosim",
-                    "-o", str(image)] + [str(source) for source in sources], check=True)
+# BUILD
+
+def build(folder, top, sources):
+    image = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+                   + [str(ROOT / source) for source in sources], check=True)
     return image
 
+
+def code_delay(corner):
+    if corner.name not in CODE_DELAY_PS:
+        raise SimulationError(f"no controller code delay for corner {corner.name}")
+    return CODE_DELAY_PS[corner.name]
+
+
+# PRESET
 
 def choose_preset(tables, period_ps, phase_error_ps):
     """Codes whose detector phase lies phase_error_ps early of the lock point the sweep finds."""
@@ -47,15 +73,221 @@ def choose_preset(tables, period_ps, phase_error_ps):
     return int(coarse), int(fine), float(unwrapped[coarse, fine])
 
 
-def model_recovery(tables, period_ps, coarse, fine, updates):
-    loop = model.Loop(tables, period_ps)
+def model_recovery(tables, period_ps, coarse, fine, updates, latency_updates=1):
+    loop = model.Loop(tables, period_ps, latency_updates=latency_updates)
     loop.controller.preset(coarse, fine)
     finished = loop.run(updates, until=lambda control: control.lock)
-    loop.run(HOLD_UPDATES)
+    loop.run(HOLD_UPDATES + MARGIN_UPDATES)
     codes = loop.trace.codes()
     index = measure.first_reversal(codes, direction=1)
-    return index * model.UPDATE_CYCLES, finished
+    return index * model.UPDATE_CYCLES, finished, loop
 
+
+# TRANSISTOR CHECK RUN
+
+def check_run(corner, coarse, fine):
+    """Ten reference cycles in lock on transistors, one update, and its code's way back to fbk."""
+    stop_ns = (SOURCE_START_PS + CHECK_CYCLES * PERIOD_PS) / 1000
+    deck = prepare(ROOT / "benches" / "loop.sp", corner, name="check", replace={
+        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
+        "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, fine, dividers=True),
+        "loop.txt": "check.txt"})
+    _, cpu = run(deck)
+    wave = measure.read_wrdata(corner.folder / "check.txt")
+    found = analyse_check(wave, corner.vdd, (coarse, fine))
+    found["check_cpu_minutes"] = cpu / 60
+    return found
+
+
+def analyse_check(wave, vdd, preset):
+    t = wave["time"]
+    period = PERIOD_PS * 1e-12
+    refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
+    fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
+    clock = measure.crossings(t, wave["v(clk_ctl)"], vdd / 2, "rise")
+    if clock.size == 0 or refd.size < FIRST_UPDATE_EDGE + DECISION_EDGE:
+        raise SimulationError("the check run shows no controller update")
+
+    # COUNT
+    # The first clk_ctl rise must follow the eighth refd edge, and every later one eight more.
+    edges_before = np.searchsorted(refd, clock)
+    count_ok = edges_before[0] == FIRST_UPDATE_EDGE and bool(np.all(np.diff(edges_before) == 8))
+
+    # CORRECTION
+    # The decision taken on refd edge 6 must say late when fbk led refd there, and the update
+    # must move the code that way.
+    index = np.searchsorted(fbk, refd[DECISION_EDGE - 1])
+    candidates = fbk[max(index - 1, 0):index + 1]
+    nearest = candidates[np.argmin(np.abs(candidates - refd[DECISION_EDGE - 1]))]
+    detector_ps = (nearest - refd[DECISION_EDGE - 1]) * 1e12
+    late = measure.sample_bits(t, [wave["v(ref_late)"]], [clock[0] - 10e-12], vdd)[0, 0]
+    before = clock[0] - 10e-12
+    after = min(clock[0] + 0.4 * 8 * period, t[-1])
+    coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], [before, after], vdd)
+    fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
+                              [wave[f"v(fb{bit})"] for bit in range(8)], [before, after], vdd)
+    if (coarse[0], fine[0]) != preset:
+        raise SimulationError(f"controller held {coarse[0]}/{fine[0]}, preset was {preset[0]}/{preset[1]}")
+    moved = int(measure.linear_codes(coarse, fine, model.CARRY_CODES)[1]
+                - measure.linear_codes(coarse, fine, model.CARRY_CODES)[0])
+    correction_ok = bool(late == (detector_ps < 0)) and moved == (1 if late else -1)
+
+    # LATENCY
+    # refd edges from the one that raised clk_ctl to the first whose fbk partner moved.
+    moved_edge = measure.first_moved_edge(refd, fbk, FIRST_UPDATE_EDGE, MOVE_THRESHOLD_PS * 1e-12)
+    latency_edges = moved_edge + 1 - FIRST_UPDATE_EDGE
+
+    # SKEW AND POWER
+    # In lock from the third cycle to the update, before any new code reaches the leaf.
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, period)
+    start = reference[2]
+    stop = reference[FIRST_UPDATE_EDGE + 1]
+    mean_skew = measure.skew(leaf, errors, start, stop)
+    cycles = int((stop - start) / period)
+    stop = start + cycles * period
+    inside = (t >= start) & (t <= stop)
+    power = -np.trapezoid(wave["i(vdd)"][inside], t[inside]) / (stop - start) * vdd
+    sink = -np.trapezoid(wave["i(vsink)"][inside], t[inside]) / (stop - start) * vdd
+    return {
+        "check_count_ok": int(count_ok),
+        "check_correction_ok": int(correction_ok),
+        "check_detector_ps": detector_ps,
+        "check_late": int(late),
+        "check_code_move": moved,
+        "latency_edges": latency_edges,
+        "skew_ps": mean_skew * 1e12,
+        "power_mw": power * 1e3,
+        "sink_power_mw": sink * 1e3,
+    }
+
+
+# SETTLING RUN
+
+def lumped_leaf(corner, pin_cap_ff):
+    """The leaf with each flop's clock pin lumped to its measured capacitance, for the settling run."""
+    source = (ROOT / "circuits" / "leaf.spice").read_text()
+    flop = re.compile(r"^(xflop\d+) (\S+) .*sky130_fd_sc_hd__dfxtp_1\s*$", re.MULTILINE)
+    lumped, count = flop.subn(lambda match: f"c{match.group(1)[1:]} {match.group(2)} vss {pin_cap_ff:.4g}f",
+                              source)
+    if count == 0:
+        raise SimulationError("leaf.spice holds no flop to lump")
+    target = corner.folder / "leaf_lumped.spice"
+    target.write_text(lumped)
+    return target, count
+
+
+def flop_pin_cap(corner):
+    text, _ = run(prepare(ROOT / "benches" / "flop_pin.sp", corner))
+    (value,) = require(figures(text), ["flop_pin_cap_ff"], "flop_pin.sp")
+    if not 0.3 < value < 10:
+        raise SimulationError(f"flop clock pin of {value:g} fF is not plausible")
+    return value
+
+
+def line_table(corner, tables, line_ps, code, ramp_ps):
+    """The behavioural line's table, placed so that it gives line_ps at `code`.
+
+    The Verilog event leaves 1 ps (d_cosim's delay) and half a ramp ahead of the mid-rail crossing.
+    """
+    base = line_ps - tables.coarse_ps[code[0]] - tables.fine_ps[code[1]] - 1.0 - ramp_ps / 2
+    values = [base] + list(tables.coarse_ps) + list(tables.fine_ps)
+    (corner.folder / "line_table.txt").write_text("".join(f"{value:.4f}\n" for value in values))
+
+
+def settle_run(corner, preset, updates, ramp_ps, pin_cap_ff):
+    leaf, _ = lumped_leaf(corner, pin_cap_ff)
+    stop_ns = (updates * model.UPDATE_CYCLES + 1) * PERIOD_PS / 1000
+    deck = prepare(ROOT / "benches" / "loop_settle.sp", corner, name="settle", replace={
+        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PERIOD_PS": f"{PERIOD_PS:g}",
+        "FIRST_EDGE_PS": f"{SOURCE_START_PS + SOURCE_EDGE_PS / 2:g}",
+        "CODE_DELAY_PS": f"{code_delay(corner):g}", "LINE_RAMP": f"{ramp_ps:.1f}p",
+        "PRESET_COARSE": preset[0], "PRESET_FINE": preset[1], "STOP_TIME": f"{stop_ns:.1f}n",
+        ".include circuits/leaf.spice": f".include {leaf.name}"})
+    _, cpu = run(deck, allow=COSIM_REVERSAL)
+    wave = measure.read_wrdata(corner.folder / "settle.txt")
+    updates, line = measure.read_trace(corner.folder / "settle_trace.txt")
+    return wave, updates, line, cpu
+
+
+# ngspice steps back after a rejected time point, while Icarus has already run ahead to its next
+# event. The shim then reports the input change late, by at most one rejected step (tens of ps).
+# The settling run's inputs are refd, which only clocks the divider count, and the decision,
+# which is sampled half a period after it settles, so a late report changes nothing.
+COSIM_REVERSAL = re.compile(r"Error: time reversal \([-+.\deE]+->[-+.\deE]+\) in Icarus Shim VPI!")
+
+
+def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
+    """Lock, dither, recovery and the leaf's path from the settling run.
+
+    offset_ps is leaf - ref_in less fbk - refd, from the open-loop run at the lock code, which
+    places the model's detector phase at the leaf.
+    """
+    t = wave["time"]
+    period = PERIOD_PS * 1e-12
+    lock = wave["v(lock)"]
+    lock_rises = measure.crossings(t, lock, vdd / 2, "rise")
+    lock_falls = measure.crossings(t, lock, vdd / 2, "fall")
+    update = model.UPDATE_CYCLES * period
+    lock_time = lock_rises[0] if lock_rises.size else t[-1]
+    held = (t[-1] - lock_time) / update
+
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, period)
+    start = lock_time if lock_rises.size else t[-1] - HOLD_UPDATES * update
+    dither = measure.dither(leaf, errors, start, t[-1])
+    settled_skew = measure.skew(leaf, errors, start, t[-1])
+    locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
+              and abs(settled_skew) < period / 4)
+
+    # RECOVERY
+    times = np.concatenate([[0.0], updates[:, 0] * 1e-12])
+    codes = measure.linear_codes(np.concatenate([[preset[0]], updates[:, 2]]),
+                                 np.concatenate([[preset[1]], updates[:, 3]]), model.CARRY_CODES)
+    recover = measure.reversal_cycles(times, codes, 0.0, period, direction=1)
+
+    # PATH
+    # Leaf phase while each code was in force, and the moves between them.
+    boundaries = np.concatenate([line[:, 0] * 1e-12, [t[-1]]])
+    phases = measure.interval_phases(boundaries, leaf, errors, PHASE_EDGES) * 1e12
+    fine_moves, carries = measure.code_steps(line[:, 1].astype(int), line[:, 2].astype(int), phases)
+    return {
+        "locked": int(locked),
+        "lock_time_ns": lock_time * 1e9,
+        "settled_skew_ps": settled_skew * 1e12,
+        "dither_pp_ps": dither * 1e12,
+        "recover_cycles": recover,
+        "loop_step_max_ps": float(np.max(fine_moves)) if fine_moves.size else 0.0,
+        "carries": carries,
+        "path": (line[:, 1].astype(int), line[:, 2].astype(int), phases),
+        "offset_ps": offset_ps,
+    }
+
+
+def path_figures(path, model_loop, offset_ps):
+    """Largest gap between the loop's leaf phase and the model's over the intervals both ran."""
+    coarse, fine, phases = path
+    model_phase = np.array(model_loop.trace.error_ps) + offset_ps
+    count = min(phases.size, model_phase.size)
+    if count < 2:
+        raise SimulationError("too few code intervals to compare the path with the model")
+    gap = np.abs(phases[:count] - model_phase[:count])
+    return float(np.max(gap)), model_phase[:count]
+
+
+def write_path(folder, path, model_phase):
+    coarse, fine, phases = path
+    lines = ["interval,coarse,fine,loop_leaf_ps,model_leaf_ps"]
+    for k in range(phases.size):
+        modelled = f"{model_phase[k]:.2f}" if k < model_phase.size else ""
+        lines.append(f"{k},{coarse[k]},{fine[k]},{phases[k]:.2f},{modelled}")
+    (folder / "path.csv").write_text("\n".join(lines) + "\n")
+
+
+# FULL TRANSISTOR LOOP
 
 def setup_hold(t, clock, data, vdd):
     """Least time from a data change to the next clock rise, and from a clock rise to the next change."""
@@ -76,7 +308,7 @@ def code_trace(t, wave, vdd, preset):
     clock = wave["v(clk_ctl)"]
     rises = measure.update_times(t, clock, "rise", vdd / 2)
     before = np.array([rises[0] / 2])
-    times = np.concatenate([before, rises + SAMPLE_DELAY_PS * 1e-12])
+    times = np.concatenate([before, rises + (SAMPLE_DELAY_PS + max(CODE_DELAY_PS.values())) * 1e-12])
     times = times[times <= t[-1]]
     coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
     fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
@@ -85,10 +317,10 @@ def code_trace(t, wave, vdd, preset):
         raise SimulationError(f"controller started at {coarse[0]}/{fine[0]}, preset was "
                               f"{preset[0]}/{preset[1]}")
     times[0] = 0.0
-    return times, measure.linear_codes(coarse, fine)
+    return times, measure.linear_codes(coarse, fine, model.CARRY_CODES)
 
 
-def analyse(wave, vdd, preset):
+def analyse_full(wave, vdd, preset):
     t = wave["time"]
     period = PERIOD_PS * 1e-12
     update = model.UPDATE_CYCLES * period
@@ -133,34 +365,109 @@ def analyse(wave, vdd, preset):
     }
 
 
-def main():
-    corner = Corner()
-    folder = corner.folder
-    build_controller(folder)
+# MAIN
 
-    # BLOCK RUNS
+def block_runs(corner):
+    """Line tables, the detector's phase tables, the line's absolute delay and the flop pin."""
     tables, line_figures = line_tables(corner)
-    phase = loop_phase(corner, tables)
+    phase, placement = loop_phase(corner, tables)
+    return tables, line_figures, phase, placement
+
+
+def two_run(corner):
+    build(corner.folder, "ctrl_cosim", ["benches/ctrl_cosim.sv", "rtl/dll_ctrl.sv"])
+    build(corner.folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ctrl_cosim.sv",
+                                          "rtl/dll_ctrl.sv"])
+    tables, found, phase, placement = block_runs(corner)
+    pin_cap = flop_pin_cap(corner)
+
+    # TRANSISTORS, IN LOCK
+    # One mean fine step early of the crossing, so the detector's answer is clear of its offset.
+    step = float(tables.fine_ps[-1] / model.FINE_MAX)
+    lock_coarse, lock_fine, lock_error = choose_preset(phase, PERIOD_PS, step)
+    check = check_run(corner, lock_coarse, lock_fine)
+    latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
+
+    # MODEL
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
-    predicted, lock_updates = model_recovery(phase, PERIOD_PS, coarse, fine, 200)
+    predicted, lock_updates, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200, latency)
+    if not model_loop.controller.lock:
+        raise SimulationError("the model does not lock from the preset")
+
+    # SETTLING RUN
+    ramp = found["out_edge_code0_ps"] / 0.6 if "out_edge_code0_ps" in found else 80.0
+    line_table(corner, tables, placement["line_ps"], placement["code"], ramp)
+    updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
+    wave, update_rows, line_rows, cpu = settle_run(corner, (coarse, fine), updates, ramp, pin_cap)
+    settle = analyse_settle(wave, update_rows, line_rows, corner.vdd, (coarse, fine), placement["offset_ps"])
+    gap, model_phase = path_figures(settle["path"], model_loop, placement["offset_ps"])
+    write_path(corner.folder, settle["path"], model_phase)
+
+    figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",
+                                               "fine_span_ps", "fine_step_max_ps")}
+    figures_out.update({
+        "flop_pin_cap_ff": pin_cap,
+        "lock_coarse": lock_coarse, "lock_fine": lock_fine, "lock_error_ps": lock_error,
+        "preset_coarse": coarse, "preset_fine": fine, "preset_error_ps": start_error,
+        "model_latency_updates": latency,
+    })
+    figures_out.update(check)
+    figures_out.update({
+        "settle_locked": settle["locked"],
+        "settle_lock_time_ns": settle["lock_time_ns"],
+        "settle_skew_ps": settle["settled_skew_ps"],
+        "dither_pp_ps": settle["dither_pp_ps"],
+        "loop_step_max_ps": settle["loop_step_max_ps"],
+        "path_gap_max_ps": gap,
+        "recover_cycles": settle["recover_cycles"],
+        "model_recover_cycles": predicted,
+        "model_error_pct": abs(predicted - settle["recover_cycles"]) / settle["recover_cycles"] * 100,
+        "settle_cpu_minutes": cpu / 60,
+    })
+    for number, (direction, jump) in enumerate(settle["carries"], start=1):
+        figures_out[f"carry_{number}_direction"] = direction
+        figures_out[f"carry_{number}_jump_ps"] = jump
+    figures_out["carry_count"] = len(settle["carries"])
+    figures_out["locked"] = int(settle["locked"] and check["check_count_ok"] and check["check_correction_ok"]
+                                and abs(check["skew_ps"]) < PERIOD_PS / 4)
+    return figures_out
+
+
+def full_loop(corner):
+    build(corner.folder, "ctrl_cosim", ["benches/ctrl_cosim.sv", "rtl/dll_ctrl.sv"])
+    tables, found, phase, placement = block_runs(corner)
+    coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
+    predicted, lock_updates, _ = model_recovery(phase, PERIOD_PS, coarse, fine, 200)
     updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
     stop_ns = updates * model.UPDATE_CYCLES * PERIOD_PS / 1000 + 2
 
-    # CLOSED LOOP
     deck = prepare(ROOT / "benches" / "loop.sp", corner, replace={
-        "PRESET_COARSE": coarse, "PRESET_FINE": fine, "STOP_TIME": f"{stop_ns:.1f}n"})
+        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
+        "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.1f}n",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, fine)})
     _, cpu = run(deck)
-    found = analyse(measure.read_wrdata(folder / "loop.txt"), corner.vdd, (coarse, fine))
+    result = analyse_full(measure.read_wrdata(corner.folder / "loop.txt"), corner.vdd, (coarse, fine))
 
-    figures = dict(line_figures)
-    figures.update({"preset_coarse": coarse, "preset_fine": fine, "preset_error_ps": start_error})
-    figures.update(found)
-    figures.update({
+    figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",
+                                               "fine_span_ps", "fine_step_max_ps")}
+    figures_out.update({"preset_coarse": coarse, "preset_fine": fine, "preset_error_ps": start_error})
+    figures_out.update(result)
+    figures_out.update({
         "model_recover_cycles": predicted,
-        "model_error_pct": abs(predicted - found["recover_cycles"]) / found["recover_cycles"] * 100,
+        "model_error_pct": abs(predicted - result["recover_cycles"]) / result["recover_cycles"] * 100,
         "loop_cpu_minutes": cpu / 60,
     })
-    measure.print_figures(figures)
+    return figures_out
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m cahdel.loop")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole closed loop on transistors instead of the two runs")
+    arguments = parser.parse_args()
+    corner = Corner()
+    found = full_loop(corner) if arguments.full else two_run(corner)
+    measure.print_figures(found)
 
 
 if __name__ == "__main__":

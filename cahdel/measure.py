@@ -533,3 +533,117 @@ def reversal_cycles(times, codes, step_time, period, direction=None):
         raise MeasureError("no code in force at the step")
     index = start + first_reversal(codes[start:], direction)
     return float((times[index] - step_time) / period)
+
+
+# SETTLING TRACE
+
+def read_trace(path):
+    """The settling run's own record: its updates and the codes the line took.
+
+    Returns (updates, line). updates holds a row (time_ps, late, coarse, fine, lock) for each
+    controller update and line a row (time_ps, coarse, fine) for each code the line took.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    widths = {"update": 5, "line": 3}
+    rows = {"update": [], "line": []}
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        fields = text.split()
+        if not fields:
+            continue
+        kind = fields[0]
+        if kind not in widths or len(fields) != widths[kind] + 1:
+            raise MeasureError(f"{path}:{number}: unparsable line {text!r}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsable line {text!r}") from None
+        rows[kind].append(values)
+    updates = np.array(rows["update"], dtype=float).reshape(-1, widths["update"])
+    line = np.array(rows["line"], dtype=float).reshape(-1, widths["line"])
+    if updates.shape[0] == 0 or line.shape[0] == 0:
+        raise MeasureError(f"{path}: no update or no line code recorded")
+    for name, table in (("update", updates), ("line", line)):
+        if np.any(np.diff(table[:, 0]) <= 0):
+            raise MeasureError(f"{path}: {name} times are not increasing")
+    return updates, line
+
+
+def interval_phases(boundaries, edge_times, errors, count):
+    """Mean phase error of the last `count` edges before each boundary after the first.
+
+    Entry k covers the edges between boundaries k and k + 1, so it is the phase that settled
+    while the code set at boundary k was in force.
+    """
+    boundaries = np.asarray(boundaries, dtype=float)
+    edge_times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if boundaries.ndim != 1 or boundaries.size < 2:
+        raise MeasureError("need at least two boundaries")
+    if np.any(np.diff(boundaries) <= 0):
+        raise MeasureError("boundaries are not increasing")
+    if count < 1:
+        raise MeasureError(f"edge count {count} below 1")
+    phases = []
+    for start, stop in zip(boundaries[:-1], boundaries[1:]):
+        inside = errors[(edge_times >= start) & (edge_times < stop)]
+        if inside.size < count:
+            raise MeasureError(f"{inside.size} edges between {start:.4g} and {stop:.4g}, {count} needed")
+        phases.append(float(np.mean(inside[-count:])))
+    return np.array(phases)
+
+
+def code_steps(coarse, fine, phases):
+    """Phase moves between consecutive intervals, split by the kind of code change.
+
+    Returns (fine_moves, carries). fine_moves holds |phase change| wherever the fine code moved by
+    one with the coarse code held; carries holds (direction, phase change) wherever the coarse
+    code moved by one, direction +1 for a carry and -1 for a borrow.
+    """
+    coarse = np.asarray(coarse, dtype=int)
+    fine = np.asarray(fine, dtype=int)
+    phases = np.asarray(phases, dtype=float)
+    if not coarse.shape == fine.shape == phases.shape or coarse.size < 2:
+        raise MeasureError("coarse, fine and phase traces differ in length or are too short")
+    fine_moves = []
+    carries = []
+    for k in range(1, coarse.size):
+        change = phases[k] - phases[k - 1]
+        if coarse[k] == coarse[k - 1] and abs(fine[k] - fine[k - 1]) == 1:
+            fine_moves.append(abs(change))
+        elif abs(coarse[k] - coarse[k - 1]) == 1:
+            carries.append((int(coarse[k] - coarse[k - 1]), float(change)))
+        elif coarse[k] != coarse[k - 1] or fine[k] != fine[k - 1]:
+            raise MeasureError(f"code moved from {coarse[k - 1]}/{fine[k - 1]} to {coarse[k]}/{fine[k]}, "
+                               "more than one step")
+    return np.array(fine_moves), carries
+
+
+def first_moved_edge(reference_edges, feedback_edges, quiet, threshold):
+    """Index of the first reference edge after `quiet` whose paired feedback edge has moved.
+
+    Each reference edge is paired with the nearest feedback edge. The offsets of the edges with
+    index below `quiet` that have a partner within half their spacing set the baseline, and the
+    first later edge whose offset differs from it by more than `threshold` is returned.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < quiet + 2 or feedback_edges.size == 0:
+        raise MeasureError("too few edges to find a move")
+    spacing = float(np.median(np.diff(reference_edges)))
+    index = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
+    below, above = feedback_edges[index - 1], feedback_edges[index]
+    nearest = np.where(np.abs(reference_edges - below) <= np.abs(above - reference_edges), below, above)
+    offsets = nearest - reference_edges
+    paired = np.abs(offsets) < spacing / 2
+    baseline = offsets[:quiet][paired[:quiet]]
+    if baseline.size < 2:
+        raise MeasureError("no steady feedback edges before the code moved")
+    if np.ptp(baseline) > threshold:
+        raise MeasureError(f"feedback offset not steady before the move ({np.ptp(baseline):.3g})")
+    reference = float(np.mean(baseline))
+    for k in range(quiet, reference_edges.size):
+        if paired[k] and abs(offsets[k] - reference) > threshold:
+            return k
+    raise MeasureError("feedback never moved")

@@ -6,6 +6,7 @@ from cahdel.measure import first_reversal, wrap
 
 UPDATE_CYCLES = 8
 EVALUATION_CYCLES = 6  # detector decision is taken this long after an update
+CARRY_CODES = 11       # dll_ctrl's reset value of CARRY_CODES
 
 COARSE_CODES = 64
 FINE_CODES = 17
@@ -113,7 +114,7 @@ def fit_tables(coarse_taps_ps, fine_delays_ps, forward_ps, return_ps, dummy_ps, 
 
 @dataclass(frozen=True)
 class Options:
-    carry_codes: int = 11
+    carry_codes: int = CARRY_CODES
     acceleration: bool = False        # armed on standby exit and on loss of lock
     run_length: int = 4
     loss_run: int | None = None       # agreeing decisions in lock that clear it, None: lock stays
@@ -263,7 +264,7 @@ class Trace:
     lock: list = field(default_factory=list)
     state: list = field(default_factory=list)
 
-    def codes(self, carry_codes=11):
+    def codes(self, carry_codes=CARRY_CODES):
         return np.array(self.coarse) * carry_codes + np.array(self.fine)
 
 
@@ -278,22 +279,37 @@ class Loop:
     the detector's reference path adds beyond its feedback path, zero for matched twins, and
     offset is the fbk - refd difference at which the detector's decision changes. At lock e
     settles near cancel + offset, the static skew. The controller at update n + 1 acts on
-    late[n], made on the code that update n set.
+    late[n], made on the code that update n set. With a latency of two updates the decision is
+    made on the code of update n - 1, because the new code reaches fbk after the detector's
+    sampling edge.
     """
 
-    def __init__(self, tables, period_ps, options=FIRST_CUT, controller=None):
+    def __init__(self, tables, period_ps, options=FIRST_CUT, controller=None, latency_updates=1):
         if not isinstance(tables, Tables):
             raise ModelError("tables must be a Tables")
         if not period_ps > 0:
             raise ModelError(f"period {period_ps} is not positive")
         self.tables = tables
         self.period = float(period_ps)
+        if latency_updates not in (1, 2):
+            raise ModelError(f"latency of {latency_updates} updates, the loop allows 1 or 2")
         self.controller = Controller(options) if controller is None else controller
+        self.latency = latency_updates
+        self.applied = []
         self.trace = Trace()
 
-    def error(self, spine_ps=0.0, supply_mv=0.0):
-        control = self.controller
-        delay = self.tables.delay(control.coarse, control.fine)
+    def in_force(self):
+        """The code that the detector sees at this update."""
+        code = (self.controller.coarse, self.controller.fine)
+        if not self.applied:
+            self.applied = [code] * self.latency
+        else:
+            self.applied = self.applied[1 - self.latency:] + [code] if self.latency > 1 else [code]
+        return self.applied[0]
+
+    def error(self, spine_ps=0.0, supply_mv=0.0, code=None):
+        coarse, fine = (self.controller.coarse, self.controller.fine) if code is None else code
+        delay = self.tables.delay(coarse, fine)
         delay += spine_ps + self.tables.supply_gain_ps_per_mv * supply_mv
         return float(wrap(delay, self.period))
 
@@ -303,7 +319,7 @@ class Loop:
 
     def record(self, spine_ps=0.0, supply_mv=0.0):
         """Evaluate the code in force and log it; returns the decision."""
-        error = self.error(spine_ps, supply_mv)
+        error = self.error(spine_ps, supply_mv, self.in_force())
         late = self.decide(error)
         control, trace = self.controller, self.trace
         trace.coarse.append(control.coarse)

@@ -64,8 +64,11 @@ def prepare(deck, corner, name=None, replace=None):
     return target
 
 
-def run(deck):
-    """Run one deck in batch mode; return its log text and the CPU seconds it took."""
+def run(deck, allow=None):
+    """Run one deck in batch mode; return its log text and the CPU seconds it took.
+
+    `allow` is a pattern for one known, harmless message that would otherwise count as a fault.
+    """
     deck = Path(deck)
     log = deck.with_suffix(".log")
     before = os.times()
@@ -75,7 +78,10 @@ def run(deck):
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     text = log.read_text(errors="replace")
-    faults = [line for line in text.splitlines() if FAULT.search(line)]
+    lines = text.splitlines()
+    if allow is not None:
+        lines = [allow.sub("", line) for line in lines]
+    faults = [line for line in lines if FAULT.search(line)]
     if result.returncode != 0 or faults:
         detail = "; ".join(faults[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"{deck.name}: {detail} (see {log})")

@@ -4,6 +4,27 @@ from cahdel import measure, model
 from cahdel.spice import ROOT, SimulationError, figures, prepare, require, run
 
 PERIOD_PS = 1250.0
+DIVIDERS = ("xdiv1", "xdiv2", "xdiv3")
+
+
+def start_state(vdd, fine, dividers=False):
+    """.ic lines that put the fine line's enables at `fine` and, if asked, the dividers at 111.
+
+    The fine line's latches open only when the mux loads, so without them the line would run at
+    whatever code its latches held at the operating point until the first load.
+    """
+    sections_a = (model.FINE_MAX - fine + 1) // 2
+    sections_b = (model.FINE_MAX - fine) // 2
+    lines = []
+    for stage, enabled in (("fa", sections_a), ("fb", sections_b)):
+        for bit in range(8):
+            level = vdd if bit < enabled else 0.0
+            lines.append(f".ic v(xcore.xfine.{stage}{bit}_en)={level:g} "
+                         f"v(xcore.xfine.{stage}{bit}_y1)={vdd - level:g}")
+    lines.append(".ic v(xcore.line_load)=0")
+    if dividers:
+        lines.extend(f".ic v(xcore.{name}.qb)=0" for name in DIVIDERS)
+    return "\n".join(lines)
 
 
 def line_tables(corner):
@@ -29,21 +50,25 @@ def line_tables(corner):
 
 
 def open_loop(corner, coarse, fine, name):
-    deck = prepare(ROOT / "benches" / "loop_open.sp", corner, name=name,
-                   replace={"OPEN_COARSE": coarse, "OPEN_FINE": fine})
+    """Detector phase, leaf phase and the line's delay from ref_src, with the codes held."""
+    deck = prepare(ROOT / "benches" / "loop_open.sp", corner, name=name, replace={
+        "OPEN_COARSE": coarse, "OPEN_FINE": fine, "HALF_PERIOD": f"{PERIOD_PS / 2:g}p",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, fine)})
     text, _ = run(deck)
-    detector, leaf = require(figures(text), ["open_detector_ps", "open_leaf_ps"], deck.name)
-    return float(measure.wrap(detector, PERIOD_PS)), float(measure.wrap(leaf, PERIOD_PS))
+    detector, leaf, line = require(figures(text), ["open_detector_ps", "open_leaf_ps", "open_line_ps"],
+                                   deck.name)
+    return float(measure.wrap(detector, PERIOD_PS)), float(measure.wrap(leaf, PERIOD_PS)), float(line)
 
 
 def loop_phase(corner, tables, period_ps=PERIOD_PS):
     """Tables whose delay(c, f), wrapped, is the detector's fbk - refd phase at (c, f).
 
     A first open-loop run at the sweep's start code places the table, a second at the code
-    where it then predicts lock corrects the accumulated table error there.
+    where it then predicts lock corrects the accumulated table error there. The second run also
+    gives the line's own delay and the leaf's offset from the detector phase at that code.
     """
     start = (0, model.FINE_RESET)
-    phase, _ = open_loop(corner, *start, name="open_start")
+    phase, _, _ = open_loop(corner, *start, name="open_start")
     placed = model.Tables(phase - tables.delay(*start), tables.coarse_ps, tables.fine_ps)
 
     seen = measure.wrap(np.array([placed.delay(c, model.FINE_RESET)
@@ -52,5 +77,6 @@ def loop_phase(corner, tables, period_ps=PERIOD_PS):
     if not crossings:
         raise SimulationError("no late-to-early crossing over the coarse range")
     near = (crossings[0], model.FINE_RESET)
-    phase, _ = open_loop(corner, *near, name="open_lock")
-    return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps)
+    phase, leaf, line = open_loop(corner, *near, name="open_lock")
+    placement = {"code": near, "line_ps": line, "offset_ps": float(measure.wrap(leaf - phase, period_ps))}
+    return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps), placement

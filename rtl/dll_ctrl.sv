@@ -28,8 +28,11 @@ module dll_ctrl (
   localparam logic [1:0] CONFIRM = 2'd2;
   localparam logic [1:0] TRACK   = 2'd3;
 
-  logic [4:0] carry_codes;                    // one coarse step in fine codes
-  assign carry_codes = 5'd11;
+  // REGISTER MAP
+  localparam logic [2:0] ADDR_CARRY_CODES = 3'd4;
+  localparam logic [4:0] CARRY_CODES_RESET = 5'd11;   // one coarse step in fine steps at the leaf, tt
+
+  logic [4:0] carry_codes;
 
   // STATE
   logic [1:0]             state;
@@ -164,8 +167,18 @@ module dll_ctrl (
     end
   end
 
+  // CARRY_CODES
+  // Values outside 1 to 16 are ignored, so a carry always lands inside the fine range.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      carry_codes <= CARRY_CODES_RESET;
+    else if (reg_we && reg_addr == ADDR_CARRY_CODES && reg_wdata != 8'd0 && reg_wdata <= 8'(FINE_MAX))
+      carry_codes <= reg_wdata[4:0];
+  end
+
+  assign reg_rdata = (reg_addr == ADDR_CARRY_CODES) ? {3'd0, carry_codes} : 8'd0;
+
   // IDLE OUTPUTS
-  assign reg_rdata   = 8'd0;
   assign lost        = 1'b0;
   assign range_error = 1'b0;
 

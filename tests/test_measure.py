@@ -276,5 +276,93 @@ def test_reversal_cycles_counts_from_the_step():
 
 
 def test_linear_codes_hide_carry():
-    assert measure.linear_codes([20, 21], [16, 5]).tolist() == [236, 236]
-    assert measure.linear_codes([20, 19], [0, 11]).tolist() == [220, 220]
+    assert measure.linear_codes([20, 21], [16, 5], 11).tolist() == [236, 236]
+    assert measure.linear_codes([20, 19], [0, 11], 11).tolist() == [220, 220]
+    assert measure.linear_codes([20, 21], [16, 7], 9).tolist() == [196, 196]
+
+
+# SETTLING TRACE
+
+TRACE = """line 1.000 3 4
+update 9426.980 1 3 5 0
+line 14202.022 3 5
+update 19431.521 0 3 4 1
+line 24210.231 3 4
+"""
+
+
+def test_trace_reads_updates_and_line_codes(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE)
+    updates, line = measure.read_trace(path)
+    assert updates.shape == (2, 5) and line.shape == (3, 3)
+    assert updates[1].tolist() == pytest.approx([19431.521, 0, 3, 4, 1])
+    assert line[:, 2].tolist() == [4, 5, 4]
+
+
+@pytest.mark.parametrize("text", [
+    "", TRACE + "line 30000 3\n", TRACE + "update 1 2 3 4 x\n", TRACE + "fine 1 2 3\n",
+    "update 1 1 3 5 0\nline 2 3 5\nline 1 3 6\n", "update 1 1 3 5 0\n"])
+def test_trace_refuses_garbled_input(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_trace(path)
+
+
+def test_trace_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_trace(tmp_path / "none.txt")
+
+
+def test_interval_phases_take_the_settled_edges():
+    # Edges every 10 units; the error is 5 until 100 and -3 after, while the boundary sits at 95,
+    # so the first interval's last edges still see 5 and the second's see -3.
+    times = np.arange(0.0, 200.0, 10.0)
+    errors = np.where(times < 100, 5.0, -3.0)
+    phases = measure.interval_phases([0.0, 95.0, 200.0], times, errors, 3)
+    assert phases.tolist() == pytest.approx([5.0, -3.0])
+    with pytest.raises(MeasureError):
+        measure.interval_phases([0.0, 15.0, 200.0], times, errors, 3)
+    with pytest.raises(MeasureError):
+        measure.interval_phases([0.0, 200.0, 100.0], times, errors, 3)
+    with pytest.raises(MeasureError):
+        measure.interval_phases([0.0], times, errors, 3)
+
+
+def test_code_steps_split_fine_moves_and_carries():
+    coarse = [3, 3, 3, 4, 4, 3]
+    fine = [14, 15, 16, 7, 8, 16]
+    phases = [-30.0, -22.0, -13.0, -6.0, 2.0, -10.0]
+    moves, carries = measure.code_steps(coarse, fine, phases)
+    assert moves.tolist() == pytest.approx([8.0, 9.0, 8.0])
+    assert carries == [(1, pytest.approx(7.0)), (-1, pytest.approx(-12.0))]
+    with pytest.raises(MeasureError):
+        measure.code_steps([3, 5], [0, 0], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.code_steps([3, 3], [0, 2], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.code_steps([3], [0], [0.0])
+
+
+def test_first_moved_edge_finds_the_move_either_way():
+    reference = 100.0 + 1000.0 * np.arange(16)
+    for shift in (8.0, -8.0):
+        feedback = reference + 3.0
+        feedback[11:] += shift
+        assert measure.first_moved_edge(reference, feedback[1:], 8, 2.0) == 11
+    late = reference + 3.0
+    late[13:] += 5.0
+    assert measure.first_moved_edge(reference, late, 8, 2.0) == 13
+
+
+def test_first_moved_edge_refuses():
+    reference = 100.0 + 1000.0 * np.arange(16)
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, reference + 3.0, 8, 2.0)
+    wobbly = reference + 3.0
+    wobbly[4] += 5.0
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, wobbly, 8, 2.0)
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference[:5], reference[:5], 8, 2.0)

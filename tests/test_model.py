@@ -266,3 +266,24 @@ def test_fit_from_block_figures():
         model.fit_tables(taps[:-1], fine, 1000.0, 480.0, 500.0)
     with pytest.raises(ModelError):
         model.fit_tables(taps[::-1], fine, 1000.0, 480.0, 500.0)
+
+
+# LATENCY
+
+def test_latency_of_two_updates_sees_the_code_before_last():
+    # 50 ps coarse and 5 ps fine steps from -700 ps: code (10, 0) sits 200 ps early and every
+    # decision is late, so the tracker climbs one fine step an update.
+    tables = hand_tables(d0=-700.0)
+    seen = {}
+    for latency in (1, 2):
+        loop = model.Loop(tables, T800, latency_updates=latency)
+        loop.controller.preset(10, 0)
+        loop.run(4)
+        seen[latency] = loop.trace.error_ps
+    assert seen[1] == pytest.approx([-200.0, -195.0, -190.0, -185.0])
+    assert seen[2] == pytest.approx([-200.0, -200.0, -195.0, -190.0])
+
+
+def test_latency_outside_one_or_two_updates_is_refused():
+    with pytest.raises(ModelError):
+        model.Loop(hand_tables(), T800, latency_updates=3)
