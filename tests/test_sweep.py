@@ -252,6 +252,7 @@ async def apply(dut, decisions):
 async def sweep_and_track_rules(dut):
     """Scripted decisions through fill, hold, resume, carry, borrow, lock and the range ends."""
     fill, sweep, confirm, track = (int(getattr(dut, name).value) for name in ("FILL", "SWEEP", "CONFIRM", "TRACK"))
+    carry = int(dut.CARRY_CODES_RESET.value)
     clock = await start_controller(dut)
 
     # a single late does not arm the hold, a late at the held code resumes
@@ -260,10 +261,12 @@ async def sweep_and_track_rules(dut):
     assert [entry[1] for entry in trace] == [0, 0, 1, 2, 3, 4, 4, 5, 5, 5], trace
     assert trace[-1][2] == FINE_RESET
 
-    # carry lands on fine 5, borrow on fine 11
-    trace = await apply(dut, [1] * 9 + [0] * 6)
-    assert [entry[1:3] for entry in trace[7:10]] == [(5, 16), (6, 5), (6, 4)], trace
-    assert [entry[1:3] for entry in trace[-2:]] == [(6, 0), (5, 11)], trace
+    # carry lands on fine 16 - carry_codes, borrow on fine carry_codes
+    up = FINE_MAX - FINE_RESET + 1
+    down = FINE_MAX - carry + 1
+    trace = await apply(dut, [1] * up + [0] * down)
+    assert [entry[1:3] for entry in trace[up - 2:up + 1]] == [(5, 16), (6, FINE_MAX - carry), (6, FINE_MAX - carry - 1)], trace
+    assert [entry[1:3] for entry in trace[-2:]] == [(6, 0), (5, carry)], trace
     assert not any(entry[3] for entry in trace), "lock after one reversal"
 
     # reversals six updates apart never lock, five apart lock on the fourth
@@ -284,7 +287,7 @@ async def sweep_and_track_rules(dut):
     dut.rst_n.value = 1
     await apply(dut, [0, 0, 1, 1, 0, 0])
     trace = await apply(dut, [0] * 34)
-    assert [entry[1:3] for entry in trace[7:9]] == [(2, 0), (1, 11)], trace
+    assert [entry[1:3] for entry in trace[7:9]] == [(2, 0), (1, carry)], trace
     assert [entry[1:3] for entry in trace[-3:]] == [(0, 0)] * 3, trace
 
     # sweep runs to 63 on early and on late decisions, carry holds at 63
@@ -298,6 +301,36 @@ async def sweep_and_track_rules(dut):
     trace = await apply(dut, [0, 0] + [1] * 10)
     assert trace[1][:3] == (track, 63, FINE_RESET), trace
     assert [entry[1:3] for entry in trace[-3:]] == [(63, 16)] * 3, trace
+    clock.cancel()
+
+
+@cocotb.test()
+async def carry_codes_register(dut):
+    """CARRY_CODES reads back, sets where a carry lands, and ignores values outside 1 to 16."""
+    clock = await start_controller(dut)
+    dut.reg_addr.value = int(dut.ADDR_CARRY_CODES.value)
+    await ReadOnly()
+    assert int(dut.reg_rdata.value) == int(dut.CARRY_CODES_RESET.value)
+    await FallingEdge(dut.clk)
+
+    # written during fill, then the sweep accepts a code and the tracker climbs to the carry
+    dut.reg_we.value = 1
+    dut.reg_wdata.value = 9
+    await apply(dut, [0, 0, 1, 1, 0, 0])
+    dut.reg_we.value = 0
+    trace = await apply(dut, [1] * (FINE_MAX - FINE_RESET + 1))
+    (_, before, top, _), (_, after, landed, _) = trace[-2:]
+    assert (top, after, landed) == (FINE_MAX, before + 1, FINE_MAX - 9), trace
+
+    for value, expected in ((7, 7), (0, 7), (17, 7), (16, 16), (1, 1)):
+        dut.reg_we.value = 1
+        dut.reg_wdata.value = value
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        dut.reg_we.value = 0
+        await ReadOnly()
+        assert int(dut.reg_rdata.value) == expected, f"wrote {value}"
+        await FallingEdge(dut.clk)
     clock.cancel()
 
 
