@@ -1,20 +1,11 @@
 rx block bench
 .param edge=60p
 
-* LOAD STAND-INS
-* coarse_cell input, a minimum inverter
-.subckt rxbench_coarse in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cout out vss 3f
-.ends rxbench_coarse
-
-* dummy path repeater input, minimum
-.subckt rxbench_repeater in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cout out vss 2f
-.ends rxbench_repeater
+* ROUTES
+* 20 um of met2 on every receiver output, as in the floorplan around the receiver (block
+* deck spine): 0.14 um wide with neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction
+* rules).
+.param croute={cwire*20*0.25e-15}
 
 * SUPPLY AND SOURCES
 vdd vdd 0 {vdd}
@@ -26,21 +17,26 @@ rcopy srccopy pincopy 200
 * INPUT CAPACITANCE
 vcap srccap 0 pulse(0 {vdd} 200p {edge/0.6} {edge/0.6} {625p-edge/0.6} 1.25n)
 xcap srccap capout vdd 0 rx
-ccap capout 0 8f
+ccap capout 0 {croute}
 
 * MAIN COPY
+* loaded as in the loop: the coarse line's first cell and the dummy's repeater
 xmain pin main vdd 0 rx
-xcoarse main vdd 0 rxbench_coarse
-xrepeater main vdd 0 rxbench_repeater
-cmain main 0 2f  $ split wire, estimate
+xline0 main line0 vdd 0 coarse_cell
+xline1 line0 line1 vdd 0 coarse_cell
+xrepeater main dum_a vdd 0 repeater size=1
+xwire dum_a dum_b 0 wire_1mm w=0.3
+xdum_rx dum_b refd vdd 0 rx
+cmain main 0 {croute}
 
 * COPY CHAIN
+* The first copy drives two receiver inputs, as the first return copy does.
 xfirst pincopy first vdd 0 rx
 xsecond first second vdd 0 rx
-xthird second third vdd 0 rx
-cfirst first 0 2f  $ wire between copies, estimate
-csecond second 0 2f
-cthird third 0 8f
+xspare first spare vdd 0 rx
+xdetector 0 second decision vdd 0 bbpd
+cfirst first 0 {croute}
+csecond second 0 {croute}
 
 * LOAD SENSITIVITY
 vload srcload 0 pulse(0 {vdd} 200p {edge/0.6} {edge/0.6} {625p-edge/0.6} 1.25n)
@@ -71,6 +67,9 @@ foreach value 40p 80p 60p
   let index = index + 1
 end
 
+* last run at 60 ps
+meas tran tpinfall when v(pin)={vdd/2} fall=2
+meas tran tmainfall when v(main)={vdd/2} fall=2
 meas tran main20 when v(main)={0.2*vdd} rise=2
 meas tran main80 when v(main)={0.8*vdd} rise=2
 meas tran first20 when v(first)={0.2*vdd} rise=2
@@ -84,6 +83,7 @@ meas tran heavy80 when v(heavy)={0.8*vdd} rise=2
 meas tran charge integ i(vcap) from=1.3n to=1.6n
 
 let rx_delay_ps = delays[2]
+let rx_fall_delay_ps = (tmainfall - tpinfall)*1e12
 let rx_in_edge_ps = edges[2]
 let rx_edge_ps = (main80 - main20)*1e12
 let rx_copy_edge_ps = (first80 - first20)*1e12
@@ -92,6 +92,7 @@ let rx_load_gain_ps_per_ff = (theavy - tlight)*1e12/10
 let rx_edge_load_gain_ps_per_ff = ((heavy80 - heavy20) - (light80 - light20))*1e12/10
 let rx_in_cap_ff = -charge/v(vdd)[0]*1e15
 echo "rx_delay_ps = $&rx_delay_ps"
+echo "rx_fall_delay_ps = $&rx_fall_delay_ps"
 echo "rx_edge_ps = $&rx_edge_ps"
 echo "rx_in_edge_ps = $&rx_in_edge_ps"
 echo "rx_copy_edge_ps = $&rx_copy_edge_ps"
