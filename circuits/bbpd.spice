@@ -1,12 +1,21 @@
 .subckt bbpd clk d out vdd vss
 
+* FLOORPLAN
+* One pair of rows, pfets over nfets, about 17 um by 7 um. clk enters at the sense
+* amplifier and reaches only the tail and the precharge devices beside it, so no internal net
+* reaches 10 um and none carries a wire load.
+*
+*   d ─[ split ]─ dp, dn ─[ sense amplifier ]─ setb, resetb ─[ buffers ]─[ latch ]─[ out ]─ out
+*        3 um                    6 um                           2 um        4 um      2 um
+
 * INPUT SPLIT
 * dp and dn follow d through one inverter and then a matched inverter and pass gate, so they
 * cross two gate delays after d. That delay tracks the sense amplifier's own sampling lag at
-* every corner. The sizes below set the aperture offset (within 0.6 ps at tt, ss and ff).
-xmna x d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ 3x: sets split delay
-xmpa x d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xmnb dp x vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ trimmed for zero offset at tt
+* every corner. The sizes below set the aperture offset (within 1 ps at tt, ss and ff, block
+* deck bbpd, schematic, with the receivers' edges and loads of the loop).
+xmna x d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x: sets the split delay, trimmed for zero offset
+xmpa x d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnb dp x vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xmpb dp x vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 xmnt dn vdd x vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ matches xmnb and xmpb
 xmpt dn vss x vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14

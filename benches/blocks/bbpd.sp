@@ -10,18 +10,23 @@ rclk clksrc clkpin 200
 vd dsrc 0 pulse(0 {vdd} {300p-lead} 100p 100p {period-300p} {2*period})
 rd dsrc dpin 200
 
+* ROUTES
+* refd and fbk run 20 um each from their receivers (block deck spine), and the decision runs
+* 10 um to the capture block beside the dividers. All are met2, 0.14 um wide with neighbours
+* 0.28 um away, 250 aF/um (sky130A.tech extraction rules).
+.param cpin={cwire*20*0.25e-15}
+.param cdecision={cwire*10*0.25e-15}
+
 * APERTURE
+* clk also drives the divider buffer, as refd does in the loop.
 xrxclk clkpin clk vdd 0 rx
 xrxd dpin d vdd 0 rx
 xdut clk d out vdd 0 bbpd
-cclk clk 0 2f  $ wire, estimate
-cd d 0 2f
-cout out 0 3f  $ capture d input
-
-* refd also clocks the first div2 and the capture, and fbk carries a spare div2 to match
-xdivclk clk divclk vdd 0 div2
-xcapclk 0 clk 0 0 0 capout2 vdd 0 capture
-xdivd d divd vdd 0 div2
+xbufclk clk clkbuf vdd 0 rx
+cclk clk 0 {cpin}
+cd d 0 {cpin}
+cout out 0 {cdecision}
+xcapture out 0 0 0 0 capout vdd 0 capture
 
 * DECISION TIME
 * d toggles at half rate and leads clk by 150 ps, so out changes on every clk edge.
@@ -30,9 +35,11 @@ rd2 d2src d2pin 200
 xrxclk2 clkpin clk2 vdd 0 rx
 xrxd2 d2pin d2 vdd 0 rx
 xdut2 clk2 d2 out2 vdd 0 bbpd
-cclk2 clk2 0 2f
-cd2 d2 0 2f
-cout2 out2 0 3f
+xbufclk2 clk2 clkbuf2 vdd 0 rx
+cclk2 clk2 0 {cpin}
+cd2 d2 0 {cpin}
+cout2 out2 0 {cdecision}
+xcapture2 out2 0 0 0 0 capout2 vdd 0 capture
 
 * INPUT CAPACITANCE
 vcapclk capclk 0 pulse(0 {vdd} 300p 100p 100p {period/2-100p} {period})
