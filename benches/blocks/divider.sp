@@ -10,22 +10,35 @@ rref refsrc refpin 200
 vd dsrc 0 pulse(0 {vdd} {300p+period/4} 100p 100p {8*period-100p} {16*period})
 rd dsrc dpin 200
 
+* ROUTES
+* Lengths from the floorplan around the receiver (block deck spine); met2, 0.14 um wide with
+* neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction rules). p3 is clk_ctl and also
+* carries the root clkbuf_4 input of the controller's clock tree (2.4 fF, tt Liberty), and
+* ref_late runs 80 um to a controller flop's D pin (2.0 fF, dfrtp_1, tt Liberty).
+.param croute={cwire*0.25e-15}
+
 * RECEIVERS
 xrxref refpin refd vdd 0 rx
 xrxd dpin d vdd 0 rx
-cref refd 0 2f  $ wire, estimate
-cd d 0 2f
+cref refd 0 {20*croute}
+cd d 0 {20*croute}
 
 * DIVIDERS
-xdiv1 refd p1 vdd 0 div2
+* A receiver copy buffers refd for the dividers and capture, as in the loop.
+xbuf refd refd_div vdd 0 rx
+xdiv1 refd_div p1 vdd 0 div2
 xdiv2 p1 p2 vdd 0 div2
 xdiv3 p2 p3 vdd 0 div2
-cp3 p3 0 10f  $ controller clock pins and wire
+cref_div refd_div 0 {15*croute}
+cp1 p1 0 {10*croute}
+cp2 p2 0 {10*croute}
+cp3 p3 0 {60*croute + 2.4e-15}
 
 * DETECTOR AND CAPTURE
 xbbpd refd d late vdd 0 bbpd
-xcapture late refd p1 p2 p3 ref_late vdd 0 capture
-cref_late ref_late 0 3f  $ controller input
+xcapture late refd_div p1 p2 p3 ref_late vdd 0 capture
+clate late 0 {10*croute}
+cref_late ref_late 0 {80*croute + 2.0e-15}
 
 .options method=trap
 .tran 1p {52*period} 0 {period/200}
