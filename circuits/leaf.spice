@@ -1,11 +1,20 @@
 .subckt leaf in far vdd vdd_sink vss
 xdriver in n0 vdd vss leaf_driver
 
-* TRUNK
+* FLOORPLAN
 * The flops stand in two facing rows of 32 (7.36 um pitch), so the trunk is 240 um of
-* 0.6 um met3 between them, in eight 30 um sections. Per section: 30 um of met3 at
-* 89 aF/um to substrate and 148 aF/um to neighbours 0.6 um away (sky130A.tech extraction
-* rules), 7.1 fF in all, plus 0.4 fF for each flop's via stack and met1 stub.
+* 0.6 um met3 between them, in eight 30 um sections. The driver sits at the near end and the
+* far tap, where the return path starts, beside the farthest flop.
+*
+*   driver ─ n0 ═ n1 ═ n2 ═ n3 ═ n4 ═ n5 ═ n6 ═ n7 ═ n8 ─ far
+*                 ┊    ┊    ┊    ┊    ┊    ┊    ┊    ┊
+*                 8 flops at each node, four above the trunk and four below
+*
+* Per section: 30 um of met3 at 89 aF/um to substrate and 148 aF/um to neighbours 0.6 um away
+* (sky130A.tech extraction rules), 7.1 fF in all, plus 0.4 fF for each flop's via stack and
+* met1 stub.
+
+* TRUNK
 .param ctrunk={cwire*7.1e-15}
 .param cstub={cwire*0.4e-15}
 r1 n0 n1 sky130_fd_pr__res_generic_m3 w=0.6 l=30

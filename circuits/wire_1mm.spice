@@ -1,4 +1,10 @@
 .subckt wire_1mm a b vss w=2
+
+* FLOORPLAN
+* A straight 1 mm run of met4, w um wide, in ten 100 um sections.
+*
+*   a ═ n1 ═ n2 ═ n3 ═ n4 ═ n5 ═ n6 ═ n7 ═ n8 ═ n9 ═ b
+*
 * Capacitance from the met4 rows of the PDK's Magic extraction rules (sky130A.tech, extract
 * style ngspice): 8.42 aF/um2 area and 36.68 aF/um fringe per edge to substrate, and sidewall
 * coupling of 94 aF/um over (space + 0.57 um). Spine wires keep 1.2 um to a quiet neighbour on
