@@ -11,9 +11,10 @@ vd dsrc 0 pulse(0 {vdd} {300p-lead} 100p 100p {period-300p} {2*period})
 rd dsrc dpin 200
 
 * ROUTES
-* refd and fbk run 20 um each from their receivers (block deck spine), and the decision runs
-* 10 um to the capture block beside the dividers. All are met2, 0.14 um wide with neighbours
-* 0.28 um away, 250 aF/um (sky130A.tech extraction rules).
+* refd and fbk run 20 um each from their receivers, and the decision runs 10 um to the capture
+* block beside the dividers, as in the floorplan around the receiver in block deck spine. All
+* are met2, 0.14 um wide with neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction
+* rules).
 .param cpin={cwire*20*0.25e-15}
 .param cdecision={cwire*10*0.25e-15}
 

@@ -11,10 +11,10 @@ vd dsrc 0 pulse(0 {vdd} {300p+period/4} 100p 100p {8*period-100p} {16*period})
 rd dsrc dpin 200
 
 * ROUTES
-* Lengths from the floorplan around the receiver (block deck spine); met2, 0.14 um wide with
-* neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction rules). p3 is clk_ctl and also
-* carries the root clkbuf_4 input of the controller's clock tree (2.4 fF, tt Liberty), and
-* ref_late runs 80 um to a controller flop's D pin (2.0 fF, dfrtp_1, tt Liberty).
+* Lengths come from the floorplan around the receiver in block deck spine. Routes are met2,
+* 0.14 um wide with neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction rules). p3 is
+* clk_ctl and also carries the root clkbuf_4 input of the controller's clock tree (2.4 fF, tt
+* Liberty), and ref_late runs 80 um to a controller flop's D pin (2.0 fF, dfrtp_1).
 .param croute={cwire*0.25e-15}
 
 * RECEIVERS

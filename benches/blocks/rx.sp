@@ -2,9 +2,9 @@ rx block bench
 .param edge=60p
 
 * ROUTES
-* 20 um of met2 on every receiver output, as in the floorplan around the receiver (block
-* deck spine): 0.14 um wide with neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction
-* rules).
+* Every receiver output runs 20 um, as in the floorplan around the receiver in block deck
+* spine. Routes are met2, 0.14 um wide with neighbours 0.28 um away, 250 aF/um (sky130A.tech
+* extraction rules).
 .param croute={cwire*20*0.25e-15}
 
 * SUPPLY AND SOURCES
