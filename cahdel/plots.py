@@ -1,4 +1,4 @@
-"""Datasheet plots from a loop bench run folder.
+"""Datasheet plots from a loop or loop_full bench run folder.
 
     python3 -m cahdel.plots RUN_FOLDER OUTPUT_FOLDER
 """
@@ -40,11 +40,48 @@ def delay_tables(folder, output):
     plt.close(figure)
 
 
+def settling_path(folder, output):
+    """The settling run's codes and leaf phase, with the model's leaf phase on the same codes."""
+    wave = measure.read_wrdata(folder / "settle.txt")
+    updates, line = measure.read_trace(folder / "settle_trace.txt")
+    path = np.genfromtxt(folder / "path.csv", delimiter=",", names=True)
+    t = wave["time"]
+    vdd = float(np.max(wave["v(ref_in)"]))
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, PERIOD_PS * 1e-12)
+    lock = measure.crossings(t, wave["v(lock)"], vdd / 2, "rise")
+    starts = line[:, 0] * 1e-3
+    stops = np.append(starts[1:], t[-1] * 1e9)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.step(starts, line[:, 1] * model.CARRY_CODES + line[:, 2], where="post")
+    top.set_ylabel(f"coarse × {model.CARRY_CODES} + fine")
+    bottom.plot(leaf * 1e9, errors * 1e12, ".", markersize=3, label="leaf edges")
+    modelled = path["model_leaf_ps"]
+    for start, stop, value in zip(starts, stops, modelled):
+        if np.isfinite(value):
+            bottom.plot([start, stop], [value, value], color="C1", linewidth=1)
+    bottom.plot([], [], color="C1", label="model")
+    bottom.set_ylabel("leaf − ref_in (ps)")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7, loc="lower right")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        if lock.size:
+            axis.axvline(lock[0] * 1e9, color="k", linestyle="--", linewidth=0.8)
+    figure.suptitle(f"Settling run at {folder.name}, 800 MHz, behavioural line on the transistor spine "
+                    "(lock at the dashed line)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / f"settling_{folder.name}.png", dpi=90)
+    plt.close(figure)
+
+
 def lock_transient(folder, output):
     wave = measure.read_wrdata(folder / "loop.txt")
     t = wave["time"]
     vdd = float(np.max(wave["v(ref_in)"]))
-    times = measure.update_times(t, wave["v(clk_ctl)"], "rise", vdd / 2, 1e-9)
+    times = measure.update_times(t, wave["v(clk_ctl)"], "rise", vdd / 2, 3e-9)
     coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
     fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
                               [wave[f"v(fb{bit})"] for bit in range(8)], times, vdd)
@@ -54,8 +91,8 @@ def lock_transient(folder, output):
     lock = measure.crossings(t, wave["v(lock)"], vdd / 2, "rise")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    top.step(times * 1e9, coarse * 11 + fine, where="post")
-    top.set_ylabel("coarse × 11 + fine")
+    top.step(times * 1e9, coarse * model.CARRY_CODES + fine, where="post")
+    top.set_ylabel(f"coarse × {model.CARRY_CODES} + fine")
     bottom.plot(leaf * 1e9, errors * 1e12, ".", markersize=3)
     bottom.set_ylabel("leaf − ref_in (ps)")
     bottom.set_xlabel("time (ns)")
@@ -76,7 +113,10 @@ def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
     delay_tables(folder, output)
-    lock_transient(folder, output)
+    if (folder / "settle.txt").is_file():
+        settling_path(folder, output)
+    else:
+        lock_transient(folder, output)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,37 @@ xfine line_out fine_out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 
 * SPINE, LEAF, RETURN PATH, DUMMY AND DETECTOR
 xpath fine_out refr leaf_far refd fbk refd_div decision vdd vdd_sink vss spine_loop
 
+* ROUTES
+* p1 and p2 run 10 um to the next divider and capture, clk_ctl 60 um to the controller's clock
+* root (a clkbuf_4 input, 2.4 fF), and every code bit 80 um from the controller's output buffers
+* to the mux and fine line, met2 at 250 aF/um (sky130A.tech extraction rules).
+.param croute={cwire*0.25e-15}
+cp1 p1 vss {10*croute}
+cp2 p2 vss {10*croute}
+cclk_ctl clk_ctl vss {60*croute + 2.4e-15}
+cc0 c0 vss {80*croute}
+cc1 c1 vss {80*croute}
+cc2 c2 vss {80*croute}
+cc3 c3 vss {80*croute}
+cc4 c4 vss {80*croute}
+cc5 c5 vss {80*croute}
+cfa0 fa0 vss {80*croute}
+cfa1 fa1 vss {80*croute}
+cfa2 fa2 vss {80*croute}
+cfa3 fa3 vss {80*croute}
+cfa4 fa4 vss {80*croute}
+cfa5 fa5 vss {80*croute}
+cfa6 fa6 vss {80*croute}
+cfa7 fa7 vss {80*croute}
+cfb0 fb0 vss {80*croute}
+cfb1 fb1 vss {80*croute}
+cfb2 fb2 vss {80*croute}
+cfb3 fb3 vss {80*croute}
+cfb4 fb4 vss {80*croute}
+cfb5 fb5 vss {80*croute}
+cfb6 fb6 vss {80*croute}
+cfb7 fb7 vss {80*croute}
+
 * DIVIDERS AND CAPTURE
 xdiv1 refd_div p1 vdd vss div2
 xdiv2 p1 p2 vdd vss div2

@@ -1,5 +1,18 @@
 .subckt spine_loop fine_out refr leaf_far refd fbk refd_div decision vdd vdd_sink vss
 
+* ROUTES
+* The detector, the receiver copies and the dividers sit together at the receiver. Each twin
+* pair's routes are equal: refr, refd, ret_c and fbk 20 um, the decision 10 um and the buffered
+* refd 15 um, met2 at 0.14 um with neighbours 0.28 um away, 250 aF/um (sky130A.tech extraction
+* rules).
+.param croute={cwire*0.25e-15}
+crefr refr vss {20*croute}
+crefd refd vss {20*croute}
+cret_c ret_c vss {20*croute}
+cfbk fbk vss {20*croute}
+cdecision decision vss {10*croute}
+crefd_div refd_div vss {15*croute}
+
 * SPINE SEGMENT AND LEAF
 xspine_rep fine_out spine_a vdd vss repeater size=4
 xspine_wire spine_a spine_b vss wire_1mm w=2

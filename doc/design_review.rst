@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by reading and arithmetic, with the kit's Liberty and layer figures, and reported
-only faults they could show. The plan was then fixed. The table keeps each finding, its fix and
-the test or run that covers it. A finding whose part is not built yet is marked open.
+only faults they could show. The plan was then fixed. A second review read the plan after the
+first closed loop, and a third read the changes that followed. The table keeps each finding, its
+fix and the test or run that covers it. A finding whose part is not built yet is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +89,105 @@ the test or run that covers it. A finding whose part is not built yet is marked 
      - CI time
      - Run length sized from the first deck's measured time.
      - ``loop`` bench prints its CPU time; the figures are in the design notes ("Loop deck run time").
+   * - 11
+     - The tap mux could power up with every group select at 0 and ``out`` resting high. No gate
+       conducts, no select window opens, the code is never loaded and the sweep ends in
+       ``range_error``.
+     - no clock at the leaf
+     - The idle detector bleeds within a few periods without edges and turns every code and
+       select latch transparent, so the reset code selects a tap. The rule is a tap within four
+       reference cycles from any latch state.
+     - ``powerup`` bench at tt, ss and ff: all select latches at 0, ``out`` high and the idle
+       node charged, then the reference; project row ``tap_mux_power_up``.
+   * - 12
+     - New codes could arrive while the retiming latches close, because the codes move at a fixed
+       time from refd while the latch windows follow ``out``. At 31 to 32 every bit changes, and a
+       carry could load coarse one cycle before fine.
+     - a runt or a wrong tap for one cycle
+     - capture registers ``load`` on a falling refd edge two cycles after the update. The mux
+       samples it on ``out`` and opens its code latches, and hands the same sample to both fine
+       stages, so coarse and fine load on one edge and never while a code moves.
+     - ``tapmux`` bench: the code walks 0 to 63 and back with ``load`` from capture's own
+       circuit and running dividers, at 800 and 500 MHz and every corner; project row
+       ``tap_mux_code_aperture``.
+   * - 13
+     - A lock near coarse 0 is lost when the supply or temperature drifts within range (ss at
+       750 MHz locks at coarse 2, and a drop to 1.71 V runs off code 0).
+     - leaf outside 30 ps, false ``range_error``
+     - MIN_COARSE: the sweep passes over transitions below it, set by the drift budget.
+     - Open. Controller work; the logic bench's drift case and a model drift figure will cover it.
+   * - 14
+     - Restart and manual codes jump the coarse code on a running clock, and the mux is
+       glitch-free only for steps of one.
+     - a short period at the leaf
+     - The coarse code moves one step an update in every mode; restart and manual writes walk.
+     - Open. Controller work; logic bench cases for restart and manual writes.
+   * - 15
+     - The reference pin's edge cannot match its twin within 8 ps at every corner, because the
+       pin edge is fixed and the twin's scales with the corner.
+     - static skew
+     - The edge rule is replaced. rx has a low edge sensitivity (at most 0.15 ps/ps), and each
+       twin pair's delay error with its real edges stays within 6 ps at every corner.
+     - ``blocks`` bench (block deck ``spine``) prints both pairs' errors and the skew moved by a
+       40 and a 100 ps pin edge at every corner; ``skew`` row.
+   * - 16
+     - ``lock`` stays high after standby while the leaf is 100 ps off.
+     - a misaligned clock with lock asserted
+     - Standby entry clears ``lock`` without setting ``lost``; four new reversals assert it again.
+     - Open. Controller work; logic bench standby cases and ``relock_cycles`` to the new lock.
+   * - 17
+     - The fine steps were measured at the fine line's own output, while the spine repeater's
+       delay moves with stage B's output edge. The ss loop showed 20 to 27 ps at every stage-B
+       step, where the fine bench gave 11.5 ps.
+     - fine step row, model placement
+     - A fixed buffer inside fine_line keeps the edge into the spine independent of the code. The
+       sections are graded on the steps at the repeater's output, and the model's tables come
+       from that measure.
+     - ``fine`` bench measures at the repeater output; the ``loop`` bench prints the largest
+       step the loop shows and the leaf phase of every code interval beside the model's.
+   * - 18
+     - The blocks carried no estimated wire loads inside them.
+     - every delay figure
+     - A floorplan sketch and the capacitance of every net longer than about 10 µm in each block
+       file.
+     - ``line``, ``fine``, ``blocks`` and ``loop`` rerun with them.
+   * - 19
+     - The carry jumped the leaf against the loop's request, because ``carry_codes`` was fixed at
+       11 while one coarse step was about 6.5 fine steps at the leaf.
+     - recovery time, relock margin
+     - ``CARRY_CODES`` is a register whose reset value is one coarse step in fine steps at the
+       leaf, as the benches measure it at tt, and the model uses the same value.
+     - ``loop`` bench prints the leaf's jump at every carry and borrow; cocotb test of the
+       register.
+   * - 20
+     - A fixed MIN_COARSE of 13 passes over the one-period lock at 500 MHz and doubles the path,
+       so ripple jitter exceeds 45 ps.
+     - supply jitter
+     - MIN_COARSE is written with the frequency, default 0, and the datasheet gives it by band.
+     - Open. Controller work; the ripple bench and the model print the periods at lock.
+   * - 21
+     - Loading codes in cycles 3 to 5 adds an update of latency at ss with the full spine.
+     - dither, sweep, model
+     - ``load`` at the earliest cycle after the codes settle (cycle 2). The transistor run in
+       the ``loop`` bench measures the refd edge at which fbk first moves, and the model takes
+       its latency from it.
+     - ``loop`` bench, ``latency_edges`` at every corner.
+   * - 22
+     - A decode of the ripple dividers glitches as they wrap and could open the latches while
+       the codes move.
+     - a wrong tap
+     - ``load`` is registered on a falling refd edge, like ``ref_late``.
+     - ``tapmux`` bench with ``load`` from capture's own circuit.
+   * - 23
+     - The CPU budget could not hold with every bench the plan adds, and the loop deck's time
+       left no legal form for it.
+     - CI time
+     - CI judges the loop in the two-run form. The whole transistor loop is a make target, and
+       the design notes keep a table of CPU by bench and corner.
+     - Design notes, "CPU by bench"; CI time of each landing.
+   * - 24
+     - Reset jumps the coarse code on a running clock.
+     - a short period at the leaf
+     - Reset and standby hold the line input low through a gate that opens on a low reference
+       phase after the mux has loaded its code.
+     - Open. Controller work; a transistor run of reset on a running clock.
