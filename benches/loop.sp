@@ -1,6 +1,7 @@
 Cahdel closed loop with dll_ctrl in co-simulation
 .include circuits/coarse_line.spice
 .include circuits/leaf.spice
+.include circuits/spine_loop.spice
 .include circuits/dll_core.spice
 
 .param half=HALF_PERIOD edge=100p
