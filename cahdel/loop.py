@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from cahdel import measure, model
-from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, require, run
+from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, prepare, require, run
 from cahdel.tables import line_tables, loop_phase, start_state
 
 PERIOD_PS = 1250.0
@@ -91,9 +91,9 @@ def check_run(corner, coarse, fine):
     deck = prepare(ROOT / "benches" / "loop.sp", corner, name="check", replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, fine, dividers=True),
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine, dividers=True),
         "loop.txt": "check.txt"})
-    _, cpu = run(deck)
+    _, cpu = run(deck, allow=COSIM_REVERSAL)
     wave = measure.read_wrdata(corner.folder / "check.txt")
     found = analyse_check(wave, corner.vdd, (coarse, fine))
     found["check_cpu_minutes"] = cpu / 60
@@ -210,13 +210,6 @@ def settle_run(corner, preset, updates, ramp_ps, pin_cap_ff):
     wave = measure.read_wrdata(corner.folder / "settle.txt")
     updates, line = measure.read_trace(corner.folder / "settle_trace.txt")
     return wave, updates, line, cpu
-
-
-# ngspice steps back after a rejected time point, while Icarus has already run ahead to its next
-# event. The shim then reports the input change late, by at most one rejected step (tens of ps).
-# The settling run's inputs are refd, which only clocks the divider count, and the decision,
-# which is sampled half a period after it settles, so a late report changes nothing.
-COSIM_REVERSAL = re.compile(r"Error: time reversal \([-+.\deE]+->[-+.\deE]+\) in Icarus Shim VPI!")
 
 
 def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
@@ -444,8 +437,8 @@ def full_loop(corner):
     deck = prepare(ROOT / "benches" / "loop.sp", corner, replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.1f}n",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, fine)})
-    _, cpu = run(deck)
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine)})
+    _, cpu = run(deck, allow=COSIM_REVERSAL)
     result = analyse_full(measure.read_wrdata(corner.folder / "loop.txt"), corner.vdd, (coarse, fine))
 
     figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",

@@ -19,6 +19,13 @@ FAULT = re.compile(
 )
 
 
+# ngspice steps back after a rejected time point while Icarus under d_cosim has already run ahead
+# to its next event, so the shim reports an input change late, by at most one rejected step (tens
+# of ps). The decks' digital inputs (clk_ctl, ref_late, refd and the decision) are sampled far
+# from their changes, so a late report changes nothing; the message is passed over in those runs.
+COSIM_REVERSAL = re.compile(r"Error: time reversal \([-+.\deE]+->[-+.\deE]+\) in Icarus Shim VPI!")
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -7,15 +7,19 @@ PERIOD_PS = 1250.0
 DIVIDERS = ("xdiv1", "xdiv2", "xdiv3")
 
 
-def start_state(vdd, fine, dividers=False):
-    """.ic lines that put the fine line's enables at `fine` and, if asked, the dividers at 111.
+def start_state(vdd, coarse, fine, dividers=False):
+    """.ic lines that put the mux's code latches at `coarse`, the fine line's enables at `fine`
+    and, if asked, the dividers at 111.
 
-    The fine line's latches open only when the mux loads, so without them the line would run at
-    whatever code its latches held at the operating point until the first load.
+    The code latches open only in a cycle that loads, so without them the line would run at
+    whatever codes its latches held at the operating point until the first load.
     """
+    lines = []
+    for bit in range(6):
+        level = vdd if (coarse >> bit) & 1 else 0.0
+        lines.append(f".ic v(xcore.xmux.c{bit})={level:g} v(xcore.xmux.cn{bit})={vdd - level:g}")
     sections_a = (model.FINE_MAX - fine + 1) // 2
     sections_b = (model.FINE_MAX - fine) // 2
-    lines = []
     for stage, enabled in (("fa", sections_a), ("fb", sections_b)):
         for bit in range(8):
             level = vdd if bit < enabled else 0.0
@@ -53,7 +57,7 @@ def open_loop(corner, coarse, fine, name):
     """Detector phase, leaf phase and the line's delay from ref_src, with the codes held."""
     deck = prepare(ROOT / "benches" / "loop_open.sp", corner, name=name, replace={
         "OPEN_COARSE": coarse, "OPEN_FINE": fine, "HALF_PERIOD": f"{PERIOD_PS / 2:g}p",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, fine)})
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine)})
     text, _ = run(deck)
     detector, leaf, line = require(figures(text), ["open_detector_ps", "open_leaf_ps", "open_line_ps"],
                                    deck.name)
