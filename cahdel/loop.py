@@ -18,7 +18,7 @@ MARGIN_UPDATES = 3
 SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
 PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
 CHECK_CYCLES = 16           # ten cycles in lock, one update, and the return of its code to fbk
-MOVE_THRESHOLD_PS = 2.0
+MOVE_THRESHOLD_PS = 3.0        # a fine step is about 8 ps
 
 # CONTROLLER TIMING
 # Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
@@ -71,6 +71,27 @@ def choose_preset(tables, period_ps, phase_error_ps):
     near[unwrapped >= 0] = np.inf
     coarse, fine = np.unravel_index(np.argmin(near), near.shape)
     return int(coarse), int(fine), float(unwrapped[coarse, fine])
+
+
+def check_code(tables, placement, period_ps, step_ps):
+    """A code about one fine step from lock, at the open-loop run's coarse code or the one below.
+
+    The tables are exact at that run's code and drift with every coarse step away from it, so
+    the choice stays beside it. A step off lock keeps the detector's answer clear of its offset.
+    """
+    placed = placement["code"][0]
+    best = None
+    for coarse in (placed, placed - 1):
+        if not 0 <= coarse < model.COARSE_CODES:
+            continue
+        for fine in range(model.FINE_CODES):
+            phase = float(measure.wrap(tables.delay(coarse, fine), period_ps))
+            score = abs(abs(phase) - step_ps) + (0.0 if coarse == placed else 0.5 * step_ps)
+            if best is None or score < best[0]:
+                best = (score, coarse, fine, phase)
+    if best is None or abs(best[3]) > 2 * step_ps:
+        raise SimulationError("no code within two fine steps of lock beside the open-loop run's code")
+    return best[1], best[2], best[3]
 
 
 def model_recovery(tables, period_ps, coarse, fine, updates, latency_updates=1):
@@ -139,13 +160,16 @@ def analyse_check(wave, vdd, preset):
     latency_edges = moved_edge + 1 - FIRST_UPDATE_EDGE
 
     # SKEW AND POWER
-    # In lock from the third cycle to the update, before any new code reaches the leaf.
+    # In lock from the third cycle to the update, before any new code reaches the leaf. The leaf's
+    # error less the detector's phase is what the leaf keeps when fbk meets refd.
     reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
     leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
     errors = measure.phase_error(leaf, reference, period)
     start = reference[2]
     stop = reference[FIRST_UPDATE_EDGE + 1]
-    mean_skew = measure.skew(leaf, errors, start, stop)
+    leaf_error = measure.skew(leaf, errors, start, stop)
+    detector = measure.phase_error(fbk, refd, period)
+    detector_error = measure.skew(fbk, detector, start, stop)
     cycles = int((stop - start) / period)
     stop = start + cycles * period
     inside = (t >= start) & (t <= stop)
@@ -158,7 +182,9 @@ def analyse_check(wave, vdd, preset):
         "check_late": int(late),
         "check_code_move": moved,
         "latency_edges": latency_edges,
-        "skew_ps": mean_skew * 1e12,
+        "check_leaf_ps": leaf_error * 1e12,
+        "check_detector_mean_ps": detector_error * 1e12,
+        "twin_skew_ps": (leaf_error - detector_error) * 1e12,
         "power_mw": power * 1e3,
         "sink_power_mw": sink * 1e3,
     }
@@ -235,6 +261,9 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
     settled_skew = measure.skew(leaf, errors, start, t[-1])
     locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
               and abs(settled_skew) < period / 4)
+    refd = measure.edge_times(t, wave["v(refd)"], "rise", vdd / 2)
+    fbk = measure.edge_times(t, wave["v(fbk)"], "rise", vdd / 2)
+    detector = measure.skew(fbk, measure.phase_error(fbk, refd, period), start, t[-1])
 
     # RECOVERY
     times = np.concatenate([[0.0], updates[:, 0] * 1e-12])
@@ -251,6 +280,7 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
         "locked": int(locked),
         "lock_time_ns": lock_time * 1e9,
         "settled_skew_ps": settled_skew * 1e12,
+        "lock_detector_ps": detector * 1e12,
         "dither_pp_ps": dither * 1e12,
         "recover_cycles": recover,
         "loop_step_max_ps": float(np.max(fine_moves)) if fine_moves.size else 0.0,
@@ -374,25 +404,27 @@ def two_run(corner):
     tables, found, phase, placement = block_runs(corner)
     pin_cap = flop_pin_cap(corner)
 
-    # TRANSISTORS, IN LOCK
-    # One mean fine step early of the crossing, so the detector's answer is clear of its offset.
-    step = float(tables.fine_ps[-1] / model.FINE_MAX)
-    lock_coarse, lock_fine, lock_error = choose_preset(phase, PERIOD_PS, step)
-    check = check_run(corner, lock_coarse, lock_fine)
-    latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
-
     # MODEL
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
-    predicted, lock_updates, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200, latency)
+    _, lock_updates, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200)
     if not model_loop.controller.lock:
         raise SimulationError("the model does not lock from the preset")
 
     # SETTLING RUN
-    ramp = found["out_edge_code0_ps"] / 0.6 if "out_edge_code0_ps" in found else 80.0
+    ramp = found["out_edge_code0_ps"] / 0.6
     line_table(corner, tables, placement["line_ps"], placement["code"], ramp)
     updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
     wave, update_rows, line_rows, cpu = settle_run(corner, (coarse, fine), updates, ramp, pin_cap)
     settle = analyse_settle(wave, update_rows, line_rows, corner.vdd, (coarse, fine), placement["offset_ps"])
+
+    # TRANSISTORS, IN LOCK
+    step = float(tables.fine_ps[-1] / model.FINE_MAX)
+    lock_coarse, lock_fine, lock_error = check_code(phase, placement, PERIOD_PS, step)
+    check = check_run(corner, lock_coarse, lock_fine)
+
+    # The model takes the loop's latency from the transistor run.
+    latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
+    predicted, _, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200, latency)
     gap, model_phase = path_figures(settle["path"], model_loop, placement["offset_ps"])
     write_path(corner.folder, settle["path"], model_phase)
 
@@ -406,7 +438,9 @@ def two_run(corner):
     })
     figures_out.update(check)
     figures_out.update({
+        "skew_ps": check["twin_skew_ps"] + settle["lock_detector_ps"],
         "settle_locked": settle["locked"],
+        "lock_detector_ps": settle["lock_detector_ps"],
         "settle_lock_time_ns": settle["lock_time_ns"],
         "settle_skew_ps": settle["settled_skew_ps"],
         "dither_pp_ps": settle["dither_pp_ps"],
@@ -422,7 +456,7 @@ def two_run(corner):
         figures_out[f"carry_{number}_jump_ps"] = jump
     figures_out["carry_count"] = len(settle["carries"])
     figures_out["locked"] = int(settle["locked"] and check["check_count_ok"] and check["check_correction_ok"]
-                                and abs(check["skew_ps"]) < PERIOD_PS / 4)
+                                and abs(figures_out["skew_ps"]) < PERIOD_PS / 4)
     return figures_out
 
 

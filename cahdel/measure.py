@@ -620,16 +620,16 @@ def code_steps(coarse, fine, phases):
     return np.array(fine_moves), carries
 
 
-def first_moved_edge(reference_edges, feedback_edges, quiet, threshold):
-    """Index of the first reference edge after `quiet` whose paired feedback edge has moved.
+def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline=3):
+    """Index of the first reference edge from `quiet` on whose paired feedback edge has moved.
 
-    Each reference edge is paired with the nearest feedback edge. The offsets of the edges with
-    index below `quiet` that have a partner within half their spacing set the baseline, and the
-    first later edge whose offset differs from it by more than `threshold` is returned.
+    Each reference edge is paired with the nearest feedback edge. The offsets of the `baseline`
+    edges just before `quiet` set the reference, and the first later edge whose offset differs
+    from it by more than `threshold` is returned.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
-    if reference_edges.size < quiet + 2 or feedback_edges.size == 0:
+    if quiet < baseline or reference_edges.size < quiet + 2 or feedback_edges.size < 2:
         raise MeasureError("too few edges to find a move")
     spacing = float(np.median(np.diff(reference_edges)))
     index = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
@@ -637,12 +637,12 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold):
     nearest = np.where(np.abs(reference_edges - below) <= np.abs(above - reference_edges), below, above)
     offsets = nearest - reference_edges
     paired = np.abs(offsets) < spacing / 2
-    baseline = offsets[:quiet][paired[:quiet]]
-    if baseline.size < 2:
-        raise MeasureError("no steady feedback edges before the code moved")
-    if np.ptp(baseline) > threshold:
-        raise MeasureError(f"feedback offset not steady before the move ({np.ptp(baseline):.3g})")
-    reference = float(np.mean(baseline))
+    steady = offsets[quiet - baseline:quiet]
+    if not np.all(paired[quiet - baseline:quiet]):
+        raise MeasureError("no feedback edge beside the reference edges before the move")
+    if np.ptp(steady) > threshold:
+        raise MeasureError(f"feedback offset not steady before the move ({np.ptp(steady):.3g})")
+    reference = float(np.mean(steady))
     for k in range(quiet, reference_edges.size):
         if paired[k] and abs(offsets[k] - reference) > threshold:
             return k

@@ -26,8 +26,11 @@ def start_state(vdd, coarse, fine, dividers=False):
             lines.append(f".ic v(xcore.xfine.{stage}{bit}_en)={level:g} "
                          f"v(xcore.xfine.{stage}{bit}_y1)={vdd - level:g}")
     lines.append(".ic v(xcore.line_load)=0")
+    # A divider whose clock is high at the start holds qb through x2, which needs x1 low.
     if dividers:
-        lines.extend(f".ic v(xcore.{name}.qb)=0" for name in DIVIDERS)
+        for name, clock_high in zip(DIVIDERS, (False, True, True)):
+            x1 = 0.0 if clock_high else vdd
+            lines.append(f".ic v(xcore.{name}.qb)=0 v(xcore.{name}.x1)={x1:g} v(xcore.{name}.x2)={vdd:g}")
     return "\n".join(lines)
 
 
@@ -44,7 +47,9 @@ def line_tables(corner):
     tables = model.Tables(0.0, taps - taps[0], fine - fine[0])
     steps = np.diff(tables.coarse_ps)
     fine_steps = np.diff(tables.fine_ps)
+    (edge,) = require(found, ["out_edge_code0_ps"], deck.name)
     summary = {
+        "out_edge_code0_ps": float(edge),
         "coarse_step_mean_ps": float(np.mean(steps)),
         "coarse_step_max_ps": float(np.max(steps)),
         "fine_span_ps": float(tables.fine_ps[-1]),

@@ -361,8 +361,15 @@ def test_first_moved_edge_refuses():
     with pytest.raises(MeasureError):
         measure.first_moved_edge(reference, reference + 3.0, 8, 2.0)
     wobbly = reference + 3.0
-    wobbly[4] += 5.0
+    wobbly[6] += 5.0
     with pytest.raises(MeasureError):
         measure.first_moved_edge(reference, wobbly, 8, 2.0)
+    # a start-up edge well before the baseline does not count
+    settling = reference + 3.0
+    settling[1] += 40.0
+    settling[12:] -= 6.0
+    assert measure.first_moved_edge(reference, settling, 8, 2.0) == 12
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, reference + 3.0, 2, 2.0)
     with pytest.raises(MeasureError):
         measure.first_moved_edge(reference[:5], reference[:5], 8, 2.0)
