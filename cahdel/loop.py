@@ -291,14 +291,22 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
 
 
 def path_figures(path, model_loop, offset_ps):
-    """Largest gap between the loop's leaf phase and the model's over the intervals both ran."""
+    """The model's leaf phase on each code interval, and the largest gap to the loop's.
+
+    The gap counts the leading intervals where the loop and the model hold the same code; once
+    they dither differently the two phases are no longer comparable interval by interval.
+    """
     coarse, fine, phases = path
     model_phase = np.array(model_loop.trace.error_ps) + offset_ps
     count = min(phases.size, model_phase.size)
-    if count < 2:
-        raise SimulationError("too few code intervals to compare the path with the model")
-    gap = np.abs(phases[:count] - model_phase[:count])
-    return float(np.max(gap)), model_phase[:count]
+    same = 0
+    while (same < count and model_loop.trace.coarse[same] == coarse[same]
+           and model_loop.trace.fine[same] == fine[same]):
+        same += 1
+    if same < 2:
+        raise SimulationError("the loop and the model part before their second code interval")
+    gap = np.abs(phases[:same] - model_phase[:same])
+    return float(np.max(gap)), same, model_phase[:count]
 
 
 def write_path(folder, path, model_phase):
@@ -425,7 +433,7 @@ def two_run(corner):
     # The model takes the loop's latency from the transistor run.
     latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
     predicted, _, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200, latency)
-    gap, model_phase = path_figures(settle["path"], model_loop, placement["offset_ps"])
+    gap, same, model_phase = path_figures(settle["path"], model_loop, placement["offset_ps"])
     write_path(corner.folder, settle["path"], model_phase)
 
     figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",
@@ -446,6 +454,7 @@ def two_run(corner):
         "dither_pp_ps": settle["dither_pp_ps"],
         "loop_step_max_ps": settle["loop_step_max_ps"],
         "path_gap_max_ps": gap,
+        "path_same_intervals": same,
         "recover_cycles": settle["recover_cycles"],
         "model_recover_cycles": predicted,
         "model_error_pct": abs(predicted - settle["recover_cycles"]) / settle["recover_cycles"] * 100,
