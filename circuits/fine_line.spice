@@ -1,30 +1,81 @@
-.subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 vdd vss
+.subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
+
+* FLOORPLAN
+* Rows 32 um long on a 3.5 um pitch, with the clock generator at the input end and the stage B
+* load and the buffer at the output end:
+*
+*                 fb latch pairs   b7 .. b0   on
+*   clock         ======== pass, passb, open, openb ========
+*   generator     fa latch pairs   a7 .. a0   on
+*   (in, load)    stage A          ======== in along the top ========
+*                 ================ mid ==============================
+*                 stage B          ======== stage_b along the bottom =   MOS load, buffer, out
+*
+* The two latch rows face each other across their clocks. Each fa pair's en and enb drop about
+* 4 um into its section, and each fb pair's run 14 um past the fa row and stage A. Nets are met1,
+* 0.14 um wide with one neighbour 0.28 um away: 3.6 aF/um area, 81 aF/um fringe and 83 aF/um
+* sidewall from the sky130A.tech extraction rules, 0.17 fF/um.
+
+* WIRE LOADS
+cin in vss {cwire*5.9f}  $ 35 um
+cmid mid vss {cwire*6.9f}  $ 41 um, up to the clock generator
+cstage_b stage_b vss {cwire*5.9f}  $ 35 um
+cpass pass vss {cwire*5.7f}  $ 34 um
+cpassb passb vss {cwire*5.7f}  $ 34 um
+copen open vss {cwire*5.7f}  $ 34 um
+copenb openb vss {cwire*5.7f}  $ 34 um
+.param cenable={cwire*2.4f}  $ 14 um
+cfb0_en fb0_en vss {cenable}
+cfb0_enb fb0_enb vss {cenable}
+cfb1_en fb1_en vss {cenable}
+cfb1_enb fb1_enb vss {cenable}
+cfb2_en fb2_en vss {cenable}
+cfb2_enb fb2_enb vss {cenable}
+cfb3_en fb3_en vss {cenable}
+cfb3_enb fb3_enb vss {cenable}
+cfb4_en fb4_en vss {cenable}
+cfb4_enb fb4_enb vss {cenable}
+cfb5_en fb5_en vss {cenable}
+cfb5_enb fb5_enb vss {cenable}
+cfb6_en fb6_en vss {cenable}
+cfb6_enb fb6_enb vss {cenable}
+cfb7_en fb7_en vss {cenable}
+cfb7_enb fb7_enb vss {cenable}
 
 * LATCH CLOCKS
-* One small inverter is all that in drives.
-xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
+* mux flop's clock to q after in rises, so the first rank opens for a moment again. That runt is
+* harmless, since the codes never move within a cycle of load.
+xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
-* The second latches open once in is low and mid is high, when neither stage input moves,
-* and close one gate after in rises. The stage B output may still be falling then, which
-* moves only that falling edge.
-xopenbp1 openb inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xopenbp2 openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xopenbn1 openb inb openm vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xopenbn2 openm mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The second latches open once in is low and mid is high, when neither stage input moves, and
+* close two gates after in rises. The stage B output may still be falling then, which moves only
+* that falling edge. Mid sits at the top of the stack, because it arrives last on a slow edge.
+* Only the inb pullup closes them, so the other two are minimum.
+xopenbp1 openb inb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbp2 openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopenbp3 openb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopenbn1 openb mid openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn2 openm inb openl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn3 openl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* Each clock driver carries 16 latch gates and 34 um of wire, and the open path must settle the
+* enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
+xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* The first latches are transparent while in is high, but only once the second latches
+* The first latches are transparent while in and load are high, but only once the second latches
 * have closed, so a code never runs through both on a rising edge.
-xpassbp1 passm inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpassbp2 passx open passm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpassbn1 passx inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassbn2 passx open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassbp passb passx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassbn passb passx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpassp pass passb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassn pass passb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpassnp1 passn in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassnn1 passn in passm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * CODE LATCHES
 xfa0_first fa0 fa0_x1 fa0_y1 pass passb vdd vss fine_line_latch
@@ -77,49 +128,70 @@ xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch
 xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 
 * STAGE A
-* always-on section: sets the stage's half of the span and keeps rise and fall equal
-* Sections are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a
-* longer channel stores enough charge on the stack node to make the section faster again.
-* A section weaker than that gets a narrower data pfet instead.
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.09 l=0.15 ad=0.6061 as=0.6061 pd=4.76 ps=4.76
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* section 0: 8.2 ps rising and 8.6 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=2 wp=0.84 wpe=0.42 lpe=0.37
-* section 1: 8.0 ps rising and 8.4 ps falling step at tt
-xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=1.69 wp=0.84 wpe=0.42 lpe=0.3
-* section 2: 8.1 ps rising and 8.2 ps falling step at tt
-xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=1.35 wp=0.84 wpe=0.42 lpe=0.23
-* section 3: 8.1 ps rising and 8.2 ps falling step at tt
-xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=1.01 wp=0.84 wpe=0.42 lpe=0.18
-* section 4: 8.2 ps rising and 8.3 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.42 lne=0.76 wp=0.84 wpe=0.49 lpe=0.15
-* section 5: 8.1 ps rising and 8.2 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.42 lne=0.54 wp=0.84 wpe=0.68 lpe=0.15
-* section 6: 8.2 ps rising and 8.2 ps falling step at tt
-xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.42 lne=0.34 wp=0.97 wpe=0.97 lpe=0.15
-* section 7: 8.1 ps rising and 8.2 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=0.43 lne=0.15 wp=1.29 wpe=1.29 lpe=0.15
+* Steps are the fine bench's at tt (schematic), measured at the spine repeater's output. Sections
+* are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a longer channel
+* stores enough charge on the stack node to make the section faster again. A section weaker
+* than that gets a narrower data pfet instead.
+* always-on: pulls down as 4.8 mean sections and up as 5.1 (saturation current at
+* mid-rail, tt, schematic)
+xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
+xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 ad=0.4727 as=0.4727 pd=3.84 ps=3.84
+* section 0: 8.0 ps rising and 8.0 ps falling step at tt
+xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.52 wp=0.84 wpe=0.42 lpe=0.15
+* section 1: 8.0 ps rising and 8.0 ps falling step at tt
+xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.38 wp=0.84 wpe=0.54 lpe=0.15
+* section 2: 8.0 ps rising and 8.0 ps falling step at tt
+xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.24 wp=0.84 wpe=0.73 lpe=0.15
+* section 3: 8.0 ps rising and 8.0 ps falling step at tt
+xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.47 lne=0.15 wp=0.96 wpe=0.96 lpe=0.15
+* section 4: 8.1 ps rising and 8.0 ps falling step at tt
+xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.6 lne=0.15 wp=1.18 wpe=1.18 lpe=0.15
+* section 5: 8.1 ps rising and 8.0 ps falling step at tt
+xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.71 lne=0.15 wp=1.52 wpe=1.52 lpe=0.15
+* section 6: 8.0 ps rising and 8.0 ps falling step at tt
+xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.89 lne=0.15 wp=2.02 wpe=2.02 lpe=0.15
+* section 7: 8.0 ps rising and 8.0 ps falling step at tt
+xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.15 lne=0.15 wp=2.81 wpe=2.81 lpe=0.15
 
 * STAGE B
-* always-on section: sets the stage's half of the span and keeps rise and fall equal
-xbonp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xbonn out mid vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-* section 0: 8.5 ps rising and 8.5 ps falling step at tt
-xbsec0 mid out fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.2 wp=0.42 wpe=0.42 lpe=0.5
-* section 1: 8.2 ps rising and 8.4 ps falling step at tt
-xbsec1 mid out fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=1 wp=0.84 wpe=0.42 lpe=0.49
-* section 2: 8.2 ps rising and 8.3 ps falling step at tt
-xbsec2 mid out fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.72 wp=0.84 wpe=0.42 lpe=0.27
-* section 3: 8.3 ps rising and 8.1 ps falling step at tt
-xbsec3 mid out fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.53 wp=0.84 wpe=0.42 lpe=0.16
-* section 4: 8.2 ps rising and 8.0 ps falling step at tt
-xbsec4 mid out fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.35 wp=0.84 wpe=0.77 lpe=0.15
-* section 5: 8.2 ps rising and 7.6 ps falling step at tt
-xbsec5 mid out fb5_en fb5_enb vdd vss fine_line_section wn=0.42 lne=0.19 wp=1.28 wpe=1.28 lpe=0.15
-* section 6: 8.2 ps rising and 8.1 ps falling step at tt
-xbsec6 mid out fb6_en fb6_enb vdd vss fine_line_section wn=0.58 lne=0.15 wp=2.27 wpe=2.27 lpe=0.15
-* section 7: 7.7 ps rising and 8.0 ps falling step at tt
-xbsec7 mid out fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=4.2 wpe=4.2 lpe=0.15
+* Stage B drives only its fixed load and the output buffer, so its edge, which slows with the
+* code, never reaches the spine.
+* always-on: pulls down as 4.6 mean sections and up as 4.9 (same measure)
+xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 ad=0.4031 as=0.4031 pd=3.36 ps=3.36
+xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+* section 0: 8.1 ps rising and 8.0 ps falling step at tt
+xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1 wp=0.51 wpe=0.42 lpe=0.5
+* section 1: 8.0 ps rising and 8.0 ps falling step at tt
+xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.8 wp=0.84 wpe=0.42 lpe=0.45
+* section 2: 8.0 ps rising and 8.0 ps falling step at tt
+xbsec2 mid stage_b fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.59 wp=0.84 wpe=0.42 lpe=0.33
+* section 3: 8.2 ps rising and 8.0 ps falling step at tt
+xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.4 wp=0.84 wpe=0.42 lpe=0.22
+* section 4: 8.0 ps rising and 7.9 ps falling step at tt
+xbsec4 mid stage_b fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.23 wp=0.84 wpe=0.42 lpe=0.17
+* section 5: 8.0 ps rising and 8.0 ps falling step at tt
+xbsec5 mid stage_b fb5_en fb5_enb vdd vss fine_line_section wn=0.5 lne=0.15 wp=0.84 wpe=0.58 lpe=0.15
+* section 6: 8.1 ps rising and 8.1 ps falling step at tt
+xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.66 lne=0.15 wp=0.88 wpe=0.88 lpe=0.15
+* section 7: 8.1 ps rising and 8.0 ps falling step at tt
+xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.89 lne=0.15 wp=1.2 wpe=1.2 lpe=0.15
+
+* STAGE B LOAD
+* A fixed MOS load keeps stage B's weakest pullup section inside the enable length limit. An
+* nfet and a pfet share it, so stage_b sees about the same load over its whole swing.
+xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT BUFFER
+* Stage B's rising edge is 72 to 212 ps (20 to 80%) over the code at tt in the fine bench
+* (schematic). The strong nfet puts the first inverter's switching point low, so that edge
+* moves its rising delay little. The pfet is sized to keep the line's rising and falling
+* delays within 4 ps of each other at tt.
+xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
+xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends fine_line
 
 * Tristate inverter with the enable devices on the rails. A weak section gets a long enable
@@ -133,6 +205,7 @@ xenn nmid en vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lne} ad={0.29*wn} as={0.2
 
 * Transparent while clk is high. The keeper is a plain inverter behind a long device, weak
 * enough for the gate to overwrite it at ss, so the latch needs one clock phase per gate.
+* The long devices sit on the rails: with their gates on y they would load the enables.
 .subckt fine_line_latch d x y clk clkb vdd vss
 xgaten x clk d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xgatep x clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
