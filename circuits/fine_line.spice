@@ -132,49 +132,49 @@ xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 * are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a longer channel
 * stores enough charge on the stack node to make the section faster again. A section weaker
 * than that gets a narrower data pfet instead.
-* always-on: pulls down as 4.8 mean sections and up as 5.1 (saturation current at
+* always-on: pulls down as 4.8 mean sections and up as 5.0 (saturation current at
 * mid-rail, tt, schematic)
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 ad=0.4727 as=0.4727 pd=3.84 ps=3.84
-* section 0: 8.0 ps rising and 8.0 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.52 wp=0.84 wpe=0.42 lpe=0.15
-* section 1: 8.0 ps rising and 8.0 ps falling step at tt
-xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.38 wp=0.84 wpe=0.54 lpe=0.15
-* section 2: 8.0 ps rising and 8.0 ps falling step at tt
-xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.24 wp=0.84 wpe=0.73 lpe=0.15
-* section 3: 8.0 ps rising and 8.0 ps falling step at tt
-xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.47 lne=0.15 wp=0.96 wpe=0.96 lpe=0.15
-* section 4: 8.1 ps rising and 8.0 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.6 lne=0.15 wp=1.18 wpe=1.18 lpe=0.15
-* section 5: 8.1 ps rising and 8.0 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.71 lne=0.15 wp=1.52 wpe=1.52 lpe=0.15
-* section 6: 8.0 ps rising and 8.0 ps falling step at tt
-xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.89 lne=0.15 wp=2.02 wpe=2.02 lpe=0.15
-* section 7: 8.0 ps rising and 8.0 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.15 lne=0.15 wp=2.81 wpe=2.81 lpe=0.15
+xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56
+xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
+* section 0: 8.6 ps rising and 8.7 ps falling step at tt
+xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.65 wp=0.84 wpe=0.42 lpe=0.17
+* section 1: 8.6 ps rising and 8.5 ps falling step at tt
+xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
+* section 2: 8.6 ps rising and 8.5 ps falling step at tt
+xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
+* section 3: 8.6 ps rising and 8.5 ps falling step at tt
+xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
+* section 4: 8.5 ps rising and 8.4 ps falling step at tt
+xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.53 lne=0.15 wp=1.08 wpe=1.08 lpe=0.15
+* section 5: 8.5 ps rising and 8.5 ps falling step at tt
+xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.38 wpe=1.38 lpe=0.15
+* section 6: 8.5 ps rising and 8.5 ps falling step at tt
+xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
+* section 7: 8.5 ps rising and 8.5 ps falling step at tt
+xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.05 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
 * Stage B drives only its fixed load and the output buffer, so its edge, which slows with the
 * code, never reaches the spine.
-* always-on: pulls down as 4.6 mean sections and up as 4.9 (same measure)
-xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 ad=0.4031 as=0.4031 pd=3.36 ps=3.36
-xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-* section 0: 8.1 ps rising and 8.0 ps falling step at tt
-xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1 wp=0.51 wpe=0.42 lpe=0.5
-* section 1: 8.0 ps rising and 8.0 ps falling step at tt
-xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.8 wp=0.84 wpe=0.42 lpe=0.45
-* section 2: 8.0 ps rising and 8.0 ps falling step at tt
-xbsec2 mid stage_b fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.59 wp=0.84 wpe=0.42 lpe=0.33
-* section 3: 8.2 ps rising and 8.0 ps falling step at tt
-xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.4 wp=0.84 wpe=0.42 lpe=0.22
-* section 4: 8.0 ps rising and 7.9 ps falling step at tt
-xbsec4 mid stage_b fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.23 wp=0.84 wpe=0.42 lpe=0.17
-* section 5: 8.0 ps rising and 8.0 ps falling step at tt
-xbsec5 mid stage_b fb5_en fb5_enb vdd vss fine_line_section wn=0.5 lne=0.15 wp=0.84 wpe=0.58 lpe=0.15
-* section 6: 8.1 ps rising and 8.1 ps falling step at tt
-xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.66 lne=0.15 wp=0.88 wpe=0.88 lpe=0.15
-* section 7: 8.1 ps rising and 8.0 ps falling step at tt
-xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.89 lne=0.15 wp=1.2 wpe=1.2 lpe=0.15
+* always-on: pulls down as 4.5 mean sections and up as 4.9 (same measure)
+xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* section 0: 8.6 ps rising and 8.4 ps falling step at tt
+xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.1 wp=0.42 wpe=0.42 lpe=0.5
+* section 1: 8.5 ps rising and 8.4 ps falling step at tt
+xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.89 wp=0.77 wpe=0.42 lpe=0.5
+* section 2: 8.6 ps rising and 8.5 ps falling step at tt
+xbsec2 mid stage_b fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.66 wp=0.84 wpe=0.42 lpe=0.36
+* section 3: 8.4 ps rising and 8.4 ps falling step at tt
+xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.46 wp=0.84 wpe=0.42 lpe=0.25
+* section 4: 8.6 ps rising and 8.5 ps falling step at tt
+xbsec4 mid stage_b fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.27 wp=0.84 wpe=0.42 lpe=0.18
+* section 5: 8.5 ps rising and 8.5 ps falling step at tt
+xbsec5 mid stage_b fb5_en fb5_enb vdd vss fine_line_section wn=0.47 lne=0.15 wp=0.84 wpe=0.51 lpe=0.15
+* section 6: 8.5 ps rising and 8.4 ps falling step at tt
+xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=0.84 wpe=0.81 lpe=0.15
+* section 7: 8.5 ps rising and 8.4 ps falling step at tt
+xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
 * STAGE B LOAD
 * A fixed MOS load keeps stage B's weakest pullup section inside the enable length limit. An
@@ -183,10 +183,10 @@ xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT BUFFER
-* Stage B's rising edge is 72 to 212 ps (20 to 80%) over the code at tt in the fine bench
+* Stage B's rising edge is 75 to 224 ps (20 to 80%) over the code at tt in the fine bench
 * (schematic). The strong nfet puts the first inverter's switching point low, so that edge
 * moves its rising delay little. The pfet is sized to keep the line's rising and falling
-* delays within 4 ps of each other at tt.
+* delays within 6 ps of each other at tt.
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
