@@ -46,19 +46,25 @@ cfb7_enb fb7_enb vss {cenable}
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
 * mux flop's clock to q after in rises, so the first rank opens for a moment again. That runt is
 * harmless, since the codes never move within a cycle of load.
-xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xloadbp loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xloadbn loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready: in low and load high, with in next to the output because it arrives last
+xreadyp1 readym loadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xreadyp2 ready in readym vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xreadyn1 ready in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreadyn2 ready loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The second latches open once in is low and mid is high, when neither stage input moves, and
 * close two gates after in rises. The stage B output may still be falling then, which moves only
-* that falling edge. Mid sits at the top of the stack, because it arrives last on a slow edge.
-* Only the inb pullup closes them, so the other two are minimum.
-xopenbp1 openb inb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* that falling edge. Only the ready pullup closes them. Mid sits at the bottom of the stack, so the
+* rising openb does not pull on mid's falling edge through the gate overlap, which would slow the
+* edges of every loaded cycle at high codes.
+xopenbp1 openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xopenbp2 openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbp3 openb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbn1 openb mid openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn2 openm inb openl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn3 openl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn1 openb ready openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn2 openm mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
 * Each clock driver carries 16 latch gates and 34 um of wire, and the open path must settle the
 * enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
 xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -134,45 +140,45 @@ xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 * than that gets a narrower data pfet instead.
 * always-on: pulls down as 4.8 mean sections and up as 5.0 (saturation current at
 * mid-rail, tt, schematic)
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56
+xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-* section 0: 8.6 ps rising and 8.7 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.65 wp=0.84 wpe=0.42 lpe=0.17
-* section 1: 8.6 ps rising and 8.5 ps falling step at tt
+* section 0: 8.5 ps rising and 8.6 ps falling step at tt
+xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
+* section 1: 8.5 ps rising and 8.5 ps falling step at tt
 xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
-* section 2: 8.6 ps rising and 8.5 ps falling step at tt
+* section 2: 8.5 ps rising and 8.4 ps falling step at tt
 xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
-* section 3: 8.6 ps rising and 8.5 ps falling step at tt
+* section 3: 8.5 ps rising and 8.4 ps falling step at tt
 xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
-* section 4: 8.5 ps rising and 8.4 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.53 lne=0.15 wp=1.08 wpe=1.08 lpe=0.15
-* section 5: 8.5 ps rising and 8.5 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.38 wpe=1.38 lpe=0.15
+* section 4: 8.6 ps rising and 8.5 ps falling step at tt
+xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
+* section 5: 8.4 ps rising and 8.5 ps falling step at tt
+xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
 * section 6: 8.5 ps rising and 8.5 ps falling step at tt
 xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
 * section 7: 8.5 ps rising and 8.5 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.05 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
+xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
 * Stage B drives only its fixed load and the output buffer, so its edge, which slows with the
 * code, never reaches the spine.
 * always-on: pulls down as 4.5 mean sections and up as 4.9 (same measure)
-xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* section 0: 8.6 ps rising and 8.4 ps falling step at tt
-xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.1 wp=0.42 wpe=0.42 lpe=0.5
+* section 0: 8.5 ps rising and 8.4 ps falling step at tt
+xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.09 wp=0.42 wpe=0.42 lpe=0.5
 * section 1: 8.5 ps rising and 8.4 ps falling step at tt
-xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.89 wp=0.77 wpe=0.42 lpe=0.5
-* section 2: 8.6 ps rising and 8.5 ps falling step at tt
+xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.89 wp=0.84 wpe=0.42 lpe=0.5
+* section 2: 8.5 ps rising and 8.5 ps falling step at tt
 xbsec2 mid stage_b fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.66 wp=0.84 wpe=0.42 lpe=0.36
-* section 3: 8.4 ps rising and 8.4 ps falling step at tt
-xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.46 wp=0.84 wpe=0.42 lpe=0.25
-* section 4: 8.6 ps rising and 8.5 ps falling step at tt
+* section 3: 8.6 ps rising and 8.5 ps falling step at tt
+xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.46 wp=0.84 wpe=0.42 lpe=0.24
+* section 4: 8.5 ps rising and 8.6 ps falling step at tt
 xbsec4 mid stage_b fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.27 wp=0.84 wpe=0.42 lpe=0.18
 * section 5: 8.5 ps rising and 8.5 ps falling step at tt
 xbsec5 mid stage_b fb5_en fb5_enb vdd vss fine_line_section wn=0.47 lne=0.15 wp=0.84 wpe=0.51 lpe=0.15
 * section 6: 8.5 ps rising and 8.4 ps falling step at tt
-xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=0.84 wpe=0.81 lpe=0.15
+xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=0.84 wpe=0.82 lpe=0.15
 * section 7: 8.5 ps rising and 8.4 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
@@ -183,10 +189,10 @@ xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT BUFFER
-* Stage B's rising edge is 75 to 224 ps (20 to 80%) over the code at tt in the fine bench
+* Stage B's rising edge is 75 to 222 ps (20 to 80%) over the code at tt in the fine bench
 * (schematic). The strong nfet puts the first inverter's switching point low, so that edge
 * moves its rising delay little. The pfet is sized to keep the line's rising and falling
-* delays within 6 ps of each other at tt.
+* delays within 5 ps of each other at tt.
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
