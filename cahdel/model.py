@@ -6,7 +6,7 @@ from cahdel.measure import first_reversal, wrap
 
 UPDATE_CYCLES = 8
 EVALUATION_CYCLES = 6  # detector decision is taken this long after an update
-CARRY_CODES = 11       # dll_ctrl's reset value of CARRY_CODES
+CARRY_CODES = 10       # dll_ctrl's reset value of CARRY_CODES
 
 COARSE_CODES = 64
 FINE_CODES = 17

@@ -30,7 +30,7 @@ module dll_ctrl (
 
   // REGISTER MAP
   localparam logic [2:0] ADDR_CARRY_CODES = 3'd4;
-  localparam logic [4:0] CARRY_CODES_RESET = 5'd11;   // one coarse step in fine steps at the leaf, tt
+  localparam logic [4:0] CARRY_CODES_RESET = 5'd10;   // one coarse step in fine steps at the leaf, tt
 
   logic [4:0] carry_codes;
 

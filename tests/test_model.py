@@ -13,6 +13,11 @@ T800 = 1250.0
 BUDGET = {"tt": (55.0, 900.0), "ss": (90.0, 1450.0), "ff": (36.0, 600.0)}
 
 
+# The worked examples below were counted with a carry of 11 fine codes.
+HAND = Options(carry_codes=11)
+HAND_ARMED = Options(carry_codes=11, acceleration=True, loss_run=8)
+
+
 def hand_tables(d0=902.0):
     """50 ps coarse steps and 5 ps fine steps."""
     return model.uniform_tables(50.0, 80.0, d0)
@@ -38,14 +43,14 @@ def test_cold_lock_by_hand():
     # update n sweeps with the sample of code n - 3, so update 25 holds 22 and 26 accepts.
     # Fine then falls from 8 to 0, borrows to (21, 11) at update 35, reaches (21, 9) at
     # -3 ps at 37 and toggles with (21, 10) at +2 ps: reversals at 38 to 41, lock at 41.
-    result, loop = model.cold_lock(hand_tables(), T500)
+    result, loop = model.cold_lock(hand_tables(), T500, options=HAND)
     assert result.cycles == 41 * 8
     assert (result.coarse, result.fine) in ((21, 9), (21, 10))
     assert loop.trace.state[25] == "confirm"
     assert loop.trace.coarse[25] == 22
     assert (loop.trace.coarse[35], loop.trace.fine[35]) == (21, 11)
 
-    skew, dither = model.lock_statistics(hand_tables(), T500, phases=[0.0])
+    skew, dither = model.lock_statistics(hand_tables(), T500, phases=[0.0], options=HAND)
     assert skew == pytest.approx(-0.5)
     assert dither == pytest.approx(5.0)
 
@@ -61,26 +66,26 @@ def test_single_late_sample_is_not_a_transition():
 def test_relock_by_hand():
     # From (21, 9) with 100 ps more spine: two updates of wait, fine 9 to 0, borrow, 11 to 0,
     # borrow, 11 to 9 (update 27), then reversals at 27 to 30.
-    cycles, _ = model.relock(hand_tables(), T500, 21, 9, 100.0)
+    cycles, _ = model.relock(hand_tables(), T500, 21, 9, 100.0, options=HAND)
     assert cycles == 30 * 8
 
     # Armed: four fine steps to (21, 5), coarse to 20 and 19 (-23 ps), the reversal at
     # update 9 disarms, fine 5 up to 9 at -3 ps, reversals at 14 to 16.
-    cycles, _ = model.relock(hand_tables(), T500, 21, 9, 100.0, options=ARCHITECTURE)
+    cycles, _ = model.relock(hand_tables(), T500, 21, 9, 100.0, options=HAND_ARMED)
     assert cycles == 16 * 8
 
 
 def test_recovery_by_hand():
     # Preset (21, 9) toggles to (21, 9) after two updates; the path then follows the relock
     # above to its reversal 25 updates after the step.
-    assert model.recovery_cycles(hand_tables(), T500, 100.0, 21, 9, settle_updates=2) == 200.0
+    assert model.recovery_cycles(hand_tables(), T500, 100.0, 21, 9, settle_updates=2, options=HAND) == 200.0
 
     # A step 7 cycles after the update misses the next decision, which moves up first.
     assert model.recovery_cycles(hand_tables(), T500, 100.0, 21, 9, settle_updates=2,
-                                 step_cycles=7) == 209.0
+                                 step_cycles=7, options=HAND) == 209.0
 
     # A negative step reverses the other way after the same count.
-    cycles = model.recovery_cycles(hand_tables(), T500, -100.0, 21, 9, settle_updates=2)
+    cycles = model.recovery_cycles(hand_tables(), T500, -100.0, 21, 9, settle_updates=2, options=HAND)
     assert 150.0 < cycles < 260.0
 
 
@@ -159,12 +164,12 @@ def test_sweep_steps_whatever_the_decision():
     assert [code[0] for code in codes[2:]] == [1, 2, 3, 4]
 
 
-def test_carry_and_borrow_land_on_5_and_11():
+def test_carry_and_borrow_land_carry_codes_from_the_ends():
     control = Controller()
     control.preset(10, 16)
-    assert feed(control, [True]) == [(11, 5)]
+    assert feed(control, [True]) == [(11, 16 - model.CARRY_CODES)]
     control.preset(10, 0)
-    assert feed(control, [False]) == [(9, 11)]
+    assert feed(control, [False]) == [(9, model.CARRY_CODES)]
     assert not control.range_error
 
     control = Controller(Options(carry_codes=8))
