@@ -17,8 +17,7 @@ HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3
 SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
 PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
-CHECK_CYCLES = 16           # ten cycles in lock, one update, and the return of its code to fbk
-MOVE_THRESHOLD_PS = 3.0        # a fine step is about 8 ps
+CHECK_CYCLES = 24           # two updates in lock and the second one's code back at fbk
 
 # CONTROLLER TIMING
 # Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
@@ -26,8 +25,11 @@ MOVE_THRESHOLD_PS = 3.0        # a fine step is about 8 ps
 CODE_DELAY_PS = {"tt": 800.0, "ss": 1700.0, "ff": 500.0}
 
 # The ripple divider counts down (p3 p2 p1) on refd rising edges and clk_ctl is p3, so from 111
-# (start_state) clk_ctl rises on the eighth refd edge and the capture takes the decision of the sixth.
+# (start_state) clk_ctl rises on refd edges 8 and 16 and the capture takes the decisions of edges
+# 6 and 14. The line and leaf settle over their first cycles (at ss the detector phase still moves
+# 8 ps between edges 6 and 8), so the second update is the one judged.
 FIRST_UPDATE_EDGE = 8
+CHECKED_UPDATE_EDGE = 16
 DECISION_EDGE = 6
 
 CODE_NETS = ([f"c{bit}" for bit in range(6)] + [f"fa{bit}" for bit in range(8)]
@@ -106,7 +108,7 @@ def model_recovery(tables, period_ps, coarse, fine, updates, latency_updates=1):
 
 # TRANSISTOR CHECK RUN
 
-def check_run(corner, coarse, fine):
+def check_run(corner, coarse, fine, step_ps):
     """Ten reference cycles in lock on transistors, one update, and its code's way back to fbk."""
     stop_ns = (SOURCE_START_PS + CHECK_CYCLES * PERIOD_PS) / 1000
     deck = prepare(ROOT / "benches" / "loop.sp", corner, name="check", replace={
@@ -116,51 +118,50 @@ def check_run(corner, coarse, fine):
         "loop.txt": "check.txt"})
     _, cpu = run(deck, allow=COSIM_REVERSAL)
     wave = measure.read_wrdata(corner.folder / "check.txt")
-    found = analyse_check(wave, corner.vdd, (coarse, fine))
+    found = analyse_check(wave, corner.vdd, step_ps)
     found["check_cpu_minutes"] = cpu / 60
     return found
 
 
-def analyse_check(wave, vdd, preset):
+def analyse_check(wave, vdd, step_ps):
     t = wave["time"]
     period = PERIOD_PS * 1e-12
     refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
     fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
     clock = measure.crossings(t, wave["v(clk_ctl)"], vdd / 2, "rise")
-    if clock.size == 0 or refd.size < FIRST_UPDATE_EDGE + DECISION_EDGE:
-        raise SimulationError("the check run shows no controller update")
+    if clock.size < 2 or refd.size < CHECKED_UPDATE_EDGE + DECISION_EDGE:
+        raise SimulationError("the check run shows fewer than two controller updates")
 
     # COUNT
-    # The first clk_ctl rise must follow the eighth refd edge, and every later one eight more.
+    # clk_ctl must rise after refd edges 8 and 16 and no others.
     edges_before = np.searchsorted(refd, clock)
-    count_ok = edges_before[0] == FIRST_UPDATE_EDGE and bool(np.all(np.diff(edges_before) == 8))
+    count_ok = edges_before.tolist()[:2] == [FIRST_UPDATE_EDGE, CHECKED_UPDATE_EDGE] and bool(
+        np.all(np.diff(edges_before) == 8))
 
     # CORRECTION
-    # The decision taken on refd edge 6 must say late when fbk led refd there, and the update
-    # must move the code that way.
-    index = np.searchsorted(fbk, refd[DECISION_EDGE - 1])
-    candidates = fbk[max(index - 1, 0):index + 1]
-    nearest = candidates[np.argmin(np.abs(candidates - refd[DECISION_EDGE - 1]))]
-    detector_ps = (nearest - refd[DECISION_EDGE - 1]) * 1e12
-    late = measure.sample_bits(t, [wave["v(ref_late)"]], [clock[0] - 10e-12], vdd)[0, 0]
-    before = clock[0] - 10e-12
-    after = min(clock[0] + 0.4 * 8 * period, t[-1])
+    # The decision taken two edges before the update must say late when fbk led refd there, and
+    # the update must move the code that way.
+    decided = refd[CHECKED_UPDATE_EDGE - 3]
+    candidates = fbk[np.argsort(np.abs(fbk - decided))[:1]]
+    detector_ps = (candidates[0] - decided) * 1e12
+    late = measure.sample_bits(t, [wave["v(ref_late)"]], [clock[1] - 10e-12], vdd)[0, 0]
+    before = clock[1] - 10e-12
+    after = min(clock[1] + 0.4 * 8 * period, t[-1])
     coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], [before, after], vdd)
     fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
                               [wave[f"v(fb{bit})"] for bit in range(8)], [before, after], vdd)
-    if (coarse[0], fine[0]) != preset:
-        raise SimulationError(f"controller held {coarse[0]}/{fine[0]}, preset was {preset[0]}/{preset[1]}")
-    moved = int(measure.linear_codes(coarse, fine, model.CARRY_CODES)[1]
-                - measure.linear_codes(coarse, fine, model.CARRY_CODES)[0])
+    codes = measure.linear_codes(coarse, fine, model.CARRY_CODES)
+    moved = int(codes[1] - codes[0])
     correction_ok = bool(late == (detector_ps < 0)) and moved == (1 if late else -1)
 
     # LATENCY
-    # refd edges from the one that raised clk_ctl to the first whose fbk partner moved.
-    moved_edge = measure.first_moved_edge(refd, fbk, FIRST_UPDATE_EDGE, MOVE_THRESHOLD_PS * 1e-12)
-    latency_edges = moved_edge + 1 - FIRST_UPDATE_EDGE
+    # refd edges from the one that raised clk_ctl to the first whose fbk partner moved by more
+    # than half a fine step.
+    moved_edge = measure.first_moved_edge(refd, fbk, CHECKED_UPDATE_EDGE, step_ps / 2 * 1e-12)
+    latency_edges = moved_edge + 1 - CHECKED_UPDATE_EDGE
 
     # SKEW AND POWER
-    # In lock from the third cycle to the update, before any new code reaches the leaf. The leaf's
+    # From the third cycle to the first update, before any new code reaches the leaf. The leaf's
     # error less the detector's phase is what the leaf keeps when fbk meets refd.
     reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
     leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
@@ -428,7 +429,7 @@ def two_run(corner):
     # TRANSISTORS, IN LOCK
     step = float(tables.fine_ps[-1] / model.FINE_MAX)
     lock_coarse, lock_fine, lock_error = check_code(phase, placement, PERIOD_PS, step)
-    check = check_run(corner, lock_coarse, lock_fine)
+    check = check_run(corner, lock_coarse, lock_fine, step)
 
     # The model takes the loop's latency from the transistor run.
     latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2

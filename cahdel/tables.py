@@ -12,12 +12,14 @@ def start_state(vdd, coarse, fine, dividers=False):
     and, if asked, the dividers at 111.
 
     The code latches open only in a cycle that loads, so without them the line would run at
-    whatever codes its latches held at the operating point until the first load.
+    whatever codes its latches held at the operating point until the first load. Only each
+    latch's storage node is set: setting both of its inverters' outputs stops the operating
+    point from converging at ff.
     """
     lines = []
     for bit in range(6):
         level = vdd if (coarse >> bit) & 1 else 0.0
-        lines.append(f".ic v(xcore.xmux.c{bit})={level:g} v(xcore.xmux.cn{bit})={vdd - level:g}")
+        lines.append(f".ic v(xcore.xmux.xcl{bit}.x)={level:g}")
     sections_a = (model.FINE_MAX - fine + 1) // 2
     sections_b = (model.FINE_MAX - fine) // 2
     for stage, enabled in (("fa", sections_a), ("fb", sections_b)):
@@ -25,7 +27,6 @@ def start_state(vdd, coarse, fine, dividers=False):
             level = vdd if bit < enabled else 0.0
             lines.append(f".ic v(xcore.xfine.{stage}{bit}_en)={level:g} "
                          f"v(xcore.xfine.{stage}{bit}_y1)={vdd - level:g}")
-    lines.append(".ic v(xcore.line_load)=0")
     # A divider whose clock is high at the start holds qb through x2, which needs x1 low.
     if dividers:
         for name, clock_high in zip(DIVIDERS, (False, True, True)):
