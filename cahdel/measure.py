@@ -621,11 +621,12 @@ def code_steps(coarse, fine, phases):
 
 
 def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline=3):
-    """Index of the first reference edge from `quiet` on whose paired feedback edge has moved.
+    """Index of the first reference edge from `quiet` on whose paired feedback edge jumped.
 
-    Each reference edge is paired with the nearest feedback edge. The offsets of the `baseline`
-    edges just before `quiet` set the reference, and the first later edge whose offset differs
-    from it by more than `threshold` is returned.
+    Each reference edge is paired with the nearest feedback edge. A code change moves the
+    offset between the two by a whole step from one edge to the next, while the line's own
+    settling moves it slowly, so the first edge-to-edge change above `threshold` is the move.
+    The `baseline` edges before `quiet` must all be paired and change by less than `threshold`.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
@@ -637,13 +638,14 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline
     nearest = np.where(np.abs(reference_edges - below) <= np.abs(above - reference_edges), below, above)
     offsets = nearest - reference_edges
     paired = np.abs(offsets) < spacing / 2
-    steady = offsets[quiet - baseline:quiet]
     if not np.all(paired[quiet - baseline:quiet]):
         raise MeasureError("no feedback edge beside the reference edges before the move")
-    if np.ptp(steady) > threshold:
-        raise MeasureError(f"feedback offset not steady before the move ({np.ptp(steady):.3g})")
-    reference = float(np.mean(steady))
+    steady = np.abs(np.diff(offsets[quiet - baseline:quiet]))
+    if np.any(steady > threshold):
+        raise MeasureError(f"feedback offset not steady before the move ({np.max(steady):.3g})")
     for k in range(quiet, reference_edges.size):
-        if paired[k] and abs(offsets[k] - reference) > threshold:
+        if not paired[k]:
+            raise MeasureError(f"no feedback edge beside reference edge {k}")
+        if abs(offsets[k] - offsets[k - 1]) > threshold:
             return k
     raise MeasureError("feedback never moved")

@@ -364,9 +364,10 @@ def test_first_moved_edge_refuses():
     wobbly[6] += 5.0
     with pytest.raises(MeasureError):
         measure.first_moved_edge(reference, wobbly, 8, 2.0)
-    # a start-up edge well before the baseline does not count
+    # a start-up edge well before the baseline and a slow drift do not count
     settling = reference + 3.0
     settling[1] += 40.0
+    settling += 0.8 * np.arange(16)
     settling[12:] -= 6.0
     assert measure.first_moved_edge(reference, settling, 8, 2.0) == 12
     with pytest.raises(MeasureError):
