@@ -71,7 +71,7 @@ vqfb6 qfb6 0 {floor((16-fine)/2) > 6 ? vdd : 0}
 vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
 
 .options method=trap klu reltol=2e-3
-.tran 10p 12n 0 25p
+.tran 10p 9n 0 25p
 
 .control
 run
