@@ -17,8 +17,8 @@ HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3
 SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
 PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
-CHECK_CYCLES = 24           # two updates in lock and the second one's code back at fbk
-MOVE_FRACTION = 0.7         # of a fine step: a jump between neighbouring fbk edges that counts as a move
+CHECK_CYCLES = 25           # two updates in lock and the second one's code back at fbk
+MOVE_FRACTION = 0.5         # of a fine step: a jump of fbk against refd that counts as a move
 
 # CONTROLLER TIMING
 # Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
@@ -157,7 +157,8 @@ def analyse_check(wave, vdd, step_ps):
 
     # LATENCY
     # refd edges from the one that raised clk_ctl to the first whose fbk partner moved by more
-    # than MOVE_FRACTION of a fine step. At ff one fbk edge can sit 3 ps off its neighbours.
+    # than MOVE_FRACTION of a fine step. At ff one fbk edge can sit 6 ps off its neighbours, and at
+    # ss the offset drifts 2 to 4 ps an edge for a few edges after each code change.
     moved_edge = measure.first_moved_edge(refd, fbk, CHECKED_UPDATE_EDGE, MOVE_FRACTION * step_ps * 1e-12)
     latency_edges = moved_edge + 1 - CHECKED_UPDATE_EDGE
 

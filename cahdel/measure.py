@@ -624,13 +624,16 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline
     """Index of the first reference edge from `quiet` on whose paired feedback edge jumped.
 
     Each reference edge is paired with the nearest feedback edge. A code change moves the
-    offset between the two by a whole step from one edge to the next, while the line's own
-    settling moves it slowly, so the first edge-to-edge change above `threshold` is the move.
-    The `baseline` edges before `quiet` must all be paired and change by less than `threshold`.
+    offset between the two by a whole step from one edge to the next and keeps it there, while
+    the line's own settling moves it slowly and a single edge can sit off its neighbours. So the
+    move is the first edge whose offset differs from the edge before by more than `threshold`,
+    and whose mean with the two edges after differs by as much from the mean of the two edges
+    before the one before it, so that an edge coming back from a lone excursion does not count. The
+    `baseline` edges before `quiet` must all be paired and change by under twice `threshold`.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
-    if quiet < baseline or reference_edges.size < quiet + 2 or feedback_edges.size < 2:
+    if quiet < max(baseline, 3) or reference_edges.size < quiet + 3 or feedback_edges.size < 2:
         raise MeasureError("too few edges to find a move")
     spacing = float(np.median(np.diff(reference_edges)))
     index = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
@@ -641,11 +644,13 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline
     if not np.all(paired[quiet - baseline:quiet]):
         raise MeasureError("no feedback edge beside the reference edges before the move")
     steady = np.abs(np.diff(offsets[quiet - baseline:quiet]))
-    if np.any(steady > threshold):
+    if np.any(steady > 2 * threshold):
         raise MeasureError(f"feedback offset not steady before the move ({np.max(steady):.3g})")
-    for k in range(quiet, reference_edges.size):
-        if not paired[k]:
+    for k in range(quiet, reference_edges.size - 2):
+        if not np.all(paired[k:k + 3]):
             raise MeasureError(f"no feedback edge beside reference edge {k}")
-        if abs(offsets[k] - offsets[k - 1]) > threshold:
+        jump = abs(offsets[k] - offsets[k - 1])
+        held = abs(np.mean(offsets[k:k + 3]) - np.mean(offsets[k - 3:k - 1]))
+        if jump > threshold and held > threshold:
             return k
     raise MeasureError("feedback never moved")

@@ -364,6 +364,13 @@ def test_first_moved_edge_refuses():
     wobbly[6] += 5.0
     with pytest.raises(MeasureError):
         measure.first_moved_edge(reference, wobbly, 8, 2.0)
+    # one edge off its neighbours is not a move
+    lone = reference + 3.0
+    lone[10] -= 5.0
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, lone, 8, 2.0)
+    lone[13:] += 6.0
+    assert measure.first_moved_edge(reference, lone, 8, 2.0) == 13
     # a start-up edge well before the baseline and a slow drift do not count
     settling = reference + 3.0
     settling[1] += 40.0
