@@ -63,4 +63,8 @@ xcell60 tap59 tap60 vdd vss coarse_cell
 xcell61 tap60 tap61 vdd vss coarse_cell
 xcell62 tap61 tap62 vdd vss coarse_cell
 xcell63 tap62 tap63 vdd vss coarse_cell
+
+* END LOAD
+* A spare cell gives tap 63 the next-cell input that every other tap drives.
+xcell_end tap63 line_end vdd vss coarse_cell
 .ends coarse_line

@@ -32,6 +32,13 @@ xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_nand2
 
+.subckt tap_mux_nor2 a b y vdd vss
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tap_mux_nor2
+
 .subckt tap_mux_nand3 a b c y vdd vss
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,6 +57,15 @@ xmn2 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xhold q x enb en vdd vss tap_mux_tgate
 .ends tap_mux_latch
 
+* Latch with an asynchronous clear. While closed it holds x through q, so a clear also empties x.
+.subckt tap_mux_clear_latch d q clr en enb vdd vss
+xin d x en enb vdd vss tap_mux_tgate
+xmp1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor xb clr q vdd vss tap_mux_nor2
+xhold q x enb en vdd vss tap_mux_tgate
+.ends tap_mux_clear_latch
+
 .subckt tap_mux_delay in out vdd vss
 * copy of coarse_cell, so the select window scales with the line step
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -60,7 +76,30 @@ xmp3 dummy mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn3 dummy mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_delay
 
-.subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 out vdd vss
+.subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 load out load_out vdd vss
+
+* FLOORPLAN
+* The coarse line folds into eight rows of eight slices, alternate rows running in opposite
+* directions, so a row is one mux group in the reflected order below. A slice is one coarse cell,
+* its tap inverter and its first-level pass gate in one 2.72 um row, 4.6 um wide; the rows abut.
+*
+*          x = 0                              37 um   42 um
+*   row 7  | cell 63 ... cell 56  <- |  group 7 inverter, second-level gate |
+*    ...   |                         |   ...                                | merge runs down
+*   row 1  | cell 15 ... cell 8   <- |  group 1 inverter, second-level gate | this column
+*   row 0  | cell 0  ... cell 7   -> |  group 0 inverter, second-level gate |
+*          +-------------------------+--------------------------------------+
+*          | position decode and select latches, one under each slice column | group decode and latches,
+*          | (the pos lines run straight up the columns)                     | code latches, window, idle,
+*          |                                                                  | load sampler, output buffer
+*
+* Routed nets are met1 or met2 at 0.14 um with a neighbour 0.28 um away on each side: 3.6 aF/um of
+* area, 2 x 40.6 aF/um of fringe and 2 x 44/(0.28 + 0.25) aF/um of sidewall (met1 rows of the PDK's
+* Magic extraction rules, sky130A.tech; met2 gives the same within 1 %), 0.25 fF/um in all. A group
+* node runs alone along the middle of its row, 1 um from the rails on either side, and has 3.6 +
+* 81 + 2 x 44/(1 + 0.25) = 155 aF/um.
+.param cmetal={cwire*0.25e-15}
+.param cspaced={cwire*0.155e-15}
 
 * TAP INPUT INVERTERS
 xin0 tap0 tapb0 vdd vss tap_mux_inv
@@ -196,16 +235,19 @@ xtg7_6 tapb57 group7 pos6 posb6 vdd vss tap_mux_pass
 xtg7_7 tapb56 group7 pos7 posb7 vdd vss tap_mux_pass
 
 * GROUP INVERTERS
-* Each group node is restored before the second level, and the minimum tap inverter then drives
-* only eight pass gates and one small gate. At 0.84/1.26, group to merge takes 80 to 100 ps at tt.
-xgi0 group0 groupb0 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi1 group1 groupb1 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi2 group2 groupb2 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi3 group3 groupb3 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi4 group4 groupb4 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi5 group5 groupb5 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi6 group6 groupb6 vdd vss tap_mux_fast wn=0.84 wp=1.26
-xgi7 group7 groupb7 vdd vss tap_mux_fast wn=0.84 wp=1.26
+* Each group node is restored before the second level, so the minimum tap inverter drives only
+* its row's wire, eight pass gates and one small gate. The group node rises slowly through the tap
+* inverter's weak pull-up, so a strong nfet and a weak pfet put the threshold low and delay the
+* rising groupb edge: at 1.26/0.84 the high time at out is within 25 ps of half a period at
+* 800 MHz and code 0 at every corner.
+xgi0 group0 groupb0 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi1 group1 groupb1 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi2 group2 groupb2 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi3 group3 groupb3 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi4 group4 groupb4 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi5 group5 groupb5 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi6 group6 groupb6 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgi7 group7 groupb7 vdd vss tap_mux_fast wn=1.26 wp=0.84
 
 * SECOND LEVEL
 xtg0 groupb0 merge grp0 grpb0 vdd vss tap_mux_pass
@@ -219,42 +261,75 @@ xtg7 groupb7 merge grp7 grpb7 vdd vss tap_mux_pass
 
 * OUTPUT BUFFER
 * High threshold, to advance the falling path that the weak pull-up of the tap inverters holds back.
-* At 0.55/1.5 the high time at out is within 10 ps of the taps' at tt and 22 ps at ss.
 xob1 merge out1 vdd vss tap_mux_fast wn=0.55 wp=1.5
-* drives the fine line input (about 15 um of gate), the window chain and outb
+* drives the fine line input, the window chain, the load sampler and the code enable
 xob2 out1 out vdd vss tap_mux_fast wn=2.1 wp=3.36
 xoutb out outb vdd vss tap_mux_fast wn=0.42 wp=0.84
 
 * SELECT WINDOW
 * Open from two cells after out falls until out rises. The code latches stay closed through the low
-* phase, so the selects move once, at the opening, when the old and the new tap are both low. A
-* window closed two cells after it opened was a runt of about 100 ps at tt that never opened the
-* select latches once the clock was running.
+* phase, so the selects move once, at the opening, when the old and the new tap are both low.
 xdel1 out late1 vdd vss tap_mux_delay
 xdel2 late1 late2 vdd vss tap_mux_delay
 xlate2b late2 late2b vdd vss tap_mux_buf
 xwin late2b outb windowb vdd vss tap_mux_nand2
+xwindow windowb window vdd vss tap_mux_buf
 
 * IDLE DETECT
-* Each window recharges idle_n, which bleeds away in a few periods without a clock. With no clock
-* every latch turns transparent, so the selects always settle to one tap at power-up and after a gated input.
-xmpidle idle_n windowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* four 4 um devices in series: a discharge of several ns at ff (a single 20 um device upsets the ss operating point)
-xmnbleed1 idle_n vdd bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnbleed2 bleed1 vdd bleed2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnbleed3 bleed2 vdd bleed3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnbleed4 bleed3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate cap of about 17 fF holds idle_n over the 2 ns period at 500 MHz
-xmcidle vss idle_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two rising edges of tap 0 with no window between them mean that out has stopped, and then every
+* latch turns transparent, so a tap is selected from any state at power-up. In normal running the
+* gap between windows is half a period plus two cells, which never holds two edges a period
+* apart, at any frequency or tap. tap 0 drives the counter through its own tap inverter, so the
+* coarse cells keep equal loads; the extra gate on tapb0 only slows code 0 through the mux.
+xidleclk tapb0 idleclk vdd vss tap_mux_inv
+xidleclkb idleclk idleclkb vdd vss tap_mux_inv
+xidle1 vdd idle1 window idleclkb idleclk vdd vss tap_mux_clear_latch
+xidle2 idle1 idle2 window idleclk idleclkb vdd vss tap_mux_clear_latch
+xidle3 idle2 idle3 window idleclkb idleclk vdd vss tap_mux_clear_latch
+xidle4 idle3 idle window idleclk idleclkb vdd vss tap_mux_clear_latch
+xidlen idle idle_n vdd vss tap_mux_buf
+
+* SELECT ENABLE
 xwen windowb idle_n win vdd vss tap_mux_nand2
-xwb1 win winb vdd vss tap_mux_buf wn=0.84 wp=1.68
-xwb2 winb wen vdd vss tap_mux_buf wn=0.84 wp=1.68
-xcen outb idle_n cen vdd vss tap_mux_nand2
-xcb1 cen cenb vdd vss tap_mux_buf
-xcb2 cenb cenl vdd vss tap_mux_buf
+* winb and wen each carry 16 latches and 47 um of wire, about 30 fF
+xwb1 win winb vdd vss tap_mux_buf wn=1.26 wp=2.52
+xwb2 winb wen vdd vss tap_mux_buf wn=1.26 wp=2.52
+
+* LOAD SAMPLER
+* Rising-edge flop on out. Its one output opens the code latches here and the fine line's latches,
+* so coarse and fine always take their codes in the same out cycle. A metastable sample only moves
+* the load to the next cycle, because the codes are steady for cycles on either side of load.
+xsclkb out sclkb vdd vss tap_mux_inv
+xsm1 load sm1 sclkb out vdd vss tap_mux_tgate
+xsmp2 sm2 sm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsmn2 sm2 sm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keepers at twice the minimum length, so the pass gates overwrite them easily
+xsmp3 sm3 sm2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsmn3 sm3 sm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsm4 sm3 sm1 out sclkb vdd vss tap_mux_tgate
+xss1 sm2 ss1 out sclkb vdd vss tap_mux_tgate
+xssp2 ss2 ss1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xssn2 ss2 ss1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xssp3 ss3 ss2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xssn3 ss3 ss2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xss4 ss3 ss1 sclkb out vdd vss tap_mux_tgate
+* 1.68/3.36 drives the fine line's 32 latch gates and the wire to them (about 45 fF) with an edge
+* under 100 ps at ss
+xlo1 ss2 load_outb vdd vss tap_mux_buf wn=0.42 wp=0.84
+xlo2 load_outb load_out vdd vss tap_mux_buf wn=1.68 wp=3.36
+
+* CODE ENABLE
+* Open while out is high in a loaded cycle and the select latches are closed, or while idle, so a
+* new code never runs through both sets of latches. In the cycle after the last loaded one, out
+* rises before load_out falls, which opens the latches for one clock-to-output time. The codes have
+* been steady for several cycles by then, so that runt changes nothing.
+xload_high out load_out winb loadedb vdd vss tap_mux_nand3
+xcen loadedb idle_n cen vdd vss tap_mux_nand2
+* The code latches must close well before the select window opens, two cells after out falls.
+xcb1 cen cenb vdd vss tap_mux_buf wn=0.84 wp=1.68
+xcb2 cenb cenl vdd vss tap_mux_buf wn=0.84 wp=1.68
 
 * CODE LATCHES
-* transparent while out is high, closed on its falling edge
 xcl0 sel0 c0 cn0 cenl cenb vdd vss tap_mux_latch
 xcl1 sel1 c1 cn1 cenl cenb vdd vss tap_mux_latch
 xcl2 sel2 c2 cn2 cenl cenb vdd vss tap_mux_latch
@@ -313,4 +388,81 @@ xlg4 grpd4 grpb4 grp4 wen winb vdd vss tap_mux_latch
 xlg5 grpd5 grpb5 grp5 wen winb vdd vss tap_mux_latch
 xlg6 grpd6 grpb6 grp6 wen winb vdd vss tap_mux_latch
 xlg7 grpd7 grpb7 grp7 wen winb vdd vss tap_mux_latch
+
+* WIRES
+* group: along its row of eight slices to the group inverter, 38 um
+cgroup0 group0 vss {38*cspaced}
+cgroup1 group1 vss {38*cspaced}
+cgroup2 group2 vss {38*cspaced}
+cgroup3 group3 vss {38*cspaced}
+cgroup4 group4 vss {38*cspaced}
+cgroup5 group5 vss {38*cspaced}
+cgroup6 group6 vss {38*cspaced}
+cgroup7 group7 vss {38*cspaced}
+* merge: down the column of second-level gates and on to the output buffer, 27 um
+cmerge merge vss {27*cmetal}
+* position selects: up a slice column through the eight rows from the latch below, 27 um
+cpos0 pos0 vss {27*cmetal}
+cposb0 posb0 vss {27*cmetal}
+cpos1 pos1 vss {27*cmetal}
+cposb1 posb1 vss {27*cmetal}
+cpos2 pos2 vss {27*cmetal}
+cposb2 posb2 vss {27*cmetal}
+cpos3 pos3 vss {27*cmetal}
+cposb3 posb3 vss {27*cmetal}
+cpos4 pos4 vss {27*cmetal}
+cposb4 posb4 vss {27*cmetal}
+cpos5 pos5 vss {27*cmetal}
+cposb5 posb5 vss {27*cmetal}
+cpos6 pos6 vss {27*cmetal}
+cposb6 posb6 vss {27*cmetal}
+cpos7 pos7 vss {27*cmetal}
+cposb7 posb7 vss {27*cmetal}
+* group selects: up the right-hand column to their own row, 5 um plus 2.72 um a row
+cgrp0 grp0 vss {6.4*cmetal}
+cgrpb0 grpb0 vss {6.4*cmetal}
+cgrp1 grp1 vss {9.1*cmetal}
+cgrpb1 grpb1 vss {9.1*cmetal}
+cgrp2 grp2 vss {11.8*cmetal}
+cgrpb2 grpb2 vss {11.8*cmetal}
+cgrp3 grp3 vss {14.5*cmetal}
+cgrpb3 grpb3 vss {14.5*cmetal}
+cgrp4 grp4 vss {17.2*cmetal}
+cgrpb4 grpb4 vss {17.2*cmetal}
+cgrp5 grp5 vss {20.0*cmetal}
+cgrpb5 grpb5 vss {20.0*cmetal}
+cgrp6 grp6 vss {22.7*cmetal}
+cgrpb6 grpb6 vss {22.7*cmetal}
+cgrp7 grp7 vss {25.4*cmetal}
+cgrpb7 grpb7 vss {25.4*cmetal}
+* code inputs: from the block edge to the code latches, 10 um
+csel0 sel0 vss {10*cmetal}
+csel1 sel1 vss {10*cmetal}
+csel2 sel2 vss {10*cmetal}
+csel3 sel3 vss {10*cmetal}
+csel4 sel4 vss {10*cmetal}
+csel5 sel5 vss {10*cmetal}
+* c3 reaches the position code gates and the group decode, 15 um; c4 and c5 the group decode only, 10 um
+cc3 c3 vss {15*cmetal}
+ccn3 cn3 vss {15*cmetal}
+cc4 c4 vss {10*cmetal}
+ccn4 cn4 vss {10*cmetal}
+cc5 c5 vss {10*cmetal}
+ccn5 cn5 vss {10*cmetal}
+* position code: across the eight position decoders under the slice columns, 37 um
+cj0 j0 vss {37*cmetal}
+cjn0 jn0 vss {37*cmetal}
+cj1 j1 vss {37*cmetal}
+cjn1 jn1 vss {37*cmetal}
+cj2 j2 vss {37*cmetal}
+cjn2 jn2 vss {37*cmetal}
+* select enable: to the eight position latches across the block and the eight group latches, 47 um
+cwen wen vss {47*cmetal}
+cwinb winb vss {47*cmetal}
+* code enable: to the six code latches, 12 um
+ccenl cenl vss {12*cmetal}
+ccenb cenb vss {12*cmetal}
+* out and load_out: on to the fine line beside the block, 20 um each
+cout out vss {20*cmetal}
+cload_out load_out vss {20*cmetal}
 .ends tap_mux
