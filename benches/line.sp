@@ -46,9 +46,10 @@ vload loadsrc 0 {vdd}
 rload loadsrc load 1k
 
 * KLU, reltol 2e-3 and a 10 ps step move every figure by under 1 % against a 6 ps step with the
-* default tolerances (tt), at about half the run time.
+* default tolerances (tt), at about half the run time. The run ends 9.6 ns after the fourth edge,
+* past the longest delay at ss (code 63 with the tap wires, about 8.5 ns).
 .options method=trap klu reltol=2e-3
-.tran 1p 13n 0 10p
+.tran 1p 15n 0 10p
 
 .control
 
@@ -120,6 +121,12 @@ meas tran v_line avg v(vdd_line) from=6n to=12.25n
 
 * FIGURES
 * Vectors stay with the plot of their own run, so the delays travel as variables.
+* A code 63 edge that missed the end of the run would leave an earlier edge as the last one.
+let span_error = abs($delay63 - $delay00 - 63*$step_mean)
+if span_error > $step_max
+  echo "error: the code 63 delay does not match the tap steps"
+  quit 1
+end
 let coarse_step_max_ps = $step_max*1e12
 let coarse_step_mean_ps = $step_mean*1e12
 let coarse_span_ps = ($delay63 - $delay00)*1e12
