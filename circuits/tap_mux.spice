@@ -25,11 +25,11 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tap_mux_buf
 
-.subckt tap_mux_nand2 a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt tap_mux_nand2 a b y vdd vss wn=0.42 wp=0.42
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tap_mux_nand2
 
 .subckt tap_mux_nor2 a b y vdd vss
@@ -49,12 +49,18 @@ xmnc nb c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 .ends tap_mux_nand3
 
 .subckt tap_mux_latch d q qn en enb vdd vss
+* The hold loop stays inside the cell, so a slow select or code net cannot turn the latch back as
+* it closes. The outputs drive the select lines and code nets, 10 to 20 fF each.
 xin d x en enb vdd vss tap_mux_tgate
-xmp1 qn x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn1 qn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn2 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold q x enb en vdd vss tap_mux_tgate
+xmpx xn x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnx xn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpf xf xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnf xf xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold xf x enb en vdd vss tap_mux_tgate
+xmpn qn x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnn qn x vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmpq q xn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnq q xn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 .ends tap_mux_latch
 
 * Latch with an asynchronous clear. While closed it holds x through q, so a clear also empties x.
@@ -264,15 +270,17 @@ xtg7 groupb7 merge grp7 grpb7 vdd vss tap_mux_pass
 xob1 merge out1 vdd vss tap_mux_fast wn=0.55 wp=1.5
 * drives the fine line input, the window chain, the load sampler and the code enable
 xob2 out1 out vdd vss tap_mux_fast wn=2.1 wp=3.36
-xoutb out outb vdd vss tap_mux_fast wn=0.42 wp=0.84
+xoutb out outb vdd vss tap_mux_fast wn=0.84 wp=1.68
 
 * SELECT WINDOW
 * Open from two cells after out falls until out rises. The code latches stay closed through the low
 * phase, so the selects move once, at the opening, when the old and the new tap are both low.
 xdel1 out late1 vdd vss tap_mux_delay
 xdel2 late1 late2 vdd vss tap_mux_delay
-xlate2b late2 late2b vdd vss tap_mux_buf
-xwin late2b outb windowb vdd vss tap_mux_nand2
+* The chain from out to the select latch enables is sized to stay short against half a period at
+* ss, since the code latches wait for the select latches to close.
+xlate2b late2 late2b vdd vss tap_mux_buf wn=0.84 wp=1.68
+xwin late2b outb windowb vdd vss tap_mux_nand2 wn=1.26 wp=0.84
 xwindow windowb window vdd vss tap_mux_buf
 
 * IDLE DETECT
@@ -290,10 +298,10 @@ xidle4 idle3 idle window idleclk idleclkb vdd vss tap_mux_clear_latch
 xidlen idle idle_n vdd vss tap_mux_buf
 
 * SELECT ENABLE
-xwen windowb idle_n win vdd vss tap_mux_nand2
+xwen windowb idle_n win vdd vss tap_mux_nand2 wn=1.68 wp=1.26
 * winb and wen each carry 16 latches and 47 um of wire, about 30 fF
-xwb1 win winb vdd vss tap_mux_buf wn=1.26 wp=2.52
-xwb2 winb wen vdd vss tap_mux_buf wn=1.26 wp=2.52
+xwb1 win winb vdd vss tap_mux_buf wn=1.68 wp=3.36
+xwb2 winb wen vdd vss tap_mux_buf wn=1.68 wp=3.36
 
 * LOAD SAMPLER
 * Rising-edge flop on out. Its one output opens the code latches here and the fine line's latches,
