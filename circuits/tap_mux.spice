@@ -274,7 +274,10 @@ xoutb out outb vdd vss tap_mux_fast wn=0.84 wp=1.68
 
 * SELECT WINDOW
 * Open from two cells after out falls until out rises. The code latches stay closed through the low
-* phase, so the selects move once, at the opening, when the old and the new tap are both low.
+* phase, so the selects move once, at the opening. The opening comes the mux path, two cells and
+* the enable chain after the old tap falls. At tt and ff that keeps the old and the new tap both
+* low; at ss the mux path alone is about half a period at 800 MHz, and the opening can meet a
+* neighbouring tap's edge.
 xdel1 out late1 vdd vss tap_mux_delay
 xdel2 late1 late2 vdd vss tap_mux_delay
 * The chain from out to the select latch enables is sized to stay short against half a period at
