@@ -39,7 +39,8 @@ signoff: deps rtl
 	$(SIGNOFF) run $(CONFIG)
 
 tapmux:
-	for corner in tt ss ff; do $(SIGNOFF) sim $(CONFIG) tapmux --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) tapmux --corner tt,ss,ff
+	$(SIGNOFF) sim $(CONFIG) tapmux500 --corner tt,ss,ff
 
 clean:
 	rm -rf $(BUILD)

@@ -6,13 +6,46 @@ The fine line sets its delay the way a section-switched ring DCO sets its drive:
 
 ```
 ref_in ─►[rx]─┬─►[coarse_line 64]─►[tap_mux]─►[fine_line 2×(1+8)]─►[repeater]─[wire_1mm]─►[leaf_driver]─► leaf (64 flops)
-              │                                                                                    │ far-leaf tap
+              │                        ▲ load        ▲ load_out                                    │ far-leaf tap
               └─►[dummy: repeater + wire_1mm]─►[rx]─► refd ─►[bbpd]◄── fbk ◄─[rx]◄─[rx]◄─[return: repeater + wire_1mm]◄┘
-                                                   │      │ decision, re-registered once per update (capture)
+                                                   │      │ decision
                                                    └─►[div2]─►[div2]─►[div2]─► clk_ctl ─►[dll_ctrl]─► coarse[5:0], fine_a[7:0], fine_b[7:0]
+                                                      [capture]─► ref_late, load
 ```
 
-This first closed loop has one spine segment, its return path and dummy, and one leaf. The full four-segment spine with two leaves comes later.
+This loop has one spine segment, its return path and dummy, and one leaf. The full four-segment spine with two leaves comes later.
+
+### Code loading
+
+dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the detector's decision (`ref_late`) on refd's falling edge in the seventh cycle, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. With no clock, an idle detector turns the mux's latches transparent, so a tap is selected from any latch state at power-up.
+
+### Controller
+
+dll_ctrl resets to coarse 0 and fine 8 of 16 and waits two updates for the loop to fill. It then sweeps the coarse code up by one every update. The first early decision after two late ones holds the code for one update, and a second early decision at the same code accepts it. Tracking then moves the fine code by one per update, alternating sections between the two stages. A carry at fine 16 moves coarse up by one and fine down by `CARRY_CODES`, and a borrow mirrors it. Lock is asserted after four reversals within 16 updates.
+
+The rules below belong to the controller and are not built yet (see `signoff/pending`):
+
+- the sweep passes over transitions below MIN_COARSE, a register written with the frequency (default 0), set only as high as drift at that frequency requires;
+- the coarse code moves by at most one step per update in every mode, and restart and manual writes walk to their target;
+- entering standby clears `lock` without setting `lost`, and four new reversals after exit assert it again;
+- reset and standby hold the line input low through a gate that opens on a low phase of the received reference after the mux has loaded its code;
+- loss of lock, acceleration on standby exit and on loss of lock, `range_error`, and the registers other than CARRY_CODES.
+
+### Registers
+
+Registers are 8 bits wide, written synchronously to clk_ctl.
+
+| Address | Name | Reset | Built | Function |
+|---|---|---|---|---|
+| 0 | CTRL | | no | enable, restart, standby, manual codes |
+| 1 | STATUS | | no | state, lock, lost, range_error |
+| 2 | COARSE | | no | coarse code |
+| 3 | FINE | | no | fine code |
+| 4 | CARRY_CODES | 10 | yes | fine codes moved at a carry or borrow, 1 to 16; other values are ignored |
+| 5 | RUN_LENGTH | | no | agreeing decisions before an accelerated coarse step |
+| 6 | MIN_COARSE | | no | lowest coarse code at which the sweep accepts a transition |
+
+CARRY_CODES resets to one coarse step in fine steps at the spine repeater's output at tt (84 ps against 8.5 ps), so a carry leaves the leaf within about one fine step of where it was.
 
 ## Results
 
