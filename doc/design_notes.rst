@@ -1,32 +1,136 @@
 Design notes
 ============
 
-Each note is a failure met while building the first closed loop, with its cause and fix. Figures
-name the run that made them and are schematic figures at tt unless stated.
+Each note is a failure met while building the loop, with its cause and fix. Figures name the run
+that made them and are schematic figures at tt unless stated.
 
-Loop deck run time
-------------------
+Loop bench in two runs
+----------------------
 
-The first loop deck spent 180 s expanding its netlist and 44 s on 2 ns of transient (12 ns took
-5.9 minutes). We found two causes.
+The first loop deck, with the whole line on transistors, took 16.8, 10.5 and 29.8 minutes of CPU
+at tt, ss and ff on one machine and 35.1, 23.5 and over 53 on another of the same kind. With 128
+line nodes an edge is always in flight, so the time step stays near 4 ps however long the run.
+CI now judges the loop in the specification's two-run form, and the whole transistor loop is the
+``loop_full`` bench (``make loop``, ``make loop-corners``).
 
-- ngspice's subcircuit expansion grows with the square of the instance count: 16 kit flops expand
-  in 2.4 s and 64 in 43 s (without signoff's start-up file). The 64 flops of the leaf hold 1,536
-  of the deck's MOSFETs. We keep them, since the specification loads the leaf with kit flop clock
-  pins. With signoff's start-up file the whole loop expands in about 12 s.
-- A 4 ps maximum step held the transient at 525 points for 2 ns. KLU alone cut that window from
-  22 s to 15 s. Over 20 ns of the closed loop, KLU with a 15 ps maximum step took 114 s, and with
-  a 25 ps maximum step and reltol 2e-3 it took 86 s, which the loop deck now uses. The step stays
-  under the 40 to 70 ps edges of the detector inputs, and crossings are interpolated. The same
-  20 ns with the leaf flops lumped as capacitors took 54 s, so the flops are about half the cost.
+- The settling run keeps the receiver, spine, leaf, return path, dummy and detector on
+  transistors. The line, the dividers, capture and dll_ctrl are one Icarus module under d_cosim
+  (``benches/settle_cosim.sv``). The line is a table of delays by code, fitted at the corner: the
+  fine bench's coarse taps and fine codes (at the repeater output) give its shape, and the
+  open-loop run at the lock code gives its delay there. It takes a new code the way the mux and
+  fine line do, after the first rising output edge that samples ``load``.
+- The leaf's 64 kit flops cost almost all of the settling run. 40 ns took 90 s of CPU with them
+  and 2.6 s with each clock pin lumped to a capacitor (``benches/flop_pin.sp`` measures
+  1.33 fF at tt). The settling run therefore lumps them, as the fallback in the architecture's
+  CPU budget plans, and the transistor run keeps them.
+- The transistor run starts in lock at a code the tables place about one fine step from the
+  crossing, runs 25 reference cycles and two controller updates, and judges the second: the
+  divider count, the sign of the correction against the detector's own phase, the refd edge at
+  which fbk moves, the skew and the power.
 
-The loop run length is then set from the model: the updates it predicts to lock from the preset,
-plus six updates held in lock and three of margin. With a 100 ps preset error and a 25 ps maximum
-step, the loop deck took 16.8 minutes of CPU at tt (282 ns), 10.5 at ss and 29.8 at ff (352 ns)
-in a clean-clone run of ``.ci/run``. On a machine loaded with other simulations the same decks
-took 26.1 and 16.6 minutes, and ff ran past a 45-minute limit, so the bench allows 60 minutes.
-The ff run sits at the 30-minute target, and a shorter ff run or the two-run form is still to
-come.
+Co-simulation
+-------------
+
+- ngspice parses ``name=value`` inside a d_cosim ``sim_args`` string as a parameter in the kit's
+  compatibility mode, so a file name cannot be passed that way. The settling module reads
+  ``line_table.txt`` and writes ``settle_trace.txt`` in the run folder under fixed names.
+- The Icarus shim prints ``Error: time reversal`` whenever ngspice steps back after Icarus has run
+  ahead to its next event. The input change is then seen up to one rejected step late (tens of
+  ps). Every digital input of the decks is sampled far from its change, so the runs pass over
+  that one message and no other.
+- The line's input edges are not read through an ``adc_bridge``, which would add up to one time
+  step of jitter to every output edge. The module computes them from the reference source's own
+  period and first edge.
+
+Start state of the transistor decks
+-----------------------------------
+
+Since the code latches open only in a cycle that loads, the mux and fine line keep whatever codes
+their latches hold at the operating point until the first ``load``, up to ten cycles in. The
+open-loop and transistor decks therefore set the latches to the preset with ``.ic``, and the
+transistor run sets the dividers to 111 so that clk_ctl rises on refd edges 8 and 16.
+
+- Setting both outputs of each mux code latch (``c`` and ``cn``) stopped the ff operating point
+  from converging: gmin stepping fails there and source stepping cannot follow a forced node.
+  Setting the storage node alone converges.
+- A divider whose clock is high at the start holds its state on ``qb`` through ``x2``, which needs
+  ``x1`` low. With ``qb`` alone set, the third divider flipped in its first 64 ps and clk_ctl
+  rose after refd edge 2.
+
+Settling of the line at ss and ff
+---------------------------------
+
+At ss the detector phase moves by 8 ps over the first eight reference cycles and by 2 to 4 ps an
+edge for a few edges after each code change (charge on the stack nodes of the fine sections). At
+ff a single fbk edge can sit 6 ps off its neighbours. The first latency measure, a threshold on
+the offset from a mean of earlier edges, failed at both corners. The transistor run now judges
+its second update and takes the move as the first edge-to-edge jump of half a fine step that
+holds over the next edges.
+
+Receiver and twin pairs
+-----------------------
+
+The plan matched the input edges of each twin pair within 8 ps, but the pin's edge is fixed while
+its twins' edges scale with the corner. The rule is now each pair's delay error with its real
+edges and loads, within 6 ps at every corner, and rx's edge sensitivity at most 0.15 ps/ps
+(``blocks`` bench, block deck ``spine``).
+
+- A receiver that switches at mid-supply gave 0.25 to 0.37 ps/ps at ss, because the wide pfet's
+  drain loads the first stage. The first stage now switches at 0.74 V (41 to 43 % of the supply)
+  with a fast pull-down and a light next stage. Delays are still measured at mid-supply.
+- No two-inverter receiver held 0.15 ps/ps at ss and a sharp edge into 16 fF. rx is four
+  inverters with a small second stage: 0.06, 0.12 and 0.00 ps/ps at tt, ss and ff, at 154, 199
+  and 116 ps of delay (it was 51, 62 and 42 ps). The old weak output stage gave a 115 to 134 ps
+  edge into the load on the return side, which broke the receiver pair.
+- The return pair was 15 ps off at ss with its 20 to 80 % edges matched. The 1 mm of minimum wire
+  behind a size-1 repeater does not settle in a 625 ps half period at ss, so the twins' delays
+  follow the duty cycle, and the old deck drove the spine from an ideal 50 % source while refr
+  carried the receiver's 51 ps rise and fall difference. The deck's spine now starts from refr
+  and the receiver's rise and fall delays are balanced. About 0.13 ps of error per ps of duty
+  difference remains at ss.
+- With p1 and p2 carrying their routes, capture missed every update at ss and 800 MHz, because
+  its enable rose 185 ps before the falling clock edge. The div2 devices that set the falling
+  output are 1.5 times wider, which leaves about 225 ps.
+- The sharper receiver edges moved the detector's offset to 3.9, 5.1 and 2.2 ps. Retrimming the
+  split's first inverter from 3 to 2 times minimum brings it to −0.3, −1.0 and −0.4 ps.
+
+After these changes the return pair's error is −1.2, −1.4 and −0.7 ps and the receiver pair's
+1.6, 1.5 and 0.3 ps at tt, ss and ff, and a 40 or 100 ps pin edge moves the skew by at most
+2.0 ps (``blocks`` bench).
+
+Fine line at the repeater
+-------------------------
+
+Stage B's output edge grew from 52 ps at code 0 to 338 ps at code 16 at ss, and the spine
+repeater's delay followed it, so the loop saw 20 to 27 ps stage-B steps where the fine bench gave
+11.5 ps. A fixed two-inverter buffer now drives the repeater with a 49 ps edge at tt that moves by
+under 0.5 ps over the codes, and the sections are graded on the steps at the repeater's output
+(8.4 to 8.6 ps at tt). On the way:
+
+- With wire loads and a three-high pull-up gating the first rank, the first-rank window slid into
+  the low phase at ss and the line ignored every code. The first-rank clock now comes from a
+  three-input gate on ``in``, ``load`` and the second rank's clock, with stronger clock drivers
+  and the two latch rows facing each other across their clocks.
+- The second rank's enables settled only 66 ps before ``in`` rose at ss and code 16. ``load`` is
+  combined with ``in`` low first, so the opening needs only a two-high stack, which leaves 112 to
+  130 ps.
+- With ``mid`` at the top of that stack its falling edge was pulled through the gate overlap, and
+  a loaded cycle ran 5 ps slower than an unloaded one. With ``mid`` at the bottom they differ by
+  0.5 ps.
+- A keeper of two long devices gated by the enable put 14 fF on each enable and delayed it 130 ps
+  at ss. The four-device keeper stays.
+- The largest coarse step under mismatch is 11 to 19 % above nominal, so grading for 8.0 ps steps
+  left a span of 1.32 coarse steps at ss. The sections are graded for 8.5 ps, which gives 1.41
+  at worst over ten samples.
+
+Code loading in the tap mux
+---------------------------
+
+The first mux's code latches were open while ``out`` was high, so a code that changed inside
+their closing aperture selected a wrong tap for one cycle (one in 126 changes at tt and ss). The
+codes now load only in an ``out`` cycle that samples ``load``, which capture raises two cycles
+after the update, so no code moves near an aperture. The power-up bench starts the mux with every
+select latch at 0, ``out`` high and the idle node charged.
 
 Detector aperture and its latch
 -------------------------------
@@ -34,22 +138,6 @@ Detector aperture and its latch
 With the NAND SR latch driven straight from the StrongARM's sense nodes, the aperture moved by
 about 4 ps with the previous decision, because the latch loads the sense nodes unequally in its
 two states. An inverter now sits between each sense node and the latch, which is a NOR pair.
-
-Receiver edge and twin loads
-----------------------------
-
-The receiver's output edge with its real load is 34 to 44 ps (tt to ss), not the 60 to 70 ps
-planned, because the first coarse cell is a minimum inverter. The leaf driver was therefore sized
-for a 45 ps far-leaf edge, so the return repeater and its dummy twin see input edges within 8 ps
-at every corner (block deck ``spine``).
-
-The receiver's delay moves about 4 ps per fF of load (block deck ``rx``), so load matching matters
-more than edge matching. The first closed loop put the dividers and capture directly on refd and
-copies of them on fbk and on the first return copy. The open-loop run at the lock code then showed
-the leaf 22 ps early of the reference while the detector was 32 ps late (``loop`` bench,
-``open_lock``), because the main receiver drives far less than its twin on fbk. The dividers and
-capture now hang behind a receiver copy on refd, fbk carries only the detector pin, and the first
-return copy carries one extra receiver input in place of the detector's clock pin.
 
 Controller reset under co-simulation
 ------------------------------------
@@ -59,42 +147,3 @@ rst_n low from time 0 gives no falling edge and the controller's outputs stay un
 co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset codes on the first
 low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
 so the loop bench checks that the first codes it reads are the preset.
-
-Tap mux select window
----------------------
-
-The first closed loop at tt walked the fine code up from a preset 100 ps early, carried into the
-coarse code, and lost about 120 ps at every carry instead of gaining 15 ps, so it never locked.
-The coarse code had no effect once the clock was running. The select latches' window opened two
-cells after ``out`` fell and closed two cells later, about 100 ps at tt, and through a minimum NAND
-gate and a buffer that drives 16 latches it never rose above mid-rail. The mux had only ever
-taken the code present at the operating point, where an idle detector holds every latch open.
-
-The window now opens two cells after ``out`` falls and stays open until ``out`` rises. The code
-latches are closed through the whole low phase, so the decoded selects change once, when the
-window opens, while the old and the new tap are both low. The plan closed the window two cells
-before ``out`` rises, but with no data moving after the opening that edge carries no hazard. A
-fixed-code deck stepped from coarse 2 to 3 with the clock running now moves the mux output by
-76.5 ps, one coarse step (tt).
-
-The tap-mux bench had passed the broken mux because it counted edges only, and a mux that never
-switches adds no edge. It now also prints ``tracked_step_ps``, half the difference between the
-output period while the code climbs and while it falls, which is the coarse step when the mux
-follows its code and zero when it does not.
-
-With the wide window the tap-mux bench (``make tapmux``) counts one extra edge in 126 code
-changes at tt (narrowest pulse 261 ps) and at ss (51 ps), and none at ff (529 ps), while the
-output follows the code (``tracked_step_ps`` 76.4, 91.9 and 59.5 ps, the coarse step at each
-corner). The code latches
-are open while ``out`` is high and close as it falls, so a code that changes inside their closing
-aperture can be caught half old and half new and select another tap for one cycle. We tried
-opening the code latches two cells after ``out`` rises and recharging the idle detector from that
-phase. At tt the bench then showed a 27 ps pulse, and at ss and ff the output stopped, because a
-mux whose output sticks high no longer bleeds into the idle state. That change was taken back,
-and the aperture hazard stays open (``signoff/pending``).
-
-At the operating point the select window is open, so the idle detector holds the select latches
-open but not the code latches. The mux's first edges after power-up can come from the tap that
-its code latches held at the operating point (coarse code 20 or so at ss in the ``line`` bench),
-and it takes the code on the first high phase of ``out``. The ``line`` bench therefore reads each
-delay from the last output edge, the answer to its single edge after a 2 ns gap.

@@ -27,7 +27,7 @@ xbufclk clk clkbuf vdd 0 rx
 cclk clk 0 {cpin}
 cd d 0 {cpin}
 cout out 0 {cdecision}
-xcapture out 0 0 0 0 capout vdd 0 capture
+xcapture out 0 0 0 0 capout capload vdd 0 capture
 
 * DECISION TIME
 * d toggles at half rate and leads clk by 150 ps, so out changes on every clk edge.
@@ -40,7 +40,7 @@ xbufclk2 clk2 clkbuf2 vdd 0 rx
 cclk2 clk2 0 {cpin}
 cd2 d2 0 {cpin}
 cout2 out2 0 {cdecision}
-xcapture2 out2 0 0 0 0 capout2 vdd 0 capture
+xcapture2 out2 0 0 0 0 capout2 capload2 vdd 0 capture
 
 * INPUT CAPACITANCE
 vcapclk capclk 0 pulse(0 {vdd} 300p 100p 100p {period/2-100p} {period})

@@ -36,9 +36,9 @@ cp3 p3 0 {60*croute + 2.4e-15}
 
 * DETECTOR AND CAPTURE
 xbbpd refd d late vdd 0 bbpd
-xcapture late refd_div p1 p2 p3 ref_late vdd 0 capture
+xcapture late refd_div p1 p2 p3 ref_late load vdd 0 capture
 clate late 0 {10*croute}
-cref_late ref_late 0 {80*croute + 2.0e-15}
+cref_late ref_late 0 2.0f  $ controller flop D pin; capture carries the route
 
 .options method=trap
 .tran 1p {52*period} 0 {period/200}

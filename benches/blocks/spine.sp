@@ -23,7 +23,7 @@ spine segment, leaf, return path and dummy at 800 MHz
 *   refd_div   buffer rx to the first divider and capture        15 um
 *   p1, p2     divider to divider and capture                    10 um
 *   clk_ctl    last divider to the controller's clock root       60 um
-*   ref_late   capture to a controller flop                      80 um
+*   ref_late   capture to a controller flop, inside capture          60 um
 *
 * Routes are met2, 0.14 um wide with neighbours 0.28 um away: 2.45 aF/um area, 75.5 aF/um
 * fringe and 172 aF/um sidewall (sky130A.tech extraction rules), 250 aF/um in all. clk_ctl
@@ -38,7 +38,7 @@ spine segment, leaf, return path and dummy at 800 MHz
 .param crefd_div={15*croute}
 .param cdivided={10*croute}
 .param cclk_ctl={60*croute + 2.4e-15}
-.param cref_late={80*croute + 2.0e-15}
+.param cref_late=2.0e-15
 
 * SUPPLIES
 vspine vdd_spine 0 {vdd}
@@ -104,7 +104,7 @@ xdiv3 p2 clk_ctl vdd vss div2
 cp1 p1 vss {cdivided}
 cp2 p2 vss {cdivided}
 cclk_ctl clk_ctl vss {cclk_ctl}
-xcapture decision refd_div p1 p2 clk_ctl ref_late vdd vss capture
+xcapture decision refd_div p1 p2 clk_ctl ref_late load vdd vss capture
 cref_late ref_late vss {cref_late}
 .ends spine_bench_reference
 
