@@ -24,11 +24,11 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - Odd groups are wired in reverse, so a ±1 step moves one select level. The decoded selects
        are latched in a window that opens two cells after ``out`` falls. As built, the window
        stays open until ``out`` rises. The code latches ahead of the decode close when ``out``
-       falls, so the selects move once, at the opening. A code that changes inside the code
-       latches' closing aperture is still open (see the design notes, "Tap mux select window").
-     - ``tapmux`` bench (``make tapmux``): every adjacent code pair both ways at 800 MHz at tt,
-       ss and ff, counting output edges and the narrowest pulse, and checking that the output
-       follows the code (``tracked_step_ps``).
+       falls, so the selects move once, at the opening. The code latches open only in a cycle
+       that loads (finding 12), so no code changes inside their aperture.
+     - ``tapmux`` and ``tapmux500`` benches (``make tapmux``): every adjacent code pair both ways
+       at 800 and 500 MHz at tt, ss and ff, counting output edges and the narrowest pulse, and
+       checking that the output follows the code (``tracked_step_ps``).
    * - 2
      - The sweep never starts when code 0 samples early (tt at 500 MHz, forward delay 900 ps
        below T/2): ``ref_late`` stays 0 and neither lock nor ``range_error`` is set.
@@ -43,8 +43,8 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - dither, false lock
      - Acceleration is armed only on standby exit and on loss of lock, and the first reversal
        disarms it.
-     - Open. Acceleration comes with the next controller work. The model carries it as an
-       option, off by default.
+     - Open. Acceleration comes with the controller work. The model carries it as an option,
+       off by default.
    * - 4
      - The hold check of the decision left out the controller's clock tree. At ss and 800 MHz the
        controller samples about 0.9 ns after refd rises, past the capture change at 0.78 ns.
@@ -52,15 +52,16 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - The decision is re-registered once per update on refd's falling edge in the seventh cycle,
        which leaves 1.5 T of setup and 6.5 T of hold.
      - ``divider`` block deck prints ``capture_setup_ps`` and ``capture_hold_ps``, and the
-       ``loop`` bench prints the setup and hold margin of ``ref_late`` at the controller clock.
-       The flow's SDC is open (no flow yet).
+       ``loop_full`` bench prints the setup and hold margin of ``ref_late`` at the controller
+       clock. The flow's SDC is open (no flow yet).
    * - 5
      - Twin stages saw unlike input edges (22 ps at the return repeater, 18 ps at the receiver
        copy, 30 to 55 ps of aperture shift at refd).
      - skew
      - Two receiver copies on fbk and one on refd, input edges of each twin pair matched within
        8 ps, ref_in driven with a fixed 60 ps edge through 200 Ω.
-     - ``blocks`` bench prints each twin pair's delay and input edges; ``skew`` row of the loop.
+     - ``blocks`` bench prints each twin pair's delay error and input edges (finding 15);
+       ``skew`` row of the loop.
    * - 6
      - A three-inverter receiver compares unlike edges, so a 49/51 % reference moves the leaf by
        twice the duty error.
@@ -107,9 +108,10 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - capture registers ``load`` on a falling refd edge two cycles after the update. The mux
        samples it on ``out`` and opens its code latches, and hands the same sample to both fine
        stages, so coarse and fine load on one edge and never while a code moves.
-     - ``tapmux`` bench: the code walks 0 to 63 and back with ``load`` from capture's own
-       circuit and running dividers, at 800 and 500 MHz and every corner; project row
-       ``tap_mux_code_aperture``.
+     - ``tapmux`` and ``tapmux500`` benches (``make tapmux``): the code walks 0 to 63 and back
+       with ``load`` from capture's own circuit and running dividers, at 800 and 500 MHz and
+       every corner. A walk takes over 20 minutes of CPU a corner, so it runs outside CI and the
+       item stays on the pending list until its result is recorded.
    * - 13
      - A lock near coarse 0 is lost when the supply or temperature drifts within range (ss at
        750 MHz locks at coarse 2, and a drop to 1.71 V runs off code 0).
