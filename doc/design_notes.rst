@@ -147,3 +147,56 @@ rst_n low from time 0 gives no falling edge and the controller's outputs stay un
 co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset codes on the first
 low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
 so the loop bench checks that the first codes it reads are the preset.
+
+CPU by bench
+------------
+
+CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
+``.ci/run`` that the README's results come from took 24.3 minutes and 87.6 minutes of CPU in all,
+pip and pytest included. signoff does not report CPU by bench, so the rows come from single-bench
+runs of the same circuits, named in the last column, with other simulations sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Run
+   * - ``fine``, one mismatch sample (CI runs ten a corner)
+     - 0.9
+     - 0.7
+     - 0.9
+     - ``signoff sim ... fine -j 3``, ten samples a corner
+   * - ``line``
+     - 3.7
+     -
+     -
+     - ``signoff sim ... line --corner tt``
+   * - ``powerup``
+     - 2.4
+     - 2.4
+     - 2.4
+     - ``signoff sim ... powerup --corner tt,ss,ff``, 7.3 minutes for the three
+   * - ``blocks``
+     - 2.4
+     - 2.4
+     - 2.4
+     - ``signoff sim ... blocks --corner tt,ss,ff``, 7.1 minutes for the three
+   * - ``loop``
+     - 8.0
+     - 5.8
+     - 10.7
+     - ``signoff sim ... loop`` at each corner; its transistor run took 4.3, 4.0 and 5.1 minutes
+       and its settling run 0.4, 0.3 and 0.6 in the CI run
+   * - ``tapmux`` (outside CI)
+     - over 20
+     - over 20
+     - 49
+     - ``make tapmux``, 800 MHz walk
+
+Summed over CI's benches, samples and corners this is about 75 minutes, inside the 120 that a
+whole run may take. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
+The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
+that a CI bench may take.

@@ -49,29 +49,34 @@ CARRY_CODES resets to one coarse step in fine steps at the spine repeater's outp
 
 ## Results
 
-The figures below are from the schematic (no layout is drawn yet), at 800 MHz, made by `signoff sim signoff/cahdel.toml BENCH --corner C` on the blocks as committed, except where a row says otherwise. The closed-loop figures come from the transistor loop with dll_ctrl co-simulated in Icarus, started 100 ps early of lock from preset codes.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of this commit (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| closed loop locks and holds lock | locked | yes | yes | yes | `loop` (transistors) |
-| mean static skew at the leaf | ±30 ps | −1.9 ps | 3.4 ps | −0.3 ps | `loop` (transistors) |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 14.4 ps | 12.3 ps | 18.0 ps | `loop` (transistors) |
-| cycles to recover from the 100 ps error, transistors against model | within 20 % | 121.5 / 128 (5.3 %) | 89.7 / 88 (1.9 %) | 201.4 / 184 (8.6 %) | `loop` (transistors and model) |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 5.58 mW | | | `loop` (transistors) |
-| leaf flops' own clock power, own supply | reported | 0.87 mW | | | `loop` (transistors) |
-| setup and hold of ref_late at the controller clock | > 0 | 1.79 ns, 8.18 ns | 1.74 ns, 8.23 ns | 1.83 ns, 8.15 ns | `loop` (transistors) |
-| CPU time of the loop deck, clean-clone CI run | ≤ 30 min a corner | 16.8 min | 10.5 min | 29.8 min | `loop` |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 2762 ps | 4557 ps | 1654 ps | `line` (schematic) |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 2645 ps | 4394 ps | 1558 ps | `line` (schematic) |
-| largest fine step, worst of 10 mismatch samples | ≤ 20 ps | 10.1 ps | 14.1 ps | 9.2 ps | `fine` (schematic) |
-| smallest fine step, worst of 10 | > 0 | 6.5 ps | 7.3 ps | 5.4 ps | `fine` (schematic) |
-| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.50 | 1.31 | 1.73 | `fine` (schematic) |
-| cold lock, worst start phase, 500 and 800 MHz | ≤ 1000 cycles | 384 | 328 | 416 | `blocks` (model) |
-| relock after 100 ps of drift | ≤ 256 cycles | 184 | 152 | 224 | `blocks` (model) |
+| loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
+| mean static skew at the leaf | ±30 ps | −4.1 ps | −13.9 ps | −4.2 ps | `loop`, transistor run and settled detector phase |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 9.7 ps | 11.4 ps | 8.7 ps | `loop`, settling run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 111.8 / 104 (7.0 %) | 96.0 / 88 (8.3 %) | 143.7 / 144 (0.2 %) | `loop`, settling run and model |
+| largest fine step the loop shows at the leaf | | 9.2 ps | 12.2 ps | 8.5 ps | `loop`, settling run |
+| leaf jump at a carry (one per run) | about one fine step | none | +7.4 ps | −8.3 ps | `loop`, settling run |
+| refd edges from the update to the first moved fbk edge | ≤ 6 for one update of latency | 5 | 6 | 4 | `loop`, transistor run |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 6.68 mW | 6.00 mW | 7.15 mW | `loop`, transistor run |
+| leaf flops' own clock power, own supply | reported | 0.87 mW | 0.77 mW | 0.97 mW | `loop`, transistor run |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3330 ps | 5383 ps | 2058 ps | `line` |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3190 ps | 5195 ps | 1946 ps | `line` |
+| ref_in to fine line output at code 0 | | 957 ps | 1367 ps | 688 ps | `line` |
+| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 9.7 ps | 14.0 ps | 8.9 ps | `fine` |
+| smallest fine step, worst of 10 | > 0 | 6.8 ps | 8.0 ps | 5.6 ps | `fine` |
+| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.33 | 1.21 | 1.46 | `fine` |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 3.8 | 2.4 | `powerup` |
+| twin pair errors, return and receivers | within 6 ps each | −1.3, 1.7 ps | −1.4, 1.4 ps | −0.8, 0.1 ps | `blocks` |
+| skew moved by a 40 and a 100 ps pin edge | | −1.5, 1.4 ps | −2.0, 2.0 ps | −0.1, −0.9 ps | `blocks` |
+| cold lock, worst start phase, 500 and 800 MHz | ≤ 1000 cycles | 344 | 288 | 416 | `blocks` (model) |
+| relock after 100 ps of drift | ≤ 256 cycles | 160 | 136 | 192 | `blocks` (model) |
 
-The tt and ss loop figures come from `signoff sim signoff/cahdel.toml loop --corner tt,ss,ff` on the committed blocks, and the ff figures and the CPU times from `.ci/run` in a clean clone, whose tt and ss figures were the same. Rows that are not met or not built yet are listed in `signoff/pending`.
+The code walk of the tap mux (`make tapmux`, outside CI) gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
 
-![Closed loop at tt](doc/plots/lock_transient_tt.png)
+![Settling run at tt](doc/plots/settling_tt.png)
 
 ![Delay steps at tt](doc/plots/delay_tables.png)
 
@@ -79,7 +84,7 @@ The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loo
 
 ## Setup and use
 
-Two commands do all of the set-up on a fresh machine. The first runs the main job, the closed transistor loop at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. The second passes the tests.
+Two commands do all of the set-up on a fresh machine. The first runs the main job, the whole closed loop on transistors at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. The second passes the tests.
 
 ```
 make loop
@@ -88,14 +93,15 @@ make test
 
 Both install the Python packages they use (scipy, matplotlib, pytest, cocotb) and compile the controller from source.
 
-The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, and `signoff`, the sign-off command. `signoff run signoff/cahdel.toml` runs every bench at the tt, ss and ff corners and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and best figure.
+The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, and `signoff`, the sign-off command. `signoff run signoff/cahdel.toml` runs every bench that a row names at the tt, ss and ff corners and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and best figure.
 
 | Target | What it does |
 |---|---|
-| `make loop` | closed loop at tt (about 30 minutes of CPU) |
-| `make test` | pytest: measurements, model, controller sweep and reset in Icarus |
-| `make signoff` | `signoff run` over all benches and corners |
-| `make tapmux` | tap-mux switching bench at tt, ss and ff |
+| `make loop` | whole closed loop on transistors at tt (`loop_full` bench) |
+| `make loop-corners` | the same at tt, ss and ff |
+| `make test` | pytest: measurements, model, controller sweep, reset and CARRY_CODES in Icarus |
+| `make signoff` | `signoff run` over every bench a row names, at every corner |
+| `make tapmux` | tap-mux code walks at 800 and 500 MHz at tt, ss and ff |
 
 ## Layout of the repository
 
