@@ -241,6 +241,27 @@ def settle_run(corner, preset, updates, ramp_ps, pin_cap_ff):
     return wave, updates, line, cpu
 
 
+def held_lock(wave, vdd):
+    """Lock, and the leaf's skew and dither from the first lock to the end of the run."""
+    t = wave["time"]
+    period = PERIOD_PS * 1e-12
+    update = model.UPDATE_CYCLES * period
+    lock_rises = measure.crossings(t, wave["v(lock)"], vdd / 2, "rise")
+    lock_falls = measure.crossings(t, wave["v(lock)"], vdd / 2, "fall")
+    lock_time = lock_rises[0] if lock_rises.size else t[-1]
+    held = (t[-1] - lock_time) / update
+
+    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
+    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
+    errors = measure.phase_error(leaf, reference, period)
+    start = lock_time if lock_rises.size else t[-1] - HOLD_UPDATES * update
+    skew = measure.skew(leaf, errors, start, t[-1])
+    locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
+              and abs(skew) < period / 4)
+    return {"lock_time": lock_time, "start": start, "leaf": leaf, "errors": errors, "skew": skew,
+            "dither": measure.dither(leaf, errors, start, t[-1]), "locked": locked}
+
+
 def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
     """Lock, dither, recovery and the leaf's path from the settling run.
 
@@ -249,21 +270,8 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
     """
     t = wave["time"]
     period = PERIOD_PS * 1e-12
-    lock = wave["v(lock)"]
-    lock_rises = measure.crossings(t, lock, vdd / 2, "rise")
-    lock_falls = measure.crossings(t, lock, vdd / 2, "fall")
-    update = model.UPDATE_CYCLES * period
-    lock_time = lock_rises[0] if lock_rises.size else t[-1]
-    held = (t[-1] - lock_time) / update
-
-    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
-    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
-    errors = measure.phase_error(leaf, reference, period)
-    start = lock_time if lock_rises.size else t[-1] - HOLD_UPDATES * update
-    dither = measure.dither(leaf, errors, start, t[-1])
-    settled_skew = measure.skew(leaf, errors, start, t[-1])
-    locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
-              and abs(settled_skew) < period / 4)
+    lock = held_lock(wave, vdd)
+    start, leaf, errors = lock["start"], lock["leaf"], lock["errors"]
     refd = measure.edge_times(t, wave["v(refd)"], "rise", vdd / 2)
     fbk = measure.edge_times(t, wave["v(fbk)"], "rise", vdd / 2)
     detector = measure.skew(fbk, measure.phase_error(fbk, refd, period), start, t[-1])
@@ -280,11 +288,11 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
     phases = measure.interval_phases(boundaries, leaf, errors, PHASE_EDGES) * 1e12
     fine_moves, carries = measure.code_steps(line[:, 1].astype(int), line[:, 2].astype(int), phases)
     return {
-        "locked": int(locked),
-        "lock_time_ns": lock_time * 1e9,
-        "settled_skew_ps": settled_skew * 1e12,
+        "locked": int(lock["locked"]),
+        "lock_time_ns": lock["lock_time"] * 1e9,
+        "settled_skew_ps": lock["skew"] * 1e12,
         "lock_detector_ps": detector * 1e12,
-        "dither_pp_ps": dither * 1e12,
+        "dither_pp_ps": lock["dither"] * 1e12,
         "recover_cycles": recover,
         "loop_step_max_ps": float(np.max(fine_moves)) if fine_moves.size else 0.0,
         "carries": carries,
@@ -357,23 +365,9 @@ def code_trace(t, wave, vdd, preset):
 def analyse_full(wave, vdd, preset):
     t = wave["time"]
     period = PERIOD_PS * 1e-12
-    update = model.UPDATE_CYCLES * period
     times, codes = code_trace(t, wave, vdd, preset)
-
-    lock = wave["v(lock)"]
-    lock_rises = measure.crossings(t, lock, vdd / 2, "rise")
-    lock_falls = measure.crossings(t, lock, vdd / 2, "fall")
-    lock_time = lock_rises[0] if lock_rises.size else t[-1]
-    held = (t[-1] - lock_time) / update
-
-    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
-    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
-    errors = measure.phase_error(leaf, reference, period)
-    start = lock_time if lock_rises.size else t[-1] - HOLD_UPDATES * update
-    mean_skew = measure.skew(leaf, errors, start, t[-1])
-    dither = measure.dither(leaf, errors, start, t[-1])
-    locked = (lock_rises.size > 0 and lock_falls.size == 0 and held >= HOLD_UPDATES
-              and abs(mean_skew) < period / 4)
+    lock = held_lock(wave, vdd)
+    start = lock["start"]
 
     # Power over whole reference cycles from lock on, DLL supply only.
     cycles = int((t[-1] - start) / period)
@@ -387,10 +381,10 @@ def analyse_full(wave, vdd, preset):
     recover = measure.reversal_cycles(times, codes, 0.0, period, direction=1)
     setup, hold = setup_hold(t, wave["v(clk_ctl)"], wave["v(ref_late)"], vdd)
     return {
-        "locked": int(locked),
-        "lock_time_ns": lock_time * 1e9,
-        "skew_ps": mean_skew * 1e12,
-        "dither_pp_ps": dither * 1e12,
+        "locked": int(lock["locked"]),
+        "lock_time_ns": lock["lock_time"] * 1e9,
+        "skew_ps": lock["skew"] * 1e12,
+        "dither_pp_ps": lock["dither"] * 1e12,
         "power_mw": power * 1e3,
         "sink_power_mw": sink * 1e3,
         "recover_cycles": recover,
