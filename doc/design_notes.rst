@@ -148,6 +148,24 @@ co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset
 low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
 so the loop bench checks that the first codes it reads are the preset.
 
+Whole transistor loop against the two runs
+------------------------------------------
+
+The whole closed loop on transistors (``make loop``, tt, 30.3 minutes of CPU) started from the
+preset that the tables place 99.5 ps early of lock. Its leaf started 140 ps early after the first
+cycles' settling (−89, −129, then −131 to −142 ps), climbed 15 fine codes and a carry, asserted
+lock at 202 ns and recovered in 139 reference cycles against the model's 104. Skew was −3.1 ps,
+dither 16.4 ps and power 6.75 mW. The run length comes from the model's lock time, so lock had
+been held fewer than six updates at the end and the bench printed ``locked = 0``.
+
+The two-run form, on the same commit and corner, gave 111.8 cycles against 104, since its line is
+built from the same tables as the model. Two errors of those tables show up only on the whole
+transistor loop. The open-loop runs that place them read one detector edge 6.6 cycles in, while
+the line is still settling, and about 40 ps separate the preset's placed and real phase. The
+loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which drives the fine
+line from its own buffer rather than the mux, gives 8.5 ps. Placing the tables from settled edges
+and measuring the fine steps through the mux are still to do. The item is on the pending list.
+
 CPU by bench
 ------------
 
@@ -190,6 +208,11 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 10.7
      - ``signoff sim ... loop`` at each corner; its transistor run took 4.3, 4.0 and 5.1 minutes
        and its settling run 0.4, 0.3 and 0.6 in the CI run
+   * - ``loop_full`` (outside CI)
+     - 30.3
+     -
+     -
+     - ``make loop``
    * - ``tapmux`` (outside CI)
      - over 20
      - over 20

@@ -74,6 +74,8 @@ Every figure below is from the schematic (no layout is drawn yet) with estimated
 | cold lock, worst start phase, 500 and 800 MHz | ≤ 1000 cycles | 344 | 288 | 416 | `blocks` (model) |
 | relock after 100 ps of drift | ≤ 256 cycles | 160 | 136 | 192 | `blocks` (model) |
 
+The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt on the same commit, from the same kind of preset. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
+
 The code walk of the tap mux (`make tapmux`, outside CI) gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
