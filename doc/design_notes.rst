@@ -23,10 +23,12 @@ CI now judges the loop in the specification's two-run form, and the whole transi
   and 2.6 s with each clock pin lumped to a capacitor (``benches/flop_pin.sp`` measures
   1.33 fF at tt). The settling run therefore lumps them, as the fallback in the architecture's
   CPU budget plans, and the transistor run keeps them.
-- The transistor run starts in lock at a code the tables place about one fine step from the
-  crossing, runs 25 reference cycles and two controller updates, and judges the second: the
-  divider count, the sign of the correction against the detector's own phase, the refd edge at
-  which fbk moves, the skew and the power.
+- The transistor run starts at a code the tables place about one fine step from the crossing,
+  runs 25 reference cycles and two controller updates, and judges the second: the divider count,
+  the sign of the correction against the detector's own phase, the refd edge at which fbk moves,
+  the skew and the power. The tables' placement is off by up to 30 ps there (see "Whole
+  transistor loop against the two runs"), so the skew is taken as the leaf's error less the
+  detector's phase in that run, plus the detector's mean phase in lock from the settling run.
 
 Co-simulation
 -------------
@@ -61,8 +63,9 @@ Settling of the line at ss and ff
 ---------------------------------
 
 At ss the detector phase moves by 8 ps over the first eight reference cycles and by 2 to 4 ps an
-edge for a few edges after each code change (charge on the stack nodes of the fine sections). At
-ff a single fbk edge can sit 6 ps off its neighbours. The first latency measure, a threshold on
+edge for a few edges after each code change. The cause was not isolated; the fine bench shows the
+first edge after a section switches off up to 1.3 ps early at ss. At ff a single fbk edge can sit
+6 ps off its neighbours. The first latency measure, a threshold on
 the offset from a mean of earlier edges, failed at both corners. The transistor run now judges
 its second update and takes the move as the first edge-to-edge jump of half a fine step that
 holds over the next edges.
