@@ -174,7 +174,8 @@ CPU by bench
 
 CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
 ``.ci/run`` that the README's results come from took 24.3 minutes and 87.6 minutes of CPU in all,
-pip and pytest included. signoff does not report CPU by bench, so the rows come from single-bench
+pip and pytest included, with other simulations sharing the machine; a second clean-clone run
+after the last change to code gave the same figures in 16.0 minutes and 70.0 minutes of CPU. signoff does not report CPU by bench, so the rows come from single-bench
 runs of the same circuits, named in the last column, with other simulations sharing the machine.
 
 .. list-table::

@@ -49,7 +49,7 @@ CARRY_CODES resets to one coarse step in fine steps at the spine repeater's outp
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of this commit (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project as committed (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
