@@ -164,8 +164,8 @@ main, and ``tap_mux_code_aperture`` stays pending.
    also cut the high time from about 505 ps to 330 to 390 ps, and the normal high time of 505 ps
    in a 1250 ps period is itself a duty error; main's mux was sized for a high time within 25 ps
    of half a period at code 0 (its group-inverter note), and its ss walk was not measured for
-   this. CPU for one short
-   walk was 832 s at tt, 822 s at ss and 1660 s at ff, and 1096 s at ss and 500 MHz.
+   this. CPU for one short walk was 832 s at tt, 822 s at ss and 1660 s at ff, and 1096 s at ss
+   and 500 MHz.
 
 The walk's edge count compares the rising edges over the whole walk with the reference periods,
 so one added and one lost edge cancel; the narrowest pulse is the figure that shows such a pair.
