@@ -18,7 +18,12 @@ vstep ref_step 0 pwl(0 0 0.200n 0 0.300n {vdd} 0.825n {vdd} 0.925n 0 1.450n 0 1.
 vclock ref_clock 0 pulse(0 {vdd} 1n 100p 100p 525p 1250p)
 rstep ref_step ref_in {200 + 1e9*clocked}
 rclock ref_clock ref_in {200 + 1e9*(1-clocked)}
-xrx ref_in line_in vdd 0 rx
+xrx ref_in refr vdd 0 rx
+
+* LINE GATE, HELD OPEN
+vgate gate_on 0 {vdd}
+xgate refr gate_on line_in vdd_line 0 line_gate
+.ic v(xgate.ma)={vdd} v(xgate.sa)={vdd}
 
 * LINE, MUX AND FINE LINE
 xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd_line 0 coarse_line

@@ -19,7 +19,7 @@ vref ref_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {half-edge} {2*half})
 rref ref_src ref_in 200
 
 * ANALOG CORE
-xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 vdd vdd_sink 0 dll_core
+xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 line_on vdd vdd_sink 0 dll_core
 
 * CONTROLLER OUTPUT CELLS
 xbuf_c0 qc0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
@@ -44,11 +44,13 @@ xbuf_fb4 qfb4 0 0 vdd vdd fb4 sky130_fd_sc_hd__buf_2
 xbuf_fb5 qfb5 0 0 vdd vdd fb5 sky130_fd_sc_hd__buf_2
 xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
 xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
+xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
 
 * CONTROLLER
 * rst_n stays high: the wrapper resets the controller at power-on and then loads the preset. Its
 * outputs follow clk_ctl by the synthesised controller's clock tree and clock to Q.
 vrst rst_n 0 {vdd}
+vqline_on qline_on 0 {vdd}
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 .model controller d_cosim simulation="ivlng" delay=1p

@@ -19,7 +19,7 @@ vref ref_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {half-edge} {2*half})
 rref ref_src ref_in 200
 
 * ANALOG CORE
-xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 vdd vdd_sink 0 dll_core
+xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 line_on vdd vdd_sink 0 dll_core
 
 * CONTROLLER OUTPUT CELLS
 xbuf_c0 qc0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
@@ -44,6 +44,7 @@ xbuf_fb4 qfb4 0 0 vdd vdd fb4 sky130_fd_sc_hd__buf_2
 xbuf_fb5 qfb5 0 0 vdd vdd fb5 sky130_fd_sc_hd__buf_2
 xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
 xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
+xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
 
 * FIXED CODES
 .param coarse=OPEN_COARSE fine=OPEN_FINE
@@ -69,6 +70,7 @@ vqfb4 qfb4 0 {floor((16-fine)/2) > 4 ? vdd : 0}
 vqfb5 qfb5 0 {floor((16-fine)/2) > 5 ? vdd : 0}
 vqfb6 qfb6 0 {floor((16-fine)/2) > 6 ? vdd : 0}
 vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
+vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
 .tran 10p 9n 0 25p

@@ -15,8 +15,10 @@ rref ref_src ref_in 200
 xrx ref_in refr vdd 0 rx
 
 * LINE INPUT LOAD
-* The first two coarse cells stand in for the line that refr drives.
-xline0 refr line0 vdd 0 coarse_cell
+* The line gate and the first two coarse cells stand in for the line that refr drives.
+xgate refr vdd gated vdd 0 line_gate
+.ic v(xgate.ma)={vdd} v(xgate.sa)={vdd}
+xline0 gated line0 vdd 0 coarse_cell
 xline1 line0 line1 vdd 0 coarse_cell
 
 * SPINE, LEAF, RETURN PATH, DUMMY AND DETECTOR

@@ -8,15 +8,16 @@ DIVIDERS = ("xdiv1", "xdiv2", "xdiv3")
 
 
 def start_state(vdd, coarse, fine, dividers=False):
-    """.ic lines that put the mux's code latches at `coarse`, the fine line's enables at `fine`
-    and, if asked, the dividers at 111.
+    """.ic lines that put the mux's code latches at `coarse`, the fine line's enables at `fine`,
+    the line gate open and, if asked, the dividers at 111.
 
     The code latches open only in a cycle that loads, so without them the line would run at
     whatever codes its latches held at the operating point until the first load. Only each
     latch's storage node is set: setting both of its inverters' outputs stops the operating
-    point from converging at ff.
+    point from converging at ff. The gate's flop takes line_on only at a falling edge of the
+    line input, so a gate found shut at the operating point would hold back the first edge.
     """
-    lines = []
+    lines = [f".ic v(xcore.xgate.ma)={vdd:g} v(xcore.xgate.sa)={vdd:g}"]
     for bit in range(6):
         level = vdd if (coarse >> bit) & 1 else 0.0
         lines.append(f".ic v(xcore.xmux.xcl{bit}.x)={level:g}")

@@ -21,8 +21,9 @@ xmni inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * AND, AS A NOR OF INB AND QB
 * The qb pfet sits at the supply and is wide, so the stack acts as the inb pfet alone and inb
-* carries little gate. The inb pair gives equal rising and falling delays through the gate at tt
-* and ss within 3 ps (block deck rx, schematic); 0.45 um rather than the minimum trims the fall.
+* carries little gate. The inb pair (1.1 and 0.45 um) keeps the rising and falling delays through
+* the gate within 2 ps of each other at tt, ss and ff (block deck rx, schematic), so the gate
+* leaves the line's duty cycle alone.
 xmpq stack qb vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xmpa out inb stack vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmna out inb vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48

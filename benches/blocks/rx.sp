@@ -20,9 +20,13 @@ xcap srccap capout vdd 0 rx
 ccap capout 0 {croute}
 
 * MAIN COPY
-* loaded as in the loop: the coarse line's first cell and the dummy's repeater
+* loaded as in the loop: the line gate, held open, with the coarse line's first cells behind it,
+* and the dummy's repeater
 xmain pin main vdd 0 rx
-xline0 main line0 vdd 0 coarse_cell
+vgate gate_on 0 {vdd}
+xgate main gate_on gated vdd 0 line_gate
+.ic v(xgate.ma)={vdd} v(xgate.sa)={vdd}
+xline0 gated line0 vdd 0 coarse_cell
 xline1 line0 line1 vdd 0 coarse_cell
 xrepeater main dum_a vdd 0 repeater size=1
 xwire dum_a dum_b 0 wire_1mm w=0.3
@@ -70,6 +74,9 @@ end
 * last run at 60 ps
 meas tran tpinfall when v(pin)={vdd/2} fall=2
 meas tran tmainfall when v(main)={vdd/2} fall=2
+meas tran tmainrise when v(main)={vdd/2} rise=2
+meas tran tgated when v(gated)={vdd/2} rise=2
+meas tran tgatedfall when v(gated)={vdd/2} fall=2
 meas tran main20 when v(main)={0.2*vdd} rise=2
 meas tran main80 when v(main)={0.8*vdd} rise=2
 meas tran first20 when v(first)={0.2*vdd} rise=2
@@ -91,6 +98,8 @@ let rx_edge_gain = (delays[1] - delays[0])/(edges[1] - edges[0])
 let rx_load_gain_ps_per_ff = (theavy - tlight)*1e12/10
 let rx_edge_load_gain_ps_per_ff = ((heavy80 - heavy20) - (light80 - light20))*1e12/10
 let rx_in_cap_ff = -charge/v(vdd)[0]*1e15
+let gate_delay_ps = (tgated - tmainrise)*1e12
+let gate_fall_delay_ps = (tgatedfall - tmainfall)*1e12
 echo "rx_delay_ps = $&rx_delay_ps"
 echo "rx_fall_delay_ps = $&rx_fall_delay_ps"
 echo "rx_edge_ps = $&rx_edge_ps"
@@ -100,5 +109,7 @@ echo "rx_edge_gain = $&rx_edge_gain"
 echo "rx_load_gain_ps_per_ff = $&rx_load_gain_ps_per_ff"
 echo "rx_edge_load_gain_ps_per_ff = $&rx_edge_load_gain_ps_per_ff"
 echo "rx_in_cap_ff = $&rx_in_cap_ff"
+echo "gate_delay_ps = $&gate_delay_ps"
+echo "gate_fall_delay_ps = $&gate_fall_delay_ps"
 .endc
 .end

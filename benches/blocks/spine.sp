@@ -8,14 +8,14 @@ spine segment, leaf, return path and dummy at 800 MHz
 * the dividers and capture next to the detector. The nets of each twin pair have the same
 * routed length, so the routes add no twin error.
 *
-*   pad ─ rx ─┬─ coarse line
+*   pad ─ rx ─┬─ line gate ─ coarse line
 *             └─ repeater ═ dummy wire ═ dummy rx ─ refd ─┬─ detector clk ─ decision ─ capture
 *                                                        └─ buffer rx ─ div2 ─ div2 ─ div2 ─ clk_ctl
 *   far leaf ─ repeater ═ return wire ═ rx1 ─ ret_c ─┬─ rx2 ─ fbk ─ detector d
 *                                                   └─ spare rx
 *
 *   net        from, to                                         length
-*   refr       rx to the first coarse cell and dummy repeater    20 um
+*   refr       rx to the line gate and dummy repeater            20 um
 *   refd       dummy rx to the detector and the buffer rx        20 um
 *   ret_c      return rx1 to rx2 and the spare rx                20 um
 *   fbk        return rx2 to the detector                        20 um
@@ -56,8 +56,8 @@ vref100 ref100_src 0 pulse(0 {vdd} 0.5n {100p/0.6} {100p/0.6} {period/2-100p/0.6
 rref100 ref100_src ref_in100 200
 
 * FINE LINE OUTPUT STAND-IN
-* The forward path starts at the coarse line's second cell, so the far leaf carries refr's
-* duty cycle as it does in the loop. The 1 mm return and dummy wires do not settle within a
+* The forward path starts behind the line gate and the coarse line's second cell, so the far leaf
+* carries refr's duty cycle as it does in the loop. The 1 mm return and dummy wires do not settle within a
 * half period at ss, so a duty-cycle difference between far and refr moves their twins apart.
 * The stand-in gives the repeater a 50 ps edge at tt.
 xfine1 line1 fine_mid vdd 0 spine_bench_inverter wn=1 wp=2
@@ -78,16 +78,21 @@ cret_c ret_c 0 {cret_c}
 cfbk fbk 0 {cfbk}
 
 * RECEIVER, DUMMY AND DETECTOR
+* Each copy's line gate starts open with its enable tied high.
 xreference ref_in refr dum_b refd fbk line1 vdd 0 spine_bench_reference
 
 * EDGE COPIES
 * Their detectors sample a quiet d, since the clk pin's load does not depend on it.
 xreference40 ref_in40 refr40 dum_b40 refd40 0 line1_40 vdd 0 spine_bench_reference
 xreference100 ref_in100 refr100 dum_b100 refd100 0 line1_100 vdd 0 spine_bench_reference
+.ic v(xreference.xgate.ma)={vdd} v(xreference.xgate.sa)={vdd}
+.ic v(xreference40.xgate.ma)={vdd} v(xreference40.xgate.sa)={vdd}
+.ic v(xreference100.xgate.ma)={vdd} v(xreference100.xgate.sa)={vdd}
 
 .subckt spine_bench_reference pin refr dum_b refd d line1 vdd vss
 xrx pin refr vdd vss rx
-xline0 refr line0 vdd vss coarse_cell
+xgate refr vdd gated vdd vss line_gate
+xline0 gated line0 vdd vss coarse_cell
 xline1 line0 line1 vdd vss coarse_cell
 crefr refr vss {crefr}
 xdum_rep refr dum_a vdd vss repeater size=1
