@@ -239,6 +239,34 @@ def edge_times(t, v, edge="rise", level=None):
     return times
 
 
+def phases(t, v, level):
+    """Start, width and level (True for high) of every complete phase at `level`, in time order.
+
+    The part before the first crossing and after the last one is not a complete phase.
+    """
+    t, v = _waveform(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, dtype=bool), np.zeros(falls.size, dtype=bool)])
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} crossings of {level:.4g}, no complete phase")
+    if np.any(rising[1:] == rising[:-1]):
+        index = int(np.nonzero(rising[1:] == rising[:-1])[0][0])
+        raise MeasureError(f"two {'rising' if rising[index] else 'falling'} crossings in a row "
+                           f"at {edges[index]:.4g}")
+    return edges[:-1], np.diff(edges), rising[:-1]
+
+
+def narrowest_phase(t, v, level):
+    """The shortest complete high or low phase: (width, start, True if high)."""
+    starts, widths, high = phases(t, v, level)
+    index = int(np.argmin(widths))
+    return float(widths[index]), float(starts[index]), bool(high[index])
+
+
 def pair_delays(start_edges, end_edges, pairing="preceding"):
     """Delays end - start.
 

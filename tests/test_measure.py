@@ -159,6 +159,61 @@ def test_flat_or_edgeless_signal_raises():
         measure.edge_times(t[::-1], np.arange(10.0))
 
 
+# PHASES
+
+def pulses(pairs, edge=50.0, stop=6000.0, vdd=1.8):
+    """Pulses given as (rise start, time at the top), linear 0 to 100% edges of `edge` ps."""
+    points_t, points_v = [0.0], [0.0]
+    for rise, top in pairs:
+        points_t += [rise, rise + edge, rise + edge + top, rise + 2 * edge + top]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(stop)
+    points_v.append(0.0)
+    t = np.arange(0.0, stop, 1.0)
+    return t, np.interp(t, points_t, points_v)
+
+
+def test_phases_known_answer():
+    t, v = clock([0.0, 1250.0, 2500.0, 3750.0], high=300.0, edge=50.0)
+    starts, widths, high = measure.phases(t, v, 0.9)
+
+    # high from 25 to 375 and low to 1275, four pulses
+    assert starts == pytest.approx([25.0, 375.0, 1275.0, 1625.0, 2525.0, 2875.0, 3775.0])
+    assert widths == pytest.approx([350.0, 900.0] * 3 + [350.0])
+    assert high.tolist() == [True, False] * 3 + [True]
+    assert measure.narrowest_phase(t, v, 0.9) == pytest.approx((350.0, 25.0, True))
+
+
+def test_narrowest_phase_found_in_either_order():
+    # one high phase cut to 200 of 450, first or last
+    t, v = pulses([(0.0, 150.0), (1000.0, 400.0), (2000.0, 400.0)])
+    assert measure.narrowest_phase(t, v, 0.9) == pytest.approx((200.0, 25.0, True))
+    t, v = pulses([(0.0, 400.0), (1000.0, 400.0), (2000.0, 150.0)])
+    assert measure.narrowest_phase(t, v, 0.9) == pytest.approx((200.0, 2025.0, True))
+
+    # a low phase cut to 150 of 550, before or after a long gap
+    t, v = pulses([(0.0, 400.0), (600.0, 400.0), (3000.0, 400.0), (4000.0, 400.0)])
+    assert measure.narrowest_phase(t, v, 0.9) == pytest.approx((150.0, 475.0, False))
+    t, v = pulses([(0.0, 400.0), (2000.0, 400.0), (3000.0, 400.0), (3600.0, 400.0)])
+    assert measure.narrowest_phase(t, v, 0.9) == pytest.approx((150.0, 3475.0, False))
+
+
+def test_phases_refuse_garbled_or_empty_input():
+    with pytest.raises(MeasureError):
+        measure.phases(np.array([]), np.array([]), 0.9)
+    with pytest.raises(MeasureError):
+        measure.phases(np.arange(10.0), np.ones(10), 0.9)
+    with pytest.raises(MeasureError):
+        measure.narrowest_phase(*pulses([(0.0, 400.0)], stop=300.0), 0.9)
+    with pytest.raises(MeasureError):
+        measure.phases(np.arange(10.0), np.r_[np.zeros(5), np.full(5, np.nan)], 0.9)
+
+    # a sample exactly at the level, then back down: two rising crossings in a row
+    t = np.arange(5.0)
+    with pytest.raises(MeasureError, match="two rising"):
+        measure.phases(t, np.array([0.0, 0.9, 0.0, 1.8, 0.0]), 0.9)
+
+
 # PHASE ERROR
 
 def test_phase_error_sign_and_wrap():
