@@ -4,10 +4,12 @@ module ctrl_cosim (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       ref_late,
+  input  logic       standby,
   output logic [5:0] coarse,
   output logic [7:0] fine_a,
   output logic [7:0] fine_b,
-  output logic       lock
+  output logic       lock,
+  output logic       line_on
 );
 
   // POWER-ON RESET
@@ -29,12 +31,13 @@ module ctrl_cosim (
   logic [7:0] fine_a_q;
   logic [7:0] fine_b_q;
   logic       lock_q;
+  logic       line_on_q;
 
   dll_ctrl controller (
     .clk         (clk),
     .rst_n       (controller_rst_n),
     .ref_late    (ref_late),
-    .standby     (1'b0),
+    .standby     (standby),
     .reg_we      (1'b0),
     .reg_addr    (3'd0),
     .reg_wdata   (8'd0),
@@ -44,7 +47,8 @@ module ctrl_cosim (
     .fine_b      (fine_b_q),
     .lock        (lock_q),
     .lost        (),
-    .range_error ()
+    .range_error (),
+    .line_on     (line_on_q)
   );
 
   // CLOCK TREE AND CLOCK TO Q
@@ -62,6 +66,7 @@ module ctrl_cosim (
   always @(fine_a_q or following) if (following) fine_a <= #(code_delay_ps) fine_a_q;
   always @(fine_b_q or following) if (following) fine_b <= #(code_delay_ps) fine_b_q;
   always @(lock_q or following)   if (following) lock   <= #(code_delay_ps) lock_q;
+  always @(line_on_q or following) if (following) line_on <= #(code_delay_ps) line_on_q;
 
   // PRESET
   int preset_coarse;
@@ -84,9 +89,13 @@ module ctrl_cosim (
       fine_a = thermometer((16 - preset_fine + 1) / 2);
       fine_b = thermometer((16 - preset_fine) / 2);
       lock   = 1'b0;
+      line_on = 1'b1;
 
       @(posedge power_on_n);
       #1;
+      controller.reset_sync       = 2'b11;
+      controller.enable           = 1'b1;
+      controller.line_on          = 1'b1;
       controller.state            = controller.TRACK;
       controller.fill_done        = 1'b1;
       controller.late_run         = 2'd0;
@@ -96,7 +105,9 @@ module ctrl_cosim (
       controller.fine_b           = fine_b;
       controller.previous_late    = 1'b0;
       controller.previous_tracked = 1'b0;
-      controller.reversal_history = '0;
+      controller.history          = '0;
+      controller.agreeing         = 4'd1;
+      controller.armed            = 1'b0;
       controller.lock             = 1'b0;
       $display("ctrl_cosim: preset coarse %0d fine %0d at %0t", preset_coarse, preset_fine, $time);
     end

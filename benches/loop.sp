@@ -49,15 +49,17 @@ xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
 * rst_n stays high: the wrapper resets the controller at power-on and then loads the preset. Its
 * outputs follow clk_ctl by the synthesised controller's clock tree and clock to Q.
 vrst rst_n 0 {vdd}
+vstandby standby 0 0
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 .model controller d_cosim simulation="ivlng" delay=1p
 + sim_args=["ctrl_cosim.vvp" "+preset_coarse=PRESET_COARSE" "+preset_fine=PRESET_FINE"
 + "+code_delay_ps=CODE_DELAY_PS"]
-aclk [clk_ctl rst_n ref_late] [dclk drst dlate] to_digital
-actrl [dclk drst dlate] [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock] controller
-aout [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock] [qc5 qc4 qc3 qc2 qc1 qc0 qfa7 qfa6 qfa5 qfa4 qfa3 qfa2 qfa1 qfa0 qfb7 qfb6 qfb5 qfb4 qfb3 qfb2 qfb1 qfb0 lock] to_analog
+aclk [clk_ctl rst_n ref_late standby] [dclk drst dlate dstandby] to_digital
+actrl [dclk drst dlate dstandby] [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock dline_on] controller
+aout [dc5 dc4 dc3 dc2 dc1 dc0 dfa7 dfa6 dfa5 dfa4 dfa3 dfa2 dfa1 dfa0 dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0 dlock dline_on] [qc5 qc4 qc3 qc2 qc1 qc0 qfa7 qfa6 qfa5 qfa4 qfa3 qfa2 qfa1 qfa0 qfb7 qfb6 qfb5 qfb4 qfb3 qfb2 qfb1 qfb0 lock line_on] to_analog
 rlock lock 0 1meg
+rline_on line_on 0 1meg
 
 .options method=trap klu reltol=2e-3
 .save v(ref_in) v(leaf_far) v(clk_ctl) v(ref_late) v(lock) v(xcore.refd) v(xcore.fbk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) i(vdd) i(vsink)

@@ -70,10 +70,12 @@ module settle_cosim (
     .clk      (clk_ctl),
     .rst_n    (1'b1),
     .ref_late (ref_late),
+    .standby  (1'b0),
     .coarse   (coarse),
     .fine_a   (fine_a),
     .fine_b   (fine_b),
-    .lock     (lock)
+    .lock     (lock),
+    .line_on  ()
   );
 
   function automatic int fine_code(input logic [7:0] a, input logic [7:0] b);

@@ -22,7 +22,7 @@ LOCK_WINDOW_PS = 2 * FINE_STEP_PS + COARSE_STEP_PS
 DITHER_PS = 2 * FINE_STEP_PS
 FREQUENCIES_MHZ = (500, 800)
 
-OUTPUTS = ("reg_rdata", "coarse", "fine_a", "fine_b", "lock", "lost", "range_error")
+OUTPUTS = ("reg_rdata", "coarse", "fine_a", "fine_b", "lock", "lost", "range_error", "line_on")
 
 
 # PLANT
@@ -101,13 +101,34 @@ def idle_inputs(dut):
     dut.reg_wdata.value = 0
 
 
-async def run_case(dut, period_ps, d0_ps):
-    result = Result(period_ps, d0_ps)
+async def reset_and_enable(dut):
+    """Reset, wait out the reset synchroniser, write ENABLE and take the step from idle to fill.
+
+    Returns at a falling edge; the next rising edge is the first fill update.
+    """
+    dut.reg_we.value = 0
     dut.rst_n.value = 0
     await FallingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    dut.ref_late.value = decision(d0_ps, period_ps, 0, FINE_RESET)
     dut.rst_n.value = 1
+    for _ in range(2):
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 1
+    dut.reg_we.value = 1
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.reg_we.value = 0
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert int(dut.state.value) == int(dut.FILL.value), "ENABLE did not start the fill"
+    await FallingEdge(dut.clk)
+
+
+async def run_case(dut, period_ps, d0_ps):
+    result = Result(period_ps, d0_ps)
+    await reset_and_enable(dut)
+    dut.ref_late.value = decision(d0_ps, period_ps, 0, FINE_RESET)
 
     # One update an edge. The decision set at the falling edge describes the
     # code that the rising edge before it produced.
@@ -195,18 +216,20 @@ def check_case(result, sweep_state, confirm_state, track_state):
 
 @cocotb.test()
 async def reset_outputs_known(dut):
-    """Every output bit is 0 or 1 during and after reset."""
+    """Every output bit is 0 or 1 during and after reset.
+
+    The code register takes its reset value at a clk edge, so the clock runs during reset.
+    """
     idle_inputs(dut)
     dut.ref_late.value = 0
     dut.rst_n.value = 0
     dut.clk.value = 0
-    await Timer(1, "ns")
-    unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
-    assert not unknown, f"unknown after asynchronous reset: {unknown}"
-
     clock = cocotb.start_soon(Clock(dut.clk, CYCLES_PER_UPDATE * 1250, unit="ps").start())
     for _ in range(2):
         await FallingEdge(dut.clk)
+    unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+    assert not unknown, f"unknown in reset: {unknown}"
+    assert int(dut.line_on.value) == 0, "line gate open in reset"
     dut.rst_n.value = 1
     for step in range(8):
         dut.ref_late.value = step & 1
@@ -218,6 +241,9 @@ async def reset_outputs_known(dut):
 
     dut.rst_n.value = 0
     await Timer(1, "ns")
+    assert int(dut.line_on.value) == 0 and int(dut.lock.value) == 0
+    await RisingEdge(dut.clk)
+    await ReadOnly()
     assert int(dut.coarse.value) == 0
     assert fine_code(int(dut.fine_a.value), int(dut.fine_b.value)) == FINE_RESET
     assert int(dut.lock.value) == 0
@@ -229,21 +255,25 @@ async def start_controller(dut, clock_period_ps=CYCLES_PER_UPDATE * 2000):
     dut.ref_late.value = 0
     dut.rst_n.value = 0
     clock = cocotb.start_soon(Clock(dut.clk, clock_period_ps, unit="ps").start())
-    await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
+    await reset_and_enable(dut)
     return clock
 
 
-async def apply(dut, decisions):
-    """Drive one decision an update and return (state, coarse, fine, lock) after each edge."""
+async def apply(dut, decisions, flags=False):
+    """Drive one decision an update and return (state, coarse, fine, lock, range_error) after each edge.
+
+    Unless flags is set, range_error and lost must stay low.
+    """
     trace = []
     for late in decisions:
         dut.ref_late.value = late
         await RisingEdge(dut.clk)
         await ReadOnly()
         fine = fine_code(int(dut.fine_a.value), int(dut.fine_b.value))
-        trace.append((int(dut.state.value), int(dut.coarse.value), fine, int(dut.lock.value)))
-        assert int(dut.range_error.value) == 0 and int(dut.lost.value) == 0
+        trace.append((int(dut.state.value), int(dut.coarse.value), fine, int(dut.lock.value),
+                      int(dut.range_error.value)))
+        if not flags:
+            assert int(dut.range_error.value) == 0 and int(dut.lost.value) == 0
         await FallingEdge(dut.clk)
     return trace
 
@@ -251,7 +281,8 @@ async def apply(dut, decisions):
 @cocotb.test()
 async def sweep_and_track_rules(dut):
     """Scripted decisions through fill, hold, resume, carry, borrow, lock and the range ends."""
-    fill, sweep, confirm, track = (int(getattr(dut, name).value) for name in ("FILL", "SWEEP", "CONFIRM", "TRACK"))
+    fill, sweep, confirm, track, halt = (int(getattr(dut, name).value)
+                                         for name in ("FILL", "SWEEP", "CONFIRM", "TRACK", "HALT"))
     carry = int(dut.CARRY_CODES_RESET.value)
     clock = await start_controller(dut)
 
@@ -270,9 +301,7 @@ async def sweep_and_track_rules(dut):
     assert not any(entry[3] for entry in trace), "lock after one reversal"
 
     # reversals six updates apart never lock, five apart lock on the fourth
-    dut.rst_n.value = 0
-    await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
+    await reset_and_enable(dut)
     trace = await apply(dut, [0, 0, 1, 1, 0, 0])
     assert trace[-1][:3] == (track, 2, FINE_RESET), trace
     runs = [1] * 6 + [0] * 6 + [1] * 6 + [0] * 6 + [1] * 6 + [0] * 5 + [1] * 5 + [0] * 5 + [1] * 5
@@ -281,26 +310,29 @@ async def sweep_and_track_rules(dut):
     assert locks.index(1) == len(runs) - 5, f"lock at track update {locks.index(1) if 1 in locks else None}"
     assert all(locks[len(runs) - 5:])
 
-    # borrow holds at coarse 0
-    dut.rst_n.value = 0
-    await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
+    # a borrow below coarse 0 raises range_error and holds
+    await reset_and_enable(dut)
     await apply(dut, [0, 0, 1, 1, 0, 0])
-    trace = await apply(dut, [0] * 34)
+    trace = await apply(dut, [0] * 34, flags=True)
     assert [entry[1:3] for entry in trace[7:9]] == [(2, 0), (1, carry)], trace
-    assert [entry[1:3] for entry in trace[-3:]] == [(0, 0)] * 3, trace
+    assert [entry[1:3] for entry in trace[28:30]] == [(0, 1), (0, 0)], trace
+    assert not any(entry[4] for entry in trace[:30]), trace
+    assert all(entry[0] == halt and entry[1:3] == (0, 0) and entry[4] for entry in trace[30:]), trace
 
-    # sweep runs to 63 on early and on late decisions, carry holds at 63
+    # the sweep ends at 63 with range_error on early and on late decisions
     for level in (0, 1):
-        dut.rst_n.value = 0
-        await FallingEdge(dut.clk)
-        dut.rst_n.value = 1
-        trace = await apply(dut, [level] * 70)
+        await reset_and_enable(dut)
+        trace = await apply(dut, [level] * 70, flags=True)
         assert [entry[1] for entry in trace[64:]] == [63] * 6, trace
-        assert trace[-1][0] == sweep
-    trace = await apply(dut, [0, 0] + [1] * 10)
-    assert trace[1][:3] == (track, 63, FINE_RESET), trace
-    assert [entry[1:3] for entry in trace[-3:]] == [(63, 16)] * 3, trace
+        assert [entry[0] for entry in trace[64:66]] == [sweep, halt] and trace[64][4] == 0, trace
+        assert all(entry[0] == halt and entry[4] for entry in trace[65:]), trace
+
+    # a carry above 63 raises range_error and holds
+    await reset_and_enable(dut)
+    trace = await apply(dut, [1] * 65 + [0, 0] + [1] * 11, flags=True)
+    assert trace[64][:2] == (sweep, 63) and trace[66][:3] == (track, 63, FINE_RESET), trace
+    assert trace[74][1:3] == (63, 16) and trace[74][4] == 0, trace
+    assert all(entry[0] == halt and entry[1:3] == (63, 16) and entry[4] for entry in trace[75:]), trace
     clock.cancel()
 
 
@@ -319,7 +351,7 @@ async def carry_codes_register(dut):
     await apply(dut, [0, 0, 1, 1, 0, 0])
     dut.reg_we.value = 0
     trace = await apply(dut, [1] * (FINE_MAX - FINE_RESET + 1))
-    (_, before, top, _), (_, after, landed, _) = trace[-2:]
+    (_, before, top, _, _), (_, after, landed, _, _) = trace[-2:]
     assert (top, after, landed) == (FINE_MAX, before + 1, FINE_MAX - 9), trace
 
     for value, expected in ((7, 7), (0, 7), (17, 7), (16, 16), (1, 1)):
