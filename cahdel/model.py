@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field, replace
+from enum import IntEnum
 
 import numpy as np
 
@@ -6,17 +7,54 @@ from cahdel.measure import first_reversal, wrap
 
 UPDATE_CYCLES = 8
 EVALUATION_CYCLES = 6  # detector decision is taken this long after an update
-CARRY_CODES = 10       # dll_ctrl's reset value of CARRY_CODES
 
 COARSE_CODES = 64
+COARSE_MAX = 63
 FINE_CODES = 17
 FINE_MAX = 16
 FINE_RESET = 8
-FILL_UPDATES = 2
+WAIT_UPDATES = 2
 LOCK_WINDOW = 16
 LOCK_REVERSALS = 4
+LOSS_RUN = 8          # agreeing decisions in lock that clear it
+AGREEING_MAX = 15
+LATE_RUN_MAX = 2
 
-FILL, SWEEP, CONFIRM, TRACK, WAIT = "fill", "sweep", "confirm", "track", "wait"
+# REGISTER RESET VALUES
+CARRY_CODES = 10
+RUN_LENGTH = 4
+MIN_COARSE = 0
+
+
+class State(IntEnum):
+    IDLE = 0
+    FILL = 1
+    SWEEP = 2
+    CONFIRM = 3
+    TRACK = 4
+    STANDBY = 5
+    WAIT = 6
+    WALK = 7
+    MANUAL = 8
+    HALT = 9
+
+
+class Address(IntEnum):
+    CTRL = 0
+    STATUS = 1
+    COARSE = 2
+    FINE = 3
+    CARRY_CODES = 4
+    RUN_LENGTH = 5
+    MIN_COARSE = 6
+
+
+# CTRL AND STATUS BITS
+ENABLE = 0x01
+RESTART = 0x02
+STANDBY = 0x04
+MANUAL = 0x08
+LOST_CLEAR = 0x20
 
 
 class ModelError(ValueError):
@@ -113,151 +151,286 @@ def fit_tables(coarse_taps_ps, fine_delays_ps, forward_ps, return_ps, dummy_ps, 
 # CONTROLLER
 
 @dataclass(frozen=True)
-class Options:
+class Settings:
+    """Register values written after reset, before enable."""
+
     carry_codes: int = CARRY_CODES
-    acceleration: bool = False        # armed on standby exit and on loss of lock
-    run_length: int = 4
-    loss_run: int | None = None       # agreeing decisions in lock that clear it, None: lock stays
+    run_length: int = RUN_LENGTH
+    min_coarse: int = MIN_COARSE
 
     def __post_init__(self):
-        if not 1 <= self.carry_codes <= FINE_MAX:
-            raise ModelError(f"carry_codes {self.carry_codes} out of 1..16")
-        if self.run_length < 1:
-            raise ModelError(f"run_length {self.run_length} below 1")
-        if self.loss_run is not None and self.loss_run < 2:
-            raise ModelError(f"loss_run {self.loss_run} below 2")
+        for name, low, high in (("carry_codes", 1, FINE_MAX), ("run_length", 1, 15),
+                                ("min_coarse", 0, COARSE_MAX)):
+            value = getattr(self, name)
+            if not low <= value <= high:
+                raise ModelError(f"{name} {value} out of {low}..{high}")
+
+    def writes(self):
+        return [(Address.CARRY_CODES, self.carry_codes), (Address.RUN_LENGTH, self.run_length),
+                (Address.MIN_COARSE, self.min_coarse)]
 
 
-FIRST_CUT = Options()
-ARCHITECTURE = Options(acceleration=True, loss_run=8)
+DEFAULTS = Settings()
 
 
-@dataclass
 class Controller:
-    """dll_ctrl, one call of update() a clk_ctl edge."""
+    """dll_ctrl, one call of update() a clk edge."""
 
-    options: Options = FIRST_CUT
-    state: str = FILL
-    fill_done: bool = False
-    late_run: int = 0
-    coarse: int = 0
-    fine: int = FINE_RESET
-    previous_late: bool = False
-    previous_tracked: bool = False
-    history: int = 0                  # reversals of the last 15 updates, newest in bit 0
-    lock: bool = False
-    lost: bool = False
-    range_error: bool = False
-    armed: bool = False
-    agreeing: int = 0                 # equal decisions in a row, in track
-    wait_left: int = 0
-    resume: str = TRACK
+    def __init__(self, settings=DEFAULTS):
+        self.reset()
+        for address, data in settings.writes():
+            self._write(address, data)
 
-    def update(self, late):
+    def reset(self):
+        self.state = State.IDLE
+        self.resume = State.IDLE
+        self.coarse = 0
+        self.fine = FINE_RESET
+        self.fill_done = False
+        self.late_run = 0
+        self.previous_late = False
+        self.previous_tracked = False
+        self.history = 0                  # reversals of the last 15 updates, newest in bit 0
+        self.agreeing = 1                 # equal decisions in a row, in track
+        self.wait_left = 0
+        self.lock = False
+        self.lost = False
+        self.range_error = False
+        self.armed = False
+        self.line_on = False
+        self.standby_sync = (False, False)
+        self.restart_request = False
+
+        # REGISTERS
+        self.enable = False
+        self.standby_register = False
+        self.manual = False
+        self.manual_coarse = 0
+        self.manual_fine = FINE_RESET
+        self.carry_codes = CARRY_CODES
+        self.run_length = RUN_LENGTH
+        self.min_coarse = MIN_COARSE
+
+    def update(self, late, standby=False, write=None):
+        if write is not None:
+            _check_write(*write)
         late = bool(late)
-        tracking = self.state == TRACK
+        state, resume = self.state, self.resume
+        standby_request = self.standby_sync[1] or self.standby_register
+        restart = self.restart_request
+
+        # DECISIONS
+        tracking = state == State.TRACK
         reversal = tracking and self.previous_tracked and late != self.previous_late
-        agreeing = tracking and self.previous_tracked and not reversal
-        self.agreeing = self.agreeing + 1 if agreeing else 1
-
-        # LOCK DETECTION
+        agree = tracking and self.previous_tracked and not reversal
+        agreeing = min(self.agreeing + 1, AGREEING_MAX) if agree else 1
         count = reversal + self.history.bit_count()
-        lock = self.lock or count >= LOCK_REVERSALS
-        loss = self.options.loss_run is not None and self.lock and self.agreeing >= self.options.loss_run
-        if loss:
-            lock = False
-            self.lost = True
-            self.armed = self.options.acceleration
-            self.history = 0
-            reversal = False
+        loss = self.lock and agreeing >= LOSS_RUN
+        clear = False
+        counted = False
 
-        # SEQUENCER AND TRACKER
-        if self.state == FILL:
+        # STANDBY
+        if standby_request and state not in (State.STANDBY, State.WAIT):
+            self.state, self.resume = State.STANDBY, state
+            self.lock = False
+            clear = True
+
+        elif state == State.STANDBY:
+            if restart:
+                self.resume = State.WALK
+                self.restart_request = False
+            if not standby_request:
+                self.state = State.WAIT
+                self.wait_left = WAIT_UPDATES
+                self.armed = resume == State.TRACK
+
+        elif state == State.WAIT:
+            if restart:
+                self.resume = State.WALK
+                self.restart_request = False
+            if standby_request:
+                self.state = State.STANDBY
+                self.lock = False
+            else:
+                self.wait_left -= 1
+                if self.wait_left == 0:
+                    self.state = resume
+
+        # MODE CHANGES
+        elif self.manual and state != State.MANUAL:
+            clear = self._change_mode(State.MANUAL)
+        elif not self.manual and state == State.MANUAL:
+            clear = self._change_mode(State.WALK)
+        elif restart:
+            clear = self._change_mode(State.WALK)
+            self.restart_request = False
+            self.range_error = False
+        elif not self.enable and state not in (State.IDLE, State.WALK):
+            clear = self._change_mode(State.WALK)
+
+        # SEQUENCER
+        elif state == State.IDLE:
+            if self.enable:
+                self.state = State.FILL
+                self.fill_done = False
+
+        elif state == State.FILL:
             if self.fill_done:
-                self.state = SWEEP
+                self.state = State.SWEEP
+                self.late_run = 0
             self.fill_done = True
 
-        elif self.state == WAIT:
-            self.wait_left -= 1
-            if self.wait_left == 0:
-                self.state = self.resume
-
-        elif self.state == SWEEP:
-            if not late and self.late_run == 2:
-                self.state = CONFIRM
+        elif state == State.SWEEP:
+            if not late and self.late_run == LATE_RUN_MAX and self.coarse >= self.min_coarse:
+                self.state = State.CONFIRM
+            elif self.coarse == COARSE_MAX:
+                self._halt()
             else:
-                self._step_coarse(+1)
-                self.late_run = min(self.late_run + 1, 2) if late else 0
+                self.coarse += 1
+                self.late_run = min(self.late_run + 1, LATE_RUN_MAX) if late else 0
 
-        elif self.state == CONFIRM:
+        elif state == State.CONFIRM:
             if not late:
-                self.state = TRACK
-            else:
-                self.state = SWEEP
-                self._step_coarse(+1)
-
-        elif self.state == TRACK:
-            if reversal:
+                self.state = State.TRACK
                 self.armed = False
-            # An accelerated step that would leave the coarse range falls back to a fine
-            # step. Holding there instead never ends, since the decisions keep agreeing.
-            direction = 1 if late else -1
-            coarse_room = 0 <= self.coarse + direction < COARSE_CODES
-            if self.armed and self.agreeing > self.options.run_length and coarse_room:
-                self.coarse += direction
+            elif self.coarse == COARSE_MAX:
+                self._halt()
             else:
-                self._step_fine(direction)
+                self.state = State.SWEEP
+                self.coarse += 1
 
+        # TRACKER
+        elif state == State.TRACK:
+            if loss:
+                self.lock = False
+                self.lost = True
+                armed = True
+                clear = True
+            else:
+                self.lock = self.lock or count >= LOCK_REVERSALS
+                armed = self.armed and not reversal
+                counted = reversal
+            self.armed = armed
+
+            direction = 1 if late else -1
+            if armed and agreeing > self.run_length and 0 <= self.coarse + direction <= COARSE_MAX:
+                self.coarse += direction
+            elif 0 <= self.fine + direction <= FINE_MAX:
+                self.fine += direction
+            elif direction > 0 and self.coarse < COARSE_MAX:
+                self.coarse += 1
+                self.fine = FINE_MAX - self.carry_codes
+            elif direction < 0 and self.coarse > 0:
+                self.coarse -= 1
+                self.fine = self.carry_codes
+            else:
+                self._halt()
+                self.lock = False
+
+        # WALK AND MANUAL
+        elif state == State.WALK:
+            self.fine = FINE_RESET
+            if self.coarse != 0:
+                self.coarse -= 1
+            else:
+                self.state = State.FILL if self.enable else State.IDLE
+                self.fill_done = False
+                self.late_run = 0
+
+        elif state == State.MANUAL:
+            if self.coarse < self.manual_coarse:
+                self.coarse += 1
+            elif self.coarse > self.manual_coarse:
+                self.coarse -= 1
+            else:
+                self.fine = self.manual_fine
+
+        # HISTORY AND SYNCHRONISER
         self.previous_late = late
         self.previous_tracked = tracking
-        self.history = ((self.history << 1) | reversal) & ((1 << (LOCK_WINDOW - 1)) - 1)
-        self.lock = lock
+        self.agreeing = agreeing
+        self.history = 0 if clear else ((self.history << 1) | counted) & ((1 << (LOCK_WINDOW - 1)) - 1)
+        self.line_on = self.state != State.STANDBY
+        self.standby_sync = (bool(standby), self.standby_sync[0])
 
-    def _step_coarse(self, direction):
-        target = self.coarse + direction
-        if 0 <= target < COARSE_CODES:
-            self.coarse = target
-        else:
-            self.range_error = True
+        if write is not None:
+            address, data = write
+            self._write(address, data, lost_set=loss)
 
-    def _step_fine(self, direction):
-        carry = self.options.carry_codes
-        if 0 <= self.fine + direction <= FINE_MAX:
-            self.fine += direction
-        elif direction > 0 and self.coarse < COARSE_CODES - 1:
-            self.coarse += 1
-            self.fine = FINE_MAX - carry
-        elif direction < 0 and self.coarse > 0:
-            self.coarse -= 1
-            self.fine = carry
-        else:
-            self.range_error = True
+    def _change_mode(self, state):
+        self.state = state
+        self.lock = False
+        self.armed = False
+        self.late_run = 0
+        return True
+
+    def _halt(self):
+        self.range_error = True
+        self.state = State.HALT
+
+    # REGISTER BLOCK
+    def _write(self, address, data, lost_set=False):
+        _check_write(address, data)
+        if address == Address.CTRL:
+            self.enable = bool(data & ENABLE)
+            self.restart_request = self.restart_request or bool(data & RESTART)
+            self.standby_register = bool(data & STANDBY)
+            self.manual = bool(data & MANUAL)
+        elif address == Address.STATUS:
+            if data & LOST_CLEAR and not lost_set:
+                self.lost = False
+        elif address == Address.COARSE and data <= COARSE_MAX:
+            self.manual_coarse = data
+        elif address == Address.FINE and data <= FINE_MAX:
+            self.manual_fine = data
+        elif address == Address.CARRY_CODES and 1 <= data <= FINE_MAX:
+            self.carry_codes = data
+        elif address == Address.RUN_LENGTH and 1 <= data <= 15:
+            self.run_length = data
+        elif address == Address.MIN_COARSE and data <= COARSE_MAX:
+            self.min_coarse = data
+
+    def read(self, address):
+        if address == Address.CTRL:
+            return self.manual << 3 | self.standby_register << 2 | self.enable
+        if address == Address.STATUS:
+            return self.armed << 7 | self.range_error << 6 | self.lost << 5 | self.lock << 4 | self.state
+        if address == Address.COARSE:
+            return self.coarse
+        if address == Address.FINE:
+            return self.fine
+        if address == Address.CARRY_CODES:
+            return self.carry_codes
+        if address == Address.RUN_LENGTH:
+            return self.run_length
+        if address == Address.MIN_COARSE:
+            return self.min_coarse
+        return 0
 
     def preset(self, coarse, fine):
-        """Codes deposited in tracking, as the loop bench does, with lock clear."""
-        if not (0 <= coarse < COARSE_CODES and 0 <= fine <= FINE_MAX):
+        """Enabled and tracking from these codes, lock clear and acceleration disarmed."""
+        if not (0 <= coarse <= COARSE_MAX and 0 <= fine <= FINE_MAX):
             raise ModelError(f"preset ({coarse}, {fine}) out of range")
-        self.state, self.fill_done, self.late_run = TRACK, True, 0
+        self.enable = True
+        self.state = State.TRACK
         self.coarse, self.fine = coarse, fine
+        self.fill_done, self.late_run = True, 0
         self.previous_late = self.previous_tracked = False
         self.history = 0
-        self.lock = False
+        self.lock = self.armed = False
+        self.line_on = True
 
-    def standby_exit(self):
-        """Codes held; lock cleared, two updates of wait, then back to the state left."""
-        self.resume = self.state if self.state != WAIT else self.resume
-        self.state = WAIT
-        self.wait_left = FILL_UPDATES
-        self.history = 0
-        self.lock = False
-        self.armed = self.options.acceleration
+
+def _check_write(address, data):
+    if not (0 <= address <= 7 and 0 <= data <= 255):
+        raise ModelError(f"register write {address}, {data} out of range")
 
 
 # LOOP
 
 @dataclass
 class Trace:
-    coarse: list = field(default_factory=list)   # code set by each update, index 0 at the start
+    coarse: list = field(default_factory=list)   # code in force at each update, index 0 at the start
     fine: list = field(default_factory=list)
     late: list = field(default_factory=list)     # decision made on that code
     error_ps: list = field(default_factory=list)  # leaf phase error during that interval
@@ -284,16 +457,16 @@ class Loop:
     sampling edge.
     """
 
-    def __init__(self, tables, period_ps, options=FIRST_CUT, controller=None, latency_updates=1):
+    def __init__(self, tables, period_ps, settings=DEFAULTS, controller=None, latency_updates=1):
         if not isinstance(tables, Tables):
             raise ModelError("tables must be a Tables")
         if not period_ps > 0:
             raise ModelError(f"period {period_ps} is not positive")
-        self.tables = tables
-        self.period = float(period_ps)
         if latency_updates not in (1, 2):
             raise ModelError(f"latency of {latency_updates} updates, the loop allows 1 or 2")
-        self.controller = Controller(options) if controller is None else controller
+        self.tables = tables
+        self.period = float(period_ps)
+        self.controller = Controller(settings) if controller is None else controller
         self.latency = latency_updates
         self.applied = []
         self.trace = Trace()
@@ -330,6 +503,12 @@ class Loop:
         trace.state.append(control.state)
         return late
 
+    def step(self, spine_ps=0.0, supply_mv=0.0, standby=False, write=None):
+        """One update on the decision made on the code in force; returns that decision."""
+        late = self.record(spine_ps, supply_mv)
+        self.controller.update(late, standby, write)
+        return late
+
     def run(self, updates, spine_ps=0.0, supply_mv=0.0, until=None):
         """Run updates; spine_ps and supply_mv are scalars or one value an update interval.
 
@@ -338,11 +517,14 @@ class Loop:
         spine = np.broadcast_to(np.asarray(spine_ps, dtype=float), (updates,))
         supply = np.broadcast_to(np.asarray(supply_mv, dtype=float), (updates,))
         for n in range(updates):
-            late = self.record(spine[n], supply[n])
-            self.controller.update(late)
+            self.step(spine[n], supply[n])
             if until is not None and until(self.controller):
                 return n + 1
         return updates
+
+    def enable(self):
+        """The register write that starts the sequencer; the next update leaves IDLE."""
+        self.step(write=(Address.CTRL, ENABLE))
 
 
 def _locked(controller):
@@ -373,17 +555,19 @@ class ColdLock:
     range_error: bool
 
 
-def cold_lock(tables, period_ps, phase_ps=0.0, options=FIRST_CUT, max_updates=400):
-    loop = Loop(tables.shifted(phase_ps), period_ps, options)
+def cold_lock(tables, period_ps, phase_ps=0.0, settings=DEFAULTS, max_updates=400):
+    """Reference cycles from the update that leaves IDLE to the update that asserts lock."""
+    loop = Loop(tables.shifted(phase_ps), period_ps, settings)
+    loop.enable()
     updates = loop.run(max_updates, until=_locked)
     control = loop.controller
-    cycles = updates * UPDATE_CYCLES if control.lock else None
+    cycles = (updates - 1) * UPDATE_CYCLES if control.lock else None
     return ColdLock(float(phase_ps), cycles, control.coarse, control.fine,
                     loop.error(), control.range_error), loop
 
 
-def cold_lock_sweep(tables, period_ps, phases=64, options=FIRST_CUT, max_updates=400):
-    return [cold_lock(tables, period_ps, phase, options, max_updates)[0]
+def cold_lock_sweep(tables, period_ps, phases=64, settings=DEFAULTS, max_updates=400):
+    return [cold_lock(tables, period_ps, phase, settings, max_updates)[0]
             for phase in _phases(period_ps, phases)]
 
 
@@ -396,42 +580,62 @@ def _require_lock(results, what):
                         f"{', range error' if first.range_error else ''})")
 
 
-def cold_lock_cycles(tables, period_ps, phases=64, options=FIRST_CUT):
-    """Worst reference cycles from reset to lock over start phases spread across the period."""
-    results = cold_lock_sweep(tables, period_ps, phases, options)
+def cold_lock_cycles(tables, period_ps, phases=64, settings=DEFAULTS):
+    """Worst reference cycles from enable to lock over start phases spread across the period."""
+    results = cold_lock_sweep(tables, period_ps, phases, settings)
     _require_lock(results, f"cold lock at {period_ps:g} ps")
     return max(result.cycles for result in results)
 
 
-def relock(tables, period_ps, coarse, fine, drift_ps, options=FIRST_CUT, max_updates=400):
-    """Reference cycles to lock after standby exit from held codes with the spine moved."""
-    loop = Loop(tables, period_ps, options)
-    loop.controller.preset(coarse, fine)
-    loop.controller.standby_exit()
+def standby(loop, updates, spine_ps=0.0, limit=8):
+    """Standby by pin: the synchroniser's updates, `updates` in standby with the spine moved,
+    then the pin released until the update that leaves STANDBY, which is the last one made."""
+    control = loop.controller
+    for _ in range(limit):
+        loop.step(standby=True)
+        if control.state == State.STANDBY:
+            break
+    else:
+        raise ModelError("standby pin not taken")
+    for _ in range(updates):
+        loop.step(spine_ps, standby=True)
+    for _ in range(limit):
+        loop.step(spine_ps)
+        if control.state != State.STANDBY:
+            return
+    raise ModelError("standby not left")
+
+
+def relock(tables, period_ps, drift_ps, phase_ps=0.0, settings=DEFAULTS, standby_updates=4,
+           max_updates=400):
+    """Reference cycles from standby exit to lock, after a cold lock and a spine drift in standby."""
+    start, loop = cold_lock(tables, period_ps, phase_ps, settings)
+    if start.cycles is None:
+        raise LockError(f"phase {phase_ps:.1f} ps never locks cold")
+    standby(loop, standby_updates, drift_ps)
     updates = loop.run(max_updates, spine_ps=drift_ps, until=_locked)
     if not loop.controller.lock:
         return None, loop
     return updates * UPDATE_CYCLES, loop
 
 
-def relock_cycles(tables, period_ps, drift_ps=100.0, phases=64, options=FIRST_CUT, signs=(1, -1)):
-    """Worst relock cycles over the lock codes of every start phase and both drift signs.
+def relock_cycles(tables, period_ps, drift_ps=100.0, phases=64, settings=DEFAULTS, signs=(1, -1)):
+    """Worst relock cycles over the cold lock of every start phase and both drift signs.
 
     A drift that moves the lock point off either end of the line is left out, because it needs
     a new sweep and raises range_error by design.
     """
     span = tables.coarse_ps[-1] + tables.fine_ps[-1]
     worst = None
-    for start in cold_lock_sweep(tables, period_ps, phases, options):
+    for start in cold_lock_sweep(tables, period_ps, phases, settings):
         if start.cycles is None:
             raise LockError(f"relock at {period_ps:g} ps: phase {start.phase_ps:.1f} ps never locks cold")
         above_zero = tables.coarse_ps[start.coarse] + tables.fine_ps[start.fine]
-        shifted = tables.shifted(start.phase_ps)
         for sign in signs:
             target = above_zero - sign * drift_ps
             if not 0 <= target <= span:
                 continue
-            cycles, loop = relock(shifted, period_ps, start.coarse, start.fine, sign * drift_ps, options)
+            cycles, loop = relock(tables, period_ps, sign * drift_ps, start.phase_ps, settings)
             if cycles is None:
                 control = loop.controller
                 raise LockError(f"relock at {period_ps:g} ps: phase {start.phase_ps:.1f} ps, drift "
@@ -443,14 +647,14 @@ def relock_cycles(tables, period_ps, drift_ps=100.0, phases=64, options=FIRST_CU
 
 
 def recovery(tables, period_ps, step_ps, coarse, fine, settle_updates=3, step_cycles=0.0,
-             options=FIRST_CUT, max_updates=200):
+             settings=DEFAULTS, max_updates=200):
     """From a preset code, a spine step step_cycles after update settle_updates.
 
     Returns the reference cycles from the step to the first reversal of the code and the loop.
     """
     if not 0 <= step_cycles < UPDATE_CYCLES:
         raise ModelError(f"step_cycles {step_cycles} outside one update")
-    loop = Loop(tables, period_ps, options)
+    loop = Loop(tables, period_ps, settings)
     loop.controller.preset(coarse, fine)
     loop.run(settle_updates)
 
@@ -460,22 +664,22 @@ def recovery(tables, period_ps, step_ps, coarse, fine, settle_updates=3, step_cy
     loop.run(max_updates, spine_ps=step_ps)
     loop.record(step_ps)
 
-    codes = loop.trace.codes(options.carry_codes)[settle_updates:]
+    codes = loop.trace.codes(settings.carry_codes)[settle_updates:]
     index = first_reversal(codes, direction=-1 if step_ps > 0 else 1)
     return float(index * UPDATE_CYCLES - step_cycles), loop
 
 
 def recovery_cycles(tables, period_ps, step_ps, coarse, fine, settle_updates=3, step_cycles=0.0,
-                    options=FIRST_CUT):
-    return recovery(tables, period_ps, step_ps, coarse, fine, settle_updates, step_cycles, options)[0]
+                    settings=DEFAULTS):
+    return recovery(tables, period_ps, step_ps, coarse, fine, settle_updates, step_cycles, settings)[0]
 
 
-def lock_statistics(tables, period_ps, phases=64, updates=64, options=FIRST_CUT):
+def lock_statistics(tables, period_ps, phases=64, updates=64, settings=DEFAULTS):
     """Mean leaf phase error and its peak to peak over `updates` after lock, worst over phases."""
     worst_skew = 0.0
     worst_dither = 0.0
     for phase in _phases(period_ps, phases):
-        result, loop = cold_lock(tables, period_ps, phase, options)
+        result, loop = cold_lock(tables, period_ps, phase, settings)
         if result.cycles is None:
             raise LockError(f"phase {phase:.1f} ps never locks")
         start = len(loop.trace.error_ps)
