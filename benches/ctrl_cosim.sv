@@ -94,6 +94,7 @@ module ctrl_cosim (
       @(posedge power_on_n);
       #1;
       controller.reset_sync       = 2'b11;
+      controller.code_reset       = 1'b0;
       controller.enable           = 1'b1;
       controller.line_on          = 1'b1;
       controller.state            = controller.TRACK;

@@ -186,6 +186,20 @@ co-simulation wrapper adds a 1 ps power-on reset pulse and then loads the preset
 low phase of the controller clock. A bad preset makes vvp print FATAL while ngspice still exits 0,
 so the loop bench checks that the first codes it reads are the preset.
 
+Code register at reset
+----------------------
+
+An asynchronous reset of the codes would move coarse from the lock code to 0 within about 0.5 ns of
+rst_n, while the line gate closes only at the next low phase of the reference. If rst_n fell in the
+output cycle that had sampled ``load``, the mux's code latches would be open, take code 0 and
+switch in the next low phase to tap 0, which can still be high there. That is the jump of finding
+24 by another road, found by reading the timing and not simulated. The code register therefore
+takes its reset value at the next clk_ctl edge, like any other code change. The mux loads it no
+earlier than cycle 2 after that edge, when the gate has closed and tap 0 has drained, either from
+an edge still in flight or through its idle detector. ``line_on`` rises two updates after release.
+The co-simulation wrapper also sets the reset synchroniser when it loads the preset, since the
+synchroniser otherwise holds the controller in reset for two more edges and overwrites the preset.
+
 Whole transistor loop against the two runs
 ------------------------------------------
 

@@ -193,3 +193,68 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - Reset and standby hold the line input low through a gate that opens on a low reference
        phase after the mux has loaded its code.
      - Open. Controller work; a transistor run of reset on a running clock.
+   * - 25
+     - The twin pairs hold at equal duty cycles but not at the ones the loop gives them. At ss the
+       forward path shortens the high phase by about 80 ps, and the size-1 return segment, which
+       does not settle in a half period, turns that into −11.5 ps of the −13.9 ps skew.
+     - static skew
+     - The leaf's high time within 50 ± 3 % of the period, and the whole return and dummy pair at
+       most 3 ps at the loop's own duty difference.
+     - Open. The loop bench prints ``twin_skew_ps``; the row and the repair come with the model
+       tables and corners work.
+   * - 26
+     - The two-run form cannot show a table error, because its line comes from the model's own
+       tables. The whole transistor loop at tt recovered in 139 cycles against the model's 104.
+     - model agreement
+     - Tables from settled edges and from steps measured through the mux and repeater; the whole
+       loop's agreement is held too.
+     - Open. ``make loop`` at tt, and ``loop_full_agreement`` on the pending list.
+   * - 27
+     - The tap mux's select window, timed from ``out``, opens after the next tap edge at ss and
+       800 MHz, and the walk added 80 edges there.
+     - glitches the leaf clock
+     - Position windows per row from the row's own group node, the group step in the window of
+       the row in use, a short walk of each kind of step in CI.
+     - Open. ``tap_mux_code_aperture`` on the pending list, with three recorded redesigns.
+   * - 28
+     - The fine span (1.215 against 1.2 at ss) and power-up (3.82 against 4 cycles at ss) have
+       almost no margin.
+     - fine span, power-up rows
+     - Grade for a span of at least 1.3 with steps of at most 16 ps, power-up within 3.5 cycles.
+     - Open. ``fine`` and ``powerup`` rows.
+   * - 29
+     - The loop decks assume the controller's clock tree and clock-to-output from the kit's
+       Liberty.
+     - code timing margin
+     - The controller flow's figures replace the estimates.
+     - Open. ``flow`` bench, not built yet.
+   * - 30
+     - A per-segment duty rule does not scale to four return segments, whose errors add in one
+       direction (12.5 ps at ss).
+     - static skew, power
+     - The rule is set on the whole pair and on the leaf's duty, with a project row on the loop's
+       ``twin_skew_ps``.
+     - Open. Comes with the full spine.
+   * - 31
+     - With the full spine the decision at refd edge 6 sees the code of two updates back at ss and
+       800 MHz.
+     - relock time, dither
+     - Decision at refd edge 7, re-registered at 7.5 T, with fbk moving at least 0.3 ns earlier.
+     - Open. Latency row at every corner, with the model and corners work.
+   * - 32
+     - The whole-loop agreement was held at tt only.
+     - model agreement
+     - ``make loop-corners`` records it at every corner, a miss on the pending list.
+     - Open. ``loop_full_agreement``.
+   * - 33
+     - One CARRY_CODES value cannot equal one coarse step at every corner.
+     - carry jump
+     - None. The measured ratio is 9.9, 10.4 and 9.2 at tt, ss and ff against the reset value 10.
+     - ``loop`` bench prints every carry's leaf jump.
+   * - 34
+     - The tap mux's high-time rule and a 40 % narrowest-phase rule cannot both hold at ss,
+       because a −1 step shortens the low phase by one coarse step.
+     - rule conflict
+     - High time within 50 ps of half a period, and a ±1 step shortens a phase by at most one
+       coarse step plus 10 ps.
+     - Open. ``tapmux`` row, when the aperture work returns.

@@ -411,11 +411,16 @@ module dll_ctrl (
   end
 
   // CODE REGISTERS
-  // Reset moves the codes at a clk edge, never at rst_n itself. line_on has
-  // already closed the line gate by then, so the mux never switches under a
-  // running tap.
+  // Reset moves the codes at the second clk edge after rst_n, never at rst_n
+  // itself. line_on has closed the line gate a whole update earlier, so the
+  // line has drained and the mux never switches under a running tap.
+  logic code_reset;
+
+  always_ff @(posedge clk)
+    code_reset <= !reset_n;
+
   always_ff @(posedge clk) begin
-    if (!reset_n) begin
+    if (code_reset) begin
       coarse <= 6'd0;
       fine   <= FINE_RESET;
       fine_a <= thermometer(sections_a(FINE_RESET));

@@ -218,15 +218,18 @@ def check_case(result, sweep_state, confirm_state, track_state):
 async def reset_outputs_known(dut):
     """Every output bit is 0 or 1 during and after reset.
 
-    The code register takes its reset value at a clk edge, so the clock runs during reset.
+    The code register takes its reset value at the second clk edge in reset, so the clock runs
+    during reset.
     """
     idle_inputs(dut)
     dut.ref_late.value = 0
     dut.rst_n.value = 0
     dut.clk.value = 0
+    await Timer(1, "ns")
     clock = cocotb.start_soon(Clock(dut.clk, CYCLES_PER_UPDATE * 1250, unit="ps").start())
     for _ in range(2):
-        await FallingEdge(dut.clk)
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
     unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
     assert not unknown, f"unknown in reset: {unknown}"
     assert int(dut.line_on.value) == 0, "line gate open in reset"
@@ -242,7 +245,8 @@ async def reset_outputs_known(dut):
     dut.rst_n.value = 0
     await Timer(1, "ns")
     assert int(dut.line_on.value) == 0 and int(dut.lock.value) == 0
-    await RisingEdge(dut.clk)
+    for _ in range(2):
+        await RisingEdge(dut.clk)
     await ReadOnly()
     assert int(dut.coarse.value) == 0
     assert fine_code(int(dut.fine_a.value), int(dut.fine_b.value)) == FINE_RESET

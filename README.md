@@ -21,31 +21,40 @@ dll_ctrl updates once every eight reference cycles and moves its codes just afte
 
 ### Controller
 
-dll_ctrl resets to coarse 0 and fine 8 of 16 and waits two updates for the loop to fill. It then sweeps the coarse code up by one every update. The first early decision after two late ones holds the code for one update, and a second early decision at the same code accepts it. Tracking then moves the fine code by one per update, alternating sections between the two stages. A carry at fine 16 moves coarse up by one and fine down by `CARRY_CODES`, and a borrow mirrors it. Lock is asserted after four reversals within 16 updates.
+dll_ctrl makes one update on every rising edge of clk_ctl, and its codes move just after that edge. After reset it waits in idle at coarse 0 and fine 8 of 16 until ENABLE is written, then waits two updates for the loop to fill.
 
-The rules below belong to the controller and are not built yet (see `signoff/pending`):
+- **Sweep.** The coarse code steps up by one every update. The first early decision after two late ones holds the code for one update, and a second early decision at the same code accepts it. A transition below MIN_COARSE is passed over. Code 63 without an accepted transition sets `range_error` and the controller halts.
+- **Track.** The fine code moves by one per update, alternating sections between the two stages. A carry at fine 16 moves coarse up by one and fine down by CARRY_CODES, and a borrow mirrors it. A carry above 63 or a borrow below 0 sets `range_error` and halts.
+- **Lock.** `lock` is asserted after four reversals within 16 updates. Eight agreeing decisions while locked clear it and set the sticky `lost`, and tracking goes on.
+- **Acceleration.** It is armed on standby exit from tracking and when `lost` is raised. While armed, once RUN_LENGTH decisions in a row agree, each further agreeing decision moves coarse by one instead of fine. The first reversal disarms it.
+- **Standby.** The standby pin (through a two-flop synchroniser) or the STANDBY bit holds the codes, ignores the detector, clears `lock` without setting `lost`, and closes the line gate. On exit the gate opens, the controller waits two updates and returns to the state it left, so a standby taken in tracking resumes from the held codes and needs four new reversals for `lock`.
+- **Walks.** The coarse code never moves by more than one step per update. RESTART, clearing ENABLE and leaving manual control walk coarse down to 0, and the sweep starts only from there. In manual control coarse walks to the COARSE register and then fine takes the FINE register.
 
-- the sweep passes over transitions below MIN_COARSE, a register written with the frequency (default 0), set only as high as drift at that frequency requires;
-- the coarse code moves by at most one step per update in every mode, and restart and manual writes walk to their target;
-- entering standby clears `lock` without setting `lost`, and four new reversals after exit assert it again;
-- reset and standby hold the line input low through a gate that opens on a low phase of the received reference after the mux has loaded its code;
-- loss of lock, acceleration on standby exit and on loss of lock, `range_error`, and the registers other than CARRY_CODES.
+Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the next clk_ctl edge. `line_on` falls with reset, so the gate has closed the line before the code moves, and it rises two updates later, after the mux has loaded code 0.
+
+### Line gate
+
+A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay is part of the line's delay at code 0.
 
 ### Registers
 
-Registers are 8 bits wide, written synchronously to clk_ctl.
+Registers are 8 bits wide, written synchronously to clk_ctl. A write acts from the next update on.
 
-| Address | Name | Reset | Built | Function |
-|---|---|---|---|---|
-| 0 | CTRL | | no | enable, restart, standby, manual codes |
-| 1 | STATUS | | no | state, lock, lost, range_error |
-| 2 | COARSE | | no | coarse code |
-| 3 | FINE | | no | fine code |
-| 4 | CARRY_CODES | 10 | yes | fine codes moved at a carry or borrow, 1 to 16; other values are ignored |
-| 5 | RUN_LENGTH | | no | agreeing decisions before an accelerated coarse step |
-| 6 | MIN_COARSE | | no | lowest coarse code at which the sweep accepts a transition |
+| Address | Name | Reset | Bits |
+|---|---|---|---|
+| 0 | CTRL | 0 | 0 ENABLE, 1 RESTART (write 1, reads 0), 2 STANDBY, 3 MANUAL |
+| 1 | STATUS | | 3:0 state, 4 lock, 5 lost (write 1 to clear), 6 range_error, 7 acceleration armed |
+| 2 | COARSE | 0 | reads the coarse code, writes the manual target (0 to 63) |
+| 3 | FINE | 8 | reads the fine code, writes the manual target (0 to 16) |
+| 4 | CARRY_CODES | 10 | fine codes moved at a carry or borrow (1 to 16) |
+| 5 | RUN_LENGTH | 4 | agreeing decisions before an accelerated coarse step (1 to 15) |
+| 6 | MIN_COARSE | 0 | lowest coarse code at which the sweep accepts a transition (0 to 63) |
+
+A write of a value outside the range given is ignored. The states are idle 0, fill 1, sweep 2, confirm 3, track 4, standby 5, wait 6, walk 7, manual 8 and halt 9.
 
 CARRY_CODES resets to one coarse step in fine steps at the spine repeater's output at tt (84 ps against 8.5 ps), so a carry leaves the leaf within about one fine step of where it was.
+
+MIN_COARSE_TABLE
 
 ## Results
 
