@@ -1,4 +1,7 @@
+import math
 import sys
+
+import numpy as np
 
 from cahdel import measure, model
 from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, run
@@ -6,6 +9,7 @@ from cahdel.tables import line_tables
 
 PERIODS_PS = {"500": 2000.0, "800": 1250.0}
 DRIFT_PS = 100.0
+BANDS_MHZ = ((500.0, 600.0), (600.0, 700.0), (700.0, 800.0))
 
 
 def block_figures(corner):
@@ -20,6 +24,36 @@ def block_figures(corner):
             raise SimulationError(f"{deck.name} repeats " + ", ".join(sorted(repeated)))
         found.update(printed)
     return found
+
+
+# MIN_COARSE
+
+def min_coarse(slow, fast, low_mhz, high_mhz):
+    """MIN_COARSE for a frequency band, from the line's tables at the slow and fast ends of the
+    supply and temperature range of one process.
+
+    A lock at N periods stays above code 0 at the slow end only if N T >= D_slow(0, 0), so the
+    sweep must pass over every transition of fewer periods. Such a transition sits highest at
+    the fast end, at the first code whose delay at fine 8 reaches (N - 1) T.
+    """
+    if not 0 < low_mhz <= high_mhz:
+        raise model.ModelError(f"band {low_mhz:g} to {high_mhz:g} MHz")
+    shortest, longest = 1e6 / high_mhz, 1e6 / low_mhz
+    forward = slow.delay(0, 0)
+    reach = fast.d0_ps + fast.coarse_ps + fast.fine_ps[model.FINE_RESET]
+
+    def passed_over(target_ps):
+        short = int(np.count_nonzero(reach < target_ps))
+        return short + 1 if short else 0
+
+    # Inside the band the code is highest at its longest period or just short of a period
+    # that divides the slow end's forward delay, where one more period becomes necessary.
+    worst = max(passed_over((math.ceil(forward / period) - 1) * period) for period in (shortest, longest))
+    if any(shortest < forward / count <= longest for count in range(1, math.ceil(forward / shortest) + 1)):
+        worst = max(worst, passed_over(forward))
+    if worst > model.COARSE_MAX:
+        raise model.ModelError(f"no code leaves room for the drift at {low_mhz:g} to {high_mhz:g} MHz")
+    return worst
 
 
 def main():

@@ -1,0 +1,44 @@
+import pytest
+
+from cahdel import blocks, model
+
+
+# MIN_COARSE
+
+def test_min_coarse_by_hand():
+    # Slow end: 1400 ps at code 0. Fast end: 1040 + 40c ps at fine 8.
+    slow = model.uniform_tables(60.0, 90.0, 1400.0)
+    fast = model.uniform_tables(40.0, 80.0, 1000.0)
+
+    # 800 MHz: one period cannot hold at the slow end, and the fast end reaches 1250 ps at
+    # code 6, so 7 passes that transition over. 500 MHz needs no room.
+    assert blocks.min_coarse(slow, fast, 800.0, 800.0) == 7
+    assert blocks.min_coarse(slow, fast, 500.0, 500.0) == 0
+
+    # 700 to 800 MHz: just short of 1400 ps the fast end reaches it at code 9, so 10.
+    assert blocks.min_coarse(slow, fast, 700.0, 800.0) == 10
+    assert blocks.min_coarse(slow, fast, 500.0, 600.0) == 0
+
+    # the ends swapped give the fast end's 1000 ps at code 0, under every period here
+    assert blocks.min_coarse(fast, slow, 700.0, 800.0) == 0
+
+
+def test_min_coarse_worst_at_either_place_in_the_band():
+    # 780 to 800 MHz: worst at its long end (1282 ps, reached at code 7, so 8). 700 to 800 MHz:
+    # worst inside, just short of 1400 ps, above both of its ends (0 and 7).
+    slow = model.uniform_tables(60.0, 90.0, 1400.0)
+    fast = model.uniform_tables(40.0, 80.0, 1000.0)
+    ends = [blocks.min_coarse(slow, fast, mhz, mhz) for mhz in (700.0, 780.0, 800.0)]
+    assert ends == [0, 8, 7]
+    assert blocks.min_coarse(slow, fast, 780.0, 800.0) == 8
+    assert blocks.min_coarse(slow, fast, 700.0, 800.0) == 10
+
+
+def test_min_coarse_refuses_a_bad_band():
+    tables = model.uniform_tables(60.0, 90.0, 1400.0)
+    for low, high in ((800.0, 700.0), (0.0, 800.0)):
+        with pytest.raises(model.ModelError):
+            blocks.min_coarse(tables, tables, low, high)
+    with pytest.raises(model.ModelError):
+        blocks.min_coarse(model.uniform_tables(60.0, 90.0, 9000.0), model.uniform_tables(10.0, 15.0, 0.0),
+                          800.0, 800.0)
