@@ -30,6 +30,7 @@ STANDBY_UPDATES = 4
 RAMP_UPDATES = 1000             # one end of the supply and temperature range to the other
 SPINE_STEP_PS = 300.0           # loss of lock
 SPINE_RATE_PS = 3.0             # spine drift per update past the line's ends
+PROBLEMS_KEPT = 8               # listed for each failed case
 
 OUTPUTS = ("reg_rdata", "coarse", "fine_a", "fine_b", "lock", "lost", "range_error", "line_on")
 
@@ -87,7 +88,7 @@ class Case:
         self.numbers = {}
 
     def check(self, condition, message):
-        if not condition:
+        if not condition and message not in self.problems and len(self.problems) < PROBLEMS_KEPT:
             self.problems.append(message)
         return condition
 
