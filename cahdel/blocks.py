@@ -9,7 +9,7 @@ from cahdel.tables import line_tables
 
 PERIODS_PS = {"500": 2000.0, "800": 1250.0}
 DRIFT_PS = 100.0
-BANDS_MHZ = ((500.0, 600.0), (600.0, 700.0), (700.0, 800.0))
+BANDS_MHZ = tuple((float(low), float(low + 25)) for low in range(500, 800, 25))
 
 
 def block_figures(corner):
@@ -54,6 +54,20 @@ def min_coarse(slow, fast, low_mhz, high_mhz):
     if worst > model.COARSE_MAX:
         raise model.ModelError(f"no code leaves room for the drift at {low_mhz:g} to {high_mhz:g} MHz")
     return worst
+
+
+
+def min_coarse_bands(ends, bands=BANDS_MHZ):
+    """MIN_COARSE by band for every process at once, as (low, high, code) with equal neighbours
+    merged. ends holds the (slow, fast) tables of each process."""
+    merged = []
+    for low, high in bands:
+        code = max(min_coarse(slow, fast, low, high) for slow, fast in ends)
+        if merged and merged[-1][2] == code and merged[-1][1] == low:
+            merged[-1] = (merged[-1][0], high, code)
+        else:
+            merged.append((low, high, code))
+    return merged
 
 
 def main():

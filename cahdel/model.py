@@ -218,6 +218,7 @@ class Controller:
         state, resume = self.state, self.resume
         standby_request = self.standby_sync[1] or self.standby_register
         restart = self.restart_request
+        resume_taken = State.WALK if restart else resume
 
         # DECISIONS
         tracking = state == State.TRACK
@@ -227,7 +228,7 @@ class Controller:
         count = reversal + self.history.bit_count()
         loss = self.lock and agreeing >= LOSS_RUN
         clear = False
-        counted = False
+        counted = None                    # a tracking update's reversal, None outside tracking
 
         # STANDBY
         if standby_request and state not in (State.STANDBY, State.WAIT):
@@ -242,7 +243,7 @@ class Controller:
             if not standby_request:
                 self.state = State.WAIT
                 self.wait_left = WAIT_UPDATES
-                self.armed = resume == State.TRACK
+                self.armed = resume_taken == State.TRACK
 
         elif state == State.WAIT:
             if restart:
@@ -254,7 +255,7 @@ class Controller:
             else:
                 self.wait_left -= 1
                 if self.wait_left == 0:
-                    self.state = resume
+                    self.state = resume_taken
 
         # MODE CHANGES
         elif self.manual and state != State.MANUAL:
@@ -265,7 +266,7 @@ class Controller:
             clear = self._change_mode(State.WALK)
             self.restart_request = False
             self.range_error = False
-        elif not self.enable and state not in (State.IDLE, State.WALK):
+        elif not self.enable and state not in (State.IDLE, State.WALK, State.MANUAL):
             clear = self._change_mode(State.WALK)
 
         # SEQUENCER
@@ -309,7 +310,7 @@ class Controller:
             else:
                 self.lock = self.lock or count >= LOCK_REVERSALS
                 armed = self.armed and not reversal
-                counted = reversal
+            counted = reversal and not loss
             self.armed = armed
 
             direction = 1 if late else -1
@@ -349,7 +350,10 @@ class Controller:
         self.previous_late = late
         self.previous_tracked = tracking
         self.agreeing = agreeing
-        self.history = 0 if clear else ((self.history << 1) | counted) & ((1 << (LOCK_WINDOW - 1)) - 1)
+        if clear:
+            self.history = 0
+        elif counted is not None:
+            self.history = ((self.history << 1) | counted) & ((1 << (LOCK_WINDOW - 1)) - 1)
         self.line_on = self.state != State.STANDBY
         self.standby_sync = (bool(standby), self.standby_sync[0])
 

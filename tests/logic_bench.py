@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 CLOCK_PS = 10000
 CORNERS = ("tt", "ss", "ff")
 PERIODS_PS = {500: 2000.0, 800: 1250.0}
-BAND_MHZ = {500: (500.0, 600.0), 800: (700.0, 800.0)}
+BAND_MHZ = {500: (500.0, 525.0), 800: (775.0, 800.0)}
 
 LOCK_CYCLES = 1000
 RELOCK_CYCLES = 256
@@ -516,10 +516,7 @@ async def restart_in_standby(bench, tables, when):
         await bench.update(write=(Address.CTRL, ENABLE | RESTART))
     seen = await bench.run(lambda seen: seen.state not in (State.STANDBY, State.WAIT), 6)
 
-    # Rule C enters the state to resume as it stood before the edge, so a request taken at the
-    # last wait update comes too late to send the controller to WALK.
-    expected = State.TRACK if when == "at_last_wait" else State.WALK
-    case.check(seen.state == expected, f"left the wait for state {seen.state}")
+    case.check(seen.state == State.WALK, f"left the wait for state {seen.state}")
     if seen.state == State.WALK:
         await walk_and_sweep(bench, case, case.name)
 
@@ -549,10 +546,13 @@ async def manual_disabled(bench, tables):
     case = bench.begin("manual_disabled")
     await bench.start(tables, PERIODS_PS[800])
     case.check(await bench.lock(), "no cold lock")
-    await bench.update(write=(Address.COARSE, max(bench.code[0] - 3, 0)))
+    target = max(bench.code[0] - 3, 0)
+    await bench.update(write=(Address.COARSE, target))
     await bench.update(write=(Address.CTRL, MANUAL))
     for _ in range(8):
-        await bench.update()
+        seen = await bench.update()
+    case.check(seen.state == State.MANUAL and seen.coarse == target,
+               f"manual control without ENABLE stopped in state {seen.state} at coarse {seen.coarse}")
 
 
 async def min_coarse(bench, corner, mhz, tables, minimum):
@@ -678,7 +678,7 @@ async def reset_outputs(dut):
         unknown += unknown_bits(dut, f"at update {step + 1} after release")
         await FallingEdge(dut.clk)
 
-    # a reset while tracking closes the gate at once and moves the codes at the next edge
+    # a reset while tracking closes the gate at once and moves the codes at the second edge
     tables = plant.read_plant(CASES / "plant_tt.txt")["nominal"].tables
     await bench.start(tables, PERIODS_PS[800])
     case.check(await bench.lock(), "no lock before the reset")
@@ -687,11 +687,18 @@ async def reset_outputs(dut):
     await Timer(1, unit="ns")
     unknown += unknown_bits(dut, "1 ns into a reset while tracking")
     case.check(str(dut.line_on.value) == "0" and str(dut.lock.value) == "0", "reset did not clear line_on and lock")
+    held = bench.code
     await RisingEdge(dut.clk)
     await ReadOnly()
     unknown += unknown_bits(dut, "after the first clk edge of that reset")
     code = (int(dut.coarse.value), fine_code(int(dut.fine_a.value), int(dut.fine_b.value)))
-    case.check(code == (0, model.FINE_RESET), f"codes {code} after a clk edge in reset")
+    case.check(code == held, f"codes {held} moved to {code} at the first clk edge in reset")
+    await FallingEdge(dut.clk)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    unknown += unknown_bits(dut, "after the second clk edge of that reset")
+    code = (int(dut.coarse.value), fine_code(int(dut.fine_a.value), int(dut.fine_b.value)))
+    case.check(code == (0, model.FINE_RESET), f"codes {code} after the second clk edge in reset")
     await FallingEdge(dut.clk)
     FIGURES["reset_unknown_bits"] = unknown
     record(bench)

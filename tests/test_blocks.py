@@ -42,3 +42,15 @@ def test_min_coarse_refuses_a_bad_band():
     with pytest.raises(model.ModelError):
         blocks.min_coarse(model.uniform_tables(60.0, 90.0, 9000.0), model.uniform_tables(10.0, 15.0, 0.0),
                           800.0, 800.0)
+
+
+def test_bands_take_the_worst_process_and_merge_equal_neighbours():
+    slow, fast = model.uniform_tables(40.0, 60.0, 1450.0), model.uniform_tables(30.0, 45.0, 1100.0)
+    other = (model.uniform_tables(40.0, 60.0, 900.0), model.uniform_tables(30.0, 45.0, 700.0))
+    bands = ((500.0, 600.0), (600.0, 700.0), (700.0, 800.0))
+    alone = [blocks.min_coarse(slow, fast, low, high) for low, high in bands]
+    assert blocks.min_coarse_bands([(slow, fast), other], bands) == blocks.min_coarse_bands([other, (slow, fast)], bands)
+    merged = blocks.min_coarse_bands([(slow, fast), other], bands)
+    assert [code for _, _, code in merged] == [code for index, code in enumerate(alone)
+                                               if index == 0 or code != alone[index - 1]]
+    assert merged[0][0] == 500.0 and merged[-1][1] == 800.0

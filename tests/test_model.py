@@ -400,25 +400,25 @@ def test_restart_in_standby_walks_after_the_wait():
     assert not control.armed and not control.restart_request
 
 
-def test_restart_at_the_standby_exit_arms_from_the_state_left():
-    # The request is taken at the exit update, whose armed bit still comes from TRACK.
+def test_restart_at_the_standby_exit_leaves_acceleration_disarmed():
+    # The request is taken at the exit update, which then resumes in WALK and arms nothing.
     control = locked_at(30, 8)
     writes = {0: (Address.CTRL, ENABLE | STANDBY), 2: (Address.CTRL, ENABLE | RESTART)}
     trace = feed(control, [True] * 6, writes=writes)
     assert [entry[0] for entry in trace] == [State.TRACK, State.STANDBY, State.STANDBY, State.WAIT, State.WAIT,
                                              State.WALK]
-    assert control.armed and control.resume == State.WALK
+    assert not control.armed and control.resume == State.WALK
 
 
-def test_restart_at_the_last_wait_update_is_dropped():
-    # Rule C enters the resume state read before the edge, so a request taken at the last
-    # wait update replaces resume too late and the controller goes back to tracking.
+def test_restart_at_the_last_wait_update_walks():
+    # Written at the first wait update, the request is pending at the last one, which leaves
+    # the wait for WALK rather than the state left.
     control = locked_at(30, 8)
     writes = {0: (Address.CTRL, ENABLE | STANDBY), 2: (Address.CTRL, ENABLE), 4: (Address.CTRL, ENABLE | RESTART)}
     trace = feed(control, [True] * 7, writes=writes)
     assert [entry[0] for entry in trace] == [State.TRACK, State.STANDBY, State.STANDBY, State.WAIT, State.WAIT,
-                                             State.TRACK, State.TRACK]
-    assert not control.restart_request and control.resume == State.WALK
+                                             State.WALK, State.WALK]
+    assert not control.restart_request and trace[6][1] == 29
 
 
 def test_standby_from_idle_and_halt_returns_there():
@@ -486,12 +486,12 @@ def test_manual_walks_to_its_target():
     assert trace[-1][1:3] == (3, 8)
 
 
-def test_manual_with_enable_clear_alternates_with_walk():
-    # A disabled controller leaves MANUAL for WALK and comes straight back, so no code moves.
+def test_manual_needs_no_enable():
+    # MANUAL is taken at update 2 from IDLE; coarse then walks 0 to 3 and fine takes its target.
     control = Controller()
-    trace = feed(control, [False] * 4, writes={0: (Address.COARSE, 3), 1: (Address.CTRL, MANUAL)})
-    assert [entry[0] for entry in trace[2:]] == [State.MANUAL, State.WALK]
-    assert all(entry[1] == 0 for entry in trace)
+    trace = feed(control, [False] * 7, writes={0: (Address.COARSE, 3), 1: (Address.CTRL, MANUAL)})
+    assert [entry[0] for entry in trace] == [State.IDLE] * 2 + [State.MANUAL] * 5
+    assert [entry[1] for entry in trace[2:]] == [0, 1, 2, 3, 3]
 
 
 # REGISTERS
