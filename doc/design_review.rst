@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by reading and arithmetic, with the kit's Liberty and layer figures, and reported
 only faults they could show. The plan was then fixed. A second review read the plan after the
-first closed loop, and a third read the changes that followed. The table keeps each finding, its
-fix and the test or run that covers it. A finding whose part is not built yet is marked open.
+first closed loop, and a third read the changes that followed. A fourth read the repaired loop
+and its CI run, measured its waveforms, and then read the plan's changes once more (findings 25
+to 34). The table keeps each finding, its fix and the test or run that covers it. A finding whose
+part is not built yet is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,9 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - dither, false lock
      - Acceleration is armed only on standby exit and on loss of lock, and the first reversal
        disarms it.
-     - Open. Acceleration comes with the controller work. The model carries it as an option,
-       off by default.
+     - ``logic`` bench, ``relock_*`` cases at every corner and both frequencies: drifts of 0 to
+       150 ps in 5 ps steps, dither after relock within two fine steps; the ``loss_*`` cases arm
+       it on a loss of lock. Model tests in ``tests/test_model.py``.
    * - 4
      - The hold check of the decision left out the controller's clock tree. At ss and 800 MHz the
        controller samples about 0.9 ns after refd rises, past the capture change at 0.78 ns.
@@ -72,13 +75,16 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - Standby before the first lock ends in a false range error.
      - lock after standby
      - Standby returns to the state it left.
-     - Open. Standby comes with the next controller work.
+     - ``logic`` bench, ``standby_*`` cases at every corner: standby entered in the sweep, in
+       tracking and during a relock, each resuming the state it left with no ``range_error``.
    * - 8
      - A long spine can never raise ``range_error``.
      - logic bench
      - Partly taken. ``range_error`` marks what the line cannot cancel (drift beyond either end,
        a period beyond the span, a stuck detector, a dead return path).
-     - Open. Range error and the logic bench come with the next controller work.
+     - ``logic`` bench: ``spine_grows_*`` and ``spine_shrinks_*`` (drift past either end of
+       the line after lock), ``period_beyond_span_*`` and ``stuck_0``, ``stuck_1`` (a detector
+       stuck at either level) all end in ``range_error``.
    * - 9
      - The coarse-step floor followed the range row, but the sweep needs 62 steps ≥ T.
      - margin
@@ -117,13 +123,19 @@ fix and the test or run that covers it. A finding whose part is not built yet is
        750 MHz locks at coarse 2, and a drop to 1.71 V runs off code 0).
      - leaf outside 30 ps, false ``range_error``
      - MIN_COARSE: the sweep passes over transitions below it, set by the drift budget.
-     - Open. Controller work; the logic bench's drift case and a model drift figure will cover it.
+     - ``logic`` bench, ``drift_*`` cases at every corner and both frequencies: lock at one end
+       of the supply and temperature range, a slow ramp to the other end and back with
+       MIN_COARSE from the README's band table, no ``range_error`` and the leaf within 30 ps
+       throughout (worst 17.9 ps, ff at 500 MHz); ``min_coarse_*`` cases.
    * - 14
      - Restart and manual codes jump the coarse code on a running clock, and the mux is
        glitch-free only for steps of one.
      - a short period at the leaf
      - The coarse code moves one step an update in every mode; restart and manual writes walk.
-     - Open. Controller work; logic bench cases for restart and manual writes.
+     - ``logic`` bench: ``restart``, ``restart_in_standby``, ``restart_at_exit``,
+       ``restart_at_first_wait``, ``restart_at_last_wait``, ``manual`` and
+       ``manual_disabled``. Every update of every case fails if coarse moves by more than one
+       or a sweep starts above 0.
    * - 15
      - The reference pin's edge cannot match its twin within 8 ps at every corner, because the
        pin edge is fixed and the twin's scales with the corner.
@@ -136,7 +148,9 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - ``lock`` stays high after standby while the leaf is 100 ps off.
      - a misaligned clock with lock asserted
      - Standby entry clears ``lock`` without setting ``lost``; four new reversals assert it again.
-     - Open. Controller work; logic bench standby cases and ``relock_cycles`` to the new lock.
+     - ``logic`` bench, ``relock_*`` and ``standby_*`` cases: ``lock`` low from standby entry
+       until the new lock. ``blocks`` bench ``relock_cycles`` runs from the standby exit to the
+       new ``lock``.
    * - 17
      - The fine steps were measured at the fine line's own output, while the spine repeater's
        delay moves with stage B's output edge. The ss loop showed 20 to 27 ps at every stage-B
@@ -166,7 +180,8 @@ fix and the test or run that covers it. A finding whose part is not built yet is
        so ripple jitter exceeds 45 ps.
      - supply jitter
      - MIN_COARSE is written with the frequency, default 0, and the datasheet gives it by band.
-     - Open. Controller work; the ripple bench and the model print the periods at lock.
+     - ``logic`` bench ``min_coarse_*`` and ``drift_*`` cases, which print the periods at lock.
+       The ripple bench, which is to print them too, is not built yet.
    * - 21
      - Loading codes in cycles 3 to 5 adds an update of latency at ss with the full spine.
      - dither, sweep, model

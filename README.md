@@ -54,7 +54,17 @@ A write of a value outside the range given is ignored. The states are idle 0, fi
 
 CARRY_CODES resets to one coarse step in fine steps at the spine repeater's output at tt (84 ps against 8.5 ps), so a carry leaves the leaf within about one fine step of where it was.
 
-MIN_COARSE_TABLE
+MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slow end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the line tables at both ends of the range of each (`cahdel.blocks.min_coarse_bands` on `tests/cases/plant_*.txt`, schematic, one spine segment).
+
+| Reference | MIN_COARSE |
+|---|---|
+| 500 to 575 MHz | 0 |
+| 575 to 625 MHz | 4 |
+| 625 to 650 MHz | 3 |
+| 650 to 700 MHz | 2 |
+| 700 to 725 MHz | 0 |
+| 725 to 775 MHz | 4 |
+| 775 to 800 MHz | 3 |
 
 ## Results
 
