@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test loop loop-corners signoff tapmux crossings clean
+.PHONY: all deps rtl test logic loop loop-corners signoff tapmux crossings clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ loop-corners: deps rtl
 # TESTS
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
+
+# The controller's self-checking bench around the model, in Icarus
+logic: deps
+	$(SIGNOFF) sim $(CONFIG) logic
 
 signoff: deps rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -11,6 +11,10 @@ PERIODS_PS = {"500": 2000.0, "800": 1250.0}
 DRIFT_PS = 100.0
 BANDS_MHZ = tuple((float(low), float(low + 25)) for low in range(500, 800, 25))
 
+# The README's MIN_COARSE by band, the value software writes with the frequency
+MIN_COARSE_BANDS = ((500, 575, 0), (575, 625, 4), (625, 650, 3), (650, 700, 2), (700, 725, 0),
+                    (725, 775, 4), (775, 800, 3))
+
 
 def block_figures(corner):
     found = {}
@@ -57,6 +61,15 @@ def min_coarse(slow, fast, low_mhz, high_mhz):
 
 
 
+
+def written_min_coarse(mhz):
+    """MIN_COARSE from the README's band table; a band's upper edge belongs to the band below."""
+    for low, high, code in MIN_COARSE_BANDS:
+        if low <= mhz <= high:
+            return code
+    raise model.ModelError(f"{mhz:g} MHz is outside 500 to 800 MHz")
+
+
 def min_coarse_bands(ends, bands=BANDS_MHZ):
     """MIN_COARSE by band for every process at once, as (low, high, code) with equal neighbours
     merged. ends holds the (slow, fast) tables of each process."""
@@ -78,8 +91,12 @@ def main():
 
     # MODEL
     # The start phase is swept over the whole period, so d0 drops out of cold lock and relock.
-    cold = {name: model.cold_lock_cycles(tables, period) for name, period in PERIODS_PS.items()}
-    relock = {name: model.relock_cycles(tables, period, DRIFT_PS) for name, period in PERIODS_PS.items()}
+    settings = {name: model.Settings(min_coarse=written_min_coarse(1e6 / period))
+                for name, period in PERIODS_PS.items()}
+    cold = {name: model.cold_lock_cycles(tables, period, settings=settings[name])
+            for name, period in PERIODS_PS.items()}
+    relock = {name: model.relock_cycles(tables, period, DRIFT_PS, settings=settings[name])
+              for name, period in PERIODS_PS.items()}
     for name in PERIODS_PS:
         found[f"cold_lock_{name}_cycles"] = cold[name]
         found[f"relock_{name}_cycles"] = relock[name]

@@ -54,3 +54,27 @@ def test_bands_take_the_worst_process_and_merge_equal_neighbours():
     assert [code for _, _, code in merged] == [code for index, code in enumerate(alone)
                                                if index == 0 or code != alone[index - 1]]
     assert merged[0][0] == 500.0 and merged[-1][1] == 800.0
+
+
+def test_written_table_is_the_one_the_plant_files_give():
+    from pathlib import Path
+
+    from cahdel import plant
+
+    cases = Path(__file__).resolve().parent / "cases"
+    ends = []
+    for corner in ("tt", "ss", "ff"):
+        points = plant.read_plant(cases / f"plant_{corner}.txt")
+        ends.append((points["slow"].tables, points["fast"].tables))
+    assert blocks.min_coarse_bands(ends) == [(float(low), float(high), code)
+                                             for low, high, code in blocks.MIN_COARSE_BANDS]
+
+
+def test_written_min_coarse_by_frequency():
+    assert blocks.written_min_coarse(500.0) == 0
+    assert blocks.written_min_coarse(800.0) == 3
+    assert blocks.written_min_coarse(600.0) == 4
+    assert blocks.written_min_coarse(575.0) == 0
+    for outside in (499.0, 801.0, float("nan")):
+        with pytest.raises(model.ModelError):
+            blocks.written_min_coarse(outside)

@@ -121,6 +121,7 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make loop` | whole closed loop on transistors at tt (`loop_full` bench) |
 | `make loop-corners` | the same at tt, ss and ff |
 | `make test` | pytest: measurements, model, controller sweep, reset and CARRY_CODES in Icarus |
+| `make logic` | the controller's bench in Icarus around the model (`logic`), every case and the reset test |
 | `make signoff` | `signoff run` over every bench a row names, at every corner |
 | `make tapmux` | tap-mux code walks at 800 and 500 MHz at tt, ss and ff |
 
