@@ -5,11 +5,11 @@ Cahdel is a deskew DLL for the general clock of an SoC in SKY130 (1.8 V ±5 %, �
 The fine line sets its delay the way a section-switched ring DCO sets its drive: each stage has an always-on tristate-inverter section and eight sections that are enabled one by one (section 2.1 of "Comparison of parameters of ring and LC-tank digitally controlled oscillators in 0.13 μm CMOS", Jurgo et al., ANT 2021). The always-on section bounds the largest step, and the sections are graded so that the steps stay even.
 
 ```
-ref_in ─►[rx]─┬─►[coarse_line 64]─►[tap_mux]─►[fine_line 2×(1+8)]─►[repeater]─[wire_1mm]─►[leaf_driver]─► leaf (64 flops)
-              │                        ▲ load        ▲ load_out                                    │ far-leaf tap
-              └─►[dummy: repeater + wire_1mm]─►[rx]─► refd ─►[bbpd]◄── fbk ◄─[rx]◄─[rx]◄─[return: repeater + wire_1mm]◄┘
+ref_in ─►[rx]─┬─►[line_gate]─►[coarse_line 64]─►[tap_mux]─►[fine_line 2×(1+8)]─►[repeater]─[wire_1mm]─►[leaf_driver]─► leaf (64 flops)
+              │       ▲ line_on                   ▲ load        ▲ load_out                                                  │ far-leaf tap
+              └─►[dummy: repeater + wire_1mm]─►[rx]─► refd ─►[bbpd]◄── fbk ◄─[rx]◄─[rx]◄─[return: repeater + wire_1mm]◄──────────────┘
                                                    │      │ decision
-                                                   └─►[div2]─►[div2]─►[div2]─► clk_ctl ─►[dll_ctrl]─► coarse[5:0], fine_a[7:0], fine_b[7:0]
+                                                   └─►[div2]─►[div2]─►[div2]─► clk_ctl ─►[dll_ctrl]─► coarse[5:0], fine_a[7:0], fine_b[7:0], line_on
                                                       [capture]─► ref_late, load
 ```
 
