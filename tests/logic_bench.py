@@ -230,6 +230,19 @@ class Bench:
         await self.update(write=(Address.CTRL, ENABLE))
         return self.count + 1
 
+    async def acquire(self, limit):
+        """Updates until lock or range_error; returns the last outputs and the coarse code that
+        the sweep accepted, or None."""
+        accepted, previous, seen = None, self.previous, None
+        for _ in range(limit):
+            seen = await self.update()
+            if previous.state == State.CONFIRM and seen.state == State.TRACK:
+                accepted = seen.coarse
+            previous = seen
+            if seen.lock or seen.range_error:
+                break
+        return seen, accepted
+
     async def lock(self, limit=200):
         seen = await self.run(lambda seen: seen.lock, limit)
         return seen.lock
@@ -297,14 +310,7 @@ async def cold_lock(bench, corner, mhz, tables):
     for index in range(PHASES):
         phase = period * index / PHASES
         first = await bench.start(tables, period, phase_ps=phase)
-        accepted, previous = None, bench.previous
-        for _ in range(limit):
-            seen = await bench.update()
-            if previous.state == State.CONFIRM and seen.state == State.TRACK:
-                accepted = seen.coarse
-            previous = seen
-            if seen.lock or seen.range_error:
-                break
+        seen, accepted = await bench.acquire(limit)
         cycles = (bench.count - first) * model.UPDATE_CYCLES if seen.lock else None
         where = f"phase {phase:.0f} ps"
         if not case.check(cycles is not None and cycles <= LOCK_CYCLES, f"{where}: lock after {cycles} cycles"):
@@ -566,14 +572,7 @@ async def min_coarse(bench, corner, mhz, tables, minimum):
     minimum = max(minimum, crossings[0] + 1)
     expected = min(coarse for coarse in crossings if coarse >= minimum)
     await bench.start(tables, period, Settings(min_coarse=minimum))
-    accepted, previous = None, bench.previous
-    for _ in range(300):
-        seen = await bench.update()
-        if previous.state == State.CONFIRM and seen.state == State.TRACK:
-            accepted = seen.coarse
-        previous = seen
-        if seen.lock or seen.range_error:
-            break
+    seen, accepted = await bench.acquire(300)
     case.check(accepted == expected and accepted >= minimum,
                f"MIN_COARSE {minimum}: accepted {accepted}, transitions {crossings}")
     case.check(seen.lock, "no lock")
