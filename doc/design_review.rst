@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by reading and arithmetic, with the kit's Liberty and layer figures, and reported
 only faults they could show. The plan was then fixed. A second review read the plan after the
-first closed loop, and a third read the changes that followed. The table keeps each finding, its
-fix and the test or run that covers it. A finding whose part is not built yet is marked open.
+first closed loop, and a third read the changes that followed. A fourth read the repaired loop
+and its CI run, measured its waveforms, and then read the plan's changes once more (findings 25
+to 34). The table keeps each finding, its fix and the test or run that covers it. A finding whose
+part is not built yet is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,9 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - dither, false lock
      - Acceleration is armed only on standby exit and on loss of lock, and the first reversal
        disarms it.
-     - Open. Acceleration comes with the controller work. The model carries it as an option,
-       off by default.
+     - ``logic`` bench, ``relock_*`` cases at every corner and both frequencies: drifts of 0 to
+       150 ps in 5 ps steps, dither after relock within two fine steps; the ``loss_*`` cases arm
+       it on a loss of lock. Model tests in ``tests/test_model.py``.
    * - 4
      - The hold check of the decision left out the controller's clock tree. At ss and 800 MHz the
        controller samples about 0.9 ns after refd rises, past the capture change at 0.78 ns.
@@ -72,13 +75,16 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - Standby before the first lock ends in a false range error.
      - lock after standby
      - Standby returns to the state it left.
-     - Open. Standby comes with the next controller work.
+     - ``logic`` bench, ``standby_*`` cases at every corner: standby entered in the sweep, in
+       tracking and during a relock, each resuming the state it left with no ``range_error``.
    * - 8
      - A long spine can never raise ``range_error``.
      - logic bench
      - Partly taken. ``range_error`` marks what the line cannot cancel (drift beyond either end,
        a period beyond the span, a stuck detector, a dead return path).
-     - Open. Range error and the logic bench come with the next controller work.
+     - ``logic`` bench: ``spine_grows_*`` and ``spine_shrinks_*`` (drift past either end of
+       the line after lock), ``period_beyond_span_*`` and ``stuck_0``, ``stuck_1`` (a detector
+       stuck at either level) all end in ``range_error``.
    * - 9
      - The coarse-step floor followed the range row, but the sweep needs 62 steps ≥ T.
      - margin
@@ -117,13 +123,19 @@ fix and the test or run that covers it. A finding whose part is not built yet is
        750 MHz locks at coarse 2, and a drop to 1.71 V runs off code 0).
      - leaf outside 30 ps, false ``range_error``
      - MIN_COARSE: the sweep passes over transitions below it, set by the drift budget.
-     - Open. Controller work; the logic bench's drift case and a model drift figure will cover it.
+     - ``logic`` bench, ``drift_*`` cases at every corner and both frequencies: lock at one end
+       of the supply and temperature range, a slow ramp to the other end and back with
+       MIN_COARSE from the README's band table, no ``range_error`` and the leaf within 30 ps
+       throughout (worst 17.9 ps, ff at 500 MHz); ``min_coarse_*`` cases.
    * - 14
      - Restart and manual codes jump the coarse code on a running clock, and the mux is
        glitch-free only for steps of one.
      - a short period at the leaf
      - The coarse code moves one step an update in every mode; restart and manual writes walk.
-     - Open. Controller work; logic bench cases for restart and manual writes.
+     - ``logic`` bench: ``restart``, ``restart_in_standby``, ``restart_at_exit``,
+       ``restart_at_first_wait``, ``restart_at_last_wait``, ``manual`` and
+       ``manual_disabled``. Every update of every case fails if coarse moves by more than one
+       or a sweep starts above 0.
    * - 15
      - The reference pin's edge cannot match its twin within 8 ps at every corner, because the
        pin edge is fixed and the twin's scales with the corner.
@@ -136,7 +148,9 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - ``lock`` stays high after standby while the leaf is 100 ps off.
      - a misaligned clock with lock asserted
      - Standby entry clears ``lock`` without setting ``lost``; four new reversals assert it again.
-     - Open. Controller work; logic bench standby cases and ``relock_cycles`` to the new lock.
+     - ``logic`` bench, ``relock_*`` and ``standby_*`` cases: ``lock`` low from standby entry
+       until the new lock. ``blocks`` bench ``relock_cycles`` runs from the standby exit to the
+       new ``lock``.
    * - 17
      - The fine steps were measured at the fine line's own output, while the spine repeater's
        delay moves with stage B's output edge. The ss loop showed 20 to 27 ps at every stage-B
@@ -166,7 +180,8 @@ fix and the test or run that covers it. A finding whose part is not built yet is
        so ripple jitter exceeds 45 ps.
      - supply jitter
      - MIN_COARSE is written with the frequency, default 0, and the datasheet gives it by band.
-     - Open. Controller work; the ripple bench and the model print the periods at lock.
+     - ``logic`` bench ``min_coarse_*`` and ``drift_*`` cases, which print the periods at lock.
+       The ripple bench, which is to print them too, is not built yet.
    * - 21
      - Loading codes in cycles 3 to 5 adds an update of latency at ss with the full spine.
      - dither, sweep, model
@@ -193,3 +208,68 @@ fix and the test or run that covers it. A finding whose part is not built yet is
      - Reset and standby hold the line input low through a gate that opens on a low reference
        phase after the mux has loaded its code.
      - Open. Controller work; a transistor run of reset on a running clock.
+   * - 25
+     - The twin pairs hold at equal duty cycles but not at the ones the loop gives them. At ss the
+       forward path shortens the high phase by about 80 ps, and the size-1 return segment, which
+       does not settle in a half period, turns that into −11.5 ps of the −13.9 ps skew.
+     - static skew
+     - The leaf's high time within 50 ± 3 % of the period, and the whole return and dummy pair at
+       most 3 ps at the loop's own duty difference.
+     - Open. The loop bench prints ``twin_skew_ps``; the row and the repair come with the model
+       tables and corners work.
+   * - 26
+     - The two-run form cannot show a table error, because its line comes from the model's own
+       tables. The whole transistor loop at tt recovered in 139 cycles against the model's 104.
+     - model agreement
+     - Tables from settled edges and from steps measured through the mux and repeater; the whole
+       loop's agreement is held too.
+     - Open. ``make loop`` at tt, and ``loop_full_agreement`` on the pending list.
+   * - 27
+     - The tap mux's select window, timed from ``out``, opens after the next tap edge at ss and
+       800 MHz, and the walk added 80 edges there.
+     - glitches the leaf clock
+     - Position windows per row from the row's own group node, the group step in the window of
+       the row in use, a short walk of each kind of step in CI.
+     - Open. ``tap_mux_code_aperture`` on the pending list, with three recorded redesigns.
+   * - 28
+     - The fine span (1.215 against 1.2 at ss) and power-up (3.82 against 4 cycles at ss) have
+       almost no margin.
+     - fine span, power-up rows
+     - Grade for a span of at least 1.3 with steps of at most 16 ps, power-up within 3.5 cycles.
+     - Open. ``fine`` and ``powerup`` rows.
+   * - 29
+     - The loop decks assume the controller's clock tree and clock-to-output from the kit's
+       Liberty.
+     - code timing margin
+     - The controller flow's figures replace the estimates.
+     - Open. ``flow`` bench, not built yet.
+   * - 30
+     - A per-segment duty rule does not scale to four return segments, whose errors add in one
+       direction (12.5 ps at ss).
+     - static skew, power
+     - The rule is set on the whole pair and on the leaf's duty, with a project row on the loop's
+       ``twin_skew_ps``.
+     - Open. Comes with the full spine.
+   * - 31
+     - With the full spine the decision at refd edge 6 sees the code of two updates back at ss and
+       800 MHz.
+     - relock time, dither
+     - Decision at refd edge 7, re-registered at 7.5 T, with fbk moving at least 0.3 ns earlier.
+     - Open. Latency row at every corner, with the model and corners work.
+   * - 32
+     - The whole-loop agreement was held at tt only.
+     - model agreement
+     - ``make loop-corners`` records it at every corner, a miss on the pending list.
+     - Open. ``loop_full_agreement``.
+   * - 33
+     - One CARRY_CODES value cannot equal one coarse step at every corner.
+     - carry jump
+     - None. The measured ratio is 9.9, 10.4 and 9.2 at tt, ss and ff against the reset value 10.
+     - ``loop`` bench prints every carry's leaf jump.
+   * - 34
+     - The tap mux's high-time rule and a 40 % narrowest-phase rule cannot both hold at ss,
+       because a −1 step shortens the low phase by one coarse step.
+     - rule conflict
+     - High time within 50 ps of half a period, and a ±1 step shortens a phase by at most one
+       coarse step plus 10 ps.
+     - Open. ``tapmux`` row, when the aperture work returns.
