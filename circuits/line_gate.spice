@@ -1,16 +1,17 @@
 .subckt line_gate in en out vdd vss
 
 * FLOORPLAN
-* The gate sits at the head of row 0 of the folded coarse line (sketch in tap_mux), left of
-* cell 0, in one pair of 2.72 um rows about 9 um wide. refr ends here as it ended at cell 0, so
-* its 20 um route is unchanged, and en arrives with the code bus (its route is in dll_core). out
-* abuts cell 0, about 3 um of met1 with one neighbour 0.5 um away at 0.14 fF/um, as a coarse
-* cell's own links (sky130A.tech). The other nets stay under 10 um.
+* The gate sits left of cell 0 at the head of the folded coarse line (sketch in tap_mux), in
+* four 2.72 um rows about 9 um wide: the input stage and NOR in row 0 beside cell 0, the clocks
+* and qb driver above, then the slave, then the master and split. refr ends here as it ended at
+* cell 0, so its 20 um route is unchanged, and en arrives with the code bus (its route is in
+* dll_core). out abuts cell 0, about 3 um of met1 with one neighbour 0.5 um away at 0.14 fF/um,
+* as a coarse cell's own links (sky130A.tech). The other nets stay under 10 um.
 *
 *   in ─[ input ]─ inb ─┬─────────────────────────[ nor ]─ out ─ cell 0
 *                       │                            │ qb
 *                       └─ clk1..clk3 ─[ master ]─[ slave ]─[ qb driver ]
-*                               en ─[ split ]─┘
+*                       en ─[ split ]─ enb, enp ─┘
 cout out vss {cwire*3*0.144e-15}
 
 * INPUT STAGE
@@ -40,8 +41,15 @@ xnc3 clk3 clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpc3 clk3 clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * SPLIT
-xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Each side of the master is written from its own driver. The cell drags the driver of its high
+* side down through the pass until it flips, and with en itself on that pass (kit buffer and
+* 80 um route) the sag reached the other side's inverter and the write never completed.
+xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x: pulls mb down through the pass
+xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xne1 enx en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpe1 enx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xne2 enp enx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xne, for ma
+xpe2 enp enx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * MASTER, WRITTEN WHILE IN IS HIGH
 * The cell never stops regenerating, and the write passes pull its low side down against it.
@@ -53,7 +61,7 @@ xnma ma mb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 xpma ma mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnmb mb ma vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpmb mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnwa ma clk3 en vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnwa ma clk3 enp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnwb mb clk3 enb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SLAVE, WRITTEN WHILE IN IS LOW
