@@ -218,6 +218,35 @@ loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which d
 line from its own buffer rather than the mux, gives 8.5 ps. Placing the tables from settled edges
 and measuring the fine steps through the mux are still to do. The item is on the pending list.
 
+Line gate
+---------
+
+The gate's first flop was a pair of pass-gate latches with clocked feedback on minimum devices,
+its master closing four gate delays after the line input fell. On the gate alone (receiver, gate
+and first coarse cell) at ss and 800 MHz, a step of line_on swept in 1 ps steps gave one 342 ps
+phase at the gate's output. Bisecting line_on's time showed why: the master began to regenerate
+only once its clocks had closed it, about 200 ps into the low phase, and a change within about
+2 ps of its balance point still moved qb after the next rising edge. The master is now a cell
+that regenerates all the time and is written through nmos passes while the input is high, so a
+sample near the balance point starts to resolve before the input falls. For a change 0.001 ps
+from the balance point, qb now settles 29 ps before the next rising edge at ss (186 ps at tt,
+297 ps at ff), and the window that can still cut a phase is about 0.0003 ps wide at ss. These
+bisection decks are not in the repository.
+
+With line_on itself on the write passes, the first gate bench run at tt never reopened the line.
+The cell dragged line_on, behind its kit buffer and route, down through the pass on its high side,
+the split inverter followed, and the low side was never pulled. Each side is now written from its
+own local driver, and en sees two inverter inputs.
+
+The gate bench then showed two behaviours of the tap mux, which are on the pending list:
+
+- The mux's first output pulse after the line has been quiet is 424 to 430 ps long at ss, against
+  about 545 ps in steady running, although its taps carry 611 to 618 ps. This happens at the
+  start of the run and again when the gate reopens, and gives 32 % at the leaf.
+- The mux samples ``load`` on its own output, so it cannot take a code while the gate holds the
+  line. After a reset the leaf came back at the mux's held coarse 40, and the mux jumped to 0 at
+  the next load on the running line (a 357 ps high phase at ff).
+
 CPU by bench
 ------------
 
@@ -261,6 +290,11 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 10.7
      - ``signoff sim ... loop`` at each corner; its transistor run took 4.3, 4.0 and 5.1 minutes
        and its settling run 0.4, 0.3 and 0.6 in the CI run
+   * - ``gate``
+     - 2.6
+     - 2.1
+     - 3.4
+     - ``signoff sim ... gate --corner tt,ss,ff -j 3``, the transistor run alone
    * - ``loop_full`` (outside CI)
      - 30.3
      -
@@ -272,7 +306,7 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 49
      - ``make tapmux``, 800 MHz walk
 
-Summed over CI's benches, samples and corners this is about 75 minutes, inside the 120 that a
+Summed over CI's benches, samples and corners this is about 83 minutes, inside the 120 that a
 whole run may take. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.
