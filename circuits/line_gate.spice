@@ -74,7 +74,7 @@ xnta sa clk2 ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xntb sb clk2 mb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * QB DRIVER
-* small, to keep the load on the slave light; qb settles within the low phase all the same
+* small, to keep the slave's load light, and qb still settles within the low phase
 xnqb qb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpqb qb sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
