@@ -291,10 +291,11 @@ runs of the same circuits, named in the last column, with other simulations shar
      - ``signoff sim ... loop`` at each corner; its transistor run took 4.3, 4.0 and 5.1 minutes
        and its settling run 0.4, 0.3 and 0.6 in the CI run
    * - ``gate``
-     - 2.6
-     - 2.1
-     - 3.4
-     - ``signoff sim ... gate --corner tt,ss,ff -j 3``, the transistor run alone
+     - 3.0
+     - 2.7
+     - 4.3
+     - ``signoff sim ... gate --corner tt,ss,ff -j 3``, the transistor run alone; 2.6, 2.1 and 3.4
+       in an earlier run of the same commit
    * - ``loop_full`` (outside CI)
      - 30.3
      -
@@ -306,7 +307,7 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 49
      - ``make tapmux``, 800 MHz walk
 
-Summed over CI's benches, samples and corners this is about 83 minutes, inside the 120 that a
+Summed over CI's benches, samples and corners this is about 85 minutes, inside the 120 that a
 whole run may take. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.
