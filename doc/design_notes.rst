@@ -295,7 +295,7 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 2.7
      - 4.3
      - ``signoff sim ... gate --corner tt,ss,ff -j 3``, the transistor run alone; 2.6, 2.1 and 3.4
-       in an earlier run of the same commit
+       in an earlier run of the same circuit and bench
    * - ``loop_full`` (outside CI)
      - 30.3
      -
