@@ -6,10 +6,11 @@ xrx ref_in refr vdd vss rx
 * FORWARD LINE
 * The gate holds the line input low while line_on is low, after the split, so the dummy and the
 * dividers keep running through reset and standby. The mux samples load on its output and hands
-* the same sample to the fine line, so both load their codes in one output cycle.
+* the same sample to the fine line, so both load their codes in one output cycle. The mux's idle
+* counter runs from refd_div, which keeps running while the gate holds the line.
 xgate refr line_on line_in vdd vss line_gate
 xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd vss coarse_line
-xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 c0 c1 c2 c3 c4 c5 load line_out line_load vdd vss tap_mux
+xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 c0 c1 c2 c3 c4 c5 load line_out line_load refd_div vdd vss tap_mux
 xfine line_out fine_out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 line_load vdd vss fine_line
 
 * SPINE, LEAF, RETURN PATH, DUMMY AND DETECTOR
@@ -18,9 +19,11 @@ xpath fine_out refr leaf_far refd fbk refd_div decision vdd vdd_sink vss spine_l
 * ROUTES
 * p1 and p2 run 10 um to the next divider and capture, clk_ctl 60 um to the controller's clock
 * root (a clkbuf_4 input, 2.4 fF), and every code bit 80 um from the controller's output buffers
-* to the mux and fine line, line_on with them to the gate at the line's head, met2 at 250 aF/um
-* (sky130A.tech extraction rules).
+* to the mux and fine line, line_on with them to the gate at the line's head, refd_div 60 um from
+* the dividers to the mux's idle counter beside load, met2 at 250 aF/um (sky130A.tech extraction
+* rules).
 .param croute={cwire*0.25e-15}
+crefd_idle refd_div vss {60*croute}
 cp1 p1 vss {10*croute}
 cp2 p2 vss {10*croute}
 cclk_ctl clk_ctl vss {60*croute + 2.4e-15}

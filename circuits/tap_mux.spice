@@ -82,7 +82,7 @@ xmp3 dummy mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn3 dummy mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_delay
 
-.subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 load out load_out vdd vss
+.subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 load out load_out idle_clock vdd vss
 
 * FLOORPLAN
 * The coarse line folds into eight rows of eight slices, alternate rows running in opposite
@@ -287,12 +287,14 @@ xwin late2b outb windowb vdd vss tap_mux_nand2 wn=1.26 wp=0.84
 xwindow windowb window vdd vss tap_mux_buf
 
 * IDLE DETECT
-* Two rising edges of tap 0 with no window between them mean that out has stopped, and then every
-* latch turns transparent, so a tap is selected from any state at power-up. In normal running the
-* gap between windows is half a period plus two cells, which never holds two edges a period
-* apart, at any frequency or tap. tap 0 drives the counter through its own tap inverter, so the
-* coarse cells keep equal loads; the extra gate on tapb0 only slows code 0 through the mux.
-xidleclk tapb0 idleclk vdd vss tap_mux_inv
+* Two rising edges of idle_clock with no window between them mean that out has stopped, and then
+* every latch turns transparent, so a tap is selected from any state at power-up. In normal
+* running the gap between windows is half a period plus two cells, which never holds two edges a
+* period apart, at any frequency or phase. idle_clock is a copy of the reference from the detector
+* side, which keeps running while the line gate holds the line low, so the mux also takes a new
+* code in reset and standby with no edge on its taps.
+xidlein idle_clock idle_clockb vdd vss tap_mux_inv
+xidleclk idle_clockb idleclk vdd vss tap_mux_inv
 xidleclkb idleclk idleclkb vdd vss tap_mux_inv
 xidle1 vdd idle1 window idleclkb idleclk vdd vss tap_mux_clear_latch
 xidle2 idle1 idle2 window idleclk idleclkb vdd vss tap_mux_clear_latch
