@@ -302,6 +302,18 @@ xidle3 idle2 idle3 window idleclkb idleclk vdd vss tap_mux_clear_latch
 xidle4 idle3 idle window idleclk idleclkb vdd vss tap_mux_clear_latch
 xidlen idle idle_n vdd vss tap_mux_buf
 
+* QUIET DETECT
+* Two rising edges of idle_clock while out stays low mean that the line gate holds the line, in
+* reset or standby. The code latches then open, and the window, open while out is low, passes the
+* new code to the selects while every tap is low, so the line restarts at the new code. out's
+* first rise clears the count. The clear comes from outb, to keep the four gates off out.
+xquietclr outb quiet_clear vdd vss tap_mux_inv
+xquiet1 vdd quiet1 quiet_clear idleclkb idleclk vdd vss tap_mux_clear_latch
+xquiet2 quiet1 quiet2 quiet_clear idleclk idleclkb vdd vss tap_mux_clear_latch
+xquiet3 quiet2 quiet3 quiet_clear idleclkb idleclk vdd vss tap_mux_clear_latch
+xquiet4 quiet3 quiet quiet_clear idleclk idleclkb vdd vss tap_mux_clear_latch
+xquietn quiet quiet_n vdd vss tap_mux_buf
+
 * SELECT ENABLE
 xwen windowb idle_n win vdd vss tap_mux_nand2 wn=1.68 wp=1.26
 * winb and wen each carry 16 latches and 47 um of wire, about 30 fF
@@ -332,12 +344,13 @@ xlo1 ss2 load_outb vdd vss tap_mux_buf wn=0.42 wp=0.84
 xlo2 load_outb load_out vdd vss tap_mux_buf wn=1.68 wp=3.36
 
 * CODE ENABLE
-* Open while out is high in a loaded cycle and the select latches are closed, or while idle, so a
-* new code never runs through both sets of latches. In the cycle after the last loaded one, out
-* rises before load_out falls, which opens the latches for one clock-to-output time. The codes have
-* been steady for several cycles by then, so that runt changes nothing.
+* Open while out is high in a loaded cycle and the select latches are closed, or while idle or
+* quiet, so a new code never runs through both sets of latches on a running line. In the cycle
+* after the last loaded one, out rises before load_out falls, which opens the latches for one
+* clock-to-output time. The codes have been steady for several cycles by then, so that runt changes
+* nothing.
 xload_high out load_out winb loadedb vdd vss tap_mux_nand3
-xcen loadedb idle_n cen vdd vss tap_mux_nand2
+xcen loadedb idle_n quiet_n cen vdd vss tap_mux_nand3
 * The code latches must close well before the select window opens, two cells after out falls.
 xcb1 cen cenb vdd vss tap_mux_buf wn=0.84 wp=1.68
 xcb2 cenb cenl vdd vss tap_mux_buf wn=0.84 wp=1.68
