@@ -238,23 +238,43 @@ The cell dragged line_on, behind its kit buffer and route, down through the pass
 the split inverter followed, and the low side was never pulled. Each side is now written from its
 own local driver, and en sees two inverter inputs.
 
-The gate bench then showed two behaviours of the tap mux, which are on the pending list:
+The gate bench then showed two behaviours of the tap mux:
 
+- The mux samples ``load`` on its own output, so it could not take a code while the gate held the
+  line. After a reset the leaf came back at the mux's held coarse 40, and the mux jumped to 0 at
+  the next load on the running line (a 357 ps high phase at ff, 27.4 % at the leaf).
 - The mux's first output pulse after the line has been quiet is 424 to 430 ps long at ss, against
   about 545 ps in steady running, although its taps carry 611 to 618 ps. This happens at the
   start of the run and again when the gate reopens, and gives 32 % at the leaf.
-- The mux samples ``load`` on its own output, so it cannot take a code while the gate holds the
-  line. After a reset the leaf came back at the mux's held coarse 40, and the mux jumped to 0 at
-  the next load on the running line (a 357 ps high phase at ff).
+
+The first is repaired in the mux's idle logic, and the select aperture is untouched. We first ran
+the idle counter from ``refd_div``, a copy of the reference that keeps running while the gate
+holds the line, in place of tap 0. That alone changed nothing (``gate`` bench, the leaf still came
+back at coarse 40), because the select window is open whenever ``out`` is low, and the open window
+clears the idle count. A second counter on the same clock now counts two reference edges while
+``out`` stays low and then opens the code latches. The window already passes them to the selects,
+so the mux takes the new code while every tap is low. After both changes the leaf comes back at
+coarse 0 at every corner, and the narrowest phase is 42.3 % at tt and 45.2 % at ff. The
+``powerup`` bench gives 3.82, 2.43 and 2.61 cycles at ss, ff and tt, as before
+(``signoff sim ... gate`` and ``powerup --corner tt,ss,ff``, schematic).
+
+The second is not repaired. At ss the narrowest phase is still 31.9 %, the first pulse after the
+gate reopens. The tap inverters' weak pull-up leaves the group node short of the rail in steady
+running at ss, while after a quiet line it starts from the rail, which is our reading of the loss
+and has not been checked node by node. The forward path's high time is to be rebalanced for the
+leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on
+the pending list.
 
 CPU by bench
 ------------
 
 CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
-``.ci/run`` that the README's results come from took 24.3 minutes and 87.6 minutes of CPU in all,
-pip and pytest included, with other simulations sharing the machine; a second clean-clone run
-after the last change to code gave the same figures in 16.0 minutes and 70.0 minutes of CPU. signoff does not report CPU by bench, so the rows come from single-bench
-runs of the same circuits, named in the last column, with other simulations sharing the machine.
+``.ci/run`` on commit 649232f, which the README's results come from and whose code the later
+commits leave unchanged, took 17.8 minutes and 94.7 minutes of CPU in all (93.2 user and 1.5
+system), pip and pytest included, with no other simulation on the machine. signoff does not report
+CPU by bench, so the rows come from single-bench runs of the same circuits, named in the last
+column, mostly with other simulations sharing the machine. The ``loop`` and ``gate`` rows also give
+what the benches printed in that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -288,14 +308,19 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 8.0
      - 5.8
      - 10.7
-     - ``signoff sim ... loop`` at each corner; its transistor run took 4.3, 4.0 and 5.1 minutes
-       and its settling run 0.4, 0.3 and 0.6 in the CI run
+     - ``signoff sim ... loop`` at each corner before the line gate; in the last CI run its
+       transistor run took 4.8, 3.8 and 5.8 minutes and its settling run 0.7, 0.5 and 0.9
    * - ``gate``
-     - 3.0
-     - 2.7
-     - 4.3
-     - ``signoff sim ... gate --corner tt,ss,ff -j 3``, the transistor run alone; 2.6, 2.1 and 3.4
-       in an earlier run of the same circuit and bench
+     - 3.2
+     - 2.8
+     - 4.7
+     - the transistor run alone, as printed in the CI run; 3.1, 2.7 and 4.3 in
+       ``signoff sim ... gate --corner tt,ss,ff -j 3`` on the same circuits
+   * - ``logic`` (no corners)
+     - 0.3
+     -
+     -
+     - ``signoff sim ... logic``, 16 s of CPU for the 50 cases and the reset test
    * - ``loop_full`` (outside CI)
      - 30.3
      -
@@ -307,7 +332,7 @@ runs of the same circuits, named in the last column, with other simulations shar
      - 49
      - ``make tapmux``, 800 MHz walk
 
-Summed over CI's benches, samples and corners this is about 85 minutes, inside the 120 that a
-whole run may take. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
+Summed over CI's benches, samples and corners this is about 90 minutes, inside the 120 that a
+whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.

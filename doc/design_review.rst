@@ -206,8 +206,14 @@ part is not built yet is marked open.
      - Reset jumps the coarse code on a running clock.
      - a short period at the leaf
      - Reset and standby hold the line input low through a gate that opens on a low reference
-       phase after the mux has loaded its code.
-     - Open. Controller work; a transistor run of reset on a running clock.
+       phase after the mux has loaded its code. The code register moves at the second clk edge
+       in reset, a whole update after the gate has closed, and the mux takes a code while its
+       output stays low.
+     - ``gate`` bench at tt, ss and ff: a reset on the running clock from coarse 40, counting the
+       leaf's edges and its narrowest phase (project row ``line_gate_phase``, at least 40 %).
+       The gate cuts no phase, and the leaf comes back at coarse 0. Open at ss (31.9 %), where
+       the tap mux's first pulse after a quiet line is short; the logic bench's ``reset`` case
+       holds the codes until the second clk edge in reset.
    * - 25
      - The twin pairs hold at equal duty cycles but not at the ones the loop gives them. At ss the
        forward path shortens the high phase by about 80 ps, and the size-1 return segment, which

@@ -17,7 +17,7 @@ This loop has one spine segment, its return path and dummy, and one leaf. The fu
 
 ### Code loading
 
-dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the detector's decision (`ref_late`) on refd's falling edge in the seventh cycle, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. With no clock, an idle detector turns the mux's latches transparent, so a tap is selected from any latch state at power-up.
+dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the detector's decision (`ref_late`) on refd's falling edge in the seventh cycle, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high for two reference edges, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
 
 ### Controller
 
@@ -34,7 +34,7 @@ Reset asserts asynchronously and releases through a two-flop synchroniser. Every
 
 ### Line gate
 
-A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay is part of the line's delay at code 0.
+A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (72, 100 and 55 ps at tt, ss and ff) is part of the line's delay at code 0, which it raises to 1030 ps at tt and 1470 ps at ss from ref_in to the fine line's output.
 
 ### Registers
 
@@ -73,27 +73,36 @@ Every figure below is from the schematic (no layout is drawn yet) with estimated
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | −4.1 ps | −13.9 ps | −4.2 ps | `loop`, transistor run and settled detector phase |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 9.7 ps | 11.4 ps | 8.7 ps | `loop`, settling run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 111.8 / 104 (7.0 %) | 96.0 / 88 (8.3 %) | 143.7 / 144 (0.2 %) | `loop`, settling run and model |
-| largest fine step the loop shows at the leaf | | 9.2 ps | 12.2 ps | 8.5 ps | `loop`, settling run |
-| leaf jump at a carry (one per run) | about one fine step | none | +7.4 ps | −8.3 ps | `loop`, settling run |
-| refd edges from the update to the first moved fbk edge | ≤ 6 for one update of latency | 5 | 6 | 4 | `loop`, transistor run |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 6.68 mW | 6.00 mW | 7.15 mW | `loop`, transistor run |
+| mean static skew at the leaf | ±30 ps | −0.5 ps | −9.3 ps | −1.7 ps | `loop`, transistor run and settled detector phase |
+| twin error in the transistor run (leaf error less detector phase) | | 0.2 ps | −10.9 ps | −1.9 ps | `loop`, transistor run |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 17.4 ps | 11.8 ps | 13.9 ps | `loop`, settling run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 119.8 / 120 (0.2 %) | 96.0 / 88 (8.3 %) | 143.6 / 136 (5.3 %) | `loop`, settling run and model |
+| largest fine step the loop shows at the leaf | | 9.3 ps | 13.0 ps | 8.4 ps | `loop`, settling run |
+| leaf jump at each carry | about one fine step | −0.7 ps | +8.1 ps | −8.4, −8.1 ps | `loop`, settling run |
+| refd edges from the update to the first moved fbk edge | ≤ 6 for one update of latency | 5 | 6 | 1 (see below) | `loop`, transistor run |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 6.83 mW | 6.15 mW | 7.31 mW | `loop`, transistor run |
 | leaf flops' own clock power, own supply | reported | 0.87 mW | 0.77 mW | 0.97 mW | `loop`, transistor run |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3330 ps | 5383 ps | 2058 ps | `line` |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3190 ps | 5195 ps | 1946 ps | `line` |
-| ref_in to fine line output at code 0 | | 957 ps | 1367 ps | 688 ps | `line` |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3339 ps | 5396 ps | 2064 ps | `line` |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3200 ps | 5210 ps | 1953 ps | `line` |
+| ref_in to fine line output at code 0, line gate included | | 1024 ps | 1459 ps | 740 ps | `line` |
 | largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 9.7 ps | 14.0 ps | 8.9 ps | `fine` |
 | smallest fine step, worst of 10 | > 0 | 6.8 ps | 8.0 ps | 5.6 ps | `fine` |
 | fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.33 | 1.21 | 1.46 | `fine` |
 | reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 3.8 | 2.4 | `powerup` |
-| twin pair errors, return and receivers | within 6 ps each | −1.3, 1.7 ps | −1.4, 1.4 ps | −0.8, 0.1 ps | `blocks` |
-| skew moved by a 40 and a 100 ps pin edge | | −1.5, 1.4 ps | −2.0, 2.0 ps | −0.1, −0.9 ps | `blocks` |
-| cold lock, worst start phase, 500 and 800 MHz | ≤ 1000 cycles | 344 | 288 | 416 | `blocks` (model) |
-| relock after 100 ps of drift | ≤ 256 cycles | 160 | 136 | 192 | `blocks` (model) |
+| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 42.3 % | 31.9 % (open) | 45.2 % | `gate` |
+| twin pair errors, return and receivers | within 6 ps each | −1.2, 2.0 ps | −1.1, 1.4 ps | −0.7, 0.5 ps | `blocks` |
+| skew moved by a 40 and a 100 ps pin edge | | −1.5, 1.4 ps | −2.0, 2.0 ps | −0.3, −1.1 ps | `blocks` |
+| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 344 | 288 | 416 | `blocks` (model) |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` (model) |
+| failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
-The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt on the same commit, from the same kind of preset. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
+The latency figure at ff is not a code move. The measure takes the first fbk edge that jumps by half a fine step, and at ff fbk still wanders by about 5 ps from edge to edge in the transistor run, which it took at edge 17. The checked code reaches fbk at edges 19 to 21 there.
+
+At ss the leaf's first pulse after the line gate reopens is 31.9 % of the period. The gate cuts no phase. The short pulse comes from the tap mux, whose first output pulse after a quiet line is about 120 ps shorter than in steady running, and it is open in `signoff/pending`.
+
+The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 50 cases cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in every mode, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 360 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 17.9 ps (ff, 500 MHz), from the model's plant.
+
+The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt, from the same kind of preset, on the loop as it stood before the complete controller and the line gate. It was not run again. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
 
 The code walk of the tap mux (`make tapmux`, outside CI) gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
 
