@@ -30,7 +30,7 @@ dll_ctrl makes one update on every rising edge of clk_ctl, and its codes move ju
 - **Standby.** The standby pin (through a two-flop synchroniser) or the STANDBY bit holds the codes, ignores the detector, clears `lock` without setting `lost`, and closes the line gate. On exit the gate opens, the controller waits two updates and returns to the state it left, so a standby taken in tracking resumes from the held codes and needs four new reversals for `lock`.
 - **Walks.** The coarse code never moves by more than one step per update. RESTART, clearing ENABLE and leaving manual control walk coarse down to 0, and the sweep starts only from there. In manual control coarse walks to the COARSE register and then fine takes the FINE register.
 
-Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the next clk_ctl edge. `line_on` falls with reset, so the gate has closed the line before the code moves, and it rises two updates later, after the mux has loaded code 0.
+Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the second clk_ctl edge in reset. `line_on` falls with reset, so the gate has closed the line a whole update before the code moves, and the mux takes the new code while its output stays low. `line_on` rises at the third edge after release.
 
 ### Line gate
 
@@ -104,7 +104,7 @@ The logic bench drives dll_ctrl in Icarus with the model's controller in lockste
 
 The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt, from the same kind of preset, on the loop as it stood before the complete controller and the line gate. It was not run again. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
 
-The code walk of the tap mux (`make tapmux`, outside CI) gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
+The code walk of the tap mux (`make tapmux`, outside CI), run before the mux's quiet detector was added, gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
 
