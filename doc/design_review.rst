@@ -126,7 +126,7 @@ part is not built yet is marked open.
      - ``logic`` bench, ``drift_*`` cases at every corner and both frequencies: lock at one end
        of the supply and temperature range, a slow ramp to the other end and back with
        MIN_COARSE from the README's band table, no ``range_error`` and the leaf within 30 ps
-       throughout (worst 17.9 ps, ff at 500 MHz); ``min_coarse_*`` cases.
+       throughout (worst 19.1 ps, ff at 800 MHz); ``min_coarse_*`` cases.
    * - 14
      - Restart and manual codes jump the coarse code on a running clock, and the mux is
        glitch-free only for steps of one.

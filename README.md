@@ -54,17 +54,17 @@ A write of a value outside the range given is ignored. The states are idle 0, fi
 
 CARRY_CODES resets to one coarse step in fine steps at the spine repeater's output at tt (84 ps against 8.5 ps), so a carry leaves the leaf within about one fine step of where it was.
 
-MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slow end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the line tables at both ends of the range of each (`cahdel.blocks.min_coarse_bands` on `tests/cases/plant_*.txt`, schematic, one spine segment).
+MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slow end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the line tables at both ends of the range of each (`cahdel.blocks.min_coarse_bands` on `tests/cases/plant_*.txt`, schematic with the line gate, one spine segment).
 
 | Reference | MIN_COARSE |
 |---|---|
-| 500 to 575 MHz | 0 |
-| 575 to 625 MHz | 4 |
-| 625 to 650 MHz | 3 |
-| 650 to 700 MHz | 2 |
-| 700 to 725 MHz | 0 |
-| 725 to 775 MHz | 4 |
-| 775 to 800 MHz | 3 |
+| 500 to 550 MHz | 0 |
+| 550 to 600 MHz | 4 |
+| 600 to 625 MHz | 3 |
+| 625 to 675 MHz | 2 |
+| 675 to 700 MHz | 0 |
+| 700 to 750 MHz | 4 |
+| 750 to 800 MHz | 3 |
 
 ## Results
 
@@ -100,7 +100,7 @@ The latency figure at ff is not a code move. The measure takes the first fbk edg
 
 At ss the leaf's first pulse after the line gate reopens is 31.9 % of the period. The gate cuts no phase. The short pulse comes from the tap mux, whose first output pulse after a quiet line is about 120 ps shorter than in steady running, and it is open in `signoff/pending`.
 
-The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 50 cases cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in every mode, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 360 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 17.9 ps (ff, 500 MHz), from the model's plant.
+The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 50 cases cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in every mode, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 352 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 19.1 ps (ff, 800 MHz), from the model's plant.
 
 The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt, from the same kind of preset, on the loop as it stood before the complete controller and the line gate. It was not run again. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
 
