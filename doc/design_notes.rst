@@ -269,12 +269,12 @@ CPU by bench
 ------------
 
 CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
-``.ci/run`` on commit 649232f, which the README's results come from and whose code the later
-commits leave unchanged, took 17.8 minutes and 94.7 minutes of CPU in all (93.2 user and 1.5
-system), pip and pytest included, with no other simulation on the machine. signoff does not report
-CPU by bench, so the rows come from single-bench runs of the same circuits, named in the last
-column, mostly with other simulations sharing the machine. The ``loop`` and ``gate`` rows also give
-what the benches printed in that CI run.
+``.ci/run`` on commit 649232f, which the README's results come from, took 17.8 minutes and 94.7
+minutes of CPU in all (93.2 user and 1.5 system), pip and pytest included, with no other simulation
+on the machine. The commits after it changed the logic bench's plant files, the MIN_COARSE table
+and the documents. signoff does not report CPU by bench, so the rows come from single-bench runs of
+the same circuits, named in the last column, mostly with other simulations sharing the machine. The
+``loop`` and ``gate`` rows also give what the benches printed in that CI run.
 
 .. list-table::
    :header-rows: 1

@@ -68,7 +68,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project as committed (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 649232f (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The later commits changed only the logic bench's plant files, the MIN_COARSE table and the documents, and the logic bench's figures below come from `signoff sim signoff/cahdel.toml logic` on the plant files with the line gate. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
