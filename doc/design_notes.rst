@@ -259,11 +259,17 @@ coarse 0 at every corner, and the narrowest phase is 42.3 % at tt and 45.2 % at 
 (``signoff sim ... gate`` and ``powerup --corner tt,ss,ff``, schematic).
 
 The second is not repaired. At ss the narrowest phase is still 31.9 %, the first pulse after the
-gate reopens. The tap inverters' weak pull-up leaves the group node short of the rail in steady
-running at ss, while after a quiet line it starts from the rail, which is our reading of the loss
-and has not been checked node by node. The forward path's high time is to be rebalanced for the
-leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on
-the pending list.
+gate reopens. A copy of the line deck at ss with code 0, eight 800 MHz pulses, a 12.5 ns quiet gap
+and eight more shows the cause. The tap inverter's weak pull-up leaves group node 0 at 1.17 V
+before each rising tap edge in steady running, but at the 1.71 V rail after the quiet gap, so the
+first fall starts 0.54 V higher. The mux output's first pulse is 445 ps against 555 ps after it,
+from taps that carry 635 ps.
+
+A long-channel keeper (0.42/1 um pfet from each groupb to its group node) was tried in that deck
+and not kept. The node still reached only 1.16 V, and the keeper's fight shortened the mux output's
+pulses to 375 ps first and 525 ps steady. The forward path's high time is to be rebalanced for the
+leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
+pending list. The scratch decks are not in the repository.
 
 CPU by bench
 ------------
