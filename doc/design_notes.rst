@@ -326,7 +326,7 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 0.3
      -
      -
-     - ``signoff sim ... logic``, 16 s of CPU for the 50 cases and the reset test
+     - ``signoff sim ... logic``, 16 s of CPU for the 49 cases and the reset test
    * - ``loop_full`` (outside CI)
      - 30.3
      -

@@ -100,7 +100,7 @@ The latency figure at ff is not a code move. The measure takes the first fbk edg
 
 At ss the leaf's first pulse after the line gate reopens is 31.9 % of the period. The gate cuts no phase. The short pulse comes from the tap mux, whose first output pulse after a quiet line is about 110 ps shorter than in steady running, because its group node then starts its fall from the rail rather than from about 1.17 V. It is open in `signoff/pending`.
 
-The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 50 cases cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in every mode, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 352 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 19.1 ps (ff, 800 MHz), from the model's plant.
+The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 352 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 19.1 ps (ff, 800 MHz), from the model's plant.
 
 The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt, from the same kind of preset, on the loop as it stood before the complete controller and the line gate. It was not run again. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
 
