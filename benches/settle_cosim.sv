@@ -44,7 +44,7 @@ module settle_cosim (
 
   // DIVIDERS AND CAPTURE
   // The ripple divider counts down; clk_ctl is its top bit. The decision is
-  // registered on refd's falling edge in the seventh cycle, and the load request
+  // registered on refd's falling edge in the eighth cycle, and the load request
   // is high from the falling edge of cycle 2 to that of cycle 4, as in capture.
   logic [2:0] count = 3'b111;
   logic       clk_ctl;
@@ -56,7 +56,7 @@ module settle_cosim (
   always @(posedge refd) count <= count - 3'd1;
 
   always @(negedge refd) begin
-    if (count == 3'b001)
+    if (count == 3'b000)
       ref_late <= decision;
     load <= count[2] & ~count[1];
   end

@@ -17,21 +17,22 @@ HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3
 SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
 PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
-CHECK_CYCLES = 25           # two updates in lock and the second one's code back at fbk
+CHECK_CYCLES = 26           # two updates in lock and the second one's code back at fbk
 MOVE_FRACTION = 0.5         # of a fine step: a jump of fbk against refd that counts as a move
 
 # CONTROLLER TIMING
 # Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
 # the kit's Liberty (dfxtp_1 and two clock buffer levels): up to 1 ns of tree at the slow corner.
+# These estimates stay until the controller's flow reports its own figures.
 CODE_DELAY_PS = {"tt": 800.0, "ss": 1700.0, "ff": 500.0}
 
 # The ripple divider counts down (p3 p2 p1) on refd rising edges and clk_ctl is p3, so from 111
 # (start_state) clk_ctl rises on refd edges 8 and 16 and the capture takes the decisions of edges
-# 6 and 14. The line and leaf settle over their first cycles (at ss the detector phase still moves
+# 7 and 15. The line and leaf settle over their first cycles (at ss the detector phase still moves
 # 8 ps between edges 6 and 8), so the second update is the one judged.
 FIRST_UPDATE_EDGE = 8
 CHECKED_UPDATE_EDGE = 16
-DECISION_EDGE = 6
+DECISION_EDGE = 7
 
 CODE_NETS = ([f"c{bit}" for bit in range(6)] + [f"fa{bit}" for bit in range(8)]
              + [f"fb{bit}" for bit in range(8)])
@@ -140,9 +141,9 @@ def analyse_check(wave, vdd, step_ps):
         np.all(np.diff(edges_before) == 8))
 
     # CORRECTION
-    # The decision taken two edges before the update must say late when fbk led refd there, and
-    # the update must move the code that way.
-    decided = refd[CHECKED_UPDATE_EDGE - 3]
+    # The decision taken on the edge before the update must say late when fbk led refd there,
+    # and the update must move the code that way.
+    decided = refd[FIRST_UPDATE_EDGE + DECISION_EDGE - 1]
     candidates = fbk[np.argsort(np.abs(fbk - decided))[:1]]
     detector_ps = (candidates[0] - decided) * 1e12
     late = measure.sample_bits(t, [wave["v(ref_late)"]], [clock[1] - 10e-12], vdd)[0, 0]

@@ -505,8 +505,14 @@ def fine_codes(t, fine_a, fine_b, times, vdd):
     return FINE_MAX - (count_a + count_b)
 
 
-def linear_codes(coarse, fine, carry_codes=11):
-    """coarse * carry_codes + fine: a carry or a borrow leaves it unchanged."""
+def linear_codes(coarse, fine, carry_codes=None):
+    """coarse * carry_codes + fine: a carry or a borrow leaves it unchanged.
+
+    carry_codes defaults to the register's reset value.
+    """
+    if carry_codes is None:
+        # Imported here because model imports this module.
+        from cahdel.model import CARRY_CODES as carry_codes
     coarse = np.asarray(coarse, dtype=int)
     fine = np.asarray(fine, dtype=int)
     if coarse.shape != fine.shape or coarse.size == 0:

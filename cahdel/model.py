@@ -6,7 +6,7 @@ import numpy as np
 from cahdel.measure import first_reversal, wrap
 
 UPDATE_CYCLES = 8
-EVALUATION_CYCLES = 6  # detector decision is taken this long after an update
+EVALUATION_CYCLES = 7  # detector decision is taken this long after an update
 
 COARSE_CODES = 64
 COARSE_MAX = 63

@@ -1,11 +1,12 @@
 import io
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cahdel import measure
+from cahdel import measure, model
 from cahdel.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -334,6 +335,14 @@ def test_linear_codes_hide_carry():
     assert measure.linear_codes([20, 21], [16, 5], 11).tolist() == [236, 236]
     assert measure.linear_codes([20, 19], [0, 11], 11).tolist() == [220, 220]
     assert measure.linear_codes([20, 21], [16, 7], 9).tolist() == [196, 196]
+
+
+def test_linear_codes_default_to_the_register_reset():
+    # A carry from (20, 16) lands on (21, 6) with the reset CARRY_CODES of 10.
+    rtl = (Path(__file__).parents[1] / "rtl" / "dll_ctrl.sv").read_text()
+    assert re.search(r"CARRY_CODES_RESET = 5'd(\d+);", rtl).group(1) == str(model.CARRY_CODES) == "10"
+    assert measure.linear_codes([20, 21], [16, 6]).tolist() == [216, 216]
+    assert measure.linear_codes([20, 19], [0, 10]).tolist() == [200, 200]
 
 
 # SETTLING TRACE

@@ -110,6 +110,10 @@ def test_recovery_by_hand():
     assert model.recovery_cycles(hand_tables(), T500, 100.0, 21, 9, settle_updates=2,
                                  step_cycles=7, settings=HAND) == 209.0
 
+    # The decision is taken 7 cycles after the update, so a step at 6.5 still reaches it.
+    assert model.recovery_cycles(hand_tables(), T500, 100.0, 21, 9, settle_updates=2,
+                                 step_cycles=6.5, settings=HAND) == 193.5
+
     cycles = model.recovery_cycles(hand_tables(), T500, -100.0, 21, 9, settle_updates=2, settings=HAND)
     assert 150.0 < cycles < 260.0
 
