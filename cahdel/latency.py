@@ -1,0 +1,256 @@
+import subprocess
+import sys
+
+import numpy as np
+
+from cahdel import measure, model
+from cahdel.loop import DECISION_EDGE, SOURCE_START_PS, build, code_delay, flop_pin_cap, lumped_leaf
+from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, prepare, run
+from cahdel.tables import start_state
+
+PERIODS_PS = {"800": 1250.0, "500": 2000.0}
+PLACE_PERIOD_PS = 1250.0
+UPDATE_EDGES = model.UPDATE_CYCLES
+FIRST_UPDATE_INDEX = 7      # clk_ctl rises after refd edge 8 with the dividers started at 111
+STOP_CYCLES = 25            # the second update and the eight edges after it
+MIN_MOVE_PS = 3.0           # a smaller fbk move is not taken for a code step
+NEAR_LOCK = 0.1             # of a period: the start phase the bench accepts as lock
+
+# Two steps a frequency, coarse first because the line still settles by a few ps an edge before
+# the first update. Each kind is taken once in each direction.
+STEPS = {
+    "800": (("coarse", 1), ("fine", -1)),
+    "500": (("coarse", -1), ("fine", 1)),
+}
+
+
+# PLACEMENT
+
+def edge_pair_phase(reference, feedback):
+    """fbk - refd for the last edge of each that comes from the same source edge.
+
+    Both paths start empty, so the k-th edges of the two come from the k-th source edge, and the
+    difference is not wrapped.
+    """
+    count = min(reference.size, feedback.size)
+    if count < 3:
+        raise SimulationError(f"{count} edge pairs in the placement run, at least 3 needed")
+    return float(feedback[count - 1] - reference[count - 1])
+
+
+def place(wave, vdd):
+    """fbk - refd at coarse 0 and fine 8, and each coarse tap's delay beyond tap 0, in ps."""
+    t = wave["time"]
+    refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
+    fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
+    taps = [measure.edge_times(t, wave[f"v(xcore.tap{k})"], "rise", vdd / 2)
+            for k in range(model.COARSE_CODES)]
+    last = taps[-1].size - 1
+    if last < 1:
+        raise SimulationError("the last coarse tap shows fewer than two edges")
+    delays = np.array([tap[last] - taps[0][last] for tap in taps]) * 1e12
+    if np.any(np.diff(delays) <= 0):
+        raise SimulationError("the coarse taps are not in order of delay")
+    return edge_pair_phase(refd, fbk) * 1e12, delays
+
+
+def lock_code(phase_ps, delays_ps, period_ps):
+    """The coarse code at fine 8 nearest the sweep's first late-to-early crossing.
+
+    It keeps one code of room on either side for the coarse steps.
+    """
+    seen = measure.wrap(phase_ps + np.asarray(delays_ps, dtype=float), period_ps)
+    crossings = [c for c in range(2, model.COARSE_MAX) if seen[c - 1] < 0 <= seen[c]]
+    if not crossings:
+        raise SimulationError(f"no late-to-early crossing inside the line at {period_ps:g} ps")
+    crossing = crossings[0]
+    code = crossing if abs(seen[crossing]) <= abs(seen[crossing - 1]) else crossing - 1
+    return code, float(seen[code])
+
+
+# MOVE OF FBK
+
+def paired_offsets(reference, feedback):
+    """fbk - refd for each refd edge against its nearest fbk edge, and whether one lies within
+    half a period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 2:
+        raise measure.MeasureError("too few edges to pair")
+    spacing = float(np.median(np.diff(reference)))
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    below, above = feedback[index - 1], feedback[index]
+    nearest = np.where(np.abs(reference - below) <= np.abs(above - reference), below, above)
+    offsets = nearest - reference
+    return offsets, np.abs(offsets) < spacing / 2
+
+
+def moved_edge(reference, feedback, update, sign, min_move, baseline=2, span=UPDATE_EDGES):
+    """First refd edge after `update` from which fbk keeps more than half of the step's move.
+
+    The move is the mean offset of the last two edges of the span less that of the `baseline`
+    edges up to the update's own edge, and must have the step's sign. Returns the edge's index,
+    the move and the time of the fbk edge paired with it, in the units of the edges.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if sign not in (1, -1):
+        raise measure.MeasureError(f"step sign {sign} is not +1 or -1")
+    stop = update + span
+    if update < baseline - 1 or stop >= reference.size:
+        raise measure.MeasureError(f"refd edges {update - baseline + 1} to {stop} are not all in the run")
+    offsets, paired = paired_offsets(reference, feedback)
+    first = update - baseline + 1
+    if not np.all(paired[first:stop + 1]):
+        raise measure.MeasureError(f"a refd edge between {first} and {stop} has no fbk edge beside it")
+    base = offsets[first:update + 1]
+    move = float(np.mean(offsets[stop - 1:stop + 1]) - np.mean(base))
+    if abs(move) < min_move:
+        raise measure.MeasureError(f"fbk never moved (by {move:.3g})")
+    if np.sign(move) != sign:
+        raise measure.MeasureError(f"fbk moved by {move:.3g}, against the step")
+    if np.ptp(base) > abs(move) / 2:
+        raise measure.MeasureError("fbk was not steady before the step")
+    for k in range(update + 1, stop + 1):
+        if np.all((offsets[k:stop + 1] - np.mean(base)) * sign > abs(move) / 2):
+            return k, move, float(reference[k] + offsets[k])
+    raise measure.MeasureError("fbk never held its move")
+
+
+def decision_margin(reference, update, moved_at):
+    """Time from the fbk edge that first moved to the decision edge of the update."""
+    if len(reference) <= update + DECISION_EDGE:
+        raise measure.MeasureError("the run ends before the decision edge")
+    return float(reference[update + DECISION_EDGE] - moved_at)
+
+
+def step_codes(start, kind, direction):
+    coarse, fine = start
+    return (coarse + direction, fine) if kind == "coarse" else (coarse, fine + direction)
+
+
+# STEP RUN
+
+def analyse_steps(wave, vdd, period_ps, codes, steps):
+    """Latency of each step: codes holds the start code and the code after each update."""
+    t = wave["time"]
+    period = period_ps * 1e-12
+    refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
+    fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
+    clock = measure.crossings(t, wave["v(clk_ctl)"], vdd / 2, "rise")
+    if clock.size < len(steps):
+        raise SimulationError(f"clk_ctl rose {clock.size} times, {len(steps)} needed")
+    updates = np.searchsorted(refd, clock[:len(steps)]) - 1
+    expected = FIRST_UPDATE_INDEX + UPDATE_EDGES * np.arange(len(steps))
+    if updates.tolist() != expected.tolist():
+        raise SimulationError(f"clk_ctl rose after refd edges {(updates + 1).tolist()}, "
+                              f"{(expected + 1).tolist()} expected")
+
+    # CODES
+    # Read back on the code buses just before each update and well after the last.
+    times = np.concatenate([clock[:len(steps)] - 10e-12, [min(clock[len(steps) - 1] + 4 * period, t[-1])]])
+    coarse = measure.bus_codes(t, [wave[f"v(c{bit})"] for bit in range(6)], times, vdd)
+    fine = measure.fine_codes(t, [wave[f"v(fa{bit})"] for bit in range(8)],
+                              [wave[f"v(fb{bit})"] for bit in range(8)], times, vdd)
+    seen = list(zip(coarse.tolist(), fine.tolist()))
+    if seen != [tuple(code) for code in codes]:
+        raise SimulationError(f"codes {seen} on the buses, {[tuple(code) for code in codes]} driven")
+
+    offsets, _ = paired_offsets(refd, fbk)
+    results = []
+    for update, (kind, direction) in zip(updates, steps):
+        edge, move, moved_at = moved_edge(refd, fbk, int(update), direction, MIN_MOVE_PS * 1e-12)
+        results.append({
+            "kind": kind, "direction": direction,
+            "edge": int(edge - update),
+            "margin_ns": decision_margin(refd, int(update), moved_at) * 1e9,
+            "move_ps": move * 1e12,
+            "phase_ps": float(np.mean(offsets[update - 1:update + 1])) * 1e12,
+            "clk_ctl_ns": (clock[len(results)] - refd[update]) * 1e9,
+        })
+    return results
+
+
+def step_run(corner, label, period_ps, start, leaf):
+    codes = [start]
+    for kind, direction in STEPS[label]:
+        codes.append(step_codes(codes[-1], kind, direction))
+    stop_ns = (SOURCE_START_PS + STOP_CYCLES * period_ps) / 1000
+    deck = prepare(ROOT / "benches" / "latency.sp", corner, name=f"latency_{label}", replace={
+        "HALF_PERIOD": f"{period_ps / 2:g}p",
+        "START_COARSE": codes[0][0], "START_FINE": codes[0][1],
+        "FIRST_COARSE": codes[1][0], "FIRST_FINE": codes[1][1],
+        "SECOND_COARSE": codes[2][0], "SECOND_FINE": codes[2][1],
+        "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, *start, dividers=True),
+        ".include circuits/leaf.spice": f".include {leaf.name}",
+        "wrdata latency.txt": f"wrdata latency_{label}.txt"})
+    _, cpu = run(deck, allow=COSIM_REVERSAL)
+    wave = measure.read_wrdata(corner.folder / f"latency_{label}.txt")
+    return analyse_steps(wave, corner.vdd, period_ps, codes, STEPS[label]), cpu
+
+
+# FIGURES
+
+def step_figures(label, results, period_ps):
+    found = {}
+    for result in results:
+        name = f"{label}_{result['kind']}_{'up' if result['direction'] > 0 else 'down'}"
+        found[f"moved_edge_{name}"] = result["edge"]
+        found[f"latency_margin_{name}_ns"] = result["margin_ns"]
+        found[f"move_{name}_ps"] = result["move_ps"]
+    if abs(results[0]["phase_ps"]) > NEAR_LOCK * period_ps:
+        raise SimulationError(f"the {label} MHz run started {results[0]['phase_ps']:.1f} ps from lock")
+    found[f"start_phase_{label}_ps"] = results[0]["phase_ps"]
+    found[f"clk_ctl_delay_{label}_ns"] = results[0]["clk_ctl_ns"]
+    found[f"latency_margin_{label}_ns"] = min(result["margin_ns"] for result in results)
+    return found
+
+
+def worst(found):
+    """The latest moved edge and the least margin over every step at both frequencies."""
+    edges = [value for key, value in found.items() if key.startswith("moved_edge_")]
+    margins = [found.get(f"latency_margin_{label}_ns") for label in PERIODS_PS]
+    if not edges or None in margins:
+        raise SimulationError("a frequency's latency figures are missing")
+    return {"moved_edge_max": max(edges), "latency_margin_ns": min(margins)}
+
+
+def latency(corner):
+    build(corner.folder, "code_step", ["benches/code_step.sv"])
+    leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
+
+    # PLACEMENT
+    deck = prepare(ROOT / "benches" / "latency_place.sp", corner, name="place", replace={
+        "OPEN_COARSE": 0, "OPEN_FINE": model.FINE_RESET, "HALF_PERIOD": f"{PLACE_PERIOD_PS / 2:g}p",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, 0, model.FINE_RESET),
+        ".include circuits/leaf.spice": f".include {leaf.name}"})
+    _, cpu = run(deck)
+    phase, delays = place(measure.read_wrdata(corner.folder / "place.txt"), corner.vdd)
+    found = {"place_cpu_minutes": cpu / 60}
+    total = cpu
+
+    # STEPS
+    for label, period in PERIODS_PS.items():
+        code, predicted = lock_code(phase, delays, period)
+        results, cpu = step_run(corner, label, period, (code, model.FINE_RESET), leaf)
+        found[f"start_coarse_{label}"] = code
+        found[f"placed_phase_{label}_ps"] = predicted
+        found.update(step_figures(label, results, period))
+        found[f"step_{label}_cpu_minutes"] = cpu / 60
+        total += cpu
+
+    found.update(worst(found))
+    found["latency_cpu_minutes"] = total / 60
+    return found
+
+
+def main():
+    measure.print_figures(latency(Corner()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"latency: {error}", file=sys.stderr)
+        sys.exit(1)
