@@ -12,15 +12,16 @@ PERIODS_PS = {"800": 1250.0, "500": 2000.0}
 PLACE_PERIOD_PS = 1250.0
 UPDATE_EDGES = model.UPDATE_CYCLES
 FIRST_UPDATE_INDEX = 7      # clk_ctl rises after refd edge 8 with the dividers started at 111
-STOP_CYCLES = 25            # the second update and the eight edges after it
 MIN_MOVE_PS = 3.0           # a smaller fbk move is not taken for a code step
 NEAR_LOCK = 0.1             # of a period: the start phase the bench accepts as lock
 
-# Two steps a frequency, coarse first because the line still settles by a few ps an edge before
-# the first update. Each kind is taken once in each direction.
+# Steps in codes after each update. fbk wanders by 4 to 5 ps from edge to edge for several edges
+# after a code change, as much as one fine step, so the fine step is four codes. The fine line
+# loads them in the same out cycle as one. The 500 MHz run takes one step to stay within the
+# CPU that a CI bench may take.
 STEPS = {
-    "800": (("coarse", 1), ("fine", -1)),
-    "500": (("coarse", -1), ("fine", 1)),
+    "800": (("fine", -4), ("coarse", 1)),
+    "500": (("coarse", -1),),
 }
 
 
@@ -123,9 +124,9 @@ def decision_margin(reference, update, moved_at):
     return float(reference[update + DECISION_EDGE] - moved_at)
 
 
-def step_codes(start, kind, direction):
+def step_codes(start, kind, size):
     coarse, fine = start
-    return (coarse + direction, fine) if kind == "coarse" else (coarse, fine + direction)
+    return (coarse + size, fine) if kind == "coarse" else (coarse, fine + size)
 
 
 # STEP RUN
@@ -157,10 +158,10 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
 
     offsets, _ = paired_offsets(refd, fbk)
     results = []
-    for update, (kind, direction) in zip(updates, steps):
-        edge, move, moved_at = moved_edge(refd, fbk, int(update), direction, MIN_MOVE_PS * 1e-12)
+    for update, (kind, size) in zip(updates, steps):
+        edge, move, moved_at = moved_edge(refd, fbk, int(update), int(np.sign(size)), MIN_MOVE_PS * 1e-12)
         results.append({
-            "kind": kind, "direction": direction,
+            "kind": kind, "direction": int(np.sign(size)),
             "edge": int(edge - update),
             "margin_ns": decision_margin(refd, int(update), moved_at) * 1e9,
             "move_ps": move * 1e12,
@@ -172,14 +173,16 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
 
 def step_run(corner, label, period_ps, start, leaf):
     codes = [start]
-    for kind, direction in STEPS[label]:
-        codes.append(step_codes(codes[-1], kind, direction))
-    stop_ns = (SOURCE_START_PS + STOP_CYCLES * period_ps) / 1000
+    for kind, size in STEPS[label]:
+        codes.append(step_codes(codes[-1], kind, size))
+    driven = codes + [codes[-1]] * (3 - len(codes))
+    stop_cycles = FIRST_UPDATE_INDEX + UPDATE_EDGES * len(STEPS[label]) + 2
+    stop_ns = (SOURCE_START_PS + stop_cycles * period_ps) / 1000
     deck = prepare(ROOT / "benches" / "latency.sp", corner, name=f"latency_{label}", replace={
         "HALF_PERIOD": f"{period_ps / 2:g}p",
-        "START_COARSE": codes[0][0], "START_FINE": codes[0][1],
-        "FIRST_COARSE": codes[1][0], "FIRST_FINE": codes[1][1],
-        "SECOND_COARSE": codes[2][0], "SECOND_FINE": codes[2][1],
+        "START_COARSE": driven[0][0], "START_FINE": driven[0][1],
+        "FIRST_COARSE": driven[1][0], "FIRST_FINE": driven[1][1],
+        "SECOND_COARSE": driven[2][0], "SECOND_FINE": driven[2][1],
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
         "INITIAL_CONDITIONS": start_state(corner.vdd, *start, dividers=True),
         ".include circuits/leaf.spice": f".include {leaf.name}",
@@ -198,8 +201,9 @@ def step_figures(label, results, period_ps):
         found[f"moved_edge_{name}"] = result["edge"]
         found[f"latency_margin_{name}_ns"] = result["margin_ns"]
         found[f"move_{name}_ps"] = result["move_ps"]
-    if abs(results[0]["phase_ps"]) > NEAR_LOCK * period_ps:
-        raise SimulationError(f"the {label} MHz run started {results[0]['phase_ps']:.1f} ps from lock")
+    for result in results:
+        if abs(result["phase_ps"]) > NEAR_LOCK * period_ps:
+            raise SimulationError(f"a {label} MHz step started {result['phase_ps']:.1f} ps from lock")
     found[f"start_phase_{label}_ps"] = results[0]["phase_ps"]
     found[f"clk_ctl_delay_{label}_ns"] = results[0]["clk_ctl_ns"]
     found[f"latency_margin_{label}_ns"] = min(result["margin_ns"] for result in results)

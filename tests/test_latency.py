@@ -125,11 +125,14 @@ def test_step_figures_take_the_least_margin_in_either_order():
         assert found["moved_edge_800_coarse_up"] == 5
 
 
-def test_step_figures_refuse_a_start_far_from_lock():
-    result = {"kind": "coarse", "direction": 1, "edge": 5, "margin_ns": 2.4, "move_ps": 60.0,
-              "phase_ps": 200.0, "clk_ctl_ns": 0.5}
-    with pytest.raises(SimulationError):
-        latency.step_figures("800", [result], 1250.0)
+def test_step_figures_refuse_a_step_far_from_lock():
+    near = {"kind": "fine", "direction": -1, "edge": 6, "margin_ns": 1.2, "move_ps": -34.0,
+            "phase_ps": 30.0, "clk_ctl_ns": 0.5}
+    far = {"kind": "coarse", "direction": 1, "edge": 5, "margin_ns": 2.4, "move_ps": 60.0,
+           "phase_ps": 200.0, "clk_ctl_ns": 0.5}
+    for results in ([near, far], [far, near]):
+        with pytest.raises(SimulationError):
+            latency.step_figures("800", results, 1250.0)
 
 
 def test_worst_over_frequencies_in_either_order():
