@@ -159,15 +159,17 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
     offsets, _ = paired_offsets(refd, fbk)
     results = []
     for update, (kind, size) in zip(updates, steps):
-        edge, move, moved_at = moved_edge(refd, fbk, int(update), int(np.sign(size)), MIN_MOVE_PS * 1e-12)
-        results.append({
-            "kind": kind, "direction": int(np.sign(size)),
-            "edge": int(edge - update),
-            "margin_ns": decision_margin(refd, int(update), moved_at) * 1e9,
-            "move_ps": move * 1e12,
-            "phase_ps": float(np.mean(offsets[update - 1:update + 1])) * 1e12,
-            "clk_ctl_ns": (clock[len(results)] - refd[update]) * 1e9,
-        })
+        result = {"kind": kind, "direction": int(np.sign(size)),
+                  "phase_ps": float(np.mean(offsets[update - 1:update + 1])) * 1e12,
+                  "clk_ctl_ns": (clock[len(results)] - refd[update]) * 1e9}
+        try:
+            edge, move, moved_at = moved_edge(refd, fbk, int(update), result["direction"], MIN_MOVE_PS * 1e-12)
+        except measure.MeasureError as error:
+            result["missed"] = str(error)
+        else:
+            result.update({"edge": int(edge - update), "move_ps": move * 1e12,
+                           "margin_ns": decision_margin(refd, int(update), moved_at) * 1e9})
+        results.append(result)
     return results
 
 
@@ -195,9 +197,17 @@ def step_run(corner, label, period_ps, start, leaf):
 # FIGURES
 
 def step_figures(label, results, period_ps):
+    """Figures of one run's steps, and a line for each step whose move was not found.
+
+    A run with such a step gives no margin for its frequency.
+    """
     found = {}
+    missed = []
     for result in results:
         name = f"{label}_{result['kind']}_{'up' if result['direction'] > 0 else 'down'}"
+        if "missed" in result:
+            missed.append(f"{name}: {result['missed']}")
+            continue
         found[f"moved_edge_{name}"] = result["edge"]
         found[f"latency_margin_{name}_ns"] = result["margin_ns"]
         found[f"move_{name}_ps"] = result["move_ps"]
@@ -206,8 +216,9 @@ def step_figures(label, results, period_ps):
             raise SimulationError(f"a {label} MHz step started {result['phase_ps']:.1f} ps from lock")
     found[f"start_phase_{label}_ps"] = results[0]["phase_ps"]
     found[f"clk_ctl_delay_{label}_ns"] = results[0]["clk_ctl_ns"]
-    found[f"latency_margin_{label}_ns"] = min(result["margin_ns"] for result in results)
-    return found
+    if not missed:
+        found[f"latency_margin_{label}_ns"] = min(result["margin_ns"] for result in results)
+    return found, missed
 
 
 def worst(found):
@@ -231,6 +242,7 @@ def latency(corner):
     _, cpu = run(deck)
     phase, delays = place(measure.read_wrdata(corner.folder / "place.txt"), corner.vdd)
     found = {"place_cpu_minutes": cpu / 60}
+    missed = []
     total = cpu
 
     # STEPS
@@ -239,17 +251,23 @@ def latency(corner):
         results, cpu = step_run(corner, label, period, (code, model.FINE_RESET), leaf)
         found[f"start_coarse_{label}"] = code
         found[f"placed_phase_{label}_ps"] = predicted
-        found.update(step_figures(label, results, period))
+        figures, misses = step_figures(label, results, period)
+        found.update(figures)
+        missed += misses
         found[f"step_{label}_cpu_minutes"] = cpu / 60
         total += cpu
 
-    found.update(worst(found))
     found["latency_cpu_minutes"] = total / 60
-    return found
+    if not missed:
+        found.update(worst(found))
+    return found, missed
 
 
 def main():
-    measure.print_figures(latency(Corner()))
+    found, missed = latency(Corner())
+    measure.print_figures(found)
+    if missed:
+        raise SimulationError("no move found for " + "; ".join(missed))
 
 
 if __name__ == "__main__":

@@ -119,7 +119,8 @@ def test_step_figures_take_the_least_margin_in_either_order():
     second = {"kind": "fine", "direction": -1, "edge": 6, "margin_ns": 1.2, "move_ps": -9.0,
               "phase_ps": 12.0, "clk_ctl_ns": 0.5}
     for results in ([first, second], [second, first]):
-        found = latency.step_figures("800", results, 1250.0)
+        found, missed = latency.step_figures("800", results, 1250.0)
+        assert missed == []
         assert found["latency_margin_800_ns"] == 1.2
         assert found["moved_edge_800_fine_down"] == 6
         assert found["moved_edge_800_coarse_up"] == 5
@@ -133,6 +134,20 @@ def test_step_figures_refuse_a_step_far_from_lock():
     for results in ([near, far], [far, near]):
         with pytest.raises(SimulationError):
             latency.step_figures("800", results, 1250.0)
+
+
+def test_a_step_without_a_move_leaves_its_frequency_without_a_margin():
+    moved = {"kind": "fine", "direction": -1, "edge": 6, "margin_ns": 1.2, "move_ps": -34.0,
+             "phase_ps": 30.0, "clk_ctl_ns": 0.5}
+    lost = {"kind": "coarse", "direction": 1, "phase_ps": -10.0, "clk_ctl_ns": 0.5,
+            "missed": "fbk never moved"}
+    for results in ([moved, lost], [lost, moved]):
+        found, missed = latency.step_figures("800", results, 1250.0)
+        assert missed == ["800_coarse_up: fbk never moved"]
+        assert "latency_margin_800_ns" not in found
+        assert found["moved_edge_800_fine_down"] == 6
+        with pytest.raises(SimulationError):
+            latency.worst({**found, "latency_margin_500_ns": 4.0})
 
 
 def test_worst_over_frequencies_in_either_order():

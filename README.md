@@ -17,7 +17,7 @@ This loop has one spine segment, its return path and dummy, and one leaf. The fu
 
 ### Code loading
 
-dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the detector's decision (`ref_late`) on refd's falling edge in the seventh cycle, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high for two reference edges, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
+dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high for two reference edges, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
 
 ### Controller
 
