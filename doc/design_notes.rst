@@ -271,6 +271,90 @@ pulses to 375 ps first and 525 ps steady. The forward path's high time is to be 
 leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
 pending list. The scratch decks are not in the repository.
 
+Decision edge and latency
+-------------------------
+
+The capture block now takes the decision of refd edge 7. Its enable is a NOR of p1, p2 and p3,
+high in the eighth cycle of each update, so ``ref_late`` changes on the falling edge at 7.5 T,
+0.5 T before clk_ctl rises. The enable rises one divider delay after edge 7, on p1's fall alone,
+where the old decode waited for p1 to rise and p2 to fall. The ripple count never passes through
+000 on its way between other states, so the decode does not glitch. The settling module, the
+loop bench's correction check and the model (``EVALUATION_CYCLES``) follow the new edge.
+
+The block deck gives 633, 629 and 621 ps from the ``ref_late`` change to clk_ctl at tt, ss and
+ff and 800 MHz (1008, 1005 and 997 ps at 500 MHz), and 9.3 ns of hold (``blocks`` bench,
+schematic). The controller's clock tree adds to the setup at its flops.
+
+``load`` keeps its timing (registered in cycle 2, high to cycle 4). At ss and 800 MHz it rises
+3.70 ns after the update's refd edge and 1.2 ns after the codes settle with the estimated 1.7 ns
+of clock tree and clock to output. One cycle earlier it would rise before they settle.
+
+We measure the latency with the ``latency`` bench. An open-loop run at coarse 0 and fine 8 with
+every coarse tap probed places a code at the first late-to-early crossing at each frequency. The
+codes then step from clk_ctl through a small Icarus module with the loop's code delay, on the
+whole transistor path from the line to fbk, with the leaf's flop pins lumped as in the settling
+run. At 800 MHz the fine code steps down by four at the first update and the coarse code up by
+one at the second. At 500 MHz the coarse code steps down by one. fbk wanders by 4 to 5 ps from
+edge to edge for several edges after a code change, about one fine step, so the fine step is
+four codes, which the fine line loads in the same ``out`` cycle as one. The bench prints the
+refd edge after the update at which fbk first keeps more than half of its move, and
+``latency_margin_ns``, the time from that fbk edge to refd edge 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - 800 MHz, fine −4: moved edge, margin
+     - 5, 2.53 ns
+     - 6, 1.28 ns
+     - 5, 2.53 ns
+   * - 800 MHz, coarse +1
+     - 6, 1.19 ns
+     - not seen (below)
+     - 6, 1.22 ns
+   * - 500 MHz, coarse −1
+     - 5, 4.06 ns
+     - 6, 2.00 ns
+     - 5, 4.04 ns
+   * - ``latency_margin_ns`` (row at least 0.3 ns)
+     - 1.19 ns
+     - no figure
+     - 1.22 ns
+   * - CPU minutes
+     - 4.8
+     - 4.5
+     - 6.1
+
+These are schematic figures from ``signoff sim signoff/cahdel.toml latency`` at each corner, with
+the one-segment loop. Each step starts within a tenth of a period of lock, which the bench
+checks; the worst start is 108 ps at ss and 500 MHz, where the placement predicted 55 ps. The
+full spine adds about 1.2 ns from the mux to fbk, as much as the coarse margins at tt and ff, so
+the row must be run again on it.
+
+At ss and 800 MHz the coarse step never reached fbk, while at 500 MHz it did. In a 46 ns copy of
+the 800 MHz run the mux's latched coarse bit 0 stayed low through the three ``load`` cycles after
+the code changed, while the code bus and the mux's load sample (``load_out``) both moved. A copy
+with the old capture block gave the same over the one ``load`` cycle it covered. The fine line
+took its own step at refd edge 6, so the mux's code latches at ss are the part that fails. The
+``latency`` row is on the pending list at ss until the mux's code loading at 800 MHz is repaired
+with its select windows (``tap_mux_code_aperture``).
+
+At tt and ff the coarse step reached fbk one refd edge after the fine step. A copy of the tt
+800 MHz run with the two steps swapped, so that the coarse step starts from the same phase
+(4.6 ps) as the fine step did, gave the same: coarse at edge 6, fine at edge 5. The fine code
+therefore reaches the leaf one edge before the coarse code, and a carry would move the leaf by
+about CARRY_CODES fine steps the wrong way for one cycle before the coarse step lands. That is
+the hazard of finding 12 in the other order, and it belongs to the mux and fine line loading.
+
+After the change the ``loop`` bench holds lock at every corner with a skew of −0.6, −9.6 and
+−5.2 ps, a dither of 9.9, 11.8 and 7.7 ps and a model agreement of 0.2, 8.3 and 5.3 % at tt,
+ss and ff, and its transistor run shows fbk moving at refd edge 5, 6 and 3 (at ff this measure
+has taken fbk's wander for a move before). The ``blocks`` bench gives a cold lock of 344, 288 and
+416 cycles and a relock of 112, 136 and 168 cycles, as before.
+
 CPU by bench
 ------------
 
@@ -322,6 +406,11 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 4.7
      - the transistor run alone, as printed in the CI run; 3.1, 2.7 and 4.3 in
        ``signoff sim ... gate --corner tt,ss,ff -j 3`` on the same circuits
+   * - ``latency``
+     - 4.8
+     - 4.5
+     - 6.1
+     - ``signoff sim ... latency`` at each corner
    * - ``logic`` (no corners)
      - 0.3
      -

@@ -52,8 +52,9 @@ part is not built yet is marked open.
      - The hold check of the decision left out the controller's clock tree. At ss and 800 MHz the
        controller samples about 0.9 ns after refd rises, past the capture change at 0.78 ns.
      - costs margin, can block lock
-     - The decision is re-registered once per update on refd's falling edge in the seventh cycle,
-       which leaves 1.5 T of setup and 6.5 T of hold.
+     - The decision is re-registered once per update on refd's falling edge in the eighth cycle
+       (finding 31), which leaves 0.5 T of setup before clk_ctl, with the dividers' delay and the
+       controller's clock tree on top, and 7.5 T of hold.
      - ``divider`` block deck prints ``capture_setup_ps`` and ``capture_hold_ps``, and the
        ``loop_full`` bench prints the setup and hold margin of ``ref_late`` at the controller
        clock. The flow's SDC is open (no flow yet).
@@ -248,7 +249,8 @@ part is not built yet is marked open.
        Liberty.
      - code timing margin
      - The controller flow's figures replace the estimates.
-     - Open. ``flow`` bench, not built yet.
+     - Open until the controller's flow runs. The loop, gate and latency benches keep the
+       estimates (``CODE_DELAY_PS``), and the latency row is rerun with the flow's figures.
    * - 30
      - A per-segment duty rule does not scale to four return segments, whose errors add in one
        direction (12.5 ps at ss).
@@ -261,7 +263,10 @@ part is not built yet is marked open.
        800 MHz.
      - relock time, dither
      - Decision at refd edge 7, re-registered at 7.5 T, with fbk moving at least 0.3 ns earlier.
-     - Open. Latency row at every corner, with the model and corners work.
+     - Built on the one-segment loop: capture takes edge 7 and the model evaluates at 7 T. The
+       ``latency`` row gives 1.19 and 1.22 ns at tt and ff. At ss the coarse step never reaches
+       fbk because the mux's code latches do not take it, so the row is pending there. To be
+       run again with the full spine.
    * - 32
      - The whole-loop agreement was held at tt only.
      - model agreement
