@@ -410,7 +410,7 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 4.8
      - 4.5
      - 6.1
-     - ``signoff sim ... latency`` at each corner
+     - ``signoff sim ... latency`` at each corner, ``latency_cpu_minutes`` as printed
    * - ``logic`` (no corners)
      - 0.3
      -
