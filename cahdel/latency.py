@@ -11,7 +11,8 @@ from cahdel.tables import start_state
 PERIODS_PS = {"800": 1250.0, "500": 2000.0}
 PLACE_PERIOD_PS = 1250.0
 UPDATE_EDGES = model.UPDATE_CYCLES
-FIRST_UPDATE_INDEX = 7      # clk_ctl rises after refd edge 8 with the dividers started at 111
+FIRST_UPDATE_INDEX = 5      # clk_ctl rises after refd edge 6 with the dividers started at 101
+SPAN_EDGES = 7              # refd edges after an update searched for the move, to the decision edge
 MIN_MOVE_PS = 3.0           # a smaller fbk move is not taken for a code step
 NEAR_LOCK = 0.1             # of a period: the start phase the bench accepts as lock
 
@@ -40,16 +41,19 @@ def edge_pair_phase(reference, feedback):
 
 
 def place(wave, vdd):
-    """fbk - refd at coarse 0 and fine 8, and each coarse tap's delay beyond tap 0, in ps."""
+    """fbk - refd at coarse 0 and fine 8, and the delay of each coarse tap that the run reaches
+    beyond tap 0, in ps."""
     t = wave["time"]
     refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
     fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
     taps = [measure.edge_times(t, wave[f"v(xcore.tap{k})"], "rise", vdd / 2)
             for k in range(model.COARSE_CODES)]
-    last = taps[-1].size - 1
-    if last < 1:
-        raise SimulationError("the last coarse tap shows fewer than two edges")
-    delays = np.array([tap[last] - taps[0][last] for tap in taps]) * 1e12
+    # Taps that have passed a second edge by the end of the run, which covers one period beyond
+    # code 0 at every corner.
+    count = next((k for k, tap in enumerate(taps) if tap.size < 2), len(taps))
+    if count < 3 or any(tap.size >= 2 for tap in taps[count:]):
+        raise SimulationError("the coarse taps did not pass their second edge in order")
+    delays = np.array([tap[1] - taps[0][1] for tap in taps[:count]]) * 1e12
     if np.any(np.diff(delays) <= 0):
         raise SimulationError("the coarse taps are not in order of delay")
     return edge_pair_phase(refd, fbk) * 1e12, delays
@@ -61,7 +65,7 @@ def lock_code(phase_ps, delays_ps, period_ps):
     It keeps one code of room on either side for the coarse steps.
     """
     seen = measure.wrap(phase_ps + np.asarray(delays_ps, dtype=float), period_ps)
-    crossings = [c for c in range(2, model.COARSE_MAX) if seen[c - 1] < 0 <= seen[c]]
+    crossings = [c for c in range(2, min(seen.size, model.COARSE_MAX)) if seen[c - 1] < 0 <= seen[c]]
     if not crossings:
         raise SimulationError(f"no late-to-early crossing inside the line at {period_ps:g} ps")
     crossing = crossings[0]
@@ -86,7 +90,7 @@ def paired_offsets(reference, feedback):
     return offsets, np.abs(offsets) < spacing / 2
 
 
-def moved_edge(reference, feedback, update, sign, min_move, baseline=2, span=UPDATE_EDGES):
+def moved_edge(reference, feedback, update, sign, min_move, baseline=2, span=SPAN_EDGES):
     """First refd edge after `update` from which fbk keeps more than half of the step's move.
 
     The move is the mean offset of the last two edges of the span less that of the `baseline`
@@ -173,12 +177,23 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
     return results
 
 
+def divider_start(vdd):
+    """.ic lines that put the dividers at 101 (p3 p2 p1), so that clk_ctl rises on refd edge 6.
+
+    A divider whose clock is high holds its state on qb through x2, one whose clock is low
+    through x1 and the precharged x2.
+    """
+    states = (("xdiv1", 0.0, vdd, vdd), ("xdiv2", vdd, vdd, 0.0), ("xdiv3", 0.0, vdd, vdd))
+    return "\n".join(f".ic v(xcore.{name}.qb)={qb:g} v(xcore.{name}.x1)={x1:g} v(xcore.{name}.x2)={x2:g}"
+                     for name, qb, x1, x2 in states)
+
+
 def step_run(corner, label, period_ps, start, leaf):
     codes = [start]
     for kind, size in STEPS[label]:
         codes.append(step_codes(codes[-1], kind, size))
     driven = codes + [codes[-1]] * (3 - len(codes))
-    stop_cycles = FIRST_UPDATE_INDEX + UPDATE_EDGES * len(STEPS[label]) + 2
+    stop_cycles = FIRST_UPDATE_INDEX + UPDATE_EDGES * (len(STEPS[label]) - 1) + SPAN_EDGES + 2
     stop_ns = (SOURCE_START_PS + stop_cycles * period_ps) / 1000
     deck = prepare(ROOT / "benches" / "latency.sp", corner, name=f"latency_{label}", replace={
         "HALF_PERIOD": f"{period_ps / 2:g}p",
@@ -186,7 +201,7 @@ def step_run(corner, label, period_ps, start, leaf):
         "FIRST_COARSE": driven[1][0], "FIRST_FINE": driven[1][1],
         "SECOND_COARSE": driven[2][0], "SECOND_FINE": driven[2][1],
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, *start, dividers=True),
+        "INITIAL_CONDITIONS": start_state(corner.vdd, *start) + "\n" + divider_start(corner.vdd),
         ".include circuits/leaf.spice": f".include {leaf.name}",
         "wrdata latency.txt": f"wrdata latency_{label}.txt"})
     _, cpu = run(deck, allow=COSIM_REVERSAL)

@@ -62,7 +62,7 @@ def test_settling_drift_does_not_count_as_a_move():
     refd, fbk = edges([(UPDATE + 5, 9.0)] + [(k, 1.0) for k in range(26)])
     edge, move, _ = latency.moved_edge(refd, fbk, UPDATE, 1, 3e-12)
     assert edge - UPDATE == 5
-    assert move == pytest.approx(17e-12, abs=1e-15)
+    assert move == pytest.approx(16e-12, abs=1e-15)
 
 
 def test_no_move_fails():
