@@ -46,7 +46,7 @@ def place(wave, vdd):
     t = wave["time"]
     refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
     fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
-    taps = [measure.edge_times(t, wave[f"v(xcore.tap{k})"], "rise", vdd / 2)
+    taps = [measure.crossings(t, wave[f"v(xcore.tap{k})"], vdd / 2, "rise")
             for k in range(model.COARSE_CODES)]
     # Taps that have passed a second edge by the end of the run, which covers one period beyond
     # code 0 at every corner.
