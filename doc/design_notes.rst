@@ -293,12 +293,13 @@ We measure the latency with the ``latency`` bench. An open-loop run at coarse 0 
 every coarse tap probed places a code at the first late-to-early crossing at each frequency. The
 codes then step from clk_ctl through a small Icarus module with the loop's code delay, on the
 whole transistor path from the line to fbk, with the leaf's flop pins lumped as in the settling
-run. At 800 MHz the fine code steps down by four at the first update and the coarse code up by
-one at the second. At 500 MHz the coarse code steps down by one. fbk wanders by 4 to 5 ps from
+run. The dividers start at 101, so the first update comes at refd edge 6. At 800 MHz the fine
+code steps down by four at the first update and the coarse code up by one at the second. At
+500 MHz the coarse code steps down by one. fbk wanders by 4 to 5 ps from
 edge to edge for several edges after a code change, about one fine step, so the fine step is
 four codes, which the fine line loads in the same ``out`` cycle as one. The bench prints the
-refd edge after the update at which fbk first keeps more than half of its move, and
-``latency_margin_ns``, the time from that fbk edge to refd edge 7.
+refd edge after the update from which fbk keeps more than half of its move, searched up to
+refd edge 7, and ``latency_margin_ns``, the time from that fbk edge to refd edge 7.
 
 .. list-table::
    :header-rows: 1
@@ -318,19 +319,19 @@ refd edge after the update at which fbk first keeps more than half of its move, 
    * - 500 MHz, coarse −1
      - 5, 4.06 ns
      - 6, 2.00 ns
-     - 5, 4.04 ns
+     - 5, 4.11 ns
    * - ``latency_margin_ns`` (row at least 0.3 ns)
      - 1.19 ns
      - no figure
      - 1.22 ns
    * - CPU minutes
-     - 4.8
-     - 4.5
-     - 6.1
+     - 3.9
+     - 3.3
+     - 5.0
 
 These are schematic figures from ``signoff sim signoff/cahdel.toml latency`` at each corner, with
 the one-segment loop. Each step starts within a tenth of a period of lock, which the bench
-checks; the worst start is 108 ps at ss and 500 MHz, where the placement predicted 55 ps. The
+checks; the worst start is 110 ps at ss and 500 MHz, where the placement predicted 53 ps. The
 full spine adds about 1.2 ns from the mux to fbk, as much as the coarse margins at tt and ff, so
 the row must be run again on it.
 
@@ -407,9 +408,9 @@ the same circuits, named in the last column, mostly with other simulations shari
      - the transistor run alone, as printed in the CI run; 3.1, 2.7 and 4.3 in
        ``signoff sim ... gate --corner tt,ss,ff -j 3`` on the same circuits
    * - ``latency``
-     - 4.8
-     - 4.5
-     - 6.1
+     - 3.9
+     - 3.3
+     - 5.0
      - ``signoff sim ... latency`` at each corner, ``latency_cpu_minutes`` as printed
    * - ``logic`` (no corners)
      - 0.3
