@@ -46,5 +46,14 @@ tapmux:
 	$(SIGNOFF) sim $(CONFIG) tapmux --corner tt,ss,ff
 	$(SIGNOFF) sim $(CONFIG) tapmux500 --corner tt,ss,ff
 
+# CROSSINGS
+# Each block's shortest bench once at the corners beyond CI's three, from benches/crossings.toml.
+# Two fine line samples stand in for the ten that CI draws. About an hour of CPU.
+CROSSINGS := ss_cold,ff_hot_low,tt_passives_high,tt_passives_low
+
+crossings: deps rtl
+	$(SIGNOFF) sim benches/crossings.toml line fine powerup gate blocks --corner $(CROSSINGS) \
+		--samples 2 -j 2 --out $(BUILD)/crossings
+
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -46,10 +47,14 @@ def build(folder, top, sources):
     return image
 
 
-def code_delay(corner):
-    if corner.name not in CODE_DELAY_PS:
-        raise SimulationError(f"no controller code delay for corner {corner.name}")
-    return CODE_DELAY_PS[corner.name]
+def code_delay(corner, environ=None):
+    """The estimate for CI's corners, or the one a crossing corner names as its code_delay_ps."""
+    environ = os.environ if environ is None else environ
+    if corner.name in CODE_DELAY_PS:
+        return CODE_DELAY_PS[corner.name]
+    if environ.get("SIGNOFF_CODE_DELAY_PS"):
+        return float(environ["SIGNOFF_CODE_DELAY_PS"])
+    raise SimulationError(f"no controller code delay for corner {corner.name}")
 
 
 # PRESET
