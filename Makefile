@@ -48,12 +48,14 @@ tapmux:
 
 # CROSSINGS
 # Each block's shortest bench once at the corners beyond CI's three, from benches/crossings.toml.
-# Two fine line samples stand in for the ten that CI draws. About an hour of CPU.
+# Two fine line samples stand in for the ten that CI draws. About 45 minutes of CPU.
 CROSSINGS := ss_cold,ff_hot_low,tt_passives_high,tt_passives_low
 
 crossings: deps rtl
-	$(SIGNOFF) sim benches/crossings.toml line fine powerup gate blocks --corner $(CROSSINGS) \
-		--samples 2 -j 2 --out $(BUILD)/crossings
+	$(SIGNOFF) sim benches/crossings.toml line powerup gate blocks --corner $(CROSSINGS) \
+		--samples 0 -j 2 --out $(BUILD)/crossings
+	$(SIGNOFF) sim benches/crossings.toml fine --corner $(CROSSINGS) \
+		--samples 2 -j 2 --out $(BUILD)/crossings-fine
 
 clean:
 	rm -rf $(BUILD)

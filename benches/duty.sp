@@ -4,8 +4,6 @@ Cahdel loop at a fixed code with an unequal reference duty cycle
 .include circuits/spine_loop.spice
 .include circuits/dll_core.spice
 
-.param period=PERIOD high=HIGH_TIME edge=100p
-
 * START STATE
 INITIAL_CONDITIONS
 
@@ -15,8 +13,10 @@ vdd vdd 0 {vdd}
 vsink vdd_sink 0 {vdd}
 
 * REFERENCE, 60 PS 20-80 EDGE THROUGH 200 OHM
-* The pulse width is the mid-rail high time less one edge.
-vref ref_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {high-edge} {period})
+* A piecewise-linear source, so the duty cycle can change from one cycle to the next.
+vref ref_src 0 pwl(
+REFERENCE_POINTS
++ )
 rref ref_src ref_in 200
 
 * ANALOG CORE
@@ -74,13 +74,13 @@ vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
 vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
-.save v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk)
+.save v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk) v(xcore.load)
 .tran 10p STOP_TIME 0 25p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata duty.txt v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk)
+wrdata duty.txt v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk) v(xcore.load)
 .endc
 .end

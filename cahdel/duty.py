@@ -5,61 +5,155 @@ import sys
 import numpy as np
 
 from cahdel import measure, model
-from cahdel.loop import PERIOD_PS, SOURCE_START_PS, block_runs, check_code
+from cahdel.loop import PERIOD_PS, SOURCE_EDGE_PS, SOURCE_START_PS, check_code, flop_pin_cap, lumped_leaf
 from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
-from cahdel.tables import start_state
+from cahdel.tables import line_tables, start_state
 
 BASE_DUTY_PCT = 50.0
 DUTIES_PCT = (48.0, 52.0)
-RUN_CYCLES = 10
-SETTLE_CYCLES = 6           # edges before this are passed over
+PLACE_START_CYCLES = 5      # the sweep's start code only needs the coarse crossing
+PLACE_LOCK_CYCLES = 7       # the loop bench's own open-loop runs read the same edge
 DUTY_TOLERANCE_PCT = 0.3    # ref_in against the duty asked of the source
-VECTORS = ("time", "v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)")
+LEAST_PAIRS = 2
+VECTORS = ("time", "v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)", "v(xcore.load)")
+SETTLE_CYCLES = 7
+
+# A duty change reaches refd's pair at the next edge, and the leaf's pair only after the forward
+# delay in whole periods, so each segment is read from this many edges after that.
+CHANGE_EDGES = 2
+
+# The mux and fine line open their code latches for one output cycle after they sample load, and
+# the leaf and fbk edges around it move by up to 6 ps although the code stays. Pairs whose leaf
+# edge lies within half a period before and one and a half after load falls are left out, and
+# the segments are sized so that each keeps at least two pairs with the dividers started at 111.
+LOAD_BEFORE_CYCLES = 0.5
+LOAD_AFTER_CYCLES = 1.5
+SEGMENTS = ((BASE_DUTY_PCT, 9), (DUTIES_PCT[0], 7), (DUTIES_PCT[1], 8))
 
 
-def duty_run(corner, coarse, fine, duty_pct):
-    name = f"duty_{duty_pct:g}"
-    stop_ns = (SOURCE_START_PS + RUN_CYCLES * PERIOD_PS) / 1000
-    deck = prepare(ROOT / "benches" / "duty.sp", corner, name=name, replace={
-        "OPEN_COARSE": coarse, "OPEN_FINE": fine, "PERIOD": f"{PERIOD_PS:g}p",
-        "HIGH_TIME": f"{PERIOD_PS * duty_pct / 100:g}p", "STOP_TIME": f"{stop_ns:.3f}n",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine), "duty.txt": f"{name}.txt"})
-    run(deck)
-    wave = measure.read_wrdata(corner.folder / f"{name}.txt", VECTORS)
-    return locked_skew(wave, corner.vdd, duty_pct)
+# REFERENCE
 
+def reference_points(segments, vdd, period_ps=PERIOD_PS, edge_ps=SOURCE_EDGE_PS, start_ps=SOURCE_START_PS):
+    """PWL lines for a clock whose mid-rail high time is duty % of the period, cycle by cycle.
 
-def locked_skew(wave, vdd, duty_pct, period_ps=PERIOD_PS, settle_cycles=SETTLE_CYCLES):
-    """The leaf's error less the detector's phase, averaged after the first settle_cycles.
-
-    That is the skew the loop leaves once it has moved fbk onto refd. The reference's own duty
-    cycle is checked against duty_pct, so a source that was not driven as asked fails.
+    segments holds (duty_pct, cycles) in order; the last duty runs one more cycle so that the
+    last segment's final edges have partners at fbk.
     """
+    if not segments or any(cycles < 1 for _, cycles in segments):
+        raise SimulationError("the reference needs at least one cycle in each segment")
+    duties = [duty for duty, cycles in segments for _ in range(cycles)] + [segments[-1][0]]
+    points = [(0.0, 0.0)]
+    for k, duty in enumerate(duties):
+        high = period_ps * duty / 100
+        if not edge_ps < high < period_ps - edge_ps:
+            raise SimulationError(f"a {duty:g} % duty cycle leaves no flat top or bottom")
+        rise = start_ps + k * period_ps
+        points += [(rise, 0.0), (rise + edge_ps, vdd), (rise + high, vdd), (rise + high + edge_ps, 0.0)]
+    text = "\n".join(f"+ {time:.1f}p {level:g}" for time, level in points)
+    return text, start_ps + len(duties) * period_ps
+
+
+def duty_run(corner, leaf, coarse, fine, segments, name):
+    points, stop_ps = reference_points(segments, corner.vdd)
+    deck = prepare(ROOT / "benches" / "duty.sp", corner, name=name, replace={
+        "OPEN_COARSE": coarse, "OPEN_FINE": fine, "REFERENCE_POINTS": points,
+        "STOP_TIME": f"{stop_ps / 1000:.3f}n",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine, dividers=True),
+        "duty.txt": f"{name}.txt", ".include circuits/leaf.spice": f".include {leaf.name}"})
+    run(deck)
+    return measure.read_wrdata(corner.folder / f"{name}.txt", VECTORS)
+
+
+# MEASURES
+
+def edges(wave, vdd):
     missing = [name for name in VECTORS if name not in wave]
     if missing:
         raise SimulationError("the duty run saved no " + ", ".join(missing))
     t = wave["time"]
-    period = period_ps * 1e-12
-    reference = measure.edge_times(t, wave["v(ref_in)"], "rise", vdd / 2)
-    start = reference[0] + (settle_cycles - 0.5) * period
-    if t[-1] < start + 2 * period:
-        raise SimulationError(f"the run ends {(t[-1] - start) / period:.1f} cycles after settling")
+    return {name: measure.edge_times(t, wave[f"v({name})"], "rise", vdd / 2)
+            for name in ("ref_in", "leaf_far", "xcore.refd", "xcore.fbk")}
 
-    # DUTY CYCLES
+
+def last_detector_phase(wave, vdd, period_ps=PERIOD_PS):
+    """The last fbk edge less its nearest refd edge, wrapped into one period."""
+    found = edges(wave, vdd)
+    return float(measure.phase_error(found["xcore.fbk"][-1:], found["xcore.refd"], period_ps * 1e-12)[0]) * 1e12
+
+
+def pair_phases(found, period):
+    """Leaf edge time, leaf error and detector phase by reference edge index.
+
+    A leaf edge belongs to its nearest ref_in edge. An fbk edge belongs to its nearest refd edge,
+    and that refd edge to the last ref_in edge before it.
+    """
+    reference, leaf = found["ref_in"], found["leaf_far"]
+    refd, fbk = found["xcore.refd"], found["xcore.fbk"]
+    count = reference.size
+    leaf_time = np.full(count, np.nan)
+    leaf_error = np.full(count, np.nan)
+    detector = np.full(count, np.nan)
+
+    errors = measure.phase_error(leaf, reference, period)
+    owners = np.searchsorted(reference, leaf - errors - period / 4)
+    leaf_time[owners] = leaf
+    leaf_error[owners] = errors
+
+    phases = measure.phase_error(fbk, refd, period)
+    owners = np.searchsorted(reference, fbk - phases) - 1
+    keep = owners >= 0
+    detector[owners[keep]] = phases[keep]
+    return leaf_time, leaf_error, detector
+
+
+def near_load(leaf_time, load_falls, period):
+    """Pairs whose leaf edge lies in the window around a falling edge of load."""
+    near = np.zeros(leaf_time.shape, dtype=bool)
+    for fall in load_falls:
+        near |= (leaf_time >= fall - LOAD_BEFORE_CYCLES * period) & (leaf_time < fall + LOAD_AFTER_CYCLES * period)
+    return near
+
+
+def segment_skews(wave, vdd, segments, period_ps=PERIOD_PS):
+    """The leaf's error less the detector's phase in each duty segment, the skew that the loop
+    leaves once it has moved fbk onto refd.
+
+    The first segment is read from SETTLE_CYCLES on, each later one from the forward delay in
+    whole periods plus CHANGE_EDGES after its first cycle, each up to the edge after its last
+    cycle. Every segment's duty cycle at ref_in is checked against the one asked.
+    """
+    t = wave["time"]
+    period = period_ps * 1e-12
+    found = edges(wave, vdd)
+    reference = found["ref_in"]
+    forward = int(np.rint((found["leaf_far"][0] - reference[0]) / period))
+    leaf_time, leaf_error, detector = pair_phases(found, period)
+    clean = ~near_load(leaf_time, measure.crossings(t, wave["v(xcore.load)"], vdd / 2, "fall"), period)
     duty = measure.duty_cycle(t, wave["v(ref_in)"], vdd / 2) * 100
-    if abs(np.mean(duty) - duty_pct) > DUTY_TOLERANCE_PCT:
-        raise SimulationError(f"ref_in ran at {np.mean(duty):.2f} % where {duty_pct:g} % was asked")
     leaf_duty = measure.duty_cycle(t, wave["v(leaf_far)"], vdd / 2) * 100
 
-    # SKEW
-    leaf = measure.edge_times(t, wave["v(leaf_far)"], "rise", vdd / 2)
-    refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
-    fbk = measure.edge_times(t, wave["v(xcore.fbk)"], "rise", vdd / 2)
-    leaf_error = measure.skew(leaf, measure.phase_error(leaf, reference, period), start, t[-1])
-    detector = measure.skew(fbk, measure.phase_error(fbk, refd, period), start, t[-1])
-    return {"skew_ps": (leaf_error - detector) * 1e12, "leaf_ps": leaf_error * 1e12,
-            "detector_ps": detector * 1e12, "ref_duty_pct": float(np.mean(duty)),
-            "leaf_duty_pct": float(np.mean(leaf_duty[-(RUN_CYCLES - settle_cycles):]))}
+    results = []
+    first = 0
+    for number, (asked, cycles) in enumerate(segments):
+        last = first + cycles
+        if duty.size < last or abs(np.mean(duty[first:last]) - asked) > DUTY_TOLERANCE_PCT:
+            raise SimulationError(f"ref_in did not run at {asked:g} % in cycles {first} to {last - 1}")
+        start = SETTLE_CYCLES if number == 0 else first + forward + CHANGE_EDGES
+        chosen = slice(start, last + 1)
+        pairs = ~np.isnan(leaf_error[chosen]) & ~np.isnan(detector[chosen]) & clean[chosen]
+        if np.count_nonzero(pairs) < LEAST_PAIRS:
+            raise SimulationError(f"{np.count_nonzero(pairs)} leaf and fbk pairs at {asked:g} %, "
+                                  f"{LEAST_PAIRS} needed")
+        leaf_mean = float(np.mean(leaf_error[chosen][pairs]))
+        detector_mean = float(np.mean(detector[chosen][pairs]))
+        # The leaf cycle that ends at the leaf edge of pair j starts forward + 1 edges earlier.
+        leaf_cycles = leaf_duty[max(start - forward - 1, 0):max(last - forward, 0)]
+        results.append({"skew_ps": (leaf_mean - detector_mean) * 1e12, "leaf_ps": leaf_mean * 1e12,
+                        "detector_ps": detector_mean * 1e12, "pairs_count": int(np.count_nonzero(pairs)),
+                        "ref_duty_pct": float(np.mean(duty[first:last])),
+                        "leaf_duty_pct": float(np.mean(leaf_cycles)) if leaf_cycles.size else float("nan")})
+        first = last
+    return results
 
 
 def skew_shift(skews, base=BASE_DUTY_PCT, duties=DUTIES_PCT):
@@ -74,15 +168,40 @@ def skew_shift(skews, base=BASE_DUTY_PCT, duties=DUTIES_PCT):
     return max(abs(shift) for shift in shifts.values()), shifts
 
 
+# BENCH
+
+def placed_tables(corner, leaf, tables):
+    """The loop bench's placement of the detector phase tables, from this bench's own deck.
+
+    A run at the sweep's start code places the tables, and a second at the first crossing that
+    they predict corrects them there, as in the loop bench's open-loop runs.
+    """
+    start = (0, model.FINE_RESET)
+    wave = duty_run(corner, leaf, *start, [(BASE_DUTY_PCT, PLACE_START_CYCLES)], "place_start")
+    phase = last_detector_phase(wave, corner.vdd)
+    placed = model.Tables(phase - tables.delay(*start), tables.coarse_ps, tables.fine_ps)
+    seen = measure.wrap(np.array([placed.delay(c, model.FINE_RESET) for c in range(model.COARSE_CODES)]),
+                        PERIOD_PS)
+    crossings = [c for c in range(1, model.COARSE_CODES) if seen[c - 1] < 0 <= seen[c]]
+    if not crossings:
+        raise SimulationError("no late-to-early crossing over the coarse range")
+    near = (crossings[0], model.FINE_RESET)
+    wave = duty_run(corner, leaf, *near, [(BASE_DUTY_PCT, PLACE_LOCK_CYCLES)], "place_lock")
+    phase = last_detector_phase(wave, corner.vdd)
+    return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps), {"code": near}
+
+
 def duty_bench(corner):
-    tables, _, phase, placement = block_runs(corner)
+    leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
+    tables, _ = line_tables(corner)
+    phase, placement = placed_tables(corner, leaf, tables)
     step = float(tables.fine_ps[-1] / model.FINE_MAX)
     coarse, fine, _ = check_code(phase, placement, PERIOD_PS, step)
 
+    wave = duty_run(corner, leaf, coarse, fine, SEGMENTS, "duty")
     found = {"duty_coarse": coarse, "duty_fine": fine}
     skews = {}
-    for duty in (BASE_DUTY_PCT, *DUTIES_PCT):
-        result = duty_run(corner, coarse, fine, duty)
+    for (duty, _), result in zip(SEGMENTS, segment_skews(wave, corner.vdd, SEGMENTS)):
         skews[duty] = result["skew_ps"]
         for key, value in result.items():
             name, unit = key.rsplit("_", 1)
