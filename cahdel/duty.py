@@ -119,8 +119,9 @@ def segment_skews(wave, vdd, segments, period_ps=PERIOD_PS):
     leaves once it has moved fbk onto refd.
 
     The first segment is read from SETTLE_CYCLES on, each later one from the forward delay in
-    whole periods plus CHANGE_EDGES after its first cycle, each up to the edge after its last
-    cycle. Every segment's duty cycle at ref_in is checked against the one asked.
+    whole periods plus CHANGE_EDGES after its first cycle, each up to the edge that starts its
+    last cycle, since a refd edge already feels the falling reference edge of its own cycle.
+    Every segment's duty cycle at ref_in is checked against the one asked.
     """
     t = wave["time"]
     period = period_ps * 1e-12
@@ -139,7 +140,7 @@ def segment_skews(wave, vdd, segments, period_ps=PERIOD_PS):
         if duty.size < last or abs(np.mean(duty[first:last]) - asked) > DUTY_TOLERANCE_PCT:
             raise SimulationError(f"ref_in did not run at {asked:g} % in cycles {first} to {last - 1}")
         start = SETTLE_CYCLES if number == 0 else first + forward + CHANGE_EDGES
-        chosen = slice(start, last + 1)
+        chosen = slice(start, last)
         pairs = ~np.isnan(leaf_error[chosen]) & ~np.isnan(detector[chosen]) & clean[chosen]
         if np.count_nonzero(pairs) < LEAST_PAIRS:
             raise SimulationError(f"{np.count_nonzero(pairs)} leaf and fbk pairs at {asked:g} %, "

@@ -91,22 +91,21 @@ def test_segment_skews_take_rising_edges_only():
     assert results[1]["leaf_duty_pct"] == pytest.approx(40.0, abs=0.2)
 
 
-def test_segment_skews_leave_out_the_edges_around_load():
-    # Pairs 7, 15 and 22 carry 100 ps more, and each lies in the window of a load fall: 1.1 and
-    # 1.4 periods after one and 0.4 periods before the last.
+@pytest.mark.parametrize("fall_cycles, polluted", [(21.4, (21, 22)), (19.6, (21,))])
+def test_segment_skews_leave_out_the_edges_around_load(fall_cycles, polluted):
+    # The 52 % part is read on pairs 20 to 23. Pairs 21 and 22 lie 0.4 and 0.6 periods around the
+    # first fall, and pair 21 1.4 periods after the second; the polluted ones carry 100 ps more.
     signals = wave()
-    polluted = wave(leaf_ps=(120.0, 123.0, 118.0))
+    spoiled = wave(leaf_ps=(120.0, 123.0, 118.0))
     t = signals["time"]
-    load_falls = [START + 5.9 * PERIOD, START + 13.6 * PERIOD, START + 22.4 * PERIOD]
-    for index in (7, 15, 22):
+    for index in polluted:
         window = (t > START + (index - 0.5) * PERIOD) & (t < START + (index + 0.5) * PERIOD)
-        signals["v(leaf_far)"][window] = polluted["v(leaf_far)"][window]
-    plain = segment_skews(signals, VDD, SEGMENTS)
-    assert plain[0]["leaf_ps"] > 40.0 and plain[1]["leaf_ps"] > 40.0
-    signals["v(xcore.load)"] = wave(load_falls=load_falls)["v(xcore.load)"]
+        signals["v(leaf_far)"][window] = spoiled["v(leaf_far)"][window]
+    assert segment_skews(signals, VDD, SEGMENTS)[2]["leaf_ps"] > 40.0
+    signals["v(xcore.load)"] = wave(load_falls=[START + fall_cycles * PERIOD])["v(xcore.load)"]
     results = segment_skews(signals, VDD, SEGMENTS)
     assert [r["leaf_ps"] for r in results] == pytest.approx([20.0, 23.0, 18.0], abs=0.5)
-    assert [r["pairs_count"] for r in results] == [2, 2, 3]
+    assert [r["pairs_count"] for r in results] == [2, 3, 2]
 
 
 def test_segment_skews_check_the_reference_duty():
