@@ -24,11 +24,12 @@ CHANGE_EDGES = 2
 
 # The mux and fine line open their code latches for one output cycle after they sample load, and
 # the leaf and fbk edges around it move by up to 6 ps although the code stays. Pairs whose leaf
-# edge lies within half a period before and one and a half after load falls are left out, and
-# the segments are sized so that each keeps at least two pairs with the dividers started at 111.
+# edge lies within half a period before and one and a half after load falls are left out. With
+# the dividers started at 111 load falls 4.2 to 4.6 cycles in and every eight after, so each duty
+# change is placed where those pairs are already passed over.
 LOAD_BEFORE_CYCLES = 0.5
 LOAD_AFTER_CYCLES = 1.5
-SEGMENTS = ((BASE_DUTY_PCT, 9), (DUTIES_PCT[0], 7), (DUTIES_PCT[1], 8))
+SEGMENTS = ((BASE_DUTY_PCT, 11), (DUTIES_PCT[0], 8), (DUTIES_PCT[1], 6))
 
 
 # REFERENCE

@@ -91,21 +91,21 @@ def test_segment_skews_take_rising_edges_only():
     assert results[1]["leaf_duty_pct"] == pytest.approx(40.0, abs=0.2)
 
 
-@pytest.mark.parametrize("fall_cycles, polluted", [(21.4, (21, 22)), (19.6, (21,))])
+@pytest.mark.parametrize("fall_cycles, polluted", [(16.4, (16, 17)), (15.6, (17,))])
 def test_segment_skews_leave_out_the_edges_around_load(fall_cycles, polluted):
-    # The 52 % part is read on pairs 20 to 23. Pairs 21 and 22 lie 0.4 and 0.6 periods around the
-    # first fall, and pair 21 1.4 periods after the second; the polluted ones carry 100 ps more.
+    # The 48 % part is read on pairs 15 to 18. Pairs 16 and 17 lie 0.4 and 0.6 periods around the
+    # first fall, and pair 17 1.4 periods after the second; the polluted ones carry 100 ps more.
     signals = wave()
     spoiled = wave(leaf_ps=(120.0, 123.0, 118.0))
     t = signals["time"]
     for index in polluted:
         window = (t > START + (index - 0.5) * PERIOD) & (t < START + (index + 0.5) * PERIOD)
         signals["v(leaf_far)"][window] = spoiled["v(leaf_far)"][window]
-    assert segment_skews(signals, VDD, SEGMENTS)[2]["leaf_ps"] > 40.0
+    assert segment_skews(signals, VDD, SEGMENTS)[1]["leaf_ps"] > 40.0
     signals["v(xcore.load)"] = wave(load_falls=[START + fall_cycles * PERIOD])["v(xcore.load)"]
     results = segment_skews(signals, VDD, SEGMENTS)
     assert [r["leaf_ps"] for r in results] == pytest.approx([20.0, 23.0, 18.0], abs=0.5)
-    assert [r["pairs_count"] for r in results] == [2, 3, 2]
+    assert [r["pairs_count"] for r in results] == [4, 2, 2]
 
 
 def test_segment_skews_check_the_reference_duty():
