@@ -23,9 +23,9 @@ SETTLE_CYCLES = 7
 CHANGE_EDGES = 2
 
 # The mux and fine line open their code latches for one output cycle after they sample load, and
-# the leaf and fbk edges around it move by up to 6 ps although the code stays. Pairs whose leaf
+# the leaf and fbk edges around it move by up to 7 ps although the code stays. Pairs whose leaf
 # edge lies within half a period before and one and a half after load falls are left out. With
-# the dividers started at 111 load falls 4.2 to 4.6 cycles in and every eight after, so each duty
+# the dividers started at 111 load falls 4.1 to 4.6 cycles in and every eight after, so each duty
 # change is placed where those pairs are already passed over.
 LOAD_BEFORE_CYCLES = 0.5
 LOAD_AFTER_CYCLES = 1.5

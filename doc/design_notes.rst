@@ -271,6 +271,223 @@ pulses to 375 ps first and 525 ps steady. The forward path's high time is to be 
 leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
 pending list. The scratch decks are not in the repository.
 
+Reference duty cycle
+--------------------
+
+rx is non-inverting, so refd and fbk rise on the reference's rising edge and an unequal duty cycle
+reaches the detector only through the twins' sensitivity to it. The ``duty`` bench measures what
+that leaves. It holds the one-segment loop open at the code that the loop bench's check run would
+take (``check_code``), and steps ref_in in one transistor run from 50 % for eleven cycles to 48 %
+for eight and 52 % for six, at 800 MHz with the usual 60 ps edge through 200 Ω. In each part the
+locked skew is the leaf's error less the detector's phase, which is what the loop leaves once it
+has moved fbk onto refd. ``skew_shift_ps`` is the larger change against 50 %, and the project row
+``duty_cycle`` holds it to 3 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Skew at 50, 48 and 52 %
+     - Shift at 48 and 52 %
+     - Leaf high time at 50 %
+     - CPU
+   * - tt
+     - 14/6
+     - 0.3, 1.8, 2.7 ps
+     - +1.5, +2.5 ps
+     - 566 ps
+     - 2.6 min
+   * - ss
+     - 6/5
+     - −8.1, −6.0, −4.4 ps
+     - +2.1, +3.7 ps
+     - 548 ps
+     - 3.1 min
+   * - ff
+     - 4/6
+     - 4.7, 3.1, 3.5 ps
+     - −1.6, −1.2 ps
+     - 582 ps
+     - 5.1 min
+
+tt and ff hold the row and ss misses it by 0.7 ps. At ss the leaf's rising edge moves by +9.2 and
+−10.6 ps at 48 and 52 % and fbk against refd by +7.1 and −14.3 ps, so the figure is the small
+difference of two large moves, and both shifts there have the same sign. The forward path's duty
+and the return and dummy twins are being reworked (design review finding 25), and the bench is to
+be run again once that lands. The miss is on the pending list.
+
+- The leaf's 64 flops are lumped to their clock-pin capacitance, as in the settling run. The
+  bench's first form, with the kit's flops and three separate runs, took 12.9 minutes of CPU at
+  ff. At tt and code 14/5 the lumped leaf moved the two shifts by at most 0.2 ps (−0.9 and −2.2 ps
+  with the flops, −1.1 and −2.2 ps lumped, on settled edges).
+- The bench places its tables from two runs of its own deck, at the sweep's start code and at the
+  crossing that they predict, in the way the loop bench's open-loop runs do.
+- The mux and fine line open their code latches for one output cycle after they sample ``load``,
+  and the two leaf and fbk edges around it move by up to 7 ps although the code stays the same.
+  Pairs whose leaf edge lies from half a period before to one and a half after ``load`` falls are
+  left out. The dividers start at 111, as in the check run, so ``load`` falls 4.1 to 4.6 cycles
+  in and every eight cycles after, and each duty change is placed over pairs that are passed over
+  anyway. Every part keeps at least two pairs (``pairs_*_count``).
+- A part is read from the forward delay in whole periods plus two edges after its first cycle, up
+  to the edge that starts its last cycle, because a refd edge already feels the falling reference
+  edge of its own cycle by about 1 ps. At tt the one run agreed with three separate runs of nine
+  cycles at the same code within 0.1 ps.
+- The figure depends on the code as much as on the corner. At tt the skew at 50 % is 4.4 ps at
+  code 14/5 and 0.3 ps at 14/6, and the two shifts are −0.9 and −2.2 ps at 14/5 (kit flops,
+  separate runs of twelve cycles) against +1.5 and +2.5 ps at 14/6.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the four crossings that the specification's ranges
+allow beyond CI's three corners (``make crossings``). ``benches/crossings.toml`` includes the
+project's configuration and adds the corners, so ``signoff run signoff/cahdel.toml`` never reads
+it. It is kept outside signoff/, since the check that CI runs covers every configuration there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives, cwire
+     - Controller code delay
+   * - ``ss_cold``
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high, 1.1
+     - 1700 ps
+   * - ``ff_hot_low``
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low, 0.9
+     - 800 ps
+   * - ``tt_passives_high``
+     - tt
+     - 1.80 V
+     - 25 °C
+     - high, 1.1
+     - 800 ps
+   * - ``tt_passives_low``
+     - tt
+     - 1.80 V
+     - 25 °C
+     - low, 0.9
+     - 800 ps
+
+The kit's Liberty has no corner for the controller's clock-to-code delay at these points, so each
+crossing names its estimate as the parameter ``code_delay_ps``. The cold ss corner keeps the
+ss figure and the hot ff corner at low supply takes the tt figure. The benches were ``line``,
+``fine`` with two mismatch samples in place of ten, ``powerup``, ``gate`` and ``blocks``, which
+took about 35 minutes of CPU together. The whole loop and the tap-mux walks were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ``ss_cold``
+     - ``ff_hot_low``
+     - ``tt_passives_high``
+     - ``tt_passives_low``
+   * - range margin (``line``)
+     - ≥ 0
+     - 5386 ps
+     - 2762 ps
+     - 3397 ps
+     - 3282 ps
+   * - delay at code 0, mean coarse step (``line``)
+     -
+     - 1498, 116.3 ps
+     - 907, 74.3 ps
+     - 1044, 84.8 ps
+     - 1003, 83.0 ps
+   * - largest fine step, worse of two samples (``fine``)
+     - ≤ 20 ps
+     - 14.0 ps
+     - 10.9 ps
+     - 9.2 ps
+     - 9.0 ps
+   * - smallest fine step, worse of two (``fine``)
+     - > 0
+     - 7.2 ps
+     - 7.0 ps
+     - 7.1 ps
+     - 6.9 ps
+   * - fine span over the largest coarse step, worse of two (``fine``)
+     - ≥ 1.2
+     - 1.25
+     - 1.75
+     - 1.43
+     - 1.41
+   * - cycles to the first full-width mux output (``powerup``)
+     - ≤ 4
+     - 3.84
+     - 2.54
+     - 2.62
+     - 2.59
+   * - narrowest leaf phase through a reset (``gate``)
+     - ≥ 40 %
+     - 35.2 %
+     - 42.7 %
+     - 41.8 %
+     - 43.0 %
+   * - capture setup at 800 MHz (``blocks``)
+     -
+     - no decision captured
+     - 1879 ps
+     - 1874 ps
+     - 1873 ps
+   * - return and receiver twin errors (``blocks``)
+     - within 6 ps each
+     - −0.2, 0.6 ps
+     - −2.1, 1.3 ps
+     - −1.3, 1.7 ps
+     - −1.0, 2.0 ps
+   * - rx edge sensitivity (``blocks``)
+     - ≤ 0.15 ps/ps
+     - 0.17 ps/ps
+     - 0.04 ps/ps
+     - 0.06 ps/ps
+     - 0.06 ps/ps
+   * - skew moved by a 40 and a 100 ps pin edge (``blocks``)
+     -
+     - −3.4, 5.3 ps
+     - −0.7, 0.6 ps
+     - −1.4, 1.3 ps
+     - −1.6, 1.4 ps
+   * - cold lock, relock (``blocks``, model)
+     - ≤ 1000, ≤ 256 cycles
+     - not run
+     - 344, 176
+     - 336, 112
+     - 352, 104
+
+The high and low passives at tt and the hot ff corner at low supply hold every row. Two blocks
+fail at ss and −40 °C, and both are on the pending list under ``crossings``.
+
+- Capture takes no decision at 800 MHz, so ``ref_late`` never changes and the loop could not
+  leave its sweep. The enable decode (p1 and not p2 and not p3, three series pfets) rises 180 ps
+  before refd_div falls, and the master that must hold the decision by then glitches and returns
+  (block deck ``divider``, waveforms of a rerun with its nets saved). At 500 MHz the setup is
+  3009 ps. At ss and 125 °C the margin was about 225 ps after the div2 fix (see "Receiver and twin
+  pairs"). Capture is being reworked for the decision at refd edge 7 (design review finding 31),
+  and this case goes with that work.
+- The gate's narrowest leaf phase is 35.2 %, the tap mux's first output pulse after a quiet line
+  (441 ps at the start of the run and 456 ps when the gate reopens). This is the same cause as the
+  31.9 % at ss, which is listed under ``line_gate_phase``.
+
+The ``blocks`` bench stops at its first failing deck, so at ss and −40 °C the receiver and spine
+decks were run by hand from the same folder, and the model's lock figures were not made. rx's edge
+sensitivity there is 0.17 ps/ps against the 0.15 of the receiver's rule (see "Receiver and twin
+pairs"), and a 100 ps pin edge moves the skew by 5.3 ps. No row names either figure. The fine
+span at ss and −40 °C keeps 0.05 of margin and power-up 0.16 cycles, short of the 1.3 and 3.5
+that design review finding 28 asks for.
+
 CPU by bench
 ------------
 
@@ -322,6 +539,11 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 4.7
      - the transistor run alone, as printed in the CI run; 3.1, 2.7 and 4.3 in
        ``signoff sim ... gate --corner tt,ss,ff -j 3`` on the same circuits
+   * - ``duty``
+     - 2.6
+     - 3.1
+     - 5.1
+     - ``signoff sim ... duty`` at each corner, as the bench printed it
    * - ``logic`` (no corners)
      - 0.3
      -
@@ -332,6 +554,11 @@ the same circuits, named in the last column, mostly with other simulations shari
      -
      -
      - ``make loop``
+   * - ``make crossings`` (outside CI)
+     - about 35 for the four crossing corners
+     -
+     -
+     - ``line``, ``fine`` with two samples, ``powerup``, ``gate`` and ``blocks``
    * - ``tapmux`` (outside CI)
      - over 20
      - over 20
@@ -339,6 +566,7 @@ the same circuits, named in the last column, mostly with other simulations shari
      - ``make tapmux``, 800 MHz walk
 
 Summed over CI's benches, samples and corners this is about 90 minutes, inside the 120 that a
-whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
+whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``duty``
+bench adds about 11 minutes, for about 101 in all. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.

@@ -70,7 +70,10 @@ part is not built yet is marked open.
        twice the duty error.
      - skew
      - The receiver is non-inverting.
-     - Open. The run with a 48/52 % reference is not built yet.
+     - ``duty`` bench (project row ``duty_cycle``, at most 3 ps): the loop at the check run's
+       code with ref_in stepped from 50 to 48 and 52 % moves the locked skew by 2.5, 3.7 and
+       1.6 ps at tt, ss and ff. Open at ss, to be rerun after the forward path's duty repair
+       (finding 25).
    * - 7
      - Standby before the first lock ends in a false range error.
      - lock after standby

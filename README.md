@@ -133,6 +133,7 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make logic` | the controller's bench in Icarus around the model (`logic`), every case and the reset test |
 | `make signoff` | `signoff run` over every bench a row names, at every corner |
 | `make tapmux` | tap-mux code walks at 800 and 500 MHz at tt, ss and ff |
+| `make crossings` | each block's shortest bench once at ss −40 °C, ff 125 °C and 1.71 V, and tt with high and with low passives (benches/crossings.toml) |
 
 ## Layout of the repository
 
