@@ -16,7 +16,7 @@ PLACE_LOCK_CYCLES = 7       # the loop bench's own open-loop runs read the same 
 DUTY_TOLERANCE_PCT = 0.3    # ref_in against the duty asked of the source
 LEAST_PAIRS = 2
 VECTORS = ("time", "v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)", "v(xcore.load)")
-SETTLE_CYCLES = 7
+SETTLE_CYCLES = 7           # the base is read from here, past the first load
 
 # A duty change reaches refd's pair at the next edge, and the leaf's pair only after the forward
 # delay in whole periods, so each segment is read from this many edges after that.
@@ -148,7 +148,7 @@ def segment_skews(wave, vdd, segments, period_ps=PERIOD_PS):
                                   f"{LEAST_PAIRS} needed")
         leaf_mean = float(np.mean(leaf_error[chosen][pairs]))
         detector_mean = float(np.mean(detector[chosen][pairs]))
-        # The leaf cycle that ends at the leaf edge of pair j starts forward + 1 edges earlier.
+        # leaf_duty[i] is the leaf cycle that starts at the leaf edge of pair i + forward.
         leaf_cycles = leaf_duty[max(start - forward - 1, 0):max(last - forward, 0)]
         results.append({"skew_ps": (leaf_mean - detector_mean) * 1e12, "leaf_ps": leaf_mean * 1e12,
                         "detector_ps": detector_mean * 1e12, "pairs_count": int(np.count_nonzero(pairs)),

@@ -462,7 +462,7 @@ took about 35 minutes of CPU together. The whole loop and the tap-mux walks were
      - −1.6, 1.4 ps
    * - cold lock, relock (``blocks``, model)
      - ≤ 1000, ≤ 256 cycles
-     - not run
+     - 304, 144
      - 344, 176
      - 336, 112
      - 352, 104
@@ -470,23 +470,23 @@ took about 35 minutes of CPU together. The whole loop and the tap-mux walks were
 The high and low passives at tt and the hot ff corner at low supply hold every row. Two blocks
 fail at ss and −40 °C, and both are on the pending list under ``crossings``.
 
-- Capture takes no decision at 800 MHz, so ``ref_late`` never changes and the loop could not
-  leave its sweep. The enable decode (p1 and not p2 and not p3, three series pfets) rises 180 ps
-  before refd_div falls, and the master that must hold the decision by then glitches and returns
-  (block deck ``divider``, waveforms of a rerun with its nets saved). At 500 MHz the setup is
-  3009 ps. At ss and 125 °C the margin was about 225 ps after the div2 fix (see "Receiver and twin
-  pairs"). Capture is being reworked for the decision at refd edge 7 (design review finding 31),
-  and this case goes with that work.
+- Capture takes no decision at 800 MHz, so ``ref_late`` never changes and the controller would see
+  no late decision and could not lock. The enable decode (p1 and not p2 and not p3, three series
+  pfets) rises 180 ps before refd_div falls, and the master that must hold the decision by then
+  glitches and returns (block deck ``divider``, waveforms of a rerun with its nets saved). At 500
+  MHz the setup is 3009 ps. At ss and 125 °C the margin was about 225 ps after the div2 fix (see
+  "Receiver and twin pairs"). Capture is being reworked for the decision at refd edge 7 (design
+  review finding 31), and this case goes with that work.
 - The gate's narrowest leaf phase is 35.2 %, the tap mux's first output pulse after a quiet line
   (441 ps at the start of the run and 456 ps when the gate reopens). This is the same cause as the
   31.9 % at ss, which is listed under ``line_gate_phase``.
 
 The ``blocks`` bench stops at its first failing deck, so at ss and −40 °C the receiver and spine
-decks were run by hand from the same folder, and the model's lock figures were not made. rx's edge
-sensitivity there is 0.17 ps/ps against the 0.15 of the receiver's rule (see "Receiver and twin
-pairs"), and a 100 ps pin edge moves the skew by 5.3 ps. No row names either figure. The fine
-span at ss and −40 °C keeps 0.05 of margin and power-up 0.16 cycles, short of the 1.3 and 3.5
-that design review finding 28 asks for.
+decks, and the line tables with the model's lock figures, were run by hand from the same netlist and
+corner. rx's edge sensitivity there is 0.17 ps/ps against the 0.15 of the receiver's rule (see
+"Receiver and twin pairs"), and a 100 ps pin edge moves the skew by 5.3 ps. No row names either
+figure. The fine span at ss and −40 °C keeps 0.05 of margin and power-up 0.16 cycles, short of the
+1.3 and 3.5 that design review finding 28 asks for.
 
 CPU by bench
 ------------
@@ -566,7 +566,8 @@ the same circuits, named in the last column, mostly with other simulations shari
      - ``make tapmux``, 800 MHz walk
 
 Summed over CI's benches, samples and corners this is about 90 minutes, inside the 120 that a
-whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``duty``
-bench adds about 11 minutes, for about 101 in all. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
+whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.
+
+The ``duty`` bench adds about 11 minutes to CI, for about 101 in all.
