@@ -73,7 +73,7 @@ rfine fine_src fine_code 300
 + v(xmux.xcl5.x)={vdd} v(xmux.c5)={vdd} v(xmux.cn5)=0
 + v(xmux.ss1)={vdd} v(xmux.ss2)=0 v(xmux.load_outb)={vdd} v(line_load)=0
 + v(xmux.xidle1.x)=0 v(xmux.idle1)=0 v(xmux.xidle2.x)=0 v(xmux.idle2)=0
-+ v(xmux.xidle3.x)=0 v(xmux.idle3)=0 v(xmux.xidle4.x)=0 v(xmux.idle)=0 v(xmux.idle_n)={vdd}
++ v(xmux.idle)=0 v(xmux.idle_n)={vdd}
 
 .save v(ref_in) v(line_out) v(line_load) v(load)
 .options method=trap klu reltol=2e-3

@@ -185,8 +185,12 @@ xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=
 * STAGE B LOAD
 * A fixed MOS load keeps stage B's weakest pullup section inside the enable length limit. An
 * nfet and a pfet share it, so stage_b sees about the same load over its whole swing.
-xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* MID LOAD
+xmidloadn vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmidloadp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OUTPUT BUFFER
 * Stage B's rising edge is 75 to 222 ps (20 to 80%) over the code at tt in the fine bench

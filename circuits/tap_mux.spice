@@ -287,20 +287,33 @@ xwin late2b outb windowb vdd vss tap_mux_nand2 wn=1.26 wp=0.84
 xwindow windowb window vdd vss tap_mux_buf
 
 * IDLE DETECT
-* Two rising edges of idle_clock with no window between them mean that out has stopped, and then
-* every latch turns transparent, so a tap is selected from any state at power-up. In normal
-* running the gap between windows is half a period plus two cells, which never holds two edges a
-* period apart, at any frequency or phase. idle_clock is a copy of the reference from the detector
-* side, which keeps running while the line gate holds the line low, so the mux also takes a new
-* code in reset and standby with no edge on its taps.
-xidlein idle_clock idle_clockb vdd vss tap_mux_inv
-xidleclk idle_clockb idleclk vdd vss tap_mux_inv
+* A rising and then a falling edge of idle_clock with no window between them, counted only from
+* six cells after out rises, mean that out has stopped high, and then every latch turns
+* transparent, so a tap is selected from any state at power-up. In normal running the count has
+* out's high time plus two cells less six cells, well under the half period it needs, at any
+* frequency or phase. idle_clock is a copy of the reference from the detector side, which keeps
+* running while the line gate holds the line low, so the mux also takes a new code in reset and
+* standby with no edge on its taps.
+xidlein idle_clock idle_clockb vdd vss tap_mux_buf wn=0.42 wp=0.84
+xidleclk idle_clockb idleclk vdd vss tap_mux_buf wn=0.42 wp=0.84
 xidleclkb idleclk idleclkb vdd vss tap_mux_inv
-xidle1 vdd idle1 window idleclkb idleclk vdd vss tap_mux_clear_latch
-xidle2 idle1 idle2 window idleclk idleclkb vdd vss tap_mux_clear_latch
-xidle3 idle2 idle3 window idleclkb idleclk vdd vss tap_mux_clear_latch
-xidle4 idle3 idle window idleclk idleclkb vdd vss tap_mux_clear_latch
-xidlen idle idle_n vdd vss tap_mux_buf
+xlate1 quiet_clear out_late1 vdd vss tap_mux_delay
+xlate2 out_late1 out_late2 vdd vss tap_mux_delay
+xlate3 out_late2 out_late3 vdd vss tap_mux_delay
+xlate4 out_late3 out_late4 vdd vss tap_mux_delay
+xlate5 out_late4 out_late5 vdd vss tap_mux_delay
+xlate6 out_late5 out_late vdd vss tap_mux_delay
+xidle1 out_late idle1 window idle_clockb idleclk vdd vss tap_mux_clear_latch
+xidle2 idle1 idle2 window idleclk idle_clockb vdd vss tap_mux_clear_latch
+* The last stage sets idle_n straight from the falling clock edge and holds it on a weak keeper,
+* so that at ss and 800 MHz the selects reach a tap while it is still high and discharge its
+* group node before the first counted output edge.
+xidlesetp idle_n idle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidlesetn1 idle_n idle2 idle_set vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidlesetn2 idle_set idle_clockb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidleinv idle_n idle vdd vss tap_mux_inv
+xidlekeepp idle_n idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlekeepn idle_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * QUIET DETECT
 * Two rising edges of idle_clock while out stays low mean that the line gate holds the line, in
