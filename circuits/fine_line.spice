@@ -1,14 +1,14 @@
 .subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
 
 * FLOORPLAN
-* Rows 32 um long on a 3.5 um pitch, with the clock generator at the input end and the stage B
-* load and the buffer at the output end:
+* Rows 32 um long on a 3.5 um pitch, with the clock generator at the input end and the two MOS
+* loads and the buffer at the output end:
 *
 *                 fb latch pairs   b7 .. b0   on
 *   clock         ======== pass, passb, open, openb ========
 *   generator     fa latch pairs   a7 .. a0   on
 *   (in, load)    stage A          ======== in along the top ========
-*                 ================ mid ==============================
+*                 ================ mid ==============================   MOS load
 *                 stage B          ======== stage_b along the bottom =   MOS load, buffer, out
 *
 * The two latch rows face each other across their clocks. Each fa pair's en and enb drop about
@@ -182,13 +182,13 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 * section 7: 8.5 ps rising and 8.4 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
-* STAGE B LOAD
-* A fixed MOS load keeps stage B's weakest pullup section inside the enable length limit. An
-* nfet and a pfet share it, so stage_b sees about the same load over its whole swing.
+* STAGE LOADS
+* Fixed MOS loads on mid and stage_b set the step to about 9.3 ps at tt, so the span stays above
+* 1.3 coarse steps at ss under mismatch, and they keep stage B's weakest pullup section inside the
+* enable length limit. An nfet and a pfet share each load, so the node sees about the same load
+* over its whole swing.
 xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* MID LOAD
 xmidloadn vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmidloadp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -271,6 +271,107 @@ pulses to 375 ps first and 525 ps steady. The forward path's high time is to be 
 leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
 pending list. The scratch decks are not in the repository.
 
+Fine span and power-up margins
+------------------------------
+
+The CI run met two rows with almost no margin: the fine span over the largest coarse step (1.215
+at ss against 1.2) and power-up (3.82 reference cycles at ss against 4).
+
+The fine span was held down by its denominator. Under mismatch the largest coarse step sits 11 to
+23 % above its nominal value (143.2 ps in the worst ss sample against 116.6 ps), while the fine
+span moves by a few percent. A larger step by grading alone would push stage B's weakest pull-up
+past its enable length limit, so we scaled both stages by their load and kept the grading:
+
+- a new MOS load on ``mid``, an nfet and a pfet of 0.84/0.5 um, like stage B's;
+- stage B's MOS load widened from 0.42 to 0.84 um.
+
+The nominal steps at tt are now 9.1 to 9.5 ps (8.4 to 8.6 ps before), code 0 is 10 ps slower
+(322 against 312 ps), and the line's rising and falling delays differ by up to 5.9 ps at tt
+(4.0 ps before). The table gives the fine bench's worst samples, ten a corner
+(``signoff sim signoff/cahdel.toml fine --corner tt -j 1``, then ss and ff, schematic). The
+span is the fine span over the largest coarse step of the same sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst span, before
+     - Worst span, after
+     - Largest step, before / after (ps)
+     - Smallest step, before / after (ps)
+   * - tt
+     - 1.325 (132.6 / 100.0 ps)
+     - 1.488 (147.7 / 99.2 ps)
+     - 9.74 / 10.62
+     - 6.80 / 7.51
+   * - ss
+     - 1.215 (174.0 / 143.2 ps)
+     - 1.362 (192.5 / 141.4 ps)
+     - 13.95 / 15.25
+     - 7.98 / 8.81
+   * - ff
+     - 1.462 (108.3 / 74.0 ps)
+     - 1.645 (121.0 / 73.5 ps)
+     - 8.86 / 9.67
+     - 5.62 / 6.10
+
+Note that the mismatch draws follow the device list, so after the new devices each sample has
+other draws and the sample numbers before and after do not correspond. The new worst ss span over
+the old worst denominator (192.5 over 143.2 ps) is still 1.34. The denominator comes from the
+coarse taps in the fine bench, each loaded by the mux's tap input inverter, so a change of that
+inverter moves it and the ratio must be rechecked.
+
+At ss and 800 MHz the power-up was set by the tap's phase when the selects first reached it. The
+idle count needed two rising edges of idle_clock with no window and asserted 545 ps after the
+second one (2.28 ns). The selects then reached tap 0 at 2.87 ns (position) and 3.09 ns (group),
+after tap 0 had risen at 2.89 ns. Group node 0, which floats at the rail while no position is
+selected, fell late, and the first high pulse at ``out`` was 443 ps, under the 500 ps that the
+bench takes as full width. The power-up therefore ended at the next rising edge, 4.88 ns
+(3.82 cycles). A select that lands while the tap is low does no better, because the group node is
+still at the rail when the tap rises (the short first pulse of the gate bench). Only a select
+during the tap's previous high phase (1.64 to 2.26 ns) discharges the group node in time.
+
+We changed the idle detect alone:
+
+- The count is a rising and then a falling edge of idle_clock, three latch stages in place of
+  four, which ends half a period sooner.
+- The first stage samples ``out`` delayed by six cells (copies of ``tap_mux_delay`` from
+  ``quiet_clear``) rather than the supply, so in normal running the count sees out's high time
+  plus the window's two cells less six cells, short of the half period it needs.
+- The last stage is an nfet stack on idle2 and idle_clockb with a weak keeper. It pulls
+  ``idle_n`` low straight from the falling clock edge, about 300 ps sooner at ss than a latch and
+  buffer.
+- The latches are clocked from idle_clockb and idleclk, one inverter apart, and the first two
+  clock inverters have twice the pfet width.
+
+At ss and 800 MHz ``idle_n`` now falls at 1.23 ns, the selects reach tap 0 at 1.74 ns (position)
+and 1.96 ns (group), group node 0 is discharged before tap 0 falls, and the first full-width rising
+edge is at 3.63 ns. The quiet detect, the select enable, the window and the data path are as they
+were, and the power-up bench only drops the removed latch from its start state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 800 MHz, before / after (cycles)
+     - 500 MHz, before / after (cycles)
+   * - tt
+     - 2.61 / 1.60
+     - 2.38 / 1.38
+   * - ss
+     - 3.82 / 2.82
+     - 2.56 / 1.56
+   * - ff
+     - 2.43 / 1.40
+     - 2.27 / 1.27
+
+These come from ``signoff sim signoff/cahdel.toml powerup --corner tt`` (and ss, ff, schematic).
+The idle count's margin in normal running was read from a copy of the power-up deck run for
+20 periods at code 0. From the delayed ``out`` rising to the window opening took at most 126 ps
+at ss and 365 ps at ff at 800 MHz, against a half period of 625 ps that the count needs, and
+450 ps at ss and 500 MHz against 1000 ps. ``idle_n`` never moved. That margin does not depend on the phase of idle_clock. The scratch deck
+is not in the repository.
+
 CPU by bench
 ------------
 

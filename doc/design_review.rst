@@ -241,8 +241,11 @@ part is not built yet is marked open.
      - The fine span (1.215 against 1.2 at ss) and power-up (3.82 against 4 cycles at ss) have
        almost no margin.
      - fine span, power-up rows
-     - Grade for a span of at least 1.3 with steps of at most 16 ps, power-up within 3.5 cycles.
-     - Open. ``fine`` and ``powerup`` rows.
+     - MOS loads on both fine stages scale every step by about 10 % with the grading kept. The
+       idle count ends on a falling reference edge, counts only from six cells after ``out``
+       rises, and sets its output straight from that edge.
+     - ``fine`` rows at every corner, worst span 1.362 and largest step 15.25 ps at ss;
+       ``powerup`` row, 2.82 cycles at ss (schematic).
    * - 29
      - The loop decks assume the controller's clock tree and clock-to-output from the kit's
        Liberty.
