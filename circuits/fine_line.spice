@@ -142,21 +142,21 @@ xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 * mid-rail, tt, schematic)
 xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-* section 0: 8.5 ps rising and 8.6 ps falling step at tt
+* section 0: 9.4 ps rising and 9.5 ps falling step at tt
 xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
-* section 1: 8.5 ps rising and 8.5 ps falling step at tt
+* section 1: 9.3 ps rising and 9.4 ps falling step at tt
 xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
-* section 2: 8.5 ps rising and 8.4 ps falling step at tt
+* section 2: 9.4 ps rising and 9.4 ps falling step at tt
 xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
-* section 3: 8.5 ps rising and 8.4 ps falling step at tt
+* section 3: 9.3 ps rising and 9.5 ps falling step at tt
 xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
-* section 4: 8.6 ps rising and 8.5 ps falling step at tt
+* section 4: 9.4 ps rising and 9.5 ps falling step at tt
 xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
-* section 5: 8.4 ps rising and 8.5 ps falling step at tt
+* section 5: 9.1 ps rising and 9.5 ps falling step at tt
 xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
-* section 6: 8.5 ps rising and 8.5 ps falling step at tt
+* section 6: 9.5 ps rising and 9.5 ps falling step at tt
 xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
-* section 7: 8.5 ps rising and 8.5 ps falling step at tt
+* section 7: 9.1 ps rising and 9.6 ps falling step at tt
 xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
@@ -165,21 +165,21 @@ xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 
 * always-on: pulls down as 4.5 mean sections and up as 4.9 (same measure)
 xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* section 0: 8.5 ps rising and 8.4 ps falling step at tt
+* section 0: 9.3 ps rising and 8.6 ps falling step at tt
 xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.09 wp=0.42 wpe=0.42 lpe=0.5
-* section 1: 8.5 ps rising and 8.4 ps falling step at tt
+* section 1: 9.3 ps rising and 8.8 ps falling step at tt
 xbsec1 mid stage_b fb1_en fb1_enb vdd vss fine_line_section wn=0.42 lne=0.89 wp=0.84 wpe=0.42 lpe=0.5
-* section 2: 8.5 ps rising and 8.5 ps falling step at tt
+* section 2: 9.4 ps rising and 8.9 ps falling step at tt
 xbsec2 mid stage_b fb2_en fb2_enb vdd vss fine_line_section wn=0.42 lne=0.66 wp=0.84 wpe=0.42 lpe=0.36
-* section 3: 8.6 ps rising and 8.5 ps falling step at tt
+* section 3: 9.4 ps rising and 9.0 ps falling step at tt
 xbsec3 mid stage_b fb3_en fb3_enb vdd vss fine_line_section wn=0.42 lne=0.46 wp=0.84 wpe=0.42 lpe=0.24
-* section 4: 8.5 ps rising and 8.6 ps falling step at tt
+* section 4: 9.4 ps rising and 9.2 ps falling step at tt
 xbsec4 mid stage_b fb4_en fb4_enb vdd vss fine_line_section wn=0.42 lne=0.27 wp=0.84 wpe=0.42 lpe=0.18
-* section 5: 8.5 ps rising and 8.5 ps falling step at tt
+* section 5: 9.2 ps rising and 9.2 ps falling step at tt
 xbsec5 mid stage_b fb5_en fb5_enb vdd vss fine_line_section wn=0.47 lne=0.15 wp=0.84 wpe=0.51 lpe=0.15
-* section 6: 8.5 ps rising and 8.4 ps falling step at tt
+* section 6: 9.3 ps rising and 9.1 ps falling step at tt
 xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=0.84 wpe=0.82 lpe=0.15
-* section 7: 8.5 ps rising and 8.4 ps falling step at tt
+* section 7: 9.3 ps rising and 9.1 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
 * STAGE LOADS
@@ -193,10 +193,10 @@ xmidloadn vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.24
 xmidloadp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OUTPUT BUFFER
-* Stage B's rising edge is 75 to 222 ps (20 to 80%) over the code at tt in the fine bench
+* Stage B's rising edge is 81 to 239 ps (20 to 80%) over the code at tt in the fine bench
 * (schematic). The strong nfet puts the first inverter's switching point low, so that edge
-* moves its rising delay little. The pfet is sized to keep the line's rising and falling
-* delays within 5 ps of each other at tt.
+* moves its rising delay little. The pfet keeps the line's rising and falling delays within
+* 6 ps of each other at tt.
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)

@@ -369,8 +369,29 @@ These come from ``signoff sim signoff/cahdel.toml powerup --corner tt`` (and ss,
 The idle count's margin in normal running was read from a copy of the power-up deck run for
 20 periods at code 0. From the delayed ``out`` rising to the window opening took at most 126 ps
 at ss and 365 ps at ff at 800 MHz, against a half period of 625 ps that the count needs, and
-450 ps at ss and 500 MHz against 1000 ps. ``idle_n`` never moved. That margin does not depend on the phase of idle_clock. The scratch deck
-is not in the repository.
+450 ps at ss and 500 MHz against 1000 ps, and ``idle_n`` never moved. That margin does not
+depend on the phase of idle_clock. The scratch deck is not in the repository.
+
+The other rows that these changes touch were rerun at tt, ss and ff (``signoff sim ... line``,
+``gate`` and ``powerup``, ``-j 1``, schematic):
+
+- ``line``: range margin 3353, 5415 and 2076 ps (3339, 5396 and 2064 before), code-0 delay
+  1036, 1475 and 749 ps (1024, 1459 and 740), line supply 2.80, 2.22 and 3.18 mW (2.75, 2.21 and
+  3.05).
+- ``gate``: the leaf comes back at coarse 0 at every corner. The narrowest phase is 42.3, 31.4 and
+  45.3 % (42.3, 31.9 and 45.2), so the ss miss on the pending list moved by 0.45 points, about
+  6 ps. The cause was not traced.
+
+The fine line's rising and falling delays at one code now differ more under mismatch. The fine
+bench's worst sample gives 18.0, 35.0 and 13.6 ps at tt, ss and ff, against 13.1, 21.9 and
+11.4 ps before, which the leaf's duty work has to take into account. The loop's power row was not
+rerun.
+
+A copy of the power-up deck at ss and 800 MHz with the code latches starting at 45 (group 5,
+position 2), so that position and group both wait for the code latches, gave 2.72 cycles.
+
+CPU minutes (user) of these runs at tt, ss and ff: ``fine`` 9.1, 9.2 and 9.5 for ten samples,
+``line`` 3.3, 2.8 and 3.0, ``gate`` 3.1, 2.2 and 3.9, ``powerup`` 2.5, 2.3 and 3.2.
 
 CPU by bench
 ------------
