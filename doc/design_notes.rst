@@ -279,8 +279,8 @@ at ss against 1.2) and power-up (3.82 reference cycles at ss against 4).
 
 The fine span was held down by its denominator. Under mismatch the largest coarse step sits 11 to
 23 % above its nominal value (143.2 ps in the worst ss sample against 116.6 ps), while the fine
-span moves by a few percent. A larger step by grading alone would push stage B's weakest pull-up
-past its enable length limit, so we scaled both stages by their load and kept the grading:
+span moves by a few percent. Stage B's weakest pull-up already sits at its enable length limit,
+so we scaled both stages by their load and kept the grading:
 
 - a new MOS load on ``mid``, an nfet and a pfet of 0.84/0.5 um, like stage B's;
 - stage B's MOS load widened from 0.42 to 0.84 um.
