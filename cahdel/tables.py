@@ -99,8 +99,8 @@ def _fine_level(vdd, stage, bit, code):
     return vdd if bit < sections else 0.0
 
 
-def fine_sources(vdd, codes, period_ps=PERIOD_PS):
-    """PWL sources on the controller's fine outputs, one code an update interval."""
+def fine_sources(vdd, codes, period_ps=PERIOD_PS, cycles=UPDATE_EDGES, offset=CODE_CHANGE_CYCLES):
+    """PWL sources on the controller's fine outputs, each code held `cycles` reference cycles."""
     if not codes or any(not 0 <= code <= model.FINE_MAX for code in codes):
         raise model.ModelError(f"fine codes {codes} empty or out of range")
     lines = []
@@ -109,7 +109,7 @@ def fine_sources(vdd, codes, period_ps=PERIOD_PS):
             levels = [_fine_level(vdd, stage, bit, code) for code in codes]
             points = [f"0 {levels[0]:g}"]
             for k in range(1, len(codes)):
-                time_ps = SOURCE_START_PS + (UPDATE_EDGES * k + CODE_CHANGE_CYCLES) * period_ps
+                time_ps = SOURCE_START_PS + (cycles * k + offset) * period_ps
                 points += [f"{time_ps:g}p {levels[k - 1]:g}", f"{time_ps + 50:g}p {levels[k]:g}"]
             lines.append(f"vq{stage}{bit} q{stage}{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
