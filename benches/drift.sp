@@ -36,6 +36,22 @@ rload load_src load 1k
 
 * FINE CODES
 FINE_SOURCES
+rfa0 qfa0 fa0 1k
+rfa1 qfa1 fa1 1k
+rfa2 qfa2 fa2 1k
+rfa3 qfa3 fa3 1k
+rfa4 qfa4 fa4 1k
+rfa5 qfa5 fa5 1k
+rfa6 qfa6 fa6 1k
+rfa7 qfa7 fa7 1k
+rfb0 qfb0 fb0 1k
+rfb1 qfb1 fb1 1k
+rfb2 qfb2 fb2 1k
+rfb3 qfb3 fb3 1k
+rfb4 qfb4 fb4 1k
+rfb5 qfb5 fb5 1k
+rfb6 qfb6 fb6 1k
+rfb7 qfb7 fb7 1k
 
 * SPINE SEGMENT, LEAF AND RETURN HEAD
 xspine_rep fine_out spine_a vdd 0 repeater size=4
