@@ -169,13 +169,13 @@ def open_loop(corner, coarse, codes, name, decision_edge, pin_cap_ff):
     return decision_phases(wave, corner.vdd, codes, decision_edge)
 
 
-def loop_fine(bench_fine_ps, run):
+def loop_fine(bench_fine_ps, run, period_ps=PERIOD_PS):
     """Fine table through the mux, fine line and spine: the open-loop run gives codes 0, 8 and 16
     at the decision edge, and the fine bench's table gives the grading between them."""
     bench = np.asarray(bench_fine_ps, dtype=float)
     middle = model.FINE_RESET
-    low = run.detector_ps[run.at(middle)] - run.detector_ps[run.at(0)]
-    high = run.detector_ps[run.at(model.FINE_MAX)] - run.detector_ps[run.at(middle)]
+    low, high = measure.wrap([run.detector_ps[run.at(middle)] - run.detector_ps[run.at(0)],
+                              run.detector_ps[run.at(model.FINE_MAX)] - run.detector_ps[run.at(middle)]], period_ps)
     if not (low > 0 and high > 0):
         raise SimulationError(f"fine codes 0, 8 and 16 do not delay the loop in order ({low:.1f}, {high:.1f} ps)")
     scaled = np.where(np.arange(model.FINE_CODES) <= middle,

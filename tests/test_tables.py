@@ -105,6 +105,13 @@ def test_loop_fine_scales_each_half_to_the_run():
     assert np.diff(fine)[8:] == pytest.approx([12.0] * 8)
 
 
+def test_loop_fine_takes_the_steps_across_the_period_boundary():
+    bench = 5.0 * np.arange(model.FINE_CODES)
+    fine = tables.loop_fine(bench, open_run([0.0, 0.0, 580.0, 500.0, -574.0]))
+    assert fine[8] == pytest.approx(80.0)
+    assert fine[16] == pytest.approx(176.0)
+
+
 def test_loop_fine_keeps_the_bench_grading():
     bench = np.concatenate([[0.0], np.cumsum([6, 10] * 8)]).astype(float)
     fine = tables.loop_fine(bench, open_run([0.0, 0.0, 64.0, 0.0, 128.0]))
