@@ -215,8 +215,133 @@ built from the same tables as the model. Two errors of those tables show up only
 transistor loop. The open-loop runs that place them read one detector edge 6.6 cycles in, while
 the line is still settling, and about 40 ps separate the preset's placed and real phase. The
 loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which drives the fine
-line from its own buffer rather than the mux, gives 8.5 ps. Placing the tables from settled edges
-and measuring the fine steps through the mux are still to do. The item is on the pending list.
+line from its own buffer rather than the mux, gives 8.5 ps. Both are now taken as described in
+"Tables from settled edges".
+
+Tables from settled edges
+-------------------------
+
+The tables that place the preset and build the model come from open-loop runs read at the edge the
+loop itself samples. The dividers start at 111, so clk_ctl rises after refd edges 8, 16 and so on,
+and each update interval has a decision edge (refd edge 8k + 6). The fine code on the controller's
+outputs moves once an interval, a quarter cycle in, well away from every load. The detector phase
+is read at each decision edge, and the leaf phase and the line's own delay are read on the
+reference edge that fbk carries there (edges are paired by count, since the line starts empty).
+The leaf's flop clock pins are lumped as in the settling run. That halves the run time (1.2
+against 2.2 minutes for 30 ns at tt) and moves the detector phase by 0.4 ps at tt and 4 ps at ff
+(13.5 ps with the flops and 9.6 ps lumped at coarse 4, fine 8).
+
+- The start run holds coarse 0 and takes fine 8, 8, 8, 0 and 16 in five intervals. It places the
+  tables and gives the fine steps, so the ``blocks`` and ``loop`` benches build them alike.
+- The lock run holds the code at which those tables put the sweep's crossing, at fine 8 for three
+  intervals, and corrects the tables there.
+- Each run prints the change of the detector phase at the decision edge between its last two
+  intervals at one code (``open_start_settle_ps``, ``open_lock_settle_ps``). It is under 0.1 ps at
+  tt and ss, and 0.2 ps at ff.
+
+The per-edge phases show two things that a single edge read at a fixed time cannot separate.
+
+- The cycles that load a code delay the line's edges by 3 to 11 ps for two edges. At coarse 0 and
+  fine 8 the detector reads 87.0 ps on quiet edges and 90.7 ps on edges 13, 14, 21 and 22 at tt,
+  568 and 571 ps at ss, and −262 and −251 to −254 ps at ff. With the decision at refd edge 6, edge
+  14 is one of them at every corner, so the loop locks a loaded edge onto the reference and the
+  others sit that much early. A decision at refd edge 7 falls on a quiet edge at tt.
+- After a code change the phase still moves by up to 2 ps over the following edges (tt, fine 0:
+  21.1 ps at the decision edge, 19.0 to 19.7 ps three edges later). At ff it wanders by about
+  3 ps from edge to edge and drifts by 2 to 3 ps over an update.
+
+The fine table takes codes 0, 8 and 16 from the start run, as the loop sees them at its decision
+edge just after each change, and the fine bench's grading between them. The old tables' fine span
+came from the fine bench alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fine span, fine bench at the repeater (ps)
+     - 136.0
+     - 179.0
+     - 110.7
+   * - fine span at the detector, start run (ps)
+     - 136.9
+     - 190.8
+     - 121.2
+   * - largest fine step of the table (ps)
+     - 8.8
+     - 12.8
+     - FF_STEP
+   * - start run's placement at the lock code against the lock run (ps)
+     - −16.1
+     - −10.5
+     - FF_PLACE
+
+The last row is the error that the coarse steps, taken at the taps, gather between coarse 0 and
+the lock code, which the lock run removes. On today's circuits the old single-edge read gave
+nearly the same phase at tt (32.3 against 33.1 ps at coarse 14), because its edge happened to be
+a loaded one too.
+
+Figures before and after, schematic, ``signoff sim ... blocks`` and ``loop`` at each corner. The
+old ``blocks`` figures are from the same command on the parent commit, and the old ``loop`` figures
+from the clean-clone CI run on commit 649232f, whose circuits and loop code are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt old / new
+     - ss old / new
+     - ff old / new
+   * - cold lock, worst phase, 500 and 800 MHz (model, cycles)
+     - 344 / 352
+     - 288 / 288
+     - 416 / FF_COLD
+   * - relock after 100 ps (model, cycles)
+     - 112 / 112
+     - 136 / 136
+     - 168 / FF_RELOCK
+   * - recovery, settling run against model (cycles)
+     - 119.8, 120 / 111.8, 120
+     - 96.0, 88 / 80.0, 80
+     - 143.6, 136 / not run to the end
+   * - model agreement (%)
+     - 0.2 / 7.3
+     - 8.3 / 0.1
+     - 5.3 / not run to the end
+   * - skew (ps)
+     - −0.5 / −0.7
+     - −9.3 / −18.0
+     - −1.7 / not run to the end
+   * - dither (ps pp)
+     - 17.4 / 17.6
+     - 11.8 / 12.4
+     - 13.9 / not run to the end
+   * - locked
+     - 1 / 1
+     - 1 / 1
+     - 1 / failed
+   * - CPU, ``blocks`` (minutes)
+     - 1.9 / 3.4
+     - 1.9 / 3.3
+     - 1.9 / FF_BLOCKS_CPU
+   * - CPU, ``loop`` (minutes)
+     - 8.0 / 7.9
+     - 5.8 / 7.4
+     - 10.7 / 13.3
+
+The ss skew moved because the settling run's detector now dithers about −5.9 ps (it was +1.6), within
+half of the 12.8 ps step. At ff the ``loop`` bench stopped in its transistor run with "feedback
+never moved". Its check code (coarse 4, fine 8) is placed 9.5 ps early, but the transistor run
+saw the detector at −4 to −11 ps there, so the first update went late and the checked second one
+came back by one step, about 9 ps, while fbk drifted by 2 to 3 ps from edge to edge. The latency
+measure, which needs a jump of half a step that holds over three edges, did not find it. The same
+gap between the open-loop tables and the transistor run shows at tt, where the old and the new
+tables both place the check code 7 ps early and the run sees −7 ps, but not at ss (−16.4 placed
+against −14.5 seen). The open-loop deck and the loop deck differ only in the controller's
+co-simulation, so the cause is not isolated yet, and the whole loop at tt is the comparison that
+can show it.
 
 Line gate
 ---------

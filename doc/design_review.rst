@@ -229,7 +229,11 @@ part is not built yet is marked open.
      - model agreement
      - Tables from settled edges and from steps measured through the mux and repeater; the whole
        loop's agreement is held too.
-     - Open. ``make loop`` at tt, and ``loop_full_agreement`` on the pending list.
+     - The open-loop runs are read at each update's decision edge, with the change between
+       updates printed, and the fine steps are taken through the mux, fine line and spine
+       (design notes, "Tables from settled edges"). ``blocks`` and ``loop`` print the settling and
+       the start run's placement error. Open until ``make loop`` at tt holds the agreement, and
+       at ff the transistor run of ``loop`` stops in its latency measure after this change.
    * - 27
      - The tap mux's select window, timed from ``out``, opens after the next tap edge at ss and
        800 MHz, and the walk added 80 edges there.
@@ -266,7 +270,9 @@ part is not built yet is marked open.
      - The whole-loop agreement was held at tt only.
      - model agreement
      - ``make loop-corners`` records it at every corner, a miss on the pending list.
-     - Open. ``loop_full_agreement``.
+     - Open. Only ``make loop-corners`` can close it, and it runs after the merged circuits
+       settle. Its tables come from the settled runs of finding 26. ``loop_full_agreement`` stays
+       on the pending list until then.
    * - 33
      - One CARRY_CODES value cannot equal one coarse step at every corner.
      - carry jump
