@@ -343,6 +343,78 @@ against −14.5 seen). The open-loop deck and the loop deck differ only in the c
 co-simulation, so the cause is not isolated yet, and the whole loop at tt is the comparison that
 can show it.
 
+Drift
+-----
+
+The ``drift`` bench holds a lock point to the specification's supply and temperature ranges at the
+corner's process. It runs the forward path at the four ends of the ranges (1.71 and 1.89 V, −40 and
+125 °C) and lets the model lock and follow slow ramps between them.
+
+- Each end is one 15 ns transistor run (``benches/drift.sp``): the receiver, the line gate, the
+  coarse line, the tap mux at coarse 0, the fine line, the spine segment, the leaf with its flop
+  pins lumped at the corner's own pin capacitance, and the heads of the return and dummy paths.
+  ``load`` is held high, so the codes load in every cycle, and the fine code is 0, 8 and 16 for
+  three cycles each. Edge 4 gives the delay from ref_in to the leaf at code 0 and every tap's delay
+  from the line input, and edges 7 and 10 give fine codes 8 and 16. The fine steps are taken as
+  even within each half.
+- Between the ends the tables are bilinear in supply and temperature. From each end to each other
+  end, with supply first and with temperature first (16 ramps), the model (``cahdel.model``'s Loop
+  and Controller) locks cold at the first end, ramps so that no delay at any code moves by more
+  than 1 ps an update, and holds 64 updates at the last end.
+- It does so at 500 and 800 MHz and at both edges of every band of the README's MIN_COARSE table,
+  each with its written code: 224 runs a corner. ``drift_range_errors`` counts the runs that raise
+  ``range_error`` and ``drift_skew_ps`` is the largest leaf error while ``lock`` is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (line runs, then model)
+     - tt
+     - ss
+     - ff
+   * - ref_in to leaf at code 0, 1.71 V, −40 / 125 °C (ps)
+     - 1399 / 1403
+     - 1752 / 1727
+     - FF_LOW
+   * - ref_in to leaf at code 0, 1.89 V, −40 / 125 °C (ps)
+     - 1160 / 1226
+     - 1433 / 1492
+     - FF_HIGH
+   * - runs that raise ``range_error`` (row ``drift_range``, 0)
+     - 0
+     - 3
+     - FF_RANGE
+   * - largest leaf skew while locked (row ``drift_skew``, 30 ps)
+     - 15.4
+     - 12.0
+     - FF_SKEW
+   * - runs that lost ``lock`` while ramping
+     - 0
+     - 0
+     - FF_LOST
+   * - CPU, whole bench (minutes)
+     - 2.6
+     - 3.0
+     - FF_CPU
+
+The tt ends agree with the plant files, which come from the ``line`` bench's single edge and the
+``blocks`` bench's spine deck (1403 against 1408 ps at 1.71 V and 125 °C, 1160 against 1151 ps at
+1.89 V and −40 °C). At ss they do not: 1727 against 1787 ps at 1.71 V and 125 °C, and 1433 against
+1450 ps at 1.89 V and −40 °C. The drift deck reads a running line, while the ``line`` bench reads
+an edge after a 2 ns quiet gap, which at ss is where the mux's first pulse after a quiet line is
+known to differ.
+
+Note that at ss and 1.71 V the cold end is the slower one (1752 against 1727 ps), so the slowest
+point of the ranges is not the plant files' slow end there.
+
+The three ss misses are all at 625.01 MHz, the lower edge of the 625 to 675 MHz band, written with
+MIN_COARSE 2. At 1.89 V and −40 °C the one-period transition sits at code 2 (code 1 gives 1593 ps
+at fine 8 against a 1599.7 ps period), so the sweep accepts it and tracking settles at coarse 1,
+fine 9. Every ramp from there to 1.71 V needs more than code 0 gives and borrows below it. With
+the plant files' 1450 ps the transition sits at code 1, which is why the band's code is 2. The
+band table is to be made again from the merged circuits, and a MIN_COARSE of 3 there would pass
+this transition over.
+
 Line gate
 ---------
 
