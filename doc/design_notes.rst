@@ -272,11 +272,11 @@ came from the fine bench alone.
    * - largest fine step of the table (ps)
      - 8.8
      - 12.8
-     - FF_STEP
+     - 9.1
    * - start run's placement at the lock code against the lock run (ps)
      - −16.1
      - −10.5
-     - FF_PLACE
+     - −8.3
 
 The last row is the error that the coarse steps, taken at the taps, gather between coarse 0 and
 the lock code, which the lock run removes. On today's circuits the old single-edge read gave
@@ -297,11 +297,11 @@ from the clean-clone CI run on commit 649232f, whose circuits and loop code are 
    * - cold lock, worst phase, 500 and 800 MHz (model, cycles)
      - 344 / 352
      - 288 / 288
-     - 416 / FF_COLD
+     - 416 / 384
    * - relock after 100 ps (model, cycles)
      - 112 / 112
      - 136 / 136
-     - 168 / FF_RELOCK
+     - 168 / 168
    * - recovery, settling run against model (cycles)
      - 119.8, 120 / 111.8, 120
      - 96.0, 88 / 80.0, 80
@@ -325,7 +325,7 @@ from the clean-clone CI run on commit 649232f, whose circuits and loop code are 
    * - CPU, ``blocks`` (minutes)
      - 1.9 / 3.4
      - 1.9 / 3.3
-     - 1.9 / FF_BLOCKS_CPU
+     - 1.9 / 7.0
    * - CPU, ``loop`` (minutes)
      - 8.0 / 7.9
      - 5.8 / 7.4
@@ -340,8 +340,16 @@ measure, which needs a jump of half a step that holds over three edges, did not 
 gap between the open-loop tables and the transistor run shows at tt, where the old and the new
 tables both place the check code 7 ps early and the run sees −7 ps, but not at ss (−16.4 placed
 against −14.5 seen). The open-loop deck and the loop deck differ only in the controller's
-co-simulation, so the cause is not isolated yet, and the whole loop at tt is the comparison that
-can show it.
+co-simulation, and the cause is not isolated yet.
+
+The whole transistor loop at tt (``make loop``, 32.4 minutes of CPU) was run again with these
+tables. It recovered in 163.2 cycles against the model's 120 (26.5 %), asserted lock at 252 ns and
+printed ``locked = 0``, with a skew of 3.2 ps, a dither of 13.3 ps and 6.92 mW. Its detector read
+−134 to −142 ps over the first edges at the preset (coarse 12, fine 12), where the tables place
+−101 ps. An open-loop run at that code with the leaf's flops in place reads −103.7 ps at the
+decision edge. So the settled tables agree with the open-loop deck within 3 ps, and the 30 to 40 ps
+that the whole loop still shows lie between the open-loop deck and the loop deck. That gap, and
+not the settling, is what finding 26 measures on today's circuits.
 
 Drift
 -----
@@ -375,32 +383,33 @@ corner's process. It runs the forward path at the four ends of the ranges (1.71 
    * - ref_in to leaf at code 0, 1.71 V, −40 / 125 °C (ps)
      - 1399 / 1403
      - 1752 / 1727
-     - FF_LOW
+     - 1130 / 1166
    * - ref_in to leaf at code 0, 1.89 V, −40 / 125 °C (ps)
      - 1160 / 1226
      - 1433 / 1492
-     - FF_HIGH
+     - 948 / 1024
    * - runs that raise ``range_error`` (row ``drift_range``, 0)
      - 0
      - 3
-     - FF_RANGE
+     - 0
    * - largest leaf skew while locked (row ``drift_skew``, 30 ps)
      - 15.4
      - 12.0
-     - FF_SKEW
+     - 22.4
    * - runs that lost ``lock`` while ramping
      - 0
      - 0
-     - FF_LOST
+     - 0
    * - CPU, whole bench (minutes)
      - 2.6
      - 3.0
-     - FF_CPU
+     - 2.9
 
 The tt ends agree with the plant files, which come from the ``line`` bench's single edge and the
 ``blocks`` bench's spine deck (1403 against 1408 ps at 1.71 V and 125 °C, 1160 against 1151 ps at
-1.89 V and −40 °C). At ss they do not: 1727 against 1787 ps at 1.71 V and 125 °C, and 1433 against
-1450 ps at 1.89 V and −40 °C. The drift deck reads a running line, while the ``line`` bench reads
+1.89 V and −40 °C), and the ff ends within 18 ps (1166 against 1148 ps, 948 against 933 ps). At ss
+they do not: 1727 against 1787 ps at 1.71 V and 125 °C, and 1433 against 1450 ps at 1.89 V and
+−40 °C. The drift deck reads a running line, while the ``line`` bench reads
 an edge after a 2 ns quiet gap, which at ss is where the mux's first pulse after a quiet line is
 known to differ.
 
@@ -409,8 +418,8 @@ point of the ranges is not the plant files' slow end there.
 
 The three ss misses are all at 625.01 MHz, the lower edge of the 625 to 675 MHz band, written with
 MIN_COARSE 2. At 1.89 V and −40 °C the one-period transition sits at code 2 (code 1 gives 1593 ps
-at fine 8 against a 1599.7 ps period), so the sweep accepts it and tracking settles at coarse 1,
-fine 9. Every ramp from there to 1.71 V needs more than code 0 gives and borrows below it. With
+at fine 8 against a 1599.7 ps period), so the sweep accepts it and the loop is locked at coarse 1,
+fine 8. Every ramp from there to 1.71 V needs more than code 0 gives and borrows below it. With
 the plant files' 1450 ps the transition sits at code 1, which is why the band's code is 2. The
 band table is to be made again from the merged circuits, and a MIN_COARSE of 3 there would pass
 this transition over.

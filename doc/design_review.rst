@@ -126,7 +126,10 @@ part is not built yet is marked open.
      - ``logic`` bench, ``drift_*`` cases at every corner and both frequencies: lock at one end
        of the supply and temperature range, a slow ramp to the other end and back with
        MIN_COARSE from the README's band table, no ``range_error`` and the leaf within 30 ps
-       throughout (worst 19.1 ps, ff at 800 MHz); ``min_coarse_*`` cases.
+       throughout (worst 19.1 ps, ff at 800 MHz); ``min_coarse_*`` cases. The ``drift`` bench
+       (rows ``drift_range`` and ``drift_skew``) does the same on line runs at the four ends of
+       the ranges at each process, at every band edge: no ``range_error`` at tt and ff, three at
+       ss at 625.01 MHz (open), and at most 22.4 ps of skew while locked.
    * - 14
      - Restart and manual codes jump the coarse code on a running clock, and the mux is
        glitch-free only for steps of one.
@@ -232,8 +235,10 @@ part is not built yet is marked open.
      - The open-loop runs are read at each update's decision edge, with the change between
        updates printed, and the fine steps are taken through the mux, fine line and spine
        (design notes, "Tables from settled edges"). ``blocks`` and ``loop`` print the settling and
-       the start run's placement error. Open until ``make loop`` at tt holds the agreement, and
-       at ff the transistor run of ``loop`` stops in its latency measure after this change.
+       the start run's placement error. Open: ``make loop`` at tt with these tables recovered in
+       163.2 cycles against the model's 120 (26.5 %), because the loop deck reads 30 to 40 ps
+       earlier than the open-loop deck at the same code, a gap not yet isolated. At ff the
+       transistor run of ``loop`` stops in its latency measure after this change.
    * - 27
      - The tap mux's select window, timed from ``out``, opens after the next tap edge at ss and
        800 MHz, and the walk added 80 edges there.
