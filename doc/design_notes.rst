@@ -409,20 +409,19 @@ The tt ends agree with the plant files, which come from the ``line`` bench's sin
 ``blocks`` bench's spine deck (1403 against 1408 ps at 1.71 V and 125 °C, 1160 against 1151 ps at
 1.89 V and −40 °C), and the ff ends within 18 ps (1166 against 1148 ps, 948 against 933 ps). At ss
 they do not: 1727 against 1787 ps at 1.71 V and 125 °C, and 1433 against 1450 ps at 1.89 V and
-−40 °C. The drift deck reads a running line, while the ``line`` bench reads
-an edge after a 2 ns quiet gap, which at ss is where the mux's first pulse after a quiet line is
-known to differ.
+−40 °C. The drift deck reads a running line and the ``line`` bench an edge after a 2 ns quiet
+gap, which is one difference between them. The cause is not isolated.
 
 Note that at ss and 1.71 V the cold end is the slower one (1752 against 1727 ps), so the slowest
 point of the ranges is not the plant files' slow end there.
 
 The three ss misses are all at 625.01 MHz, the lower edge of the 625 to 675 MHz band, written with
-MIN_COARSE 2. At 1.89 V and −40 °C the one-period transition sits at code 2 (code 1 gives 1593 ps
-at fine 8 against a 1599.7 ps period), so the sweep accepts it and the loop is locked at coarse 1,
-fine 8. Every ramp from there to 1.71 V needs more than code 0 gives and borrows below it. With
-the plant files' 1450 ps the transition sits at code 1, which is why the band's code is 2. The
-band table is to be made again from the merged circuits, and a MIN_COARSE of 3 there would pass
-this transition over.
+MIN_COARSE 2. At 1.89 V and −40 °C code 1 gives 1599.92 ps at fine 8 against a 1599.97 ps period,
+so the one-period transition sits at code 2 by 0.05 ps. The sweep accepts it and the loop is
+locked at coarse 1, fine 8, and every ramp from there to 1.71 V needs more than code 0 gives and
+borrows below it. With the plant files' 1450 ps the transition sits at code 1, which is why the
+band's code is 2, so the band table has no margin at this edge. It is to be made again from the
+merged circuits, and a MIN_COARSE of 3 there would pass this transition over.
 
 Line gate
 ---------
