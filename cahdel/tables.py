@@ -152,7 +152,7 @@ def open_loop(corner, coarse, codes, name, decision_edge, pin_cap_ff):
     """The loop opened at a held coarse code, fine codes one an interval, read at decision edges.
 
     The leaf's flop clock pins are lumped, as in the settling run, which halves the run time and
-    moves the detector phase by under 0.5 ps at tt.
+    moves the detector phase by 0.4 ps at tt and 4 ps at ff.
     """
     from cahdel.loop import lumped_leaf
 
