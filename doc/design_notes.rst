@@ -331,6 +331,10 @@ from the clean-clone CI run on commit 649232f, whose circuits and loop code are 
      - 5.8 / 7.4
      - 10.7 / 13.3
 
+These runs shared the machine with other simulations (load 8 to 12 on 8 cores). A second run of
+``blocks`` at tt and ff together took 10.4 minutes of CPU, so ``blocks`` at ff stays about 4 minutes
+above its old figure, most of it in the start run.
+
 The ss skew moved because the settling run's detector now dithers about −5.9 ps (it was +1.6), within
 half of the 12.8 ps step. At ff the ``loop`` bench stopped in its transistor run with "feedback
 never moved". Its check code (coarse 4, fine 8) is placed 9.5 ps early, but the transistor run
