@@ -216,8 +216,217 @@ built from the same tables as the model. Two errors of those tables show up only
 transistor loop. The open-loop runs that place them read one detector edge 6.6 cycles in, while
 the line is still settling, and about 40 ps separate the preset's placed and real phase. The
 loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which drives the fine
-line from its own buffer rather than the mux, gives 8.5 ps. Placing the tables from settled edges
-and measuring the fine steps through the mux are still to do. The item is on the pending list.
+line from its own buffer rather than the mux, gives 8.5 ps. Both are now taken as described in
+"Tables from settled edges".
+
+Tables from settled edges
+-------------------------
+
+The tables that place the preset and build the model come from open-loop runs read at the edge the
+loop itself samples. The dividers start at 111, so clk_ctl rises after refd edges 8, 16 and so on,
+and each update interval has a decision edge (refd edge 8k + 6). The fine code on the controller's
+outputs moves once an interval, a quarter cycle in, well away from every load. The detector phase
+is read at each decision edge, and the leaf phase and the line's own delay are read on the
+reference edge that fbk carries there (edges are paired by count, since the line starts empty).
+The leaf's flop clock pins are lumped as in the settling run. That halves the run time (1.2
+against 2.2 minutes for 30 ns at tt) and moves the detector phase by 0.4 ps at tt and 4 ps at ff
+(13.5 ps with the flops and 9.6 ps lumped at coarse 4, fine 8).
+
+- The start run holds coarse 0 and takes fine 8, 8, 8, 0 and 16 in five intervals. It places the
+  tables and gives the fine steps, so the ``blocks`` and ``loop`` benches build them alike.
+- The lock run holds the code at which those tables put the sweep's crossing, at fine 8 for three
+  intervals, and corrects the tables there.
+- Each run prints the change of the detector phase at the decision edge between its last two
+  intervals at one code (``open_start_settle_ps``, ``open_lock_settle_ps``). It is under 0.1 ps at
+  tt and ss, and 0.2 ps at ff.
+
+The per-edge phases show two things that a single edge read at a fixed time cannot separate.
+
+- The cycles that load a code delay the line's edges by 3 to 11 ps for two edges. At coarse 0 and
+  fine 8 the detector reads 87.0 ps on quiet edges and 90.7 ps on edges 13, 14, 21 and 22 at tt,
+  568 and 571 ps at ss, and −262 and −251 to −254 ps at ff. With the decision at refd edge 6, edge
+  14 is one of them at every corner, so the loop locks a loaded edge onto the reference and the
+  others sit that much early. A decision at refd edge 7 falls on a quiet edge at tt.
+- After a code change the phase still moves by up to 2 ps over the following edges (tt, fine 0:
+  21.1 ps at the decision edge, 19.0 to 19.7 ps three edges later). At ff it wanders by about
+  3 ps from edge to edge and drifts by 2 to 3 ps over an update.
+
+The fine table takes codes 0, 8 and 16 from the start run, as the loop sees them at its decision
+edge just after each change, and the fine bench's grading between them. The old tables' fine span
+came from the fine bench alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fine span, fine bench at the repeater (ps)
+     - 136.0
+     - 179.0
+     - 110.7
+   * - fine span at the detector, start run (ps)
+     - 136.9
+     - 190.8
+     - 121.2
+   * - largest fine step of the table (ps)
+     - 8.8
+     - 12.8
+     - 9.1
+   * - start run's placement at the lock code against the lock run (ps)
+     - −16.1
+     - −10.5
+     - −8.3
+
+The last row is the error that the coarse steps, taken at the taps, gather between coarse 0 and
+the lock code, which the lock run removes. On today's circuits the old single-edge read gave
+nearly the same phase at tt (32.3 against 33.1 ps at coarse 14), because its edge happened to be
+a loaded one too.
+
+Figures before and after, schematic, ``signoff sim ... blocks`` and ``loop`` at each corner. The
+old ``blocks`` figures are from the same command on the parent commit, and the old ``loop`` figures
+from the clean-clone CI run on commit 649232f, whose circuits and loop code are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt old / new
+     - ss old / new
+     - ff old / new
+   * - cold lock, worst phase, 500 and 800 MHz (model, cycles)
+     - 344 / 352
+     - 288 / 288
+     - 416 / 384
+   * - relock after 100 ps (model, cycles)
+     - 112 / 112
+     - 136 / 136
+     - 168 / 168
+   * - recovery, settling run against model (cycles)
+     - 119.8, 120 / 111.8, 120
+     - 96.0, 88 / 80.0, 80
+     - 143.6, 136 / not run to the end
+   * - model agreement (%)
+     - 0.2 / 7.3
+     - 8.3 / 0.1
+     - 5.3 / not run to the end
+   * - skew (ps)
+     - −0.5 / −0.7
+     - −9.3 / −18.0
+     - −1.7 / not run to the end
+   * - dither (ps pp)
+     - 17.4 / 17.6
+     - 11.8 / 12.4
+     - 13.9 / not run to the end
+   * - locked
+     - 1 / 1
+     - 1 / 1
+     - 1 / failed
+   * - CPU, ``blocks`` (minutes)
+     - 1.9 / 3.4
+     - 1.9 / 3.3
+     - 1.9 / 7.0
+   * - CPU, ``loop`` (minutes)
+     - 8.0 / 7.9
+     - 5.8 / 7.4
+     - 10.7 / 13.3
+
+These runs shared the machine with other simulations (load 8 to 12 on 8 cores). A second run of
+``blocks`` at tt and ff together took 10.4 minutes of CPU, so ``blocks`` at ff stays about 4 minutes
+above its old figure, most of it in the start run.
+
+The ss skew moved because the settling run's detector now dithers about −5.9 ps (it was +1.6), within
+half of the 12.8 ps step. At ff the ``loop`` bench stopped in its transistor run with "feedback
+never moved". Its check code (coarse 4, fine 8) is placed 9.5 ps early, but the transistor run
+saw the detector at −4 to −11 ps there, so the first update went late and the checked second one
+came back by one step, about 9 ps, while fbk drifted by 2 to 3 ps from edge to edge. The latency
+measure, which needs a jump of half a step that holds over three edges, did not find it. The same
+gap between the open-loop tables and the transistor run shows at tt, where the old and the new
+tables both place the check code 7 ps early and the run sees −7 ps, but not at ss (−16.4 placed
+against −14.5 seen). The open-loop deck and the loop deck differ only in the controller's
+co-simulation, and the cause is not isolated yet.
+
+The whole transistor loop at tt (``make loop``, 32.4 minutes of CPU) was run again with these
+tables. It recovered in 163.2 cycles against the model's 120 (26.5 %), asserted lock at 252 ns and
+printed ``locked = 0``, with a skew of 3.2 ps, a dither of 13.3 ps and 6.92 mW. Its detector read
+−134 to −142 ps over the first edges at the preset (coarse 12, fine 12), where the tables place
+−101 ps. An open-loop run at that code with the leaf's flops in place reads −103.7 ps at the
+decision edge. So the settled tables agree with the open-loop deck within 3 ps, and the 30 to 40 ps
+that the whole loop still shows lie between the open-loop deck and the loop deck. That gap, and
+not the settling, is what finding 26 measures on today's circuits.
+
+Drift
+-----
+
+The ``drift`` bench holds a lock point to the specification's supply and temperature ranges at the
+corner's process. It runs the forward path at the four ends of the ranges (1.71 and 1.89 V, −40 and
+125 °C) and lets the model lock and follow slow ramps between them.
+
+- Each end is one 15 ns transistor run (``benches/drift.sp``): the receiver, the line gate, the
+  coarse line, the tap mux at coarse 0, the fine line, the spine segment, the leaf with its flop
+  pins lumped at the corner's own pin capacitance, and the heads of the return and dummy paths.
+  ``load`` is held high, so the codes load in every cycle, and the fine code is 0, 8 and 16 for
+  three cycles each. Edge 4 gives the delay from ref_in to the leaf at code 0 and every tap's delay
+  from the line input, and edges 7 and 10 give fine codes 8 and 16. The fine steps are taken as
+  even within each half.
+- Between the ends the tables are bilinear in supply and temperature. From each end to each other
+  end, with supply first and with temperature first (16 ramps), the model (``cahdel.model``'s Loop
+  and Controller) locks cold at the first end, ramps so that no delay at any code moves by more
+  than 1 ps an update, and holds 64 updates at the last end.
+- It does so at 500 and 800 MHz and at both edges of every band of the README's MIN_COARSE table,
+  each with its written code: 224 runs a corner. ``drift_range_errors`` counts the runs that raise
+  ``range_error`` and ``drift_skew_ps`` is the largest leaf error while ``lock`` is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (line runs, then model)
+     - tt
+     - ss
+     - ff
+   * - ref_in to leaf at code 0, 1.71 V, −40 / 125 °C (ps)
+     - 1399 / 1403
+     - 1752 / 1727
+     - 1130 / 1166
+   * - ref_in to leaf at code 0, 1.89 V, −40 / 125 °C (ps)
+     - 1160 / 1226
+     - 1433 / 1492
+     - 948 / 1024
+   * - runs that raise ``range_error`` (row ``drift_range``, 0)
+     - 0
+     - 3
+     - 0
+   * - largest leaf skew while locked (row ``drift_skew``, 30 ps)
+     - 15.4
+     - 12.0
+     - 22.4
+   * - runs that lost ``lock`` while ramping
+     - 0
+     - 0
+     - 0
+   * - CPU, whole bench (minutes)
+     - 2.6
+     - 3.0
+     - 2.9
+
+The tt ends agree with the plant files, which come from the ``line`` bench's single edge and the
+``blocks`` bench's spine deck (1403 against 1408 ps at 1.71 V and 125 °C, 1160 against 1151 ps at
+1.89 V and −40 °C), and the ff ends within 18 ps (1166 against 1148 ps, 948 against 933 ps). At ss
+they do not: 1727 against 1787 ps at 1.71 V and 125 °C, and 1433 against 1450 ps at 1.89 V and
+−40 °C. The drift deck reads a running line and the ``line`` bench an edge after a 2 ns quiet
+gap, which is one difference between them. The cause is not isolated.
+
+Note that at ss and 1.71 V the cold end is the slower one (1752 against 1727 ps), so the slowest
+point of the ranges is not the plant files' slow end there.
+
+The three ss misses are all at 625.01 MHz, the lower edge of the 625 to 675 MHz band, written with
+MIN_COARSE 2. At 1.89 V and −40 °C code 1 gives 1599.92 ps at fine 8 against a 1599.97 ps period,
+so the one-period transition sits at code 2 by 0.05 ps. The sweep accepts it and the loop is
+locked at coarse 1, fine 8, and every ramp from there to 1.71 V needs more than code 0 gives and
+borrows below it. With the plant files' 1450 ps the transition sits at code 1, which is why the
+band's code is 2, so the band table has no margin at this edge. It is to be made again from the
+merged circuits, and a MIN_COARSE of 3 there would pass this transition over.
 
 Line gate
 ---------
