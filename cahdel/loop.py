@@ -178,7 +178,14 @@ def analyse_check(wave, vdd, step_ps):
     inside = (t >= start) & (t <= stop)
     power = -np.trapezoid(wave["i(vdd)"][inside], t[inside]) / (stop - start) * vdd
     sink = -np.trapezoid(wave["i(vsink)"][inside], t[inside]) / (stop - start) * vdd
+
+    # DUTY
+    # The return and dummy twins see these high times.
+    duty = {f"{name}_high_pct": high_pct(t, wave[node], vdd, start, stop, period)
+            for name, node in (("leaf", "v(leaf_far)"), ("refd", "v(xcore.refd)"),
+                               ("fbk", "v(xcore.fbk)"))}
     return {
+        **duty,
         "check_count_ok": int(count_ok),
         "check_correction_ok": int(correction_ok),
         "check_detector_ps": detector_ps,
@@ -191,6 +198,23 @@ def analyse_check(wave, vdd, step_ps):
         "power_mw": power * 1e3,
         "sink_power_mw": sink * 1e3,
     }
+
+
+def high_pct(t, v, vdd, start, stop, period):
+    """Mean high time of the whole cycles between start and stop, in percent of `period`."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError("no samples in the high-time window")
+    try:
+        duties = measure.duty_cycle(t[inside], v[inside], vdd / 2)
+        cycles = measure.periods(t[inside], v[inside], "rise", vdd / 2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"no high time: {error}") from error
+    if duties.size < 2:
+        raise SimulationError("fewer than two whole cycles in the high-time window")
+    if np.any(np.abs(cycles - period) > 0.05 * period):
+        raise SimulationError("a cycle in the high-time window is off the reference period")
+    return float(np.mean(duties * cycles) / period * 100)
 
 
 # SETTLING RUN

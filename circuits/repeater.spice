@@ -1,6 +1,6 @@
-.subckt repeater in out vdd vss size=1
-.param wn1={0.75*size}
-.param wp1={1.5*size}
+.subckt repeater in out vdd vss size=1 taper=4
+.param wn1={3*size/taper}
+.param wp1={6*size/taper}
 .param wn2={3*size}
 .param wp2={6*size}
 

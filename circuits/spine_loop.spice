@@ -19,13 +19,13 @@ xspine_wire spine_a spine_b vss wire_1mm w=2
 xleaf spine_b leaf_far vdd vdd_sink vss leaf
 
 * RETURN PATH
-xret_rep leaf_far ret_a vdd vss repeater size=1
+xret_rep leaf_far ret_a vdd vss repeater size=2 taper=8
 xret_wire ret_a ret_b vss wire_1mm w=0.3
 xret_rx1 ret_b ret_c vdd vss rx
 xret_rx2 ret_c fbk vdd vss rx
 
 * DUMMY, TWIN OF THE RETURN PATH
-xdum_rep refr dum_a vdd vss repeater size=1
+xdum_rep refr dum_a vdd vss repeater size=2 taper=8
 xdum_wire dum_a dum_b vss wire_1mm w=0.3
 xdum_rx dum_b refd vdd vss rx
 

@@ -4,15 +4,20 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_inv
 
+.subckt tap_mux_drive in out vdd vss wn=0.64 wp=1.26
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tap_mux_drive
+
 .subckt tap_mux_tgate a b en enb vdd vss
 xmn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_tgate
 
-.subckt tap_mux_pass a b en enb vdd vss
-* The low-Vt nfet passes the weak rising edge of the tap inverters about 30 ps sooner at tt.
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt tap_mux_pass a b en enb vdd vss w=0.42
+* The low-Vt nfet helps the pfet pass the rising edge.
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+xmp a enb b vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends tap_mux_pass
 
 .subckt tap_mux_fast in out vdd vss wn=0.84 wp=1.26
@@ -87,13 +92,14 @@ xmn3 dummy mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * FLOORPLAN
 * The coarse line folds into eight rows of eight slices, alternate rows running in opposite
 * directions, so a row is one mux group in the reflected order below. A slice is one coarse cell,
-* its tap inverter and its first-level pass gate in one 2.72 um row, 4.6 um wide; the rows abut.
+* its tap inverter, its tap driver and its first-level pass gate in one 2.72 um row, 5.5 um wide;
+* the rows abut.
 *
-*          x = 0                              37 um   42 um
-*   row 7  | cell 63 ... cell 56  <- |  group 7 inverter, second-level gate |
+*          x = 0                              44 um   49 um
+*   row 7  | cell 63 ... cell 56  <- |  group 7 buffer, second-level gate   |
 *    ...   |                         |   ...                                | merge runs down
-*   row 1  | cell 15 ... cell 8   <- |  group 1 inverter, second-level gate | this column
-*   row 0  | cell 0  ... cell 7   -> |  group 0 inverter, second-level gate |
+*   row 1  | cell 15 ... cell 8   <- |  group 1 buffer, second-level gate   | this column
+*   row 0  | cell 0  ... cell 7   -> |  group 0 buffer, second-level gate   |
 *          +-------------------------+--------------------------------------+
 *          | position decode and select latches, one under each slice column | group decode and latches,
 *          | (the pos lines run straight up the columns)                     | code latches, window, idle,
@@ -173,103 +179,183 @@ xin61 tap61 tapb61 vdd vss tap_mux_inv
 xin62 tap62 tapb62 vdd vss tap_mux_inv
 xin63 tap63 tapb63 vdd vss tap_mux_inv
 
+* TAP DRIVERS
+* The tap inverter stays a copy of the coarse cell's mid dummy, so the line keeps the load it was
+* balanced for, and drives only this inverter. Through the pass gate the minimum inverter charged
+* its group node to only 1.17 V in a half period at ss, so every fall started from a level set by
+* the pulse before, and the first pulse after a quiet line, which starts from the rail, came out
+* 110 ps short.
+xdr0 tapb0 tapd0 vdd vss tap_mux_drive
+xdr1 tapb1 tapd1 vdd vss tap_mux_drive
+xdr2 tapb2 tapd2 vdd vss tap_mux_drive
+xdr3 tapb3 tapd3 vdd vss tap_mux_drive
+xdr4 tapb4 tapd4 vdd vss tap_mux_drive
+xdr5 tapb5 tapd5 vdd vss tap_mux_drive
+xdr6 tapb6 tapd6 vdd vss tap_mux_drive
+xdr7 tapb7 tapd7 vdd vss tap_mux_drive
+xdr8 tapb8 tapd8 vdd vss tap_mux_drive
+xdr9 tapb9 tapd9 vdd vss tap_mux_drive
+xdr10 tapb10 tapd10 vdd vss tap_mux_drive
+xdr11 tapb11 tapd11 vdd vss tap_mux_drive
+xdr12 tapb12 tapd12 vdd vss tap_mux_drive
+xdr13 tapb13 tapd13 vdd vss tap_mux_drive
+xdr14 tapb14 tapd14 vdd vss tap_mux_drive
+xdr15 tapb15 tapd15 vdd vss tap_mux_drive
+xdr16 tapb16 tapd16 vdd vss tap_mux_drive
+xdr17 tapb17 tapd17 vdd vss tap_mux_drive
+xdr18 tapb18 tapd18 vdd vss tap_mux_drive
+xdr19 tapb19 tapd19 vdd vss tap_mux_drive
+xdr20 tapb20 tapd20 vdd vss tap_mux_drive
+xdr21 tapb21 tapd21 vdd vss tap_mux_drive
+xdr22 tapb22 tapd22 vdd vss tap_mux_drive
+xdr23 tapb23 tapd23 vdd vss tap_mux_drive
+xdr24 tapb24 tapd24 vdd vss tap_mux_drive
+xdr25 tapb25 tapd25 vdd vss tap_mux_drive
+xdr26 tapb26 tapd26 vdd vss tap_mux_drive
+xdr27 tapb27 tapd27 vdd vss tap_mux_drive
+xdr28 tapb28 tapd28 vdd vss tap_mux_drive
+xdr29 tapb29 tapd29 vdd vss tap_mux_drive
+xdr30 tapb30 tapd30 vdd vss tap_mux_drive
+xdr31 tapb31 tapd31 vdd vss tap_mux_drive
+xdr32 tapb32 tapd32 vdd vss tap_mux_drive
+xdr33 tapb33 tapd33 vdd vss tap_mux_drive
+xdr34 tapb34 tapd34 vdd vss tap_mux_drive
+xdr35 tapb35 tapd35 vdd vss tap_mux_drive
+xdr36 tapb36 tapd36 vdd vss tap_mux_drive
+xdr37 tapb37 tapd37 vdd vss tap_mux_drive
+xdr38 tapb38 tapd38 vdd vss tap_mux_drive
+xdr39 tapb39 tapd39 vdd vss tap_mux_drive
+xdr40 tapb40 tapd40 vdd vss tap_mux_drive
+xdr41 tapb41 tapd41 vdd vss tap_mux_drive
+xdr42 tapb42 tapd42 vdd vss tap_mux_drive
+xdr43 tapb43 tapd43 vdd vss tap_mux_drive
+xdr44 tapb44 tapd44 vdd vss tap_mux_drive
+xdr45 tapb45 tapd45 vdd vss tap_mux_drive
+xdr46 tapb46 tapd46 vdd vss tap_mux_drive
+xdr47 tapb47 tapd47 vdd vss tap_mux_drive
+xdr48 tapb48 tapd48 vdd vss tap_mux_drive
+xdr49 tapb49 tapd49 vdd vss tap_mux_drive
+xdr50 tapb50 tapd50 vdd vss tap_mux_drive
+xdr51 tapb51 tapd51 vdd vss tap_mux_drive
+xdr52 tapb52 tapd52 vdd vss tap_mux_drive
+xdr53 tapb53 tapd53 vdd vss tap_mux_drive
+xdr54 tapb54 tapd54 vdd vss tap_mux_drive
+xdr55 tapb55 tapd55 vdd vss tap_mux_drive
+xdr56 tapb56 tapd56 vdd vss tap_mux_drive
+xdr57 tapb57 tapd57 vdd vss tap_mux_drive
+xdr58 tapb58 tapd58 vdd vss tap_mux_drive
+xdr59 tapb59 tapd59 vdd vss tap_mux_drive
+xdr60 tapb60 tapd60 vdd vss tap_mux_drive
+xdr61 tapb61 tapd61 vdd vss tap_mux_drive
+xdr62 tapb62 tapd62 vdd vss tap_mux_drive
+xdr63 tapb63 tapd63 vdd vss tap_mux_drive
+
 * FIRST LEVEL
 * Odd groups run in reverse, so a step of one code moves either the group or the position select, never both.
-xtg0_0 tapb0 group0 pos0 posb0 vdd vss tap_mux_pass
-xtg0_1 tapb1 group0 pos1 posb1 vdd vss tap_mux_pass
-xtg0_2 tapb2 group0 pos2 posb2 vdd vss tap_mux_pass
-xtg0_3 tapb3 group0 pos3 posb3 vdd vss tap_mux_pass
-xtg0_4 tapb4 group0 pos4 posb4 vdd vss tap_mux_pass
-xtg0_5 tapb5 group0 pos5 posb5 vdd vss tap_mux_pass
-xtg0_6 tapb6 group0 pos6 posb6 vdd vss tap_mux_pass
-xtg0_7 tapb7 group0 pos7 posb7 vdd vss tap_mux_pass
-xtg1_0 tapb15 group1 pos0 posb0 vdd vss tap_mux_pass
-xtg1_1 tapb14 group1 pos1 posb1 vdd vss tap_mux_pass
-xtg1_2 tapb13 group1 pos2 posb2 vdd vss tap_mux_pass
-xtg1_3 tapb12 group1 pos3 posb3 vdd vss tap_mux_pass
-xtg1_4 tapb11 group1 pos4 posb4 vdd vss tap_mux_pass
-xtg1_5 tapb10 group1 pos5 posb5 vdd vss tap_mux_pass
-xtg1_6 tapb9 group1 pos6 posb6 vdd vss tap_mux_pass
-xtg1_7 tapb8 group1 pos7 posb7 vdd vss tap_mux_pass
-xtg2_0 tapb16 group2 pos0 posb0 vdd vss tap_mux_pass
-xtg2_1 tapb17 group2 pos1 posb1 vdd vss tap_mux_pass
-xtg2_2 tapb18 group2 pos2 posb2 vdd vss tap_mux_pass
-xtg2_3 tapb19 group2 pos3 posb3 vdd vss tap_mux_pass
-xtg2_4 tapb20 group2 pos4 posb4 vdd vss tap_mux_pass
-xtg2_5 tapb21 group2 pos5 posb5 vdd vss tap_mux_pass
-xtg2_6 tapb22 group2 pos6 posb6 vdd vss tap_mux_pass
-xtg2_7 tapb23 group2 pos7 posb7 vdd vss tap_mux_pass
-xtg3_0 tapb31 group3 pos0 posb0 vdd vss tap_mux_pass
-xtg3_1 tapb30 group3 pos1 posb1 vdd vss tap_mux_pass
-xtg3_2 tapb29 group3 pos2 posb2 vdd vss tap_mux_pass
-xtg3_3 tapb28 group3 pos3 posb3 vdd vss tap_mux_pass
-xtg3_4 tapb27 group3 pos4 posb4 vdd vss tap_mux_pass
-xtg3_5 tapb26 group3 pos5 posb5 vdd vss tap_mux_pass
-xtg3_6 tapb25 group3 pos6 posb6 vdd vss tap_mux_pass
-xtg3_7 tapb24 group3 pos7 posb7 vdd vss tap_mux_pass
-xtg4_0 tapb32 group4 pos0 posb0 vdd vss tap_mux_pass
-xtg4_1 tapb33 group4 pos1 posb1 vdd vss tap_mux_pass
-xtg4_2 tapb34 group4 pos2 posb2 vdd vss tap_mux_pass
-xtg4_3 tapb35 group4 pos3 posb3 vdd vss tap_mux_pass
-xtg4_4 tapb36 group4 pos4 posb4 vdd vss tap_mux_pass
-xtg4_5 tapb37 group4 pos5 posb5 vdd vss tap_mux_pass
-xtg4_6 tapb38 group4 pos6 posb6 vdd vss tap_mux_pass
-xtg4_7 tapb39 group4 pos7 posb7 vdd vss tap_mux_pass
-xtg5_0 tapb47 group5 pos0 posb0 vdd vss tap_mux_pass
-xtg5_1 tapb46 group5 pos1 posb1 vdd vss tap_mux_pass
-xtg5_2 tapb45 group5 pos2 posb2 vdd vss tap_mux_pass
-xtg5_3 tapb44 group5 pos3 posb3 vdd vss tap_mux_pass
-xtg5_4 tapb43 group5 pos4 posb4 vdd vss tap_mux_pass
-xtg5_5 tapb42 group5 pos5 posb5 vdd vss tap_mux_pass
-xtg5_6 tapb41 group5 pos6 posb6 vdd vss tap_mux_pass
-xtg5_7 tapb40 group5 pos7 posb7 vdd vss tap_mux_pass
-xtg6_0 tapb48 group6 pos0 posb0 vdd vss tap_mux_pass
-xtg6_1 tapb49 group6 pos1 posb1 vdd vss tap_mux_pass
-xtg6_2 tapb50 group6 pos2 posb2 vdd vss tap_mux_pass
-xtg6_3 tapb51 group6 pos3 posb3 vdd vss tap_mux_pass
-xtg6_4 tapb52 group6 pos4 posb4 vdd vss tap_mux_pass
-xtg6_5 tapb53 group6 pos5 posb5 vdd vss tap_mux_pass
-xtg6_6 tapb54 group6 pos6 posb6 vdd vss tap_mux_pass
-xtg6_7 tapb55 group6 pos7 posb7 vdd vss tap_mux_pass
-xtg7_0 tapb63 group7 pos0 posb0 vdd vss tap_mux_pass
-xtg7_1 tapb62 group7 pos1 posb1 vdd vss tap_mux_pass
-xtg7_2 tapb61 group7 pos2 posb2 vdd vss tap_mux_pass
-xtg7_3 tapb60 group7 pos3 posb3 vdd vss tap_mux_pass
-xtg7_4 tapb59 group7 pos4 posb4 vdd vss tap_mux_pass
-xtg7_5 tapb58 group7 pos5 posb5 vdd vss tap_mux_pass
-xtg7_6 tapb57 group7 pos6 posb6 vdd vss tap_mux_pass
-xtg7_7 tapb56 group7 pos7 posb7 vdd vss tap_mux_pass
+xtg0_0 tapd0 group0 pos0 posb0 vdd vss tap_mux_pass
+xtg0_1 tapd1 group0 pos1 posb1 vdd vss tap_mux_pass
+xtg0_2 tapd2 group0 pos2 posb2 vdd vss tap_mux_pass
+xtg0_3 tapd3 group0 pos3 posb3 vdd vss tap_mux_pass
+xtg0_4 tapd4 group0 pos4 posb4 vdd vss tap_mux_pass
+xtg0_5 tapd5 group0 pos5 posb5 vdd vss tap_mux_pass
+xtg0_6 tapd6 group0 pos6 posb6 vdd vss tap_mux_pass
+xtg0_7 tapd7 group0 pos7 posb7 vdd vss tap_mux_pass
+xtg1_0 tapd15 group1 pos0 posb0 vdd vss tap_mux_pass
+xtg1_1 tapd14 group1 pos1 posb1 vdd vss tap_mux_pass
+xtg1_2 tapd13 group1 pos2 posb2 vdd vss tap_mux_pass
+xtg1_3 tapd12 group1 pos3 posb3 vdd vss tap_mux_pass
+xtg1_4 tapd11 group1 pos4 posb4 vdd vss tap_mux_pass
+xtg1_5 tapd10 group1 pos5 posb5 vdd vss tap_mux_pass
+xtg1_6 tapd9 group1 pos6 posb6 vdd vss tap_mux_pass
+xtg1_7 tapd8 group1 pos7 posb7 vdd vss tap_mux_pass
+xtg2_0 tapd16 group2 pos0 posb0 vdd vss tap_mux_pass
+xtg2_1 tapd17 group2 pos1 posb1 vdd vss tap_mux_pass
+xtg2_2 tapd18 group2 pos2 posb2 vdd vss tap_mux_pass
+xtg2_3 tapd19 group2 pos3 posb3 vdd vss tap_mux_pass
+xtg2_4 tapd20 group2 pos4 posb4 vdd vss tap_mux_pass
+xtg2_5 tapd21 group2 pos5 posb5 vdd vss tap_mux_pass
+xtg2_6 tapd22 group2 pos6 posb6 vdd vss tap_mux_pass
+xtg2_7 tapd23 group2 pos7 posb7 vdd vss tap_mux_pass
+xtg3_0 tapd31 group3 pos0 posb0 vdd vss tap_mux_pass
+xtg3_1 tapd30 group3 pos1 posb1 vdd vss tap_mux_pass
+xtg3_2 tapd29 group3 pos2 posb2 vdd vss tap_mux_pass
+xtg3_3 tapd28 group3 pos3 posb3 vdd vss tap_mux_pass
+xtg3_4 tapd27 group3 pos4 posb4 vdd vss tap_mux_pass
+xtg3_5 tapd26 group3 pos5 posb5 vdd vss tap_mux_pass
+xtg3_6 tapd25 group3 pos6 posb6 vdd vss tap_mux_pass
+xtg3_7 tapd24 group3 pos7 posb7 vdd vss tap_mux_pass
+xtg4_0 tapd32 group4 pos0 posb0 vdd vss tap_mux_pass
+xtg4_1 tapd33 group4 pos1 posb1 vdd vss tap_mux_pass
+xtg4_2 tapd34 group4 pos2 posb2 vdd vss tap_mux_pass
+xtg4_3 tapd35 group4 pos3 posb3 vdd vss tap_mux_pass
+xtg4_4 tapd36 group4 pos4 posb4 vdd vss tap_mux_pass
+xtg4_5 tapd37 group4 pos5 posb5 vdd vss tap_mux_pass
+xtg4_6 tapd38 group4 pos6 posb6 vdd vss tap_mux_pass
+xtg4_7 tapd39 group4 pos7 posb7 vdd vss tap_mux_pass
+xtg5_0 tapd47 group5 pos0 posb0 vdd vss tap_mux_pass
+xtg5_1 tapd46 group5 pos1 posb1 vdd vss tap_mux_pass
+xtg5_2 tapd45 group5 pos2 posb2 vdd vss tap_mux_pass
+xtg5_3 tapd44 group5 pos3 posb3 vdd vss tap_mux_pass
+xtg5_4 tapd43 group5 pos4 posb4 vdd vss tap_mux_pass
+xtg5_5 tapd42 group5 pos5 posb5 vdd vss tap_mux_pass
+xtg5_6 tapd41 group5 pos6 posb6 vdd vss tap_mux_pass
+xtg5_7 tapd40 group5 pos7 posb7 vdd vss tap_mux_pass
+xtg6_0 tapd48 group6 pos0 posb0 vdd vss tap_mux_pass
+xtg6_1 tapd49 group6 pos1 posb1 vdd vss tap_mux_pass
+xtg6_2 tapd50 group6 pos2 posb2 vdd vss tap_mux_pass
+xtg6_3 tapd51 group6 pos3 posb3 vdd vss tap_mux_pass
+xtg6_4 tapd52 group6 pos4 posb4 vdd vss tap_mux_pass
+xtg6_5 tapd53 group6 pos5 posb5 vdd vss tap_mux_pass
+xtg6_6 tapd54 group6 pos6 posb6 vdd vss tap_mux_pass
+xtg6_7 tapd55 group6 pos7 posb7 vdd vss tap_mux_pass
+xtg7_0 tapd63 group7 pos0 posb0 vdd vss tap_mux_pass
+xtg7_1 tapd62 group7 pos1 posb1 vdd vss tap_mux_pass
+xtg7_2 tapd61 group7 pos2 posb2 vdd vss tap_mux_pass
+xtg7_3 tapd60 group7 pos3 posb3 vdd vss tap_mux_pass
+xtg7_4 tapd59 group7 pos4 posb4 vdd vss tap_mux_pass
+xtg7_5 tapd58 group7 pos5 posb5 vdd vss tap_mux_pass
+xtg7_6 tapd57 group7 pos6 posb6 vdd vss tap_mux_pass
+xtg7_7 tapd56 group7 pos7 posb7 vdd vss tap_mux_pass
 
-* GROUP INVERTERS
-* Each group node is restored before the second level, so the minimum tap inverter drives only
-* its row's wire, eight pass gates and one small gate. The group node rises slowly through the tap
-* inverter's weak pull-up, so a strong nfet and a weak pfet put the threshold low and delay the
-* rising groupb edge: at 1.26/0.84 the high time at out is within 25 ps of half a period at
-* 800 MHz and code 0 at every corner.
+* GROUP BUFFERS
+* Two inverters restore each group node, so the group nodes, the merge node and every node between
+* them rest low on a quiet line, where they also settle in steady running, and the first pulse
+* starts from the same levels as the next ones. The group node still reaches only about 1.6 V in a
+* half period at ss. The first inverter's strong nfet puts its threshold low, which lengthens the
+* high phase most at ss, where the node is slowest.
 xgi0 group0 groupb0 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo0 groupb0 groupbuf0 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi1 group1 groupb1 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo1 groupb1 groupbuf1 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi2 group2 groupb2 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo2 groupb2 groupbuf2 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi3 group3 groupb3 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo3 groupb3 groupbuf3 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi4 group4 groupb4 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo4 groupb4 groupbuf4 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi5 group5 groupb5 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo5 groupb5 groupbuf5 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi6 group6 groupb6 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo6 groupb6 groupbuf6 vdd vss tap_mux_fast wn=0.84 wp=1.68
 xgi7 group7 groupb7 vdd vss tap_mux_fast wn=1.26 wp=0.84
+xgo7 groupb7 groupbuf7 vdd vss tap_mux_fast wn=0.84 wp=1.68
 
 * SECOND LEVEL
-xtg0 groupb0 merge grp0 grpb0 vdd vss tap_mux_pass
-xtg1 groupb1 merge grp1 grpb1 vdd vss tap_mux_pass
-xtg2 groupb2 merge grp2 grpb2 vdd vss tap_mux_pass
-xtg3 groupb3 merge grp3 grpb3 vdd vss tap_mux_pass
-xtg4 groupb4 merge grp4 grpb4 vdd vss tap_mux_pass
-xtg5 groupb5 merge grp5 grpb5 vdd vss tap_mux_pass
-xtg6 groupb6 merge grp6 grpb6 vdd vss tap_mux_pass
-xtg7 groupb7 merge grp7 grpb7 vdd vss tap_mux_pass
+* twice the first level's width, for the merge column's load
+xtg0 groupbuf0 merge grp0 grpb0 vdd vss tap_mux_pass w=0.84
+xtg1 groupbuf1 merge grp1 grpb1 vdd vss tap_mux_pass w=0.84
+xtg2 groupbuf2 merge grp2 grpb2 vdd vss tap_mux_pass w=0.84
+xtg3 groupbuf3 merge grp3 grpb3 vdd vss tap_mux_pass w=0.84
+xtg4 groupbuf4 merge grp4 grpb4 vdd vss tap_mux_pass w=0.84
+xtg5 groupbuf5 merge grp5 grpb5 vdd vss tap_mux_pass w=0.84
+xtg6 groupbuf6 merge grp6 grpb6 vdd vss tap_mux_pass w=0.84
+xtg7 groupbuf7 merge grp7 grpb7 vdd vss tap_mux_pass w=0.84
 
 * OUTPUT BUFFER
-* High threshold, to advance the falling path that the weak pull-up of the tap inverters holds back.
-xob1 merge out1 vdd vss tap_mux_fast wn=0.55 wp=1.5
-* drives the fine line input, the window chain, the load sampler and the code enable
-xob2 out1 out vdd vss tap_mux_fast wn=2.1 wp=3.36
+xob1 merge out1 vdd vss tap_mux_fast wn=0.84 wp=1.26
+* The nfet is widened to put the leaf's high time near half a period at every corner. It drives
+* the fine line input, the window chain, the load sampler and the code enable
+xob2 out1 out vdd vss tap_mux_fast wn=2.2 wp=3.26
 xoutb out outb vdd vss tap_mux_fast wn=0.84 wp=1.68
 
 * SELECT WINDOW
@@ -316,7 +402,7 @@ xquietn quiet quiet_n vdd vss tap_mux_buf
 
 * SELECT ENABLE
 xwen windowb idle_n win vdd vss tap_mux_nand2 wn=1.68 wp=1.26
-* winb and wen each carry 16 latches and 47 um of wire, about 30 fF
+* winb and wen each carry 16 latches and 54 um of wire, about 32 fF
 xwb1 win winb vdd vss tap_mux_buf wn=1.68 wp=3.36
 xwb2 winb wen vdd vss tap_mux_buf wn=1.68 wp=3.36
 
@@ -416,15 +502,15 @@ xlg6 grpd6 grpb6 grp6 wen winb vdd vss tap_mux_latch
 xlg7 grpd7 grpb7 grp7 wen winb vdd vss tap_mux_latch
 
 * WIRES
-* group: along its row of eight slices to the group inverter, 38 um
-cgroup0 group0 vss {38*cspaced}
-cgroup1 group1 vss {38*cspaced}
-cgroup2 group2 vss {38*cspaced}
-cgroup3 group3 vss {38*cspaced}
-cgroup4 group4 vss {38*cspaced}
-cgroup5 group5 vss {38*cspaced}
-cgroup6 group6 vss {38*cspaced}
-cgroup7 group7 vss {38*cspaced}
+* group: along its row of eight slices to the group buffer, 44 um
+cgroup0 group0 vss {44*cspaced}
+cgroup1 group1 vss {44*cspaced}
+cgroup2 group2 vss {44*cspaced}
+cgroup3 group3 vss {44*cspaced}
+cgroup4 group4 vss {44*cspaced}
+cgroup5 group5 vss {44*cspaced}
+cgroup6 group6 vss {44*cspaced}
+cgroup7 group7 vss {44*cspaced}
 * merge: down the column of second-level gates and on to the output buffer, 27 um
 cmerge merge vss {27*cmetal}
 * position selects: up a slice column through the eight rows from the latch below, 27 um
@@ -475,16 +561,16 @@ cc4 c4 vss {10*cmetal}
 ccn4 cn4 vss {10*cmetal}
 cc5 c5 vss {10*cmetal}
 ccn5 cn5 vss {10*cmetal}
-* position code: across the eight position decoders under the slice columns, 37 um
-cj0 j0 vss {37*cmetal}
-cjn0 jn0 vss {37*cmetal}
-cj1 j1 vss {37*cmetal}
-cjn1 jn1 vss {37*cmetal}
-cj2 j2 vss {37*cmetal}
-cjn2 jn2 vss {37*cmetal}
-* select enable: to the eight position latches across the block and the eight group latches, 47 um
-cwen wen vss {47*cmetal}
-cwinb winb vss {47*cmetal}
+* position code: across the eight position decoders under the slice columns, 44 um
+cj0 j0 vss {44*cmetal}
+cjn0 jn0 vss {44*cmetal}
+cj1 j1 vss {44*cmetal}
+cjn1 jn1 vss {44*cmetal}
+cj2 j2 vss {44*cmetal}
+cjn2 jn2 vss {44*cmetal}
+* select enable: to the eight position latches across the block and the eight group latches, 54 um
+cwen wen vss {54*cmetal}
+cwinb winb vss {54*cmetal}
 * code enable: to the six code latches, 12 um
 ccenl cenl vss {12*cmetal}
 ccenb cenb vss {12*cmetal}

@@ -28,7 +28,7 @@ xgate main gate_on gated vdd 0 line_gate
 .ic v(xgate.ma)={vdd} v(xgate.sa)={vdd}
 xline0 gated line0 vdd 0 coarse_cell
 xline1 line0 line1 vdd 0 coarse_cell
-xrepeater main dum_a vdd 0 repeater size=1
+xrepeater main dum_a vdd 0 repeater size=2 taper=8
 xwire dum_a dum_b 0 wire_1mm w=0.3
 xdum_rx dum_b refd vdd 0 rx
 cmain main 0 {croute}

@@ -69,7 +69,7 @@ xspine_wire spine_a spine_b 0 wire_1mm w=2
 xleaf spine_b far vdd_spine vdd_sink 0 leaf
 
 * RETURN PATH
-xret_rep far ret_a vdd_return 0 repeater size=1
+xret_rep far ret_a vdd_return 0 repeater size=2 taper=8
 xret_wire ret_a ret_b 0 wire_1mm w=0.3
 xret_rx1 ret_b ret_c vdd 0 rx
 xret_rx2 ret_c fbk vdd 0 rx
@@ -95,7 +95,7 @@ xgate refr vdd gated vdd vss line_gate
 xline0 gated line0 vdd vss coarse_cell
 xline1 line0 line1 vdd vss coarse_cell
 crefr refr vss {crefr}
-xdum_rep refr dum_a vdd vss repeater size=1
+xdum_rep refr dum_a vdd vss repeater size=2 taper=8
 xdum_wire dum_a dum_b vss wire_1mm w=0.3
 xdum_rx dum_b refd vdd vss rx
 crefd refd vss {crefd}

@@ -1,0 +1,144 @@
+forward path at coarse 0 and fine 8, with the return and dummy at their own duty cycles
+.include circuits/coarse_line.spice
+.include circuits/leaf.spice
+.include circuits/spine_loop.spice
+.include circuits/dll_core.spice
+
+.param half=625p edge=100p
+
+* START STATE
+* The mux's code latches hold coarse 0 and the fine line's enables fine 8, as the loop decks set
+* them, and the line gate starts open.
+.ic v(xcore.xgate.ma)={vdd} v(xcore.xgate.sa)={vdd}
+.ic v(xcore.xmux.xcl0.x)=0
+.ic v(xcore.xmux.xcl1.x)=0
+.ic v(xcore.xmux.xcl2.x)=0
+.ic v(xcore.xmux.xcl3.x)=0
+.ic v(xcore.xmux.xcl4.x)=0
+.ic v(xcore.xmux.xcl5.x)=0
+.ic v(xcore.xfine.fa0_en)={vdd} v(xcore.xfine.fa0_y1)=0
+.ic v(xcore.xfine.fa1_en)={vdd} v(xcore.xfine.fa1_y1)=0
+.ic v(xcore.xfine.fa2_en)={vdd} v(xcore.xfine.fa2_y1)=0
+.ic v(xcore.xfine.fa3_en)={vdd} v(xcore.xfine.fa3_y1)=0
+.ic v(xcore.xfine.fa4_en)=0 v(xcore.xfine.fa4_y1)={vdd}
+.ic v(xcore.xfine.fa5_en)=0 v(xcore.xfine.fa5_y1)={vdd}
+.ic v(xcore.xfine.fa6_en)=0 v(xcore.xfine.fa6_y1)={vdd}
+.ic v(xcore.xfine.fa7_en)=0 v(xcore.xfine.fa7_y1)={vdd}
+.ic v(xcore.xfine.fb0_en)={vdd} v(xcore.xfine.fb0_y1)=0
+.ic v(xcore.xfine.fb1_en)={vdd} v(xcore.xfine.fb1_y1)=0
+.ic v(xcore.xfine.fb2_en)={vdd} v(xcore.xfine.fb2_y1)=0
+.ic v(xcore.xfine.fb3_en)={vdd} v(xcore.xfine.fb3_y1)=0
+.ic v(xcore.xfine.fb4_en)=0 v(xcore.xfine.fb4_y1)={vdd}
+.ic v(xcore.xfine.fb5_en)=0 v(xcore.xfine.fb5_y1)={vdd}
+.ic v(xcore.xfine.fb6_en)=0 v(xcore.xfine.fb6_y1)={vdd}
+.ic v(xcore.xfine.fb7_en)=0 v(xcore.xfine.fb7_y1)={vdd}
+
+* SUPPLIES
+* The flops of the leaf sit on vsink, so their own clock power stays apart from the DLL's.
+vdd vdd 0 {vdd}
+vsink vdd_sink 0 {vdd}
+
+* REFERENCE, 60 PS 20-80 EDGE THROUGH 200 OHM
+vref ref_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {half-edge} {2*half})
+rref ref_src ref_in 200
+
+* ANALOG CORE
+xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 line_on vdd vdd_sink 0 dll_core
+
+* CONTROLLER OUTPUT CELLS
+xbuf_c0 qc0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbuf_c1 qc1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbuf_c2 qc2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbuf_c3 qc3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbuf_c4 qc4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbuf_c5 qc5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xbuf_fa0 qfa0 0 0 vdd vdd fa0 sky130_fd_sc_hd__buf_2
+xbuf_fa1 qfa1 0 0 vdd vdd fa1 sky130_fd_sc_hd__buf_2
+xbuf_fa2 qfa2 0 0 vdd vdd fa2 sky130_fd_sc_hd__buf_2
+xbuf_fa3 qfa3 0 0 vdd vdd fa3 sky130_fd_sc_hd__buf_2
+xbuf_fa4 qfa4 0 0 vdd vdd fa4 sky130_fd_sc_hd__buf_2
+xbuf_fa5 qfa5 0 0 vdd vdd fa5 sky130_fd_sc_hd__buf_2
+xbuf_fa6 qfa6 0 0 vdd vdd fa6 sky130_fd_sc_hd__buf_2
+xbuf_fa7 qfa7 0 0 vdd vdd fa7 sky130_fd_sc_hd__buf_2
+xbuf_fb0 qfb0 0 0 vdd vdd fb0 sky130_fd_sc_hd__buf_2
+xbuf_fb1 qfb1 0 0 vdd vdd fb1 sky130_fd_sc_hd__buf_2
+xbuf_fb2 qfb2 0 0 vdd vdd fb2 sky130_fd_sc_hd__buf_2
+xbuf_fb3 qfb3 0 0 vdd vdd fb3 sky130_fd_sc_hd__buf_2
+xbuf_fb4 qfb4 0 0 vdd vdd fb4 sky130_fd_sc_hd__buf_2
+xbuf_fb5 qfb5 0 0 vdd vdd fb5 sky130_fd_sc_hd__buf_2
+xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
+xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
+xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
+
+* FIXED CODES
+vqc0 qc0 0 0
+vqc1 qc1 0 0
+vqc2 qc2 0 0
+vqc3 qc3 0 0
+vqc4 qc4 0 0
+vqc5 qc5 0 0
+vqfa0 qfa0 0 {vdd}
+vqfa1 qfa1 0 {vdd}
+vqfa2 qfa2 0 {vdd}
+vqfa3 qfa3 0 {vdd}
+vqfa4 qfa4 0 0
+vqfa5 qfa5 0 0
+vqfa6 qfa6 0 0
+vqfa7 qfa7 0 0
+vqfb0 qfb0 0 {vdd}
+vqfb1 qfb1 0 {vdd}
+vqfb2 qfb2 0 {vdd}
+vqfb3 qfb3 0 {vdd}
+vqfb4 qfb4 0 0
+vqfb5 qfb5 0 0
+vqfb6 qfb6 0 0
+vqfb7 qfb7 0 0
+vqline_on qline_on 0 {vdd}
+
+.options method=trap klu reltol=2e-3
+.tran 10p 9n 0 10p
+
+.control
+run
+let vd = v(vdd)[0]
+let vmid = 0.5*vd
+set mid = "$&vmid"
+
+* HIGH TIMES
+* The first pulse leaves a line that was quiet since the operating point; the fourth is steady.
+* Measures write to /dev/null so that the log carries only the figures.
+meas tran mux_first trig v(xcore.line_out) val=$mid rise=1 targ v(xcore.line_out) val=$mid fall=1 > /dev/null
+meas tran mux_steady trig v(xcore.line_out) val=$mid rise=4 targ v(xcore.line_out) val=$mid fall=4 > /dev/null
+meas tran leaf_first trig v(leaf_far) val=$mid rise=1 targ v(leaf_far) val=$mid fall=1 > /dev/null
+meas tran leaf_steady trig v(leaf_far) val=$mid rise=4 targ v(leaf_far) val=$mid fall=4 > /dev/null
+meas tran refr_steady trig v(xcore.refr) val=$mid rise=4 targ v(xcore.refr) val=$mid fall=4 > /dev/null
+
+* TWIN PAIRS
+* Both sides settle from an empty start, so each edge count pairs an input edge with its own
+* output edge. The return path takes the leaf's fourth edge and the dummy the receiver's fifth.
+meas tran return_segment trig v(leaf_far) val=$mid rise=4 targ v(xcore.xpath.ret_b) val=$mid rise=4 > /dev/null
+meas tran return_rx trig v(xcore.xpath.ret_b) val=$mid rise=4 targ v(xcore.fbk) val=$mid rise=4 > /dev/null
+meas tran dummy_segment trig v(xcore.refr) val=$mid rise=5 targ v(xcore.xpath.dum_b) val=$mid rise=5 > /dev/null
+meas tran reference_rx trig v(ref_in) val=$mid rise=5 targ v(xcore.refr) val=$mid rise=5 > /dev/null
+meas tran dummy_rx trig v(xcore.xpath.dum_b) val=$mid rise=5 targ v(xcore.refd) val=$mid rise=5 > /dev/null
+
+* FIGURES
+* Errors are the leaf's offset from ref_in once fbk and refd align, positive when it is late.
+let open_leaf_high_pct = leaf_steady/(2*625e-12)*100
+let open_refr_high_pct = refr_steady/(2*625e-12)*100
+let mux_first_high_ps = mux_first*1e12
+let mux_high_ps = mux_steady*1e12
+let leaf_first_high_ps = leaf_first*1e12
+let return_twin_duty_ps = (dummy_segment - return_segment)*1e12
+let rx_twin_duty_ps = (reference_rx + dummy_rx - return_rx)*1e12
+let twin_skew_duty_ps = return_twin_duty_ps + rx_twin_duty_ps
+echo "open_leaf_high_pct = $&open_leaf_high_pct"
+echo "open_refr_high_pct = $&open_refr_high_pct"
+echo "mux_first_high_ps = $&mux_first_high_ps"
+echo "mux_high_ps = $&mux_high_ps"
+echo "leaf_first_high_ps = $&leaf_first_high_ps"
+echo "return_twin_duty_ps = $&return_twin_duty_ps"
+echo "rx_twin_duty_ps = $&rx_twin_duty_ps"
+echo "twin_skew_duty_ps = $&twin_skew_duty_ps"
+.endc
+.end
