@@ -57,9 +57,8 @@ rref100 ref100_src ref_in100 200
 
 * FINE LINE OUTPUT STAND-IN
 * The forward path starts behind the line gate and the coarse line's second cell, so the far leaf
-* carries refr's duty cycle as it does in the loop. The 1 mm return and dummy wires do not settle within a
-* half period at ss, so a duty-cycle difference between far and refr moves their twins apart.
-* The stand-in gives the repeater a 50 ps edge at tt.
+* carries refr's duty cycle here, and the twins meet equal duty cycles. Block deck forward runs
+* them at the duty cycles of the loop. The stand-in gives the repeater a 50 ps edge at tt.
 xfine1 line1 fine_mid vdd 0 spine_bench_inverter wn=1 wp=2
 xfine2 fine_mid fine_out vdd 0 spine_bench_inverter wn=1 wp=2
 
@@ -85,6 +84,18 @@ xreference ref_in refr dum_b refd fbk line1 vdd 0 spine_bench_reference
 * Their detectors sample a quiet d, since the clk pin's load does not depend on it.
 xreference40 ref_in40 refr40 dum_b40 refd40 0 line1_40 vdd 0 spine_bench_reference
 xreference100 ref_in100 refr100 dum_b100 refd100 0 line1_100 vdd 0 spine_bench_reference
+
+* DUTY COPIES
+* Two return segments driven at 45 and 50 % high, which gives the segment's delay per ps of
+* duty-cycle difference.
+vduty45 duty45_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.45*period-50p} {period})
+vduty50 duty50_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.5*period-50p} {period})
+xduty45_rep duty45_src duty45_a vdd 0 repeater size=2 taper=8
+xduty45_wire duty45_a duty45_b 0 wire_1mm w=0.3
+xduty45_rx duty45_b duty45_c vdd 0 rx
+xduty50_rep duty50_src duty50_a vdd 0 repeater size=2 taper=8
+xduty50_wire duty50_a duty50_b 0 wire_1mm w=0.3
+xduty50_rx duty50_b duty50_c vdd 0 rx
 .ic v(xreference.xgate.ma)={vdd} v(xreference.xgate.sa)={vdd}
 .ic v(xreference40.xgate.ma)={vdd} v(xreference40.xgate.sa)={vdd}
 .ic v(xreference100.xgate.ma)={vdd} v(xreference100.xgate.sa)={vdd}
@@ -167,6 +178,10 @@ meas tran t_ref_in40_80 when v(ref_in40)=$&v80 rise=2 > /dev/null
 meas tran t_ref_in100_20 when v(ref_in100)=$&v20 rise=2 > /dev/null
 meas tran t_ref_in100_80 when v(ref_in100)=$&v80 rise=2 > /dev/null
 
+* DUTY COPIES
+meas tran t_duty45 trig v(duty45_src) val=$&v50 rise=2 targ v(duty45_c) val=$&v50 rise=2 > /dev/null
+meas tran t_duty50 trig v(duty50_src) val=$&v50 rise=2 targ v(duty50_c) val=$&v50 rise=2 > /dev/null
+
 * POWER OVER TWO CYCLES
 meas tran i_spine avg i(vspine) from=1.25n to=3.75n > /dev/null
 meas tran i_sink avg i(vsink) from=1.25n to=3.75n > /dev/null
@@ -197,6 +212,8 @@ let return_rx2_in_edge_ps = (t_ret_c80 - t_ret_c20)*1e12
 let spine_power_mw = -i_spine*vd*1e3
 let sink_power_mw = -i_sink*vd*1e3
 let return_power_mw = -i_return*vd*1e3
+let return_duty_ps_per_ps = (t_duty45 - t_duty50)/62.5e-12
+echo "return_duty_ps_per_ps = $&return_duty_ps_per_ps"
 echo "spine_delay_ps = $&spine_delay_ps"
 echo "spine_in_edge_ps = $&spine_in_edge_ps"
 echo "leaf_tap_to_farthest_flop_ps = $&leaf_tap_to_farthest_flop_ps"
