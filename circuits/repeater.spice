@@ -30,7 +30,7 @@ xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={0.29*wp1} as={0.2
 * Size 4 drives 1 mm of 2 um spine and a leaf driver. The return path and dummy take size 2 with
 * a taper of 8, which keeps the size-1 input stage and so the loads on refr and the far-leaf tap.
 * The 1 mm of minimum wire then settles within a half period at ss, and the segment's delay moves
-* about 0.02 ps per ps of duty-cycle difference there, against 0.18 at size 1 (block deck spine).
+* 0.01 to 0.02 ps per ps of duty-cycle difference there, against 0.18 at size 1.
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w={wn2} nf=4 l=0.15 ad={0.29*wn2/2} as={0.29*wn2*3/4} pd={4*(wn2/4+0.29)} ps={6*(wn2/4+0.29)}
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} nf=4 l=0.15 ad={0.29*wp2/2} as={0.29*wp2*3/4} pd={4*(wp2/4+0.29)} ps={6*(wp2/4+0.29)}
 .ends repeater

@@ -258,7 +258,7 @@ coarse 0 at every corner, and the narrowest phase is 42.3 % at tt and 45.2 % at 
 ``powerup`` bench gives 3.82, 2.43 and 2.61 cycles at ss, ff and tt, as before
 (``signoff sim ... gate`` and ``powerup --corner tt,ss,ff``, schematic).
 
-The second is not repaired. At ss the narrowest phase is still 31.9 %, the first pulse after the
+The second was not repaired at first. At ss the narrowest phase was 31.9 %, the first pulse after the
 gate reopens. A copy of the line deck at ss with code 0, eight 800 MHz pulses, a 12.5 ns quiet gap
 and eight more shows the cause. The tap inverter's weak pull-up leaves group node 0 at 1.17 V
 before each rising tap edge in steady running, but at the 1.71 V rail after the quiet gap, so the
@@ -267,9 +267,60 @@ from taps that carry 635 ps.
 
 A long-channel keeper (0.42/1 um pfet from each groupb to its group node) was tried in that deck
 and not kept. The node still reached only 1.16 V, and the keeper's fight shortened the mux output's
-pulses to 375 ps first and 525 ps steady. The forward path's high time is to be rebalanced for the
-leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
-pending list. The scratch decks are not in the repository.
+pulses to 375 ps first and 525 ps steady. The scratch decks are not in the repository. The first
+pulse was repaired with the forward path's duty, in the next note.
+
+Forward duty and twins
+----------------------
+
+The return and dummy twins were matched at equal duty cycles, and the loop gave them unequal
+ones. In the ss loop at 800 MHz the high time was 624.8 ps at ref_in, 647.8 ps at refd, 543.5 ps
+at the leaf and 536.1 ps at fbk, and the twin error was −10.9 ps (design review findings 25 and
+30). An open-loop copy of the loop deck at coarse 0 with every node of the path saved (schematic,
+not in the repository) showed two causes that add:
+
+- The tap mux cut the high phase from 620 ps at the tap to 555 ps at its output at ss (628 to
+  570 ps at tt). The minimum tap inverter charged its group node through the pass gate to only
+  1.25 V in a half period at ss, and the group inverter's low threshold, set against that slow
+  rise, shortened the pulse. Each fall started from the level that the pulse before had reached,
+  so the first pulse after a quiet line started from the rail and came out short.
+- A size-1 repeater does not settle 1 mm of minimum wire within a half period at ss, so each
+  return and dummy segment moved 0.18 ps per ps of its input's duty cycle.
+
+The repair keeps the tap inverter, which is still a copy of the coarse cell's mid dummy, and the
+select logic as they were:
+
+- Each tap inverter drives only a tap driver (0.64/1.26 um), and the driver charges the group
+  node through the pass gate.
+- Two inverters restore each group node, so the tap drivers, the group nodes and the merge node
+  rest low on a quiet line and settle low in steady running. Every pulse, the first included,
+  starts from the same levels. The second-level pass gates are 0.84 um wide.
+- The group node still rises to only 1.58 V at ss. The first group inverter's strong nfet
+  (1.26 um low-Vt against a 0.84 um pfet) puts its threshold low, which lengthens the high phase
+  most at ss, where the node is slowest. The output inverter's nfet (2.2 um against 3.26 um) then
+  sets the high time for every corner at once.
+- The slice grows to 5.5 um, so the group nodes, the position code and the select enables are
+  estimated at 44, 44 and 54 um of wire.
+- The return and dummy repeaters are size 2 with a taper of 8. The input stage stays at size 1,
+  so refr and the far-leaf tap keep their loads. Size 2 with a size-2 input stage loaded refr and
+  moved the receiver twin by about 5 ps at ss, and size 3 on the size-1 input stage gave
+  0.047 ps/ps, because the input stage then drives the output stage too slowly.
+
+The mux path from tap 0 to ``out`` is now 674 ps at ss (about 697 ps before), and the forward
+delay at code 0 fell from 1459 to 1296 ps there, so lock codes move and the plant tables and the
+README's MIN_COARSE table are due for the regeneration after the circuits merge.
+
+Results at 800 MHz, schematic. "Before" is the CI run that the README's results come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+RESULTS_TABLE
 
 CPU by bench
 ------------

@@ -45,55 +45,30 @@ rref ref_src ref_in 200
 * ANALOG CORE
 xcore ref_in leaf_far clk_ctl ref_late c0 c1 c2 c3 c4 c5 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 line_on vdd vdd_sink 0 dll_core
 
-* CONTROLLER OUTPUT CELLS
-xbuf_c0 qc0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
-xbuf_c1 qc1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
-xbuf_c2 qc2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
-xbuf_c3 qc3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
-xbuf_c4 qc4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
-xbuf_c5 qc5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
-xbuf_fa0 qfa0 0 0 vdd vdd fa0 sky130_fd_sc_hd__buf_2
-xbuf_fa1 qfa1 0 0 vdd vdd fa1 sky130_fd_sc_hd__buf_2
-xbuf_fa2 qfa2 0 0 vdd vdd fa2 sky130_fd_sc_hd__buf_2
-xbuf_fa3 qfa3 0 0 vdd vdd fa3 sky130_fd_sc_hd__buf_2
-xbuf_fa4 qfa4 0 0 vdd vdd fa4 sky130_fd_sc_hd__buf_2
-xbuf_fa5 qfa5 0 0 vdd vdd fa5 sky130_fd_sc_hd__buf_2
-xbuf_fa6 qfa6 0 0 vdd vdd fa6 sky130_fd_sc_hd__buf_2
-xbuf_fa7 qfa7 0 0 vdd vdd fa7 sky130_fd_sc_hd__buf_2
-xbuf_fb0 qfb0 0 0 vdd vdd fb0 sky130_fd_sc_hd__buf_2
-xbuf_fb1 qfb1 0 0 vdd vdd fb1 sky130_fd_sc_hd__buf_2
-xbuf_fb2 qfb2 0 0 vdd vdd fb2 sky130_fd_sc_hd__buf_2
-xbuf_fb3 qfb3 0 0 vdd vdd fb3 sky130_fd_sc_hd__buf_2
-xbuf_fb4 qfb4 0 0 vdd vdd fb4 sky130_fd_sc_hd__buf_2
-xbuf_fb5 qfb5 0 0 vdd vdd fb5 sky130_fd_sc_hd__buf_2
-xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
-xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
-xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
-
 * FIXED CODES
-vqc0 qc0 0 0
-vqc1 qc1 0 0
-vqc2 qc2 0 0
-vqc3 qc3 0 0
-vqc4 qc4 0 0
-vqc5 qc5 0 0
-vqfa0 qfa0 0 {vdd}
-vqfa1 qfa1 0 {vdd}
-vqfa2 qfa2 0 {vdd}
-vqfa3 qfa3 0 {vdd}
-vqfa4 qfa4 0 0
-vqfa5 qfa5 0 0
-vqfa6 qfa6 0 0
-vqfa7 qfa7 0 0
-vqfb0 qfb0 0 {vdd}
-vqfb1 qfb1 0 {vdd}
-vqfb2 qfb2 0 {vdd}
-vqfb3 qfb3 0 {vdd}
-vqfb4 qfb4 0 0
-vqfb5 qfb5 0 0
-vqfb6 qfb6 0 0
-vqfb7 qfb7 0 0
-vqline_on qline_on 0 {vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vfa0 fa0 0 {vdd}
+vfa1 fa1 0 {vdd}
+vfa2 fa2 0 {vdd}
+vfa3 fa3 0 {vdd}
+vfa4 fa4 0 0
+vfa5 fa5 0 0
+vfa6 fa6 0 0
+vfa7 fa7 0 0
+vfb0 fb0 0 {vdd}
+vfb1 fb1 0 {vdd}
+vfb2 fb2 0 {vdd}
+vfb3 fb3 0 {vdd}
+vfb4 fb4 0 0
+vfb5 fb5 0 0
+vfb6 fb6 0 0
+vfb7 fb7 0 0
+vline_on line_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
 .tran 10p 9n 0 10p
