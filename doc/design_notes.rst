@@ -304,13 +304,15 @@ select logic as they were:
 - The return and dummy repeaters are size 2 with a taper of 8. The input stage stays at size 1,
   so refr and the far-leaf tap keep their loads. Size 2 with a size-2 input stage loaded refr and
   moved the receiver twin by about 5 ps at ss, and size 3 on the size-1 input stage gave
-  0.047 ps/ps, because the input stage then drives the output stage too slowly.
+  0.047 ps/ps, because the input stage then drives the output stage too slowly. These trials
+  were scratch runs.
 
-The mux path from tap 0 to ``out`` is now 674 ps at ss (about 697 ps before), and the forward
+The mux path from tap 0 to ``out`` is now 674 ps at ss (697 ps in the aperture note), and the forward
 delay at code 0 fell from 1459 to 1296 ps there, so lock codes move and the plant tables and the
 README's MIN_COARSE table are due for the regeneration after the circuits merge.
 
-Results at 800 MHz, schematic. "Before" is the CI run that the README's results come from.
+Results at 800 MHz, schematic, as before and after where both exist. "Before" is the CI run that
+the README's results come from.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +322,88 @@ Results at 800 MHz, schematic. "Before" is the CI run that the README's results 
      - ss
      - ff
      - Run
-RESULTS_TABLE
+   * - leaf high time in the transistor check run, before and after
+     - 51.6 %
+     - 43.5 %, 49.6 %
+     - 51.9 %
+     - ``loop`` (before, the review's waveform)
+   * - twin error in the transistor check run
+     - 0.2, −2.2 ps
+     - −10.9, −4.4 ps
+     - −1.9, −0.6 ps
+     - ``loop``
+   * - static skew
+     - −0.5, −0.6 ps
+     - −9.3, −6.7 ps
+     - −1.7, 3.5 ps
+     - ``loop``
+   * - dither
+     - 17.4, 9.0 ps
+     - 11.8, 11.7 ps
+     - 13.9, 15.1 ps
+     - ``loop``
+   * - power, DLL supply
+     - 6.83, 7.64 mW
+     - 6.15, 6.94 mW
+     - 7.31, 8.30 mW
+     - ``loop``
+   * - model against loop, recovery
+     - 0.2, 6.5 %
+     - 8.3, 0.1 %
+     - 5.3, 0.3 %
+     - ``loop``
+   * - narrowest leaf phase through a reset
+     - 42.3, 47.4 %
+     - 31.9, 48.4 %
+     - 45.2, 46.3 %
+     - ``gate``
+   * - mux output, first pulse after a quiet line and steady
+     - 643, 649 ps
+     - 620, 625 ps
+     - 654, 656 ps
+     - ``blocks``, deck forward
+   * - leaf high time, open loop at coarse 0
+     - 51.4 %
+     - 49.4 %
+     - 51.7 %
+     - ``blocks``, deck forward
+   * - return and receiver pair errors at their own duty cycles
+     - −1.5, 2.9 ps
+     - −2.5, 1.5 ps
+     - −1.1, 1.3 ps
+     - ``blocks``, deck forward
+   * - return and receiver pair errors at equal duty cycles
+     - −1.2, 2.0 / −1.4, 1.8 ps
+     - −1.1, 1.4 / −2.3, 1.7 ps
+     - −0.7, 0.5 / −0.8, 0.8 ps
+     - ``blocks``, deck spine
+   * - return segment delay per ps of duty cycle
+     - 0.0004
+     - 0.010
+     - 0.00002
+     - ``blocks``, deck spine
+   * - ref_in to fine line output at code 0
+     - 1024, 934 ps
+     - 1459, 1296 ps
+     - 740, 692 ps
+     - ``line``
+   * - range margin
+     - 3339, 3311 ps
+     - 5396, 5359 ps
+     - 2064, 2032 ps
+     - ``line``
+   * - power-up, reference cycles
+     - 2.6, 2.5
+     - 3.8, 2.8
+     - 2.4, 2.4
+     - ``powerup``
+
+The twin error left at ss does not come from the duty cycle, since the return segment moves only
+0.01 ps per ps there. At equal duty cycles the spine deck gives −2.3 ps for the return pair, and the
+far-leaf tap's edge is 45 ps against 40 ps at refr.
+
+At 500 MHz and ss the same open-loop copy gives the leaf a high time of 50.8 %, and the mux's
+first pulse after a quiet line 1018 ps against 1021 ps for the next ones.
 
 CPU by bench
 ------------
@@ -357,10 +440,10 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 2.4
      - ``signoff sim ... powerup --corner tt,ss,ff``, 7.3 minutes for the three
    * - ``blocks``
-     - 2.4
-     - 2.4
-     - 2.4
-     - ``signoff sim ... blocks --corner tt,ss,ff``, 7.1 minutes for the three
+     - 4.1
+     - 3.2
+     - 6.0
+     - ``signoff sim ... blocks`` at each corner with the forward deck, user and system time
    * - ``loop``
      - 8.0
      - 5.8

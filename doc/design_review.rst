@@ -221,8 +221,9 @@ part is not built yet is marked open.
      - static skew
      - The leaf's high time within 50 ± 3 % of the period, and the whole return and dummy pair at
        most 3 ps at the loop's own duty difference.
-     - Open. The loop bench prints ``twin_skew_ps``; the row and the repair come with the model
-       tables and corners work.
+     - ``loop`` bench at tt, ss and ff: ``leaf_duty`` (``leaf_high_pct``, 47 to 53 %) and
+       ``twin_skew`` (within 6 ps) rows. The mux's data path and the return and dummy repeaters
+       were rebuilt (design notes, "Forward duty and twins").
    * - 26
      - The two-run form cannot show a table error, because its line comes from the model's own
        tables. The whole transistor loop at tt recovered in 139 cycles against the model's 104.
@@ -255,7 +256,10 @@ part is not built yet is marked open.
      - static skew, power
      - The rule is set on the whole pair and on the leaf's duty, with a project row on the loop's
        ``twin_skew_ps``.
-     - Open. Comes with the full spine.
+     - ``twin_skew`` row of the ``loop`` bench, and the ``blocks`` bench's forward deck, which
+       drives the return path from the leaf and the dummy from the receiver of one open-loop run
+       (``return_twin_duty`` and ``rx_twin_duty`` rows, within 6 ps). The spine block deck prints
+       the return segment's delay per ps of duty cycle. The four-segment spine is not built.
    * - 31
      - With the full spine the decision at refd edge 6 sees the code of two updates back at ss and
        800 MHz.
