@@ -211,9 +211,9 @@ part is not built yet is marked open.
        output stays low.
      - ``gate`` bench at tt, ss and ff: a reset on the running clock from coarse 40, counting the
        leaf's edges and its narrowest phase (project row ``line_gate_phase``, at least 40 %).
-       The gate cuts no phase, and the leaf comes back at coarse 0. Open at ss (31.9 %), where
-       the tap mux's first pulse after a quiet line is short; the logic bench's ``reset`` case
-       holds the codes until the second clk edge in reset.
+       The gate cuts no phase, and the leaf comes back at coarse 0. The tap mux's short first
+       pulse after a quiet line (31.9 % at ss) was repaired with finding 25; the logic bench's
+       ``reset`` case holds the codes until the second clk edge in reset.
    * - 25
      - The twin pairs hold at equal duty cycles but not at the ones the loop gives them. At ss the
        forward path shortens the high phase by about 80 ps, and the size-1 return segment, which

@@ -98,7 +98,7 @@ Every figure below is from the schematic (no layout is drawn yet) with estimated
 
 The latency figure at ff is not a code move. The measure takes the first fbk edge that jumps by half a fine step, and at ff fbk still wanders by about 5 ps from edge to edge in the transistor run, which it took at edge 17. The checked code reaches fbk at edges 19 to 21 there.
 
-At ss the leaf's first pulse after the line gate reopens is 31.9 % of the period. The gate cuts no phase. The short pulse comes from the tap mux, whose first output pulse after a quiet line is about 110 ps shorter than in steady running, because its group node then starts its fall from the rail rather than from about 1.17 V. It is open in `signoff/pending`.
+In that run the leaf's first pulse after the line gate reopens was 31.9 % of the period at ss, from the tap mux's short first pulse after a quiet line. The mux's data path has since been rebuilt for the leaf's duty cycle (design notes, "Forward duty and twins"), and the `gate` bench now gives 47.4, 48.4 and 46.3 % at tt, ss and ff, with the leaf's high time in the transistor run at 51.6, 49.6 and 51.9 % and the twin error at −2.2, −4.4 and −0.6 ps (`leaf_duty` and `twin_skew` rows). The table above is not yet rerun on the new mux.
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 352 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 19.1 ps (ff, 800 MHz), from the model's plant.
 
