@@ -468,7 +468,7 @@ coarse 0 at every corner, and the narrowest phase is 42.3 % at tt and 45.2 % at 
 ``powerup`` bench gives 3.82, 2.43 and 2.61 cycles at ss, ff and tt, as before
 (``signoff sim ... gate`` and ``powerup --corner tt,ss,ff``, schematic).
 
-The second is not repaired. At ss the narrowest phase is still 31.9 %, the first pulse after the
+The second was not repaired at first. At ss the narrowest phase was 31.9 %, the first pulse after the
 gate reopens. A copy of the line deck at ss with code 0, eight 800 MHz pulses, a 12.5 ns quiet gap
 and eight more shows the cause. The tap inverter's weak pull-up leaves group node 0 at 1.17 V
 before each rising tap edge in steady running, but at the 1.71 V rail after the quiet gap, so the
@@ -477,9 +477,143 @@ from taps that carry 635 ps.
 
 A long-channel keeper (0.42/1 um pfet from each groupb to its group node) was tried in that deck
 and not kept. The node still reached only 1.16 V, and the keeper's fight shortened the mux output's
-pulses to 375 ps first and 525 ps steady. The forward path's high time is to be rebalanced for the
-leaf's duty (design review finding 25), and the first pulse goes with that work. The item is on the
-pending list. The scratch decks are not in the repository.
+pulses to 375 ps first and 525 ps steady. The scratch decks are not in the repository. The first
+pulse was repaired with the forward path's duty, in the next note.
+
+Forward duty and twins
+----------------------
+
+The return and dummy twins were matched at equal duty cycles, and the loop gave them unequal
+ones. In the ss loop at 800 MHz the high time was 624.8 ps at ref_in, 647.8 ps at refd, 543.5 ps
+at the leaf and 536.1 ps at fbk, and the twin error was −10.9 ps (design review findings 25 and
+30). An open-loop copy of the loop deck at coarse 0 with every node of the path saved (schematic,
+not in the repository) showed two causes that add:
+
+- The tap mux cut the high phase from 620 ps at the tap to 555 ps at its output at ss (628 to
+  570 ps at tt). The minimum tap inverter charged its group node through the pass gate to only
+  1.25 V in a half period at ss, and the group inverter's low threshold, set against that slow
+  rise, shortened the pulse. Each fall started from the level that the pulse before had reached,
+  so the first pulse after a quiet line started from the rail and came out short.
+- A size-1 repeater does not settle 1 mm of minimum wire within a half period at ss, so each
+  return and dummy segment moved 0.18 ps per ps of its input's duty cycle.
+
+The repair keeps the tap inverter, which is still a copy of the coarse cell's mid dummy, and the
+select logic as they were:
+
+- Each tap inverter drives only a tap driver (0.64/1.26 um), and the driver charges the group
+  node through the pass gate.
+- Two inverters restore each group node, so the tap drivers, the group nodes and the merge node
+  rest low on a quiet line and settle low in steady running. Every pulse, the first included,
+  starts from the same levels. The second-level pass gates are 0.84 um wide.
+- The group node still rises to only 1.58 V at ss. The first group inverter's strong nfet
+  (1.26 um low-Vt against a 0.84 um pfet) puts its threshold low, which lengthens the high phase
+  most at ss, where the node is slowest. The output inverter's nfet (2.2 um against 3.26 um) then
+  sets the high time for every corner at once.
+- The slice grows to 5.5 um, so the group nodes, the position code and the select enables are
+  estimated at 44, 44 and 54 um of wire.
+- The return and dummy repeaters are size 2 with a taper of 8. The input stage stays at size 1,
+  so refr and the far-leaf tap keep their loads. Size 2 with a size-2 input stage loaded refr and
+  moved the receiver twin by about 5 ps at ss, and size 3 on the size-1 input stage gave
+  0.047 ps/ps, because the input stage then drives the output stage too slowly. These trials
+  were scratch runs.
+
+The mux path from tap 0 to ``out`` is now 674 ps at ss (697 ps in the aperture note), and the forward
+delay at code 0 fell from 1459 to 1296 ps there, so lock codes move and the plant tables and the
+README's MIN_COARSE table are due for the regeneration after the circuits merge.
+
+Results at 800 MHz, schematic, as before and after where both exist. "Before" is the CI run that
+the README's results come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - leaf high time in the transistor check run, before and after
+     - 51.6 %
+     - 43.5 %, 49.6 %
+     - 51.9 %
+     - ``loop`` (before, the review's waveform)
+   * - twin error in the transistor check run
+     - 0.2, −2.2 ps
+     - −10.9, −4.4 ps
+     - −1.9, −0.6 ps
+     - ``loop``
+   * - static skew
+     - −0.5, −0.6 ps
+     - −9.3, −6.7 ps
+     - −1.7, 3.5 ps
+     - ``loop``
+   * - dither
+     - 17.4, 9.0 ps
+     - 11.8, 11.7 ps
+     - 13.9, 15.1 ps
+     - ``loop``
+   * - power, DLL supply
+     - 6.83, 7.64 mW
+     - 6.15, 6.94 mW
+     - 7.31, 8.30 mW
+     - ``loop``
+   * - model against loop, recovery
+     - 0.2, 6.5 %
+     - 8.3, 0.1 %
+     - 5.3, 0.3 %
+     - ``loop``
+   * - narrowest leaf phase through a reset
+     - 42.3, 47.4 %
+     - 31.9, 48.4 %
+     - 45.2, 46.3 %
+     - ``gate``
+   * - mux output, first pulse after a quiet line and steady
+     - 643, 649 ps
+     - 620, 625 ps
+     - 654, 656 ps
+     - ``blocks``, deck forward
+   * - leaf high time, open loop at coarse 0
+     - 51.4 %
+     - 49.4 %
+     - 51.7 %
+     - ``blocks``, deck forward
+   * - return and receiver pair errors at their own duty cycles
+     - −1.5, 2.9 ps
+     - −2.5, 1.5 ps
+     - −1.1, 1.3 ps
+     - ``blocks``, deck forward
+   * - return and receiver pair errors at equal duty cycles
+     - −1.2, 2.0 / −1.4, 1.8 ps
+     - −1.1, 1.4 / −2.3, 1.7 ps
+     - −0.7, 0.5 / −0.8, 0.8 ps
+     - ``blocks``, deck spine
+   * - return segment delay per ps of duty cycle
+     - 0.0004
+     - 0.010
+     - 0.00002
+     - ``blocks``, deck spine
+   * - ref_in to fine line output at code 0
+     - 1024, 934 ps
+     - 1459, 1296 ps
+     - 740, 692 ps
+     - ``line``
+   * - range margin
+     - 3339, 3311 ps
+     - 5396, 5359 ps
+     - 2064, 2032 ps
+     - ``line``
+   * - power-up, reference cycles
+     - 2.6, 2.5
+     - 3.8, 2.8
+     - 2.4, 2.4
+     - ``powerup``
+
+The twin error left at ss does not come from the duty cycle, since the return segment moves only
+0.01 ps per ps there. At equal duty cycles the spine deck gives −2.3 ps for the return pair, and the
+far-leaf tap's edge is 45 ps against 40 ps at refr.
+
+At 500 MHz and ss the same open-loop copy gives the leaf a high time of 50.8 %, and the mux's
+first pulse after a quiet line 1018 ps against 1021 ps for the next ones.
 
 Decision edge and latency
 -------------------------
@@ -940,10 +1074,10 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 2.4
      - ``signoff sim ... powerup --corner tt,ss,ff``, 7.3 minutes for the three
    * - ``blocks``
-     - 2.4
-     - 2.4
-     - 2.4
-     - ``signoff sim ... blocks --corner tt,ss,ff``, 7.1 minutes for the three
+     - 4.1
+     - 3.2
+     - 6.0
+     - ``signoff sim ... blocks`` at each corner with the forward deck, user and system time
    * - ``loop``
      - 8.0
      - 5.8
