@@ -1,0 +1,204 @@
+import math
+import sys
+
+import numpy as np
+
+from cahdel import measure, model
+from cahdel.blocks import written_min_coarse
+from cahdel.loop import flop_pin_cap, lumped_leaf
+from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
+from cahdel.tables import line_tables, start_state
+
+PERIOD_PS = 2000.0
+SOURCE_START_PS = 200.0
+SOURCE_EDGE_PS = 100.0          # ref_src ramp, 0 to 100 %
+RIPPLE_PP_MV = 18.0
+RIPPLE_HZ = 10e6
+
+# PHASE RUN
+# The detector phase is read on the last edges, and the tap steps on the edge launched by
+# reference edge TAP_EDGE, which has passed tap 63 before the run ends at ss.
+PHASE_STOP_NS = 14.0
+TAP_EDGE = 3
+PHASE_EDGES = 5                 # fbk edges the phase run must show
+
+# RIPPLE RUN
+# The window takes the edges launched from SETTLED_NS on. The supply is at its trough 1 ns
+# later and at its crest half a ripple period after that, so the window runs from one extreme to
+# the other in under 60 ns instead of a whole 100 ns ripple period. The path spans about one
+# period, so an edge launched 1 ns before an extreme sees it halfway along.
+SETTLED_NS = 6.0
+TROUGH_NS = 7.0
+WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
+
+
+# MEASUREMENT
+
+def launched_delays(reference, output, expected, period):
+    """Each output edge less the reference edge that launched it, with that edge's time.
+
+    The launching edge is the reference edge nearest to the output edge less `expected`, so
+    `expected` must be known to within a third of a period. Every reference edge between the first
+    and the last one used must have launched exactly one output edge; a missing or an added
+    output edge raises.
+    """
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if not period > 0 or not math.isfinite(expected):
+        raise measure.MeasureError(f"period {period} or expected delay {expected} is not usable")
+    if reference.size < 2 or output.size < 2:
+        raise measure.MeasureError(f"{reference.size} reference and {output.size} output edges, "
+                                   "two of each needed")
+    for name, edges in (("reference", reference), ("output", output)):
+        if not np.all(np.isfinite(edges)):
+            raise measure.MeasureError(f"{name} edges hold NaN or inf")
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"{name} edges are not in time order")
+
+    launch = output - expected
+    index = np.clip(np.searchsorted(reference, launch), 1, reference.size - 1)
+    earlier = launch - reference[index - 1] < reference[index] - launch
+    index = np.where(earlier, index - 1, index)
+    delays = output - reference[index]
+
+    # PAIRING
+    off = np.abs(delays - expected)
+    if np.any(off > period / 3):
+        worst = int(np.argmax(off))
+        raise measure.MeasureError(f"output edge at {output[worst]:.4g} lies {off[worst] / period:.2f} "
+                                   "periods from its expected delay")
+    gaps = np.diff(index)
+    if np.any(gaps == 0):
+        raise measure.MeasureError(f"an added output edge near {output[int(np.argmin(gaps)) + 1]:.4g}")
+    if np.any(gaps > 1):
+        raise measure.MeasureError(f"a missing output edge after {output[int(np.argmax(gaps))]:.4g}")
+    return reference[index], delays
+
+
+def window_pp(launches, delays, start, span):
+    """Peak-to-peak delay of the edges launched from `start` on, which must cover `span`."""
+    launches = np.asarray(launches, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if launches.shape != delays.shape or launches.ndim != 1:
+        raise measure.MeasureError("launch times and delays differ in shape")
+    inside = launches >= start
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} edges launched after {start:.4g}")
+    covered = launches[inside][-1] - launches[inside][0]
+    if covered < span:
+        raise measure.MeasureError(f"the window covers {covered:.4g}, {span:.4g} needed")
+    return float(np.ptp(delays[inside]))
+
+
+def ripple_phase_deg(trough_s, frequency=RIPPLE_HZ):
+    """The SIN source's phase that puts the supply's trough at trough_s."""
+    return float(-90.0 - 360.0 * ((frequency * trough_s) % 1.0))
+
+
+# RUNS
+
+def deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv=0.0):
+    deck = prepare(ROOT / "benches" / "ripple.sp", corner, name=name, replace={
+        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FIXED_FINE": fine,
+        "RIPPLE_AMPLITUDE": f"{ripple_mv / 2:g}m",
+        "RIPPLE_PHASE": f"{ripple_phase_deg(TROUGH_NS * 1e-9):.3f}",
+        "STOP_TIME": f"{stop_ns:.2f}n", "SAVED": " ".join(vectors), "RECORD": f"{name}.txt",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
+        ".include circuits/leaf.spice": ".include leaf_lumped.spice"})
+    _, cpu = run(deck)
+    return measure.read_wrdata(corner.folder / f"{name}.txt"), cpu
+
+
+def edges(wave, name, vdd):
+    return measure.edge_times(wave["time"], wave[f"v({name})"], "rise", vdd / 2)
+
+
+def phase_run(corner):
+    """Detector phase and forward delay at coarse 0 and fine reset, and every tap's step."""
+    vectors = ["v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)"] + [
+        f"v(xcore.tap{k})" for k in range(model.COARSE_CODES)]
+    wave, cpu = deck_run(corner, "ripple_phase", 0, model.FINE_RESET, PHASE_STOP_NS, vectors)
+    period = PERIOD_PS * 1e-12
+    reference = edges(wave, "ref_in", corner.vdd)
+    refd = edges(wave, "xcore.refd", corner.vdd)
+    fbk = edges(wave, "xcore.fbk", corner.vdd)
+    leaf = edges(wave, "leaf_far", corner.vdd)
+    if fbk.size < PHASE_EDGES or reference.size <= TAP_EDGE:
+        raise SimulationError(f"the phase run shows {fbk.size} fbk and {reference.size} ref_in edges")
+
+    # The line starts empty, so the first leaf edge comes from the first reference edge.
+    _, forward = launched_delays(reference, leaf, leaf[0] - reference[0], period)
+    detector = measure.phase_error(fbk, refd, period)
+
+    # TAP STEPS
+    taps = []
+    last = reference[TAP_EDGE]
+    for k in range(model.COARSE_CODES):
+        rises = edges(wave, f"xcore.tap{k}", corner.vdd)
+        rises = rises[rises > last]
+        if rises.size == 0:
+            raise SimulationError(f"the edge from reference edge {TAP_EDGE} never reached tap {k}")
+        last = rises[0]
+        taps.append(last)
+    taps = np.array(taps) * 1e12
+    return {"detector_ps": float(detector[-1]) * 1e12, "forward_ps": float(forward[-1]) * 1e12,
+            "coarse_ps": taps - taps[0], "cpu": cpu}
+
+
+def lock_code(phase, fine_ps, period_ps=PERIOD_PS):
+    """The code at which the controller asserts lock from reset, on the detector phase at coarse 0
+    and fine reset, the coarse steps of the running line and the fine table."""
+    tables = model.Tables(phase["detector_ps"] - fine_ps[model.FINE_RESET], phase["coarse_ps"], fine_ps)
+    settings = model.Settings(min_coarse=written_min_coarse(1e6 / period_ps))
+    result, _ = model.cold_lock(tables, period_ps, settings=settings)
+    if result.cycles is None:
+        raise SimulationError(f"the controller does not lock on this corner's delays (stopped at "
+                              f"coarse {result.coarse} fine {result.fine})")
+    forward = (phase["forward_ps"] + phase["coarse_ps"][result.coarse] + fine_ps[result.fine]
+               - fine_ps[model.FINE_RESET])
+    return result.coarse, result.fine, forward
+
+
+def ripple_run(corner, coarse, fine, expected_ps, ripple_mv, name):
+    """Delays from ref_in to the leaf at fixed codes; the peak-to-peak over the window."""
+    stop_ns = SOURCE_START_PS / 1000 + SETTLED_NS + WINDOW_NS + expected_ps / 1000 + 0.5
+    wave, cpu = deck_run(corner, name, coarse, fine, stop_ns, ["v(ref_in)", "v(leaf_far)"], ripple_mv)
+    period = PERIOD_PS * 1e-12
+    launches, delays = launched_delays(edges(wave, "ref_in", corner.vdd), edges(wave, "leaf_far", corner.vdd),
+                                       expected_ps * 1e-12, period)
+    pp = window_pp(launches, delays, SETTLED_NS * 1e-9, 0.5 / RIPPLE_HZ)
+    return pp * 1e12, float(np.median(delays)) * 1e12, cpu
+
+
+def main():
+    corner = Corner()
+    lumped_leaf(corner, flop_pin_cap(corner))
+
+    # LOCK CODE
+    tables, _ = line_tables(corner)
+    phase = phase_run(corner)
+    coarse, fine, expected = lock_code(phase, tables.fine_ps)
+
+    # RIPPLE
+    jitter, forward, cpu_ripple = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, "ripple")
+    quiet, _, cpu_quiet = ripple_run(corner, coarse, fine, expected, 0.0, "ripple_quiet")
+    measure.print_figures({
+        "lock_coarse": coarse,
+        "lock_fine": fine,
+        "periods_at_lock": round(forward / PERIOD_PS),
+        "lock_forward_ps": forward,
+        "code0_detector_ps": phase["detector_ps"],
+        "jitter_pp_ps": jitter,
+        "quiet_pp_ps": quiet,
+        "phase_cpu_minutes": phase["cpu"] / 60,
+        "ripple_cpu_minutes": cpu_ripple / 60,
+        "quiet_cpu_minutes": cpu_quiet / 60,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, model.ModelError, model.LockError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        sys.exit(1)
