@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test logic loop loop-corners signoff tapmux crossings clean
+.PHONY: all deps rtl test logic loop loop-corners signoff tapmux ripple crossings clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ signoff: deps rtl
 tapmux:
 	$(SIGNOFF) sim $(CONFIG) tapmux --corner tt,ss,ff
 	$(SIGNOFF) sim $(CONFIG) tapmux500 --corner tt,ss,ff
+
+# The ripple bench with a run of equal length without ripple, at every corner
+ripple:
+	$(SIGNOFF) sim $(CONFIG) ripple_quiet --corner tt,ss,ff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,6 @@
+import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -17,9 +19,9 @@ RIPPLE_HZ = 10e6
 
 # PHASE RUN
 # The detector phase is read on the last edges, and the tap steps on the edge launched by
-# reference edge TAP_EDGE, which has passed tap 63 before the run ends at ss.
-PHASE_STOP_NS = 14.0
-TAP_EDGE = 3
+# reference edge TAP_EDGE, which reaches tap 63 at about 12 ns at ss.
+PHASE_STOP_NS = 15.0
+TAP_EDGE = 2
 PHASE_EDGES = 5                 # fbk edges the phase run must show
 
 # RIPPLE RUN
@@ -110,6 +112,9 @@ def deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv=0.0):
 
 
 def edges(wave, name, vdd):
+    for vector in ("time", f"v({name})"):
+        if vector not in wave:
+            raise SimulationError(f"the record holds no {vector}")
     return measure.edge_times(wave["time"], wave[f"v({name})"], "rise", vdd / 2)
 
 
@@ -118,11 +123,17 @@ def phase_run(corner):
     vectors = ["v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)"] + [
         f"v(xcore.tap{k})" for k in range(model.COARSE_CODES)]
     wave, cpu = deck_run(corner, "ripple_phase", 0, model.FINE_RESET, PHASE_STOP_NS, vectors)
-    period = PERIOD_PS * 1e-12
-    reference = edges(wave, "ref_in", corner.vdd)
-    refd = edges(wave, "xcore.refd", corner.vdd)
-    fbk = edges(wave, "xcore.fbk", corner.vdd)
-    leaf = edges(wave, "leaf_far", corner.vdd)
+    found = analyse_phase(wave, corner.vdd)
+    found["cpu"] = cpu
+    return found
+
+
+def analyse_phase(wave, vdd, period_ps=PERIOD_PS):
+    period = period_ps * 1e-12
+    reference = edges(wave, "ref_in", vdd)
+    refd = edges(wave, "xcore.refd", vdd)
+    fbk = edges(wave, "xcore.fbk", vdd)
+    leaf = edges(wave, "leaf_far", vdd)
     if fbk.size < PHASE_EDGES or reference.size <= TAP_EDGE:
         raise SimulationError(f"the phase run shows {fbk.size} fbk and {reference.size} ref_in edges")
 
@@ -134,7 +145,7 @@ def phase_run(corner):
     taps = []
     last = reference[TAP_EDGE]
     for k in range(model.COARSE_CODES):
-        rises = edges(wave, f"xcore.tap{k}", corner.vdd)
+        rises = edges(wave, f"xcore.tap{k}", vdd)
         rises = rises[rises > last]
         if rises.size == 0:
             raise SimulationError(f"the edge from reference edge {TAP_EDGE} never reached tap {k}")
@@ -142,7 +153,7 @@ def phase_run(corner):
         taps.append(last)
     taps = np.array(taps) * 1e12
     return {"detector_ps": float(detector[-1]) * 1e12, "forward_ps": float(forward[-1]) * 1e12,
-            "coarse_ps": taps - taps[0], "cpu": cpu}
+            "coarse_ps": taps - taps[0]}
 
 
 def lock_code(phase, fine_ps, period_ps=PERIOD_PS):
@@ -160,17 +171,25 @@ def lock_code(phase, fine_ps, period_ps=PERIOD_PS):
 
 
 def ripple_run(corner, coarse, fine, expected_ps, ripple_mv, name):
-    """Delays from ref_in to the leaf at fixed codes; the peak-to-peak over the window."""
     stop_ns = SOURCE_START_PS / 1000 + SETTLED_NS + WINDOW_NS + expected_ps / 1000 + 0.5
     wave, cpu = deck_run(corner, name, coarse, fine, stop_ns, ["v(ref_in)", "v(leaf_far)"], ripple_mv)
-    period = PERIOD_PS * 1e-12
-    launches, delays = launched_delays(edges(wave, "ref_in", corner.vdd), edges(wave, "leaf_far", corner.vdd),
-                                       expected_ps * 1e-12, period)
+    pp, forward = analyse_ripple(wave, corner.vdd, expected_ps)
+    return pp, forward, cpu
+
+
+def analyse_ripple(wave, vdd, expected_ps, period_ps=PERIOD_PS):
+    """Peak-to-peak and median of leaf less ref_in over the window, rising edges, in ps."""
+    launches, delays = launched_delays(edges(wave, "ref_in", vdd), edges(wave, "leaf_far", vdd),
+                                       expected_ps * 1e-12, period_ps * 1e-12)
     pp = window_pp(launches, delays, SETTLED_NS * 1e-9, 0.5 / RIPPLE_HZ)
-    return pp * 1e12, float(np.median(delays)) * 1e12, cpu
+    return pp * 1e12, float(np.median(delays)) * 1e12
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="python3 -m cahdel.ripple")
+    parser.add_argument("--quiet", action="store_true",
+                        help="also run the same length without ripple, to separate settling from ripple")
+    arguments = parser.parse_args()
     corner = Corner()
     lumped_leaf(corner, flop_pin_cap(corner))
 
@@ -180,20 +199,25 @@ def main():
     coarse, fine, expected = lock_code(phase, tables.fine_ps)
 
     # RIPPLE
-    jitter, forward, cpu_ripple = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, "ripple")
-    quiet, _, cpu_quiet = ripple_run(corner, coarse, fine, expected, 0.0, "ripple_quiet")
-    measure.print_figures({
+    jitter, forward, cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, "ripple")
+    found = {
         "lock_coarse": coarse,
         "lock_fine": fine,
         "periods_at_lock": round(forward / PERIOD_PS),
         "lock_forward_ps": forward,
         "code0_detector_ps": phase["detector_ps"],
         "jitter_pp_ps": jitter,
-        "quiet_pp_ps": quiet,
         "phase_cpu_minutes": phase["cpu"] / 60,
-        "ripple_cpu_minutes": cpu_ripple / 60,
-        "quiet_cpu_minutes": cpu_quiet / 60,
-    })
+        "ripple_cpu_minutes": cpu / 60,
+    }
+    if arguments.quiet:
+        quiet, _, cpu = ripple_run(corner, coarse, fine, expected, 0.0, "ripple_quiet")
+        found.update({"quiet_pp_ps": quiet, "quiet_cpu_minutes": cpu / 60})
+
+    # The bench's own CPU with every simulation it started.
+    times = os.times()
+    found["cpu_minutes"] = (times.user + times.system + times.children_user + times.children_system) / 60
+    measure.print_figures(found)
 
 
 if __name__ == "__main__":
