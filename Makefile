@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test logic loop loop-corners signoff tapmux ripple crossings clean
+.PHONY: all deps rtl test logic loop loop-corners signoff tapmux crossings clean
 
 all: rtl
 
@@ -47,6 +47,7 @@ tapmux:
 	$(SIGNOFF) sim $(CONFIG) tapmux500 --corner tt,ss,ff
 
 # The ripple bench with a run of equal length without ripple, at every corner
+.PHONY: ripple
 ripple:
 	$(SIGNOFF) sim $(CONFIG) ripple_quiet --corner tt,ss,ff
 

@@ -75,9 +75,12 @@ eqfb6 qfb6 0 vdd 0 {floor((16-fine)/2) > 6 ? 1 : 0}
 eqfb7 qfb7 0 vdd 0 {floor((16-fine)/2) > 7 ? 1 : 0}
 eqline_on qline_on 0 vdd 0 1
 
+* A 15 ps step limit gives the same peak-to-peak as a 4 ps limit with the default tolerances
+* (within 0.1 ps at tt). The loop decks' 25 ps limit adds about 4 ps of step noise to it and
+* 30 ps to the forward delay.
 .options method=trap klu reltol=2e-3
 .save SAVED
-.tran 10p STOP_TIME 0 25p
+.tran 5p STOP_TIME 0 15p
 
 .control
 run

@@ -25,11 +25,11 @@ TAP_EDGE = 2
 PHASE_EDGES = 5                 # fbk edges the phase run must show
 
 # RIPPLE RUN
-# The window takes the edges launched from SETTLED_NS on. The supply is at its trough 1 ns
-# later and at its crest half a ripple period after that, so the window runs from one extreme to
-# the other in under 60 ns instead of a whole 100 ns ripple period. The path spans about one
-# period, so an edge launched 1 ns before an extreme sees it halfway along.
-SETTLED_NS = 6.0
+# The window takes the edges launched from SETTLED_NS on, which have settled at every corner. The
+# delay peaks for the edge launched about 2 ns before the supply's trough, so a trough at 7 ns
+# and the crest 50 ns later put both delay extremes inside a 52 ns window. The run then ends
+# before 60 ns instead of covering a whole 100 ns ripple period.
+SETTLED_NS = 4.0
 TROUGH_NS = 7.0
 WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
 
