@@ -18,10 +18,13 @@ RIPPLE_PP_MV = 18.0
 RIPPLE_HZ = 10e6
 
 # PHASE RUN
-# The detector phase is read on the last edges, and the tap steps on the edge launched by
-# reference edge TAP_EDGE, which reaches tap 63 at about 12 ns at ss.
-PHASE_STOP_NS = 15.0
-TAP_EDGE = 2
+# The tap steps are read on the edge launched by reference edge TAP_EDGE, which reaches tap 63
+# at about 10 ns at ss and gives the same steps as later edges within 0.3 ps over the line. The
+# detector phase is the mean over the fbk edges from SETTLED_EDGE on, because each code load
+# moves it for two cycles (5 ps at ss).
+PHASE_STOP_NS = 12.0
+TAP_EDGE = 1
+SETTLED_EDGE = 2
 PHASE_EDGES = 5                 # fbk edges the phase run must show
 
 # RIPPLE RUN
@@ -139,7 +142,8 @@ def analyse_phase(wave, vdd, period_ps=PERIOD_PS):
 
     # The line starts empty, so the first leaf edge comes from the first reference edge.
     _, forward = launched_delays(reference, leaf, leaf[0] - reference[0], period)
-    detector = measure.phase_error(fbk, refd, period)
+    detector = measure.phase_error(fbk, refd, period)[SETTLED_EDGE:]
+    detector = detector[0] + np.mean(measure.wrap(detector - detector[0], period))
 
     # TAP STEPS
     taps = []
@@ -152,7 +156,7 @@ def analyse_phase(wave, vdd, period_ps=PERIOD_PS):
         last = rises[0]
         taps.append(last)
     taps = np.array(taps) * 1e12
-    return {"detector_ps": float(detector[-1]) * 1e12, "forward_ps": float(forward[-1]) * 1e12,
+    return {"detector_ps": float(detector) * 1e12, "forward_ps": float(forward[-1]) * 1e12,
             "coarse_ps": taps - taps[0]}
 
 

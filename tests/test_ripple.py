@@ -127,15 +127,17 @@ def test_ripple_phase_puts_the_trough_where_asked():
 
 # PHASE RUN AND LOCK CODE
 
-def phase_record(step=85e-12, tap0=1.0e-9, leaf=1.35e-9, fbk=1.95e-9, refd=0.85e-9):
-    """Taps, leaf, refd and fbk edges at fixed delays from each ref_in edge, 14 ns long."""
+def phase_record(step=85e-12, tap0=1.0e-9, leaf=1.35e-9, fbk=1.95e-9, refd=0.85e-9, fbk_moves=0.0):
+    """Taps, leaf, refd and fbk edges at fixed delays from each ref_in edge, 14 ns long. fbk moves
+    by fbk_moves on every other edge."""
     t = np.arange(0.0, 14e-9, STEP)
     reference = launches(7)
     wave = {"time": t, "v(ref_in)": train(t, reference, reference + PERIOD / 2)}
     for k in range(model.COARSE_CODES):
         rises = reference + tap0 + k * step
         wave[f"v(xcore.tap{k})"] = train(t, rises, rises + PERIOD / 2)
-    for name, delay in (("leaf_far", leaf), ("xcore.fbk", fbk), ("xcore.refd", refd)):
+    moves = fbk_moves * (np.arange(reference.size) % 2)
+    for name, delay in (("leaf_far", leaf), ("xcore.fbk", fbk + moves), ("xcore.refd", refd)):
         rises = reference + delay
         wave[f"v({name})"] = train(t, rises, rises + PERIOD / 2)
     return wave
@@ -146,6 +148,16 @@ def test_phase_run_reads_taps_and_phase():
     assert found["detector_ps"] == pytest.approx(1100.0 - 2000.0, abs=0.5)
     assert found["forward_ps"] == pytest.approx(1350.0, abs=0.5)
     assert np.allclose(np.diff(found["coarse_ps"]), 85.0, atol=0.5)
+
+
+def test_phase_mean_across_half_a_period():
+    # fbk alternates 1 ps either side of half a period from refd, where the phase wraps.
+    found = analyse_phase(phase_record(fbk=1.849e-9, fbk_moves=2e-12), VDD)
+    assert abs(found["detector_ps"]) == pytest.approx(1000.0, abs=0.5)
+
+    # Six fbk edges, of which the last four count: 0, 4, 0 and 4 ps late.
+    found = analyse_phase(phase_record(fbk=1.95e-9, fbk_moves=4e-12), VDD)
+    assert found["detector_ps"] == pytest.approx(-898.0, abs=0.2)
 
 
 def test_phase_run_with_an_edge_short_of_tap_63_fails():
