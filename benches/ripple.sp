@@ -78,7 +78,7 @@ eqline_on qline_on 0 vdd 0 1
 * A 15 ps step limit gives the same peak-to-peak as a 4 ps limit with the default tolerances
 * (within 0.1 ps at tt). The loop decks' 25 ps limit adds about 4 ps of step noise to it and
 * 30 ps to the forward delay.
-.options method=trap klu reltol=2e-3
+.options method=trap klu reltol=2e-3 OPERATING_POINT
 .save SAVED
 .tran 5p STOP_TIME 0 15p
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -36,6 +35,12 @@ PHASE_EDGES = 5                 # fbk edges the phase run must show
 SETTLED_NS = 4.0
 TROUGH_NS = 7.0
 WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
+
+
+# At ff both gmin stepping methods fail with the start state's .ic, and source stepping, which
+# follows them, finds the operating point. Going to it at once saves about 1.5 minutes of CPU a
+# run there. At ss source stepping alone fails, so the other corners keep the usual sequence.
+OPERATING_POINT = {"ff": "gminsteps=0"}
 
 
 # MEASUREMENT
@@ -103,23 +108,14 @@ def ripple_phase_deg(trough_s, frequency=RIPPLE_HZ):
 
 # RUNS
 
-def initial_conditions(vdd, coarse, fine):
-    """The loop decks' start state less the fine latches' first-rank outputs.
-
-    With those set as well, both gmin stepping methods fail at ff and only source stepping finds
-    the operating point, which costs about 1.5 minutes of CPU a run. The first load sets them
-    from the code, and the second rank holds the code until then.
-    """
-    return re.sub(r" v\(xcore\.xfine\.f[ab]\d_y1\)=\S+", "", start_state(vdd, coarse, fine))
-
-
 def deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv=0.0):
     deck = prepare(ROOT / "benches" / "ripple.sp", corner, name=name, replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FIXED_FINE": fine,
         "RIPPLE_AMPLITUDE": f"{ripple_mv / 2:g}m",
         "RIPPLE_PHASE": f"{ripple_phase_deg(TROUGH_NS * 1e-9):.3f}",
         "STOP_TIME": f"{stop_ns:.2f}n", "SAVED": " ".join(vectors), "RECORD": f"{name}.txt",
-        "INITIAL_CONDITIONS": initial_conditions(corner.vdd, coarse, fine),
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
+        "OPERATING_POINT": OPERATING_POINT.get(corner.name, ""),
         ".include circuits/leaf.spice": ".include leaf_lumped.spice"})
     _, cpu = run(deck)
     return measure.read_wrdata(corner.folder / f"{name}.txt"), cpu
