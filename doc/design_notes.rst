@@ -218,6 +218,78 @@ loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which d
 line from its own buffer rather than the mux, gives 8.5 ps. Placing the tables from settled edges
 and measuring the fine steps through the mux are still to do. The item is on the pending list.
 
+Supply ripple
+-------------
+
+The ``ripple`` bench holds the line and spine at the 500 MHz lock code and puts 18 mV peak to peak
+of 10 MHz sine on the DLL supply. Every block of the core and the controller's output cells sit on
+that supply, while the reference source and the leaf's flops do not. The leaf's flop clock pins
+are lumped as in the loop's settling run.
+
+The bench finds the lock code at each corner from its own runs:
+
+- the fine bench's deck, for the fine table at the spine repeater,
+- a 12 ns run of the core at coarse 0 and fine 8, which gives the detector phase (the mean of
+  its settled edges), the forward delay and every tap's edge in the running line,
+- the model's controller from reset with MIN_COARSE 0, on the detector phase that these give at
+  every code.
+
+The ripple run then holds that code. Each rising leaf edge is paired with the ref_in edge that
+launched it, and the figure is the peak-to-peak of their difference over the edges launched from
+4.25 ns on, 52 ns in all. The delay is longest for the edge launched about 2 ns before the
+supply's trough, so a trough at 7 ns puts both delay extremes inside the window, and the run ends
+at 58.7 ns instead of covering a whole ripple period. A run of the same length without ripple
+(``make ripple``, outside CI) separates the ripple from the line's own pattern.
+
+Figures of ``make ripple`` (the ``ripple_quiet`` bench, schematic) on the branch's circuits. The
+CPU is that of the CI bench alone, the run's total less the run without ripple, with other
+simulations sharing the machine. An earlier run of the same ff decks took 4.9 minutes. The
+specification's limit is 45 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock code (coarse, fine)
+     - Periods at lock
+     - Jitter pp (ps)
+     - Without ripple pp (ps)
+     - CPU (minutes)
+   * - tt
+     - 8, 5
+     - 1
+     - 36.2
+     - 3.3
+     - 4.5
+   * - ss
+     - 1, 8
+     - 1
+     - 40.1
+     - 5.3
+     - 4.1
+   * - ff
+     - 16, 4
+     - 1
+     - 30.9
+     - 2.9
+     - 6.4
+
+We note the following about these runs:
+
+- The run without ripple is not flat. Each code load, once every eight reference cycles, moves
+  the next two leaf edges (by about 5 ps at ss), and that pattern is part of the figure.
+- The step limit matters. At the loop decks' 25 ps limit the tt figure was 40.2 ps, where 20, 15,
+  10 and 4 ps limits gave 39.2, 36.3, 36.4 and 36.3 ps (the 4 ps run with the default
+  tolerances). The 25 ps limit also lengthened the forward delay by about 30 ps. The bench uses
+  15 ps. These were copies of the tt ripple deck at coarse 8 and fine 3, not kept in the
+  repository.
+- At ff both gmin stepping methods fail on the start state's ``.ic`` and only source stepping
+  finds the operating point, which cost about 1.5 minutes of CPU a run. The ff runs go to source
+  stepping at once. Source stepping alone fails at ss, so the other corners keep the usual
+  sequence. Leaving the fine latches' first rank out of the ``.ic`` let gmin stepping converge
+  at ff, but the runs without ripple then gave 54 ps at ff and 127 ps at ss, so the start state
+  is kept whole.
+
 Line gate
 ---------
 

@@ -181,7 +181,7 @@ part is not built yet is marked open.
      - supply jitter
      - MIN_COARSE is written with the frequency, default 0, and the datasheet gives it by band.
      - ``logic`` bench ``min_coarse_*`` and ``drift_*`` cases, which print the periods at lock.
-       The ripple bench, which is to print them too, is not built yet.
+       The ripple bench prints them too, one period at tt, ss and ff.
    * - 21
      - Loading codes in cycles 3 to 5 adds an update of latency at ss with the full spine.
      - dither, sweep, model
