@@ -13,7 +13,6 @@ from cahdel.tables import line_tables, start_state
 
 PERIOD_PS = 2000.0
 SOURCE_START_PS = 200.0
-SOURCE_EDGE_PS = 100.0          # ref_src ramp, 0 to 100 %
 RIPPLE_PP_MV = 18.0
 RIPPLE_HZ = 10e6
 
@@ -36,7 +35,7 @@ SETTLED_NS = 4.0
 TROUGH_NS = 7.0
 WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
 
-
+# OPERATING POINT
 # At ff both gmin stepping methods fail with the start state's .ic, and source stepping, which
 # follows them, finds the operating point. Going to it at once saves about 1.5 minutes of CPU a
 # run there. At ss source stepping alone fails, so the other corners keep the usual sequence.
