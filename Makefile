@@ -57,5 +57,10 @@ crossings: deps rtl
 	$(SIGNOFF) sim benches/crossings.toml fine --corner $(CROSSINGS) \
 		--samples 2 -j 2 --out $(BUILD)/crossings-fine
 
+# The ripple bench with a run of equal length without ripple, at every corner
+.PHONY: ripple
+ripple:
+	$(SIGNOFF) sim $(CONFIG) ripple_quiet --corner tt,ss,ff
+
 clean:
 	rm -rf $(BUILD)
