@@ -1,4 +1,4 @@
-Cahdel loop opened with the coarse code held
+Cahdel loop opened at fixed codes
 .include circuits/coarse_line.spice
 .include circuits/leaf.spice
 .include circuits/spine_loop.spice
@@ -46,26 +46,52 @@ xbuf_fb6 qfb6 0 0 vdd vdd fb6 sky130_fd_sc_hd__buf_2
 xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
 xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
 
-* CODES
-* Coarse is held; fine takes one code an update interval, put on the bits between loads.
-.param coarse=OPEN_COARSE
+* FIXED CODES
+.param coarse=OPEN_COARSE fine=OPEN_FINE
 vqc0 qc0 0 {floor(coarse/1) - 2*floor(coarse/2) > 0 ? vdd : 0}
 vqc1 qc1 0 {floor(coarse/2) - 2*floor(coarse/4) > 0 ? vdd : 0}
 vqc2 qc2 0 {floor(coarse/4) - 2*floor(coarse/8) > 0 ? vdd : 0}
 vqc3 qc3 0 {floor(coarse/8) - 2*floor(coarse/16) > 0 ? vdd : 0}
 vqc4 qc4 0 {floor(coarse/16) - 2*floor(coarse/32) > 0 ? vdd : 0}
 vqc5 qc5 0 {floor(coarse/32) - 2*floor(coarse/64) > 0 ? vdd : 0}
-FINE_SOURCES
+vqfa0 qfa0 0 {ceil((16-fine)/2) > 0 ? vdd : 0}
+vqfa1 qfa1 0 {ceil((16-fine)/2) > 1 ? vdd : 0}
+vqfa2 qfa2 0 {ceil((16-fine)/2) > 2 ? vdd : 0}
+vqfa3 qfa3 0 {ceil((16-fine)/2) > 3 ? vdd : 0}
+vqfa4 qfa4 0 {ceil((16-fine)/2) > 4 ? vdd : 0}
+vqfa5 qfa5 0 {ceil((16-fine)/2) > 5 ? vdd : 0}
+vqfa6 qfa6 0 {ceil((16-fine)/2) > 6 ? vdd : 0}
+vqfa7 qfa7 0 {ceil((16-fine)/2) > 7 ? vdd : 0}
+vqfb0 qfb0 0 {floor((16-fine)/2) > 0 ? vdd : 0}
+vqfb1 qfb1 0 {floor((16-fine)/2) > 1 ? vdd : 0}
+vqfb2 qfb2 0 {floor((16-fine)/2) > 2 ? vdd : 0}
+vqfb3 qfb3 0 {floor((16-fine)/2) > 3 ? vdd : 0}
+vqfb4 qfb4 0 {floor((16-fine)/2) > 4 ? vdd : 0}
+vqfb5 qfb5 0 {floor((16-fine)/2) > 5 ? vdd : 0}
+vqfb6 qfb6 0 {floor((16-fine)/2) > 6 ? vdd : 0}
+vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
 vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
-.save v(vdd) v(ref_src) v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk) v(xcore.fine_out)
-.tran 10p STOP_TIME 0 25p
+.tran 10p 9n 0 25p
 
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata WAVE_FILE v(vdd) v(ref_src) v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk) v(xcore.fine_out)
+let vmid = mean(v(vdd))/2
+set mid = "$&vmid"
+meas tran t_refd when v(xcore.refd)=$mid rise=last
+meas tran t_fbk when v(xcore.fbk)=$mid rise=last
+meas tran t_ref when v(ref_in)=$mid rise=last
+meas tran t_leaf when v(leaf_far)=$mid rise=last
+* The line's output edge from the source edge that launched it: the second of each, since the
+* line starts empty and passes its first edge as the first output edge.
+meas tran t_src2 when v(ref_src)=$mid rise=2
+meas tran t_line2 when v(xcore.fine_out)=$mid rise=2
+let detector = (t_fbk-t_refd)*1e12
+let leaf = (t_leaf-t_ref)*1e12
+let line = (t_line2-t_src2)*1e12
+echo "open_detector_ps = $&detector"
+echo "open_leaf_ps = $&leaf"
+echo "open_line_ps = $&line"
 .endc
 .end

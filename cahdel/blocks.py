@@ -5,8 +5,7 @@ import numpy as np
 
 from cahdel import measure, model
 from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, run
-from cahdel.loop import DECISION_EDGE, flop_pin_cap
-from cahdel.tables import settled_tables
+from cahdel.tables import line_tables
 
 PERIODS_PS = {"500": 2000.0, "800": 1250.0}
 DRIFT_PS = 100.0
@@ -87,7 +86,7 @@ def min_coarse_bands(ends, bands=BANDS_MHZ):
 def main():
     corner = Corner()
     found = block_figures(corner)
-    tables, summary, _ = settled_tables(corner, DECISION_EDGE, flop_pin_cap(corner))
+    tables, summary = line_tables(corner)
     found.update(summary)
 
     # MODEL

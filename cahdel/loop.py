@@ -8,7 +8,7 @@ import numpy as np
 
 from cahdel import measure, model
 from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, prepare, require, run
-from cahdel.tables import TABLE_FIGURES, loop_phase, settled_tables, start_state
+from cahdel.tables import line_tables, loop_phase, start_state
 
 PERIOD_PS = 1250.0
 SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %
@@ -426,12 +426,9 @@ def analyse_full(wave, vdd, preset):
 # MAIN
 
 def block_runs(corner):
-    """Line tables, the detector's phase tables and the line's absolute delay, from settled edges."""
-    pin_cap = flop_pin_cap(corner)
-    tables, line_figures, start = settled_tables(corner, DECISION_EDGE, pin_cap)
-    phase, placement = loop_phase(corner, tables, start, DECISION_EDGE, pin_cap)
-    line_figures.update({"open_lock_settle_ps": placement["settle_ps"],
-                         "open_lock_table_error_ps": placement["placed_error_ps"]})
+    """Line tables, the detector's phase tables, the line's absolute delay and the flop pin."""
+    tables, line_figures = line_tables(corner)
+    phase, placement = loop_phase(corner, tables)
     return tables, line_figures, phase, placement
 
 
@@ -466,7 +463,8 @@ def two_run(corner):
     gap, same, model_phase = path_figures(settle["path"], model_loop, placement["offset_ps"])
     write_path(corner.folder, settle["path"], model_phase)
 
-    figures_out = {key: found[key] for key in TABLE_FIGURES}
+    figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",
+                                               "fine_span_ps", "fine_step_max_ps")}
     figures_out.update({
         "flop_pin_cap_ff": pin_cap,
         "lock_coarse": lock_coarse, "lock_fine": lock_fine, "lock_error_ps": lock_error,
@@ -513,7 +511,8 @@ def full_loop(corner):
     _, cpu = run(deck, allow=COSIM_REVERSAL)
     result = analyse_full(measure.read_wrdata(corner.folder / "loop.txt"), corner.vdd, (coarse, fine))
 
-    figures_out = {key: found[key] for key in TABLE_FIGURES}
+    figures_out = {key: found[key] for key in ("coarse_step_mean_ps", "coarse_step_max_ps",
+                                               "fine_span_ps", "fine_step_max_ps")}
     figures_out.update({"preset_coarse": coarse, "preset_fine": fine, "preset_error_ps": start_error})
     figures_out.update(result)
     figures_out.update({
