@@ -12,8 +12,8 @@ DRIFT_PS = 100.0
 BANDS_MHZ = tuple((float(low), float(low + 25)) for low in range(500, 800, 25))
 
 # The README's MIN_COARSE by band, the value software writes with the frequency
-MIN_COARSE_BANDS = ((500, 550, 0), (550, 600, 4), (600, 625, 3), (625, 675, 2), (675, 700, 0),
-                    (700, 750, 4), (750, 800, 3))
+MIN_COARSE_BANDS = ((500, 600, 0), (600, 625, 4), (625, 675, 3), (675, 700, 2), (700, 750, 0),
+                    (750, 775, 4), (775, 800, 3))
 
 
 def block_figures(corner):

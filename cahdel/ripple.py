@@ -36,10 +36,10 @@ TROUGH_NS = 7.0
 WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
 
 # OPERATING POINT
-# At ff both gmin stepping methods fail with the start state's .ic, and source stepping, which
-# follows them, finds the operating point. Going to it at once saves about 1.5 minutes of CPU a
-# run there. At ss source stepping alone fails, so the other corners keep the usual sequence.
-OPERATING_POINT = {"ff": "gminsteps=0"}
+# With the start state's .ic the operating point needs source stepping at some corners and fails
+# with it alone at others, and which one changes with the circuits. Each run takes the usual
+# sequence first and source stepping alone if that fails, at the cost of the failed attempt.
+OPERATING_POINTS = ("", "gminsteps=0")
 
 
 # MEASUREMENT
@@ -108,13 +108,22 @@ def ripple_phase_deg(trough_s, frequency=RIPPLE_HZ):
 # RUNS
 
 def deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv=0.0):
+    for attempt, options in enumerate(OPERATING_POINTS):
+        try:
+            return _deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv, options)
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(OPERATING_POINTS) - 1:
+                raise
+
+
+def _deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv, options):
     deck = prepare(ROOT / "benches" / "ripple.sp", corner, name=name, replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FIXED_FINE": fine,
         "RIPPLE_AMPLITUDE": f"{ripple_mv / 2:g}m",
         "RIPPLE_PHASE": f"{ripple_phase_deg(TROUGH_NS * 1e-9):.3f}",
         "STOP_TIME": f"{stop_ns:.2f}n", "SAVED": " ".join(vectors), "RECORD": f"{name}.txt",
         "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
-        "OPERATING_POINT": OPERATING_POINT.get(corner.name, ""),
+        "OPERATING_POINT": options,
         ".include circuits/leaf.spice": ".include leaf_lumped.spice"})
     _, cpu = run(deck)
     return measure.read_wrdata(corner.folder / f"{name}.txt"), cpu

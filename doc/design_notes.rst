@@ -216,14 +216,20 @@ built from the same tables as the model. Two errors of those tables show up only
 transistor loop. The open-loop runs that place them read one detector edge 6.6 cycles in, while
 the line is still settling, and about 40 ps separate the preset's placed and real phase. The
 loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which drives the fine
-line from its own buffer rather than the mux, gives 8.5 ps. Both are now taken as described in
-"Tables from settled edges".
+line from its own buffer rather than the mux, gives 8.5 ps. Tables read from settled edges were
+tried and taken back out (next section).
 
 Tables from settled edges
 -------------------------
 
-The tables that place the preset and build the model come from open-loop runs read at the edge the
-loop itself samples. The dividers start at 111, so clk_ctl rises after refd edges 8, 16 and so on,
+The tables that place the preset and build the model still come from the fine bench's line tables
+and two open-loop runs at fixed codes. Tables read at the edge that the loop itself samples were
+built and run at every corner, and then taken back out, because with the other changes of the
+same merge they put the ff loop 31 % off the model (the last paragraph of this section). This
+section records that attempt. Its code is not in the repository, apart from the fine code sources
+that the ``drift`` bench uses.
+
+The attempt read the tables from open-loop runs at the edge the loop itself samples. The dividers start at 111, so clk_ctl rises after refd edges 8, 16 and so on,
 and each update interval has a decision edge (refd edge 8k + 6). The fine code on the controller's
 outputs moves once an interval, a quarter cycle in, well away from every load. The detector phase
 is read at each decision edge, and the leaf phase and the line's own delay are read on the
@@ -355,6 +361,16 @@ printed ``locked = 0``, with a skew of 3.2 ps, a dither of 13.3 ps and 6.92 mW. 
 decision edge. So the settled tables agree with the open-loop deck within 3 ps, and the 30 to 40 ps
 that the whole loop still shows lie between the open-loop deck and the loop deck. That gap, and
 not the settling, is what finding 26 measures on today's circuits.
+
+Merged with the forward duty repair, the decision at refd edge 7 and the fine span margin, these
+tables gave at ff a settling run that needed 19 updates from the preset where the model needed
+13 (151.6 against 104 cycles, 31.4 %), with lock asserted too late to be held for six updates
+(``locked = 0``), a table error of −19.3 ps at the lock code and a carry that moved the leaf
+−26.8 ps (``signoff run`` on the merged tree, schematic). tt and ss gave 0.2 and 0.1 %. The
+same loop with the old tables gave 0.3 % at ff on the duty repair alone. The old tables are
+back, and loop_full_agreement stays on the pending list with the 30 to 40 ps gap above as its
+cause. A second cause was found beside it: the loop decks' 25 ps time-step limit, which the
+``ripple`` bench showed to add about 30 ps to the forward delay at tt against 4 to 15 ps limits.
 
 Drift
 -----

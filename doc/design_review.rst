@@ -237,13 +237,12 @@ part is not built yet is marked open.
      - model agreement
      - Tables from settled edges and from steps measured through the mux and repeater; the whole
        loop's agreement is held too.
-     - The open-loop runs are read at each update's decision edge, with the change between
-       updates printed, and the fine steps are taken through the mux, fine line and spine
-       (design notes, "Tables from settled edges"). ``blocks`` and ``loop`` print the settling and
-       the start run's placement error. Open: ``make loop`` at tt with these tables recovered in
-       163.2 cycles against the model's 120 (26.5 %), because the loop deck reads 30 to 40 ps
-       earlier than the open-loop deck at the same code, a gap not yet isolated. At ff the
-       transistor run of ``loop`` stops in its latency measure after this change.
+     - Open. Tables read at each update's decision edge, with the fine steps taken through the
+       mux, fine line and spine, were built and taken back out: ``make loop`` at tt with them
+       recovered in 163.2 cycles against the model's 120 (26.5 %), and in the merged tree they put
+       the ff loop 31.4 % off the model. The loop deck reads 30 to 40 ps earlier than the
+       open-loop deck at the same code, a gap not yet isolated (design notes, "Tables from settled
+       edges"). ``loop_full_agreement`` on the pending list.
    * - 27
      - The tap mux's select window, timed from ``out``, opens after the next tap edge at ss and
        800 MHz, and the walk added 80 edges there.
@@ -291,8 +290,7 @@ part is not built yet is marked open.
      - model agreement
      - ``make loop-corners`` records it at every corner, a miss on the pending list.
      - Open. Only ``make loop-corners`` can close it, and it runs after the merged circuits
-       settle. Its tables come from the settled runs of finding 26. ``loop_full_agreement`` stays
-       on the pending list until then.
+       settle. ``loop_full_agreement`` stays on the pending list until then.
    * - 33
      - One CARRY_CODES value cannot equal one coarse step at every corner.
      - carry jump

@@ -73,8 +73,9 @@ def test_written_table_is_the_one_the_plant_files_give():
 def test_written_min_coarse_by_frequency():
     assert blocks.written_min_coarse(500.0) == 0
     assert blocks.written_min_coarse(800.0) == 3
-    assert blocks.written_min_coarse(600.0) == 4
-    assert blocks.written_min_coarse(550.0) == 0
+    assert blocks.written_min_coarse(625.0) == 4
+    assert blocks.written_min_coarse(600.0) == 0
+    assert blocks.written_min_coarse(650.0) == 3
     for outside in (499.0, 801.0, float("nan")):
         with pytest.raises(model.ModelError):
             blocks.written_min_coarse(outside)

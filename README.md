@@ -58,13 +58,13 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 | Reference | MIN_COARSE |
 |---|---|
-| 500 to 550 MHz | 0 |
-| 550 to 600 MHz | 4 |
-| 600 to 625 MHz | 3 |
-| 625 to 675 MHz | 2 |
-| 675 to 700 MHz | 0 |
-| 700 to 750 MHz | 4 |
-| 750 to 800 MHz | 3 |
+| 500 to 600 MHz | 0 |
+| 600 to 625 MHz | 4 |
+| 625 to 675 MHz | 3 |
+| 675 to 700 MHz | 2 |
+| 700 to 750 MHz | 0 |
+| 750 to 775 MHz | 4 |
+| 775 to 800 MHz | 3 |
 
 ## Results
 
