@@ -1127,16 +1127,35 @@ position 2), so that position and group both wait for the code latches, gave 2.7
 CPU minutes (user) of these runs at tt, ss and ff: ``fine`` 9.1, 9.2 and 9.5 for ten samples,
 ``line`` 3.3, 2.8 and 3.0, ``gate`` 3.1, 2.2 and 3.9, ``powerup`` 2.5, 2.3 and 3.2.
 
+Circuit faults
+--------------
+
+Two circuit slips are kept as faults under tests/faults/, each applied by signoff to a copy of the
+project and rerun on its row at every corner.
+
+- ``dummy_repeater_size.patch`` leaves the dummy segment's repeater at size 1 while the return
+  repeater is size 2. ``return_twin_duty`` moves from −2.6 to 21.8 ps at ss (``blocks``).
+- ``fine_stage_load_width.patch`` draws stage B's fixed MOS load at 2.52 um in place of 0.84 um.
+  Every stage B step grows, and the drift model's largest skew moves from 19.9 to 38.9 ps at tt and
+  from 16.1 to 38.8 ps at ss (``drift_skew``, model on the bench's line runs).
+
+A first model fault, stage A's section 3 with its enable pair swapped, was tried and dropped. It
+makes one fine step negative, the ``blocks`` bench then refuses the fine table, and signoff counts
+a row without a value as not moved from pass to fail (clean-clone CI run on commit 9788908).
+
 CPU by bench
 ------------
 
 CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
-``.ci/run`` on commit 649232f, which the README's results come from, took 17.8 minutes and 94.7
-minutes of CPU in all (93.2 user and 1.5 system), pip and pytest included, with no other simulation
-on the machine. The commits after it changed the logic bench's plant files, the MIN_COARSE table
-and the documents. signoff does not report CPU by bench, so the rows come from single-bench runs of
-the same circuits, named in the last column, mostly with other simulations sharing the machine. The
-``loop`` and ``gate`` rows also give what the benches printed in that CI run.
+``.ci/run`` on commit 9788908, which the README's results come from, took 27.4 minutes and 163.7
+minutes of CPU in all (161.0 user and 2.7 system, ``/usr/bin/time``), pip, pytest and the three
+faults included, with no other simulation on the machine. That is over the 120 minutes that a
+whole run may take, and on a machine with two cores at half the speed it would not finish in CI's
+120 minutes. The new ``latency``, ``duty``, ``drift`` and ``ripple`` benches add about 45 minutes
+and the two circuit faults, which rerun ``blocks`` at every corner, about 30. The item is on the
+pending list (``ci_cpu``). signoff does not report CPU by bench, so the rows come from single-bench
+runs of the same circuits, named in the last column, mostly with other simulations sharing the
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -1188,6 +1207,16 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 3.1
      - 5.1
      - ``signoff sim ... duty`` at each corner, as the bench printed it
+   * - ``drift``
+     - 2.6
+     - 3.0
+     - 2.9
+     - ``signoff sim ... drift`` at each corner on the circuits before the merge
+   * - ``ripple``
+     - 4.5
+     - 4.1
+     - 6.4
+     - ``signoff sim ... ripple_quiet`` at each corner less its run without ripple, before the merge
    * - ``logic`` (no corners)
      - 0.3
      -
@@ -1209,7 +1238,8 @@ the same circuits, named in the last column, mostly with other simulations shari
      - 49
      - ``make tapmux``, 800 MHz walk
 
-Summed over CI's benches, samples and corners this is about 90 minutes, inside the 120 that a
-whole run may take, and the clean-clone run's 94.7 minutes in all agree with it. The ``line`` bench at ss and ff, and the 500 MHz walk, were not timed alone.
+The rows were timed on earlier circuits than the CI run above and several on a loaded machine, so
+they do not add up to its 163.7 minutes. The ``line`` bench at ss and ff, and the 500 MHz walk,
+were not timed alone.
 The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
 that a CI bench may take.

@@ -294,7 +294,8 @@ part is not built yet is marked open.
    * - 33
      - One CARRY_CODES value cannot equal one coarse step at every corner.
      - carry jump
-     - None. The measured ratio is 9.9, 10.4 and 9.2 at tt, ss and ff against the reset value 10.
+     - None. The measured ratio is 9.0, 9.5 and 8.5 at tt, ss and ff since the fine steps grew by
+       about 10 %, against the reset value 10.
      - ``loop`` bench prints every carry's leaf jump.
    * - 34
      - The tap mux's high-time rule and a 40 % narrowest-phase rule cannot both hold at ss,

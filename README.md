@@ -17,7 +17,7 @@ This loop has one spine segment, its return path and dummy, and one leaf. The fu
 
 ### Code loading
 
-dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes always move on the same edge and never while a code is changing. The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high for two reference edges, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
+dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes are meant to move on the same edge and never while a code is changing (the latency bench finds the coarse step one edge late, see Results). The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high through a rising and then a falling reference edge, counted from six cells after it rose, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
 
 ### Controller
 
@@ -34,7 +34,7 @@ Reset asserts asynchronously and releases through a two-flop synchroniser. Every
 
 ### Line gate
 
-A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (72, 100 and 55 ps at tt, ss and ff) is part of the line's delay at code 0, which it raises to 1030 ps at tt and 1470 ps at ss from ref_in to the fine line's output.
+A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (72, 100 and 55 ps at tt, ss and ff) is part of the line's delay at code 0, which is 946 ps at tt, 1312 ps at ss and 702 ps at ff from ref_in to the fine line's output.
 
 ### Registers
 
@@ -52,7 +52,7 @@ Registers are 8 bits wide, written synchronously to clk_ctl. A write acts from t
 
 A write of a value outside the range given is ignored. The states are idle 0, fill 1, sweep 2, confirm 3, track 4, standby 5, wait 6, walk 7, manual 8 and halt 9.
 
-CARRY_CODES resets to one coarse step in fine steps at the spine repeater's output at tt (84 ps against 8.5 ps), so a carry leaves the leaf within about one fine step of where it was.
+CARRY_CODES resets to 10, about one coarse step in fine steps at tt (84 ps against about 9.3 ps at the spine repeater's output), so a carry leaves the leaf within about one fine step of where it was. The ratio is 9.0, 9.5 and 8.5 at tt, ss and ff, and the carry moved the leaf by −15.7 ps at ff in the loop run.
 
 MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slow end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the line tables at both ends of the range of each (`cahdel.blocks.min_coarse_bands` on `tests/cases/plant_*.txt`, schematic with the line gate, one spine segment).
 
@@ -68,43 +68,46 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 649232f (`signoff run signoff/cahdel.toml`, SIGNOFF OPEN), at 800 MHz unless a row says otherwise. The later commits changed only the logic bench's plant files, the MIN_COARSE table and the documents, and the logic bench's figures below come from `signoff sim signoff/cahdel.toml logic` on the plant files with the line gate. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 25 reference cycles on transistors alone, started beside lock, with two controller updates.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 9788908 (`signoff run signoff/cahdel.toml`, spec OPEN with 21 of 30 items passed), at 800 MHz unless a row says otherwise. The commits after it changed the fault list and the documents only. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | −0.5 ps | −9.3 ps | −1.7 ps | `loop`, transistor run and settled detector phase |
-| twin error in the transistor run (leaf error less detector phase) | | 0.2 ps | −10.9 ps | −1.9 ps | `loop`, transistor run |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 17.4 ps | 11.8 ps | 13.9 ps | `loop`, settling run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 119.8 / 120 (0.2 %) | 96.0 / 88 (8.3 %) | 143.6 / 136 (5.3 %) | `loop`, settling run and model |
-| largest fine step the loop shows at the leaf | | 9.3 ps | 13.0 ps | 8.4 ps | `loop`, settling run |
-| leaf jump at each carry | about one fine step | −0.7 ps | +8.1 ps | −8.4, −8.1 ps | `loop`, settling run |
-| refd edges from the update to the first moved fbk edge | ≤ 6 for one update of latency | 5 | 6 | 1 (see below) | `loop`, transistor run |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 6.83 mW | 6.15 mW | 7.31 mW | `loop`, transistor run |
-| leaf flops' own clock power, own supply | reported | 0.87 mW | 0.77 mW | 0.97 mW | `loop`, transistor run |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3339 ps | 5396 ps | 2064 ps | `line` |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3200 ps | 5210 ps | 1953 ps | `line` |
-| ref_in to fine line output at code 0, line gate included | | 1024 ps | 1459 ps | 740 ps | `line` |
-| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 9.7 ps | 14.0 ps | 8.9 ps | `fine` |
-| smallest fine step, worst of 10 | > 0 | 6.8 ps | 8.0 ps | 5.6 ps | `fine` |
-| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.33 | 1.21 | 1.46 | `fine` |
-| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 3.8 | 2.4 | `powerup` |
-| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 42.3 % | 31.9 % (open) | 45.2 % | `gate` |
-| twin pair errors, return and receivers | within 6 ps each | −1.2, 2.0 ps | −1.1, 1.4 ps | −0.7, 0.5 ps | `blocks` |
-| skew moved by a 40 and a 100 ps pin edge | | −1.5, 1.4 ps | −2.0, 2.0 ps | −0.3, −1.1 ps | `blocks` |
-| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 344 | 288 | 416 | `blocks` (model) |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` (model) |
+| mean static skew at the leaf | ±30 ps | −3.9 ps | −2.7 ps | 6.0 ps | `loop`, transistor run and settled detector phase |
+| twin error in the transistor run (leaf error less detector phase) | ±6 ps | −3.4 ps | −4.5 ps | 0.4 ps | `loop`, transistor run |
+| leaf high time | 47 to 53 % | 51.5 % | 49.5 % | 51.9 % | `loop`, transistor run |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.2 ps | 12.7 ps | 7.9 ps | `loop`, settling run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 119.8 / 112 (6.5 %) | 79.9 / 80 (0.1 %) | 151.6 / 144 (5.0 %) | `loop`, settling run and model |
+| largest fine step the loop shows at the leaf | | 9.7 ps | 13.9 ps | 9.2 ps | `loop`, settling run |
+| leaf jump at each carry | about one fine step | −9.8 ps | no carry | −15.7 ps | `loop`, settling run |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.77 mW | 7.04 mW | 8.39 mW | `loop`, transistor run |
+| leaf flops' own clock power, own supply | reported | 0.87 mW | 0.78 mW | 0.96 mW | `loop`, transistor run |
+| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 1.24 ns | −0.02 ns (open) | 1.25 ns | `latency` |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3324 ps | 5376 ps | 2043 ps | `line` |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3172 ps | 5171 ps | 1920 ps | `line` |
+| mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` |
+| ref_in to fine line output at code 0, line gate included | | 946 ps | 1312 ps | 702 ps | `line` |
+| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.3 ps | 9.7 ps | `fine` |
+| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.8 ps | 6.1 ps | `fine` |
+| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 1.5 | 2.8 | 1.4 | `powerup` |
+| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.4 % | 48.2 % | 46.7 % | `gate` |
+| twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
+| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `blocks` |
+| skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 5.2 ps (open) | 4.3 ps (open) | 3.1 ps (open) | `duty` |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 36.9 ps, 1 | 42.2 ps, 1 | 32.1 ps, 1 | `ripple` |
+| drift runs raising range_error, of 224 | 0 | 6 (open) | 6 (open) | 0 | `drift` (model on line runs at the four ends) |
+| largest skew through the drift ramps | ≤ 30 ps | 19.9 ps | 16.1 ps | 31.0 ps (open) | `drift` (model) |
+| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 352 | 296 | 384 | `blocks` (model) |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 144 | 168 | `blocks` (model) |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
-The latency figure at ff is not a code move. The measure takes the first fbk edge that jumps by half a fine step, and at ff fbk still wanders by about 5 ps from edge to edge in the transistor run, which it took at edge 17. The checked code reaches fbk at edges 19 to 21 there.
+The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. In the same CI run its worst figures were a cold lock of 416 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 800 MHz) and a drift skew of 25.7 ps (ff, 500 MHz), from the model's plant.
 
-In that run the leaf's first pulse after the line gate reopens was 31.9 % of the period at ss, from the tap mux's short first pulse after a quiet line. The mux's data path has since been rebuilt for the leaf's duty cycle (design notes, "Forward duty and twins"), and the `gate` bench now gives 47.4, 48.4 and 46.3 % at tt, ss and ff, with the leaf's high time in the transistor run at 51.6, 49.6 and 51.9 % and the twin error at −2.2, −4.4 and −0.6 ps (`leaf_duty` and `twin_skew` rows). The table above is not yet rerun on the new mux.
+The latency bench shows the coarse step reaching fbk one reference edge after a fine step at every corner, where the mux and the fine line are meant to take their codes in the same `out` cycle. At ss and 800 MHz that edge is refd edge 7 itself, 23 ps after the decision, so the row is open there, and a carry can move the leaf against the loop's request for one cycle.
 
-The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Its worst figures are a cold lock of 352 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 500 MHz) and a drift skew of 19.1 ps (ff, 800 MHz), from the model's plant.
-
-The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was run once at tt, from the same kind of preset, on the loop as it stood before the complete controller and the line gate. It was not run again. It asserted lock at 202 ns with a skew of −3.1 ps, a dither of 16.4 ps and 6.75 mW, but recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates, so it printed `locked = 0`. The preset sat 40 ps further from lock than the tables placed it, and the loop's fine step at the leaf was about 9.3 ps against the bench's 8.5 ps. The settling run, whose line is built from the same tables, cannot show that error. The item is open in `signoff/pending`.
-
-The code walk of the tap mux (`make tapmux`, outside CI), run before the mux's quiet detector was added, gave no extra output edge and a narrowest pulse of 536 ps at tt and 534 ps at ff at 800 MHz, but 80 extra edges at ss, where the output did not follow the code. That failure is open and listed in `signoff/pending`, with every other row that is not met or not built.
+The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was last recorded at tt before the complete controller and the line gate: it recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates (`locked = 0`). Its runs on the merged circuits are in the design notes ("Whole loop at every corner"). The code walk of the tap mux (`make tapmux`, outside CI) was last run before the mux's quiet detector was added and gave 80 extra output edges at ss. Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
 
