@@ -219,6 +219,19 @@ loop's fine step at the leaf is also about 9.3 ps, where the fine bench, which d
 line from its own buffer rather than the mux, gives 8.5 ps. Tables read from settled edges were
 tried and taken back out (next section).
 
+Whole loop at every corner
+--------------------------
+
+``make loop-corners`` was started once on the merged circuits (commit 9788908's circuits and tables,
+``signoff sim ... loop_full --corner tt,ss,ff``). The ss and ff runs were stopped before their whole
+loops ran, to leave time and memory for the last clean-clone CI run, so they are not recorded.
+
+At tt the whole transistor loop recovered in 147.2 cycles against the model's 112 (23.9 %, past the
+20 % the two-run form is held to), with a skew of 2.0 ps, a dither of 17.6 ps and 7.99 mW, and
+the run ended before lock had been held six updates (``locked = 0``). It took 33.7 minutes of CPU,
+beside other simulations. The gap is the one described under "Tables from settled edges", and
+``loop_full_agreement`` stays on the pending list.
+
 Tables from settled edges
 -------------------------
 
