@@ -4,6 +4,8 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tap_mux_inv
 
+* 0.64/1.26 charges a group node through its pass gate well inside a half period at ss and
+* 800 MHz (first and steady mux pulses 620 and 625 ps at ss, blocks bench, schematic)
 .subckt tap_mux_drive in out vdd vss wn=0.64 wp=1.26
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
