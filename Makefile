@@ -52,7 +52,7 @@ tapmux:
 CROSSINGS := ss_cold,ff_hot_low,tt_passives_high,tt_passives_low
 
 crossings: deps rtl
-	$(SIGNOFF) sim benches/crossings.toml line powerup gate blocks --corner $(CROSSINGS) \
+	$(SIGNOFF) sim benches/crossings.toml line powerup gate blocks twins --corner $(CROSSINGS) \
 		--samples 0 -j 2 --out $(BUILD)/crossings
 	$(SIGNOFF) sim benches/crossings.toml fine --corner $(CROSSINGS) \
 		--samples 2 -j 2 --out $(BUILD)/crossings-fine

@@ -51,8 +51,9 @@ vload loadsrc 0 {vdd}
 rload loadsrc load 1k
 
 * KLU, reltol 2e-3 and a 10 ps step move every figure by under 1 % against a 6 ps step with the
-* default tolerances (tt), at about half the run time. The run ends 9.6 ns after the fourth edge,
-* past the longest delay at ss (code 63 with the tap wires, about 8.5 ns).
+* default tolerances (tt), at about half the run time. The code 63 run ends 9.6 ns after the fourth
+* edge, past the longest delay at ss (code 63 with the tap wires, about 8.5 ns). The code 0 run at
+* fine 16 ends 3.6 ns after it, and the supply run just after its window.
 .options method=trap klu reltol=2e-3
 .tran 1p 15n 0 10p
 
@@ -72,6 +73,7 @@ while k < 64
   meas tran t_tap when v(tap$&k)=0.9 rise=1 from=$&t_last
   let step = t_tap - t_last
   let step_sum = step_sum + step
+  let step_last = step
   if step > step_max
     let step_max = step
   end
@@ -84,18 +86,21 @@ let step_mean = step_sum/63
 set delay00 = $&delay00
 set step_max = $&step_max
 set step_mean = $&step_mean
+set step_last = $&step_last
 
 * CODE 0, FINE 16
 alterparam fine_on=0
 reset
-run
+tran 1p 9n 0 10p
 meas tran t_in when v(ref_in)=0.9 rise=4
 meas tran t_out when v(fine_out)=0.9 rise=last
 let delay0f = t_out - t_in
 set delay0f = $&delay0f
 
-* CODE 62, FINE 0
+* CODE 63, FINE 0
+* Code 62 is code 63 less the last tap step of the code 0 run, which spares a run.
 alterparam fine_on=1
+alterparam code0=1
 alterparam code1=1
 alterparam code2=1
 alterparam code3=1
@@ -105,22 +110,15 @@ reset
 run
 meas tran t_in when v(ref_in)=0.9 rise=4
 meas tran t_out when v(fine_out)=0.9 rise=last
-let delay62 = t_out - t_in
-set delay62 = $&delay62
-
-* CODE 63, FINE 0
-alterparam code0=1
-reset
-run
-meas tran t_in when v(ref_in)=0.9 rise=4
-meas tran t_out when v(fine_out)=0.9 rise=last
 let delay63 = t_out - t_in
 set delay63 = $&delay63
+let delay62 = delay63 - $step_last
+set delay62 = $&delay62
 
 * SUPPLY CURRENT AT 800 MHZ
 alterparam clocked=1
 reset
-run
+tran 1p 12.3n 0 10p
 meas tran i_line avg i(vline) from=6n to=12.25n
 meas tran v_line avg v(vdd_line) from=6n to=12.25n
 
@@ -130,6 +128,11 @@ meas tran v_line avg v(vdd_line) from=6n to=12.25n
 let span_error = abs($delay63 - $delay00 - 63*$step_mean)
 if span_error > $step_max
   echo "error: the code 63 delay does not match the tap steps"
+  quit 1
+end
+* A fine 16 edge that missed the end of the shorter run would leave the third edge as the last one.
+if $delay0f < $delay00
+  echo "error: the fine 16 edge came before the fine 0 edge"
   quit 1
 end
 let coarse_step_max_ps = $step_max*1e12

@@ -1,4 +1,4 @@
-forward path at coarse 0 and fine 8, with the return and dummy at their own duty cycles
+return and dummy twins at their own duty cycles, from the forward path at coarse 0 and fine 8
 .include circuits/coarse_line.spice
 .include circuits/leaf.spice
 .include circuits/spine_loop.spice
