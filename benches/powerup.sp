@@ -83,7 +83,8 @@ rfine fine_src fine_code 300
 foreach period 1.25e-9 2e-9
   alterparam period = $period
   reset
-  let stop = 12*$period
+  * eight periods, twice the four cycles that power-up may take
+  let stop = 8*$period
   tran 1p $&stop 0 10p
   let cycle = $period
   let half = cycle/2

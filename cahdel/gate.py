@@ -11,7 +11,7 @@ from cahdel.tables import start_state
 PRESET = (40, 8)            # coarse and fine, well above the reset code
 RESET_START_CYCLES = 5.3    # rst_n falls a few cycles in
 RESET_CYCLES = 0.8          # and stays low for less than one reference cycle
-STOP_CYCLES = 44
+STOP_CYCLES = 37          # ss showed 16 resumed edges in 44 cycles, so this leaves two spare
 RESUMED_EDGES = 6           # leaf edges needed at the new code
 GAP_CYCLES = 2.0            # a low phase this long is the gated stop
 

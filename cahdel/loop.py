@@ -115,14 +115,14 @@ def model_recovery(tables, period_ps, coarse, fine, updates, latency_updates=1):
 
 # TRANSISTOR CHECK RUN
 
-def check_run(corner, coarse, fine, step_ps):
+def check_run(corner, coarse, fine, step_ps, leaf):
     """Ten reference cycles in lock on transistors, one update, and its code's way back to fbk."""
     stop_ns = (SOURCE_START_PS + CHECK_CYCLES * PERIOD_PS) / 1000
     deck = prepare(ROOT / "benches" / "loop.sp", corner, name="check", replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.3f}n",
         "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine, dividers=True),
-        "loop.txt": "check.txt"})
+        ".include circuits/leaf.spice": f".include {leaf.name}", "loop.txt": "check.txt"})
     _, cpu = run(deck, allow=COSIM_REVERSAL)
     wave = measure.read_wrdata(corner.folder / "check.txt")
     found = analyse_check(wave, corner.vdd, step_ps)
@@ -226,7 +226,7 @@ def high_pct(t, v, vdd, start, stop, period):
 # SETTLING RUN
 
 def lumped_leaf(corner, pin_cap_ff):
-    """The leaf with each flop's clock pin lumped to its measured capacitance, for the settling run."""
+    """The leaf with each flop's clock pin lumped to its measured capacitance."""
     source = (ROOT / "circuits" / "leaf.spice").read_text()
     flop = re.compile(r"^(xflop\d+) (\S+) .*sky130_fd_sc_hd__dfxtp_1\s*$", re.MULTILINE)
     lumped, count = flop.subn(lambda match: f"c{match.group(1)[1:]} {match.group(2)} vss {pin_cap_ff:.4g}f",
@@ -425,10 +425,10 @@ def analyse_full(wave, vdd, preset):
 
 # MAIN
 
-def block_runs(corner):
-    """Line tables, the detector's phase tables, the line's absolute delay and the flop pin."""
+def block_runs(corner, leaf):
+    """Line tables, the detector's phase tables and the line's absolute delay."""
     tables, line_figures = line_tables(corner)
-    phase, placement = loop_phase(corner, tables)
+    phase, placement = loop_phase(corner, tables, leaf)
     return tables, line_figures, phase, placement
 
 
@@ -436,8 +436,9 @@ def two_run(corner):
     build(corner.folder, "ctrl_cosim", ["benches/ctrl_cosim.sv", "rtl/dll_ctrl.sv"])
     build(corner.folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ctrl_cosim.sv",
                                           "rtl/dll_ctrl.sv"])
-    tables, found, phase, placement = block_runs(corner)
     pin_cap = flop_pin_cap(corner)
+    leaf, _ = lumped_leaf(corner, pin_cap)
+    tables, found, phase, placement = block_runs(corner, leaf)
 
     # MODEL
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
@@ -455,7 +456,7 @@ def two_run(corner):
     # TRANSISTORS, IN LOCK
     step = float(tables.fine_ps[-1] / model.FINE_MAX)
     lock_coarse, lock_fine, lock_error = check_code(phase, placement, PERIOD_PS, step)
-    check = check_run(corner, lock_coarse, lock_fine, step)
+    check = check_run(corner, lock_coarse, lock_fine, step, leaf)
 
     # The model takes the loop's latency from the transistor run.
     latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
@@ -498,7 +499,8 @@ def two_run(corner):
 
 def full_loop(corner):
     build(corner.folder, "ctrl_cosim", ["benches/ctrl_cosim.sv", "rtl/dll_ctrl.sv"])
-    tables, found, phase, placement = block_runs(corner)
+    leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
+    tables, found, phase, placement = block_runs(corner, leaf)
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
     predicted, lock_updates, _ = model_recovery(phase, PERIOD_PS, coarse, fine, 200)
     updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
@@ -507,7 +509,8 @@ def full_loop(corner):
     deck = prepare(ROOT / "benches" / "loop.sp", corner, replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "PRESET_COARSE": coarse, "PRESET_FINE": fine,
         "CODE_DELAY_PS": f"{code_delay(corner):g}", "STOP_TIME": f"{stop_ns:.1f}n",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine)})
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
+        ".include circuits/leaf.spice": f".include {leaf.name}"})
     _, cpu = run(deck, allow=COSIM_REVERSAL)
     result = analyse_full(measure.read_wrdata(corner.folder / "loop.txt"), corner.vdd, (coarse, fine))
 

@@ -60,18 +60,19 @@ def line_tables(corner):
     return tables, summary
 
 
-def open_loop(corner, coarse, fine, name):
+def open_loop(corner, coarse, fine, name, leaf):
     """Detector phase, leaf phase and the line's delay from ref_src, with the codes held."""
     deck = prepare(ROOT / "benches" / "loop_open.sp", corner, name=name, replace={
         "OPEN_COARSE": coarse, "OPEN_FINE": fine, "HALF_PERIOD": f"{PERIOD_PS / 2:g}p",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine)})
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
+        ".include circuits/leaf.spice": f".include {leaf.name}"})
     text, _ = run(deck)
     detector, leaf, line = require(figures(text), ["open_detector_ps", "open_leaf_ps", "open_line_ps"],
                                    deck.name)
     return float(measure.wrap(detector, PERIOD_PS)), float(measure.wrap(leaf, PERIOD_PS)), float(line)
 
 
-def loop_phase(corner, tables, period_ps=PERIOD_PS):
+def loop_phase(corner, tables, leaf, period_ps=PERIOD_PS):
     """Tables whose delay(c, f), wrapped, is the detector's fbk - refd phase at (c, f).
 
     A first open-loop run at the sweep's start code places the table, a second at the code
@@ -79,7 +80,7 @@ def loop_phase(corner, tables, period_ps=PERIOD_PS):
     gives the line's own delay and the leaf's offset from the detector phase at that code.
     """
     start = (0, model.FINE_RESET)
-    phase, _, _ = open_loop(corner, *start, name="open_start")
+    phase, _, _ = open_loop(corner, *start, name="open_start", leaf=leaf)
     placed = model.Tables(phase - tables.delay(*start), tables.coarse_ps, tables.fine_ps)
 
     seen = measure.wrap(np.array([placed.delay(c, model.FINE_RESET)
@@ -88,8 +89,8 @@ def loop_phase(corner, tables, period_ps=PERIOD_PS):
     if not crossings:
         raise SimulationError("no late-to-early crossing over the coarse range")
     near = (crossings[0], model.FINE_RESET)
-    phase, leaf, line = open_loop(corner, *near, name="open_lock")
-    placement = {"code": near, "line_ps": line, "offset_ps": float(measure.wrap(leaf - phase, period_ps))}
+    phase, leaf_phase, line = open_loop(corner, *near, name="open_lock", leaf=leaf)
+    placement = {"code": near, "line_ps": line, "offset_ps": float(measure.wrap(leaf_phase - phase, period_ps))}
     return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps), placement
 
 

@@ -93,7 +93,7 @@ Every figure below is from the schematic (no layout is drawn yet) with estimated
 | reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 1.5 | 2.8 | 1.4 | `powerup` |
 | narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.4 % | 48.2 % | 46.7 % | `gate` |
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
-| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `blocks` |
+| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `twins` |
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
 | locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 5.2 ps (open) | 4.3 ps (open) | 3.1 ps (open) | `duty` |
 | jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 36.9 ps, 1 | 42.2 ps, 1 | 32.1 ps, 1 | `ripple` |
