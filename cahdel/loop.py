@@ -1,3 +1,4 @@
+import math
 import argparse
 import os
 import re
@@ -16,6 +17,9 @@ SOURCE_START_PS = 200.0
 PHASE_ERROR_PS = 100.0      # preset error, the same as a 100 ps spine step from lock
 HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3
+# The whole transistor loop took about 1.3 times the model's updates to lock at tt, so its run
+# is sized from the model with room to hold lock for HOLD_UPDATES after that.
+FULL_LOCK_FACTOR = 1.5
 SAMPLE_DELAY_PS = 1000.0    # full loop: codes are read this long after the controller clock rises
 PHASE_EDGES = 3             # leaf edges averaged at the end of each code interval
 CHECK_CYCLES = 26           # two updates in lock and the second one's code back at fbk
@@ -503,7 +507,7 @@ def full_loop(corner):
     tables, found, phase, placement = block_runs(corner, leaf)
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
     predicted, lock_updates, _ = model_recovery(phase, PERIOD_PS, coarse, fine, 200)
-    updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
+    updates = math.ceil(FULL_LOCK_FACTOR * lock_updates) + HOLD_UPDATES + MARGIN_UPDATES
     stop_ns = updates * model.UPDATE_CYCLES * PERIOD_PS / 1000 + 2
 
     deck = prepare(ROOT / "benches" / "loop.sp", corner, replace={
