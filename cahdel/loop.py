@@ -1,5 +1,5 @@
-import math
 import argparse
+import math
 import os
 import re
 import subprocess
