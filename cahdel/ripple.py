@@ -9,7 +9,7 @@ from cahdel import measure, model
 from cahdel.blocks import written_min_coarse
 from cahdel.loop import flop_pin_cap, lumped_leaf
 from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
-from cahdel.tables import line_tables, start_state
+from cahdel.tables import fine_sources, start_state
 
 PERIOD_PS = 2000.0
 SOURCE_START_PS = 200.0
@@ -17,29 +17,29 @@ RIPPLE_PP_MV = 18.0
 RIPPLE_HZ = 10e6
 
 # PHASE RUN
-# The tap steps are read on the edge launched by reference edge TAP_EDGE, which reaches tap 63
-# at about 10 ns at ss and gives the same steps as later edges within 0.3 ps over the line. The
-# detector phase is the mean over the fbk edges from SETTLED_EDGE on, because each code load
-# moves it for two cycles (5 ps at ss).
-PHASE_STOP_NS = 12.0
+# The line starts empty at coarse 0. The fine code is the reset code on reference edges 0 to 2,
+# then 0 and 16, one edge each, and the table between them is taken as even within each half, as
+# the grading makes it. Each change lands 1.25 ns after the reference edge before the one it is
+# meant for, inside line_out's high phase at every corner, so the fine line's first latches take
+# it and the second pass it on at the next rising edge. The tap steps are read on the edge
+# launched by reference edge TAP_EDGE, which reaches tap 63 at about 10 ns at ss.
+PHASE_CODES = (model.FINE_RESET,) * 3 + (0, model.FINE_MAX)     # on each reference edge
+CHANGE_CYCLES = -0.375          # from the reference edge that carries the new code
+CHANGE_MARGIN_PS = 150.0        # least time from a fine code bit's change to a line_out edge
 TAP_EDGE = 1
-SETTLED_EDGE = 2
-PHASE_EDGES = 5                 # fbk edges the phase run must show
+FINE_BITS = tuple(f"{stage}{bit}" for stage in ("fa", "fb") for bit in range(8))
 
-# RIPPLE RUN
-# The window takes the edges launched from SETTLED_NS on, which have settled at every corner. The
-# delay peaks for the edge launched about 2 ns before the supply's trough, so a trough at 7 ns
-# and the crest 50 ns later put both delay extremes inside a 52 ns window. The run then ends
-# before 60 ns instead of covering a whole 100 ns ripple period.
-SETTLED_NS = 4.0
-TROUGH_NS = 7.0
-WINDOW_NS = 52.0                # launch times covered after SETTLED_NS
-
-# OPERATING POINT
-# With the start state's .ic the operating point needs source stepping at some corners and fails
-# with it alone at others, and which one changes with the circuits. Each run takes the usual
-# sequence first and source stepping alone if that fails, at the cost of the failed attempt.
-OPERATING_POINTS = ("", "gminsteps=0")
+# RIPPLE RUNS
+# The delay follows the supply with a lag of under one edge, so its extremes fall on the edges
+# launched just before the supply's trough and crest, half a ripple period apart. Two short runs
+# put a trough and a crest at TROUGH_NS, in place of one run over half a period, and each takes
+# the four edges launched in the WINDOW_NS from SETTLED_NS on. The figure is the largest delay of
+# the trough run less the smallest of the crest run, and each must lie inside its window, not at
+# an end. At ss the delay still rises by about 1 ps from 4 to 8 ns, which moves the two extremes
+# apart and out of a window that starts at 4 ns.
+SETTLED_NS = 8.0
+TROUGH_NS = 12.0
+WINDOW_NS = 6.5                 # launch times after SETTLED_NS, four edges
 
 
 # MEASUREMENT
@@ -85,19 +85,27 @@ def launched_delays(reference, output, expected, period):
     return reference[index], delays
 
 
-def window_pp(launches, delays, start, span):
-    """Peak-to-peak delay of the edges launched from `start` on, which must cover `span`."""
+def window_extreme(launches, delays, start, span, largest, period=PERIOD_PS):
+    """The largest or smallest delay of the edges launched in the `span` from `start`.
+
+    The edges must cover the window to within a period. An extreme on the first or last edge
+    may lie outside the window, so it raises.
+    """
     launches = np.asarray(launches, dtype=float)
     delays = np.asarray(delays, dtype=float)
     if launches.shape != delays.shape or launches.ndim != 1:
         raise measure.MeasureError("launch times and delays differ in shape")
-    inside = launches >= start
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"{np.count_nonzero(inside)} edges launched after {start:.4g}")
-    covered = launches[inside][-1] - launches[inside][0]
-    if covered < span:
-        raise measure.MeasureError(f"the window covers {covered:.4g}, {span:.4g} needed")
-    return float(np.ptp(delays[inside]))
+    inside = (launches >= start) & (launches <= start + span)
+    count = np.count_nonzero(inside)
+    covered = launches[inside][-1] - launches[inside][0] if count else 0.0
+    if count < 3 or covered < span - period:
+        raise measure.MeasureError(f"{count} edges cover {covered:.4g} of a {span:.4g} window")
+    chosen = delays[inside]
+    index = int(np.argmax(chosen) if largest else np.argmin(chosen))
+    if index in (0, count - 1):
+        raise measure.MeasureError(f"the {'largest' if largest else 'smallest'} delay falls on an end "
+                                   f"of the window, at {launches[inside][index]:.4g}")
+    return float(chosen[index])
 
 
 def ripple_phase_deg(trough_s, frequency=RIPPLE_HZ):
@@ -105,42 +113,85 @@ def ripple_phase_deg(trough_s, frequency=RIPPLE_HZ):
     return float(-90.0 - 360.0 * ((frequency * trough_s) % 1.0))
 
 
+def change_margin(rises, falls, changes):
+    """Least time from each change to the nearest edge of a clock that must be high through it.
+
+    A change outside the recorded edges or in a low phase raises.
+    """
+    rises, falls, changes = (np.asarray(x, dtype=float) for x in (rises, falls, changes))
+    if rises.size == 0 or falls.size == 0 or changes.size == 0:
+        raise measure.MeasureError(f"{rises.size} rises, {falls.size} falls and {changes.size} changes")
+    if not all(np.all(np.isfinite(x)) for x in (rises, falls, changes)):
+        raise measure.MeasureError("edge or change times hold NaN or inf")
+    worst = math.inf
+    for change in changes:
+        before = rises[rises <= change]
+        after = falls[falls > change]
+        if before.size == 0 or after.size == 0:
+            raise measure.MeasureError(f"a change at {change:.4g} lies outside the recorded edges")
+        rise, fall = before[-1], after[0]
+        if np.any((falls > rise) & (falls <= change)) or np.any((rises > change) & (rises < fall)):
+            raise measure.MeasureError(f"a change at {change:.4g} falls in a low phase")
+        worst = min(worst, change - rise, fall - change)
+    return float(worst)
+
+
 # RUNS
 
-def deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv=0.0):
-    for attempt, options in enumerate(OPERATING_POINTS):
-        try:
-            return _deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv, options)
-        except SimulationError as error:
-            if "operating point" not in str(error) or attempt == len(OPERATING_POINTS) - 1:
-                raise
+def fine_bit(name, code):
+    """The controller's output bit `name` (fa0 to fb7) at a fine code."""
+    sections = (model.FINE_MAX - code + (1 if name.startswith("fa") else 0)) // 2
+    return 1 if int(name[2:]) < sections else 0
 
 
-def _deck_run(corner, name, coarse, fine, stop_ns, vectors, ripple_mv, options):
+def held_fine(code):
+    """Sources that hold one fine code on the controller's outputs, on the rippled supply."""
+    return "\n".join(f"eq{name} q{name} 0 vdd 0 {fine_bit(name, code)}" for name in FINE_BITS)
+
+
+def fine_table(delays):
+    """Fine table from the delays at codes 0, 8 and 16, even within each half."""
+    middle, top = model.FINE_RESET, model.FINE_MAX
+    low = delays[middle] - delays[0]
+    high = delays[top] - delays[middle]
+    if not (low > 0 and high > 0):
+        raise SimulationError(f"fine codes 0, 8 and 16 do not delay the leaf in order ({low:.1f}, {high:.1f} ps)")
+    codes = np.arange(model.FINE_CODES)
+    return np.where(codes <= middle, low * codes / middle, low + high * (codes - middle) / (top - middle))
+
+
+def deck_run(corner, name, coarse, fine_codes, stop_ns, vectors, ripple_mv=0.0, trough_ns=TROUGH_NS):
+    """One code held on the rippled supply, or several stepped once a cycle on a clean one."""
+    if len(fine_codes) == 1:
+        fine = held_fine(fine_codes[0])
+    elif ripple_mv == 0:
+        fine = fine_sources(corner.vdd, fine_codes, PERIOD_PS, 1, CHANGE_CYCLES)
+    else:
+        raise SimulationError("fine codes step only without ripple")
     deck = prepare(ROOT / "benches" / "ripple.sp", corner, name=name, replace={
-        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FIXED_FINE": fine,
+        "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FINE_SOURCES": fine,
         "RIPPLE_AMPLITUDE": f"{ripple_mv / 2:g}m",
-        "RIPPLE_PHASE": f"{ripple_phase_deg(TROUGH_NS * 1e-9):.3f}",
+        "RIPPLE_PHASE": f"{ripple_phase_deg(trough_ns * 1e-9):.3f}",
         "STOP_TIME": f"{stop_ns:.2f}n", "SAVED": " ".join(vectors), "RECORD": f"{name}.txt",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine),
-        "OPERATING_POINT": options,
+        "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine_codes[0], scope=""),
         ".include circuits/leaf.spice": ".include leaf_lumped.spice"})
     _, cpu = run(deck)
     return measure.read_wrdata(corner.folder / f"{name}.txt"), cpu
 
 
-def edges(wave, name, vdd):
+def edges(wave, name, vdd, edge="rise"):
     for vector in ("time", f"v({name})"):
         if vector not in wave:
             raise SimulationError(f"the record holds no {vector}")
-    return measure.edge_times(wave["time"], wave[f"v({name})"], "rise", vdd / 2)
+    return measure.edge_times(wave["time"], wave[f"v({name})"], edge, vdd / 2)
 
 
 def phase_run(corner):
-    """Detector phase and forward delay at coarse 0 and fine reset, and every tap's step."""
-    vectors = ["v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)"] + [
-        f"v(xcore.tap{k})" for k in range(model.COARSE_CODES)]
-    wave, cpu = deck_run(corner, "ripple_phase", 0, model.FINE_RESET, PHASE_STOP_NS, vectors)
+    """The leaf's delay from ref_in at coarse 0 and fine reset, the fine table and every tap's step."""
+    vectors = ["v(ref_in)", "v(line_in)", "v(line_out)", "v(leaf_far)"] + [
+        f"v(tap{k})" for k in range(model.COARSE_CODES)] + [f"v({name})" for name in FINE_BITS]
+    stop_ns = (SOURCE_START_PS + (len(PHASE_CODES) - 1) * PERIOD_PS + 2500.0) / 1000
+    wave, cpu = deck_run(corner, "ripple_phase", 0, PHASE_CODES, stop_ns, vectors)
     found = analyse_phase(wave, corner.vdd)
     found["cpu"] = cpu
     return found
@@ -149,59 +200,98 @@ def phase_run(corner):
 def analyse_phase(wave, vdd, period_ps=PERIOD_PS):
     period = period_ps * 1e-12
     reference = edges(wave, "ref_in", vdd)
-    refd = edges(wave, "xcore.refd", vdd)
-    fbk = edges(wave, "xcore.fbk", vdd)
+    line_in = edges(wave, "line_in", vdd)
     leaf = edges(wave, "leaf_far", vdd)
-    if fbk.size < PHASE_EDGES or reference.size <= TAP_EDGE:
-        raise SimulationError(f"the phase run shows {fbk.size} fbk and {reference.size} ref_in edges")
+    if min(reference.size, leaf.size) < len(PHASE_CODES) or line_in.size <= TAP_EDGE:
+        raise SimulationError(f"the phase run shows {reference.size} ref_in, {line_in.size} line_in "
+                              f"and {leaf.size} leaf edges, {len(PHASE_CODES)} needed")
 
-    # The line starts empty, so the first leaf edge comes from the first reference edge.
-    _, forward = launched_delays(reference, leaf, leaf[0] - reference[0], period)
-    detector = measure.phase_error(fbk, refd, period)[SETTLED_EDGE:]
-    detector = detector[0] + np.mean(measure.wrap(detector - detector[0], period))
+    # LEAF DELAYS
+    # The line starts empty, so the first edge at the line input and at the leaf comes from the
+    # first reference edge, and edge k at the leaf runs at PHASE_CODES[k]. The last edge at each
+    # code is the one read.
+    _, delays = launched_delays(reference, leaf, leaf[0] - reference[0], period)
+    by_code = {code: delays[k] * 1e12 for k, code in enumerate(PHASE_CODES)}
+    fine = fine_table(by_code)
+
+    # CODE CHANGES
+    changes = []
+    for name in FINE_BITS:
+        levels = [fine_bit(name, code) for code in PHASE_CODES]
+        expected = sum(a != b for a, b in zip(levels, levels[1:]))
+        crossed = [measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, edge) for edge in ("rise", "fall")]
+        count = sum(times.size for times in crossed)
+        if count != expected:
+            raise SimulationError(f"{name} changed {count} times, {expected} expected")
+        changes += crossed
+    margin = change_margin(edges(wave, "line_out", vdd), edges(wave, "line_out", vdd, "fall"),
+                           np.concatenate(changes)) * 1e12
+    if margin < CHANGE_MARGIN_PS:
+        raise SimulationError(f"a fine code bit changes {margin:.0f} ps from a line_out edge, "
+                              f"{CHANGE_MARGIN_PS:g} ps needed")
 
     # TAP STEPS
+    launched_delays(reference, line_in, line_in[0] - reference[0], period)
     taps = []
-    last = reference[TAP_EDGE]
+    last_rise = line_in[TAP_EDGE]
     for k in range(model.COARSE_CODES):
-        rises = edges(wave, f"xcore.tap{k}", vdd)
-        rises = rises[rises > last]
+        rises = edges(wave, f"tap{k}", vdd)
+        rises = rises[rises > last_rise]
         if rises.size == 0:
             raise SimulationError(f"the edge from reference edge {TAP_EDGE} never reached tap {k}")
-        last = rises[0]
-        taps.append(last)
+        last_rise = rises[0]
+        taps.append(last_rise - line_in[TAP_EDGE])
     taps = np.array(taps) * 1e12
-    return {"detector_ps": float(detector) * 1e12, "forward_ps": float(forward[-1]) * 1e12,
-            "coarse_ps": taps - taps[0]}
+    return {"forward_ps": float(by_code[model.FINE_RESET]), "coarse_ps": taps - taps[0], "fine_ps": fine,
+            "change_margin_ps": margin}
 
 
-def lock_code(phase, fine_ps, period_ps=PERIOD_PS):
-    """The code at which the controller asserts lock from reset, on the detector phase at coarse 0
-    and fine reset, the coarse steps of the running line and the fine table."""
-    tables = model.Tables(phase["detector_ps"] - fine_ps[model.FINE_RESET], phase["coarse_ps"], fine_ps)
+def lock_code(phase, period_ps=PERIOD_PS):
+    """The code at which the controller asserts lock from reset, and the leaf's delay there.
+
+    The rule runs on the leaf's phase against ref_in. The detector aligns fbk with refd, which is
+    the same phase less the twin errors of the return path and the receivers, held within 6 ps.
+    """
+    fine = phase["fine_ps"]
+    tables = model.Tables(phase["forward_ps"] - fine[model.FINE_RESET], phase["coarse_ps"], fine)
     settings = model.Settings(min_coarse=written_min_coarse(1e6 / period_ps))
     result, _ = model.cold_lock(tables, period_ps, settings=settings)
     if result.cycles is None:
         raise SimulationError(f"the controller does not lock on this corner's delays (stopped at "
                               f"coarse {result.coarse} fine {result.fine})")
-    forward = (phase["forward_ps"] + phase["coarse_ps"][result.coarse] + fine_ps[result.fine]
-               - fine_ps[model.FINE_RESET])
-    return result.coarse, result.fine, forward
+    return result.coarse, result.fine, tables.delay(result.coarse, result.fine)
 
 
-def ripple_run(corner, coarse, fine, expected_ps, ripple_mv, name):
+def ripple_run(corner, coarse, fine, expected_ps, ripple_mv, trough_ns, name):
     stop_ns = SOURCE_START_PS / 1000 + SETTLED_NS + WINDOW_NS + expected_ps / 1000 + 0.5
-    wave, cpu = deck_run(corner, name, coarse, fine, stop_ns, ["v(ref_in)", "v(leaf_far)"], ripple_mv)
-    pp, forward = analyse_ripple(wave, corner.vdd, expected_ps)
-    return pp, forward, cpu
+    wave, cpu = deck_run(corner, name, coarse, (fine,), stop_ns, ["v(ref_in)", "v(leaf_far)"],
+                         ripple_mv, trough_ns)
+    return window_delays(wave, corner.vdd, expected_ps), cpu
 
 
-def analyse_ripple(wave, vdd, expected_ps, period_ps=PERIOD_PS):
-    """Peak-to-peak and median of leaf less ref_in over the window, rising edges, in ps."""
+def window_delays(wave, vdd, expected_ps, period_ps=PERIOD_PS):
+    """Launch times and delays (leaf less ref_in, rising edges) in ps, paired as launched."""
     launches, delays = launched_delays(edges(wave, "ref_in", vdd), edges(wave, "leaf_far", vdd),
                                        expected_ps * 1e-12, period_ps * 1e-12)
-    pp = window_pp(launches, delays, SETTLED_NS * 1e-9, 0.5 / RIPPLE_HZ)
-    return pp * 1e12, float(np.median(delays)) * 1e12
+    return launches * 1e12, delays * 1e12
+
+
+def ripple_jitter(trough, crest):
+    """Peak-to-peak delay from the (launches, delays) of the trough and the crest run, in ps."""
+    start, span = SETTLED_NS * 1000, WINDOW_NS * 1000
+    pp = window_extreme(*trough, start, span, largest=True) - window_extreme(*crest, start, span, largest=False)
+    if not pp > 0:
+        raise measure.MeasureError(f"the trough run is not slower than the crest run ({pp:.4g} ps)")
+    return pp
+
+
+def window_pp(launches, delays):
+    """Peak-to-peak of the delays launched in the window."""
+    launches = np.asarray(launches, dtype=float)
+    inside = (launches >= SETTLED_NS * 1000) & (launches <= (SETTLED_NS + WINDOW_NS) * 1000)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} edges launched in the window, three needed")
+    return float(np.ptp(np.asarray(delays, dtype=float)[inside]))
 
 
 def main():
@@ -213,25 +303,32 @@ def main():
     lumped_leaf(corner, flop_pin_cap(corner))
 
     # LOCK CODE
-    tables, _ = line_tables(corner)
     phase = phase_run(corner)
-    coarse, fine, expected = lock_code(phase, tables.fine_ps)
+    coarse, fine, expected = lock_code(phase)
 
     # RIPPLE
-    jitter, forward, cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, "ripple")
+    # The crest run is the trough run half a ripple period later.
+    trough, trough_cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, TROUGH_NS, "ripple_trough")
+    crest, crest_cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV,
+                                  TROUGH_NS + 0.5e9 / RIPPLE_HZ, "ripple_crest")
+    forward = float(np.median(np.concatenate([trough[1], crest[1]])))
     found = {
         "lock_coarse": coarse,
         "lock_fine": fine,
         "periods_at_lock": round(forward / PERIOD_PS),
         "lock_forward_ps": forward,
-        "code0_detector_ps": phase["detector_ps"],
-        "jitter_pp_ps": jitter,
+        "predicted_forward_ps": expected,
+        "code0_forward_ps": phase["forward_ps"],
+        "coarse_step_ps": float(np.mean(np.diff(phase["coarse_ps"]))),
+        "fine_span_ps": float(phase["fine_ps"][-1]),
+        "code_change_margin_ps": phase["change_margin_ps"],
+        "jitter_pp_ps": ripple_jitter(trough, crest),
         "phase_cpu_minutes": phase["cpu"] / 60,
-        "ripple_cpu_minutes": cpu / 60,
+        "ripple_cpu_minutes": (trough_cpu + crest_cpu) / 60,
     }
     if arguments.quiet:
-        quiet, _, cpu = ripple_run(corner, coarse, fine, expected, 0.0, "ripple_quiet")
-        found.update({"quiet_pp_ps": quiet, "quiet_cpu_minutes": cpu / 60})
+        quiet, cpu = ripple_run(corner, coarse, fine, expected, 0.0, TROUGH_NS, "ripple_quiet")
+        found.update({"quiet_pp_ps": window_pp(*quiet), "quiet_cpu_minutes": cpu / 60})
 
     # The bench's own CPU with every simulation it started.
     times = os.times()

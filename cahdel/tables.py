@@ -7,9 +7,10 @@ PERIOD_PS = 1250.0
 DIVIDERS = ("xdiv1", "xdiv2", "xdiv3")
 
 
-def start_state(vdd, coarse, fine, dividers=False):
+def start_state(vdd, coarse, fine, dividers=False, scope="xcore."):
     """.ic lines that put the mux's code latches at `coarse`, the fine line's enables at `fine`,
-    the line gate open and, if asked, the dividers at 111.
+    the line gate open and, if asked, the dividers at 111. `scope` is the path to the blocks, empty
+    in a deck that holds them at the top level.
 
     The code latches open only in a cycle that loads, so without them the line would run at
     whatever codes its latches held at the operating point until the first load. Only each
@@ -17,22 +18,22 @@ def start_state(vdd, coarse, fine, dividers=False):
     point from converging at ff. The gate's flop takes line_on only at a falling edge of the
     line input, so a gate found shut at the operating point would hold back the first edge.
     """
-    lines = [f".ic v(xcore.xgate.ma)={vdd:g} v(xcore.xgate.sa)={vdd:g}"]
+    lines = [f".ic v({scope}xgate.ma)={vdd:g} v({scope}xgate.sa)={vdd:g}"]
     for bit in range(6):
         level = vdd if (coarse >> bit) & 1 else 0.0
-        lines.append(f".ic v(xcore.xmux.xcl{bit}.x)={level:g}")
+        lines.append(f".ic v({scope}xmux.xcl{bit}.x)={level:g}")
     sections_a = (model.FINE_MAX - fine + 1) // 2
     sections_b = (model.FINE_MAX - fine) // 2
     for stage, enabled in (("fa", sections_a), ("fb", sections_b)):
         for bit in range(8):
             level = vdd if bit < enabled else 0.0
-            lines.append(f".ic v(xcore.xfine.{stage}{bit}_en)={level:g} "
-                         f"v(xcore.xfine.{stage}{bit}_y1)={vdd - level:g}")
+            lines.append(f".ic v({scope}xfine.{stage}{bit}_en)={level:g} "
+                         f"v({scope}xfine.{stage}{bit}_y1)={vdd - level:g}")
     # A divider whose clock is high at the start holds qb through x2, which needs x1 low.
     if dividers:
         for name, clock_high in zip(DIVIDERS, (False, True, True)):
             x1 = 0.0 if clock_high else vdd
-            lines.append(f".ic v(xcore.{name}.qb)=0 v(xcore.{name}.x1)={x1:g} v(xcore.{name}.x2)={vdd:g}")
+            lines.append(f".ic v({scope}{name}.qb)=0 v({scope}{name}.x1)={x1:g} v({scope}{name}.x2)={vdd:g}")
     return "\n".join(lines)
 
 

@@ -460,30 +460,42 @@ merged circuits, and a MIN_COARSE of 3 there would pass this transition over.
 Supply ripple
 -------------
 
-The ``ripple`` bench holds the line and spine at the 500 MHz lock code and puts 18 mV peak to peak
-of 10 MHz sine on the DLL supply. Every block of the core and the controller's output cells sit on
-that supply, while the reference source and the leaf's flops do not. The leaf's flop clock pins
-are lumped as in the loop's settling run.
+The ``ripple`` bench holds the forward path at the 500 MHz lock code and puts 18 mV peak to peak
+of 10 MHz sine on the DLL supply. The supply is an ideal source, so the ripple reaches the leaf's
+timing only through the forward path, and the deck (``benches/ripple.sp``) holds only that path:
+the receiver, the line gate held open, the coarse line, the tap mux at fixed codes with load held
+high, the fine line, the spine repeater and wire, and the leaf with its flop clock pins lumped as
+in the loop's settling run. The heads of the dummy and return paths (repeater, wire and first
+receiver) load refr and the leaf's far tap, and the dummy's receivers give refd_div for the mux's
+idle counter. All of these sit on the rippled supply, and so do the code bits, which come from
+sources on that supply through 1 kOhm in place of the controller's kit buffers. The reference
+source and the leaf's flops do not.
 
-The bench finds the lock code at each corner from its own runs:
+The bench finds the lock code at each corner from one run of the same deck without ripple, at
+coarse 0. The fine code is 8 on the first three reference edges and then 0 and 16, so this run
+gives the leaf's delay from ref_in at coarse 0 and fine 8, the fine table (even within each half,
+as in the ``drift`` bench) and every tap's step from the line input. Each code change must fall
+inside line_out's high phase, at least 150 ps from its edges. The model's controller then locks
+from reset on these tables with the README's MIN_COARSE. It works on the leaf's phase against
+ref_in, where the detector aligns fbk with refd. The two differ by the twin errors of the return
+path and the receivers, which the twin rows hold within 6 ps, less than one fine step.
 
-- the fine bench's deck, for the fine table at the spine repeater,
-- a 12 ns run of the core at coarse 0 and fine 8, which gives the detector phase (the mean of
-  its settled edges), the forward delay and every tap's edge in the running line,
-- the model's controller from reset with MIN_COARSE 0, on the detector phase that these give at
-  every code.
+Each rising leaf edge is paired with the ref_in edge that launched it. The delay follows the
+supply with a lag of under one edge, so its largest value falls on the edges launched just before
+the supply's trough and its smallest just before the crest, half a ripple period later. In place of
+one run over half a period, two runs of 17 ns each put a trough and a crest at 12 ns. The figure is
+the largest delay over the four edges launched from 8.25 to 14.25 ns in the trough run less the
+smallest over the same edges of the crest run, and each extreme must fall on an inner edge. At ss
+the delay still rises by about 1 ps between the edges launched at 4 and 8 ns, which moved the crest
+run's smallest delay onto the first edge of a window starting at 4 ns, so the window starts at
+8 ns. The run without ripple (``make ripple``, outside CI) is one run of the same length.
 
-The ripple run then holds that code. Each rising leaf edge is paired with the ref_in edge that
-launched it, and the figure is the peak-to-peak of their difference over the edges launched from
-4.25 ns on, 52 ns in all. The delay is longest for the edge launched about 2 ns before the
-supply's trough, so a trough at 7 ns puts both delay extremes inside the window, and the run ends
-at 58.7 ns instead of covering a whole ripple period. A run of the same length without ripple
-(``make ripple``, outside CI) separates the ripple from the line's own pattern.
-
-Figures of ``make ripple`` (the ``ripple_quiet`` bench, schematic) on the branch's circuits. The
-CPU is that of the CI bench alone, the run's total less the run without ripple, with other
-simulations sharing the machine. An earlier run of the same ff decks took 4.9 minutes. The
-specification's limit is 45 ps.
+Figures of ``signoff sim signoff/cahdel.toml ripple`` (schematic), tt alone and ss and ff together
+with ``-j 2``, on the branch's circuits. The CPU is the bench's own with every simulation it
+started, with other simulations sharing the machine, and it moves by up to a third with their
+load. With the window from 4 ns (two 13 ns runs) the bench took 2.3 minutes at tt and 2.9 at ff,
+each run alone. The ss and ff runs were made before the unused source-stepping fallback was
+removed, on the same decks. The specification's limit is 45 ps.
 
 .. list-table::
    :header-rows: 1
@@ -492,42 +504,51 @@ specification's limit is 45 ps.
      - Lock code (coarse, fine)
      - Periods at lock
      - Jitter pp (ps)
-     - Without ripple pp (ps)
+     - Last CI run, full core (ps)
      - CPU (minutes)
    * - tt
-     - 8, 5
+     - 9, 3
      - 1
-     - 36.2
-     - 3.3
-     - 4.5
+     - 33.1
+     - 36.9
+     - 3.0
    * - ss
-     - 1, 8
+     - 2, 8
      - 1
-     - 40.1
-     - 5.3
-     - 4.1
-   * - ff
-     - 16, 4
-     - 1
-     - 30.9
+     - 37.2
+     - 42.2
      - 2.9
-     - 6.4
+   * - ff
+     - 17, 1
+     - 1
+     - 29.6
+     - 32.1
+     - 3.8
 
 We note the following about these runs:
 
-- The run without ripple is not flat. Each code load, once every eight reference cycles, moves
-  the next two leaf edges (by about 5 ps at ss), and that pattern is part of the figure.
+- The CI figures come from the whole core, where the capture block raised load once every eight
+  reference cycles. Each load moved the next two leaf edges by 2 to 5 ps, and in each of the three
+  CI runs the largest delay was such an edge (launched at 8.25 ns). Without those steps the CI
+  records give about 34, 37 and 30 ps, within 1 ps of the figures above. With load held high the
+  mux and fine line take their codes in every cycle, and the forward path shows no such pattern.
+- The lock codes are those of the CI run at ss, and one fine code lower at tt and ff, where the
+  leaf's phase replaces the detector's.
 - The step limit matters. At the loop decks' 25 ps limit the tt figure was 40.2 ps, where 20, 15,
   10 and 4 ps limits gave 39.2, 36.3, 36.4 and 36.3 ps (the 4 ps run with the default
   tolerances). The 25 ps limit also lengthened the forward delay by about 30 ps. The bench uses
-  15 ps. These were copies of the tt ripple deck at coarse 8 and fine 3, not kept in the
+  15 ps. These were copies of the earlier tt ripple deck at coarse 8 and fine 3, not kept in the
   repository.
-- At ff both gmin stepping methods fail on the start state's ``.ic`` and only source stepping
-  finds the operating point, which cost about 1.5 minutes of CPU a run. The ff runs go to source
-  stepping at once. Source stepping alone fails at ss, so the other corners keep the usual
-  sequence. Leaving the fine latches' first rank out of the ``.ic`` let gmin stepping converge
-  at ff, but the runs without ripple then gave 54 ps at ff and 127 ps at ss, so the start state
-  is kept whole.
+- Each ngspice run of this deck spends about 12 s of CPU expanding the kit's devices before it
+  starts, and the runs then take 2 to 3 s of CPU for each simulated nanosecond at tt.
+- ngspice's ``bypass`` option cut the transient's CPU by about a fifth, but at ff the operating
+  point then reported convergence on a state with the code bits and the receiver outputs near
+  mid-rail, and the phase run found an added leaf edge. The deck does not use it. Without it the
+  usual operating point sequence converges at tt, ss and ff, so the bench no longer falls back to
+  source stepping.
+- At ss the code changes fell 162 ps from a line_out edge, against the 150 ps that the phase run
+  requires. Moving them 0.1 ns later would centre them between the ss and ff margins. This was not
+  run.
 
 Line gate
 ---------
@@ -1226,10 +1247,11 @@ machine.
      - 2.9
      - ``signoff sim ... drift`` at each corner on the circuits before the merge
    * - ``ripple``
-     - 4.5
-     - 4.1
-     - 6.4
-     - ``signoff sim ... ripple_quiet`` at each corner less its run without ripple, before the merge
+     - 3.0
+     - 2.9
+     - 3.8
+     - ``signoff sim ... ripple``, forward path and two short ripple runs, ss and ff with ``-j 2``;
+       6.0, 5.6 and 7.7 on the whole core in the last CI run
    * - ``logic`` (no corners)
      - 0.3
      -
