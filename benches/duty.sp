@@ -75,7 +75,9 @@ vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
 .save v(ref_in) v(leaf_far) v(xcore.refd) v(xcore.fbk) v(xcore.load)
-.tran 10p STOP_TIME 0 25p
+* The step is held to 7 ps. With the 25 ps of the other loop decks the twins' delays moved by up
+* to 4 ps with the duty cycle through step error alone, and at 10 ps by up to 0.9 ps.
+.tran 7p STOP_TIME 0 7p
 
 .control
 run

@@ -1,35 +1,29 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 
-from cahdel import measure, model
-from cahdel.loop import PERIOD_PS, SOURCE_EDGE_PS, SOURCE_START_PS, check_code, flop_pin_cap, lumped_leaf
-from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
-from cahdel.tables import line_tables, start_state
+from cahdel import measure
+from cahdel.spice import ROOT, SimulationError, prepare, run
+from cahdel.tables import PERIOD_PS, SOURCE_START_PS, start_state
 
 BASE_DUTY_PCT = 50.0
 DUTIES_PCT = (48.0, 52.0)
-PLACE_START_CYCLES = 5      # the sweep's start code only needs the coarse crossing
-PLACE_LOCK_CYCLES = 7       # the loop bench's own open-loop runs read the same edge
+SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %, as in the loop decks
 DUTY_TOLERANCE_PCT = 0.3    # ref_in against the duty asked of the source
 LEAST_PAIRS = 2
 VECTORS = ("time", "v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)", "v(xcore.load)")
-SETTLE_CYCLES = 7           # the base is read from here, past the first load
+SETTLE_CYCLES = 2           # the first leaf edge, after the forward delay
 
 # A duty change reaches refd's pair at the next edge, and the leaf's pair only after the forward
 # delay in whole periods, so each segment is read from this many edges after that.
 CHANGE_EDGES = 2
 
 # The mux and fine line open their code latches for one output cycle after they sample load, and
-# the leaf and fbk edges around it move by up to 7 ps although the code stays. Pairs whose leaf
-# edge lies within half a period before and one and a half after load falls are left out. With
-# the dividers started at 111 load falls 4.1 to 4.6 cycles in and every eight after, so each duty
+# the leaf and fbk edges around it move by a few ps although the code stays. Pairs whose leaf edge
+# lies within half a period before and one and a half after load falls are left out. With the
+# dividers started at 111 load falls 4.1 to 4.6 cycles in and every eight after, so the second
 # change is placed where those pairs are already passed over.
 LOAD_BEFORE_CYCLES = 0.5
 LOAD_AFTER_CYCLES = 1.5
-SEGMENTS = ((BASE_DUTY_PCT, 11), (DUTIES_PCT[0], 8), (DUTIES_PCT[1], 6))
+SEGMENTS = ((BASE_DUTY_PCT, 6), (DUTIES_PCT[0], 6), (DUTIES_PCT[1], 6))
 
 
 # REFERENCE
@@ -61,8 +55,8 @@ def duty_run(corner, leaf, coarse, fine, segments, name):
         "STOP_TIME": f"{stop_ps / 1000:.3f}n",
         "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, fine, dividers=True),
         "duty.txt": f"{name}.txt", ".include circuits/leaf.spice": f".include {leaf.name}"})
-    run(deck)
-    return measure.read_wrdata(corner.folder / f"{name}.txt", VECTORS)
+    _, cpu = run(deck)
+    return measure.read_wrdata(corner.folder / f"{name}.txt", VECTORS), cpu
 
 
 # MEASURES
@@ -74,12 +68,6 @@ def edges(wave, vdd):
     t = wave["time"]
     return {name: measure.edge_times(t, wave[f"v({name})"], "rise", vdd / 2)
             for name in ("ref_in", "leaf_far", "xcore.refd", "xcore.fbk")}
-
-
-def last_detector_phase(wave, vdd, period_ps=PERIOD_PS):
-    """The last fbk edge less its nearest refd edge, wrapped into one period."""
-    found = edges(wave, vdd)
-    return float(measure.phase_error(found["xcore.fbk"][-1:], found["xcore.refd"], period_ps * 1e-12)[0]) * 1e12
 
 
 def pair_phases(found, period):
@@ -170,63 +158,21 @@ def skew_shift(skews, base=BASE_DUTY_PCT, duties=DUTIES_PCT):
     return max(abs(shift) for shift in shifts.values()), shifts
 
 
-# BENCH
+# RUN
 
-def placed_tables(corner, leaf, tables):
-    """The loop bench's placement of the detector phase tables, from this bench's own deck.
-
-    A run at the sweep's start code places the tables, and a second at the first crossing that
-    they predict corrects them there, as in the loop bench's open-loop runs.
-    """
-    start = (0, model.FINE_RESET)
-    wave = duty_run(corner, leaf, *start, [(BASE_DUTY_PCT, PLACE_START_CYCLES)], "place_start")
-    phase = last_detector_phase(wave, corner.vdd)
-    placed = model.Tables(phase - tables.delay(*start), tables.coarse_ps, tables.fine_ps)
-    seen = measure.wrap(np.array([placed.delay(c, model.FINE_RESET) for c in range(model.COARSE_CODES)]),
-                        PERIOD_PS)
-    crossings = [c for c in range(1, model.COARSE_CODES) if seen[c - 1] < 0 <= seen[c]]
-    if not crossings:
-        raise SimulationError("no late-to-early crossing over the coarse range")
-    near = (crossings[0], model.FINE_RESET)
-    wave = duty_run(corner, leaf, *near, [(BASE_DUTY_PCT, PLACE_LOCK_CYCLES)], "place_lock")
-    phase = last_detector_phase(wave, corner.vdd)
-    return model.Tables(phase - tables.delay(*near), tables.coarse_ps, tables.fine_ps), {"code": near}
-
-
-def duty_bench(corner):
-    leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
-    tables, _ = line_tables(corner)
-    phase, placement = placed_tables(corner, leaf, tables)
-    step = float(tables.fine_ps[-1] / model.FINE_MAX)
-    coarse, fine, _ = check_code(phase, placement, PERIOD_PS, step)
-
-    wave = duty_run(corner, leaf, coarse, fine, SEGMENTS, "duty")
+def duty_figures(corner, leaf, coarse, fine, segments=SEGMENTS):
+    """The duty run at a held code, its skew in each part and the largest shift against 50 %."""
+    wave, cpu = duty_run(corner, leaf, coarse, fine, segments, "duty")
     found = {"duty_coarse": coarse, "duty_fine": fine}
     skews = {}
-    for (duty, _), result in zip(SEGMENTS, segment_skews(wave, corner.vdd, SEGMENTS)):
+    for (duty, _), result in zip(segments, segment_skews(wave, corner.vdd, segments)):
         skews[duty] = result["skew_ps"]
         for key, value in result.items():
             name, unit = key.rsplit("_", 1)
-            found[f"{name}_{duty:g}_{unit}"] = value
+            found[f"duty_{name}_{duty:g}_{unit}"] = value
     worst, shifts = skew_shift(skews)
     for duty, shift in shifts.items():
-        found[f"shift_{duty:g}_ps"] = shift
+        found[f"duty_shift_{duty:g}_ps"] = shift
     found["skew_shift_ps"] = worst
+    found["duty_cpu_minutes"] = cpu / 60
     return found
-
-
-def main():
-    before = os.times()
-    found = duty_bench(Corner())
-    after = os.times()
-    found["duty_cpu_minutes"] = (after.children_user - before.children_user
-                                 + after.children_system - before.children_system) / 60
-    measure.print_figures(found)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, model.ModelError, subprocess.CalledProcessError) as error:
-        print(f"duty: {error}", file=sys.stderr)
-        sys.exit(1)

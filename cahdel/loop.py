@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from cahdel import measure, model
+from cahdel.duty import duty_figures
 from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, prepare, require, run
 from cahdel.tables import line_tables, loop_phase, start_state
 
@@ -457,6 +458,11 @@ def two_run(corner):
     lock_coarse, lock_fine, lock_error = check_code(phase, placement, PERIOD_PS, step)
     check = check_run(corner, lock_coarse, lock_fine, step)
 
+    # REFERENCE DUTY CYCLE
+    # At the check run's code, with the settling run's lumped leaf.
+    leaf, _ = lumped_leaf(corner, pin_cap)
+    duty = duty_figures(corner, leaf, lock_coarse, lock_fine)
+
     # The model takes the loop's latency from the transistor run.
     latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2
     predicted, _, model_loop = model_recovery(phase, PERIOD_PS, coarse, fine, 200, latency)
@@ -472,6 +478,7 @@ def two_run(corner):
         "model_latency_updates": latency,
     })
     figures_out.update(check)
+    figures_out.update(duty)
     figures_out.update({
         "skew_ps": check["twin_skew_ps"] + settle["lock_detector_ps"],
         "settle_locked": settle["locked"],
@@ -529,7 +536,11 @@ def main():
                         help="the whole closed loop on transistors instead of the two runs")
     arguments = parser.parse_args()
     corner = Corner()
+    before = os.times()
     found = full_loop(corner) if arguments.full else two_run(corner)
+    after = os.times()
+    found["cpu_minutes"] = (after.children_user - before.children_user
+                            + after.children_system - before.children_system) / 60
     measure.print_figures(found)
 
 

@@ -805,13 +805,13 @@ Reference duty cycle
 --------------------
 
 rx is non-inverting, so refd and fbk rise on the reference's rising edge and an unequal duty cycle
-reaches the detector only through the twins' sensitivity to it. The ``duty`` bench measures what
-that leaves. It holds the one-segment loop open at the code that the loop bench's check run would
-take (``check_code``), and steps ref_in in one transistor run from 50 % for eleven cycles to 48 %
-for eight and 52 % for six, at 800 MHz with the usual 60 ps edge through 200 Ω. In each part the
-locked skew is the leaf's error less the detector's phase, which is what the loop leaves once it
-has moved fbk onto refd. ``skew_shift_ps`` is the larger change against 50 %, and the project row
-``duty_cycle`` holds it to 3 ps.
+reaches the detector only through the twins' sensitivity to it. The ``loop`` bench measures what
+that leaves in a third transistor run after its check run. The run holds the one-segment loop open
+at the check run's code, with the settling run's lumped leaf, and steps ref_in from 50 % for six
+cycles to 48 % for six and 52 % for six, at 800 MHz with the usual 60 ps edge through 200 Ω. In
+each part the locked skew is the leaf's error less the detector's phase, which is what the loop
+leaves once it has moved fbk onto refd. ``skew_shift_ps`` is the larger change against 50 %, and
+the project row ``duty_cycle`` holds it to 3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -820,52 +820,74 @@ has moved fbk onto refd. ``skew_shift_ps`` is the larger change against 50 %, an
      - Code
      - Skew at 50, 48 and 52 %
      - Shift at 48 and 52 %
-     - Leaf high time at 50 %
-     - CPU
+     - Pairs at 50, 48 and 52 %
+     - CPU of the duty run
    * - tt
-     - 14/6
-     - 0.3, 1.8, 2.7 ps
-     - +1.5, +2.5 ps
-     - 566 ps
-     - 2.6 min
+     - 15/2
+     - 1.41, 1.54, 1.52 ps
+     - +0.14, +0.11 ps
+     - 2, 2, 2
+     - 2.7 min
    * - ss
-     - 6/5
-     - −8.1, −6.0, −4.4 ps
-     - +2.1, +3.7 ps
-     - 548 ps
-     - 3.1 min
+     - 7/1
+     - −0.07, 0.11, 0.46 ps
+     - +0.17, +0.53 ps
+     - 3, 2, 2
+     - 2.4 min
    * - ff
-     - 4/6
-     - 4.7, 3.1, 3.5 ps
-     - −1.6, −1.2 ps
-     - 582 ps
-     - 5.1 min
+     - 5/0
+     - 0.55, 0.61, 0.61 ps
+     - +0.06, +0.06 ps
+     - 2, 3, 3
+     - 2.7 min
 
-tt and ff hold the row and ss misses it by 0.7 ps. At ss the leaf's rising edge moves by +9.2 and
-−10.6 ps at 48 and 52 % and fbk against refd by +7.1 and −14.3 ps, so the figure is the small
-difference of two large moves, and both shifts there have the same sign. The forward path's duty
-and the return and dummy twins are being reworked (design review finding 25), and the bench is to
-be run again once that lands. The miss is on the pending list.
+The figures are from ``signoff sim signoff/cahdel.toml loop`` at each corner (schematic), run one
+or two at a time beside other simulations, so the CPU times are high. Every figure that another
+row of the bench uses was the same as in the README's results to the printed digit.
 
-- The leaf's 64 flops are lumped to their clock-pin capacitance, as in the settling run. The
-  bench's first form, with the kit's flops and three separate runs, took 12.9 minutes of CPU at
-  ff. At tt and code 14/5 the lumped leaf moved the two shifts by at most 0.2 ps (−0.9 and −2.2 ps
-  with the flops, −1.1 and −2.2 ps lumped, on settled edges).
-- The bench places its tables from two runs of its own deck, at the sweep's start code and at the
-  crossing that they predict, in the way the loop bench's open-loop runs do.
-- The mux and fine line open their code latches for one output cycle after they sample ``load``,
-  and the two leaf and fbk edges around it move by up to 7 ps although the code stays the same.
-  Pairs whose leaf edge lies from half a period before to one and a half after ``load`` falls are
-  left out. The dividers start at 111, as in the check run, so ``load`` falls 4.1 to 4.6 cycles
-  in and every eight cycles after, and each duty change is placed over pairs that are passed over
-  anyway. Every part keeps at least two pairs (``pairs_*_count``).
+- The first form of this measure was its own ``duty`` bench, with the loop decks' 25 ps step
+  limit, its own line tables and two placement runs. It missed the row at every corner with 5.2,
+  4.3 and 3.1 ps at tt, ss and ff, and at tt both unequal duties moved the skew up (−2.1, 1.6 and
+  3.2 ps at 50, 48 and 52 %). The cause was the step limit, not the duty cycle or settling. A
+  copy of the tt run at code 15/2 with 50 % in all three parts gave −2.05, −2.05 and −2.02 ps,
+  and the pairs repeated every eight cycles within 0.01 ps. With the parts at 52 and then 48 %
+  it gave 2.9 and 1.8 ps, and at 49 and 51 % it gave 1.2 and 0.5 ps. The same run with a 5 ps
+  limit gave 1.26, 1.25 and 1.27 ps at reltol 2e-3 and at 5e-4 alike. With the 25 ps limit kept,
+  reltol 5e-4 gave 1.51, 0.35 and 1.20 ps, trtol 1 gave −0.77, −0.79 and 2.18 ps and gear
+  integration 5.2, 2.7 and 2.9 ps. Limits of 10, 8 and 7 ps left the steady skew 0.9, 0.4 and
+  0.2 ps from the 5 ps run. The duty deck now runs at a 7 ps limit. At ff and code 5/0 a 5 ps
+  copy of the new run gave 0.77, 0.77 and 0.78 ps, against 0.55, 0.61 and 0.61 ps at 7 ps. These
+  were copies of the deck in a scratch folder, not kept in the repository.
+- At that code the 25 ps limit also put the leaf 38 ps later (4.8 against −32.9 ps), as the
+  ripple bench found. The other loop decks keep their 25 ps limit, so in the duty run the check
+  code sits 30 to 40 ps from lock. Whether that moves the skew was not checked.
+- The duty run now reuses the loop bench's tables, placement and lumped leaf, which saves the
+  fine deck, the flop pin deck and two open-loop runs. Its total cost went from 3.7 minutes of
+  CPU at tt in the old bench to 2.7 minutes, and the parts went from 11, 8 and 6 cycles to six
+  each. The first leaf edge comes one period in at ff and two at tt and ss, and the 50 % part is
+  read from pair 2.
+- With the duty run the loop bench took 12.7, 10.6 and 17.0 minutes of CPU at tt, ss and ff in
+  these runs, and ff is over the 15 minutes that a CI bench may take. Its check run took 7.2
+  minutes there against 5.8 in the last CI run, so the machine's load added about a quarter, and
+  on that scale the ff bench would take about 13.7 minutes. This has not been confirmed on a quiet
+  machine.
+- The mux and fine line open their code latches for one output cycle after they sample ``load``.
+  The leaf and fbk edges around it still move by about 4 ps at tt with the 7 ps limit, mostly
+  together, so the skew moves by about 0.2 ps at tt and 0.9 ps at ss. Pairs whose leaf edge lies
+  from half a period before to one and a half after ``load`` falls are therefore left out. The
+  dividers start at 111, as in the check run, so ``load`` falls 4.1 to 4.6 cycles in and every
+  eight cycles after, and the second change is placed over pairs that are passed over anyway.
 - A part is read from the forward delay in whole periods plus two edges after its first cycle, up
   to the edge that starts its last cycle, because a refd edge already feels the falling reference
-  edge of its own cycle by about 1 ps. At tt the one run agreed with three separate runs of nine
-  cycles at the same code within 0.1 ps.
-- The figure depends on the code as much as on the corner. At tt the skew at 50 % is 4.4 ps at
-  code 14/5 and 0.3 ps at 14/6, and the two shifts are −0.9 and −2.2 ps at 14/5 (kit flops,
-  separate runs of twelve cycles) against +1.5 and +2.5 ps at 14/6.
+  edge of its own cycle.
+- The 50 % part is read on the first leaf edges. Its first pair sits 0.3 ps below the pairs that
+  follow at tt and 1.1 ps at ss, which accounts for about 0.35 ps of the 0.53 ps shift at ss.
+  Starting the dividers two states later would put every ``load`` window inside a change and let
+  the 50 % part be read from pair 3 at the cost of one cycle. This has not been tried.
+- The leaf's 64 flops are lumped to their clock-pin capacitance, as in the settling run. The
+  bench's first form, with the kit's flops and three separate runs, took 12.9 minutes of CPU at
+  ff. At tt and code 14/5, with the 25 ps limit, the lumped leaf moved the two shifts by at most
+  0.2 ps.
 
 Crossings
 ---------
@@ -1198,12 +1220,13 @@ machine.
      - 3.2
      - 6.0
      - ``signoff sim ... blocks`` at each corner with the forward deck, user and system time
-   * - ``loop``
-     - 8.0
-     - 5.8
-     - 10.7
-     - ``signoff sim ... loop`` at each corner before the line gate; in the last CI run its
-       transistor run took 4.8, 3.8 and 5.8 minutes and its settling run 0.7, 0.5 and 0.9
+   * - ``loop``, with the duty run
+     - 12.7
+     - 10.6
+     - 17.0
+     - ``signoff sim ... loop`` at each corner, ``cpu_minutes`` as printed, with 7 to 8 other
+       simulations on the machine; its check run took 4.9, 3.6 and 7.2 minutes (CI run 4.8,
+       3.8 and 5.8) and its settling run 0.7, 0.4 and 0.8
    * - ``gate``
      - 3.2
      - 2.8
@@ -1215,11 +1238,11 @@ machine.
      - 3.3
      - 5.0
      - ``signoff sim ... latency`` at each corner, ``latency_cpu_minutes`` as printed
-   * - ``duty``
-     - 2.6
-     - 3.1
-     - 5.1
-     - ``signoff sim ... duty`` at each corner, as the bench printed it
+   * - duty run inside ``loop``
+     - 2.7
+     - 2.4
+     - 2.7
+     - ``duty_cpu_minutes`` in the same runs; the separate ``duty`` bench took 3.7 at tt
    * - ``drift``
      - 2.6
      - 3.0

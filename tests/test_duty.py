@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cahdel.duty import SEGMENTS, last_detector_phase, reference_points, segment_skews, skew_shift
+from cahdel.duty import SEGMENTS, reference_points, segment_skews, skew_shift
 from cahdel.measure import MeasureError
 from cahdel.spice import SimulationError
 
@@ -91,21 +91,28 @@ def test_segment_skews_take_rising_edges_only():
     assert results[1]["leaf_duty_pct"] == pytest.approx(40.0, abs=0.2)
 
 
-@pytest.mark.parametrize("fall_cycles, polluted", [(16.4, (16, 17)), (15.6, (17,))])
-def test_segment_skews_leave_out_the_edges_around_load(fall_cycles, polluted):
-    # The 48 % part is read on pairs 15 to 18. Pairs 16 and 17 lie 0.4 and 0.6 periods around the
-    # first fall, and pair 17 1.4 periods after the second; the polluted ones carry 100 ps more.
+@pytest.mark.parametrize("fall_cycles, polluted, counts", [(4.4, (4, 5), [2, 2, 2]), (5.4, (5,), [3, 2, 2])])
+def test_segment_skews_leave_out_the_edges_around_load(fall_cycles, polluted, counts):
+    # The 50 % part is read on pairs 2 to 5. Pairs 4 and 5 lie 0.4 periods before and 0.6 after
+    # the first fall, and pair 5 0.4 before the second; the polluted ones carry 100 ps more.
     signals = wave()
     spoiled = wave(leaf_ps=(120.0, 123.0, 118.0))
     t = signals["time"]
     for index in polluted:
         window = (t > START + (index - 0.5) * PERIOD) & (t < START + (index + 0.5) * PERIOD)
         signals["v(leaf_far)"][window] = spoiled["v(leaf_far)"][window]
-    assert segment_skews(signals, VDD, SEGMENTS)[1]["leaf_ps"] > 40.0
+    assert segment_skews(signals, VDD, SEGMENTS)[0]["leaf_ps"] > 40.0
     signals["v(xcore.load)"] = wave(load_falls=[START + fall_cycles * PERIOD])["v(xcore.load)"]
     results = segment_skews(signals, VDD, SEGMENTS)
     assert [r["leaf_ps"] for r in results] == pytest.approx([20.0, 23.0, 18.0], abs=0.5)
-    assert [r["pairs_count"] for r in results] == [4, 2, 2]
+    assert [r["pairs_count"] for r in results] == counts
+
+
+def test_segment_skews_fail_when_load_leaves_too_few_pairs():
+    # The 48 % part has two pairs, 10 and 11, and a fall at 10.4 cycles takes both
+    signals = wave(load_falls=[START + 10.4 * PERIOD])
+    with pytest.raises(SimulationError):
+        segment_skews(signals, VDD, SEGMENTS)
 
 
 def test_segment_skews_check_the_reference_duty():
@@ -152,18 +159,6 @@ def test_reference_points_refuse_a_duty_without_a_flat_top():
         reference_points([(5.0, 3)], 1.8)
     with pytest.raises(SimulationError):
         reference_points([], 1.8)
-
-
-# PLACEMENT
-
-def test_last_detector_phase_known_answer_and_sign():
-    assert last_detector_phase(wave(detector_ps=(-5.0, -5.0, -5.0)), VDD) == pytest.approx(-5.0, abs=0.5)
-    assert last_detector_phase(wave(detector_ps=(40.0, 40.0, 40.0)), VDD) == pytest.approx(40.0, abs=0.5)
-
-
-def test_last_detector_phase_wraps_into_one_period():
-    # fbk 900 ps after refd is 350 ps before the next one
-    assert last_detector_phase(wave(detector_ps=(900.0, 900.0, 900.0)), VDD) == pytest.approx(-350.0, abs=0.5)
 
 
 # SKEW SHIFT
