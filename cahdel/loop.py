@@ -464,8 +464,7 @@ def two_run(corner):
     check = check_run(corner, lock_coarse, lock_fine, step, leaf)
 
     # REFERENCE DUTY CYCLE
-    # At the check run's code, with the settling run's lumped leaf.
-    leaf, _ = lumped_leaf(corner, pin_cap)
+    # At the check run's code, with the same lumped leaf.
     duty = duty_figures(corner, leaf, lock_coarse, lock_fine)
 
     # The model takes the loop's latency from the transistor run.
