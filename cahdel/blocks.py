@@ -12,8 +12,8 @@ DRIFT_PS = 100.0
 BANDS_MHZ = tuple((float(low), float(low + 25)) for low in range(500, 800, 25))
 
 # The README's MIN_COARSE by band, the value software writes with the frequency
-MIN_COARSE_BANDS = ((500, 600, 0), (600, 625, 4), (625, 675, 3), (675, 700, 2), (700, 750, 0),
-                    (750, 775, 4), (775, 800, 3))
+MIN_COARSE_BANDS = ((500, 550, 0), (550, 625, 4), (625, 650, 3), (650, 700, 2), (700, 725, 0),
+                    (725, 750, 4), (750, 800, 3))
 
 
 def block_figures(corner):
@@ -40,11 +40,31 @@ def min_coarse(slow, fast, low_mhz, high_mhz):
     sweep must pass over every transition of fewer periods. Such a transition sits highest at
     the fast end, at the first code whose delay at fine 8 reaches (N - 1) T.
     """
+    return _band_code(slow.delay(0, 0), _reach(fast), low_mhz, high_mhz)
+
+
+def min_coarse_ends(ends, low_mhz, high_mhz):
+    """MIN_COARSE for a band from the tables at every end of the ranges of one process.
+
+    The slowest code-0 delay and, code by code, the fastest delay at fine 8 are taken, so the
+    slow and fast ends need not be the same end at every code. Tables that are bilinear between
+    the ends reach both extremes at an end.
+    """
+    if not ends:
+        raise model.ModelError("no end tables")
+    forward = max(tables.delay(0, 0) for tables in ends)
+    reach = np.min([_reach(tables) for tables in ends], axis=0)
+    return _band_code(forward, reach, low_mhz, high_mhz)
+
+
+def _reach(tables):
+    return tables.d0_ps + tables.coarse_ps + tables.fine_ps[model.FINE_RESET]
+
+
+def _band_code(forward, reach, low_mhz, high_mhz):
     if not 0 < low_mhz <= high_mhz:
         raise model.ModelError(f"band {low_mhz:g} to {high_mhz:g} MHz")
     shortest, longest = 1e6 / high_mhz, 1e6 / low_mhz
-    forward = slow.delay(0, 0)
-    reach = fast.d0_ps + fast.coarse_ps + fast.fine_ps[model.FINE_RESET]
 
     def passed_over(target_ps):
         short = int(np.count_nonzero(reach < target_ps))
@@ -60,8 +80,6 @@ def min_coarse(slow, fast, low_mhz, high_mhz):
     return worst
 
 
-
-
 def written_min_coarse(mhz):
     """MIN_COARSE from the README's band table; a band's upper edge belongs to the band below."""
     for low, high, code in MIN_COARSE_BANDS:
@@ -72,10 +90,10 @@ def written_min_coarse(mhz):
 
 def min_coarse_bands(ends, bands=BANDS_MHZ):
     """MIN_COARSE by band for every process at once, as (low, high, code) with equal neighbours
-    merged. ends holds the (slow, fast) tables of each process."""
+    merged. ends holds the end tables of each process."""
     merged = []
     for low, high in bands:
-        code = max(min_coarse(slow, fast, low, high) for slow, fast in ends)
+        code = max(min_coarse_ends(tables, low, high) for tables in ends)
         if merged and merged[-1][2] == code and merged[-1][1] == low:
             merged[-1] = (merged[-1][0], high, code)
         else:

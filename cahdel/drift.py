@@ -1,6 +1,8 @@
+import argparse
 import math
 import os
 import re
+import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +27,7 @@ HOLD_CYCLES = 3             # each code, so that a change never meets the latch 
 CHANGE_CYCLES = 1.5         # into the first cycle of a hold
 FIRST_READ_EDGE = 4         # settled, and before the first change at every end
 TAP_EDGE = FIRST_READ_EDGE
+TAIL_PS = 2500.0            # last read edge to the stop, past the slowest leaf edge (1.96 ns at ss)
 
 RAMP_PS = 1.0               # largest delay change an update, at any code
 LOCK_UPDATES = 400
@@ -104,7 +107,7 @@ def end_tables(wave, vdd):
 
 
 def end_run(end, leaf):
-    stop_ps = 200.0 + read_edge(len(READ_CODES) - 1) * PERIOD_PS + 2500.0
+    stop_ps = 200.0 + (read_edge(len(READ_CODES) - 1) - 1) * PERIOD_PS + TAIL_PS
     deck = prepare(ROOT / "benches" / "drift.sp", end, name=f"drift_{end.name}", replace={
         "STOP_TIME": f"{stop_ps / 1000:.3f}n", "WAVE_FILE": f"drift_{end.name}.txt",
         "FINE_SOURCES": fine_sources(end.vdd, READ_CODES, PERIOD_PS, HOLD_CYCLES, CHANGE_CYCLES),
@@ -112,6 +115,82 @@ def end_run(end, leaf):
     _, cpu = run(deck)
     wave = measure.read_wrdata(end.folder / f"drift_{end.name}.txt")
     return end_tables(wave, end.vdd), cpu
+
+
+# END FILES
+# The MIN_COARSE bands are made from these files, so that the band table and the drift runs
+# read the same running line.
+
+ENDS_FOLDER = ROOT / "tests" / "cases"
+ENDS_HEADER = """\
+# {command}
+# Made from the runs of `signoff sim signoff/cahdel.toml drift --corner P` at each process, read
+# by cahdel.drift as the bench reads them. Delays in ps. forward_ps is ref_in to the far leaf at
+# coarse 0 and fine 0, coarse_ps the delay to each tap less tap 0, and fine_ps the delay at each
+# fine code less code 0, from codes 0, 8 and 16 with even steps between them.
+"""
+
+
+def ends_path(process, folder=ENDS_FOLDER):
+    return Path(folder) / f"drift_{process}.txt"
+
+
+def read_ends(path):
+    """{end name: Tables} from an end file; a missing, garbled or misplaced end raises ModelError."""
+    path = Path(path)
+    if not path.is_file():
+        raise model.ModelError(f"{path} is missing")
+    found = {}
+    for name, point in plant.read_plant(path, tuple(ENDS)).items():
+        if (point.vdd, point.temp) != ENDS[name]:
+            raise model.ModelError(f"{path}: [{name}] is at {point.vdd:g} V and {point.temp:g} C")
+        found[name] = point.tables
+    return found
+
+
+def ends_change(ends, written):
+    """Largest difference between two sets of end tables, in ps, over the taps and the fine codes."""
+    worst = 0.0
+    for name in ENDS:
+        now, then = ends[name], written[name]
+        taps = np.abs((now.d0_ps + now.coarse_ps) - (then.d0_ps + then.coarse_ps))
+        fine = np.abs(now.fine_ps - then.fine_ps)
+        worst = max(worst, float(np.max(taps)), float(np.max(fine)))
+    return worst
+
+
+def folder_ends(folder):
+    """The process and the end tables of one drift run folder (spec/drift/CORNER)."""
+    folder = Path(folder)
+    process = plant.conditions(folder / "header.spice")[0]
+    ends = {}
+    for name, (supply, _) in ENDS.items():
+        wave_file = folder / f"drift_{name}.txt"
+        if not wave_file.is_file():
+            raise SimulationError(f"{wave_file} is missing")
+        ends[name] = end_tables(measure.read_wrdata(wave_file), supply)
+    return process, ends
+
+
+def write_ends(folders, out, command):
+    """End files for tt, ss and ff from signoff output folders of the drift bench."""
+    found = {}
+    for folder in map(Path, folders):
+        runs = sorted(folder.glob("spec/drift/*/header.spice"))
+        if not runs:
+            raise SimulationError(f"{folder} holds no drift run")
+        for header in runs:
+            process, ends = folder_ends(header.parent)
+            if process in found:
+                raise SimulationError(f"two drift runs of {process}")
+            found[process] = ends
+    missing = [process for process in plant.PROCESSES if process not in found]
+    if missing:
+        raise SimulationError("no drift run of " + ", ".join(missing))
+    for process in plant.PROCESSES:
+        points = {name: plant.Point(process, *ENDS[name], tables) for name, tables in found[process].items()}
+        text = plant.format_points(points, tuple(ENDS), ENDS_HEADER.format(command=command))
+        ends_path(process, out).write_text(text)
 
 
 # MODEL
@@ -224,7 +303,7 @@ def drift_figures(ends, bands=None, rate_ps=RAMP_PS):
 
 # MAIN
 
-def main():
+def bench():
     corner = Corner()
     leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
     ends, found, cpu = {}, {}, 0.0
@@ -234,6 +313,8 @@ def main():
         found[f"drift_{name}_forward_ps"] = ends[name].d0_ps
         found[f"drift_{name}_coarse_step_ps"] = float(np.mean(np.diff(ends[name].coarse_ps)))
         found[f"drift_{name}_fine_span_ps"] = float(ends[name].fine_ps[-1])
+    written = read_ends(ends_path(plant.conditions(corner.header)[0]))
+    found["drift_ends_change_ps"] = ends_change(ends, written)
     figures, results = drift_figures(ends)
     found.update(figures)
     found["drift_line_cpu_minutes"] = cpu / 60
@@ -242,6 +323,19 @@ def main():
     print(f"# worst run: {worst[0]:g} MHz, {' to '.join(f'{v:g} V {t:g} C' for v, t in worst[1])}, "
           f"locked at coarse {worst[2].start_code[0]} fine {worst[2].start_code[1]}")
     measure.print_figures(found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cahdel.drift")
+    parser.add_argument("--write-ends", nargs="+", metavar="FOLDER",
+                        help="signoff sim output folders of the drift bench at tt, ss and ff")
+    parser.add_argument("--out", type=Path, default=ENDS_FOLDER)
+    arguments = parser.parse_args(argv)
+    if arguments.write_ends is None:
+        bench()
+        return
+    command = "python3 -m cahdel.drift --write-ends " + " ".join(shlex.quote(f) for f in arguments.write_ends)
+    write_ends(arguments.write_ends, arguments.out, command)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ class Point:
 
 # RUNS
 
-def _conditions(deck):
+def conditions(deck):
     text = deck.read_text()
     process = re.search(r"corners/(\w+)\.spice", text)
     temp = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
@@ -64,7 +64,7 @@ def scan(folders):
         if not runs:
             raise SimulationError(f"{folder} holds no blocks or line run")
         for deck in runs:
-            key = _conditions(deck)
+            key = conditions(deck)
             entry = found.setdefault(key, {})
             if deck.name == "header.spice":
                 tables = _figures(deck.parent / "tables.log")
@@ -102,8 +102,12 @@ def _numbers(values):
 
 
 def format_plant(chosen, command):
-    lines = [HEADER.format(command=command)]
-    for name in POINTS:
+    return format_points(chosen, POINTS, HEADER.format(command=command))
+
+
+def format_points(chosen, names, header):
+    lines = [header]
+    for name in names:
         point = chosen[name]
         lines += [f"[{name}]", f"process = {point.process}", f"vdd = {point.vdd:g}", f"temp = {point.temp:g}",
                   f"forward_ps = {point.tables.d0_ps:.3f}", f"coarse_ps = {_numbers(point.tables.coarse_ps)}",
@@ -111,7 +115,7 @@ def format_plant(chosen, command):
     return "\n".join(lines)
 
 
-def read_plant(path):
+def read_plant(path, names=POINTS):
     """{point name: Point} from a plant file; anything missing or garbled raises ModelError."""
     path = Path(path)
     sections = {}
@@ -130,7 +134,7 @@ def read_plant(path):
         current[key] = value
 
     chosen = {}
-    for name in POINTS:
+    for name in names:
         entry = sections.get(name)
         keys = ("process", "vdd", "temp", "forward_ps", "coarse_ps", "fine_ps")
         if entry is None or any(key not in entry for key in keys):

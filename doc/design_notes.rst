@@ -392,7 +392,7 @@ The ``drift`` bench holds a lock point to the specification's supply and tempera
 corner's process. It runs the forward path at the four ends of the ranges (1.71 and 1.89 V, −40 and
 125 °C) and lets the model lock and follow slow ramps between them.
 
-- Each end is one 15 ns transistor run (``benches/drift.sp``): the receiver, the line gate, the
+- Each end is one 14 ns transistor run (``benches/drift.sp``): the receiver, the line gate, the
   coarse line, the tap mux at coarse 0, the fine line, the spine segment, the leaf with its flop
   pins lumped at the corner's own pin capacitance, and the heads of the return and dummy paths.
   ``load`` is held high, so the codes load in every cycle, and the fine code is 0, 8 and 16 for
@@ -456,6 +456,106 @@ locked at coarse 1, fine 8, and every ramp from there to 1.71 V needs more than 
 borrows below it. With the plant files' 1450 ps the transition sits at code 1, which is why the
 band's code is 2, so the band table has no margin at this edge. It is to be made again from the
 merged circuits, and a MIN_COARSE of 3 there would pass this transition over.
+
+On the merged circuits the bench gave 6, 6 and 0 runs with ``range_error`` and a largest skew of
+19.9, 16.1 and 31.0 ps at tt, ss and ff (``signoff sim signoff/cahdel.toml drift`` at each
+corner on commit ec990d7, model on schematic line runs). We made three changes.
+
+- Band table. Every miss was at a band edge, all six at tt at 750 MHz and all six at ss at
+  600 MHz, each locked at coarse 2 with MIN_COARSE 0 and ramped from 1.89 V to 1.71 V. The table
+  came from the plant files, which hold only the ends at 1.71 V and 125 °C and at 1.89 V and
+  −40 °C and read the ``line`` bench's single edge after a quiet gap. At tt and ss the slowest
+  code-0 delay of the running line is at 1.71 V and −40 °C (1377 and 1755 ps), an end the plant
+  files do not hold. The table is now made from the drift bench's own end runs.
+  ``python3 -m cahdel.drift --write-ends`` reads the four end waves of a drift run at each
+  process as the bench reads them and writes ``tests/cases/drift_tt.txt`` (and ss, ff).
+  ``cahdel.blocks.min_coarse_bands`` takes the slowest code-0 delay of the four ends and, code by
+  code, the fastest delay at fine 8, which bilinear tables reach at an end. The bench prints
+  ``drift_ends_change_ps``, the largest difference between its tables and its process's file, so
+  a stale file shows (0.001 ps in the runs below). The new table raises 550 to 600 MHz from 0 to
+  4 and 725 to 750 MHz from 0 to 4, and lowers 650 to 675 MHz from 3 to 2 and 750 to 775 MHz
+  from 4 to 3. No band needs more than 4, as before, which leaves the ``line`` bench's range
+  margin (2043 ps at ff) far above four coarse steps, so that bench was not rerun.
+- CARRY_CODES. The worst ff run (750.01 MHz, 1.71 V and −40 °C to 1.71 V and 125 °C to 1.89 V
+  and 125 °C, locked at coarse 20, fine 6) dithered between fine 15 and 16 until the carry from
+  (20, 16) to (21, 6) moved the leaf from −0.7 to −31.0 ps. The loop came back within four
+  updates. The carry moved 10 fine steps, about 101 ps near 1.78 V and 125 °C, against a coarse
+  step of about 71 ps. The ramp (1 ps an update) and the lock flag play no part. The tt worst
+  run ends the same way at a carry (−19.9 ps) and the ss worst at a borrow (+16.1 ps). With
+  CARRY_CODES 9 the ss worst is a fine step of dither (14.0 ps). The model's even steps within
+  each half are within 1.2 ps of the fine bench's graded steps over the 9 and 10 codes a carry spans
+  (plant files, every process and point). The coarse step over the mean fine step at the drift
+  ends is 8.3 to 9.3 at tt, 9.3 to 10.0 at ss and 7.4 to 8.4 at ff. The reset value of 10 was one
+  coarse step at tt while the fine steps were 8.4 ps, and since the fine span was widened
+  ("Fine span and power-up margins") the tt ratio is 9.0. ``CARRY_CODES_RESET`` in dll_ctrl and
+  ``model.CARRY_CODES`` are now 9. Model trials on the saved end runs with the new band table
+  gave a largest skew of 15.4, 11.7 and 20.6 ps at tt for CARRY_CODES 8, 9 and 10, 22.5, 14.1 and
+  16.1 ps at ss, and 13.9, 22.6 and 31.2 ps at ff, so 9 is the best single value.
+- End runs. The runs now stop 2.5 ns after the last read edge in place of 3.75 ns, which leaves
+  0.5 ns after the slowest leaf edge (1.96 ns at ss, 1.71 V, −40 °C, fine 16) and 2.2 ns after
+  the last tap edge read at ss. The read edges are unchanged and the tables moved by under
+  0.001 ps. Two holds a code in place of three, with each change half a cycle after the read
+  edge and the taps read on edge 3, saved 22 to 26 % of the line CPU at tt and ss, but moved the
+  code-0 delay by up to 2.1 ps and the fine span by up to 2.2 ps at the 1.89 V ends, because the
+  line is still settling over the first edges. It was not kept. Single edges differ from their
+  neighbours by 1 to 3 ps in these waves (the taps by up to 7 ps at ff, 1.89 V, −40 °C), so
+  1 ps is near the measure's own resolution.
+
+Figures of ``signoff sim signoff/cahdel.toml drift --corner tt,ss -j 2`` and ``--corner ff``,
+before on commit ec990d7 and after with the three changes, model on schematic line runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before / after
+     - ss before / after
+     - ff before / after
+   * - runs that raise ``range_error`` (row ``drift_range``, 0)
+     - 6 / 0
+     - 6 / 0
+     - 0 / 0
+   * - largest leaf skew while locked (row ``drift_skew``, 30 ps)
+     - 19.9 / 11.7
+     - 16.1 / 14.1
+     - 31.0 / 22.6
+   * - the same at 500 and at 800 MHz (ps)
+     - 19.0, 18.8 / 11.7, 11.6
+     - 13.9, 16.1 / 13.9, 14.0
+     - 29.8, 29.9 / 21.2, 20.9
+   * - line runs, CPU (minutes)
+     - 2.96 / 2.79
+     - 3.00 / 2.55
+     - 3.03 / 3.01
+   * - whole bench, CPU (minutes)
+     - 3.55 / 3.21
+     - 3.65 / 3.18
+     - 3.43 / 3.34
+
+The machine was shared with other simulations (load 2 to 9), so the CPU figures move by more
+than the 8 % of simulated time that the shorter tail saves.
+
+The fault ``fine_stage_load_width.patch`` on a patched copy, with the changes above, gives a
+largest skew of 25.9, 25.3 and 34.8 ps at tt, ss and ff, so ``drift_skew`` fails at ff only,
+4.8 ps past its limit, and ``drift_range`` fails at tt with 4 runs, because the fault lengthens
+the forward path (1401 against 1377 ps at 1.71 V, −40 °C) past the band table. With CARRY_CODES
+10 it had moved tt to 38.9 ps, since a wider fine step adds to every carry's jump.
+
+The ``logic`` bench gives 0 failed cases and 0 unknown reset bits with CARRY_CODES 9, a worst
+cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles (ff, 800 MHz) and a drift skew of
+16.3 ps (ff, 500 MHz), against 416, 184 and 25.7 before. Its plant files and its own MIN_COARSE
+are unchanged. The ``blocks`` bench gives a cold lock of 344, 288 and 376 cycles and a relock of
+112, 136 and 160 cycles at tt, ss and ff (352, 296 and 384, and 112, 144 and 168 in the CI run
+on commit 9788908), with MIN_COARSE 0 and 3 at 500 and 800 MHz as before.
+
+The ``loop`` bench was rerun with CARRY_CODES 9 (``signoff sim signoff/cahdel.toml loop`` at each
+corner, schematic). Its settling run carried once at tt, with a leaf jump of −0.3 ps (−9.8 ps
+with 10), and once at ff, with −7.9 ps (−15.7 ps), and not at ss. The recovery is 103.8 cycles
+against the model's 104 at tt (0.2 %), 79.9 against 80 at ss and 135.6 against 136 at ff
+(0.3 %). Skew is −6.9, −2.7 and 1.3 ps and dither 9.6, 12.7 and 15.9 ps pp, and lock, twin
+error, leaf high time and power are as in the CI run. The ``ripple``, ``gate``, ``latency`` and
+``duty`` benches were not rerun. The ripple bench takes its lock code from the model with
+MIN_COARSE at 500 MHz, which is still 0, and the others set no carry.
 
 Supply ripple
 -------------
@@ -1221,10 +1321,11 @@ machine.
      - 5.1
      - ``signoff sim ... duty`` at each corner, as the bench printed it
    * - ``drift``
-     - 2.6
-     - 3.0
-     - 2.9
-     - ``signoff sim ... drift`` at each corner on the circuits before the merge
+     - 3.2
+     - 3.2
+     - 3.3
+     - ``signoff sim ... drift`` at each corner on the merged circuits with the shorter end runs,
+       ``drift_cpu_minutes`` as printed, 2.8, 2.6 and 3.0 of it in the line runs
    * - ``ripple``
      - 4.5
      - 4.1

@@ -129,11 +129,11 @@ part is not built yet is marked open.
      - MIN_COARSE: the sweep passes over transitions below it, set by the drift budget.
      - ``logic`` bench, ``drift_*`` cases at every corner and both frequencies: lock at one end
        of the supply and temperature range, a slow ramp to the other end and back with
-       MIN_COARSE from the README's band table, no ``range_error`` and the leaf within 30 ps
-       throughout (worst 19.1 ps, ff at 800 MHz); ``min_coarse_*`` cases. The ``drift`` bench
+       MIN_COARSE from its plant files, no ``range_error`` and the leaf within 30 ps
+       throughout (worst 16.3 ps, ff at 500 MHz); ``min_coarse_*`` cases. The ``drift`` bench
        (rows ``drift_range`` and ``drift_skew``) does the same on line runs at the four ends of
-       the ranges at each process, at every band edge: no ``range_error`` at tt and ff, three at
-       ss at 625.01 MHz (open), and at most 22.4 ps of skew while locked.
+       the ranges at each process, at every band edge, with the band table made from those same
+       runs: no ``range_error`` at any corner and at most 22.6 ps of skew while locked (ff).
    * - 14
      - Restart and manual codes jump the coarse code on a running clock, and the mux is
        glitch-free only for steps of one.
@@ -294,8 +294,9 @@ part is not built yet is marked open.
    * - 33
      - One CARRY_CODES value cannot equal one coarse step at every corner.
      - carry jump
-     - None. The measured ratio is 9.0, 9.5 and 8.5 at tt, ss and ff since the fine steps grew by
-       about 10 %, against the reset value 10.
+     - The reset value is 9, the ratio at tt since the fine steps grew by about 10 % (it was 10).
+       The ratio is 9.5 and 8.5 at ss and ff, and 7.4 to 10.0 over the ends of the supply and
+       temperature range, where a carry moves the leaf by up to about 1.6 fine steps.
      - ``loop`` bench prints every carry's leaf jump.
    * - 34
      - The tap mux's high-time rule and a 40 % narrowest-phase rule cannot both hold at ss,

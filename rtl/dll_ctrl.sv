@@ -46,7 +46,7 @@ module dll_ctrl (
   localparam logic [2:0] ADDR_RUN_LENGTH  = 3'd5;
   localparam logic [2:0] ADDR_MIN_COARSE  = 3'd6;
 
-  localparam logic [4:0] CARRY_CODES_RESET = 5'd10;   // one coarse step in fine steps at the leaf, tt
+  localparam logic [4:0] CARRY_CODES_RESET = 5'd9;    // one coarse step in fine steps at the leaf, tt
   localparam logic [3:0] RUN_LENGTH_RESET  = 4'd4;
 
   // RESET AND STANDBY SYNCHRONISERS

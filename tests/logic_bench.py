@@ -607,12 +607,12 @@ async def registers(bench, tables):
     case = bench.begin("registers")
     await bench.start(tables, PERIODS_PS[800])
     case.check(await bench.lock(), "no cold lock")
-    writes = [(Address.CARRY_CODES, 9, 9), (Address.CARRY_CODES, 0, 9), (Address.CARRY_CODES, 17, 9),
+    writes = [(Address.CARRY_CODES, 8, 8), (Address.CARRY_CODES, 0, 8), (Address.CARRY_CODES, 17, 8),
               (Address.RUN_LENGTH, 6, 6), (Address.RUN_LENGTH, 0, 6), (Address.RUN_LENGTH, 16, 6),
               (Address.MIN_COARSE, 5, 5), (Address.MIN_COARSE, 64, 5), (Address.COARSE, 40, None),
               (Address.FINE, 2, None), (Address.FINE, 17, None), (Address.STATUS, LOST_CLEAR, None),
-              (7, 0xFF, 0), (Address.CTRL, ENABLE, ENABLE), (Address.CARRY_CODES, 10, 10)]
-    # A carry moves the code by at most two steps of coarse * 10 + fine with CARRY_CODES 9 or 10.
+              (7, 0xFF, 0), (Address.CTRL, ENABLE, ENABLE), (Address.CARRY_CODES, 9, 9)]
+    # A carry moves the code by at most two steps of coarse * 10 + fine with CARRY_CODES 8 or 9.
     for address, data, readback in writes:
         before = bench.code
         await bench.update(write=(address, data))

@@ -56,16 +56,26 @@ def test_bands_take_the_worst_process_and_merge_equal_neighbours():
     assert merged[0][0] == 500.0 and merged[-1][1] == 800.0
 
 
-def test_written_table_is_the_one_the_plant_files_give():
-    from pathlib import Path
+def test_ends_take_the_slowest_code_0_and_the_fastest_reach_at_each_code():
+    # The slowest code-0 delay (1400 ps) is at one end, the fastest reach (1040 + 40c) at another,
+    # so no single pair of the three gives the code that all three need.
+    slow = model.uniform_tables(60.0, 90.0, 1400.0)
+    fast = model.uniform_tables(40.0, 80.0, 1000.0)
+    middle = model.uniform_tables(50.0, 80.0, 1100.0)
+    assert blocks.min_coarse_ends([slow, fast], 800.0, 800.0) == blocks.min_coarse(slow, fast, 800.0, 800.0) == 7
+    for order in ([slow, middle, fast], [fast, middle, slow], [middle, fast, slow]):
+        assert blocks.min_coarse_ends(order, 800.0, 800.0) == 7
+    # Without the fast end: 1140 + 50c reaches 1250 ps at code 3, so 4.
+    assert blocks.min_coarse_ends([middle, slow], 800.0, 800.0) == 4
+    assert blocks.min_coarse_ends([slow], 500.0, 500.0) == 0
+    with pytest.raises(model.ModelError):
+        blocks.min_coarse_ends([], 800.0, 800.0)
 
-    from cahdel import plant
 
-    cases = Path(__file__).resolve().parent / "cases"
-    ends = []
-    for corner in ("tt", "ss", "ff"):
-        points = plant.read_plant(cases / f"plant_{corner}.txt")
-        ends.append((points["slow"].tables, points["fast"].tables))
+def test_written_table_is_the_one_the_drift_ends_give():
+    from cahdel import drift
+
+    ends = [list(drift.read_ends(drift.ends_path(process)).values()) for process in ("tt", "ss", "ff")]
     assert blocks.min_coarse_bands(ends) == [(float(low), float(high), code)
                                              for low, high, code in blocks.MIN_COARSE_BANDS]
 
@@ -73,9 +83,12 @@ def test_written_table_is_the_one_the_plant_files_give():
 def test_written_min_coarse_by_frequency():
     assert blocks.written_min_coarse(500.0) == 0
     assert blocks.written_min_coarse(800.0) == 3
+    assert blocks.written_min_coarse(550.0) == 0
+    assert blocks.written_min_coarse(550.01) == 4
     assert blocks.written_min_coarse(625.0) == 4
-    assert blocks.written_min_coarse(600.0) == 0
     assert blocks.written_min_coarse(650.0) == 3
+    assert blocks.written_min_coarse(650.01) == 2
+    assert blocks.written_min_coarse(725.01) == 4
     for outside in (499.0, 801.0, float("nan")):
         with pytest.raises(model.ModelError):
             blocks.written_min_coarse(outside)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -153,3 +155,81 @@ def test_a_fast_ramp_loses_lock_and_a_slow_one_holds_it():
     legs = [(1.71, 125.0), (1.89, -40.0)]
     assert not drift.drift_run(ends(SLOW, FAST), legs, 1250.0, 7, rate_ps=1.0).lost
     assert drift.drift_run(ends(SLOW, FAST), legs, 1250.0, 7, rate_ps=12.0).lost
+
+
+# END FILES
+
+def write_waves(folder, process, step_ps=60.0):
+    """A drift run folder of one process: its header and a wave file at each end, each of which
+    names the tap step that fake_waves reads back as a line wave."""
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* {process}\n.include /kit/corners/{process}.spice\n"
+                                         ".temp 25\n.param vdd=1.8\n")
+    for name in drift.ENDS:
+        (folder / f"drift_{name}.txt").write_text(f"{step_ps}\n")
+
+
+@pytest.fixture
+def fake_waves(monkeypatch):
+    waves = {}
+
+    def read(path):
+        step = float(Path(path).read_text())
+        if step not in waves:
+            waves[step] = line_wave(step_ps=step)
+        return waves[step]
+
+    monkeypatch.setattr(drift.measure, "read_wrdata", read)
+
+
+def test_end_files_are_written_and_read_back(tmp_path, fake_waves):
+    steps = {"tt": 60.0, "ss": 80.0, "ff": 50.0}
+    for process, step in steps.items():
+        write_waves(tmp_path / f"run_{process}" / "spec" / "drift" / process, process, step)
+    out = tmp_path / "cases"
+    out.mkdir()
+    drift.main(["--write-ends", *(str(tmp_path / f"run_{process}") for process in steps), "--out", str(out)])
+    for process, step in steps.items():
+        path = drift.ends_path(process, out)
+        assert path.read_text().startswith("# python3 -m cahdel.drift --write-ends ")
+        ends = drift.read_ends(path)
+        assert set(ends) == set(drift.ENDS)
+        assert ends["low_hot"].d0_ps == pytest.approx(900.0, abs=0.2)
+        assert ends["high_cold"].coarse_ps[63] == pytest.approx(63 * step, abs=0.5)
+        assert ends["low_cold"].fine_ps[16] == pytest.approx(104.0, abs=0.2)
+
+
+def test_end_files_fail_on_a_missing_run_or_a_garbled_file(tmp_path, fake_waves):
+    write_waves(tmp_path / "run" / "spec" / "drift" / "tt", "tt")
+    with pytest.raises(SimulationError, match="no drift run of ss, ff"):
+        drift.write_ends([tmp_path / "run"], tmp_path, "by hand")
+    with pytest.raises(SimulationError):
+        drift.write_ends([tmp_path / "empty"], tmp_path, "by hand")
+    (tmp_path / "run" / "spec" / "drift" / "tt" / "drift_high_hot.txt").unlink()
+    with pytest.raises(SimulationError, match="drift_high_hot.txt is missing"):
+        drift.folder_ends(tmp_path / "run" / "spec" / "drift" / "tt")
+
+    good = drift.ends_path("tt").read_text()
+    broken = {
+        "section": good.replace("[high_hot]", "[high_warm]"),
+        "place": good.replace("temp = 125", "temp = 25", 1),
+        "word": good.replace("forward_ps = ", "forward_ps = x", 1),
+    }
+    for name, text in broken.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            drift.read_ends(path)
+    with pytest.raises(model.ModelError, match="missing"):
+        drift.read_ends(tmp_path / "none.txt")
+
+
+def test_ends_change_is_the_largest_difference_whichever_set_comes_first():
+    base = {name: model.uniform_tables(60.0, 90.0, 1000.0) for name in drift.ENDS}
+    later = dict(base, low_hot=model.uniform_tables(60.0, 90.0, 1003.0))
+    steeper = dict(base, high_cold=model.uniform_tables(60.0, 98.0, 1000.0))
+    assert drift.ends_change(base, base) == 0.0
+    assert drift.ends_change(base, later) == drift.ends_change(later, base) == pytest.approx(3.0)
+    assert drift.ends_change(base, steeper) == drift.ends_change(steeper, base) == pytest.approx(8.0)
+    both = dict(later, high_cold=steeper["high_cold"])
+    assert drift.ends_change(both, base) == pytest.approx(8.0)

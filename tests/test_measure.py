@@ -338,11 +338,11 @@ def test_linear_codes_hide_carry():
 
 
 def test_linear_codes_default_to_the_register_reset():
-    # A carry from (20, 16) lands on (21, 6) with the reset CARRY_CODES of 10.
+    # A carry from (20, 16) lands on (21, 7) with the reset CARRY_CODES of 9.
     rtl = (Path(__file__).parents[1] / "rtl" / "dll_ctrl.sv").read_text()
-    assert re.search(r"CARRY_CODES_RESET = 5'd(\d+);", rtl).group(1) == str(model.CARRY_CODES) == "10"
-    assert measure.linear_codes([20, 21], [16, 6]).tolist() == [216, 216]
-    assert measure.linear_codes([20, 19], [0, 10]).tolist() == [200, 200]
+    assert re.search(r"CARRY_CODES_RESET = 5'd(\d+);", rtl).group(1) == str(model.CARRY_CODES) == "9"
+    assert measure.linear_codes([20, 21], [16, 7]).tolist() == [196, 196]
+    assert measure.linear_codes([20, 19], [0, 9]).tolist() == [180, 180]
 
 
 # SETTLING TRACE

@@ -502,13 +502,13 @@ def test_manual_needs_no_enable():
 
 def test_register_reset_values_and_read_back():
     control = Controller()
-    assert [control.read(address) for address in range(8)] == [0, 0, 0, 8, 10, 4, 0, 0]
-    writes = [(Address.CTRL, 0xFF), (Address.COARSE, 33), (Address.FINE, 3), (Address.CARRY_CODES, 9),
+    assert [control.read(address) for address in range(8)] == [0, 0, 0, 8, 9, 4, 0, 0]
+    writes = [(Address.CTRL, 0xFF), (Address.COARSE, 33), (Address.FINE, 3), (Address.CARRY_CODES, 8),
               (Address.RUN_LENGTH, 6), (Address.MIN_COARSE, 12), (7, 0xFF)]
     feed(control, [False] * len(writes), writes=dict(enumerate(writes)))
     assert control.read(Address.CTRL) == ENABLE | STANDBY | MANUAL
     assert (control.manual_coarse, control.manual_fine) == (33, 3)
-    assert [control.read(address) for address in (4, 5, 6, 7)] == [9, 6, 12, 0]
+    assert [control.read(address) for address in (4, 5, 6, 7)] == [8, 6, 12, 0]
     assert control.read(Address.STATUS) == State.STANDBY
 
 
@@ -518,7 +518,7 @@ def test_out_of_range_register_values_are_ignored():
               (Address.RUN_LENGTH, 0), (Address.RUN_LENGTH, 16), (Address.MIN_COARSE, 64)]
     feed(control, [False] * len(writes), writes=dict(enumerate(writes)))
     assert (control.manual_coarse, control.manual_fine) == (0, 8)
-    assert [control.read(address) for address in (4, 5, 6)] == [10, 4, 0]
+    assert [control.read(address) for address in (4, 5, 6)] == [9, 4, 0]
     for bad in ((8, 0), (0, 256), (-1, 0)):
         with pytest.raises(ModelError):
             control.update(False, write=bad)
@@ -538,7 +538,7 @@ def test_reset_restores_every_register():
     control = locked_at(30, 8)
     feed(control, [True] * 9, writes={0: (Address.CARRY_CODES, 5), 1: (Address.CTRL, ENABLE | STANDBY)})
     control.reset()
-    assert [control.read(address) for address in range(8)] == [0, 0, 0, 8, 10, 4, 0, 0]
+    assert [control.read(address) for address in range(8)] == [0, 0, 0, 8, 9, 4, 0, 0]
     assert control.standby_sync == (False, False) and not control.line_on and not control.lost
 
 

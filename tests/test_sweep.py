@@ -317,11 +317,12 @@ async def sweep_and_track_rules(dut):
     # a borrow below coarse 0 raises range_error and holds
     await reset_and_enable(dut)
     await apply(dut, [0, 0, 1, 1, 0, 0])
-    trace = await apply(dut, [0] * 34, flags=True)
+    trace = await apply(dut, [0] * (2 * carry + 14), flags=True)
+    bottom = 2 * carry + 9
     assert [entry[1:3] for entry in trace[7:9]] == [(2, 0), (1, carry)], trace
-    assert [entry[1:3] for entry in trace[28:30]] == [(0, 1), (0, 0)], trace
-    assert not any(entry[4] for entry in trace[:30]), trace
-    assert all(entry[0] == halt and entry[1:3] == (0, 0) and entry[4] for entry in trace[30:]), trace
+    assert [entry[1:3] for entry in trace[bottom - 1:bottom + 1]] == [(0, 1), (0, 0)], trace
+    assert not any(entry[4] for entry in trace[:bottom + 1]), trace
+    assert all(entry[0] == halt and entry[1:3] == (0, 0) and entry[4] for entry in trace[bottom + 1:]), trace
 
     # the sweep ends at 63 with range_error on early and on late decisions
     for level in (0, 1):
@@ -351,12 +352,12 @@ async def carry_codes_register(dut):
 
     # written during fill, then the sweep accepts a code and the tracker climbs to the carry
     dut.reg_we.value = 1
-    dut.reg_wdata.value = 9
+    dut.reg_wdata.value = 11
     await apply(dut, [0, 0, 1, 1, 0, 0])
     dut.reg_we.value = 0
     trace = await apply(dut, [1] * (FINE_MAX - FINE_RESET + 1))
     (_, before, top, _, _), (_, after, landed, _, _) = trace[-2:]
-    assert (top, after, landed) == (FINE_MAX, before + 1, FINE_MAX - 9), trace
+    assert (top, after, landed) == (FINE_MAX, before + 1, FINE_MAX - 11), trace
 
     for value, expected in ((7, 7), (0, 7), (17, 7), (16, 16), (1, 1)):
         dut.reg_we.value = 1

@@ -46,40 +46,40 @@ Registers are 8 bits wide, written synchronously to clk_ctl. A write acts from t
 | 1 | STATUS | | 3:0 state, 4 lock, 5 lost (write 1 to clear), 6 range_error, 7 acceleration armed |
 | 2 | COARSE | 0 | reads the coarse code, writes the manual target (0 to 63) |
 | 3 | FINE | 8 | reads the fine code, writes the manual target (0 to 16) |
-| 4 | CARRY_CODES | 10 | fine codes moved at a carry or borrow (1 to 16) |
+| 4 | CARRY_CODES | 9 | fine codes moved at a carry or borrow (1 to 16) |
 | 5 | RUN_LENGTH | 4 | agreeing decisions before an accelerated coarse step (1 to 15) |
 | 6 | MIN_COARSE | 0 | lowest coarse code at which the sweep accepts a transition (0 to 63) |
 
 A write of a value outside the range given is ignored. The states are idle 0, fill 1, sweep 2, confirm 3, track 4, standby 5, wait 6, walk 7, manual 8 and halt 9.
 
-CARRY_CODES resets to 10, about one coarse step in fine steps at tt (84 ps against about 9.3 ps at the spine repeater's output), so a carry leaves the leaf within about one fine step of where it was. The ratio is 9.0, 9.5 and 8.5 at tt, ss and ff, and the carry moved the leaf by −15.7 ps at ff in the loop run.
+CARRY_CODES resets to 9, one coarse step in fine steps at tt (84 ps against about 9.3 ps at the spine repeater's output), so a carry leaves the leaf within about one fine step of where it was. The ratio is 9.0, 9.5 and 8.5 at tt, ss and ff, and from 7.4 to 10.0 over the four ends of the supply and temperature range at the three processes (drift bench), so a carry can move the leaf by up to about 1.6 fine steps.
 
-MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slow end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the line tables at both ends of the range of each (`cahdel.blocks.min_coarse_bands` on `tests/cases/plant_*.txt`, schematic with the line gate, one spine segment).
+MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slowest end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the running line at the four ends of the range of each, as the drift bench reads it (`cahdel.blocks.min_coarse_bands` on `tests/cases/drift_*.txt`, made by `python3 -m cahdel.drift --write-ends` from the drift bench's runs, schematic with the line gate, one spine segment). They hold no margin against another measure of the line.
 
 | Reference | MIN_COARSE |
 |---|---|
-| 500 to 600 MHz | 0 |
-| 600 to 625 MHz | 4 |
-| 625 to 675 MHz | 3 |
-| 675 to 700 MHz | 2 |
-| 700 to 750 MHz | 0 |
-| 750 to 775 MHz | 4 |
-| 775 to 800 MHz | 3 |
+| 500 to 550 MHz | 0 |
+| 550 to 625 MHz | 4 |
+| 625 to 650 MHz | 3 |
+| 650 to 700 MHz | 2 |
+| 700 to 725 MHz | 0 |
+| 725 to 750 MHz | 4 |
+| 750 to 800 MHz | 3 |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 9788908 (`signoff run signoff/cahdel.toml`, spec OPEN with 21 of 30 items passed), at 800 MHz unless a row says otherwise. The commits after it changed the fault list and the documents only. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 9788908 (`signoff run signoff/cahdel.toml`, spec OPEN with 21 of 30 items passed), at 800 MHz unless a row says otherwise. The commits after it changed the fault list and the documents, then set CARRY_CODES' reset value to 9 and made the MIN_COARSE table from the drift bench's runs (design notes, Drift). The rows marked single-bench run were rerun alone with `signoff sim` after that change, and the logic bench too. The `loop` bench's other rows gave the same figures in that rerun. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | −3.9 ps | −2.7 ps | 6.0 ps | `loop`, transistor run and settled detector phase |
+| mean static skew at the leaf | ±30 ps | −6.9 ps | −2.7 ps | 1.3 ps | `loop`, transistor run and settled detector phase, single-bench run |
 | twin error in the transistor run (leaf error less detector phase) | ±6 ps | −3.4 ps | −4.5 ps | 0.4 ps | `loop`, transistor run |
 | leaf high time | 47 to 53 % | 51.5 % | 49.5 % | 51.9 % | `loop`, transistor run |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.2 ps | 12.7 ps | 7.9 ps | `loop`, settling run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 119.8 / 112 (6.5 %) | 79.9 / 80 (0.1 %) | 151.6 / 144 (5.0 %) | `loop`, settling run and model |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 9.6 ps | 12.7 ps | 15.9 ps | `loop`, settling run, single-bench run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 103.8 / 104 (0.2 %) | 79.9 / 80 (0.1 %) | 135.6 / 136 (0.3 %) | `loop`, settling run and model, single-bench run |
 | largest fine step the loop shows at the leaf | | 9.7 ps | 13.9 ps | 9.2 ps | `loop`, settling run |
-| leaf jump at each carry | about one fine step | −9.8 ps | no carry | −15.7 ps | `loop`, settling run |
+| leaf jump at each carry | about one fine step | −0.3 ps | no carry | −7.9 ps | `loop`, settling run, single-bench run |
 | power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.77 mW | 7.04 mW | 8.39 mW | `loop`, transistor run |
 | leaf flops' own clock power, own supply | reported | 0.87 mW | 0.78 mW | 0.96 mW | `loop`, transistor run |
 | margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 1.24 ns | −0.02 ns (open) | 1.25 ns | `latency` |
@@ -97,13 +97,13 @@ Every figure below is from the schematic (no layout is drawn yet) with estimated
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
 | locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 5.2 ps (open) | 4.3 ps (open) | 3.1 ps (open) | `duty` |
 | jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 36.9 ps, 1 | 42.2 ps, 1 | 32.1 ps, 1 | `ripple` |
-| drift runs raising range_error, of 224 | 0 | 6 (open) | 6 (open) | 0 | `drift` (model on line runs at the four ends) |
-| largest skew through the drift ramps | ≤ 30 ps | 19.9 ps | 16.1 ps | 31.0 ps (open) | `drift` (model) |
-| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 352 | 296 | 384 | `blocks` (model) |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 144 | 168 | `blocks` (model) |
+| drift runs raising range_error, of 224 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends), single-bench run |
+| largest skew through the drift ramps | ≤ 30 ps | 11.7 ps | 14.1 ps | 22.6 ps | `drift` (model), single-bench run |
+| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 344 | 288 | 376 | `blocks` (model), single-bench run |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model), single-bench run |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
-The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. In the same CI run its worst figures were a cold lock of 416 cycles (ff, 500 MHz), a relock of 184 cycles over every drift (ff, 800 MHz) and a drift skew of 25.7 ps (ff, 500 MHz), from the model's plant.
+The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
 The latency bench shows the coarse step reaching fbk one reference edge after a fine step at every corner, where the mux and the fine line are meant to take their codes in the same `out` cycle. At ss and 800 MHz that edge is refd edge 7 itself, 23 ps after the decision, so the row is open there, and a carry can move the leaf against the loop's request for one cycle.
 
