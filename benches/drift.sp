@@ -13,7 +13,7 @@ rref ref_src ref_in 200
 xrx ref_in refr vdd 0 rx
 
 * DUMMY HEAD, LOAD ON REFR
-xdum_rep refr dum_a vdd 0 repeater size=1
+xdum_rep refr dum_a vdd 0 repeater size=2 taper=8
 xdum_wire dum_a dum_b 0 wire_1mm w=0.3
 xdum_rx dum_b refd vdd 0 rx
 .param croute={cwire*0.25e-15}
@@ -57,7 +57,7 @@ rfb7 qfb7 fb7 1k
 xspine_rep fine_out spine_a vdd 0 repeater size=4
 xspine_wire spine_a spine_b 0 wire_1mm w=2
 xleaf spine_b leaf_far vdd vdd_sink 0 leaf
-xret_rep leaf_far ret_a vdd 0 repeater size=1
+xret_rep leaf_far ret_a vdd 0 repeater size=2 taper=8
 xret_wire ret_a ret_b 0 wire_1mm w=0.3
 
 .options method=trap klu reltol=2e-3
