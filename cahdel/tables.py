@@ -1,6 +1,7 @@
 import numpy as np
 
 from cahdel import measure, model
+from cahdel.fine import fine_figures
 from cahdel.spice import ROOT, SimulationError, figures, prepare, require, run
 
 PERIOD_PS = 1250.0
@@ -40,17 +41,15 @@ def start_state(vdd, coarse, fine, dividers=False, scope="xcore."):
 def line_tables(corner):
     """Coarse tap and fine code delays at this corner, as model tables with d0 = 0.
 
-    The fine bench measures both in one run; at a corner without mismatch it is the nominal line.
+    The fine bench's two decks measure both; at a corner without mismatch they give the nominal line.
     """
-    deck = prepare(ROOT / "benches" / "fine.sp", corner, name="tables")
-    text, _ = run(deck)
-    found = figures(text)
-    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], deck.name))
-    fine = np.array(require(found, [f"fine_code_{k}" for k in range(model.FINE_CODES)], deck.name))
+    found = fine_figures(corner, name="tables")
+    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], "the fine decks"))
+    fine = np.array(require(found, [f"fine_code_{k}" for k in range(model.FINE_CODES)], "the fine decks"))
     tables = model.Tables(0.0, taps - taps[0], fine - fine[0])
     steps = np.diff(tables.coarse_ps)
     fine_steps = np.diff(tables.fine_ps)
-    (edge,) = require(found, ["out_edge_code0_ps"], deck.name)
+    (edge,) = require(found, ["out_edge_code0_ps"], "the fine decks")
     summary = {
         "out_edge_code0_ps": float(edge),
         "coarse_step_mean_ps": float(np.mean(steps)),
