@@ -22,9 +22,15 @@ CI now judges the loop in the specification's two-run form, and the whole transi
 - The leaf's 64 kit flops cost almost all of the settling run. 40 ns took 90 s of CPU with them
   and 2.6 s with each clock pin lumped to a capacitor (``benches/flop_pin.sp`` measures
   1.33 fF at tt). The settling run therefore lumps them, as the fallback in the architecture's
-  CPU budget plans, and the transistor run keeps them.
+  CPU budget plans. To bring CI within its CPU budget, the open-loop runs, the transistor run and
+  the whole loop now lump them too. That halved the transistor run at tt (2.4 against 5.2
+  minutes) and moved its figures a little: skew −2.4 against −3.9 ps, twin error −0.8 against
+  −3.4 ps, leaf high time 51.5 % and power 7.77 mW as before (``signoff sim ... loop --corner
+  tt`` on commit 3902ea0's circuits against the clean-clone CI run on ec990d7). The kit's flops
+  load the leaf through their clock inverters' Miller capacitance, which a fixed capacitor of the
+  same charge does not reproduce, and the 2.6 ps move of the twin error is that difference at tt.
 - The transistor run starts at a code the tables place about one fine step from the crossing,
-  runs 25 reference cycles and two controller updates, and judges the second: the divider count,
+  runs 26 reference cycles and two controller updates, and judges the second: the divider count,
   the sign of the correction against the detector's own phase, the refd edge at which fbk moves,
   the skew and the power. The tables' placement is off by up to 30 ps there (see "Whole
   transistor loop against the two runs"), so the skew is taken as the leaf's error less the
@@ -916,6 +922,20 @@ therefore reaches the leaf one edge before the coarse code, and a carry would mo
 about CARRY_CODES fine steps the wrong way for one cycle before the coarse step lands. That is
 the hazard of finding 12 in the other order, and it belongs to the mux and fine line loading.
 
+On the merged circuits (forward duty repair, fine margins) the coarse step reaches fbk at ss
+and 800 MHz, one refd edge after the fine step as at tt and ff, but at refd edge 7 itself, 23 ps
+after the decision edge, so the row misses there by 0.32 ns (clean-clone CI run on commit ec990d7,
+schematic). The waveforms of that run show where the time goes. clk_ctl rises 0.61 ns after the
+update's refd edge, the code bits move 1.9 ns after clk_ctl (the 1.7 ns estimate of clock tree and
+clock to output and the output cells), and ``load`` rises 1.18 ns after the code bits, from
+which the fine step reaches fbk 3.7 ns and the coarse step 5.1 ns later. Loading one cycle earlier
+would put ``load`` 70 ps before the code bits move, so a loaded cycle could latch a half-changed
+code, and that was not tried. The extra period of the coarse step is the mux's own. At ss the path
+from a first-level pass gate to ``out`` is longer than the time from ``out``'s fall to the select
+window's opening leaves before the next tap edge arrives, so the new select misses that edge and
+takes the one after. This is the select aperture of ``tap_mux_code_aperture`` and its three
+recorded redesigns, and the latency row at ss stays on the pending list with it.
+
 After the change the ``loop`` bench holds lock at every corner with a skew of −0.6, −9.6 and
 −5.2 ps, a dither of 9.9, 11.8 and 7.7 ps and a model agreement of 0.2, 8.3 and 5.3 % at tt,
 ss and ff, and its transistor run shows fbk moving at refd edge 5, 6 and 3 (at ff this measure
@@ -1013,7 +1033,7 @@ row of the bench uses was the same as in the README's results to the printed dig
 Crossings
 ---------
 
-Each block's shortest bench was run once at the four crossings that the specification's ranges
+Each block's shortest bench is run by hand at the four crossings that the specification's ranges
 allow beyond CI's three corners (``make crossings``). ``benches/crossings.toml`` includes the
 project's configuration and adds the corners, so ``signoff run signoff/cahdel.toml`` never reads
 it. It is kept outside signoff/, since the check that CI runs covers every configuration there.
@@ -1054,9 +1074,12 @@ it. It is kept outside signoff/, since the check that CI runs covers every confi
 
 The kit's Liberty has no corner for the controller's clock-to-code delay at these points, so each
 crossing names its estimate as the parameter ``code_delay_ps``. The cold ss corner keeps the
-ss figure and the hot ff corner at low supply takes the tt figure. The benches were ``line``,
-``fine`` with two mismatch samples in place of ten, ``powerup``, ``gate`` and ``blocks``, which
-took about 35 minutes of CPU together. The whole loop and the tap-mux walks were not run.
+ss figure and the hot ff corner at low supply takes the tt figure.
+
+The crossings were last run on commit 3902ea0's circuits, after the forward duty repair, the
+decision at refd edge 7 and the fine margins (``make crossings``, with ``twins`` added to its
+benches). The whole loop, the latency and ripple benches and the tap-mux walks were not run there.
+The model's cold lock and relock below still used the carry of 10 fine codes.
 
 .. list-table::
    :header-rows: 1
@@ -1069,58 +1092,58 @@ took about 35 minutes of CPU together. The whole loop and the tap-mux walks were
      - ``tt_passives_low``
    * - range margin (``line``)
      - ≥ 0
-     - 5386 ps
-     - 2762 ps
-     - 3397 ps
-     - 3282 ps
-   * - delay at code 0, mean coarse step (``line``)
-     -
-     - 1498, 116.3 ps
-     - 907, 74.3 ps
-     - 1044, 84.8 ps
-     - 1003, 83.0 ps
+     - no figure (below)
+     - 2744 ps
+     - 3381 ps
+     - 3268 ps
    * - largest fine step, worse of two samples (``fine``)
      - ≤ 20 ps
-     - 14.0 ps
-     - 10.9 ps
-     - 9.2 ps
-     - 9.0 ps
+     - 15.2 ps
+     - 12.0 ps
+     - 10.1 ps
+     - 10.0 ps
    * - smallest fine step, worse of two (``fine``)
      - > 0
-     - 7.2 ps
-     - 7.0 ps
-     - 7.1 ps
-     - 6.9 ps
+     - 8.0 ps
+     - 7.6 ps
+     - 8.0 ps
+     - 7.6 ps
    * - fine span over the largest coarse step, worse of two (``fine``)
      - ≥ 1.2
-     - 1.25
-     - 1.75
-     - 1.43
-     - 1.41
+     - 1.37
+     - 1.87
+     - 1.55
+     - 1.52
    * - cycles to the first full-width mux output (``powerup``)
      - ≤ 4
-     - 3.84
-     - 2.54
-     - 2.62
-     - 2.59
+     - no figure (below)
+     - 1.47
+     - 2.55
+     - 1.49
    * - narrowest leaf phase through a reset (``gate``)
      - ≥ 40 %
-     - 35.2 %
-     - 42.7 %
-     - 41.8 %
-     - 43.0 %
+     - 37.5 %
+     - 45.4 %
+     - 47.8 %
+     - 46.7 %
+   * - leaf high time in the open-loop forward run (``twins``)
+     -
+     - 37.8 %
+     - 53.4 %
+     - 50.9 %
+     - 51.7 %
+   * - return and receiver twin errors at their own duty (``twins``)
+     - within 6 ps each
+     - −0.9, 0.8 ps
+     - −2.6, 2.5 ps
+     - −1.9, 2.7 ps
+     - −1.3, 2.4 ps
    * - capture setup at 800 MHz (``blocks``)
      -
-     - no decision captured
-     - 1879 ps
-     - 1874 ps
-     - 1873 ps
-   * - return and receiver twin errors (``blocks``)
-     - within 6 ps each
-     - −0.2, 0.6 ps
-     - −2.1, 1.3 ps
-     - −1.3, 1.7 ps
-     - −1.0, 2.0 ps
+     - 645 ps
+     - 639 ps
+     - 633 ps
+     - 632 ps
    * - rx edge sensitivity (``blocks``)
      - ≤ 0.15 ps/ps
      - 0.17 ps/ps
@@ -1129,37 +1152,40 @@ took about 35 minutes of CPU together. The whole loop and the tap-mux walks were
      - 0.06 ps/ps
    * - skew moved by a 40 and a 100 ps pin edge (``blocks``)
      -
-     - −3.4, 5.3 ps
-     - −0.7, 0.6 ps
-     - −1.4, 1.3 ps
-     - −1.6, 1.4 ps
+     - −3.6, 5.6 ps
+     - −1.0, 0.7 ps
+     - −1.8, 1.4 ps
+     - −1.9, 1.4 ps
    * - cold lock, relock (``blocks``, model)
      - ≤ 1000, ≤ 256 cycles
-     - 304, 144
-     - 344, 176
+     - 288, 136
+     - 352, 144
+     - 352, 112
      - 336, 112
-     - 352, 104
 
-The high and low passives at tt and the hot ff corner at low supply hold every row. Two blocks
-fail at ss and −40 °C, and both are on the pending list under ``crossings``.
+The high and low passives at tt and the hot ff corner at low supply hold every row. The capture
+block, rebuilt for the decision at refd edge 7, now takes its decision at ss and −40 °C with
+645 ps of setup, where the first run of the crossings found none. The fine line keeps a span of
+1.37 there.
 
-- Capture takes no decision at 800 MHz, so ``ref_late`` never changes and the controller would see
-  no late decision and could not lock. The enable decode (p1 and not p2 and not p3, three series
-  pfets) rises 180 ps before refd_div falls, and the master that must hold the decision by then
-  glitches and returns (block deck ``divider``, waveforms of a rerun with its nets saved). At 500
-  MHz the setup is 3009 ps. At ss and 125 °C the margin was about 225 ps after the div2 fix (see
-  "Receiver and twin pairs"). Capture is being reworked for the decision at refd edge 7 (design
-  review finding 31), and this case goes with that work.
-- The gate's narrowest leaf phase is 35.2 %, the tap mux's first output pulse after a quiet line
-  (441 ps at the start of the run and 456 ps when the gate reopens). This is the same cause as the
-  31.9 % at ss, which is listed under ``line_gate_phase``.
+At ss and −40 °C the tap mux no longer loads a code at 800 MHz, and three rows fail. The case is
+on the pending list (``crossing_ss_cold``) for the tap mux's select-window work.
 
-The ``blocks`` bench stops at its first failing deck, so at ss and −40 °C the receiver and spine
-decks, and the line tables with the model's lock figures, were run by hand from the same netlist and
-corner. rx's edge sensitivity there is 0.17 ps/ps against the 0.15 of the receiver's rule (see
-"Receiver and twin pairs"), and a 100 ps pin edge moves the skew by 5.3 ps. No row names either
-figure. The fine span at ss and −40 °C keeps 0.05 of margin and power-up 0.16 cycles, short of the
-1.3 and 3.5 that design review finding 28 asks for.
+- In the ``line`` bench the code 63 run gives exactly the code 0 delay (6754 ps to the fourth
+  edge's output), so its check against the tap steps stops the bench. The same happened with the
+  line deck of commit ec990d7, before its runs were shortened. A copy of the code 63 run with the
+  mux's nets saved shows why. ``out`` is high for only 520 ps of the 625 ps half period, and the
+  select window closes (``winb`` rises) 340 ps after ``out`` rises. The code enable, open while
+  ``out`` is high in a loaded cycle with the window closed, is then a 120 ps runt, which the two
+  buffers ahead of the code latches never pass. The code latches opened only after the 2 ns gap
+  before the fourth edge, too late for it.
+- ``powerup`` finds no run of full-width pulses in eight periods. ``out`` is high for 742 to
+  751 ps and low for 503 to 507 ps, at the 20 % bound of a full width.
+- The leaf is high for only 37.8 % of the period in the open-loop forward run, and ``gate`` gives
+  a narrowest phase of 37.5 %. The forward duty repair set the output buffer's nfet for the hot
+  ss corner, and the cold one turns the mux's long high phase into a short one at the leaf.
+- rx's edge sensitivity is 0.17 ps/ps against the 0.15 of the receiver's rule (see "Receiver and
+  twin pairs"), and a 100 ps pin edge moves the skew by 5.6 ps. No row names either figure.
 
 Fine span and power-up margins
 ------------------------------
