@@ -40,7 +40,7 @@ logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
 
 signoff: deps rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 4 $(CONFIG)
 
 tapmux:
 	$(SIGNOFF) sim $(CONFIG) tapmux --corner tt,ss,ff

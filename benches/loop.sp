@@ -63,7 +63,9 @@ rlock lock 0 1meg
 
 .options method=trap klu reltol=2e-3
 .save v(ref_in) v(leaf_far) v(clk_ctl) v(ref_late) v(lock) v(xcore.refd) v(xcore.fbk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) i(vdd) i(vsink)
-.tran 10p STOP_TIME 0 25p
+* The step is held to 7 ps. At 25 ps the whole loop at tt recovered in 139 cycles against the
+* model's 104, and at 7 ps in 115, for a fifth more CPU.
+.tran 7p STOP_TIME 0 7p
 
 .control
 run

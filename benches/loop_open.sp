@@ -73,7 +73,8 @@ vqfb7 qfb7 0 {floor((16-fine)/2) > 7 ? vdd : 0}
 vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
-.tran 10p 9n 0 25p
+* The step is held to 7 ps, as in the loop deck, so both read the same detector phase at a code.
+.tran 7p 9n 0 7p
 
 .control
 run

@@ -71,10 +71,11 @@ part is not built yet is marked open.
        twice the duty error.
      - skew
      - The receiver is non-inverting.
-     - ``duty`` bench (project row ``duty_cycle``, at most 3 ps): the loop at the check run's
-       code with ref_in stepped from 50 to 48 and 52 % moves the locked skew by 2.5, 3.7 and
-       1.6 ps at tt, ss and ff. Open at ss, to be rerun after the forward path's duty repair
-       (finding 25).
+     - Project row ``duty_cycle`` (at most 3 ps), from a duty run inside the ``loop`` bench: the
+       loop at the check run's code with ref_in stepped from 50 to 48 and 52 %, at a 7 ps step
+       limit. The first form, a separate bench at the loop decks' 25 ps limit, gave 5.2, 4.3 and
+       3.1 ps, which was the step limit's error and not the duty cycle (design notes, "Reference
+       duty cycle").
    * - 7
      - Standby before the first lock ends in a false range error.
      - lock after standby
@@ -272,8 +273,8 @@ part is not built yet is marked open.
      - static skew, power
      - The rule is set on the whole pair and on the leaf's duty, with a project row on the loop's
        ``twin_skew_ps``.
-     - ``twin_skew`` row of the ``loop`` bench, and the ``blocks`` bench's forward deck, which
-       drives the return path from the leaf and the dummy from the receiver of one open-loop run
+     - ``twin_skew`` row of the ``loop`` bench, and the ``twins`` bench, which drives the return
+       path from the leaf and the dummy from the receiver of one open-loop run
        (``return_twin_duty`` and ``rx_twin_duty`` rows, within 6 ps). The spine block deck prints
        the return segment's delay per ps of duty cycle. The four-segment spine is not built.
    * - 31
@@ -282,9 +283,9 @@ part is not built yet is marked open.
      - relock time, dither
      - Decision at refd edge 7, re-registered at 7.5 T, with fbk moving at least 0.3 ns earlier.
      - Built on the one-segment loop: capture takes edge 7 and the model evaluates at 7 T. The
-       ``latency`` row gives 1.19 and 1.22 ns at tt and ff. At ss the coarse step never reaches
-       fbk because the mux's code latches do not take it, so the row is pending there. To be
-       run again with the full spine.
+       ``latency`` row gives 1.24 and 1.25 ns at tt and ff. At ss the coarse step reaches fbk at
+       refd edge 7 itself, one edge after the fine step, because the new select misses the next
+       tap edge (finding 27), so the row is pending there. To be run again with the full spine.
    * - 32
      - The whole-loop agreement was held at tt only.
      - model agreement
