@@ -35,6 +35,15 @@ CI now judges the loop in the specification's two-run form, and the whole transi
   the skew and the power. The tables' placement is off by up to 30 ps there (see "Whole
   transistor loop against the two runs"), so the skew is taken as the leaf's error less the
   detector's phase in that run, plus the detector's mean phase in lock from the settling run.
+- The transistor decks of the loop held their step to 25 ps until the duty run showed that this
+  limit moved the leaf by up to 38 ps and the twins' delays by up to 4 ps (see "Reference duty
+  cycle"). The loop deck and the open-loop deck now hold it to 7 ps. At tt the whole transistor
+  loop then recovered in 115 cycles against the model's 104, where at 25 ps it took 139
+  (``signoff sim ... loop_full --corner tt`` on commit a38c019 with the two decks at 7 ps, 27.8
+  minutes of CPU against 23.0). The two-run form's check run took 3.2, 3.1 and 3.6 minutes of CPU
+  at tt, ss and ff at 7 ps, against 2.4 at tt at 25 ps. The gate and latency decks keep 25 ps,
+  since their figures (a phase in percent of the period and a margin of 0.3 ns) are far coarser
+  than that error.
 
 Co-simulation
 -------------
@@ -228,15 +237,38 @@ tried and taken back out (next section).
 Whole loop at every corner
 --------------------------
 
-``make loop-corners`` was started once on the merged circuits (commit 9788908's circuits and tables,
-``signoff sim ... loop_full --corner tt,ss,ff``). The ss and ff runs were stopped before their whole
-loops ran, to leave time and memory for the last clean-clone CI run, so they are not recorded.
+``make loop-corners`` ran on commit 3d50d37's circuits and tables, with the loop and open-loop
+decks at a 7 ps step limit and the leaf's flops lumped (``signoff sim ... loop_full --corner
+tt,ss,ff -j 3``, schematic). Each run is sized from the model's lock time with room for six held
+updates, and each held lock to its end.
 
-At tt the whole transistor loop recovered in 147.2 cycles against the model's 112 (23.9 %, past the
-20 % the two-run form is held to), with a skew of 2.0 ps, a dither of 17.6 ps and 7.99 mW, and
-the run ended before lock had been held six updates (``locked = 0``). It took 33.7 minutes of CPU,
-beside other simulations. The gap is the one described under "Tables from settled edges", and
-``loop_full_agreement`` stays on the pending list.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cycles to recover, loop against model
+     - 115.2 / 112 (2.7 %)
+     - 91.4 / 80 (12.5 %)
+     - 131.0 / 120 (8.4 %)
+   * - skew, dither
+     - −2.1, 13.6 ps
+     - 2.2, 17.5 ps
+     - 0.3, 11.8 ps
+   * - power, DLL supply
+     - 7.97 mW
+     - 7.53 mW
+     - 8.47 mW
+   * - CPU
+     - 30.0 min
+     - 23.7 min
+     - 34.6 min
+
+The same runs at the 25 ps step limit (commit a38c019) also held lock but recovered in 139.2
+against 104 (25.3 %), 83.4 against 80 (4.1 %) and 179.0 against 144 (19.5 %), which is the gap
+that "Tables from settled edges" describes. ``loop_full_agreement`` leaves the pending list.
 
 Tables from settled edges
 -------------------------
@@ -948,7 +980,7 @@ Reference duty cycle
 rx is non-inverting, so refd and fbk rise on the reference's rising edge and an unequal duty cycle
 reaches the detector only through the twins' sensitivity to it. The ``loop`` bench measures what
 that leaves in a third transistor run after its check run. The run holds the one-segment loop open
-at the check run's code, with the settling run's lumped leaf, and steps ref_in from 50 % for six
+at the check run's code, with the bench's lumped leaf, and steps ref_in from 50 % for six
 cycles to 48 % for six and 52 % for six, at 800 MHz with the usual 60 ps edge through 200 Ω. In
 each part the locked skew is the leaf's error less the detector's phase, which is what the loop
 leaves once it has moved fbk onto refd. ``skew_shift_ps`` is the larger change against 50 %, and
@@ -1000,8 +1032,8 @@ row of the bench uses was the same as in the README's results to the printed dig
   copy of the new run gave 0.77, 0.77 and 0.78 ps, against 0.55, 0.61 and 0.61 ps at 7 ps. These
   were copies of the deck in a scratch folder, not kept in the repository.
 - At that code the 25 ps limit also put the leaf 38 ps later (4.8 against −32.9 ps), as the
-  ripple bench found. The other loop decks keep their 25 ps limit, so in the duty run the check
-  code sits 30 to 40 ps from lock. Whether that moves the skew was not checked.
+  ripple bench found. The loop and open-loop decks now hold 7 ps as well (see "Loop bench in two
+  runs"), so the check run's code is placed with the same step as the duty run.
 - The duty run now reuses the loop bench's tables, placement and lumped leaf, which saves the
   fine deck, the flop pin deck and two open-loop runs. Its total cost went from 3.7 minutes of
   CPU at tt in the old bench to 2.7 minutes, and the parts went from 11, 8 and 6 cycles to six
@@ -1328,103 +1360,51 @@ a row without a value as not moved from pass to fail (clean-clone CI run on comm
 CPU by bench
 ------------
 
-CPU minutes of one corner, on the 8-core machine these runs were made on. The clean-clone run of
-``.ci/run`` on commit 9788908, which the README's results come from, took 27.4 minutes and 163.7
-minutes of CPU in all (161.0 user and 2.7 system, ``/usr/bin/time``), pip, pytest and the three
-faults included, with no other simulation on the machine. That is over the 120 minutes that a
-whole run may take, and on a machine with two cores at half the speed it would not finish in CI's
-120 minutes. The new ``latency``, ``duty``, ``drift`` and ``ripple`` benches add about 45 minutes
-and the two circuit faults, which rerun ``blocks`` at every corner, about 30. The item is on the
-pending list (``ci_cpu``). signoff does not report CPU by bench, so the rows come from single-bench
-runs of the same circuits, named in the last column, mostly with other simulations sharing the
-machine.
+The clean-clone run of ``.ci/run`` on commit 3d50d37 took 31.3 minutes and 102.9 minutes of CPU in
+all (100.6 user and 2.3 system, ``/usr/bin/time``), pip, pytest and the three faults included, with
+``signoff run -j 4`` and three whole-loop runs sharing the machine. The run on commit ec990d7, with
+eight simulations at a time and no other load, took 191 minutes of CPU. The benches were shortened
+between them: the fine bench runs its sweep and the coarse taps in two decks, the fine deck holds a
+10 ps step, the twin deck is its own bench so its fault reruns only it, the ripple bench runs on the
+forward path, the duty run sits inside the loop bench, the loop decks lump the leaf's flops, the
+gate run ends at 37 cycles, power-up at eight periods, the line bench drops its code 62 run, and
+the drift end runs end sooner. Eight simulations at once also share the memory bandwidth, which
+raised each run's CPU by about a third, so CI runs four at a time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench (CI run on 3d50d37, minutes)
      - tt
      - ss
      - ff
-     - Run
-   * - ``fine``, one mismatch sample (CI runs ten a corner)
-     - 0.9
-     - 0.7
-     - 0.9
-     - ``signoff sim ... fine -j 3``, ten samples a corner
-   * - ``line``
-     - 3.7
-     -
-     -
-     - ``signoff sim ... line --corner tt``
-   * - ``powerup``
+   * - ``fine``, ten samples (wall time)
      - 2.4
-     - 2.4
-     - 2.4
-     - ``signoff sim ... powerup --corner tt,ss,ff``, 7.3 minutes for the three
-   * - ``blocks``
-     - 4.1
-     - 3.2
-     - 6.0
-     - ``signoff sim ... blocks`` at each corner with the forward deck, user and system time
-   * - ``loop``, with the duty run
-     - 12.7
-     - 10.6
-     - 17.0
-     - ``signoff sim ... loop`` at each corner, ``cpu_minutes`` as printed, with 7 to 8 other
-       simulations on the machine; its check run took 4.9, 3.6 and 7.2 minutes (CI run 4.8,
-       3.8 and 5.8) and its settling run 0.7, 0.4 and 0.8
-   * - ``gate``
-     - 3.2
-     - 2.8
-     - 4.7
-     - the transistor run alone, as printed in the CI run; 3.1, 2.7 and 4.3 in
-       ``signoff sim ... gate --corner tt,ss,ff -j 3`` on the same circuits
-   * - ``latency``
-     - 3.9
-     - 3.3
-     - 5.0
-     - ``signoff sim ... latency`` at each corner, ``latency_cpu_minutes`` as printed
-   * - duty run inside ``loop``
-     - 2.7
-     - 2.4
-     - 2.7
-     - ``duty_cpu_minutes`` in the same runs; the separate ``duty`` bench took 3.7 at tt
-   * - ``drift``
-     - 3.2
-     - 3.2
-     - 3.3
-     - ``signoff sim ... drift`` at each corner on the merged circuits with the shorter end runs,
-       ``drift_cpu_minutes`` as printed, 2.8, 2.6 and 3.0 of it in the line runs
-   * - ``ripple``
-     - 3.0
-     - 2.9
-     - 3.8
-     - ``signoff sim ... ripple``, forward path and two short ripple runs, ss and ff with ``-j 2``;
-       6.0, 5.6 and 7.7 on the whole core in the last CI run
-   * - ``logic`` (no corners)
-     - 0.3
-     -
-     -
-     - ``signoff sim ... logic``, 16 s of CPU for the 49 cases and the reset test
-   * - ``loop_full`` (outside CI)
-     - 30.3
-     -
-     -
-     - ``make loop``
-   * - ``make crossings`` (outside CI)
-     - about 35 for the four crossing corners
-     -
-     -
-     - ``line``, ``fine`` with two samples, ``powerup``, ``gate`` and ``blocks``
-   * - ``tapmux`` (outside CI)
-     - over 20
-     - over 20
-     - 49
-     - ``make tapmux``, 800 MHz walk
+     - 2.3
+     - 2.5
+   * - ``line``, ``powerup``, ``twins`` (wall time)
+     - 2.8, 1.7, 1.3
+     - 2.6, 1.6, 1.2
+     - 2.8, 2.4, 2.1
+   * - ``blocks`` (wall time)
+     - 1.7
+     - 1.6
+     - 1.9
+   * - ``loop`` with the duty run (printed CPU)
+     - 7.8
+     - 7.1
+     - 9.9
+   * - ``gate``, ``latency`` (printed CPU)
+     - 2.7, 3.8
+     - 2.1, 3.3
+     - 3.3, 5.2
+   * - ``drift``, ``ripple`` (printed CPU)
+     - 2.3, 2.2
+     - 2.3, 2.1
+     - 2.3, 2.7
+   * - ``loop_full`` (outside CI, 7 ps)
+     - 30.0
+     - 23.7
+     - 34.6
 
-The rows were timed on earlier circuits than the CI run above and several on a loaded machine, so
-they do not add up to its 163.7 minutes. The ``line`` bench at ss and ff, and the 500 MHz walk,
-were not timed alone.
-The tap-mux walks are the reason they run by hand: at 800 MHz one corner exceeds the 15 minutes
-that a CI bench may take.
+The tap-mux walks (``make tapmux``) take over 20 minutes a corner at 800 MHz and run by hand.

@@ -68,46 +68,47 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 9788908 (`signoff run signoff/cahdel.toml`, spec OPEN with 21 of 30 items passed), at 800 MHz unless a row says otherwise. The commits after it changed the fault list and the documents, then set CARRY_CODES' reset value to 9 and made the MIN_COARSE table from the drift bench's runs (design notes, Drift). The rows marked single-bench run were rerun alone with `signoff sim` after that change, and the logic bench too. The `loop` bench's other rows gave the same figures in that rerun. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | −6.9 ps | −2.7 ps | 1.3 ps | `loop`, transistor run and settled detector phase, single-bench run |
-| twin error in the transistor run (leaf error less detector phase) | ±6 ps | −3.4 ps | −4.5 ps | 0.4 ps | `loop`, transistor run |
-| leaf high time | 47 to 53 % | 51.5 % | 49.5 % | 51.9 % | `loop`, transistor run |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 9.6 ps | 12.7 ps | 15.9 ps | `loop`, settling run, single-bench run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 103.8 / 104 (0.2 %) | 79.9 / 80 (0.1 %) | 135.6 / 136 (0.3 %) | `loop`, settling run and model, single-bench run |
-| largest fine step the loop shows at the leaf | | 9.7 ps | 13.9 ps | 9.2 ps | `loop`, settling run |
-| leaf jump at each carry | about one fine step | −0.3 ps | no carry | −7.9 ps | `loop`, settling run, single-bench run |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.77 mW | 7.04 mW | 8.39 mW | `loop`, transistor run |
+| mean static skew at the leaf | ±30 ps | 0.8 ps | −3.3 ps | 3.3 ps | `loop`, transistor run and settled detector phase |
+| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 1.2 ps | −0.9 ps | 0.4 ps | `loop`, transistor run |
+| leaf high time | 47 to 53 % | 51.4 % | 49.3 % | 51.9 % | `loop`, transistor run |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.0 ps | 12.8 ps | 17.3 ps | `loop`, settling run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 111.8 / 112 (0.2 %) | 79.9 / 80 (0.1 %) | 127.6 / 120 (6.0 %) | `loop`, settling run and model |
+| the same on the whole transistor loop (outside CI) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) |
+| largest fine step the loop shows at the leaf | | 9.6 ps | 13.7 ps | 9.0 ps | `loop`, settling run |
+| leaf jump at each carry | about one fine step | −0.2 ps | 9.1 ps | no carry | `loop`, settling run |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.75 mW | 6.99 mW | 8.42 mW | `loop`, transistor run |
 | leaf flops' own clock power, own supply | reported | 0.87 mW | 0.78 mW | 0.96 mW | `loop`, transistor run |
 | margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 1.24 ns | −0.02 ns (open) | 1.25 ns | `latency` |
 | range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3324 ps | 5376 ps | 2043 ps | `line` |
 | sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3172 ps | 5171 ps | 1920 ps | `line` |
 | mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` |
 | ref_in to fine line output at code 0, line gate included | | 946 ps | 1312 ps | 702 ps | `line` |
-| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.3 ps | 9.7 ps | `fine` |
-| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.8 ps | 6.1 ps | `fine` |
+| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` |
+| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` |
 | fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` |
 | reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 1.5 | 2.8 | 1.4 | `powerup` |
 | narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.4 % | 48.2 % | 46.7 % | `gate` |
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
 | twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `twins` |
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
-| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 5.2 ps (open) | 4.3 ps (open) | 3.1 ps (open) | `duty` |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 36.9 ps, 1 | 42.2 ps, 1 | 32.1 ps, 1 | `ripple` |
-| drift runs raising range_error, of 224 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends), single-bench run |
-| largest skew through the drift ramps | ≤ 30 ps | 11.7 ps | 14.1 ps | 22.6 ps | `drift` (model), single-bench run |
-| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 344 | 288 | 376 | `blocks` (model), single-bench run |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model), single-bench run |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.28 ps | 0.54 ps | 0.02 ps | `loop`, duty run at 7 ps |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.1 ps, 1 | 37.2 ps, 1 | 29.6 ps, 1 | `ripple`, forward path |
+| drift runs raising range_error, of 224 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
+| largest skew through the drift ramps | ≤ 30 ps | 11.7 ps | 14.0 ps | 22.4 ps | `drift` (model) |
+| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
 The latency bench shows the coarse step reaching fbk one reference edge after a fine step at every corner, where the mux and the fine line are meant to take their codes in the same `out` cycle. At ss and 800 MHz that edge is refd edge 7 itself, 23 ps after the decision, so the row is open there, and a carry can move the leaf against the loop's request for one cycle.
 
-The whole closed loop on transistors (`make loop`, the `loop_full` bench, outside CI) was last recorded at tt before the complete controller and the line gate: it recovered in 139 cycles against the model's 104 (25 %), and the run ended before lock had been held six updates (`locked = 0`). Its runs on the merged circuits are in the design notes ("Whole loop at every corner"). The code walk of the tap mux (`make tapmux`, outside CI) was last run before the mux's quiet detector was added and gave 80 extra output edges at ss. Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
+The whole closed loop on transistors (`make loop-corners`, outside CI) holds lock at tt, ss and ff and agrees with the model within 20 % at each (design notes, Whole loop at every corner). The code walk of the tap mux (`make tapmux`, outside CI) was last run before the mux's quiet detector was added and gave 80 extra output edges at ss, and at ss, 1.71 V and −40 °C the mux loads no code at 800 MHz (design notes, Crossings). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
 
