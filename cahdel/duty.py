@@ -2,11 +2,10 @@ import numpy as np
 
 from cahdel import measure
 from cahdel.spice import ROOT, SimulationError, prepare, run
-from cahdel.tables import PERIOD_PS, SOURCE_START_PS, start_state
+from cahdel.tables import PERIOD_PS, SOURCE_EDGE_PS, SOURCE_START_PS, start_state
 
 BASE_DUTY_PCT = 50.0
 DUTIES_PCT = (48.0, 52.0)
-SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %, as in the loop decks
 DUTY_TOLERANCE_PCT = 0.3    # ref_in against the duty asked of the source
 LEAST_PAIRS = 2
 VECTORS = ("time", "v(ref_in)", "v(leaf_far)", "v(xcore.refd)", "v(xcore.fbk)", "v(xcore.load)")

@@ -10,11 +10,9 @@ import numpy as np
 from cahdel import measure, model
 from cahdel.duty import duty_figures
 from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, prepare, require, run
-from cahdel.tables import line_tables, loop_phase, start_state
+from cahdel.tables import SOURCE_EDGE_PS, SOURCE_START_PS, line_tables, loop_phase, start_state
 
 PERIOD_PS = 1250.0
-SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %
-SOURCE_START_PS = 200.0
 PHASE_ERROR_PS = 100.0      # preset error, the same as a 100 ps spine step from lock
 HOLD_UPDATES = 6            # held in lock after it is asserted
 MARGIN_UPDATES = 3

@@ -97,6 +97,7 @@ def loop_phase(corner, tables, leaf, period_ps=PERIOD_PS):
 # FINE CODE SOURCES
 UPDATE_EDGES = model.UPDATE_CYCLES
 SOURCE_START_PS = 200.0
+SOURCE_EDGE_PS = 100.0      # ref_src ramp, 0 to 100 %
 CODE_CHANGE_CYCLES = 0.25   # into the interval, when the last loads are done and the next is far
 
 
