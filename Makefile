@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test logic loop loop-corners signoff tapmux crossings clean
+.PHONY: all deps rtl test logic loop loop-corners signoff tapmux tapmux-walk crossings clean
 
 all: rtl
 
@@ -42,9 +42,12 @@ logic: deps
 signoff: deps rtl
 	$(SIGNOFF) run -j 4 $(CONFIG)
 
-tapmux:
-	$(SIGNOFF) sim $(CONFIG) tapmux --corner tt,ss,ff
-	$(SIGNOFF) sim $(CONFIG) tapmux500 --corner tt,ss,ff
+tapmux: deps
+	$(SIGNOFF) sim $(CONFIG) tapmux tapmux_low --corner tt,ss,ff -j 3
+
+# The code walk of 0 to 63 and back at 800 MHz, about an hour of CPU a corner
+tapmux-walk: deps
+	$(SIGNOFF) sim $(CONFIG) tapmux_walk --corner tt,ss,ff -j 3
 
 # CROSSINGS
 # Each block's shortest bench once at the corners beyond CI's three, from benches/crossings.toml.

@@ -306,3 +306,149 @@ part is not built yet is marked open.
      - High time within 50 ps of half a period, and a ±1 step shortens a phase by at most one
        coarse step plus 10 ps.
      - Open. ``tapmux`` row, when the aperture work returns.
+
+Review after the controller, corners and first drawing
+------------------------------------------------------
+
+After the controller landed, CI was run on a clean clone, the tap mux and a carry were measured in
+copies of the latency deck at tt, ss, ff and the ss crossing at 1.71 V and −40 °C, the first
+drawing of the fine line was taken through DRC, LVS and extraction, and a twin deck was rerun with
+the kit's flops (findings 35 to 41). The specification and the changed plan were then read once
+more, and cases were worked through them (findings 42 to 44).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - A −1 coarse step within a row loses an ``out`` pulse at ss and 800 MHz. From code 28 to 27
+       the leaf stays high for 1.77 ns, and a borrow at ss does the same. The position decode,
+       which muxes the code by c3 through pass gates and has slow tails, settles 280 to 360 ps
+       after its j lines and so after the select enable has opened. The old select turns off
+       while the group node is still falling, the new one turns on 112 to 210 ps later, and the
+       group node's 119 ps low pulse does not pass the group buffers. Measured in copies of the
+       latency deck at ss, at step limits of 25 and 7 ps.
+     - a lost pulse at the leaf
+     - The position decode settles before the window opens. The switch lands inside the interval
+       in which both taps at its level are low, with the guard of finding 43, and a static
+       timing table shows this before any walk is run.
+     - ``tapmux`` bench, a short run of every kind of coarse step at 500, 650 and 800 MHz in CI
+       that counts ``out`` edges and checks the phase rule of finding 34. Timing table in the
+       design notes ("Tap-mux switch timing").
+   * - 36
+     - The coarse step reaches ``out`` one edge after the fine step at every corner, because the
+       fine line loads in the ``out`` cycle that sampled ``load`` and the selects switch a cycle
+       later. For that one edge each carry moves the leaf by −82, −108 and −65 ps at tt, ss and
+       ff, and each borrow by +85, +117 and +64 ps, which is past the 70 ps dither limit at tt
+       and ss. No bench showed it. The settling run's behavioural line switches both on one
+       edge, the check run never carries, and the latency bench steps one kind at a time.
+       Measured in copies of the latency deck, with the carry and the borrow driven from a copy
+       of the code stepper.
+     - a leaf jump at every carry and borrow
+     - Coarse and fine land on one ``out`` edge. In the first form the fine line's latches waited
+       for the cycle in which the selects switch, which finding 42 rejects. The selects now
+       switch in the cycle in which the fine line loads.
+     - The latency bench will run a carry and a borrow on transistors at every corner, with
+       every leaf edge present and the largest leaf edge shift within two fine steps of the
+       requested shift.
+   * - 37
+     - At ss, 1.71 V and −40 °C no code loads at 800 MHz. ``out`` is high for 505 to 517 ps
+       (41 %), the code enable (``out`` high with the window closed) peaks at 1.25 V for 110 ps,
+       and its buffered copy never rises. The leaf is high for 38 % of the period.
+     - no code loads at the crossing
+     - The code enable has a fixed width that does not depend on ``out``, and ``out``'s high
+       time meets the rule of finding 34 at the crossings as well.
+     - Crossings run (``make crossings``). The latency bench and the ``tapmux`` short run are
+       taken once at this crossing and recorded in the design notes.
+   * - 38
+     - The window timed from ``out`` misses at every corner and not only at ss. At tt and ff the
+       position switch happens with both taps high, after the next edge has entered the mux,
+       which is the one-edge lag of finding 36. At ff the group step from 7 to 8 switched 7 ps
+       before the group node rose and moved that edge by part of a step. Somewhere between 500
+       and 800 MHz the opening crosses the taps' rising edges, and no run covers that band. The
+       misses were measured at 800 MHz, and the band is an estimate.
+     - glitches the leaf clock
+     - Every switch is timed from the level of the taps themselves (the row in use, or the line
+       a fixed number of cells ahead), and none from ``merge`` or ``out``.
+     - Timing table in the design notes ("Tap-mux switch timing") at 500, 650 and 800 MHz, and
+       the ``tapmux`` short runs at the same three frequencies.
+   * - 39
+     - The first drawing of the fine line does not work once extracted. Each latch clock
+       (``pass``, ``passb``, ``open``, ``openb``) carries 94 to 108 fF against the 5.7 fF
+       estimate, from 385 to 395 µm of met2 and met3 across nine rows, and ``in`` and ``mid``
+       carry 41 and 75 fF against 5.9 and 6.9 fF. At tt the first-rank latches never open, so
+       every extracted step is 0 ps. With the clocks set back to the estimate, the extra load on
+       the stages still gives steps of 6.6 to 35.1 ps. The drawing comes from a small
+       netlist-driven placer and router with one device to each diffusion island (6756 µm²).
+       DRC fails only on 22 supply via2 pads, and LVS matches a schematic without its wire
+       capacitors.
+     - every fine step
+     - Not yet built. The fine line is to be redrawn after the floorplan sketch of the
+       schematic, with the stages in the middle, the latches on four short clock rails in rank
+       order, p over n with shared diffusion, and mirrored rows. Before the block goes back into
+       the loop, its drawn nets stay within 1.5 times the estimate, or the estimate is raised
+       and the drivers are resized.
+     - Open. The ``fine_line`` configuration (DRC, LVS and its row) and the fine rows on the
+       extracted view.
+   * - 40
+     - The loop's check run lumps the leaf's flops into their pin capacitance. A twin deck with
+       the kit's 64 flops, driven like the loop's forward path with ref_in at a 75 ps edge,
+       gives twin errors of −4.8, −7.4 and −3.8 ps at tt, ss and ff, where the check run gives
+       1.2, −0.9 and 0.4 ps. The duty dependence of finding 25 no longer shows in that deck (at
+       most 1.1 ps between 50 % and 43.5 %).
+     - static skew
+     - Not yet built. The twin row is to be taken once per corner with the kit's flops on the
+       leaves of the full spine, which does not exist yet.
+     - Open. ``twin_skew`` with the flops of both leaves, once the full spine is built.
+   * - 41
+     - The model gives the coarse and fine steps one latency, taken from the fine step, while the
+       coarse step lands one edge later (at ss on the decision edge itself). Cold lock, relock
+       and drift at ss in the model rest on a latency the transistors do not have. This was read
+       in the model and the loop bench, and its effect is estimated, not run.
+     - model agreement
+     - Once finding 36 is repaired, both steps land on one edge and the model takes that
+       latency.
+     - Open. The latency row stays open until then, and the blocks and drift rows are rerun
+       after it.
+   * - 42
+     - The first fix for finding 36 let the fine step wait for the coarse step's later edge. With
+       the full spine at ss and 800 MHz, ``load`` rises 3.7 ns after the update and the mux
+       samples it on the next ``out`` edge (E0, 3.7 to 4.95 ns). Both codes would pass over the
+       following edge (E1) and leave on E2 (6.2 to 7.45 ns), and the 3 ns on to fbk lands at
+       refd edge 8 on every update. The decision at edge 7 would then see the code of two
+       updates back, with relock in 248 to 296 cycles against 256 and dither of three steps.
+       The settling run's behavioural line takes the code on E1 and would not show this.
+     - relock time, dither
+     - The coarse step leaves on E1 with the fine step. The selects are decoded from the code bus
+       before ``load`` and switched in the taps' window of the E0 cycle.
+     - Latency bench with the full spine once it is built, and the carry and borrow runs of
+       finding 36.
+   * - 43
+     - The safe interval in the timing table had no guard. Its start (116 ps at ss) is the new
+       tap's mid-rail crossing for a +1 step, and its end left out the earlier rise of the
+       new tap for a −1 step. A switch one cell after the group node passed the table with
+       120 ps to spare, yet in the worst mismatch sample (coarse step of 143 ps at ss) it lands
+       on the new tap's falling edge.
+     - glitches the leaf clock
+     - Bounds are set for each step direction from the new tap's own edge at its 20 and 80 %
+       points, with the largest mismatched coarse step and 30 ps to spare. At ss and 800 MHz a
+       window that serves both directions then runs from about 200 to 420 ps after the old tap
+       falls.
+     - Timing table in the design notes ("Tap-mux switch timing").
+   * - 44
+     - Timing every switch from tap edges removes the quiet load path. In a reset from coarse 40
+       the gate holds the line low, so no tap or ``out`` edge carries code 0 to the selects or
+       loads the fine line. When ``line_on`` rises the line restarts at 40, and the next
+       ``load`` jumps it to 0. This is the old failure of the gate bench (a 27 % leaf phase at
+       ff).
+     - a short period at the leaf
+     - The quiet and idle paths stay as exceptions to tap timing. Two ``idle_clock`` edges with
+       ``out`` low make the code and select latches transparent and load the fine line. A reset
+       from coarse 40 with the line gated is one of the step kinds in the timing table.
+     - Gate row (``line_gate_phase``) and the timing table in the design notes ("Tap-mux switch
+       timing").
