@@ -10,6 +10,9 @@ from cahdel.tables import start_state
 
 PERIODS_PS = {"800": 1250.0, "500": 2000.0}
 PLACE_PERIOD_PS = 1250.0
+# The placement run opens the line at code 4, since codes 0 to 2 share tap driver 0 as the mux's
+# timing source and so give tap 0 a load that the other taps do not have.
+PLACE_CODE = 4
 UPDATE_EDGES = model.UPDATE_CYCLES
 FIRST_UPDATE_INDEX = 5      # clk_ctl rises after refd edge 6 with the dividers started at 101
 SPAN_EDGES = 7              # refd edges after an update searched for the move, to the decision edge
@@ -24,6 +27,12 @@ STEPS = {
     "800": (("fine", -4), ("coarse", 1)),
     "500": (("coarse", -1),),
 }
+
+# A carry (coarse up, fine down by CARRY_CODES) and the borrow back at 800 MHz, from a fine code
+# with room for both. Each leaf edge must sit at the old or the new phase, and none may be lost.
+CARRY_STEPS = (("carry", 1), ("carry", -1))
+CARRY_START_FINE = 12
+CARRY_LABEL = "carry"
 
 
 # PLACEMENT
@@ -41,7 +50,7 @@ def edge_pair_phase(reference, feedback):
 
 
 def place(wave, vdd):
-    """fbk - refd at coarse 0 and fine 8, and the delay of each coarse tap that the run reaches
+    """fbk - refd at the placement code and fine 8, and the delay of each coarse tap that the run reaches
     beyond tap 0, in ps."""
     t = wave["time"]
     refd = measure.edge_times(t, wave["v(xcore.refd)"], "rise", vdd / 2)
@@ -130,6 +139,8 @@ def decision_margin(reference, update, moved_at):
 
 def step_codes(start, kind, size):
     coarse, fine = start
+    if kind == "carry":
+        return coarse + size, fine - size * model.CARRY_CODES
     return (coarse + size, fine) if kind == "coarse" else (coarse, fine + size)
 
 
@@ -160,8 +171,11 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
     if seen != [tuple(code) for code in codes]:
         raise SimulationError(f"codes {seen} on the buses, {[tuple(code) for code in codes]} driven")
 
-    offsets, _ = paired_offsets(refd, fbk)
+    offsets, paired = paired_offsets(refd, fbk)
     results = []
+    if steps and steps[0][0] == "carry":
+        return [carry_shift(refd, offsets, paired, int(update), kind, size)
+                for update, (kind, size) in zip(updates, steps)]
     for update, (kind, size) in zip(updates, steps):
         result = {"kind": kind, "direction": int(np.sign(size)),
                   "phase_ps": float(np.mean(offsets[update - 1:update + 1])) * 1e12,
@@ -177,6 +191,40 @@ def analyse_steps(wave, vdd, period_ps, codes, steps):
     return results
 
 
+def carry_shift(reference, offsets, paired, update, kind, size, span=SPAN_EDGES):
+    """Largest distance of an fbk edge from both the old and the new phase after a carry or a
+    borrow, and the refd edges without an fbk edge beside them.
+
+    The old phase is the mean of the two edges up to the update, the new one that of the last two
+    of the span, so a step that lands on one edge leaves every edge at one or the other.
+    """
+    stop = update + span
+    if update < 1 or stop >= len(reference):
+        raise measure.MeasureError(f"refd edges {update - 1} to {stop} are not all in the run")
+    lost = int(np.sum(~paired[update - 1:stop + 1]))
+    old = float(np.mean(offsets[update - 1:update + 1]))
+    new = float(np.mean(offsets[stop - 1:stop + 1]))
+    after = offsets[update + 1:stop + 1]
+    beyond = np.minimum(np.abs(after - old), np.abs(after - new))
+    return {"kind": kind, "direction": int(np.sign(size)), "phase_ps": old * 1e12,
+            "move_ps": (new - old) * 1e12, "beyond_ps": float(np.max(beyond)) * 1e12, "lost": lost}
+
+
+def carry_figures(results, fine_step_ps):
+    """Figures of the carry run, the shift beyond the requested one in fine steps."""
+    if fine_step_ps <= 0:
+        raise SimulationError(f"fine step {fine_step_ps:.3g} ps is not positive")
+    found = {}
+    for result in results:
+        name = "carry" if result["direction"] > 0 else "borrow"
+        found[f"{name}_move_ps"] = result["move_ps"]
+        found[f"{name}_beyond_ps"] = result["beyond_ps"]
+        found[f"{name}_lost_edges"] = result["lost"]
+    found["carry_beyond_fine_steps"] = max(result["beyond_ps"] for result in results) / fine_step_ps
+    found["carry_lost_edges"] = sum(result["lost"] for result in results)
+    return found
+
+
 def divider_start(vdd):
     """.ic lines that put the dividers at 101 (p3 p2 p1), so that clk_ctl rises on refd edge 6.
 
@@ -188,12 +236,13 @@ def divider_start(vdd):
                      for name, qb, x1, x2 in states)
 
 
-def step_run(corner, label, period_ps, start, leaf):
+def step_run(corner, label, period_ps, start, leaf, steps=None):
+    steps = STEPS[label] if steps is None else steps
     codes = [start]
-    for kind, size in STEPS[label]:
+    for kind, size in steps:
         codes.append(step_codes(codes[-1], kind, size))
     driven = codes + [codes[-1]] * (3 - len(codes))
-    stop_cycles = FIRST_UPDATE_INDEX + UPDATE_EDGES * (len(STEPS[label]) - 1) + SPAN_EDGES + 2
+    stop_cycles = FIRST_UPDATE_INDEX + UPDATE_EDGES * (len(steps) - 1) + SPAN_EDGES + 2
     stop_ns = (SOURCE_START_PS + stop_cycles * period_ps) / 1000
     deck = prepare(ROOT / "benches" / "latency.sp", corner, name=f"latency_{label}", replace={
         "HALF_PERIOD": f"{period_ps / 2:g}p",
@@ -206,7 +255,7 @@ def step_run(corner, label, period_ps, start, leaf):
         "wrdata latency.txt": f"wrdata latency_{label}.txt"})
     _, cpu = run(deck, allow=COSIM_REVERSAL)
     wave = measure.read_wrdata(corner.folder / f"latency_{label}.txt")
-    return analyse_steps(wave, corner.vdd, period_ps, codes, STEPS[label]), cpu
+    return analyse_steps(wave, corner.vdd, period_ps, codes, steps), cpu
 
 
 # FIGURES
@@ -251,11 +300,12 @@ def latency(corner):
 
     # PLACEMENT
     deck = prepare(ROOT / "benches" / "latency_place.sp", corner, name="place", replace={
-        "OPEN_COARSE": 0, "OPEN_FINE": model.FINE_RESET, "HALF_PERIOD": f"{PLACE_PERIOD_PS / 2:g}p",
-        "INITIAL_CONDITIONS": start_state(corner.vdd, 0, model.FINE_RESET),
+        "OPEN_COARSE": PLACE_CODE, "OPEN_FINE": model.FINE_RESET, "HALF_PERIOD": f"{PLACE_PERIOD_PS / 2:g}p",
+        "INITIAL_CONDITIONS": start_state(corner.vdd, PLACE_CODE, model.FINE_RESET),
         ".include circuits/leaf.spice": f".include {leaf.name}"})
     _, cpu = run(deck)
     phase, delays = place(measure.read_wrdata(corner.folder / "place.txt"), corner.vdd)
+    delays = delays - delays[PLACE_CODE]
     found = {"place_cpu_minutes": cpu / 60}
     missed = []
     total = cpu
@@ -271,6 +321,16 @@ def latency(corner):
         missed += misses
         found[f"step_{label}_cpu_minutes"] = cpu / 60
         total += cpu
+
+    # CARRY AND BORROW
+    code, _ = lock_code(phase, delays, PERIODS_PS["800"])
+    results, cpu = step_run(corner, CARRY_LABEL, PERIODS_PS["800"], (code, CARRY_START_FINE), leaf,
+                            CARRY_STEPS)
+    if "move_800_fine_down_ps" not in found:
+        raise SimulationError("the 800 MHz fine step, which scales the carry figures, was not found")
+    found.update(carry_figures(results, abs(found["move_800_fine_down_ps"] / STEPS["800"][0][1])))
+    found["carry_cpu_minutes"] = cpu / 60
+    total += cpu
 
     found["latency_cpu_minutes"] = total / 60
     if not missed:

@@ -144,11 +144,14 @@ under 0.5 ps over the codes, and the sections are graded on the steps at the rep
 Code loading in the tap mux
 ---------------------------
 
-The first mux's code latches were open while ``out`` was high, so a code that changed inside
-their closing aperture selected a wrong tap for one cycle (one in 126 changes at tt and ss). The
-codes now load only in an ``out`` cycle that samples ``load``, which capture raises two cycles
-after the update, so no code moves near an aperture. The power-up bench starts the mux with every
-select latch at 0, ``out`` high and the idle node charged.
+The codes load only in an ``out`` cycle that samples ``load``, which capture raises two cycles
+after the update, so no code moves near a select switch. The sample is taken at ``merge``, on the
+same edge as ``out`` (E0) but one buffer earlier, and opens each row's select latches in the taps'
+window of that cycle, while the fine line's latches load in the same cycle (``load_out``). Coarse
+and fine then leave on E1. The selects are decoded from the code bus, which has settled over a
+nanosecond before ``load``, so the decode never times a switch. With the line gated, the quiet
+and idle counts open every latch. The power-up bench starts the mux with every select latch at
+0, ``out`` high and the idle node charged.
 
 Tap-mux aperture at ss
 ----------------------
@@ -185,6 +188,183 @@ main, and ``tap_mux_code_aperture`` stays pending.
 
 The walk's edge count compares the rising edges over the whole walk with the reference periods,
 so one added and one lost edge cancel; the narrowest pulse is the figure that shows such a pair.
+
+Tap-mux switch timing
+---------------------
+
+A ±1 coarse step switches one select level, and the switch must land while the old and the new
+tap are both low at that level. We measured the interval from each tap's 20 % points, with the
+largest mismatched step (1.23 times the nominal one) and 30 ps guards at both ends. At ss and
+800 MHz it runs from about 90 to 360 ps after the old level's fall for a step down. The
+mux's own path from a tap driver to ``out`` is 660 ps there, longer than the tap's high phase,
+so no window timed from ``out`` or ``merge`` can land in it, and a window timed from the
+selected tap's group node lands 500 ps after the fall once a detector, an enable and a latch
+are added. The mux therefore works as follows.
+
+- Every slice holds its own position latch, and every row its own enables, so a row's selects
+  are timed by that row alone and need no row-in-use signal.
+- Each row has a timing node, a copy of its first level shifted two cells up the line: the
+  slice that passes tap k onto the group node passes tap driver k − 2 onto the timing node under
+  the same select. A high-threshold detector on it, ANDed with the sample, opens the position
+  latches two cells ahead of the selected tap, and the lead scales with the cells at every
+  corner. Codes 1 and 0 take tap driver 0, so they switch one and two cells later.
+- The group latch opens two inverters after the row's position enable, and has a store for
+  each gate of its second-level pass gate, so the old group turns off as fast as the new one
+  turns on.
+- The position decode lines are buffered (1.68/3.36), since up to eight slice latches open on
+  one line in a cycle and a NAND3 alone let the line sag to 0.7 V.
+
+The timing table below is from the ``tapmux`` deck (schematic, estimated wires, step limit of a
+fiftieth of a period), run at each corner with the bench's own judge. Each cell gives the margin
+in ps of the worse of the two switches (old select off, new select on) to the guarded interval.
+The ss −40 °C column is the crossing at 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step kind
+     - tt 800
+     - ss 800
+     - ff 800
+     - ss −40 °C 800
+     - tt 650
+     - ss 650
+     - ff 650
+     - tt 500
+     - ss 500
+     - ff 500
+   * - group down at position 7 (40 to 39)
+     - 39
+     - 25
+     - 15
+     - −17
+     - 45
+     - 64
+     - 12
+     - 30
+     - 52
+     - 5
+   * - group up at position 7 (39 to 40)
+     - 88
+     - 113
+     - 61
+     - 112
+     - 93
+     - 116
+     - 48
+     - 77
+     - 103
+     - 46
+   * - position up (40 to 41)
+     - 62
+     - 142
+     - 25
+     - 116
+     - 62
+     - 117
+     - 21
+     - 55
+     - 111
+     - 28
+   * - position down (41 to 40)
+     - 141
+     - 23
+     - 86
+     - −20
+     - 134
+     - 202
+     - 88
+     - 129
+     - 198
+     - 82
+   * - group up at position 0 (15 to 16)
+     - 87
+     - 125
+     - 63
+     - 111
+     - 95
+     - 114
+     - 59
+     - 78
+     - 104
+     - 53
+   * - group down at position 0 (16 to 15)
+     - 41
+     - 25
+     - 30
+     - −26
+     - 49
+     - 73
+     - 24
+     - 35
+     - 34
+     - 19
+   * - reset from 40 with the line gated (to 15)
+     - 2893
+     - 3105
+     - 2282
+     - 3205
+     - 4153
+     - 3122
+     - 3264
+     - 4173
+     - 5148
+     - 4751
+   * - ``out`` edges added or lost
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - narrowest phase against the phase rule
+     - 2
+     - 4
+     - 11
+     - 26
+     - 10
+     - 4
+     - 10
+     - 8
+     - 17
+     - −41
+   * - ``out`` high time less half a period
+     - 42
+     - 20
+     - 48
+     - −79
+     - 43
+     - 33
+     - 53
+     - 43
+     - 40
+     - 50
+
+The position and group switches land 200 to 220 ps after the old level's fall at tt, 300 to
+370 ps at ss and 130 to 175 ps at ff at 800 MHz. At the ss −40 °C crossing they land about 50 ps
+later than at ss and miss the interval's end by up to 26 ps, and ``out`` is high for 546 of
+1250 ps there, so the crossing stays pending. At ff and 500 MHz a step down shortens the low
+phase by 115 ps, 51 ps more than a step, which was not traced, and at ff the high time is 50 and
+53 ps over half a period at 500 and 650 MHz. None of these is in CI, which runs 800 MHz only.
+
+Attempts in this redesign, each at tt and 800 MHz first:
+
+1. One row-in-use signal, the row's first group inverter passed by its group select onto a
+   shared node through minimum transmission gates. The node rose over 1 to 1.5 ns and peaked at
+   1.3 V, so the enables never opened and the group never switched. Dropped.
+2. Per-row enables timed from each row's own group node, with a detector, an AOI gate and the
+   slice latches. At tt the position switch landed at 366 to 481 ps (interval 134 to 533), but
+   at ss at 496 to 551 ps for a step up (interval end 541) and 514 ps for a step down (end 401),
+   because the sample, then taken at ``out1``, arrived after the detector. Kept as the base of 3.
+3. As 2, timed from the timing node two cells up the line, with the sample at ``merge`` and
+   the group latch with two stores. The table above is this form. It also needed the test bench
+   to wait five cycles between steps, since at ss the sample stays high until cycle 4 of an update
+   and a code changed in that cycle passed at once, and three more cycles after a gated restart.
+   In the loop the updates come eight cycles apart.
 
 Detector aperture and its latch
 -------------------------------
@@ -1407,4 +1587,4 @@ raised each run's CPU by about a third, so CI runs four at a time.
      - 23.7
      - 34.6
 
-The tap-mux walks (``make tapmux``) take over 20 minutes a corner at 800 MHz and run by hand.
+The ``tapmux`` bench at 800 MHz took 285, 237 and 466 s of CPU at tt, ss and ff with other simulations running beside it, and 650 and 500 MHz together about twice that, so CI runs 800 MHz and ``make tapmux`` adds the other two. The code walk (``make tapmux-walk``) was not run on this mux.

@@ -157,3 +157,61 @@ def test_worst_over_frequencies_in_either_order():
         assert latency.worst(found) == {"moved_edge_max": 6, "latency_margin_ns": 1.1}
     with pytest.raises(SimulationError):
         latency.worst(a)
+
+
+# CARRY AND BORROW
+
+def carry_offsets(moves, count=26):
+    refd, fbk = edges(moves, count)
+    offsets, paired = latency.paired_offsets(refd, fbk)
+    return refd, offsets, paired
+
+
+def test_a_carry_on_one_edge_leaves_nothing_beyond_the_request():
+    refd, offsets, paired = carry_offsets([(UPDATE + 5, -6.0)])
+    found = latency.carry_shift(refd, offsets, paired, UPDATE, "carry", 1)
+    assert found["move_ps"] == pytest.approx(-6.0, abs=1e-6)
+    assert found["beyond_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert found["lost"] == 0
+
+
+def test_a_coarse_step_one_edge_early_is_found_beyond_the_request():
+    # the coarse part lands one edge before the fine part: +108 ps for one edge, then -6 ps
+    refd, offsets, paired = carry_offsets([(UPDATE + 4, 108.0), (UPDATE + 5, -114.0)])
+    found = latency.carry_shift(refd, offsets, paired, UPDATE, "carry", 1)
+    assert found["move_ps"] == pytest.approx(-6.0, abs=1e-6)
+    assert found["beyond_ps"] == pytest.approx(108.0, abs=1e-6)
+
+
+def test_a_lost_fbk_edge_is_counted():
+    refd, fbk = edges([])
+    fbk = np.delete(fbk, UPDATE + 3)
+    offsets, paired = latency.paired_offsets(refd, fbk)
+    found = latency.carry_shift(refd, offsets, paired, UPDATE, "carry", -1)
+    assert found["lost"] == 1
+
+
+@pytest.mark.parametrize("order", [(20.0, 50.0), (50.0, 20.0)])
+def test_carry_figures_take_the_worse_of_carry_and_borrow(order):
+    results = [{"direction": 1, "move_ps": -3.0, "beyond_ps": order[0], "lost": 0},
+               {"direction": -1, "move_ps": 3.0, "beyond_ps": order[1], "lost": 1}]
+    found = latency.carry_figures(results, 10.0)
+    assert found["carry_beyond_fine_steps"] == pytest.approx(5.0)
+    assert found["carry_lost_edges"] == 1
+    assert (found["carry_beyond_ps"], found["borrow_beyond_ps"]) == order
+
+
+def test_carry_figures_refuse_a_fine_step_that_is_not_positive():
+    with pytest.raises(SimulationError, match="not positive"):
+        latency.carry_figures([{"direction": 1, "move_ps": 0.0, "beyond_ps": 1.0, "lost": 0}], 0.0)
+
+
+def test_a_carry_past_the_end_of_the_run_fails():
+    refd, offsets, paired = carry_offsets([], count=12)
+    with pytest.raises(MeasureError, match="not all in the run"):
+        latency.carry_shift(refd, offsets, paired, UPDATE, "carry", 1)
+
+
+def test_step_codes_of_a_carry_and_a_borrow():
+    assert latency.step_codes((30, 12), "carry", 1) == (31, 12 - latency.model.CARRY_CODES)
+    assert latency.step_codes((31, 3), "carry", -1) == (30, 3 + latency.model.CARRY_CODES)

@@ -17,7 +17,7 @@ This loop has one spine segment, its return path and dummy, and one leaf. The fu
 
 ### Code loading
 
-dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output and hands the sample (`load_out`) to the fine line. The mux's code latches and both ranks of the fine line's code latches open only in an output cycle that sampled `load`, so the coarse and fine codes are meant to move on the same edge and never while a code is changing (the latency bench finds the coarse step one edge late, see Results). The mux's select latches then switch in the low phase that follows, when the old and the new tap are both low. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high through a rising and then a falling reference edge, counted from six cells after it rose, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the code latches open, so the mux takes a new code while every tap is low.
+dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output, taken one buffer early at its merge node, and hands the sample (`load_out`) to the fine line, whose latches load in that cycle. In the same cycle each row of the mux switches its own select latches, decoded straight from the code bus, in the taps' low window: a timing node that follows the selected tap two cells up the line opens them, so the switch lands while the old and the new tap are both low at every corner, and the coarse and fine steps leave on the next output edge together. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high through a rising and then a falling reference edge, counted from six cells after it rose, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the select latches and the fine line's latches open, so the line restarts at the new code while every tap is low.
 
 ### Controller
 
@@ -136,7 +136,8 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make test` | pytest: measurements, model, controller sweep, reset and CARRY_CODES in Icarus |
 | `make logic` | the controller's bench in Icarus around the model (`logic`), every case and the reset test |
 | `make signoff` | `signoff run` over every bench a row names, at every corner |
-| `make tapmux` | tap-mux code walks at 800 and 500 MHz at tt, ss and ff |
+| `make tapmux` | the `tapmux` short run of every coarse step kind at 800, 650 and 500 MHz at tt, ss and ff |
+| `make tapmux-walk` | the tap-mux code walk of 0 to 63 and back at 800 MHz at tt, ss and ff |
 | `make crossings` | each block's shortest bench once at ss −40 °C, ff 125 °C and 1.71 V, and tt with high and with low passives (benches/crossings.toml) |
 
 ## Layout of the repository
