@@ -44,34 +44,29 @@ vfine fine_src 0 {vdd}
 rfine fine_src fine_code 300
 
 * START STATE
-* Every select latch holds 0, so no tap reaches the merge node, and out rests high with its window
-* closed. The code latches hold 63 and the load sampler 0, and the idle counter is empty, which
-* makes it wait for the most tap edges.
+* Every select latch holds 0, so no tap reaches the merge node, and out rests high. The load
+* sampler holds 0 and the idle counter is empty, which makes it wait for the most tap edges.
 .ic v(xmux.merge)={vdd} v(xmux.out1)=0 v(line_out)={vdd} v(xmux.outb)=0
-+ v(xmux.late1)={vdd} v(xmux.late2)={vdd} v(xmux.late2b)=0 v(xmux.windowb)={vdd} v(xmux.window)=0
-+ v(xmux.xlp0.x)={vdd} v(xmux.pos0)=0 v(xmux.posb0)={vdd}
-+ v(xmux.xlp1.x)={vdd} v(xmux.pos1)=0 v(xmux.posb1)={vdd}
-+ v(xmux.xlp2.x)={vdd} v(xmux.pos2)=0 v(xmux.posb2)={vdd}
-+ v(xmux.xlp3.x)={vdd} v(xmux.pos3)=0 v(xmux.posb3)={vdd}
-+ v(xmux.xlp4.x)={vdd} v(xmux.pos4)=0 v(xmux.posb4)={vdd}
-+ v(xmux.xlp5.x)={vdd} v(xmux.pos5)=0 v(xmux.posb5)={vdd}
-+ v(xmux.xlp6.x)={vdd} v(xmux.pos6)=0 v(xmux.posb6)={vdd}
-+ v(xmux.xlp7.x)={vdd} v(xmux.pos7)=0 v(xmux.posb7)={vdd}
-+ v(xmux.xlg0.x)={vdd} v(xmux.grp0)=0 v(xmux.grpb0)={vdd}
-+ v(xmux.xlg1.x)={vdd} v(xmux.grp1)=0 v(xmux.grpb1)={vdd}
-+ v(xmux.xlg2.x)={vdd} v(xmux.grp2)=0 v(xmux.grpb2)={vdd}
-+ v(xmux.xlg3.x)={vdd} v(xmux.grp3)=0 v(xmux.grpb3)={vdd}
-+ v(xmux.xlg4.x)={vdd} v(xmux.grp4)=0 v(xmux.grpb4)={vdd}
-+ v(xmux.xlg5.x)={vdd} v(xmux.grp5)=0 v(xmux.grpb5)={vdd}
-+ v(xmux.xlg6.x)={vdd} v(xmux.grp6)=0 v(xmux.grpb6)={vdd}
-+ v(xmux.xlg7.x)={vdd} v(xmux.grp7)=0 v(xmux.grpb7)={vdd}
-+ v(xmux.xcl0.x)={vdd} v(xmux.c0)={vdd} v(xmux.cn0)=0
-+ v(xmux.xcl1.x)={vdd} v(xmux.c1)={vdd} v(xmux.cn1)=0
-+ v(xmux.xcl2.x)={vdd} v(xmux.c2)={vdd} v(xmux.cn2)=0
-+ v(xmux.xcl3.x)={vdd} v(xmux.c3)={vdd} v(xmux.cn3)=0
-+ v(xmux.xcl4.x)={vdd} v(xmux.c4)={vdd} v(xmux.cn4)=0
-+ v(xmux.xcl5.x)={vdd} v(xmux.c5)={vdd} v(xmux.cn5)=0
-+ v(xmux.ss1)={vdd} v(xmux.ss2)=0 v(xmux.load_outb)={vdd} v(line_load)=0
++ v(xmux.late1)={vdd} v(xmux.late2)={vdd} v(xmux.late2b)=0
++ v(xmux.posb0_0)={vdd} v(xmux.pos0_0)=0 v(xmux.posb0_1)={vdd} v(xmux.pos0_1)=0 v(xmux.posb0_2)={vdd} v(xmux.pos0_2)=0 v(xmux.posb0_3)={vdd} v(xmux.pos0_3)=0
++ v(xmux.posb0_4)={vdd} v(xmux.pos0_4)=0 v(xmux.posb0_5)={vdd} v(xmux.pos0_5)=0 v(xmux.posb0_6)={vdd} v(xmux.pos0_6)=0 v(xmux.posb0_7)={vdd} v(xmux.pos0_7)=0
++ v(xmux.posb1_0)={vdd} v(xmux.pos1_0)=0 v(xmux.posb1_1)={vdd} v(xmux.pos1_1)=0 v(xmux.posb1_2)={vdd} v(xmux.pos1_2)=0 v(xmux.posb1_3)={vdd} v(xmux.pos1_3)=0
++ v(xmux.posb1_4)={vdd} v(xmux.pos1_4)=0 v(xmux.posb1_5)={vdd} v(xmux.pos1_5)=0 v(xmux.posb1_6)={vdd} v(xmux.pos1_6)=0 v(xmux.posb1_7)={vdd} v(xmux.pos1_7)=0
++ v(xmux.posb2_0)={vdd} v(xmux.pos2_0)=0 v(xmux.posb2_1)={vdd} v(xmux.pos2_1)=0 v(xmux.posb2_2)={vdd} v(xmux.pos2_2)=0 v(xmux.posb2_3)={vdd} v(xmux.pos2_3)=0
++ v(xmux.posb2_4)={vdd} v(xmux.pos2_4)=0 v(xmux.posb2_5)={vdd} v(xmux.pos2_5)=0 v(xmux.posb2_6)={vdd} v(xmux.pos2_6)=0 v(xmux.posb2_7)={vdd} v(xmux.pos2_7)=0
++ v(xmux.posb3_0)={vdd} v(xmux.pos3_0)=0 v(xmux.posb3_1)={vdd} v(xmux.pos3_1)=0 v(xmux.posb3_2)={vdd} v(xmux.pos3_2)=0 v(xmux.posb3_3)={vdd} v(xmux.pos3_3)=0
++ v(xmux.posb3_4)={vdd} v(xmux.pos3_4)=0 v(xmux.posb3_5)={vdd} v(xmux.pos3_5)=0 v(xmux.posb3_6)={vdd} v(xmux.pos3_6)=0 v(xmux.posb3_7)={vdd} v(xmux.pos3_7)=0
++ v(xmux.posb4_0)={vdd} v(xmux.pos4_0)=0 v(xmux.posb4_1)={vdd} v(xmux.pos4_1)=0 v(xmux.posb4_2)={vdd} v(xmux.pos4_2)=0 v(xmux.posb4_3)={vdd} v(xmux.pos4_3)=0
++ v(xmux.posb4_4)={vdd} v(xmux.pos4_4)=0 v(xmux.posb4_5)={vdd} v(xmux.pos4_5)=0 v(xmux.posb4_6)={vdd} v(xmux.pos4_6)=0 v(xmux.posb4_7)={vdd} v(xmux.pos4_7)=0
++ v(xmux.posb5_0)={vdd} v(xmux.pos5_0)=0 v(xmux.posb5_1)={vdd} v(xmux.pos5_1)=0 v(xmux.posb5_2)={vdd} v(xmux.pos5_2)=0 v(xmux.posb5_3)={vdd} v(xmux.pos5_3)=0
++ v(xmux.posb5_4)={vdd} v(xmux.pos5_4)=0 v(xmux.posb5_5)={vdd} v(xmux.pos5_5)=0 v(xmux.posb5_6)={vdd} v(xmux.pos5_6)=0 v(xmux.posb5_7)={vdd} v(xmux.pos5_7)=0
++ v(xmux.posb6_0)={vdd} v(xmux.pos6_0)=0 v(xmux.posb6_1)={vdd} v(xmux.pos6_1)=0 v(xmux.posb6_2)={vdd} v(xmux.pos6_2)=0 v(xmux.posb6_3)={vdd} v(xmux.pos6_3)=0
++ v(xmux.posb6_4)={vdd} v(xmux.pos6_4)=0 v(xmux.posb6_5)={vdd} v(xmux.pos6_5)=0 v(xmux.posb6_6)={vdd} v(xmux.pos6_6)=0 v(xmux.posb6_7)={vdd} v(xmux.pos6_7)=0
++ v(xmux.posb7_0)={vdd} v(xmux.pos7_0)=0 v(xmux.posb7_1)={vdd} v(xmux.pos7_1)=0 v(xmux.posb7_2)={vdd} v(xmux.pos7_2)=0 v(xmux.posb7_3)={vdd} v(xmux.pos7_3)=0
++ v(xmux.posb7_4)={vdd} v(xmux.pos7_4)=0 v(xmux.posb7_5)={vdd} v(xmux.pos7_5)=0 v(xmux.posb7_6)={vdd} v(xmux.pos7_6)=0 v(xmux.posb7_7)={vdd} v(xmux.pos7_7)=0
++ v(xmux.grpb0)={vdd} v(xmux.grp0)=0 v(xmux.grpb1)={vdd} v(xmux.grp1)=0 v(xmux.grpb2)={vdd} v(xmux.grp2)=0 v(xmux.grpb3)={vdd} v(xmux.grp3)=0
++ v(xmux.grpb4)={vdd} v(xmux.grp4)=0 v(xmux.grpb5)={vdd} v(xmux.grp5)=0 v(xmux.grpb6)={vdd} v(xmux.grp6)=0 v(xmux.grpb7)={vdd} v(xmux.grp7)=0
++ v(xmux.ss1)={vdd} v(xmux.load_outb)={vdd} v(line_load)=0
 + v(xmux.xidle1.x)=0 v(xmux.idle1)=0 v(xmux.xidle2.x)=0 v(xmux.idle2)=0
 + v(xmux.idle)=0 v(xmux.idle_n)={vdd}
 

@@ -7,15 +7,17 @@ return and dummy twins at their own duty cycles, from the forward path at coarse
 .param half=625p edge=100p
 
 * START STATE
-* The mux's code latches hold coarse 0 and the fine line's enables fine 8, as the loop decks set
+* The mux's select latches hold coarse 0 and the fine line's enables fine 8, as the loop decks set
 * them, and the line gate starts open.
 .ic v(xcore.xgate.ma)={vdd} v(xcore.xgate.sa)={vdd}
-.ic v(xcore.xmux.xcl0.x)=0
-.ic v(xcore.xmux.xcl1.x)=0
-.ic v(xcore.xmux.xcl2.x)=0
-.ic v(xcore.xmux.xcl3.x)=0
-.ic v(xcore.xmux.xcl4.x)=0
-.ic v(xcore.xmux.xcl5.x)=0
+.ic v(xcore.xmux.posb0_0)=0 v(xcore.xmux.posb0_1)={vdd} v(xcore.xmux.posb0_2)={vdd} v(xcore.xmux.posb0_3)={vdd} v(xcore.xmux.posb0_4)={vdd} v(xcore.xmux.posb0_5)={vdd} v(xcore.xmux.posb0_6)={vdd} v(xcore.xmux.posb0_7)={vdd} v(xcore.xmux.grpb0)=0
+.ic v(xcore.xmux.posb1_0)=0 v(xcore.xmux.posb1_1)={vdd} v(xcore.xmux.posb1_2)={vdd} v(xcore.xmux.posb1_3)={vdd} v(xcore.xmux.posb1_4)={vdd} v(xcore.xmux.posb1_5)={vdd} v(xcore.xmux.posb1_6)={vdd} v(xcore.xmux.posb1_7)={vdd} v(xcore.xmux.grpb1)={vdd}
+.ic v(xcore.xmux.posb2_0)=0 v(xcore.xmux.posb2_1)={vdd} v(xcore.xmux.posb2_2)={vdd} v(xcore.xmux.posb2_3)={vdd} v(xcore.xmux.posb2_4)={vdd} v(xcore.xmux.posb2_5)={vdd} v(xcore.xmux.posb2_6)={vdd} v(xcore.xmux.posb2_7)={vdd} v(xcore.xmux.grpb2)={vdd}
+.ic v(xcore.xmux.posb3_0)=0 v(xcore.xmux.posb3_1)={vdd} v(xcore.xmux.posb3_2)={vdd} v(xcore.xmux.posb3_3)={vdd} v(xcore.xmux.posb3_4)={vdd} v(xcore.xmux.posb3_5)={vdd} v(xcore.xmux.posb3_6)={vdd} v(xcore.xmux.posb3_7)={vdd} v(xcore.xmux.grpb3)={vdd}
+.ic v(xcore.xmux.posb4_0)=0 v(xcore.xmux.posb4_1)={vdd} v(xcore.xmux.posb4_2)={vdd} v(xcore.xmux.posb4_3)={vdd} v(xcore.xmux.posb4_4)={vdd} v(xcore.xmux.posb4_5)={vdd} v(xcore.xmux.posb4_6)={vdd} v(xcore.xmux.posb4_7)={vdd} v(xcore.xmux.grpb4)={vdd}
+.ic v(xcore.xmux.posb5_0)=0 v(xcore.xmux.posb5_1)={vdd} v(xcore.xmux.posb5_2)={vdd} v(xcore.xmux.posb5_3)={vdd} v(xcore.xmux.posb5_4)={vdd} v(xcore.xmux.posb5_5)={vdd} v(xcore.xmux.posb5_6)={vdd} v(xcore.xmux.posb5_7)={vdd} v(xcore.xmux.grpb5)={vdd}
+.ic v(xcore.xmux.posb6_0)=0 v(xcore.xmux.posb6_1)={vdd} v(xcore.xmux.posb6_2)={vdd} v(xcore.xmux.posb6_3)={vdd} v(xcore.xmux.posb6_4)={vdd} v(xcore.xmux.posb6_5)={vdd} v(xcore.xmux.posb6_6)={vdd} v(xcore.xmux.posb6_7)={vdd} v(xcore.xmux.grpb6)={vdd}
+.ic v(xcore.xmux.posb7_0)=0 v(xcore.xmux.posb7_1)={vdd} v(xcore.xmux.posb7_2)={vdd} v(xcore.xmux.posb7_3)={vdd} v(xcore.xmux.posb7_4)={vdd} v(xcore.xmux.posb7_5)={vdd} v(xcore.xmux.posb7_6)={vdd} v(xcore.xmux.posb7_7)={vdd} v(xcore.xmux.grpb7)={vdd}
 .ic v(xcore.xfine.fa0_en)={vdd} v(xcore.xfine.fa0_y1)=0
 .ic v(xcore.xfine.fa1_en)={vdd} v(xcore.xfine.fa1_y1)=0
 .ic v(xcore.xfine.fa2_en)={vdd} v(xcore.xfine.fa2_y1)=0

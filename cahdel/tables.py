@@ -9,20 +9,18 @@ DIVIDERS = ("xdiv1", "xdiv2", "xdiv3")
 
 
 def start_state(vdd, coarse, fine, dividers=False, scope="xcore."):
-    """.ic lines that put the mux's code latches at `coarse`, the fine line's enables at `fine`,
+    """.ic lines that put the mux's select latches at `coarse`, the fine line's enables at `fine`,
     the line gate open and, if asked, the dividers at 111. `scope` is the path to the blocks, empty
     in a deck that holds them at the top level.
 
-    The code latches open only in a cycle that loads, so without them the line would run at
+    The select latches open only in a cycle that loads, so without them the line would run at
     whatever codes its latches held at the operating point until the first load. Only each
     latch's storage node is set: setting both of its inverters' outputs stops the operating
     point from converging at ff. The gate's flop takes line_on only at a falling edge of the
     line input, so a gate found shut at the operating point would hold back the first edge.
     """
     lines = [f".ic v({scope}xgate.ma)={vdd:g} v({scope}xgate.sa)={vdd:g}"]
-    for bit in range(6):
-        level = vdd if (coarse >> bit) & 1 else 0.0
-        lines.append(f".ic v({scope}xmux.xcl{bit}.x)={level:g}")
+    lines += select_state(vdd, coarse, scope)
     sections_a = (model.FINE_MAX - fine + 1) // 2
     sections_b = (model.FINE_MAX - fine) // 2
     for stage, enabled in (("fa", sections_a), ("fb", sections_b)):
@@ -36,6 +34,20 @@ def start_state(vdd, coarse, fine, dividers=False, scope="xcore."):
             x1 = 0.0 if clock_high else vdd
             lines.append(f".ic v({scope}{name}.qb)=0 v({scope}{name}.x1)={x1:g} v({scope}{name}.x2)={vdd:g}")
     return "\n".join(lines)
+
+
+def select_state(vdd, coarse, scope="xcore."):
+    """.ic lines for the tap mux's select latches at `coarse`: the stored, active-low node of
+    every slice's position latch and of every row's group latch."""
+    if not 0 <= coarse <= model.COARSE_MAX:
+        raise ValueError(f"coarse code {coarse} out of range")
+    row, column = divmod(coarse, 8)
+    position = 7 - column if row % 2 else column
+    lines = []
+    for r in range(8):
+        levels = " ".join(f"v({scope}xmux.posb{r}_{k})={0.0 if k == position else vdd:g}" for k in range(8))
+        lines.append(f".ic {levels} v({scope}xmux.grpb{r})={0.0 if r == row else vdd:g}")
+    return lines
 
 
 def line_tables(corner):

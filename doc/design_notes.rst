@@ -162,8 +162,8 @@ opened 1260 ps after the old tap fell (697 ps of mux path, two delay cells and t
 10 ps after that tap's next falling edge, where the neighbouring tap lands one cell (115 ps) away.
 A switch is safe only from one cell after the tap inverter's edge to one cell before the next half
 period, 323 to 718 ps after the tap falls at ss and 800 MHz, so a window timed at a fixed delay
-from ``out`` cannot serve 500 to 800 MHz at every corner. Three redesigns were tried; none is on
-main, and ``tap_mux_code_aperture`` stays pending.
+from ``out`` cannot serve 500 to 800 MHz at every corner. Three redesigns were tried then and
+none was merged. The mux was later rebuilt from the measured timing (Tap-mux switch timing).
 
 1. Two halves with ping-pong switching at the second level: the selected minimum tap inverter
    then drives both halves' group nodes, its output swung only 0.04 to 1.2 V at ss, and ``out``

@@ -82,7 +82,6 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | largest fine step the loop shows at the leaf | | 9.6 ps | 13.7 ps | 9.0 ps | `loop`, settling run |
 | leaf jump at each carry | about one fine step | −0.2 ps | 9.1 ps | no carry | `loop`, settling run |
 | power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.75 mW | 6.99 mW | 8.42 mW | `loop`, transistor run |
-| leaf flops' own clock power, own supply | reported | 0.87 mW | 0.78 mW | 0.96 mW | `loop`, transistor run |
 | margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 1.24 ns | −0.02 ns (open) | 1.25 ns | `latency` |
 | range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3324 ps | 5376 ps | 2043 ps | `line` |
 | sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3172 ps | 5171 ps | 1920 ps | `line` |
