@@ -9,7 +9,7 @@ return and dummy twins at their own duty cycles, from the forward path at coarse
 * START STATE
 * The mux's select latches hold coarse 0 and the fine line's enables fine 8, as the loop decks set
 * them, and the line gate starts open.
-.ic v(xcore.xgate.ma)={vdd} v(xcore.xgate.sa)={vdd}
+.ic v(xcore.xgate.ma)={vdd} v(xcore.xgate.sa)={vdd} v(xcore.xmux.ss1)={vdd}
 .ic v(xcore.xmux.posb0_0)=0 v(xcore.xmux.posb0_1)={vdd} v(xcore.xmux.posb0_2)={vdd} v(xcore.xmux.posb0_3)={vdd} v(xcore.xmux.posb0_4)={vdd} v(xcore.xmux.posb0_5)={vdd} v(xcore.xmux.posb0_6)={vdd} v(xcore.xmux.posb0_7)={vdd} v(xcore.xmux.grpb0)=0
 .ic v(xcore.xmux.posb1_0)=0 v(xcore.xmux.posb1_1)={vdd} v(xcore.xmux.posb1_2)={vdd} v(xcore.xmux.posb1_3)={vdd} v(xcore.xmux.posb1_4)={vdd} v(xcore.xmux.posb1_5)={vdd} v(xcore.xmux.posb1_6)={vdd} v(xcore.xmux.posb1_7)={vdd} v(xcore.xmux.grpb1)={vdd}
 .ic v(xcore.xmux.posb2_0)=0 v(xcore.xmux.posb2_1)={vdd} v(xcore.xmux.posb2_2)={vdd} v(xcore.xmux.posb2_3)={vdd} v(xcore.xmux.posb2_4)={vdd} v(xcore.xmux.posb2_5)={vdd} v(xcore.xmux.posb2_6)={vdd} v(xcore.xmux.posb2_7)={vdd} v(xcore.xmux.grpb2)={vdd}

@@ -37,13 +37,14 @@ def start_state(vdd, coarse, fine, dividers=False, scope="xcore."):
 
 
 def select_state(vdd, coarse, scope="xcore."):
-    """.ic lines for the tap mux's select latches at `coarse`: the stored, active-low node of
-    every slice's position latch and of every row's group latch."""
+    """.ic lines for the tap mux's select latches at `coarse`, the stored, active-low node of
+    every slice's position latch and of every row's group latch, and for an empty load sample."""
     if not 0 <= coarse <= model.COARSE_MAX:
         raise ValueError(f"coarse code {coarse} out of range")
     row, column = divmod(coarse, 8)
     position = 7 - column if row % 2 else column
-    lines = []
+    # The load sampler's slave starts empty, so no latch takes the code bus before it settles.
+    lines = [f".ic v({scope}xmux.ss1)={vdd:g}"]
     for r in range(8):
         levels = " ".join(f"v({scope}xmux.posb{r}_{k})={0.0 if k == position else vdd:g}" for k in range(8))
         lines.append(f".ic {levels} v({scope}xmux.grpb{r})={0.0 if r == row else vdd:g}")
