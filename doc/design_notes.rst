@@ -366,6 +366,16 @@ Attempts in this redesign, each at tt and 800 MHz first:
    and a code changed in that cycle passed at once, and three more cycles after a gated restart.
    In the loop the updates come eight cycles apart.
 
+The loop decks start in lock from ``.ic`` lines (``start_state``). They set the old mux's code
+latches, which no longer exist, so the first CI run of this mux left its select latches at the
+operating point, and the check run at ss showed a 1692 ps first period of fbk inside its
+high-time window. Setting the slice and group latches was not enough: the load sampler's slave
+came up set, so the first row window took the code bus while it still read 0, and the first
+``out`` pulse left 650 ps early. The start states now set every select latch at the start code
+and empty the sampler (its ``ss1`` node high). The ripple bench's phase run moved its fine-code
+changes from 1.25 to 1.5 ns after the reference edge, since at ss this mux's output rises
+1.17 ns after it and the change came 72 ps after that edge (150 ps needed).
+
 Detector aperture and its latch
 -------------------------------
 
@@ -1153,6 +1163,18 @@ After the change the ``loop`` bench holds lock at every corner with a skew of âˆ
 ss and ff, and its transistor run shows fbk moving at refd edge 5, 6 and 3 (at ff this measure
 has taken fbk's wander for a move before). The ``blocks`` bench gives a cold lock of 344, 288 and
 416 cycles and a relock of 112, 136 and 168 cycles, as before.
+
+On the rebuilt tap mux (Tap-mux switch timing) the coarse step reaches fbk on the same refd edge
+as the fine step at every corner: ``signoff sim signoff/cahdel.toml latency`` gave moved edges
+5 and 5 at tt, 6 and 6 at ss and 5 and 5 at ff for the fine and coarse steps at 800 MHz, and
+``latency_margin_ns`` of 2.48, 1.20 and 2.49 ns (tt and ss with the placement at code 0, ff
+with it at code 4, after the ff run at code 0 started 125.4 ps from lock). The model's single
+latency of one update therefore holds for both codes and was not changed. The same bench now
+runs a carry and a borrow at 800 MHz from fine 12: every fbk edge stayed within 1.40, 0.77 and
+0.58 fine steps of the old or the new phase at tt, ss and ff, and none was lost. The bench took
+14.3 minutes of CPU at tt and 17.5 at ff with other simulations beside it, past the 15 that a CI
+bench may take, and the blocks and drift rows were not rerun on these figures before the end of
+this work.
 
 Reference duty cycle
 --------------------

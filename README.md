@@ -68,7 +68,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), and `signoff sim` of `powerup` at tt. The other rows have not been rerun on the rebuilt mux in a finished CI run. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -82,7 +82,13 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | largest fine step the loop shows at the leaf | | 9.6 ps | 13.7 ps | 9.0 ps | `loop`, settling run |
 | leaf jump at each carry | about one fine step | −0.2 ps | 9.1 ps | no carry | `loop`, settling run |
 | power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.75 mW | 6.99 mW | 8.42 mW | `loop`, transistor run |
-| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 1.24 ns | −0.02 ns (open) | 1.25 ns | `latency` |
+| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz ‡ | ≥ 0.3 ns | 2.48 ns | 1.20 ns | 2.49 ns | `latency` |
+| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz ‡ | ≤ 2 fine steps | 1.40 | 0.77 | 0.58 | `latency` |
+| refd edges without an fbk edge across that carry and borrow ‡ | 0 | 0 | 0 | 0 | `latency` |
+| `out` edges added or lost, every coarse step kind at 800 MHz ‡ | 0 | 0 | 0 | 0 | `tapmux` |
+| narrowest `out` phase against the phase rule ‡ | ≥ 0 ps | 1.8 ps | 4.2 ps | 10.5 ps | `tapmux` |
+| least select-switch margin to the both-low interval ‡ | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` |
+| `out` high time less half a period ‡ | ≤ 50 ps | 41.6 ps | 20.4 ps | 48.1 ps | `tapmux` |
 | range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3324 ps | 5376 ps | 2043 ps | `line` |
 | sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3172 ps | 5171 ps | 1920 ps | `line` |
 | mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` |
@@ -90,7 +96,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` |
 | smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` |
 | fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` |
-| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 1.5 | 2.8 | 1.4 | `powerup` |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 ‡ | 2.8 | 1.4 | `powerup` |
 | narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.4 % | 48.2 % | 46.7 % | `gate` |
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
 | twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `twins` |
@@ -105,9 +111,9 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
-The latency bench shows the coarse step reaching fbk one reference edge after a fine step at every corner, where the mux and the fine line are meant to take their codes in the same `out` cycle. At ss and 800 MHz that edge is refd edge 7 itself, 23 ps after the decision, so the row is open there, and a carry can move the leaf against the loop's request for one cycle.
+On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.4 fine steps of the old or the new phase.
 
-The whole closed loop on transistors (`make loop-corners`, outside CI) holds lock at tt, ss and ff and agrees with the model within 20 % at each (design notes, Whole loop at every corner). The code walk of the tap mux (`make tapmux`, outside CI) was last run before the mux's quiet detector was added and gave 80 extra output edges at ss, and at ss, 1.71 V and −40 °C the mux loads no code at 800 MHz (design notes, Crossings). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
+The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux (design notes, Whole loop at every corner); it was not rerun on the rebuilt one. The code walk of the tap mux (`make tapmux-walk`) was not run on the rebuilt mux, and at ss, 1.71 V and −40 °C its switches miss their interval by up to 26 ps and `out` is high for 546 of 1250 ps (design notes, Tap-mux switch timing). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
 
