@@ -206,7 +206,7 @@ are added. The mux therefore works as follows.
 - Each row has a timing node, a copy of its first level shifted two cells up the line: the
   slice that passes tap k onto the group node passes tap driver k − 2 onto the timing node under
   the same select. A high-threshold detector on it, ANDed with the sample, opens the position
-  latches two cells ahead of the selected tap, and the lead scales with the cells at every
+  latches two cells ahead of the selected tap, and that advance scales with the cells at every
   corner. Codes 1 and 0 take tap driver 0, so they switch one and two cells later.
 - The group latch opens two inverters after the row's position enable, and has a store for
   each gate of its second-level pass gate, so the old group turns off as fast as the new one
