@@ -12,8 +12,8 @@ DRIFT_PS = 100.0
 BANDS_MHZ = tuple((float(low), float(low + 25)) for low in range(500, 800, 25))
 
 # The README's MIN_COARSE by band, the value software writes with the frequency
-MIN_COARSE_BANDS = ((500, 550, 0), (550, 625, 4), (625, 650, 3), (650, 700, 2), (700, 725, 0),
-                    (725, 750, 4), (750, 800, 3))
+MIN_COARSE_BANDS = ((500, 525, 0), (525, 550, 5), (550, 600, 4), (600, 625, 3), (625, 675, 2),
+                    (675, 725, 4), (725, 775, 3), (775, 800, 2))
 
 
 def block_figures(corner):

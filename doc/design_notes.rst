@@ -785,6 +785,25 @@ error, leaf high time and power are as in the CI run. The ``ripple``, ``gate``, 
 ``duty`` benches were not rerun. The ripple bench takes its lock code from the model with
 MIN_COARSE at 500 MHz, which is still 0, and the others set no carry.
 
+Band table on the rebuilt tap mux
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run on commit d09d7e0 failed ``drift_range`` with 14 runs at tt and 4 at ss (0 at ff). The
+rebuilt tap mux (Tap-mux switch timing) lengthens the forward path: ``drift_ends_change_ps`` was
+77.1, 100.8 and 72.2 ps at tt, ss and ff, and the slowest code-0 delay, at 1.71 V and −40 °C, is
+now 1453.9, 1855.1 and 1176.5 ps against 1377, 1755 and 1130. The band table was still that of the
+old mux. The end files were made again from ``signoff sim signoff/cahdel.toml drift --corner
+tt,ss,ff`` on commit d09d7e0 (``python3 -m cahdel.drift --write-ends``), and
+``cahdel.blocks.min_coarse_bands`` gives the README's new table: 500 to 525 MHz 0, 525 to 550 MHz
+5, 550 to 600 MHz 4, 600 to 625 MHz 3, 625 to 675 MHz 2, 675 to 725 MHz 4, 725 to 775 MHz 3 and
+775 to 800 MHz 2. 800 MHz now writes 2 where it wrote 3. With it, ``signoff sim`` of ``drift`` and
+``blocks`` at tt, ss and ff (schematic line runs, model) gave 0 runs with ``range_error`` and a
+largest skew of 11.6, 14.3 and 21.4 ps, a cold lock of 320, 288 and 376 cycles and a relock of
+112, 136 and 160 cycles. The plant files of the ``logic`` bench (``tests/cases/plant_*.txt``) were
+made on the old mux and were not made again, so its plant is about 70 to 100 ps short in forward
+delay; the logic rows judge the controller, which takes the forward delay only through the lock
+code.
+
 Supply ripple
 -------------
 

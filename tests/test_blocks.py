@@ -82,13 +82,16 @@ def test_written_table_is_the_one_the_drift_ends_give():
 
 def test_written_min_coarse_by_frequency():
     assert blocks.written_min_coarse(500.0) == 0
-    assert blocks.written_min_coarse(800.0) == 3
-    assert blocks.written_min_coarse(550.0) == 0
+    assert blocks.written_min_coarse(800.0) == 2
+    assert blocks.written_min_coarse(525.0) == 0
+    assert blocks.written_min_coarse(525.01) == 5
+    assert blocks.written_min_coarse(550.0) == 5
     assert blocks.written_min_coarse(550.01) == 4
-    assert blocks.written_min_coarse(625.0) == 4
-    assert blocks.written_min_coarse(650.0) == 3
-    assert blocks.written_min_coarse(650.01) == 2
-    assert blocks.written_min_coarse(725.01) == 4
+    assert blocks.written_min_coarse(625.0) == 3
+    assert blocks.written_min_coarse(625.01) == 2
+    assert blocks.written_min_coarse(675.01) == 4
+    assert blocks.written_min_coarse(775.0) == 3
+    assert blocks.written_min_coarse(775.01) == 2
     for outside in (499.0, 801.0, float("nan")):
         with pytest.raises(model.ModelError):
             blocks.written_min_coarse(outside)

@@ -58,17 +58,18 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 | Reference | MIN_COARSE |
 |---|---|
-| 500 to 550 MHz | 0 |
-| 550 to 625 MHz | 4 |
-| 625 to 650 MHz | 3 |
-| 650 to 700 MHz | 2 |
-| 700 to 725 MHz | 0 |
-| 725 to 750 MHz | 4 |
-| 750 to 800 MHz | 3 |
+| 500 to 525 MHz | 0 |
+| 525 to 550 MHz | 5 |
+| 550 to 600 MHz | 4 |
+| 600 to 625 MHz | 3 |
+| 625 to 675 MHz | 2 |
+| 675 to 725 MHz | 4 |
+| 725 to 775 MHz | 3 |
+| 775 to 800 MHz | 2 |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), and `signoff sim` of `powerup` at tt. The other rows have not been rerun on the rebuilt mux in a finished CI run. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). The other rows have not been rerun on the rebuilt mux in a finished CI run. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -103,10 +104,10 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
 | locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.28 ps | 0.54 ps | 0.02 ps | `loop`, duty run at 7 ps |
 | jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.1 ps, 1 | 37.2 ps, 1 | 29.6 ps, 1 | `ripple`, forward path |
-| drift runs raising range_error, of 224 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
-| largest skew through the drift ramps | ≤ 30 ps | 11.7 ps | 14.0 ps | 22.4 ps | `drift` (model) |
-| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
+| drift runs raising range_error, of 224 ‡ | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
+| largest skew through the drift ramps ‡ | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
+| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE ‡ | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
+| relock after 100 ps of drift, standby exit to the new lock ‡ | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
