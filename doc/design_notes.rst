@@ -1629,3 +1629,42 @@ raised each run's CPU by about a third, so CI runs four at a time.
      - 34.6
 
 The ``tapmux`` bench at 800 MHz took 285, 237 and 466 s of CPU at tt, ss and ff with other simulations running beside it, and 650 and 500 MHz together about twice that, so CI runs 800 MHz and ``make tapmux`` adds the other two. The code walk (``make tapmux-walk``) was not run on this mux.
+
+The clean-clone run of ``.ci/run`` on commit 06580e3, the first on the rebuilt tap mux to finish
+(SIGNOFF OPEN, exit 0), took 66.7 minutes and 218.5 minutes of CPU in all (215.4 user and 3.2
+system, ``/usr/bin/time``), with up to twelve other simulations of the fine line's drawing
+beside it for much of the run, so its figures run high by an amount that was not measured. The
+benches' printed CPU, in minutes at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run on 06580e3, printed CPU, minutes)
+     - tt
+     - ss
+     - ff
+   * - ``loop`` (check, duty and settling runs with the open-loop tables)
+     - 13.7
+     - 14.6
+     - 21.8
+   * - ``latency`` (placement, two step runs, carry run)
+     - 10.0
+     - 8.5
+     - 16.3
+   * - ``ripple``, ``drift``
+     - 5.1, 5.0
+     - 5.9, 4.7
+     - 9.4, 4.7
+   * - ``gate``, ``tapmux``
+     - 3.5, 4.1
+     - 3.2, 3.4
+     - 5.7, 6.5
+
+These six benches alone took 147 minutes. The run is over the 120 minutes of CPU a CI run may
+take, and ``loop`` and ``latency`` at ff are over the 15 minutes a bench may take at one corner;
+``cpu_budget`` stays in ``signoff/pending``. The mux grew from 1001 to 1725 transistors of the
+2776 in the DLL core, and each ngspice run of the core spends about 20 to 30 s of CPU expanding
+the kit's device subcircuits before it starts (``rusage`` on a drift end run: 21.8 s of expansion
+and 8.5 s of parsing against 35.9 s of transient), a cost that grows faster than the instance
+count. ngspice's ``bypass`` option saved 3 % on that run, and looser ``vntol`` and ``abstol`` or
+``chgtol`` and ``trtol`` saved nothing, so neither is used.
