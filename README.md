@@ -69,7 +69,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every row met but the five flow rows, which are open, and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which are open (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
