@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test logic loop loop-corners signoff tapmux tapmux-walk crossings clean
+.PHONY: all deps rtl test logic flow loop loop-corners signoff tapmux tapmux-walk crossings clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ test: deps rtl
 # The controller's self-checking bench around the model, in Icarus
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The controller through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 signoff: deps rtl
 	$(SIGNOFF) run -j 4 $(CONFIG)
