@@ -19,7 +19,7 @@ set codes [get_ports {coarse[*] fine_a[*] fine_b[*] line_on}]
 set host_outputs [get_ports {reg_rdata[*] lock lost range_error}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+set_load 0.01 [all_outputs]            ;# a kit buf_2 input and its wire
 
 # DECISION
 # ref_late is launched on refd's falling edge at 7.5 T, not from this block's tree, so its delay
