@@ -1578,6 +1578,108 @@ A first model fault, stage A's section 3 with its enable pair swapped, was tried
 makes one fine step negative, the ``blocks`` bench then refuses the fine table, and signoff counts
 a row without a value as not moved from pass to fail (clean-clone CI run on commit 9788908).
 
+Controller flow
+---------------
+
+dll_ctrl goes through the kit's stock OpenROAD flow (platform sky130hd) to a routed block with the
+``flow`` bench (``python3 -m cahdel.flow``, ``make flow``). The script copies ``flow/dll_ctrl`` and
+the RTL into its run folder, runs the flow on two cores with repair at both Liberty corners
+(``CORNERS = slow fast``, 0.1 ns of hold margin, ``OR_SEED`` 7), and then times the routed block in
+one OpenROAD session for each corner. Each session loads that corner's Liberty alone, extracts the
+layout with the kit's matching RC rules and reads the committed SDC again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - RC rules
+   * - slow
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - rules.openrcx.sky130A.max.calibre
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - rules.openrcx.sky130A.min.calibre
+
+The SDC puts a 5 % derate, early and late, on cells and nets, and 50 ps of uncertainty on
+clk_ctl. Every budget counts from clk at the controller's port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+   * - ``clk``
+     - clk_ctl, 10 ns (refd / 8 at 800 MHz)
+   * - ``ref_late``
+     - changes at most 9.38 ns and at least 8.75 ns (7 T) after the edge
+   * - ``coarse``, ``fine_a``, ``fine_b``, ``line_on``
+     - arrive within 1.7 ns of the edge, 10 fF load
+   * - ``reg_we``, ``reg_addr``, ``reg_wdata``, ``reg_rdata``, ``lock``, ``lost``, ``range_error``
+     - 2 ns (20 % of the period) on the host's side
+   * - ``rst_n``, ``standby``
+     - one period to their synchronisers, no hold check
+
+The decision is launched on refd's falling edge and not from the controller's tree, so its budget
+counts from the port and the tree adds to its setup, as in the architecture's loop timing. The lead
+of 0.62 ns is the smaller of 0.5 T and the 621 to 633 ps that the ``blocks`` bench measures from
+the ``ref_late`` change to clk_ctl. The codes are held to the 1.7 ns of clock tree and clock to
+output that the loop decks take at ss (``CODE_DELAY_PS``), so a miss there means that estimate is
+low.
+
+Two changes to the flow settings came from trial runs before the bench was committed.
+
+- The kit's full-adder cells are left out of synthesis (``ADDER_MAP_FILE`` empty) and ABC aims
+  at 1 ns. The history count had become a ripple chain of adder cells on the lock path, which ABC
+  cannot restructure. The worst slack at slow went from −4.31 to −3.54 ns.
+- The core margin is 4 um. With 1 um the router spent 7.7 minutes on two met3 spacing faults
+  between ``fine_b`` pins and the VDD grid at the die edge. The detailed router now takes 2.3
+  minutes.
+
+The bench on commit 330c226 (``signoff sim signoff/cahdel.toml flow``) routed with no violation and
+no antenna fault, in 7.1 minutes of CPU and 4.9 minutes of wall time. A trial run of the same
+settings gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - slow
+     - fast
+   * - Worst setup slack
+     - −3.551
+     - −0.720
+   * - Worst hold slack
+     - 0.294
+     - 0.103
+   * - Clock latency at the registers
+     - 0.844 to 0.954
+     - 0.323 to 0.367
+   * - clk to ``coarse``, ``fine_a`` and ``fine_b``
+     - 1.628 to 1.872
+     - 0.572 to 0.659
+
+The block holds 1173 cells in 9032 um² on a die of 144.8 by 144.8 um: 101 flip-flops, 628
+logic cells and inverters, 199 repair buffers, 10 clock buffers with 6 clock inverters, and 229
+tap cells. Every path between registers meets its budget at both corners, with 2.29 ns to spare
+at slow, and every host port with 1.33 ns. Both setup misses come from the decision, and at slow
+also from the codes.
+
+- ``ref_late`` reaches 58 registers (codes, state, history, lock and flags) through the
+  reversal against ``previous_late``, the agreement count, the acceleration compare, the fine
+  step and the section thermometer. The worst path, nine logic cells and two buffers to
+  ``fine_b``, takes 4.80 ns at slow against the 1.25 ns that the budget and the 0.85 ns of tree
+  leave, and misses by 0.72 ns at fast. At slow even ``previous_late``, behind the input buffer
+  and the buffers that spread the decision, misses by 71 ps. No flow setting recovers this.
+  Each register's next value has to be computed for both decisions from registered state, with
+  ``ref_late`` selecting in the last cell before the flop and its fanout kept small.
+- At slow the codes leave 1.63 to 1.87 ns after clk and ``line_on`` 2.00 ns, over the decks'
+  1.7 ns, so ``load`` at ss rises about 1.0 ns after the codes settle rather than 1.2 ns. At fast
+  they leave 0.57 to 0.66 ns after clk against the decks' 0.5 ns. The slow Liberty is at 1.60 V
+  and 100 °C and the fast at 1.95 V and −40 °C, against 1.71 V and 125 °C and 1.89 V and −40 °C at
+  the transistor corners. The decks keep ``CODE_DELAY_PS`` until the latency row is run again with
+  these figures (finding 29).
+
 CPU by bench
 ------------
 

@@ -57,7 +57,8 @@ part is not built yet is marked open.
        controller's clock tree on top, and 7.5 T of hold.
      - ``divider`` block deck prints ``capture_setup_ps`` and ``capture_hold_ps``, and the
        ``loop_full`` bench prints the setup and hold margin of ``ref_late`` at the controller
-       clock. The flow's SDC is open (no flow yet).
+       clock. The flow's SDC holds the same budget, which the controller misses at both Liberty
+       corners (design notes, Controller flow).
    * - 5
      - Twin stages saw unlike input edges (22 ps at the return repeater, 18 ps at the receiver
        copy, 30 to 55 ps of aperture shift at refd).
@@ -265,8 +266,9 @@ part is not built yet is marked open.
        Liberty.
      - code timing margin
      - The controller flow's figures replace the estimates.
-     - Open until the controller's flow runs. The loop, gate and latency benches keep the
-       estimates (``CODE_DELAY_PS``), and the latency row is rerun with the flow's figures.
+     - The ``flow`` bench reports the clock tree and clock to output at the slow and fast Liberty
+       (design notes, Controller flow). The loop, gate and latency benches keep the estimates
+       (``CODE_DELAY_PS``) until the latency row is rerun with the flow's figures.
    * - 30
      - A per-segment duty rule does not scale to four return segments, whose errors add in one
        direction (12.5 ps at ss).
