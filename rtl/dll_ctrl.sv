@@ -145,20 +145,45 @@ module dll_ctrl (
   logic [3:0]             agreeing;           // equal decisions in a row while tracking
   logic                   armed;              // acceleration
   logic [1:0]             wait_left;
+  logic                   code_reset;
 
+  // NEXT VALUES MOVED BY THE DECISION
+  typedef struct packed {
+    logic [3:0]             state;
+    logic [1:0]             late_run;
+    logic [5:0]             coarse;
+    logic [4:0]             fine;
+    logic [7:0]             fine_a;
+    logic [7:0]             fine_b;
+    logic [LOCK_WINDOW-2:0] history;
+    logic [3:0]             agreeing;
+    logic                   armed;
+    logic                   lock;
+    logic                   lost;
+    logic                   range_error;
+  } decided_values;
+
+  decided_values          values;
+  decided_values [1:0]    outcome;            // indexed by the decision
+  decided_values          decided;
+
+  logic                   decision;
   logic [3:0]             state_next;
   logic [3:0]             resume_next;
   logic                   fill_done_next;
   logic [1:0]             late_run_next;
   logic [5:0]             coarse_next;
   logic [4:0]             fine_next;
+  logic [4:0]             fine_code;
   logic [LOCK_WINDOW-2:0] history_next;
   logic [3:0]             agreeing_now;
   logic                   armed_next;
   logic [1:0]             wait_left_next;
   logic                   lock_next;
   logic                   lost_set;
+  logic                   lost_cleared;
   logic                   range_error_next;
+  logic                   line_on_next;
 
   logic                   standby_request;
   logic                   tracking;
@@ -186,194 +211,227 @@ module dll_ctrl (
     return 4'(enabled >> 1);
   endfunction
 
+  assign standby_request = standby_synced || standby_register;
+  assign tracking        = state == TRACK;
   assign history_shifted = history[LOCK_WINDOW-3:0];
-
-  // DECISIONS
-  always_comb begin
-    standby_request = standby_synced || standby_register;
-    tracking        = state == TRACK;
-    reversal        = tracking && previous_tracked && (ref_late != previous_late);
-    agreeing_now    = (tracking && previous_tracked && !reversal)
-                      ? ((agreeing == 4'd15) ? 4'd15 : agreeing + 4'd1) : 4'd1;
-    loss            = lock && agreeing_now >= LOSS_RUN;
-    reversals       = int'(reversal) + $countones(history);
-  end
+  assign lost_cleared    = reg_we && reg_addr == ADDR_STATUS && reg_wdata[5];
 
   // SEQUENCER AND TRACKER
-  always_comb begin
-    state_next       = state;
-    resume_next      = resume;
-    fill_done_next   = fill_done;
-    late_run_next    = late_run;
-    coarse_next      = coarse;
-    fine_next        = fine;
-    armed_next       = armed;
-    armed_now        = armed;
-    wait_left_next   = wait_left;
-    lock_next        = lock;
-    lost_set         = 1'b0;
-    range_error_next = range_error;
-    restart_taken    = 1'b0;
-    reversal_counted = 1'b0;
-    history_next     = history;
+  // ref_late changes only 0.62 ns before clk, so every next value is worked out here for both
+  // decisions from registered state, and ref_late picks one of the two in the last cell before
+  // the flops. The decision moves no mode, so both passes agree on resume_next, fill_done_next,
+  // wait_left_next, line_on_next and restart_taken.
+  always_comb
+    for (int pass = 0; pass < 2; pass++) begin
+      decision = 1'(pass);
 
-    // Standby holds the codes and ignores the detector in every state.
-    if (standby_request && state != STANDBY && state != WAIT) begin
-      state_next   = STANDBY;
-      resume_next  = state;
-      lock_next    = 1'b0;
-      history_next = '0;
+      // Decisions
+      reversal     = tracking && previous_tracked && (decision != previous_late);
+      agreeing_now = (tracking && previous_tracked && !reversal)
+                     ? ((agreeing == 4'd15) ? 4'd15 : agreeing + 4'd1) : 4'd1;
+      loss         = lock && agreeing_now >= LOSS_RUN;
+      reversals    = int'(reversal) + $countones(history);
 
-    end else if (state == STANDBY) begin
-      if (restart_request) begin
-        resume_next   = WALK;
-        restart_taken = 1'b1;
-      end
-      if (!standby_request) begin
-        state_next     = WAIT;
-        wait_left_next = WAIT_UPDATES;
-        armed_next     = (restart_request ? WALK : resume) == TRACK;
-      end
+      state_next       = state;
+      resume_next      = resume;
+      fill_done_next   = fill_done;
+      late_run_next    = late_run;
+      coarse_next      = coarse;
+      fine_next        = fine;
+      armed_next       = armed;
+      armed_now        = armed;
+      wait_left_next   = wait_left;
+      lock_next        = lock;
+      lost_set         = 1'b0;
+      range_error_next = range_error;
+      restart_taken    = 1'b0;
+      reversal_counted = 1'b0;
+      history_next     = history;
 
-    end else if (state == WAIT) begin
-      if (restart_request) begin
-        resume_next   = WALK;
-        restart_taken = 1'b1;
-      end
-      if (standby_request) begin
-        state_next = STANDBY;
-        lock_next  = 1'b0;
+      // Standby holds the codes and ignores the detector in every state.
+      if (standby_request && state != STANDBY && state != WAIT) begin
+        state_next   = STANDBY;
+        resume_next  = state;
+        lock_next    = 1'b0;
+        history_next = '0;
+
+      end else if (state == STANDBY) begin
+        if (restart_request) begin
+          resume_next   = WALK;
+          restart_taken = 1'b1;
+        end
+        if (!standby_request) begin
+          state_next     = WAIT;
+          wait_left_next = WAIT_UPDATES;
+          armed_next     = (restart_request ? WALK : resume) == TRACK;
+        end
+
+      end else if (state == WAIT) begin
+        if (restart_request) begin
+          resume_next   = WALK;
+          restart_taken = 1'b1;
+        end
+        if (standby_request) begin
+          state_next = STANDBY;
+          lock_next  = 1'b0;
+        end else begin
+          wait_left_next = wait_left - 2'd1;
+          if (wait_left == 2'd1)
+            state_next = restart_request ? WALK : resume;
+        end
+
+      // Mode changes move no code in their own update.
+      end else if (manual != (state == MANUAL) || restart_request
+                   || (!enable && state != IDLE && state != WALK && state != MANUAL)) begin
+        state_next    = (manual && state != MANUAL) ? MANUAL : WALK;
+        lock_next     = 1'b0;
+        history_next  = '0;
+        armed_next    = 1'b0;
+        late_run_next = 2'd0;
+        if (manual == (state == MANUAL) && restart_request) begin
+          restart_taken    = 1'b1;
+          range_error_next = 1'b0;
+        end
+
       end else begin
-        wait_left_next = wait_left - 2'd1;
-        if (wait_left == 2'd1)
-          state_next = restart_request ? WALK : resume;
-      end
+        case (state)
+          IDLE:
+            if (enable) begin
+              state_next     = FILL;
+              fill_done_next = 1'b0;
+            end
 
-    // Mode changes move no code in their own update.
-    end else if (manual != (state == MANUAL) || restart_request
-                 || (!enable && state != IDLE && state != WALK && state != MANUAL)) begin
-      state_next    = (manual && state != MANUAL) ? MANUAL : WALK;
-      lock_next     = 1'b0;
-      history_next  = '0;
-      armed_next    = 1'b0;
-      late_run_next = 2'd0;
-      if (manual == (state == MANUAL) && restart_request) begin
-        restart_taken    = 1'b1;
-        range_error_next = 1'b0;
-      end
-
-    end else begin
-      case (state)
-        IDLE:
-          if (enable) begin
-            state_next     = FILL;
-            fill_done_next = 1'b0;
+          FILL: begin
+            fill_done_next = 1'b1;
+            if (fill_done) begin
+              state_next    = SWEEP;
+              late_run_next = 2'd0;
+            end
           end
 
-        FILL: begin
-          fill_done_next = 1'b1;
-          if (fill_done) begin
-            state_next    = SWEEP;
-            late_run_next = 2'd0;
-          end
-        end
+          // Coarse steps up on every update. An early sample after two late ones
+          // holds the code so that a second sample can confirm the transition.
+          SWEEP:
+            if (!decision && late_run == 2'd2 && coarse >= min_coarse) begin
+              state_next = CONFIRM;
+            end else if (coarse == COARSE_MAX) begin
+              range_error_next = 1'b1;
+              state_next       = HALT;
+            end else begin
+              coarse_next   = coarse + 6'd1;
+              late_run_next = decision ? ((late_run == 2'd2) ? 2'd2 : late_run + 2'd1) : 2'd0;
+            end
 
-        // Coarse steps up on every update. An early sample after two late ones
-        // holds the code so that a second sample can confirm the transition.
-        SWEEP:
-          if (!ref_late && late_run == 2'd2 && coarse >= min_coarse) begin
-            state_next = CONFIRM;
-          end else if (coarse == COARSE_MAX) begin
-            range_error_next = 1'b1;
-            state_next       = HALT;
-          end else begin
-            coarse_next   = coarse + 6'd1;
-            late_run_next = ref_late ? ((late_run == 2'd2) ? 2'd2 : late_run + 2'd1) : 2'd0;
-          end
-
-        // A late sample at the held code resumes the sweep with the late run
-        // kept, so that the next early sample is held again.
-        CONFIRM:
-          if (!ref_late) begin
-            state_next = TRACK;
-            armed_next = 1'b0;
-          end else if (coarse == COARSE_MAX) begin
-            range_error_next = 1'b1;
-            state_next       = HALT;
-          end else begin
-            state_next  = SWEEP;
-            coarse_next = coarse + 6'd1;
-          end
-
-        TRACK: begin
-          if (loss) begin
-            lock_next    = 1'b0;
-            lost_set     = 1'b1;
-            armed_now    = 1'b1;
-          end else begin
-            lock_next        = lock || reversals >= LOCK_REVERSALS;
-            armed_now        = armed && !reversal;
-            reversal_counted = reversal;
-          end
-          armed_next = armed_now;
-
-          // An accelerated step that would leave the coarse range falls back
-          // to a fine step.
-          if (armed_now && agreeing_now > run_length
-              && (ref_late ? coarse != COARSE_MAX : coarse != 6'd0)) begin
-            coarse_next = ref_late ? coarse + 6'd1 : coarse - 6'd1;
-          end else if (ref_late) begin
-            if (fine != FINE_MAX) begin
-              fine_next = fine + 5'd1;
-            end else if (coarse != COARSE_MAX) begin
+          // A late sample at the held code resumes the sweep with the late run
+          // kept, so that the next early sample is held again.
+          CONFIRM:
+            if (!decision) begin
+              state_next = TRACK;
+              armed_next = 1'b0;
+            end else if (coarse == COARSE_MAX) begin
+              range_error_next = 1'b1;
+              state_next       = HALT;
+            end else begin
+              state_next  = SWEEP;
               coarse_next = coarse + 6'd1;
-              fine_next   = FINE_MAX - carry_codes;
-            end else begin
-              range_error_next = 1'b1;
-              lock_next        = 1'b0;
-              state_next       = HALT;
             end
-          end else begin
-            if (fine != 5'd0) begin
-              fine_next = fine - 5'd1;
-            end else if (coarse != 6'd0) begin
+
+          TRACK: begin
+            if (loss) begin
+              lock_next = 1'b0;
+              lost_set  = 1'b1;
+              armed_now = 1'b1;
+            end else begin
+              lock_next        = lock || reversals >= LOCK_REVERSALS;
+              armed_now        = armed && !reversal;
+              reversal_counted = reversal;
+            end
+            armed_next = armed_now;
+
+            // An accelerated step that would leave the coarse range falls back
+            // to a fine step.
+            if (armed_now && agreeing_now > run_length
+                && (decision ? coarse != COARSE_MAX : coarse != 6'd0)) begin
+              coarse_next = decision ? coarse + 6'd1 : coarse - 6'd1;
+            end else if (decision) begin
+              if (fine != FINE_MAX) begin
+                fine_next = fine + 5'd1;
+              end else if (coarse != COARSE_MAX) begin
+                coarse_next = coarse + 6'd1;
+                fine_next   = FINE_MAX - carry_codes;
+              end else begin
+                range_error_next = 1'b1;
+                lock_next        = 1'b0;
+                state_next       = HALT;
+              end
+            end else begin
+              if (fine != 5'd0) begin
+                fine_next = fine - 5'd1;
+              end else if (coarse != 6'd0) begin
+                coarse_next = coarse - 6'd1;
+                fine_next   = carry_codes;
+              end else begin
+                range_error_next = 1'b1;
+                lock_next        = 1'b0;
+                state_next       = HALT;
+              end
+            end
+
+            history_next = loss ? '0 : {history_shifted, reversal_counted};
+          end
+
+          // Restart, disable and the end of manual control walk the coarse code
+          // down one step an update; the sweep starts only from 0.
+          WALK:
+            if (coarse != 6'd0) begin
               coarse_next = coarse - 6'd1;
-              fine_next   = carry_codes;
+              fine_next   = FINE_RESET;
             end else begin
-              range_error_next = 1'b1;
-              lock_next        = 1'b0;
-              state_next       = HALT;
+              fine_next      = FINE_RESET;
+              state_next     = enable ? FILL : IDLE;
+              fill_done_next = 1'b0;
+              late_run_next  = 2'd0;
             end
-          end
 
-          history_next = loss ? '0 : {history_shifted, reversal_counted};
-        end
+          MANUAL:
+            if (coarse < manual_coarse)
+              coarse_next = coarse + 6'd1;
+            else if (coarse > manual_coarse)
+              coarse_next = coarse - 6'd1;
+            else
+              fine_next = manual_fine;
 
-        // Restart, disable and the end of manual control walk the coarse code
-        // down one step an update; the sweep starts only from 0.
-        WALK:
-          if (coarse != 6'd0) begin
-            coarse_next = coarse - 6'd1;
-            fine_next   = FINE_RESET;
-          end else begin
-            fine_next      = FINE_RESET;
-            state_next     = enable ? FILL : IDLE;
-            fill_done_next = 1'b0;
-            late_run_next  = 2'd0;
-          end
+          default: ;                 // HALT holds until restart, manual or reset
+        endcase
+      end
 
-        MANUAL:
-          if (coarse < manual_coarse)
-            coarse_next = coarse + 6'd1;
-          else if (coarse > manual_coarse)
-            coarse_next = coarse - 6'd1;
-          else
-            fine_next = manual_fine;
+      line_on_next = state_next != STANDBY;
 
-        default: ;                 // HALT holds until restart, manual or reset
-      endcase
+      // Code reset
+      fine_code = code_reset ? FINE_RESET : fine_next;
+
+      values.state       = state_next;
+      values.late_run    = late_run_next;
+      values.coarse      = code_reset ? 6'd0 : coarse_next;
+      values.fine        = fine_code;
+      values.fine_a      = thermometer(sections_a(fine_code));
+      values.fine_b      = thermometer(sections_b(fine_code));
+      values.history     = history_next;
+      values.agreeing    = agreeing_now;
+      values.armed       = armed_next;
+      values.lock        = lock_next;
+      values.lost        = lost_set || (lost && !lost_cleared);
+      values.range_error = range_error_next;
+      outcome[pass]      = values;
     end
-  end
+
+  // DECISION SELECT
+  decision_select #(.WIDTH($bits(decided_values))) select (
+    .late              (ref_late),
+    .if_late_inverted  (~outcome[1]),
+    .if_early_inverted (~outcome[0]),
+    .chosen            (decided)
+  );
 
   // STATE REGISTERS
   always_ff @(posedge clk or negedge reset_n) begin
@@ -393,20 +451,20 @@ module dll_ctrl (
       range_error      <= 1'b0;
       line_on          <= 1'b0;
     end else begin
-      state            <= state_next;
+      state            <= decided.state;
       resume           <= resume_next;
       fill_done        <= fill_done_next;
-      late_run         <= late_run_next;
+      late_run         <= decided.late_run;
       previous_late    <= ref_late;
       previous_tracked <= tracking;
-      history          <= history_next;
-      agreeing         <= agreeing_now;
-      armed            <= armed_next;
+      history          <= decided.history;
+      agreeing         <= decided.agreeing;
+      armed            <= decided.armed;
       wait_left        <= wait_left_next;
-      lock             <= lock_next;
-      lost             <= lost_set || (lost && !(reg_we && reg_addr == ADDR_STATUS && reg_wdata[5]));
-      range_error      <= range_error_next;
-      line_on          <= state_next != STANDBY;
+      lock             <= decided.lock;
+      lost             <= decided.lost;
+      range_error      <= decided.range_error;
+      line_on          <= line_on_next;
     end
   end
 
@@ -414,23 +472,14 @@ module dll_ctrl (
   // Reset moves the codes at the second clk edge after rst_n, never at rst_n
   // itself. line_on has closed the line gate a whole update earlier, so the
   // line has drained and the mux never switches under a running tap.
-  logic code_reset;
-
   always_ff @(posedge clk)
     code_reset <= !reset_n;
 
   always_ff @(posedge clk) begin
-    if (code_reset) begin
-      coarse <= 6'd0;
-      fine   <= FINE_RESET;
-      fine_a <= thermometer(sections_a(FINE_RESET));
-      fine_b <= thermometer(sections_b(FINE_RESET));
-    end else begin
-      coarse <= coarse_next;
-      fine   <= fine_next;
-      fine_a <= thermometer(sections_a(fine_next));
-      fine_b <= thermometer(sections_b(fine_next));
-    end
+    coarse <= decided.coarse;
+    fine   <= decided.fine;
+    fine_a <= decided.fine_a;
+    fine_b <= decided.fine_b;
   end
 
   // READ BACK
@@ -445,5 +494,22 @@ module dll_ctrl (
       ADDR_MIN_COARSE:  reg_rdata = {2'd0, min_coarse};
       default:          reg_rdata = 8'd0;
     endcase
+
+endmodule
+
+// Synthesis keeps this block whole, so that ref_late stays in the cell before each flop.
+(* keep_hierarchy *)
+module decision_select #(
+  parameter int WIDTH = 1
+) (
+  input  logic             late,
+  input  logic [WIDTH-1:0] if_late_inverted,
+  input  logic [WIDTH-1:0] if_early_inverted,
+  output logic [WIDTH-1:0] chosen
+);
+
+  // Both values come in inverted, so that the select maps to the kit's inverting mux, whose
+  // select is twice as fast as the plain mux's at the slow Liberty.
+  assign chosen = ~(late ? if_late_inverted : if_early_inverted);
 
 endmodule

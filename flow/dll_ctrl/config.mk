@@ -6,9 +6,15 @@ export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # SYNTHESIS
-# The history count and the code arithmetic stay with ABC rather than the kit's full-adder cells,
-# which ABC can't restructure, and ABC aims at 1 ns because it sees ref_late as early as any
-# register.
+# The slang frontend inlines every module unless it is asked to keep the hierarchy, and
+# decision_select must reach Yosys as a module of its own for its keep_hierarchy to hold.
+# Flattened, it lets ABC and the flops' enable extraction merge ref_late back into the
+# next-value logic.
+export SYNTH_SLANG_ARGS = --best-effort-hierarchy
+
+# The code arithmetic stays with ABC rather than the kit's full-adder cells, and ABC aims at
+# 1 ns. With the kit's defaults the coarse flops drive larger cells beside their output pins and
+# leave clk up to 0.18 ns later.
 export ADDER_MAP_FILE :=
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
@@ -20,10 +26,15 @@ export FAST_LIB_FILES = $(KIT_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
 # A 4 um core margin keeps the met3 pins clear of the grid's via stacks at the die edge, where
-# the router otherwise spent most of its time on two spacing faults.
-export CORE_UTILIZATION = 35
+# the router otherwise spent most of its time on two spacing faults. The denser core shortens
+# the clock tree and the decision's wires.
+export CORE_UTILIZATION = 50
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.65
+
+# Only the inputs get port buffers. ref_late needs its own to drive its buffer tree, while the
+# codes and line_on leave straight from their flops, 0.2 ns sooner than through a buffer.
+export BUFFER_PORTS_ARGS = -inputs
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.1
