@@ -1627,58 +1627,115 @@ the ``ref_late`` change to clk_ctl. The codes are held to the 1.7 ns of clock tr
 output that the loop decks take at ss (``CODE_DELAY_PS``), so a miss there means that estimate is
 low.
 
-Two changes to the flow settings came from trial runs before the bench was committed.
+The flow settings beyond the kit's defaults came from trial runs.
 
 - The kit's full-adder cells are left out of synthesis (``ADDER_MAP_FILE`` empty) and ABC aims
-  at 1 ns. The history count had become a ripple chain of adder cells on the lock path, which ABC
-  cannot restructure. The worst slack at slow went from −4.31 to −3.54 ns.
+  at 1 ns. In the first RTL the history count had become a ripple chain of adder cells on the
+  lock path, which ABC cannot restructure, and the worst slack at slow went from −4.31 to
+  −3.54 ns. A trial run of the current RTL with the kit's defaults placed a repair buffer
+  between a ``coarse`` flop and its pin, and ``coarse`` left clk 1.89 ns after the edge at slow
+  rather than 1.72 ns.
+- The slang frontend keeps the module hierarchy (``SYNTH_SLANG_ARGS``), so that
+  ``decision_select`` keeps its ``keep_hierarchy`` through synthesis (see below).
 - The core margin is 4 um. With 1 um the router spent 7.7 minutes on two met3 spacing faults
-  between ``fine_b`` pins and the VDD grid at the die edge. The detailed router now takes 2.3
-  minutes.
+  between ``fine_b`` pins and the VDD grid at the die edge.
+- The core is filled to 50 % (``PLACE_DENSITY`` 0.65) rather than 35 %. The shorter wires gain
+  20 ps of setup at slow.
+- Only the input ports get buffers (``BUFFER_PORTS_ARGS``). The codes and ``line_on`` leave
+  straight from their flops, about 0.2 ns sooner at slow. ``ref_late`` keeps its input buffer.
+  Without it the port itself drove 17 loads and the decision missed by 0.57 ns at slow.
 
-The bench on commit 330c226 (``signoff sim signoff/cahdel.toml flow``) routed with no violation and
-no antenna fault, in 7.1 minutes of CPU and 4.9 minutes of wall time. A trial run of the same
-settings gave the same figures.
+The first bench run, on commit 330c226, missed setup by 3.551 ns at slow and 0.720 ns at fast.
+``ref_late`` reached 58 registers through the reversal against ``previous_late``, the agreement
+count, the acceleration compare, the fine step and the section thermometer, nine logic cells and
+two buffers that took 4.80 ns at slow, where the 0.62 ns lead and the 0.85 ns clock tree leave
+1.25 ns. No flow setting recovers that, so the RTL was changed.
+
+- dll_ctrl works out every next value twice, once for each decision, from registered state
+  alone, in one ``always_comb`` loop of two passes. The code reset is folded into both passes,
+  so no reset gate follows the select.
+- ``decision_select`` then lets ``ref_late`` choose between the two passes in one inverting mux
+  per bit, in front of 56 flops. It takes both values inverted so that ABC maps it to the kit's
+  ``mux2i``, whose select is about twice as fast as the plain mux's at slow (0.25 to 0.33 ns
+  against 0.40 to 0.72 ns). ``previous_late`` takes ``ref_late`` straight.
+- ``resume``, ``fill_done``, ``wait_left``, ``line_on`` and the restart request do not depend on
+  the decision and do not pass through the select.
+- Synthesis undoes the change on a flat netlist. Yosys turned the codes into enable flops whose
+  enable came from ``ref_late`` through three buffers and two logic cells, and the unplaced
+  netlist missed by 3.06 ns at slow with an ideal clock. The kept module stops this.
+
+The function is unchanged. Yosys proved the new RTL equal to that of commit 330c226: both
+designs read with ``read_slang`` and flattened, their asynchronous resets made synchronous
+(``async2sync``), then ``equiv_make``, ``equiv_simple`` and ``equiv_induct`` on all 128 matched
+register and output bits, with the old next-value wires left out of the matching since they
+carry one pass's value in the new RTL. The logic bench (no failure, no unknown reset bit), the
+sweep test and the gate bench at tt pass on it.
+
+The bench on commit eb9eeeb (``signoff sim signoff/cahdel.toml flow``) routed with no violation
+and no antenna fault, in 9.6 minutes of CPU and 7.7 minutes of wall time. A trial run of the same
+RTL and settings gave the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (ns)
-     - slow
-     - fast
+     - slow, 330c226
+     - slow, eb9eeeb
+     - fast, 330c226
+     - fast, eb9eeeb
    * - Worst setup slack
      - −3.551
+     - −0.161
      - −0.720
+     - 0.435
+   * - Worst setup slack from ``ref_late``
+     - −3.551
+     - 0.071
+     - −0.720
+     - 0.436
    * - Worst hold slack
      - 0.294
+     - 0.278
      - 0.103
+     - 0.091
    * - Clock latency at the registers
      - 0.844 to 0.954
+     - 0.835 to 0.933
      - 0.323 to 0.367
+     - 0.319 to 0.358
    * - clk to ``coarse``, ``fine_a`` and ``fine_b``
      - 1.628 to 1.872
+     - 1.450 to 1.715
      - 0.572 to 0.659
+     - 0.521 to 0.599
+   * - clk to ``line_on``
+     - 2.004
+     - 1.811
+     - not read
+     - 0.630
 
-The block holds 1173 cells in 9032 um² on a die of 144.8 by 144.8 um: 101 flip-flops, 628
-logic cells and inverters, 199 repair buffers, 10 clock buffers with 6 clock inverters, and 229
-tap cells. Every path between registers meets its budget at both corners, with 2.29 ns to spare
-at slow, and every host port with 1.33 ns. Both setup misses come from the decision, and at slow
-also from the codes.
+The block holds 1261 cells in 9198 um² on a die of 136.8 by 136.8 um: 101 flip-flops, 56 select
+muxes, 781 other logic cells and inverters, 91 port, repair and hold buffers, 10 clock buffers
+with 5 clock inverters, one tie cell and 216 tap cells. The worst decision path at slow runs
+through the input buffer, one more buffer and the select in 1.18 ns, against 0.84 ns of tree at
+its flop. Paths between registers now meet with 0.65 ns to spare at slow (2.29 ns before), since
+the repair leaves paths that meet on small cells, and the host ports with 0.37 ns.
 
-- ``ref_late`` reaches 58 registers (codes, state, history, lock and flags) through the
-  reversal against ``previous_late``, the agreement count, the acceleration compare, the fine
-  step and the section thermometer. The worst path, nine logic cells and two buffers to
-  ``fine_b``, takes 4.80 ns at slow against the 1.25 ns that the budget and the 0.85 ns of tree
-  leave, and misses by 0.72 ns at fast. At slow even ``previous_late``, behind the input buffer
-  and the buffers that spread the decision, misses by 71 ps. No flow setting recovers this.
-  Each register's next value has to be computed for both decisions from registered state, with
-  ``ref_late`` selecting in the last cell before the flop and its fanout kept small.
-- At slow the codes leave 1.63 to 1.87 ns after clk and ``line_on`` 2.00 ns, over the decks'
-  1.7 ns, so ``load`` at ss rises about 1.0 ns after the codes settle rather than 1.2 ns. At fast
-  they leave 0.57 to 0.66 ns after clk against the decks' 0.5 ns. The slow Liberty is at 1.60 V
-  and 100 °C and the fast at 1.95 V and −40 °C, against 1.71 V and 125 °C and 1.89 V and −40 °C at
-  the transistor corners. The decks keep ``CODE_DELAY_PS`` until the latency row is run again with
-  these figures (finding 29).
+The fast setup row passes. The slow one misses on the code outputs alone.
+
+- ``line_on`` leaves its flop 0.89 ns after clk on a falling edge at slow, the fastest of the
+  kit's flops with an asynchronous reset, and arrives 1.81 ns after clk with 0.93 ns of tree.
+  The 1.7 ns budget needs a tree of at most 0.76 ns at that flop. The codes leave 1.45 to
+  1.72 ns after clk, ``coarse`` last because its flops also drive the next-value logic. So
+  ``load`` at ss rises about 1.1 ns after the codes settle rather than 1.2 ns.
+- The tree cannot simply be shorter. The decision has 71 ps to spare with 0.84 ns of tree at its
+  flop, so a common tree 0.17 ns shorter moves the miss onto ``ref_late``. Meeting both needs an
+  earlier clock at ``line_on`` and the code flops than at the rest, and the stock clock tree
+  synthesis balances all 101 flops with no setting for that.
+- The slow Liberty is at 1.60 V and 100 °C and the fast at 1.95 V and −40 °C, against 1.71 V and
+  125 °C and 1.89 V and −40 °C at the transistor corners. At fast the codes and ``line_on``
+  leave 0.52 to 0.63 ns after clk against the decks' 0.5 ns. The decks keep ``CODE_DELAY_PS``
+  until the latency row is run again with these figures (finding 29).
 
 CPU by bench
 ------------

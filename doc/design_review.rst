@@ -57,8 +57,8 @@ part is not built yet is marked open.
        controller's clock tree on top, and 7.5 T of hold.
      - ``divider`` block deck prints ``capture_setup_ps`` and ``capture_hold_ps``, and the
        ``loop_full`` bench prints the setup and hold margin of ``ref_late`` at the controller
-       clock. The flow's SDC holds the same budget, which the controller misses at both Liberty
-       corners (design notes, Controller flow).
+       clock. The flow's SDC holds the same budget, which the controller meets at both Liberty
+       corners with ``ref_late`` selecting last (design notes, Controller flow).
    * - 5
      - Twin stages saw unlike input edges (22 ps at the return repeater, 18 ps at the receiver
        copy, 30 to 55 ps of aperture shift at refd).

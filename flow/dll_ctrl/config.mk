@@ -13,8 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_SLANG_ARGS = --best-effort-hierarchy
 
 # The code arithmetic stays with ABC rather than the kit's full-adder cells, and ABC aims at
-# 1 ns. With the kit's defaults the coarse flops drive larger cells beside their output pins and
-# leave clk up to 0.18 ns later.
+# 1 ns. With the kit's defaults placement put a repair buffer between a coarse flop and its pin,
+# 0.18 ns more from clk.
 export ADDER_MAP_FILE :=
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
