@@ -32,6 +32,19 @@ dll_ctrl makes one update on every rising edge of clk_ctl, and its codes move ju
 
 Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the second clk_ctl edge in reset. `line_on` falls with reset, so the gate has closed the line a whole update before the code moves, and the mux takes the new code while its output stays low. `line_on` rises at the third edge after release.
 
+The decision `ref_late` arrives about 1.25 ns before the controller's clock reaches its flops at the slow Liberty, so every next value is computed for both decisions from registered state, and `ref_late` selects between the two in one kept mux cell before each flop. The flow bench (`make flow`, `python3 -m cahdel.flow`) takes dll_ctrl through the kit's stock OpenROAD flow on sky130hd, routed, at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5 % derate. Figures from `signoff sim signoff/cahdel.toml flow` on commit eb9eeeb, which the clean-clone CI run on commit 9d8f0cc gave again to the last digit:
+
+| Figure | slow | fast |
+|---|---|---|
+| routing violations | 0 | |
+| setup slack | −0.161 ns | 0.435 ns |
+| hold slack | 0.278 ns | 0.091 ns |
+| clock latency at the flops | 0.835 to 0.933 ns | 0.319 to 0.358 ns |
+| clk to coarse and fine codes | 1.450 to 1.715 ns | 0.521 to 0.599 ns |
+| clk to `line_on` | 1.811 ns | 0.630 ns |
+
+The slow setup miss is on the code outputs against the 1.7 ns that the loop decks assume for clock tree and clock to output, and it stays in `signoff/pending`. The decks still use their estimates (1.7 ns at ss, 0.5 ns at ff), and the latency row has not been rerun with the flow's figures.
+
 ### Line gate
 
 A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (72, 100 and 55 ps at tt, ss and ff) is part of the line's delay at code 0, which is 946 ps at tt, 1312 ps at ss and 702 ps at ff from ref_in to the fine line's output.
@@ -69,7 +82,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which are open (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
