@@ -1621,7 +1621,7 @@ clk_ctl. Every budget counts from clk at the controller's port.
      - one period to their synchronisers, no hold check
 
 The decision is launched on refd's falling edge and not from the controller's tree, so its budget
-counts from the port and the tree adds to its setup, as in the architecture's loop timing. The lead
+counts from the port and the tree adds to its setup, as in the architecture's loop timing. The advance
 of 0.62 ns is the smaller of 0.5 T and the 621 to 633 ps that the ``blocks`` bench measures from
 the ``ref_late`` change to clk_ctl. The codes are held to the 1.7 ns of clock tree and clock to
 output that the loop decks take at ss (``CODE_DELAY_PS``), so a miss there means that estimate is

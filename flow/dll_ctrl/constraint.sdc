@@ -23,11 +23,11 @@ set_load 0.01 [all_outputs]            ;# a kit buf_2 input and its wire
 
 # DECISION
 # ref_late is launched on refd's falling edge at 7.5 T, not from this block's tree, so its delay
-# counts from clk at the port and the tree adds to its setup. The lead of 0.62 ns is the least of
+# counts from clk at the port and the tree adds to its setup. The 0.62 ns advance is the least of
 # 0.5 T and the blocks bench's 621 to 633 ps; the earliest change is taken at 7 T, below the
 # 9.3 ns that bench gives, to cover a slower divider.
-set decision_lead 0.62
-set_input_delay -clock clk_ctl -max [expr {$period - $decision_lead}] [get_ports ref_late]
+set decision_advance 0.62
+set_input_delay -clock clk_ctl -max [expr {$period - $decision_advance}] [get_ports ref_late]
 set_input_delay -clock clk_ctl -min [expr {7 * $reference_period}] [get_ports ref_late]
 
 # REGISTER INTERFACE
