@@ -1648,7 +1648,7 @@ The flow settings beyond the kit's defaults came from trial runs.
 The first bench run, on commit 330c226, missed setup by 3.551 ns at slow and 0.720 ns at fast.
 ``ref_late`` reached 58 registers through the reversal against ``previous_late``, the agreement
 count, the acceleration compare, the fine step and the section thermometer, nine logic cells and
-two buffers that took 4.80 ns at slow, where the 0.62 ns lead and the 0.85 ns clock tree leave
+two buffers that took 4.80 ns at slow, where the 0.62 ns advance and the 0.85 ns clock tree leave
 1.25 ns. No flow setting recovers that, so the RTL was changed.
 
 - dll_ctrl works out every next value twice, once for each decision, from registered state
