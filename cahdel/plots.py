@@ -19,8 +19,10 @@ PERIOD_PS = 1250.0
 
 
 def delay_tables(folder, output):
+    # The fine codes and the coarse taps come from two decks since the fine bench was split.
     found = figures((folder / "tables.log").read_text())
-    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], "tables.log"))
+    found.update(figures((folder / "tables_taps.log").read_text()))
+    taps = np.array(require(found, [f"coarse_tap_{k}" for k in range(model.COARSE_CODES)], "tables_taps.log"))
     fine = np.array(require(found, [f"fine_code_{k}" for k in range(model.FINE_CODES)], "tables.log"))
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     left.plot(np.arange(1, 64), np.diff(taps), ".-")
