@@ -1,0 +1,981 @@
+Datasheet
+=========
+
+Cahdel is a deskew DLL for the general clock of an SoC in SKY130. It takes the 500 to 800 MHz
+clock of the chip's main PLL and aligns the far leaf of a repeated clock spine to it, at 1.8 V
+±5 % from −40 to 125 °C. The fine delay comes from tristate-inverter sections that are enabled
+one by one beside an always-on section, the way a section-switched ring DCO sets its drive, so
+no step is unbounded. The analog blocks are hand-written SPICE on the kit's devices, and the
+controller is SystemVerilog taken through the kit's OpenROAD flow.
+
+This version holds the first loop, with one spine segment, its return path and dummy, and one leaf
+of 64 flops. The four-segment spine with two leaves is not built yet, and no layout is
+extracted into the loop, so every transistor figure below comes from the schematic with
+estimated wire loads.
+
+Block diagram
+-------------
+
+The forward path runs from the reference pin to the leaf:
+
+- The receiver (``rx``) takes ``ref_in`` and gives ``refr``, which splits to the line and to
+  the dummy.
+- The line gate holds the line input low while ``line_on`` is low and opens and closes only in a
+  low phase of the reference.
+- The coarse line is 64 inverter-pair cells folded into eight rows of eight. The tap mux selects
+  one of its 64 taps through a two-level transmission-gate tree in reflected order, so a ±1 step
+  switches one level only.
+- The fine line has two tristate-inverter stages, each with an always-on section and eight
+  graded sections enabled by a thermometer code, and its own code latches.
+- A size-4 repeater drives 1 mm of spine into the leaf driver and a leaf of 64
+  sky130_fd_sc_hd__dfxtp_1 clock pins on their own supply.
+
+The feedback side sits at the receiver:
+
+- The return path (a repeater, 1 mm of wire and two receiver copies) brings the far-leaf tap
+  back as ``fbk``.
+- The dummy is a twin of the return path with one receiver copy and delays ``refr`` to ``refd``.
+  The two paths hold the same stages, so at lock the leaf edge meets the reference edge at the
+  pin, modulo whole periods.
+- The bang-bang detector, a StrongARM sense-amplifier flop with an SR latch, samples ``fbk`` on
+  the rising edge of ``refd``.
+- Three divide-by-2 cells make ``clk_ctl`` (``refd`` / 8) from a buffered copy of ``refd``.
+  The capture block registers the decision of ``refd`` edge 7 as ``ref_late`` and makes the
+  load request ``load`` for the mux and the fine line.
+- The controller (``dll_ctrl``) runs on ``clk_ctl`` and drives the coarse and fine codes and
+  ``line_on``.
+
+The capture block changes ``ref_late`` on the falling edge of ``refd`` at 7.5 reference cycles,
+0.5 T before ``clk_ctl`` rises. The controller moves its codes just after that edge, and
+``load`` is high from cycle 2 to cycle 4 of the update, after the codes have settled. The mux
+samples ``load`` on its own output, switches its selects while the old and the new tap are both
+low, and hands the same sample to the fine line, so the coarse and the fine step leave on the
+same output edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Reference frequency
+     - 500 to 800 MHz
+   * - Supply (``vdd``, ``vdd_sink``)
+     - 1.71 to 1.89 V
+   * - Temperature
+     - −40 to 125 °C
+   * - Controller clock ``clk_ctl``
+     - reference / 8, 62.5 to 100 MHz
+   * - Update interval
+     - 8 reference cycles
+
+Sign-off runs three corners. Wire ladders built by hand take the factor ``cwire``, since the
+kit's capacitance corner moves only its own capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives, ``cwire``
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 °C
+     - typical, 1.0
+   * - ss
+     - ss
+     - 1.71 V
+     - 125 °C
+     - high, 1.1
+   * - ff
+     - ff
+     - 1.89 V
+     - −40 °C
+     - low, 0.9
+
+Pins
+----
+
+The analog core (``dll_core``) holds everything from the receiver to the detector, the dividers
+and capture, with the spine segment and the leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``ref_in``
+     - input
+     - reference from the PLL
+   * - ``leaf_far``
+     - output
+     - far-leaf tap, beside the farthest flop, where the return path starts
+   * - ``clk_ctl``
+     - output
+     - controller clock, ``refd`` / 8
+   * - ``ref_late``
+     - output
+     - registered decision, 1 when ``fbk`` reaches the detector before ``refd`` and more delay
+       is needed
+   * - ``c0`` to ``c5``
+     - input
+     - coarse code, 0 to 63
+   * - ``fa0`` to ``fa7``
+     - input
+     - section enables of fine stage A, thermometer from bit 0
+   * - ``fb0`` to ``fb7``
+     - input
+     - section enables of fine stage B, thermometer from bit 0
+   * - ``line_on``
+     - input
+     - line gate enable, low holds the line input low
+   * - ``vdd``
+     - supply
+     - DLL supply
+   * - ``vdd_sink``
+     - supply
+     - the leaf flops' own supply
+   * - ``vss``
+     - ground
+     -
+
+The controller's ports follow. The timing column gives the budgets of the flow's constraints,
+counted from ``clk`` at the controller's port (design notes, Controller flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+     - Timing
+   * - ``clk``
+     - input
+     - ``clk_ctl``
+     - 10 ns period at 800 MHz
+   * - ``rst_n``
+     - input
+     - reset, asserted asynchronously and released through a two-flop synchroniser
+     - one period to the synchroniser
+   * - ``ref_late``
+     - input
+     - decision from the capture block
+     - changes 8.75 to 9.38 ns after the edge
+   * - ``standby``
+     - input
+     - standby request, asynchronous, through a two-flop synchroniser
+     - one period to the synchroniser
+   * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - input
+     - register write, sampled on the rising edge of ``clk``
+     - 2 ns on the host's side
+   * - ``reg_rdata[7:0]``
+     - output
+     - register read, combinational from ``reg_addr``
+     - 2 ns on the host's side
+   * - ``coarse[5:0]``
+     - output
+     - coarse code to ``c0`` to ``c5``
+     - within 1.7 ns of the edge, 10 fF
+   * - ``fine_a[7:0]``, ``fine_b[7:0]``
+     - output
+     - section enables to ``fa`` and ``fb``
+     - within 1.7 ns of the edge, 10 fF
+   * - ``line_on``
+     - output
+     - line gate enable
+     - within 1.7 ns of the edge, 10 fF
+   * - ``lock``, ``lost``, ``range_error``
+     - output
+     - status flags, as in STATUS
+     - 2 ns on the host's side
+
+The fine code runs from 0 to 16, and a larger code gives more delay. Code f enables 16 − f
+sections, half of them rounded up in stage A and the rest in stage B, so one step alternates
+between the two stages. Code 16 leaves only the always-on sections.
+
+Registers
+---------
+
+Registers are 8 bits wide and are written on the rising edge of ``clk_ctl``. A write acts from
+the next update on, and a write of a value outside the range given is ignored. Bits not listed
+read 0, and address 7 reads 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Reset
+     - Bits
+   * - 0
+     - CTRL
+     - 0
+     - 0 ENABLE, 1 RESTART (write 1, reads 0), 2 STANDBY, 3 MANUAL
+   * - 1
+     - STATUS
+     - 0
+     - 3:0 state, 4 lock, 5 lost (write 1 to clear), 6 range_error, 7 acceleration armed
+   * - 2
+     - COARSE
+     - 0
+     - 5:0 reads the coarse code and writes the manual target (0 to 63)
+   * - 3
+     - FINE
+     - 8
+     - 4:0 reads the fine code and writes the manual target (0 to 16)
+   * - 4
+     - CARRY_CODES
+     - 9
+     - 4:0 fine codes moved at a carry or borrow (1 to 16)
+   * - 5
+     - RUN_LENGTH
+     - 4
+     - 3:0 agreeing decisions before an accelerated coarse step (1 to 15)
+   * - 6
+     - MIN_COARSE
+     - 0
+     - 5:0 lowest coarse code at which the sweep accepts a transition (0 to 63)
+
+COARSE and FINE read the code register, which takes coarse 0 and fine 8 at the second
+``clk_ctl`` edge in reset. The reset column of these two gives the manual targets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+   * - idle
+     - 0
+   * - fill
+     - 1
+   * - sweep
+     - 2
+   * - confirm
+     - 3
+   * - track
+     - 4
+   * - standby
+     - 5
+   * - wait
+     - 6
+   * - walk
+     - 7
+   * - manual
+     - 8
+   * - halt
+     - 9
+
+CARRY_CODES resets to one coarse step in fine steps at tt. The mean coarse step over the mean
+fine step of the loop bench's tables is 9.0, 9.5 and 8.4 at tt, ss and ff (84.2 ps over
+149.3 / 16 ps at tt, CI run on commit 9d8f0cc), so a carry leaves the leaf within about one fine
+step of where it was.
+
+Operation
+---------
+
+The controller makes one update on every rising edge of ``clk_ctl``. Every mode moves the
+coarse code by at most one step an update, because the mux is glitch-free only for ±1 steps.
+
+Cold start
+~~~~~~~~~~
+
+``rst_n`` asserts asynchronously and releases at the second ``clk_ctl`` edge after it rises.
+The reference must be running, since ``clk_ctl`` comes from it through the dummy. ``line_on``
+falls with reset, so the gate closes the line in its next low phase, a whole update before the
+code register takes coarse 0 and fine 8. The mux then takes the new code while every tap is low.
+``line_on`` rises at the third ``clk_ctl`` edge after ``rst_n`` rises.
+
+The host writes MIN_COARSE for the reference frequency (table below) and then sets ENABLE.
+
+- Fill. The controller waits two updates for the loop to fill.
+- Sweep. The coarse code steps up by one every update from 0, whatever the decision. The first
+  early decision after two late ones holds the code for one update, and a second early decision
+  at the same code accepts it. A late one resumes the sweep. A transition below MIN_COARSE is
+  passed over.
+- Track. Tracking starts at the accepted code with fine 8.
+
+The model's cold lock from the worst start phase is given under Results (``cold_lock``).
+
+Tracking and lock
+~~~~~~~~~~~~~~~~~
+
+In tracking the fine code moves by one per update, toward more delay when ``ref_late`` is 1. A
+late decision at fine 16 is a carry, which moves coarse up by one and fine down to
+16 − CARRY_CODES. An early decision at fine 0 is a borrow, which moves coarse down by one and fine
+up to CARRY_CODES. ``lock`` is asserted after four reversals within 16 updates, and the loop
+then dithers between adjacent codes.
+
+Acceleration is armed on a standby exit from tracking and when ``lost`` is raised. While it is
+armed, once RUN_LENGTH decisions in a row agree, each further agreeing decision moves coarse by
+one in place of fine. The first reversal disarms it.
+
+Standby and relock
+~~~~~~~~~~~~~~~~~~
+
+The ``standby`` pin or the STANDBY bit holds the codes, ignores the detector and clears ``lock``
+without setting ``lost``, because the spine may drift while the loop is blind. ``line_on`` falls,
+so the gate holds the line input low, while the dummy, the dividers and ``clk_ctl`` keep running.
+
+On exit the gate opens, the controller waits two updates and returns to the state it left. A
+standby taken in tracking resumes from the held codes with acceleration armed and needs four new
+reversals for ``lock``. A standby taken in the sweep resumes the sweep. The relock time after
+100 ps of spine drift runs from standby exit to the new ``lock`` and is given under Results
+(``relock``).
+
+Standby has not been simulated on transistors. The ``gate`` bench closes and reopens the gate
+through a reset, which drives ``line_on`` the same way.
+
+Loss of lock
+~~~~~~~~~~~~
+
+Eight agreeing decisions in a row while locked clear ``lock``, set the sticky ``lost`` and arm
+acceleration. Tracking goes on. Writing 1 to STATUS bit 5 clears ``lost``.
+
+Range error
+~~~~~~~~~~~
+
+``range_error`` is set and the controller halts with its codes held in two cases:
+
+- The sweep reaches code 63 without an accepted transition. A stuck detector, a dead return path
+  or a period longer than the line spans does this.
+- A carry would pass coarse 63 or a borrow would pass coarse 0, because the spine drifts further
+  than the line can follow.
+
+RESTART clears ``range_error`` and walks the coarse code down to 0, and a new sweep follows if
+ENABLE is set. Leaving the halt by clearing ENABLE or by manual control keeps the flag.
+
+Restart and manual control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+RESTART, clearing ENABLE and leaving manual control walk the coarse code down to 0 one step an
+update, with fine at 8. The sweep starts only from 0. In manual control the coarse code walks to
+the COARSE target, and then fine takes the FINE target.
+
+MIN_COARSE by frequency band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MIN_COARSE keeps the lock point above code 0 where the supply and temperature can drift while the
+loop runs. Room below the lock point is needed only where the forward delay at code 0, at the
+slowest end of the ranges, exceeds the period. A transition passed over lengthens the path by a
+period and doubles its supply jitter, so each band takes the lowest value that holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - MIN_COARSE
+   * - 500 to 525 MHz
+     - 0
+   * - 525 to 550 MHz
+     - 5
+   * - 550 to 600 MHz
+     - 4
+   * - 600 to 625 MHz
+     - 3
+   * - 625 to 675 MHz
+     - 2
+   * - 675 to 725 MHz
+     - 4
+   * - 725 to 775 MHz
+     - 3
+   * - 775 to 800 MHz
+     - 2
+
+The values are the largest over the three processes, from the running line at the four ends of
+the supply and temperature range (``cahdel.blocks.min_coarse_bands`` on the drift bench's end
+runs of commit d09d7e0's circuits, schematic). The drift bench of the CI run on commit 9d8f0cc
+read its ends within 0.001 ps of those files (``drift_ends_change_ps``). The table holds no
+margin against another measure of the line.
+
+Results
+-------
+
+Every figure in this section comes from ``signoff run`` on commit 9d8f0cc in a clean clone
+(the CI run), unless a row names another run. The circuits, testbenches and RTL of this version are
+those of 9d8f0cc. Transistor figures are from the schematic with estimated wire loads, at
+800 MHz unless a row says otherwise, on the one-segment loop.
+
+The run ended SIGNOFF FAIL. Its spec check was OPEN with 35 of 36 items met, and the one miss is the
+controller's setup at the slow Liberty. Its fault check caught 2 of 3 faults and ended in an error,
+because the patch of the logic fault (``standby_keeps_lock``) no longer applied to the RTL. That
+patch was made again on commit e1330a5 and applies to this version's RTL, but no signoff run of the
+faults on it is recorded.
+
+The loop is judged in the specification's two-run form. The settling run keeps the receiver, spine,
+leaf, return path, dummy and detector on transistors, with the line, dividers, capture and
+controller behavioural, and starts 100 ps early of lock from preset codes. The check run is 26
+reference cycles on transistors alone, started beside lock, over two controller updates. Both lump
+the leaf's flops to their clock-pin capacitance.
+
+The specification's rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Source
+   * - coarse plus fine span beyond 2 ns plus one coarse step (``range_margin``)
+     - ≥ 0
+     - 3270 ps
+     - 5309 ps
+     - 2001 ps
+     - ``line``
+     - schematic
+   * - largest fine step, worst of 10 mismatch samples (``fine_step_max``)
+     - ≤ 20 ps
+     - 10.6 ps
+     - 15.2 ps
+     - 9.6 ps
+     - ``fine``
+     - schematic
+   * - smallest fine step, worst of 10 (``fine_monotonic``)
+     - ≥ 0
+     - 7.5 ps
+     - 8.9 ps
+     - 6.0 ps
+     - ``fine``
+     - schematic
+   * - fine span over the largest coarse step, worst of 10 (``fine_span``)
+     - ≥ 1.2
+     - 1.49
+     - 1.36
+     - 1.65
+     - ``fine``
+     - schematic
+   * - loop reaches and holds lock (``lock_typical``, ``lock_corners``)
+     - locked
+     - yes
+     - yes
+     - yes
+     - ``loop``, both runs
+     - schematic
+   * - mean static skew at the leaf (``skew``)
+     - ±30 ps
+     - −0.1 ps
+     - 0.9 ps
+     - 4.6 ps
+     - ``loop``, check run and settled detector phase
+     - schematic
+   * - bang-bang dither at the leaf, pp (``dither``)
+     - ≤ 70 ps
+     - 19.2 ps
+     - 12.7 ps
+     - 8.6 ps
+     - ``loop``, settling run
+     - schematic
+   * - power, DLL supply (``power``)
+     - ≤ 15 mW at tt
+     - 8.40 mW
+     - 7.48 mW, not judged
+     - 9.24 mW, not judged
+     - ``loop``, check run
+     - schematic
+   * - cycles to recover from a 100 ps step, loop against model (``model_agreement``)
+     - within 20 %
+     - 103.8 / 104 (0.2 %)
+     - 87.9 / 80 (9.0 %)
+     - 143.6 / 136 (5.3 %)
+     - ``loop``, settling run and model
+     - schematic and model
+   * - jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code (``supply_jitter``)
+     - ≤ 45 ps
+     - 32.3 ps
+     - 36.3 ps
+     - 28.0 ps
+     - ``ripple``, forward path, one period at lock
+     - schematic
+   * - cold lock, worst start phase, 500 and 800 MHz (``cold_lock``)
+     - ≤ 1000 cycles
+     - 320
+     - 288
+     - 376
+     - ``blocks``
+     - model on schematic block runs
+   * - relock after 100 ps of spine drift (``relock``)
+     - ≤ 256 cycles
+     - 112
+     - 136
+     - 160
+     - ``blocks``
+     - model on schematic block runs
+   * - failed cases of the logic bench, unknown bits after reset (``logic_bench``, ``logic_reset``)
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - ``logic``
+     - RTL in Icarus around the model
+   * - added random jitter, rms (``random_jitter``, stretch)
+     - ≤ 2 ps
+     - not measured
+     - not measured
+     - not measured
+     - no bench
+     -
+   * - leaf-to-leaf skew under mismatch (``leaf_skew``, stretch)
+     - ≤ 20 ps
+     - not measured
+     - not measured
+     - not measured
+     - no bench
+     -
+
+The power row of the specification includes the spine and both leaves. The figure above covers
+one spine segment and one leaf, so it does not yet answer that row.
+
+The controller's rows come from the ``flow`` bench, which routes ``dll_ctrl`` in the kit's stock
+OpenROAD flow on sky130hd and times it at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
+1.95 V) Liberty with the kit's matching RC rules on the routed block and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow
+     - fast
+   * - routing violations (``flow_routing``)
+     - 0
+     - 0
+     -
+   * - setup slack (``flow_setup_slow``, ``flow_setup_fast``)
+     - ≥ 0
+     - **−0.161 ns, missed**
+     - 0.435 ns
+   * - hold slack (``flow_hold_slow``, ``flow_hold_fast``)
+     - ≥ 0
+     - 0.278 ns
+     - 0.091 ns
+
+The slow setup miss is on the code outputs. ``line_on`` arrives 1.81 ns and the codes 1.45 to
+1.72 ns after ``clk``, against the 1.7 ns of clock tree and clock to output that the loop decks
+assume at ss (design notes, Controller flow). The decision path meets with 71 ps to spare.
+
+The project's own rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Source
+   * - twin error in the check run, leaf error less detector phase (``twin_skew``)
+     - ±6 ps
+     - 1.2 ps
+     - −1.5 ps
+     - 0.2 ps
+     - ``loop``, check run
+     - schematic
+   * - leaf high time (``leaf_duty``)
+     - 47 to 53 %
+     - 52.0 %
+     - 49.9 %
+     - 52.7 %
+     - ``loop``, check run
+     - schematic
+   * - locked skew moved by a 48 or 52 % reference (``duty_cycle``)
+     - ≤ 3 ps
+     - 0.09 ps
+     - 0.60 ps
+     - 0.07 ps
+     - ``loop``, duty run
+     - schematic
+   * - return and receiver pair errors at the duty each twin sees (``return_twin_duty``,
+       ``rx_twin_duty``)
+     - ±6 ps each
+     - −1.5, 2.4 ps
+     - −2.3, 1.3 ps
+     - −1.1, 1.5 ps
+     - ``twins``
+     - schematic
+   * - margin from the first moved ``fbk`` edge to the decision at ``refd`` edge 7, worse of 500
+       and 800 MHz (``latency``)
+     - ≥ 0.3 ns
+     - 2.48 ns
+     - 1.20 ns
+     - 2.49 ns
+     - ``latency``
+     - schematic
+   * - ``fbk`` edge beyond both the old and the new phase across a carry and a borrow
+       (``carry_shift``)
+     - ≤ 2 fine steps
+     - 1.28
+     - 0.65
+     - 0.79
+     - ``latency``
+     - schematic
+   * - ``refd`` edges without an ``fbk`` edge across that carry and borrow (``carry_edges``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``latency``
+     - schematic
+   * - mux ``out`` edges added or lost over every coarse step kind (``tap_mux_edges``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``tapmux``
+     - schematic
+   * - narrowest ``out`` phase against the phase rule (``tap_mux_phase``)
+     - ≥ 0
+     - 1.8 ps
+     - 4.2 ps
+     - 10.5 ps
+     - ``tapmux``
+     - schematic
+   * - least select-switch margin to the both-low interval (``tap_mux_switch``)
+     - ≥ 0
+     - 39.4 ps
+     - 23.4 ps
+     - 15.2 ps
+     - ``tapmux``
+     - schematic
+   * - ``out`` high time less half a period (``tap_mux_high_time``)
+     - ≤ 50 ps
+     - 41.6 ps
+     - 20.4 ps
+     - 48.1 ps
+     - ``tapmux``
+     - schematic
+   * - reference cycles to the first full-width mux output from no selected tap, worse of 500
+       and 800 MHz (``tap_mux_power_up``)
+     - ≤ 4
+     - 2.59
+     - 2.83
+     - 2.44
+     - ``powerup``
+     - schematic
+   * - narrowest leaf phase through a reset on the running clock from coarse 40
+       (``line_gate_phase``)
+     - ≥ 40 %
+     - 46.4 %
+     - 47.5 %
+     - 46.0 %
+     - ``gate``
+     - schematic, controller co-simulated
+   * - drift runs that raise ``range_error``, of 256 (``drift_range``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``drift``
+     - model on schematic line runs
+   * - largest leaf skew through the drift ramps (``drift_skew``)
+     - ≤ 30 ps
+     - 11.6 ps
+     - 14.3 ps
+     - 21.4 ps
+     - ``drift``
+     - model on schematic line runs
+
+Further figures
+~~~~~~~~~~~~~~~
+
+These figures belong to no row. They come from the same CI run and are schematic figures, except
+the cold lock split, which is the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - mean coarse step
+     - 83.4 ps
+     - 115.7 ps
+     - 63.2 ps
+     - ``line``
+   * - fine span at the spine repeater, nominal
+     - 151.9 ps
+     - 203.1 ps
+     - 122.9 ps
+     - ``line``
+   * - sweep margin (62 coarse steps less 2 ns)
+     - 3119 ps
+     - 5107 ps
+     - 1878 ps
+     - ``line``
+   * - ``ref_in`` to the fine line's output at code 0, line gate included
+     - 1014 ps
+     - 1400 ps
+     - 754 ps
+     - ``line``
+   * - ``ref_in`` to the leaf at code 0, slowest of the four supply and temperature ends
+     - 1453.9 ps
+     - 1855.1 ps
+     - 1176.5 ps
+     - ``drift``, line runs at 1.71 V and −40 °C
+   * - largest fine step that the loop shows at the leaf
+     - 9.7 ps
+     - 13.5 ps
+     - 9.2 ps
+     - ``loop``, settling run
+   * - leaf jump at the carry in the settling run
+     - no carry
+     - 8.9 ps
+     - −7.4 ps
+     - ``loop``, settling run
+   * - ``refd`` edge after the update at which ``fbk`` moves, coarse and fine steps at 800 MHz
+     - 5, 5
+     - 6, 6
+     - 5, 5
+     - ``latency``
+   * - receiver delay, edge sensitivity
+     - 154 ps, 0.06 ps/ps
+     - 199 ps, 0.12 ps/ps
+     - 116 ps, 0.00 ps/ps
+     - ``blocks``, block deck ``rx``
+   * - detector offset
+     - −0.3 ps
+     - −1.0 ps
+     - −0.4 ps
+     - ``blocks``, block deck ``bbpd``
+   * - ``ref_late`` change to ``clk_ctl``, 800 and 500 MHz
+     - 633, 1008 ps
+     - 629, 1005 ps
+     - 621, 997 ps
+     - ``blocks``, block deck ``divider``
+   * - line gate delay
+     - 71 ps
+     - 100 ps
+     - 54 ps
+     - ``blocks``, block deck ``rx``
+   * - return and receiver pair errors at equal duty
+     - −1.4, 1.8 ps
+     - −2.3, 1.7 ps
+     - −0.8, 0.8 ps
+     - ``blocks``, block deck ``spine``
+   * - skew moved by a 40 and a 100 ps pin edge
+     - −1.8, 1.5 ps
+     - −2.7, 3.4 ps
+     - −0.2, −0.7 ps
+     - ``blocks``, block deck ``spine``
+   * - cold lock at 500 and at 800 MHz (model)
+     - 320, 264
+     - 288, 240
+     - 376, 296
+     - ``blocks``
+   * - lock code at 500 MHz (coarse, fine), periods at lock
+     - 8, 5, one
+     - 2, 1, one
+     - 16, 3, one
+     - ``ripple``
+
+The flow bench's routed controller has its clock at the flops 0.835 to 0.933 ns after ``clk``
+at slow and 0.319 to 0.358 ns at fast, and its codes leave 1.450 to 1.715 ns and 0.521 to
+0.599 ns after ``clk``.
+
+The whole closed loop on transistors, with the line and dividers on transistors too, ran outside
+CI (``make loop-corners``) on commit 3d50d37's circuits, before the tap mux was rebuilt. It held
+lock at tt, ss and ff and recovered in 115.2, 91.4 and 131.0 cycles against the model's 112, 80
+and 120 (design notes, Whole loop at every corner). It has not been run on the rebuilt mux.
+
+Power
+-----
+
+The split at tt and 800 MHz comes from the testbenches of the CI run on commit 9d8f0cc, each
+measuring its own supply (schematic). The block testbenches run at other codes and loads than
+the loop, so the remainder by difference is a rough figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Run
+   * - line gate, coarse line and tap mux
+     - 4.49
+     - ``line``, code 63 with the codes loading every cycle
+   * - fine line
+     - 0.65
+     - ``fine``, code 0, each of the ten samples
+   * - spine repeater, 1 mm of spine and leaf driver
+     - 1.72
+     - ``blocks``, block deck ``spine``
+   * - return repeater and 1 mm of return wire
+     - 0.60
+     - ``blocks``, block deck ``spine``
+   * - receiver and its five copies, dummy path, detector, dividers, capture and the
+       controller's 23 output buffers
+     - 0.94, by difference
+     - not measured on their own
+   * - whole loop, DLL supply
+     - 8.40
+     - ``loop``, check run
+   * - the leaf's 64 flops on their own supply, not in the DLL's figure
+     - 1.15
+     - ``blocks``, block deck ``spine``
+
+The controller's logic is co-simulated in Icarus and has no power figure. The loop lumps the
+leaf's flops to their pin capacitance, so it carries none of their own clock power.
+
+Area
+----
+
+Only the controller has been taken to a routed block in this version. The fine line's drawing
+here is its first placement, and a compacted drawing through DRC and LVS is kept apart on its own
+branch, so the drawn fine line's figure is not yet in this version. The other analog blocks
+are estimated from the floorplan sketches in their circuit files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area (um²)
+     - Basis
+   * - controller, routed
+     - 136.8 by 136.8 um die
+     - 18724 (9198 in 1261 cells)
+     - ``flow`` bench, CI run on commit 9d8f0cc
+   * - fine line
+     - 84.9 by 79.8 um
+     - 6775, an upper bound
+     - first placement by the layout script in this version, one device a slot, no DRC or LVS
+   * - coarse line and tap mux
+     - eight 2.72 um rows by 49 um
+     - 1066
+     - sketch, without the decode row below
+   * - line gate
+     - four 2.72 um rows by 9 um
+     - 98
+     - sketch
+   * - receiver and five copies
+     - 7 by 5 um each
+     - 210
+     - sketch
+   * - detector
+     - 17 by 7 um
+     - 119
+     - sketch
+   * - dividers, three
+     - 6 by 5 um each
+     - 90
+     - sketch
+   * - capture
+     - 20 by 10 um
+     - 200
+     - sketch
+   * - leaf driver
+     - 10 by 20 um
+     - 200
+     - sketch
+
+The sketched analog blocks come to about 2000 um² before routing between them. The repeaters
+are sketched by height only and are not counted. The spine, return and dummy wires (1 mm each,
+of met4) are clock routing and the leaf's flops are the clock's load, so neither is counted.
+
+CPU by bench
+------------
+
+The specification's CI budget is 120 minutes of CPU for a run and 15 minutes for a bench at one
+corner. The clean-clone CI run on commit 9d8f0cc, with the flow bench, took 235.3 minutes of CPU
+(231.5 user and 3.8 system) and 69.5 minutes of wall time, with another simulation beside it for
+part of the run. Its table by bench was not made.
+
+The design notes keep the printed CPU of the benches in the clean-clone run on
+commit 06580e3, the first on the rebuilt tap mux, which took 218.5 minutes of CPU in all. Up to
+twelve other simulations shared the machine for much of that run, so these figures run high by an
+amount that was not measured (design notes, CPU by bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run on 06580e3, minutes)
+     - tt
+     - ss
+     - ff
+   * - ``loop``
+     - 13.7
+     - 14.6
+     - 21.8
+   * - ``latency``
+     - 10.0
+     - 8.5
+     - 16.3
+   * - ``ripple``
+     - 5.1
+     - 5.9
+     - 9.4
+   * - ``drift``
+     - 5.0
+     - 4.7
+     - 4.7
+   * - ``gate``
+     - 3.5
+     - 3.2
+     - 5.7
+   * - ``tapmux``
+     - 4.1
+     - 3.4
+     - 6.5
+
+The other benches come from the clean-clone run on commit 3d50d37, before the mux was rebuilt,
+as wall time with other runs sharing the machine: ``fine`` (ten samples) 2.4, 2.3 and 2.5 minutes,
+``line`` 2.8, 2.6 and 2.8, ``powerup`` 1.7, 1.6 and 2.4, ``twins`` 1.3, 1.2 and 2.1 and
+``blocks`` 1.7, 1.6 and 1.9 at tt, ss and ff. The ``flow`` bench took 9.6 minutes of CPU on
+commit eb9eeeb, and the whole transistor loop outside CI took 30.0, 23.7 and 34.6 minutes a
+corner on commit 3d50d37's circuits.
+
+Plots
+-----
+
+.. figure:: plots/delay_tables.png
+
+   Coarse and fine delay steps at tt from the loop bench's table runs (CI run on commit 9d8f0cc,
+   schematic). The fine steps are taken through the mux, fine line and spine repeater.
+
+.. figure:: plots/settling_tt.png
+
+   Lock transient at tt and 800 MHz, the settling run of the same CI run. The codes (top) and the
+   leaf's phase against ``ref_in`` (bottom) follow the model from the 100 ps start error, and
+   ``lock`` rises at the dashed line. The line, dividers and controller are behavioural here and
+   the spine, leaf, return path and detector are transistors (schematic).
+
+Both are made by ``python3 -m cahdel.plots RUN_FOLDER doc/plots`` from the ``loop`` run folder at
+tt. Two plots are not made yet.
+
+- Jitter by source needs a noise bench for its random part.
+- The layout plot waits for the drawn fine line to reach this version.
+
+Open items
+----------
+
+The pending list holds every row that is not met and every part not yet built.
+Its items are these:
+
+- The controller misses setup at the slow Liberty by 0.161 ns, on the code outputs.
+- The stretch rows for random jitter and leaf-to-leaf skew have no bench in this version.
+- The full spine of four segments with two leaves is not built, so the power row and the loop
+  figures cover one segment and one leaf.
+- The fine line is drawn but not signed off in this version, and no layout fault exists yet.
+- At ff the tap mux misses its phase rule by 41 ps at 500 MHz, and its high time is 53 ps from
+  half a period at 650 MHz against 50 ps. CI runs the mux at 800 MHz only, and the code walk of
+  0 to 63 and back has not been run on it.
+- At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and ``out``
+  is high 79 ps short of half a period.
+- The leaf flops' own clock power is not measured in the loop.
+- CI takes about twice its CPU budget, and ``loop`` and ``latency`` at ff exceed a bench's.
+- This datasheet lacks the jitter-by-source and layout plots.
