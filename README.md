@@ -47,7 +47,7 @@ The slow setup miss is on the code outputs against the 1.7 ns that the loop deck
 
 ### Line gate
 
-A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (72, 100 and 55 ps at tt, ss and ff) is part of the line's delay at code 0, which is 946 ps at tt, 1312 ps at ss and 702 ps at ff from ref_in to the fine line's output.
+A gate after the split holds the line input low in reset and standby, while the dummy, the dividers and clk_ctl keep running. It samples `line_on` on the falling edge of the received reference and ANDs the sample with the reference, so it opens and closes only in a low phase and never cuts a pulse. Its delay (71, 100 and 54 ps at tt, ss and ff) is part of the line's delay at code 0, which is 1014 ps at tt, 1400 ps at ss and 754 ps at ff from ref_in to the fine line's output (`blocks` and `line` benches in the CI run on commit 9d8f0cc).
 
 ### Registers
 
@@ -82,50 +82,52 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+The [datasheet](doc/datasheet.rst) gives the pins, registers and operating modes with every figure, the power split, the area and the CPU by bench.
+
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `signoff run` in a clean clone of the project at commit 9d8f0cc (the CI run), at 800 MHz unless a row says otherwise. The circuits, benches and RTL of this version are those of 9d8f0cc. That run ended SIGNOFF FAIL. Its spec check was OPEN with 35 of 36 items met, the miss being the controller's setup at the slow Liberty, and its fault check caught 2 of 3 faults and ended in an error, because the logic fault's patch no longer applied to the RTL. The patch was made again on commit e1330a5, and no signoff run of it is recorded since. The stretch rows random_jitter and leaf_skew have no bench yet. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | 0.8 ps | −3.3 ps | 3.3 ps | `loop`, transistor run and settled detector phase |
-| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 1.2 ps | −0.9 ps | 0.4 ps | `loop`, transistor run |
-| leaf high time | 47 to 53 % | 51.4 % | 49.3 % | 51.9 % | `loop`, transistor run |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.0 ps | 12.8 ps | 17.3 ps | `loop`, settling run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 111.8 / 112 (0.2 %) | 79.9 / 80 (0.1 %) | 127.6 / 120 (6.0 %) | `loop`, settling run and model |
-| the same on the whole transistor loop (outside CI) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) |
-| largest fine step the loop shows at the leaf | | 9.6 ps | 13.7 ps | 9.0 ps | `loop`, settling run |
-| leaf jump at each carry | about one fine step | −0.2 ps | 9.1 ps | no carry | `loop`, settling run |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.75 mW | 6.99 mW | 8.42 mW | `loop`, transistor run |
-| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz ‡ | ≥ 0.3 ns | 2.48 ns | 1.20 ns | 2.49 ns | `latency` |
-| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz ‡ | ≤ 2 fine steps | 1.40 | 0.77 | 0.58 | `latency` |
-| refd edges without an fbk edge across that carry and borrow ‡ | 0 | 0 | 0 | 0 | `latency` |
-| `out` edges added or lost, every coarse step kind at 800 MHz ‡ | 0 | 0 | 0 | 0 | `tapmux` |
-| narrowest `out` phase against the phase rule ‡ | ≥ 0 ps | 1.8 ps | 4.2 ps | 10.5 ps | `tapmux` |
-| least select-switch margin to the both-low interval ‡ | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` |
-| `out` high time less half a period ‡ | ≤ 50 ps | 41.6 ps | 20.4 ps | 48.1 ps | `tapmux` |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3324 ps | 5376 ps | 2043 ps | `line` |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3172 ps | 5171 ps | 1920 ps | `line` |
+| mean static skew at the leaf | ±30 ps | −0.1 ps | 0.9 ps | 4.6 ps | `loop`, transistor run and settled detector phase |
+| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 1.2 ps | −1.5 ps | 0.2 ps | `loop`, transistor run |
+| leaf high time | 47 to 53 % | 52.0 % | 49.9 % | 52.7 % | `loop`, transistor run |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.2 ps | 12.7 ps | 8.6 ps | `loop`, settling run |
+| cycles to recover from the 100 ps error, loop against model | within 20 % | 103.8 / 104 (0.2 %) | 87.9 / 80 (9.0 %) | 143.6 / 136 (5.3 %) | `loop`, settling run and model |
+| the same on the whole transistor loop (outside CI, earlier tap mux, commit 3d50d37's circuits) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) |
+| largest fine step the loop shows at the leaf | | 9.7 ps | 13.5 ps | 9.2 ps | `loop`, settling run |
+| leaf jump at each carry | about one fine step | no carry | 8.9 ps | −7.4 ps | `loop`, settling run |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 8.40 mW | 7.48 mW | 9.24 mW | `loop`, transistor run |
+| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 2.48 ns | 1.20 ns | 2.49 ns | `latency` |
+| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz | ≤ 2 fine steps | 1.28 | 0.65 | 0.79 | `latency` |
+| refd edges without an fbk edge across that carry and borrow | 0 | 0 | 0 | 0 | `latency` |
+| `out` edges added or lost, every coarse step kind at 800 MHz | 0 | 0 | 0 | 0 | `tapmux` |
+| narrowest `out` phase against the phase rule | ≥ 0 ps | 1.8 ps | 4.2 ps | 10.5 ps | `tapmux` |
+| least select-switch margin to the both-low interval | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` |
+| `out` high time less half a period | ≤ 50 ps | 41.6 ps | 20.4 ps | 48.1 ps | `tapmux` |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3270 ps | 5309 ps | 2001 ps | `line` |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3119 ps | 5107 ps | 1878 ps | `line` |
 | mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` |
-| ref_in to fine line output at code 0, line gate included | | 946 ps | 1312 ps | 702 ps | `line` |
+| ref_in to fine line output at code 0, line gate included | | 1014 ps | 1400 ps | 754 ps | `line` |
 | largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` |
 | smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` |
 | fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` |
-| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 ‡ | 2.8 | 1.4 | `powerup` |
-| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.4 % | 48.2 % | 46.7 % | `gate` |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 2.8 | 2.4 | `powerup` |
+| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 46.4 % | 47.5 % | 46.0 % | `gate` |
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
-| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 2.3 ps | −2.6, 1.8 ps | −0.9, 1.2 ps | `twins` |
+| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.5, 2.4 ps | −2.3, 1.3 ps | −1.1, 1.5 ps | `twins` |
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
-| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.28 ps | 0.54 ps | 0.02 ps | `loop`, duty run at 7 ps |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.1 ps, 1 | 37.2 ps, 1 | 29.6 ps, 1 | `ripple`, forward path |
-| drift runs raising range_error, of 224 ‡ | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
-| largest skew through the drift ramps ‡ | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
-| cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE ‡ | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
-| relock after 100 ps of drift, standby exit to the new lock ‡ | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.09 ps | 0.60 ps | 0.07 ps | `loop`, duty run at 7 ps |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 36.3 ps, 1 | 28.0 ps, 1 | `ripple`, forward path |
+| drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
+| largest skew through the drift ramps | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
+| cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
-On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.4 fine steps of the old or the new phase.
+On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.3 fine steps of the old or the new phase.
 
 The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux (design notes, Whole loop at every corner); it was not rerun on the rebuilt one. The code walk of the tap mux (`make tapmux-walk`) was not run on the rebuilt mux, and at ss, 1.71 V and −40 °C its switches miss their interval by up to 26 ps and `out` is high for 546 of 1250 ps (design notes, Tap-mux switch timing). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
@@ -133,7 +135,7 @@ The whole closed loop on transistors (`make loop-corners`, outside CI) held lock
 
 ![Delay steps at tt](doc/plots/delay_tables.png)
 
-The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loop` run folder.
+The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loop` run folder, here the one at tt of the CI run on commit 9d8f0cc.
 
 ## Setup and use
 
@@ -169,4 +171,4 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | cahdel/ | measurements, the sampled loop model, and the `blocks` and `loop` benches |
 | tests/ | pytest and cocotb tests, cases/ for inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and figures |
+| doc/ | datasheet, design review, design notes and figures |
