@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl test logic loop loop-corners signoff tapmux tapmux-walk crossings clean
+.PHONY: all deps rtl layout test logic loop loop-corners signoff tapmux tapmux-walk crossings clean
 
 all: rtl
 
@@ -22,13 +22,23 @@ include rtl/Makefile.inc
 # CONTROLLER
 rtl: ctrl-cosim
 
+# DRAWN FINE LINE
+# The GDS that both configurations read; never committed.
+layout: $(BUILD)/gds/fine_line.gds
+
+$(BUILD)/gds/fine_line.gds: layout/fine_line.py
+	$(PYTHON) layout/fine_line.py
+
+doc/plots/fine_line_layout.png: layout/fine_line.py
+	$(PYTHON) layout/fine_line.py --plot $@
+
 # MAIN JOB
 # The whole closed loop on transistors at typical, with dll_ctrl co-simulated in Icarus.
-loop: deps rtl
+loop: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
 
 # The same at every corner, over an hour of CPU each; its figures go in the design notes.
-loop-corners: deps rtl
+loop-corners: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt,ss,ff
 
 # TESTS
@@ -39,14 +49,15 @@ test: deps rtl
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
 
-signoff: deps rtl
+signoff: deps rtl layout
 	$(SIGNOFF) run -j 4 $(CONFIG)
+	$(SIGNOFF) run -j 4 signoff/fine_line.toml
 
-tapmux: deps
+tapmux: deps layout
 	$(SIGNOFF) sim $(CONFIG) tapmux tapmux_low --corner tt,ss,ff -j 3
 
 # The code walk of 0 to 63 and back at 800 MHz, about an hour of CPU a corner
-tapmux-walk: deps
+tapmux-walk: deps layout
 	$(SIGNOFF) sim $(CONFIG) tapmux_walk --corner tt,ss,ff -j 3
 
 # CROSSINGS
@@ -54,7 +65,7 @@ tapmux-walk: deps
 # Two fine line samples stand in for the ten that CI draws. About 45 minutes of CPU.
 CROSSINGS := ss_cold,ff_hot_low,tt_passives_high,tt_passives_low
 
-crossings: deps rtl
+crossings: deps rtl layout
 	$(SIGNOFF) sim benches/crossings.toml line powerup gate blocks twins --corner $(CROSSINGS) \
 		--samples 0 -j 2 --out $(BUILD)/crossings
 	$(SIGNOFF) sim benches/crossings.toml fine --corner $(CROSSINGS) \
@@ -62,7 +73,7 @@ crossings: deps rtl
 
 # The ripple bench with a run of equal length without ripple, at every corner
 .PHONY: ripple
-ripple:
+ripple: layout
 	$(SIGNOFF) sim $(CONFIG) ripple_quiet --corner tt,ss,ff
 
 clean:

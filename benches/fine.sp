@@ -81,7 +81,7 @@ cspine spine_c 0 200f
 save v(vdd) v(in) v(out) v(spine_a) v(xfine.stage_b) i(vfine)
 * A 10 ps step limit in place of the 6 ps that the print step would set moved every figure by
 * under 0.2 % at ss, at four fifths of the run time.
-tran 6p 29n 0 10p
+tran 6p 29.6n 0 10p
 
 * FINE CODES
 * Rising edge k + 2 of the fine line input runs at code k, the first two at code 0.

@@ -1,46 +1,21 @@
 .subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
 
 * FLOORPLAN
-* Rows 32 um long on a 3.5 um pitch, with the clock generator at the input end and the two MOS
-* loads and the buffer at the output end:
+* Drawn by layout/fine_line.py: six rows 66.7 um long, 52.4 um in all, from the bottom:
 *
-*                 fb latch pairs   b7 .. b0   on
-*   clock         ======== pass, passb, open, openb ========
-*   generator     fa latch pairs   a7 .. a0   on
-*   (in, load)    stage A          ======== in along the top ========
-*                 ================ mid ==============================   MOS load
-*                 stage B          ======== stage_b along the bottom =   MOS load, buffer, out
+*   fa units 4-7     pass, open, openb, passb rails along each unit row
+*   fa units 0-3
+*   clock generator, first half (loadb, ready, open, openb)   stage A   (in enters at the left)
+*   clock generator, second half (passn, pass, passb)         stage B   output buffer, out
+*   fb units 0-3
+*   fb units 4-7
 *
-* The two latch rows face each other across their clocks. Each fa pair's en and enb drop about
-* 4 um into its section, and each fb pair's run 14 um past the fa row and stage A. Nets are met1,
-* 0.14 um wide with one neighbour 0.28 um away: 3.6 aF/um area, 81 aF/um fringe and 83 aF/um
-* sidewall from the sky130A.tech extraction rules, 0.17 fF/um.
-
-* WIRE LOADS
-cin in vss {cwire*5.9f}  $ 35 um
-cmid mid vss {cwire*6.9f}  $ 41 um, up to the clock generator
-cstage_b stage_b vss {cwire*5.9f}  $ 35 um
-cpass pass vss {cwire*5.7f}  $ 34 um
-cpassb passb vss {cwire*5.7f}  $ 34 um
-copen open vss {cwire*5.7f}  $ 34 um
-copenb openb vss {cwire*5.7f}  $ 34 um
-.param cenable={cwire*2.4f}  $ 14 um
-cfb0_en fb0_en vss {cenable}
-cfb0_enb fb0_enb vss {cenable}
-cfb1_en fb1_en vss {cenable}
-cfb1_enb fb1_enb vss {cenable}
-cfb2_en fb2_en vss {cenable}
-cfb2_enb fb2_enb vss {cenable}
-cfb3_en fb3_en vss {cenable}
-cfb3_enb fb3_enb vss {cenable}
-cfb4_en fb4_en vss {cenable}
-cfb4_enb fb4_enb vss {cenable}
-cfb5_en fb5_en vss {cenable}
-cfb5_enb fb5_enb vss {cenable}
-cfb6_en fb6_en vss {cenable}
-cfb6_enb fb6_enb vss {cenable}
-cfb7_en fb7_en vss {cenable}
-cfb7_enb fb7_enb vss {cenable}
+* A unit is one bit's two latches and its enable inverter. The clocks rise from their drivers on
+* met2 trunks at the input end and run each unit row as met1 rails. Each enable runs on met2 from
+* its unit to a met3 jog beside its stage. Drawn wiring, with capacitance-only extraction at tt
+* (signoff extract): in 18.0 fF, mid 20.6, stage_b 7.8, pass 51.1, passb 48.8, open 58.5,
+* openb 65.8, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in for these wires in
+* every bench, so this netlist holds no wire load.
 
 * LATCH CLOCKS
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
@@ -60,28 +35,33 @@ xreadyn2 ready loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * that falling edge. Only the ready pullup closes them. Mid sits at the bottom of the stack, so the
 * rising openb does not pull on mid's falling edge through the gate overlap, which would slow the
 * edges of every loaded cycle at high codes.
-xopenbp1 openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbp2 openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbn1 openb ready openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn2 openm mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* openb is a rail of 63 fF and 16 latch gates, so its NAND is two stacks side by side.
+xopenbp1a openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbp1b openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbp2a openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopenbp2b openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopenbn1a openb ready openma vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn2a openma mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn1b openb ready openmb vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopenbn2b openmb mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* Each clock driver carries 16 latch gates and 34 um of wire, and the open path must settle the
-* enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
-xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* Each clock driver carries 16 latch gates and about 50 to 60 fF of drawn rail, and the open path
+* must settle the enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
+xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * The first latches are transparent while in and load are high, but only once the second latches
 * have closed, so a code never runs through both on a rising edge.
-xpassnp1 passn in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassnn1 passn in passm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xpassnp1 passn in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xpassnn1 passn in passm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * CODE LATCHES
 xfa0_first fa0 fa0_x1 fa0_y1 pass passb vdd vss fine_line_latch
@@ -134,14 +114,16 @@ xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch
 xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 
 * STAGE A
-* Steps are the fine bench's at tt (schematic), measured at the spine repeater's output. Sections
+* Steps are the fine bench's at tt on the schematic with the estimated wire loads that came before
+* the drawing, measured at the spine repeater's output; the drawn line's steps are 11 to 14 ps at
+* tt under mismatch (extracted, signoff sim signoff/fine_line.toml fine). Sections
 * are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a longer channel
 * stores enough charge on the stack node to make the section faster again. A section weaker
 * than that gets a narrower data pfet instead.
-* always-on: pulls down as 4.8 mean sections and up as 5.0 (saturation current at
-* mid-rail, tt, schematic)
+* always-on: the nfet is 1.65 um where the sections were sized with 1.44, so that under the drawn
+* wiring the rising steps at ss stay within those of the falling edge (the drawn fine line)
 xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
+xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 * section 0: 9.4 ps rising and 9.5 ps falling step at tt
 xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
 * section 1: 9.3 ps rising and 9.4 ps falling step at tt
@@ -160,10 +142,10 @@ xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 
 xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
-* Stage B drives only its fixed load and the output buffer, so its edge, which slows with the
+* Stage B drives only its wiring and the output buffer, so its edge, which slows with the
 * code, never reaches the spine.
-* always-on: pulls down as 4.5 mean sections and up as 4.9 (same measure)
-xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+* always-on: the pfet is 1.5 um where the sections were sized with 1.31, for the same reason
+xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * section 0: 9.3 ps rising and 8.6 ps falling step at tt
 xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.09 wp=0.42 wpe=0.42 lpe=0.5
@@ -182,23 +164,14 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 * section 7: 9.3 ps rising and 9.1 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
-* STAGE LOADS
-* Fixed MOS loads on mid and stage_b set the step to about 9.3 ps at tt, so the span stays above
-* 1.3 coarse steps at ss under mismatch, and they keep stage B's weakest pullup section inside the
-* enable length limit. An nfet and a pfet share each load, so the node sees about the same load
-* over its whole swing.
-xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmidloadn vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmidloadp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * OUTPUT BUFFER
 * Stage B's rising edge is 81 to 239 ps (20 to 80%) over the code at tt in the fine bench
-* (schematic). The strong nfet puts the first inverter's switching point low, so that edge
-* moves its rising delay little. The pfet keeps the line's rising and falling delays within
-* 6 ps of each other at tt.
+* (schematic). The nfet sets the first inverter's switching point. At 4 um the drawn line's
+* rising delay led its falling delay by 7 to 40 ps over the codes and corners, which set the
+* leaf high for 54 % of the period at tt; at 2.5 um the two stay within 10 ps of each other at
+* tt, ss and ff at every code (fine bench on the extraction, no mismatch).
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
 xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

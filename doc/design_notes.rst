@@ -1562,6 +1562,114 @@ position 2), so that position and group both wait for the code latches, gave 2.7
 CPU minutes (user) of these runs at tt, ss and ff: ``fine`` 9.1, 9.2 and 9.5 for ten samples,
 ``line`` 3.3, 2.8 and 3.0, ``gate`` 3.1, 2.2 and 3.9, ``powerup`` 2.5, 2.3 and 3.2.
 
+Drawn fine line
+---------------
+
+The first drawing had a placer and a track router of its own, put each device on its own
+diffusion island (6756 um²), and carried 94 to 108 fF on each latch clock against 5.7 fF
+estimated; its extracted line loaded no code at tt (Design review, finding 39, and finding 45 for what
+the drawing below met).
+``layout/fine_line.py`` now draws the block by coordinates, as the floorplan sketch in
+``circuits/fine_line.spice`` sets it, with klayout.db. Each row is a run of CMOS columns: a pfet
+over its nfet on one gate column, series devices sharing diffusion with no contact, neighbours on
+one net sharing their contact, and each row mirrored against the next so that they share a rail
+and its tap. A terminal rises on li to its net's met1 track between the diffusions. From the
+bottom, the rows hold fa units 0 to 3, fa units 4 to 7, the clock generator's first half with
+stage A, its second half with stage B and the output buffer, fb units 4 to 7 and fb units 0 to 3.
+A unit is a bit's two latches and its enable inverter. The four clocks run along each unit row as
+met1 rails, fed from met2 trunks at the input end, and each enable runs on met2 to a met3 jog beside
+its stage. The script checks its own met1 tracks and met2 for touching nets before it writes the
+GDS. The block is 66.7 by 52.4 um (3539 um²).
+
+``signoff run signoff/fine_line.toml`` gives 0 errors in the kit's KLayout deck and in Magic's
+rules, an LVS match with the schematic, which holds no wire load any more, and the extraction
+(capacitance only) that both configurations simulate. Capacitance of each net from ``signoff
+extract`` at tt, against the estimates the schematic held before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - estimate
+     - first drawing
+     - as drawn
+   * - ``in``, ``mid``, ``stage_b``
+     - 5.9, 6.9, 5.9
+     - 17.7, 20.5, 8.9
+     - 18.0, 20.6, 7.8
+   * - ``pass``, ``passb``, ``open``, ``openb``
+     - 5.7 each
+     - 48.1, 47.1, 57.1, 63.1
+     - 51.1, 48.8, 58.5, 65.8
+   * - enables ``en``, ``enb``
+     - 2.4 (fb only)
+     - 7.3 to 15.6, 4.7 to 12.4
+     - 7.5 to 17.3, 4.6 to 13.6
+
+The clocks are 9 to 12 times their estimate. A unit is 15.3 um long, 8 um of which are the
+keepers' 4 um long devices, so each clock rail runs four rows of 66.7 um, and adjacent clock
+rails first coupled 20 fF between pass and open; the rails now alternate with the latches' own
+tracks. The estimates were raised to the drawing and the clock drivers resized on the schematic
+first: the open, pass and passb drivers from 4.2/2.1 to 8.4/4.2 um, openb's NAND as two stacks,
+and the passn NAND's nfet stack from 1.68 to 2.52 um. The fine bench then gave 12.9, 17.4 and
+11.2 ps for the largest step and 184, 238 and 149 ps of span at tt, ss and ff (``signoff sim
+signoff/cahdel.toml fine --samples 0``, schematic with the drawn loads). Its run stops at 29.6 ns
+in place of 29 ns, because at ss the code-0 edge after the gated cycles now lands at 29.02 ns.
+
+The drawn line's row (``fine_step_max_drawn``, at most 20 ps under mismatch) took five drawings.
+Each figure is the worst of ten samples a corner at ss (``signoff sim signoff/fine_line.toml
+fine --corner tt,ss,ff``, extracted).
+
+1. The first drawing with the resized drivers: 20.3 to 25.1 ps, 10 of 30 samples over.
+2. The MOS loads on ``mid`` and ``stage_b`` removed, since the wiring now loads both nodes: 19.3
+   to 24.0 ps, 7 over, and a smallest step of 3.4 ps. The code-1 rising edge took fb7's new enable
+   late: fb7's unit sat at the far end of the outer row, with 15.5 fF on its enable.
+3. The strongest bits' units moved to the rows beside the stages, bit 7 nearest section 7, and
+   their jogs nearest the stage row (fb7's enable 7.5 fF): 17.1 to 21.2 ps, 1 over.
+4. Stage A's always-on nfet widened from 1.44 to 1.9 um and stage B's always-on pfet from 1.31 to
+   1.7 um: 13.2 to 15.0 ps, but the rising edges were then faster than the falling ones by 66 to
+   114 ps.
+5. 1.65 and 1.5 um: 14.8 to 17.8 ps at ss, 11.5 to 13.6 ps at tt and 9.1 to 10.6 ps at ff, with a
+   span of 151 to 165, 191 to 210 and 126 to 134 ps. Rising and falling delays differ by 11 to
+   61 ps at ss, 14 to 47 at tt and 13 to 36 at ff over the codes (``rise_fall_diff_ps``), where the
+   schematic with its estimated loads gave 15.9 ps at ss.
+
+``signoff run signoff/fine_line.toml`` passes with these (SIGNOFF PASS, 5.7 minutes of CPU, the
+fine bench's 30 runs included). Its fault, ``fine_section_width.patch``, draws stage A's section 3
+with 0.52 um nfets in place of 0.42 um, and LVS refuses the layout.
+
+Drawn fine line back in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``fine_line`` given its layout in ``signoff/cahdel.toml``, ``signoff sim`` at tt of
+``fine``, ``line``, ``powerup`` and ``twins`` met every row (largest step 13.6 ps, range margin
+3280 ps, power-up 2.6 cycles, twin duties −1.5 and 2.6 ps), and so did ``loop``, ``latency`` and
+``gate`` but for the leaf's duty: 54.2 % against 47 to 53 %. The drawn line's rising delay led
+its falling delay by 7 to 40 ps. The first output inverter's nfet, 4 um for a low switching
+point, is now 2.5 um, and rising and falling delays stay within 10 ps of each other at tt, ss
+and ff at every code (fine bench on the extraction, no mismatch; the largest step did not move).
+The leaf's duty is then 52.0 % at tt (``signoff sim`` of ``loop``, extracted fine line).
+
+``tap_mux_phase`` is missed at tt: −6.3 ps against 0 (1.8 ps on the schematic line). The mux's
+output, which drives the fine line's input, now carries 18 fF of drawn wire and the resized
+clock generator's gates. Its normal low phase grew from about 583 to 593 ps while the low phase
+that a group step down at position 7 shortens stays at 501 to 503 ps, so the shortening is 16 ps
+more than a coarse step where it was 8. The low phases drift by about 12 ps over the run in both
+(582 to 600 ps here, 577 to 594 before), and the median sets the rule's normal width. A run at an
+8 ps step limit in place of 25 ps gave −6.0 ps, so the miss is not the time step. Records, each
+``signoff sim`` of ``tapmux`` at tt on copies of the tree:
+
+- the mux's output stages 1.5 times (xob1 1.26/1.89, xob2 3.3/4.89 um): −2.1 ps, but out high
+  50.9 ps over half a period (limit 50) and the leaf's duty 55.4 %;
+- xob2 alone at 3.3/3.26, 3.6/4.2, 3.0/3.26, 4.4/6.5 and 3.6/6.0 um, with xob1 at 1.26/1.89 or
+  1.68/2.52 um: −5.6, −3.9, −6.9, −2.7 and −1.6 ps, the last two with out high 58 and 61 ps over;
+- the passn NAND back to its sizes before the drawing, with the mux at 1.5 times: −3.0 ps;
+- the resized fine line's devices without its wiring (schematic, no layout key): −1.3 ps.
+
+So the resized devices alone take the margin below zero, and the wiring takes a further 5 ps.
+The row was met before the drawing, so the drawn line is not in the models configuration of the
+main line; it waits on a branch until the mux's step-down shortening is traced.
+
 Circuit faults
 --------------
 
@@ -1570,9 +1678,12 @@ project and rerun on its row at every corner.
 
 - ``dummy_repeater_size.patch`` leaves the dummy segment's repeater at size 1 while the return
   repeater is size 2. ``return_twin_duty`` moves from −2.6 to 21.8 ps at ss (``blocks``).
-- ``fine_stage_load_width.patch`` draws stage B's fixed MOS load at 2.52 um in place of 0.84 um.
-  Every stage B step grows, and the drift model's largest skew moves from 19.9 to 38.9 ps at tt and
-  from 16.1 to 38.8 ps at ss (``drift_skew``, model on the bench's line runs).
+- ``fine_section7_width.patch`` draws stage A's section 7 with 2.06 um nfets in place of 1.03 um
+  in both the schematic and the layout script, so LVS still matches. The largest fine step moves
+  to 20.3 to 30.2 ps at tt and ss (``fine_step_max``, extracted, ``signoff sim`` of ``fine`` on a
+  patched copy). It replaces ``fine_stage_load_width.patch``, which widened stage B's fixed MOS
+  load and caught ``drift_skew`` (19.9 to 38.9 ps at tt), because the drawn line has no MOS load:
+  its wiring loads both stages.
 
 A first model fault, stage A's section 3 with its enable pair swapped, was tried and dropped. It
 makes one fine step negative, the ``blocks`` bench then refuses the fine table, and signoff counts

@@ -388,13 +388,14 @@ more, and cases were worked through them (findings 42 to 44).
        DRC fails only on 22 supply via2 pads, and LVS matches a schematic without its wire
        capacitors.
      - every fine step
-     - Not yet built. The fine line is to be redrawn after the floorplan sketch of the
-       schematic, with the stages in the middle, the latches on four short clock rails in rank
-       order, p over n with shared diffusion, and mirrored rows. Before the block goes back into
-       the loop, its drawn nets stay within 1.5 times the estimate, or the estimate is raised
-       and the drivers are resized.
-     - Open. The ``fine_line`` configuration (DRC, LVS and its row) and the fine rows on the
-       extracted view.
+     - Redrawn by coordinates after the floorplan sketch of the schematic, with the stages in
+       the middle, the latches on four clock rails in rank order, p over n with shared
+       diffusion, and mirrored rows (3539 µm²). The clocks still carry 49 to 66 fF, since each
+       rail runs four unit rows, so their estimates were raised to the drawing and their drivers
+       doubled on the schematic first (finding 45).
+     - ``signoff/fine_line.toml`` (DRC, LVS, extraction and ``fine_step_max_drawn``) and the
+       fine rows of the models configuration on the extracted view (design notes, "Drawn fine
+       line").
    * - 40
      - The loop's check run lumps the leaf's flops into their pin capacitance. A twin deck with
        the kit's 64 flops, driven like the loop's forward path with ref_in at a 75 ps edge,
@@ -452,3 +453,15 @@ more, and cases were worked through them (findings 42 to 44).
        from coarse 40 with the line gated is one of the step kinds in the timing table.
      - Gate row (``line_gate_phase``) and the timing table in the design notes ("Tap-mux switch
        timing").
+   * - 45
+     - The drawn line's loads move its steps. With the clocks at the drawing and the drivers
+       doubled, the extracted line's largest step at ss under mismatch is 25.1 ps against 20:
+       the wiring adds about 14 fF to ``mid``, and the fb7 unit at the far end of its row
+       carries 15.5 fF on its enable, so the code-1 rising edge takes its new enable late.
+     - fine step, and through it dither and the carry's jump
+     - The stages lose their MOS loads, the strongest bits' units sit beside the stages with
+       the shortest enables, and the always-on devices of the rising edge are widened (stage A
+       nfet 1.44 to 1.65 um, stage B pfet 1.31 to 1.5 um). The largest step at ss is 17.8 ps;
+       rising and falling delays then differ by up to 61 ps at ss.
+     - ``fine_step_max_drawn`` and ``fine_step_max`` on the extracted view, and the leaf's duty
+       in the loop bench.

@@ -15,6 +15,12 @@ ref_in ─►[rx]─┬─►[line_gate]─►[coarse_line 64]─►[tap_mux]─
 
 This loop has one spine segment, its return path and dummy, and one leaf. The full four-segment spine with two leaves comes later.
 
+### Drawn fine line
+
+The fine line is drawn (`layout/fine_line.py`, klayout.db, `make layout` writes `build/gds/fine_line.gds`): 66.7 by 52.4 µm, 3539 µm², in six rows. The two stages sit in the middle rows with their sections in weight order and the clock generator at the input end. Above and below them, each unit row holds four bits' latch pairs and enable inverters on four met1 clock rails. `signoff/fine_line.toml` signs it off alone: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/fine_line.spice`, capacitance-only extraction, and the drawn line's row under mismatch. Every bench of `signoff/cahdel.toml` simulates that extraction in place of the schematic's wires. The rest of the DLL is still schematic, with estimated wire loads, and no area is given for it yet.
+
+![fine line layout](doc/plots/fine_line_layout.png)
+
 ### Code loading
 
 dll_ctrl updates once every eight reference cycles and moves its codes just after clk_ctl rises. The capture block beside the dividers registers the decision of refd edge 7 (`ref_late`) on refd's falling edge in the eighth cycle, 0.5 T before clk_ctl rises, and a load request (`load`) on the falling edges of cycles 2 and 3, so `load` is high from cycle 2 to cycle 4, after the codes have settled. The tap mux samples `load` on each rising edge of its output, taken one buffer early at its merge node, and hands the sample (`load_out`) to the fine line, whose latches load in that cycle. In the same cycle each row of the mux switches its own select latches, decoded straight from the code bus, in the taps' low window: a timing node that follows the selected tap two cells up the line opens them, so the switch lands while the old and the new tap are both low at every corner, and the coarse and fine steps leave on the next output edge together. Two counters on a copy of the reference from the detector side watch the mux's output. If it stays high through a rising and then a falling reference edge, counted from six cells after it rose, every latch turns transparent, so a tap is selected from any latch state at power-up. If it stays low for two edges, as it does while the line gate holds the line, the select latches and the fine line's latches open, so the line restarts at the new code while every tap is low.
@@ -131,9 +137,9 @@ make loop
 make test
 ```
 
-Both install the Python packages they use (scipy, matplotlib, pytest, cocotb) and compile the controller from source.
+Both install the Python packages they use (scipy, matplotlib, pytest, cocotb), compile the controller from source and draw the fine line's GDS.
 
-The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, and `signoff`, the sign-off command. `signoff run signoff/cahdel.toml` runs every bench that a row names at the tt, ss and ff corners and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and best figure.
+The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy and KLayout's Python module (klayout.db), and `signoff`, the sign-off command, which runs KLayout, Magic and Netgen for the drawn fine line. `signoff run signoff/fine_line.toml` signs off the drawn fine line, and `signoff run signoff/cahdel.toml` runs every bench that a row names at the tt, ss and ff corners and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason and best figure.
 
 | Target | What it does |
 |---|---|
@@ -141,7 +147,8 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make loop-corners` | the same at tt, ss and ff |
 | `make test` | pytest: measurements, model, controller sweep, reset and CARRY_CODES in Icarus |
 | `make logic` | the controller's bench in Icarus around the model (`logic`), every case and the reset test |
-| `make signoff` | `signoff run` over every bench a row names, at every corner |
+| `make layout` | draws the fine line (`build/gds/fine_line.gds`) |
+| `make signoff` | `signoff run` of both configurations, every bench a row names at every corner |
 | `make tapmux` | the `tapmux` short run of every coarse step kind at 800, 650 and 500 MHz at tt, ss and ff |
 | `make tapmux-walk` | the tap-mux code walk of 0 to 63 and back at 800 MHz at tt, ss and ff |
 | `make crossings` | each block's shortest bench once at ss −40 °C, ff 125 °C and 1.71 V, and tt with high and with low passives (benches/crossings.toml) |
@@ -153,7 +160,8 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | circuits/ | one block a file, hand-written SPICE on the kit's devices |
 | benches/ | ngspice decks; benches/blocks/ holds the block decks that the `blocks` bench runs |
 | rtl/ | dll_ctrl |
+| layout/ | the fine line's drawing script (klayout.db) |
 | cahdel/ | measurements, the sampled loop model, and the `blocks` and `loop` benches |
 | tests/ | pytest and cocotb tests, cases/ for inputs written here |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (the DLL on its models, the drawn fine line), the locked limits and the pending list |
 | doc/ | design review, design notes and figures |
