@@ -1667,6 +1667,13 @@ more than a coarse step where it was 8. The low phases drift by about 12 ps over
 - the resized fine line's devices without its wiring (schematic, no layout key): −1.3 ps.
 
 So the resized devices alone take the margin below zero, and the wiring takes a further 5 ps.
+Reading each tap-to-out delay around the group step down from 40 to 39 (tapmux wave at tt):
+before the drawing the new path's first rising edge took 404.6 ps against 397 to 404 ps for the
+edges after it; on the drawn line it takes 416.0 ps against 420 to 425 ps, so the first edge of
+the new path now comes 4 to 9 ps early, and the cycle after it, still loaded, is the slowest.
+That step falls in a cycle that loads the fine line, whose clock generator then swings openb
+(65.8 fF), ready and passn beside ``in``; the extraction couples 1.65 fF from ``in`` to openb,
+0.62 to ready and 2.0 to mid. Which of these moves the edge was not isolated.
 The row was met before the drawing, so the drawn line is not in the models configuration of the
 main line; it waits on a branch until the mux's step-down shortening is traced.
 
