@@ -1673,7 +1673,11 @@ edges after it; on the drawn line it takes 416.0 ps against 420 to 425 ps, so th
 the new path now comes 4 to 9 ps early, and the cycle after it, still loaded, is the slowest.
 That step falls in a cycle that loads the fine line, whose clock generator then swings openb
 (65.8 fF), ready and passn beside ``in``; the extraction couples 1.65 fF from ``in`` to openb,
-0.62 to ready and 2.0 to mid. Which of these moves the edge was not isolated.
+0.62 to ready and 2.0 to mid. These couplings are not the cause: the extracted netlist with
+``in``'s couplings to openb, or to openb, ready, mid, load and passn, put to ground on both sides
+gave −7.0 and −6.9 ps, and the same netlist unchanged −6.3 ps (``tapmux`` at tt with the netlist
+given to signoff in place of the layout, on copies of the tree). What moves the first edge of the
+new path is still open.
 The row was met before the drawing, so the drawn line is not in the models configuration of the
 main line; it waits on a branch until the mux's step-down shortening is traced.
 
