@@ -17,6 +17,14 @@
 * openb 65.8, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in for these wires in
 * every bench, so this netlist holds no wire load.
 
+* INPUT BUFFER
+* The drawn line puts 18 fF of wire and about 25 fF of gates on its input. Two inverters take
+* them off the mux's output, which drives only the first inverter's gate.
+xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinxp inx inb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinxn inx inb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * LATCH CLOCKS
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
 * mux flop's clock to q after in rises, so the first rank opens for a moment again. That runt is
@@ -26,8 +34,8 @@ xloadbn loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * ready: in low and load high, with in next to the output because it arrives last
 xreadyp1 readym loadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyp2 ready in readym vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyn1 ready in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreadyp2 ready inx readym vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xreadyn1 ready inx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xreadyn2 ready loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The second latches open once in is low and mid is high, when neither stage input moves, and
@@ -52,10 +60,10 @@ xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218
 
 * The first latches are transparent while in and load are high, but only once the second latches
 * have closed, so a code never runs through both on a rising edge.
-xpassnp1 passn in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpassnp1 passn inx vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xpassnn1 passn in passm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn1 passn inx passm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
@@ -122,24 +130,24 @@ xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 * than that gets a narrower data pfet instead.
 * always-on: the nfet is 1.65 um where the sections were sized with 1.44, so that under the drawn
 * wiring the rising steps at ss stay within those of the falling edge (the drawn fine line)
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xaonp mid inx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xaonn mid inx vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 * section 0: 9.4 ps rising and 9.5 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
+xasec0 inx mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
 * section 1: 9.3 ps rising and 9.4 ps falling step at tt
-xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
+xasec1 inx mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
 * section 2: 9.4 ps rising and 9.4 ps falling step at tt
-xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
+xasec2 inx mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
 * section 3: 9.3 ps rising and 9.5 ps falling step at tt
-xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
+xasec3 inx mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
 * section 4: 9.4 ps rising and 9.5 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
+xasec4 inx mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
 * section 5: 9.1 ps rising and 9.5 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
+xasec5 inx mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
 * section 6: 9.5 ps rising and 9.5 ps falling step at tt
-xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
+xasec6 inx mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
 * section 7: 9.1 ps rising and 9.6 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
+xasec7 inx mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
 * Stage B drives only its wiring and the output buffer, so its edge, which slows with the
@@ -168,10 +176,10 @@ xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=
 * Stage B's rising edge is 81 to 239 ps (20 to 80%) over the code at tt in the fine bench
 * (schematic). The nfet sets the first inverter's switching point. At 4 um the drawn line's
 * rising delay led its falling delay by 7 to 40 ps over the codes and corners, which set the
-* leaf high for 54 % of the period at tt; at 2.5 um the two stay within 10 ps of each other at
-* tt, ss and ff at every code (fine bench on the extraction, no mismatch).
+* leaf high for 54 % of the period at tt. 1.6 um puts the leaf at 51.6 % at tt with the input
+* buffer and the mux's output nfet at 3.6 um (loop bench, extracted fine line).
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
 xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

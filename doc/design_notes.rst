@@ -1678,8 +1678,17 @@ That step falls in a cycle that loads the fine line, whose clock generator then 
 gave −7.0 and −6.9 ps, and the same netlist unchanged −6.3 ps (``tapmux`` at tt with the netlist
 given to signoff in place of the layout, on copies of the tree). What moves the first edge of the
 new path is still open.
-The row was met before the drawing, so the drawn line is not in the models configuration of the
-main line; it waits on a branch until the mux's step-down shortening is traced.
+The fix was to take the drawn line's load off the mux. The fine line now buffers its input:
+``in`` drives one inverter of 1.0/2.0 um (1.1 fF of wire), whose inverter of 2.5/5.0 um drives
+``inx``, the net that stage A and the clock generator see, beside stage A. On that lighter load
+the mux's out was high 61 ps over half a period (limit 50), so its output nfet (xob2) went from
+2.2 to 2.6, 3.2 and 3.6 um: a phase margin of 1.8, 0.0 and 0.3 ps and out high 56, 49 and 45 ps
+over (``tapmux`` at tt, extracted). At 3.6 um the leaf was high 53.3 %, so the fine line's first
+output inverter's nfet went from 2.5 to 2.0 and 1.6 um: 52.5 and 51.6 % (``loop`` at tt). The
+line keeps 1.6 um. With these, ``signoff run signoff/fine_line.toml`` passes (largest step 17.4 ps
+at ss under mismatch), and at tt the loop bench meets every row (skew 0.3 ps, dither 10.3 ps,
+power 8.5 mW, model agreement 6.9 %, twin error 1.2 ps, leaf high 51.6 %). The phase margin of
+0.3 ps at tt is thin; ss and ff were left to the CI run.
 
 Circuit faults
 --------------

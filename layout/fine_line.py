@@ -450,7 +450,7 @@ def build():
     clocks = ("pass", "open", "openb", "passb")
     fa_low = add_row("fa 0-3", unit_wn, unit_wp, 8, False, clocks)
     fa_high = add_row("fa 4-7", unit_wn, unit_wp, 8, True, clocks)
-    row_a = add_row("stage A", 2.52, 2.58, 6, False, ("in", "mid"))
+    row_a = add_row("stage A", 2.52, 2.58, 6, False, ("inx", "mid"))
     row_b = add_row("stage B", 2.52, 2.1, 6, True, ("mid", "stage_b"))
     fb_low = add_row("fb 4-7", unit_wn, unit_wp, 8, False, clocks)
     fb_high = add_row("fb 0-3", unit_wn, unit_wp, 8, True, clocks)
@@ -479,10 +479,10 @@ def build():
 
     # CLOCK GENERATOR, FIRST HALF (stage A row): loadb, ready, open and openb, with openb's mid
     # input next to stage A so that mid stays short
-    a_tracks = {"load": 0, "in": 1, "mid": 3, "ready": 2, "loadb": 4, "openb": 4, "open": 5}
+    a_tracks = {"load": 0, "inx": 1, "mid": 3, "ready": 2, "loadb": 4, "openb": 4, "open": 5}
     clock_a = ([Gap("loadb", "loadb"), Col((0.42, 0.15, "load"), (0.84, 0.15, "load")), Gap("vss", "vdd"),
                 Col((0.42, 0.15, "loadb"), (2.52, 0.15, "loadb")), Gap("ready", None),
-                Col((0.84, 0.15, "in"), (2.52, 0.15, "in")), Gap("vss", "ready"), BRK]
+                Col((0.84, 0.15, "inx"), (2.52, 0.15, "inx")), Gap("vss", "ready"), BRK]
                + inverter("openb", "open", 4.2, 8.4, fingers=4)
                # openb's NAND: two stacks sharing their vss contact
                + [BRK, Gap("openb", "openb"), Col((2.52, 0.15, "ready"), (2.52, 0.15, "ready")), Gap(None, "vdd"),
@@ -495,16 +495,22 @@ def build():
 
     # STAGE A
     # in and mid with the enb pads between them
-    a_stage = {"in": 1, "mid": 3}
+    a_stage = {"inx": 1, "mid": 3}
     a_stage.update({f"fa{k}_en": 0 for k in range(8)})
     a_stage.update({f"fa{k}_enb": 2 for k in range(8)})
-    stage_a = stage("in", "mid", "fa", STAGE_A, 1.65, 3.0, 2)
-    places_sa, x_sa = row_a.draw("stage_a", x_a, stage_a, a_stage)
+    # INPUT BUFFER: the port, the only gate the mux drives, sits between the clock generator and
+    # stage A; inx runs back to the generator and on through the stage
+    buffer = ([Gap("inb", "inb"), Col((1.0, 0.15, "in"), (2.0, 0.15, "in"))]
+              + inverter("inb", "inx", 2.5, 5.0, fingers=2))
+    places_buf, x_buf = row_a.draw("buffer", x_a, buffer, {"in": 0, "inb": 2, "inx": 1})
+    label(MET1, "in", places_buf[1], row_a.track_y(0))
+    stage_a = stage("inx", "mid", "fa", STAGE_A, 1.65, 3.0, 2)
+    places_sa, x_sa = row_a.draw("stage_a", x_buf, stage_a, a_stage)
     enable_a = enable_vias(stage_a, places_sa)
 
     # CLOCK GENERATOR, SECOND HALF (stage B row): passn, pass, passb
-    b_tracks = {"in": 0, "openb": 0, "load": 0, "passn": 3, "pass": 4, "passb": 5}
-    clock_b = ([Gap("passn", "passn"), Col((2.52, 0.15, "in"), (1.26, 0.15, "in")), Gap(None, "vdd"),
+    b_tracks = {"inx": 0, "openb": 0, "load": 0, "passn": 3, "pass": 4, "passb": 5}
+    clock_b = ([Gap("passn", "passn"), Col((2.52, 0.15, "inx"), (1.26, 0.15, "inx")), Gap(None, "vdd"),
                 Col((2.52, 0.15, "openb"), (0.63, 0.15, "openb")), Gap(None, "passn"),
                 Col((2.52, 0.15, "load"), (0.63, 0.15, "load"))]
                + inverter("passn", "pass", 4.2, 8.4, fingers=4)
@@ -521,8 +527,8 @@ def build():
     b_stage.update({f"fb{k}_en": 0 for k in range(8)})
     b_stage.update({f"fb{k}_enb": 2 for k in range(8)})
     stage_b = (stage("mid", "stage_b", "fb", STAGE_B, 1.0, 1.5, 1) + [BRK]
-               + [Gap("outb", "outb"), Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("vss", "vdd"),
-                  Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("outb", "outb"), BRK]
+               + [Gap("outb", "outb"), Col((0.8, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("vss", "vdd"),
+                  Col((0.8, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("outb", "outb"), BRK]
                + inverter("outb", "out", 1.5, 3.0, fingers=2))
     places_sb, x_sb = row_b.draw("stage_b", x_b, stage_b, b_stage)
     enable_b = enable_vias(stage_b, places_sb)
@@ -530,14 +536,12 @@ def build():
     width = max(width, x_sa, x_sb) + 0.6
 
     # PORTS ON THE STAGE ROWS
-    row_a.touch("ports", "in", 1, LEFT)
-    label(MET1, "in", LEFT, row_a.track_y(1))
     row_a.touch("clock_a", "load", 0, LEFT)
     label(MET1, "load", LEFT, row_a.track_y(0))
     label(MET1, "out", x_out, row_b.track_y(5))
 
     # BETWEEN THE STAGE ROWS: in, openb and load to the second half, mid to stage B
-    for net, x_b_pad, index_a in (("in", x_in_b, 1), ("openb", x_openb_b, 4), ("load", x_load_b, 0)):
+    for net, x_b_pad, index_a in (("inx", x_in_b, 1), ("openb", x_openb_b, 4), ("load", x_load_b, 0)):
         row_a.touch("clock_a", net, index_a, x_b_pad)
         via1(x_b_pad, row_a.track_y(index_a))
         via1(x_b_pad, row_b.track_y(0))
