@@ -5,7 +5,7 @@
 *
 *   fa units 4-7     pass, open, openb, passb rails along each unit row
 *   fa units 0-3
-*   clock generator, first half (loadb, ready, open, openb)   stage A   (in enters at the left)
+*   clock generator, first half (loadb, ready, open, openb)   input buffer (in)   stage A
 *   clock generator, second half (passn, pass, passb)         stage B   output buffer, out
 *   fb units 0-3
 *   fb units 4-7
@@ -13,13 +13,13 @@
 * A unit is one bit's two latches and its enable inverter. The clocks rise from their drivers on
 * met2 trunks at the input end and run each unit row as met1 rails. Each enable runs on met2 from
 * its unit to a met3 jog beside its stage. Drawn wiring, with capacitance-only extraction at tt
-* (signoff extract): in 18.0 fF, mid 20.6, stage_b 7.8, pass 51.1, passb 48.8, open 58.5,
-* openb 65.8, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in for these wires in
-* every bench, so this netlist holds no wire load.
+* (signoff extract): in 1.1 fF, inx 18.9, mid 21.0, stage_b 8.1, pass 51.1, passb 48.7, open
+* 58.5, openb 65.8, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in for these wires
+* in every bench, so this netlist holds no wire load.
 
 * INPUT BUFFER
-* The drawn line puts 18 fF of wire and about 25 fF of gates on its input. Two inverters take
-* them off the mux's output, which drives only the first inverter's gate.
+* The drawn line puts 19 fF of wire and about 25 fF of gates on inx. Two inverters take them off
+* the mux's output, which then drives only the first inverter's gate and 1.1 fF of wire.
 xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinxp inx inb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
