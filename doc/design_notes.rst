@@ -1690,6 +1690,14 @@ at ss under mismatch), and at tt the loop bench meets every row (skew 0.3 ps, di
 power 8.5 mW, model agreement 6.9 %, twin error 1.2 ps, leaf high 51.6 %). The phase margin of
 0.3 ps at tt is thin; ss and ff were left to the CI run.
 
+The clean-clone run of ``.ci/run`` on commit 9be1e82 (branch of the drawn line) passed
+``signoff/fine_line.toml`` (SIGNOFF PASS, both faults caught), but in the models configuration
+``tapmux`` gave a phase margin of −0.39, 0.01 and −2.66 ps at tt, ss and ff and out high 44.7,
+16.9 and 54.1 ps over half a period, so ``tap_mux_phase`` misses at tt and ff and
+``tap_mux_high_time`` at ff. The loop's leaf was high 51.6 % at tt and 52.6 % at ff and the gate's
+narrowest phase 47.1, 45.4 and 46.0 %. The figures of the rest of that run were not read before
+this note was written. The drawn line stays off the main line.
+
 Circuit faults
 --------------
 
