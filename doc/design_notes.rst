@@ -1695,8 +1695,9 @@ The clean-clone run of ``.ci/run`` on commit 9be1e82 (branch of the drawn line) 
 ``tapmux`` gave a phase margin of −0.39, 0.01 and −2.66 ps at tt, ss and ff and out high 44.7,
 16.9 and 54.1 ps over half a period, so ``tap_mux_phase`` misses at tt and ff and
 ``tap_mux_high_time`` at ff. The loop's leaf was high 51.6 % at tt and 52.6 % at ff and the gate's
-narrowest phase 47.1, 45.4 and 46.0 %. The figures of the rest of that run were not read before
-this note was written. The drawn line stays off the main line.
+narrowest phase 47.1, 45.4 and 46.0 %. The models configuration ended SIGNOFF FAIL, with those
+two rows and ``carry_shift`` at ss (4.2 fine steps against 2, latency bench's carry run) among its
+failures; the carry was not traced. The drawn line stays off the main line.
 
 Circuit faults
 --------------
