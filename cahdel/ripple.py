@@ -19,12 +19,14 @@ RIPPLE_HZ = 10e6
 # PHASE RUN
 # The line starts empty at coarse 0. The fine code is the reset code on reference edges 0 to 2,
 # then 0 and 16, one edge each, and the table between them is taken as even within each half, as
-# the grading makes it. Each change lands 1.5 ns after the reference edge before the one it is
+# the grading makes it. Each change lands 1.38 ns after the reference edge before the one it is
 # meant for, inside line_out's high phase at every corner, so the fine line's first latches take
-# it and the second pass it on at the next rising edge. The tap steps are read on the edge
+# it and the second pass it on at the next rising edge. That phase runs from 1.13 to 2.17 ns after
+# the reference edge at ss and from 0.59 to 1.64 ns at ff (drawn fine line), so the change sits
+# about 250 ps inside both ends. The tap steps are read on the edge
 # launched by reference edge TAP_EDGE, which reaches tap 63 at about 10 ns at ss.
 PHASE_CODES = (model.FINE_RESET,) * 3 + (0, model.FINE_MAX)     # on each reference edge
-CHANGE_CYCLES = -0.25           # from the reference edge that carries the new code
+CHANGE_CYCLES = -0.31           # from the reference edge that carries the new code
 CHANGE_MARGIN_PS = 150.0        # least time from a fine code bit's change to a line_out edge
 TAP_EDGE = 1
 FINE_BITS = tuple(f"{stage}{bit}" for stage in ("fa", "fb") for bit in range(8))

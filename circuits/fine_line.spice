@@ -1,11 +1,11 @@
 .subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
 
 * FLOORPLAN
-* Drawn by layout/fine_line.py: six rows 66.7 um long, 52.4 um in all, from the bottom:
+* Drawn by layout/fine_line.py: six rows 66.7 um long, 52.9 um in all, from the bottom:
 *
 *   fa units 4-7     pass, open, openb, passb rails along each unit row
 *   fa units 0-3
-*   clock generator, first half (loadb, ready, open, openb)   input buffer (in)   stage A
+*   clock generator, first half (open, openb, openn's NAND)   input buffer (in)   stage A
 *   clock generator, second half (passn, pass, passb)         stage B   output buffer, out
 *   fb units 0-3
 *   fb units 4-7
@@ -13,13 +13,14 @@
 * A unit is one bit's two latches and its enable inverter. The clocks rise from their drivers on
 * met2 trunks at the input end and run each unit row as met1 rails. Each enable runs on met2 from
 * its unit to a met3 jog beside its stage. Drawn wiring, with capacitance-only extraction at tt
-* (signoff extract): in 1.1 fF, inx 18.9, mid 21.0, stage_b 8.1, pass 51.1, passb 48.7, open
-* 58.5, openb 65.8, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in for these wires
-* in every bench, so this netlist holds no wire load.
+* (signoff extract): in 1.2 fF, inb 3.3, inx 17.1, mid 20.5, stage_b 8.1, openn 6.0, pass 51.0,
+* passb 48.6, open 62.8, openb 61.5, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in
+* for these wires in every bench, so this netlist holds no wire load.
 
 * INPUT BUFFER
-* The drawn line puts 19 fF of wire and about 25 fF of gates on inx. Two inverters take them off
-* the mux's output, which then drives only the first inverter's gate and 1.1 fF of wire.
+* The drawn line puts 17 fF of wire and about 20 fF of gates on inx. Two inverters take them off
+* the mux's output, which then drives only the first inverter's gate and 1.2 fF of wire. inb also
+* starts the second latches' window.
 xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinxp inx inb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -27,45 +28,36 @@ xinxn inx inb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 
 * LATCH CLOCKS
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
-* mux flop's clock to q after in rises, so the first rank opens for a moment again. That runt is
-* harmless, since the codes never move within a cycle of load.
-xloadbp loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadbn loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mux flop's clock to q after in rises, so the first rank may open for a moment again. That runt
+* is harmless, since the codes never move within a cycle of load.
 
-* ready: in low and load high, with in next to the output because it arrives last
-xreadyp1 readym loadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyp2 ready inx readym vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyn1 ready inx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreadyn2 ready loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The second latches are open while in is low: openn = not (inb and load). The window starts
+* from inb, one gate ahead of the stages' input, so that after a coarse step down at ss and
+* 800 MHz, which shortens in's low phase by a step, the enables settle before in rises; it closes
+* as in rises, before stage A's input moves. An enable may change while the falling edge is in
+* the stages, which moves only that falling edge. inb sits next to the output, since it arrives
+* last, and its pullup alone closes the window.
+xopennp1 openn inb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopennp2 openn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopennn1 openn inb openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopennn2 openm load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* The second latches open once in is low and mid is high, when neither stage input moves, and
-* close two gates after in rises. The stage B output may still be falling then, which moves only
-* that falling edge. Only the ready pullup closes them. Mid sits at the bottom of the stack, so the
-* rising openb does not pull on mid's falling edge through the gate overlap, which would slow the
-* edges of every loaded cycle at high codes.
-* openb is a rail of 63 fF and 16 latch gates, so its NAND is two stacks side by side.
-xopenbp1a openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbp1b openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbp2a openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbp2b openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbn1a openb ready openma vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn2a openma mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn1b openb ready openmb vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn2b openmb mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* Each clock driver carries 16 latch gates and 50 to 63 fF of drawn rail; openb follows open by
+* one inverter.
+xopenp open openn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xopenn open openn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xopenbp openb open vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xopenbn openb open vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
-* Each clock driver carries 16 latch gates and about 50 to 60 fF of drawn rail, and the open path
-* must settle the enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
-xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
-xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-
-* The first latches are transparent while in and load are high, but only once the second latches
-* have closed, so a code never runs through both on a rising edge.
-xpassnp1 passn inx vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* The first latches are transparent while load is high and the second latches are closed, from
+* openb's rise after in rises to openb's fall in the low phase, so a code never runs through both
+* on a rising edge and the first rank keeps its window when in's high phase is short (460 ps
+* at coarse 0 at ss, 1.71 V and -40 C, drift bench). Where the two ranks overlap as the second opens, the codes are
+* steady: they never move within a cycle of load.
+xpassnp1 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xpassnn1 passn inx passm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn1 passn openb passl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn2 passl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38

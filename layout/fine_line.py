@@ -450,7 +450,7 @@ def build():
     clocks = ("pass", "open", "openb", "passb")
     fa_low = add_row("fa 0-3", unit_wn, unit_wp, 8, False, clocks)
     fa_high = add_row("fa 4-7", unit_wn, unit_wp, 8, True, clocks)
-    row_a = add_row("stage A", 2.52, 2.58, 6, False, ("inx", "mid"))
+    row_a = add_row("stage A", 2.52, 2.58, 7, False, ("inx", "inb", "mid"))
     row_b = add_row("stage B", 2.52, 2.1, 6, True, ("mid", "stage_b"))
     fb_low = add_row("fb 4-7", unit_wn, unit_wp, 8, False, clocks)
     fb_high = add_row("fb 0-3", unit_wn, unit_wp, 8, True, clocks)
@@ -477,21 +477,17 @@ def build():
             x = right
         width = max(width, x)
 
-    # CLOCK GENERATOR, FIRST HALF (stage A row): loadb, ready, open and openb, with openb's mid
-    # input next to stage A so that mid stays short
-    a_tracks = {"load": 0, "inx": 1, "mid": 3, "ready": 2, "loadb": 4, "openb": 4, "open": 5}
-    clock_a = ([Gap("loadb", "loadb"), Col((0.42, 0.15, "load"), (0.84, 0.15, "load")), Gap("vss", "vdd"),
-                Col((0.42, 0.15, "loadb"), (2.52, 0.15, "loadb")), Gap("ready", None),
-                Col((0.84, 0.15, "inx"), (2.52, 0.15, "inx")), Gap("vss", "ready"), BRK]
-               + inverter("openb", "open", 4.2, 8.4, fingers=4)
-               # openb's NAND: two stacks sharing their vss contact
-               + [BRK, Gap("openb", "openb"), Col((2.52, 0.15, "ready"), (2.52, 0.15, "ready")), Gap(None, "vdd"),
-                  Col((2.52, 0.15, "mid"), (0.42, 0.15, "mid")), Gap("vss", "openb"),
-                  Col((2.52, 0.15, "mid"), (0.42, 0.15, "mid")), Gap(None, "vdd"),
-                  Col((2.52, 0.15, "ready"), (2.52, 0.15, "ready")), Gap("openb", "openb")])
+    # CLOCK GENERATOR, FIRST HALF (stage A row): the open and openb drivers, and the window's NAND
+    # next to the input buffer, whose inb it takes
+    a_tracks = {"load": 0, "inx": 1, "inb": 2, "mid": 3, "openb": 4, "open": 5, "openn": 6}
+    clock_a = (inverter("openn", "open", 4.2, 8.4, fingers=4)
+               + inverter("open", "openb", 4.2, 8.4, fingers=4)[1:]
+               # the window's NAND: inb next to the output
+               + [BRK, Gap("vss", "openn"), Col((2.52, 0.15, "load"), (0.42, 0.15, "load")), Gap(None, "vdd"),
+                  Col((2.52, 0.15, "inb"), (2.52, 0.15, "inb")), Gap("openn", "openn")])
     places_a, x_a = row_a.draw("clock_a", LEFT, clock_a, a_tracks)
     x_open = next(x for x, item in zip(places_a, clock_a) if isinstance(item, Gap) and item.n == "open")
-    x_openb_a = places_a[clock_a.index(BRK) + 2]   # the open driver's first gate
+    x_openb_a = next(x for x, item in zip(places_a, clock_a) if isinstance(item, Gap) and item.n == "openb")
 
     # STAGE A
     # in and mid with the enb pads between them
@@ -509,16 +505,15 @@ def build():
     enable_a = enable_vias(stage_a, places_sa)
 
     # CLOCK GENERATOR, SECOND HALF (stage B row): passn, pass, passb
-    b_tracks = {"inx": 0, "openb": 0, "load": 0, "passn": 3, "pass": 4, "passb": 5}
-    clock_b = ([Gap("passn", "passn"), Col((2.52, 0.15, "inx"), (1.26, 0.15, "inx")), Gap(None, "vdd"),
-                Col((2.52, 0.15, "openb"), (0.63, 0.15, "openb")), Gap(None, "passn"),
+    b_tracks = {"openb": 0, "load": 0, "passn": 3, "pass": 4, "passb": 5}
+    clock_b = ([Gap("passn", "vdd"), Col((2.52, 0.15, "openb"), (1.26, 0.15, "openb")), Gap(None, "passn"),
                 Col((2.52, 0.15, "load"), (0.63, 0.15, "load"))]
                + inverter("passn", "pass", 4.2, 8.4, fingers=4)
                + inverter("pass", "passb", 4.2, 8.4, fingers=4)[1:])
-    # The second half starts past the trunks, its in, openb and load inputs under the first
-    # half's tracks of those nets
+    # The second half starts past the trunks, its openb and load inputs under the first half's
+    # tracks of those nets
     places_b, x_b = row_b.draw("clock_b", CLOCK_B_X, clock_b, b_tracks)
-    x_in_b, x_openb_b, x_load_b = places_b[1], places_b[3], places_b[5]
+    x_openb_b, x_load_b = places_b[1], places_b[3]
     x_pass = next(x for x, item in zip(places_b, clock_b) if isinstance(item, Gap) and item.n == "pass")
     x_passb = next(x for x, item in zip(places_b, clock_b) if isinstance(item, Gap) and item.n == "passb")
 
@@ -540,8 +535,8 @@ def build():
     label(MET1, "load", LEFT, row_a.track_y(0))
     label(MET1, "out", x_out, row_b.track_y(5))
 
-    # BETWEEN THE STAGE ROWS: in, openb and load to the second half, mid to stage B
-    for net, x_b_pad, index_a in (("inx", x_in_b, 1), ("openb", x_openb_b, 4), ("load", x_load_b, 0)):
+    # BETWEEN THE STAGE ROWS: openb and load to the second half, mid to stage B
+    for net, x_b_pad, index_a in (("openb", x_openb_b, 4), ("load", x_load_b, 0)):
         row_a.touch("clock_a", net, index_a, x_b_pad)
         via1(x_b_pad, row_a.track_y(index_a))
         via1(x_b_pad, row_b.track_y(0))
