@@ -20,9 +20,11 @@
 * INPUT BUFFER
 * The drawn line puts 17 fF of wire and about 20 fF of gates on inx. Two inverters take them off
 * the mux's output, which then drives only the first inverter's gate and 1.2 fF of wire. inb also
-* starts the second latches' window.
-xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* starts the second latches' window. The first inverter is 2/4 um: its fast edge narrows the
+* spread of the leaf's high time over the corners (open-loop leaf 51.0, 48.1 and 51.6 % at tt, ss
+* and ff against 50.8, 46.6 and 52.3 % at 1/2 um, twins deck with its own probes, extracted).
+xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinxp inx inb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinxn inx inb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
@@ -165,13 +167,11 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
 * OUTPUT BUFFER
-* Stage B's rising edge is 81 to 239 ps (20 to 80%) over the code at tt in the fine bench
-* (schematic). The nfet sets the first inverter's switching point. At 4 um the drawn line's
-* rising delay led its falling delay by 7 to 40 ps over the codes and corners, which set the
-* leaf high for 54 % of the period at tt. 1.6 um puts the leaf at 51.6 % at tt with the input
-* buffer and the mux's output nfet at 3.6 um (loop bench, extracted fine line).
+* Stage B's rising edge is slow, most at ss, so the first inverter's nfet sets how much of the
+* high time the line keeps there. At 2.5 um the open-loop leaf is high 51.0, 48.1 and 51.6 % at
+* tt, ss and ff with the mux's out1 pfet at 1.68 um; 1.6 um gave 46.6 % at ss.
 xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
 xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -496,8 +496,8 @@ def build():
     a_stage.update({f"fa{k}_enb": 2 for k in range(8)})
     # INPUT BUFFER: the port, the only gate the mux drives, sits between the clock generator and
     # stage A; inx runs back to the generator and on through the stage
-    buffer = ([Gap("inb", "inb"), Col((1.0, 0.15, "in"), (2.0, 0.15, "in"))]
-              + inverter("inb", "inx", 2.5, 5.0, fingers=2))
+    buffer = (inverter("in", "inb", 2.0, 4.0, fingers=2)
+              + inverter("inb", "inx", 2.5, 5.0, fingers=2)[1:])
     places_buf, x_buf = row_a.draw("buffer", x_a, buffer, {"in": 0, "inb": 2, "inx": 1})
     label(MET1, "in", places_buf[1], row_a.track_y(0))
     stage_a = stage("inx", "mid", "fa", STAGE_A, 1.65, 3.0, 2)
@@ -522,8 +522,8 @@ def build():
     b_stage.update({f"fb{k}_en": 0 for k in range(8)})
     b_stage.update({f"fb{k}_enb": 2 for k in range(8)})
     stage_b = (stage("mid", "stage_b", "fb", STAGE_B, 1.0, 1.5, 1) + [BRK]
-               + [Gap("outb", "outb"), Col((0.8, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("vss", "vdd"),
-                  Col((0.8, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("outb", "outb"), BRK]
+               + [Gap("outb", "outb"), Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("vss", "vdd"),
+                  Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("outb", "outb"), BRK]
                + inverter("outb", "out", 1.5, 3.0, fingers=2))
     places_sb, x_sb = row_b.draw("stage_b", x_b, stage_b, b_stage)
     enable_b = enable_vias(stage_b, places_sb)
