@@ -17,39 +17,36 @@
 * passb 48.6, open 62.8, openb 61.5, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in
 * for these wires in every bench, so this netlist holds no wire load.
 
-* INPUT BUFFER
-* The drawn line puts 17 fF of wire and about 20 fF of gates on inx. Two inverters take them off
-* the mux's output, which then drives only the first inverter's gate and 1.2 fF of wire. inb also
-* starts the second latches' window. The first inverter is 2/4 um: its fast edge narrows the
-* spread of the leaf's high time over the corners (open-loop leaf 51.0, 48.1 and 51.6 % at tt, ss
-* and ff against 50.8, 46.6 and 52.3 % at 1/2 um, twins deck with its own probes, extracted).
-xinbp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinbn inb in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinxp inx inb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinxn inx inb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* INPUT INVERTER
+* The drawn line puts 17 fF of wire and about 20 fF of gates on inx, so one inverter takes them
+* off the mux's output, which then drives only its gate and 1 fF of wire. The stages run on the
+* inverted clock, and the line's rising edge at in is a falling edge at inx.
+xinxp inx in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinxn inx in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * LATCH CLOCKS
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
 * mux flop's clock to q after in rises, so the first rank may open for a moment again. That runt
 * is harmless, since the codes never move within a cycle of load.
 
-* The second latches are open while in is low: openn = not (inb and load). The window starts
-* from inb, one gate ahead of the stages' input, so that after a coarse step down at ss and
-* 800 MHz, which shortens in's low phase by a step, the enables settle before in rises; it closes
-* as in rises, before stage A's input moves. An enable may change while the falling edge is in
-* the stages, which moves only that falling edge. inb sits next to the output, since it arrives
-* last, and its pullup alone closes the window.
-xopennp1 openn inb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* The second latches are open while in is low: openn = not (inx and load). The window starts
+* one gate after in falls, so that after a coarse step down at ss and 800 MHz, which shortens in's
+* low phase by a step, the enables settle before in rises. An enable may change while the falling
+* edge is in the stages, which moves only that falling edge. inx sits next to the output, since
+* it arrives last, and its pullup alone closes the window.
+xopennp1 openn inx vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xopennp2 openn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopennn1 openn inb openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopennn1 openn inx openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xopennn2 openm load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * Each clock driver carries 16 latch gates and 50 to 63 fF of drawn rail; openb follows open by
-* one inverter.
-xopenp open openn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
-xopenn open openn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xopenbp openb open vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
-xopenbn openb open vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* one inverter. The second rank's drivers, pass gates, output inverters and enable inverters are
+* 1.5 to 2 times the first rank's, so that after a coarse step down at ss the enables settle before
+* the stage input moves.
+xopenp open openn vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xopenn open openn vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xopenbp openb open vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xopenbn openb open vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * The first latches are transparent while load is high and the second latches are closed, from
 * openb's rise after in rises to openb's fall in the low phase, so a code never runs through both
@@ -67,52 +64,52 @@ xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.21
 
 * CODE LATCHES
 xfa0_first fa0 fa0_x1 fa0_y1 pass passb vdd vss fine_line_latch
-xfa0_second fa0_y1 fa0_x2 fa0_en open openb vdd vss fine_line_latch
+xfa0_second fa0_y1 fa0_x2 fa0_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa0_enb fa0_en fa0_enb vdd vss fine_line_inv
 xfa1_first fa1 fa1_x1 fa1_y1 pass passb vdd vss fine_line_latch
-xfa1_second fa1_y1 fa1_x2 fa1_en open openb vdd vss fine_line_latch
+xfa1_second fa1_y1 fa1_x2 fa1_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa1_enb fa1_en fa1_enb vdd vss fine_line_inv
 xfa2_first fa2 fa2_x1 fa2_y1 pass passb vdd vss fine_line_latch
-xfa2_second fa2_y1 fa2_x2 fa2_en open openb vdd vss fine_line_latch
+xfa2_second fa2_y1 fa2_x2 fa2_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa2_enb fa2_en fa2_enb vdd vss fine_line_inv
 xfa3_first fa3 fa3_x1 fa3_y1 pass passb vdd vss fine_line_latch
-xfa3_second fa3_y1 fa3_x2 fa3_en open openb vdd vss fine_line_latch
+xfa3_second fa3_y1 fa3_x2 fa3_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa3_enb fa3_en fa3_enb vdd vss fine_line_inv
 xfa4_first fa4 fa4_x1 fa4_y1 pass passb vdd vss fine_line_latch
-xfa4_second fa4_y1 fa4_x2 fa4_en open openb vdd vss fine_line_latch
+xfa4_second fa4_y1 fa4_x2 fa4_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa4_enb fa4_en fa4_enb vdd vss fine_line_inv
 xfa5_first fa5 fa5_x1 fa5_y1 pass passb vdd vss fine_line_latch
-xfa5_second fa5_y1 fa5_x2 fa5_en open openb vdd vss fine_line_latch
+xfa5_second fa5_y1 fa5_x2 fa5_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa5_enb fa5_en fa5_enb vdd vss fine_line_inv
 xfa6_first fa6 fa6_x1 fa6_y1 pass passb vdd vss fine_line_latch
-xfa6_second fa6_y1 fa6_x2 fa6_en open openb vdd vss fine_line_latch
+xfa6_second fa6_y1 fa6_x2 fa6_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa6_enb fa6_en fa6_enb vdd vss fine_line_inv
 xfa7_first fa7 fa7_x1 fa7_y1 pass passb vdd vss fine_line_latch
-xfa7_second fa7_y1 fa7_x2 fa7_en open openb vdd vss fine_line_latch
+xfa7_second fa7_y1 fa7_x2 fa7_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa7_enb fa7_en fa7_enb vdd vss fine_line_inv
 xfb0_first fb0 fb0_x1 fb0_y1 pass passb vdd vss fine_line_latch
-xfb0_second fb0_y1 fb0_x2 fb0_en open openb vdd vss fine_line_latch
+xfb0_second fb0_y1 fb0_x2 fb0_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb0_enb fb0_en fb0_enb vdd vss fine_line_inv
 xfb1_first fb1 fb1_x1 fb1_y1 pass passb vdd vss fine_line_latch
-xfb1_second fb1_y1 fb1_x2 fb1_en open openb vdd vss fine_line_latch
+xfb1_second fb1_y1 fb1_x2 fb1_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb1_enb fb1_en fb1_enb vdd vss fine_line_inv
 xfb2_first fb2 fb2_x1 fb2_y1 pass passb vdd vss fine_line_latch
-xfb2_second fb2_y1 fb2_x2 fb2_en open openb vdd vss fine_line_latch
+xfb2_second fb2_y1 fb2_x2 fb2_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb2_enb fb2_en fb2_enb vdd vss fine_line_inv
 xfb3_first fb3 fb3_x1 fb3_y1 pass passb vdd vss fine_line_latch
-xfb3_second fb3_y1 fb3_x2 fb3_en open openb vdd vss fine_line_latch
+xfb3_second fb3_y1 fb3_x2 fb3_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb3_enb fb3_en fb3_enb vdd vss fine_line_inv
 xfb4_first fb4 fb4_x1 fb4_y1 pass passb vdd vss fine_line_latch
-xfb4_second fb4_y1 fb4_x2 fb4_en open openb vdd vss fine_line_latch
+xfb4_second fb4_y1 fb4_x2 fb4_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb4_enb fb4_en fb4_enb vdd vss fine_line_inv
 xfb5_first fb5 fb5_x1 fb5_y1 pass passb vdd vss fine_line_latch
-xfb5_second fb5_y1 fb5_x2 fb5_en open openb vdd vss fine_line_latch
+xfb5_second fb5_y1 fb5_x2 fb5_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb5_enb fb5_en fb5_enb vdd vss fine_line_inv
 xfb6_first fb6 fb6_x1 fb6_y1 pass passb vdd vss fine_line_latch
-xfb6_second fb6_y1 fb6_x2 fb6_en open openb vdd vss fine_line_latch
+xfb6_second fb6_y1 fb6_x2 fb6_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb6_enb fb6_en fb6_enb vdd vss fine_line_inv
 xfb7_first fb7 fb7_x1 fb7_y1 pass passb vdd vss fine_line_latch
-xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch
+xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 
 * STAGE A
@@ -166,15 +163,11 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 * section 7: 9.3 ps rising and 9.1 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
-* OUTPUT BUFFER
-* Stage B's rising edge is slow, most at ss, so the first inverter's nfet sets how much of the
-* high time the line keeps there. At 2.5 um the open-loop leaf is high 51.0, 48.1 and 51.6 % at
-* tt, ss and ff with the mux's out1 pfet at 1.68 um; 1.6 um gave 46.6 % at ss.
-xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
-xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* OUTPUT INVERTER
+* first spine repeater (11 fF) and 30 um of wire. The pfet, 2.25 um, sets the leaf's high time
+* over the corners.
+xoutp out stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xoutn out stage_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends fine_line
 
 * Tristate inverter with the enable devices on the rails. A weak section gets a long enable
@@ -189,18 +182,19 @@ xenn nmid en vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lne} ad={0.29*wn} as={0.2
 * Transparent while clk is high. The keeper is a plain inverter behind a long device, weak
 * enough for the gate to overwrite it at ss, so the latch needs one clock phase per gate.
 * The long devices sit on the rails: with their gates on y they would load the enables.
-.subckt fine_line_latch d x y clk clkb vdd vss
-xgaten x clk d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xgatep x clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutp y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xoutn y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt fine_line_latch d x y clk clkb vdd vss gn=0.64 gp=0.84 wn=0.84 wp=1.68
+xgaten x clk d vss sky130_fd_pr__nfet_01v8 w={gn} l=0.15 ad={0.29*gn} as={0.29*gn} pd={2*(gn+0.29)} ps={2*(gn+0.29)}
+xgatep x clkb d vdd sky130_fd_pr__pfet_01v8 w={gp} l=0.15 ad={0.29*gp} as={0.29*gp} pd={2*(gp+0.29)} ps={2*(gp+0.29)}
+xoutp y x vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xoutn y x vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xkeepp x y keepp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xweakp keepp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeepn x y keepn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xweakn keepn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends fine_line_latch
 
+* The enable inverter drives a section's pfet enable and 5 to 14 fF of drawn wire.
 .subckt fine_line_inv in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends fine_line_inv

@@ -344,19 +344,21 @@ class Row:
 
 
 # BLOCKS OF THE SCHEMATIC
-def latch(d, x, y, clk, clkb):
+def latch(d, x, y, clk, clkb, gate=(0.64, 0.84), out=(0.84, 1.68), fingers=1):
     """Transparent while clk is high; the keeper's long devices tie to the rails."""
-    return [
+    items = [
         Gap(d, d),
-        Col((0.64, 0.15, clk), (0.84, 0.15, clkb)),          # pass gate
+        Col((gate[0], 0.15, clk), (gate[1], 0.15, clkb)),    # pass gate
         Gap(x, x),
         Col((0.42, 0.15, y), (0.42, 0.15, y)),               # keeper
         Gap(None, None),
         Col((0.42, 4.0, "vdd"), (0.42, 4.0, "vss")),         # keeper's long devices
         Gap("vss", "vdd"),
-        Col((0.84, 0.15, x), (1.68, 0.15, x)),               # output inverter
-        Gap(y, y),
     ]
+    for finger in range(fingers):
+        items += [Col((out[0] / fingers, 0.15, x), (out[1] / fingers, 0.15, x)),   # output inverter
+                  Gap(y, y) if finger % 2 == 0 else Gap("vss", "vdd")]
+    return items
 
 
 # The clock rails alternate with the latches' own tracks, so no two clocks run side by side.
@@ -367,8 +369,8 @@ UNIT_TRACKS = {"pass": 0, "vss": 1, "d": 1, "open": 2, "x": 3, "enb": 3, "y": 4,
 def unit(bit):
     """A bit's first latch, second latch and enable inverter in one run."""
     first = latch(bit, bit + "_x1", bit + "_y1", "pass", "passb")
-    second = latch(bit + "_y1", bit + "_x2", bit + "_en", "open", "openb")
-    return first + second[1:] + [BRK] + inverter(bit + "_en", bit + "_enb", 0.84, 1.68)
+    second = latch(bit + "_y1", bit + "_x2", bit + "_en", "open", "openb", (1.28, 1.68), (1.68, 3.36), 2)
+    return first + second[1:] + inverter(bit + "_en", bit + "_enb", 1.68, 3.36, fingers=2)[1:]
 
 
 def unit_tracks(bit):
@@ -436,7 +438,7 @@ def enable_vias(items, places):
 
 # FLOORPLAN
 def build():
-    unit_wn, unit_wp = 0.84, 1.68
+    unit_wn, unit_wp = 1.28, 1.68
     rows = []
     y = 0.0
 
@@ -450,7 +452,7 @@ def build():
     clocks = ("pass", "open", "openb", "passb")
     fa_low = add_row("fa 0-3", unit_wn, unit_wp, 8, False, clocks)
     fa_high = add_row("fa 4-7", unit_wn, unit_wp, 8, True, clocks)
-    row_a = add_row("stage A", 2.52, 2.58, 7, False, ("inx", "inb", "mid"))
+    row_a = add_row("stage A", 2.52, 2.58, 7, False, ("inx", "mid"))
     row_b = add_row("stage B", 2.52, 2.1, 6, True, ("mid", "stage_b"))
     fb_low = add_row("fb 4-7", unit_wn, unit_wp, 8, False, clocks)
     fb_high = add_row("fb 0-3", unit_wn, unit_wp, 8, True, clocks)
@@ -479,12 +481,12 @@ def build():
 
     # CLOCK GENERATOR, FIRST HALF (stage A row): the open and openb drivers, and the window's NAND
     # next to the input buffer, whose inb it takes
-    a_tracks = {"load": 0, "inx": 1, "inb": 2, "mid": 3, "openb": 4, "open": 5, "openn": 6}
-    clock_a = (inverter("openn", "open", 4.2, 8.4, fingers=4)
-               + inverter("open", "openb", 4.2, 8.4, fingers=4)[1:]
+    a_tracks = {"load": 0, "inx": 1, "mid": 3, "openb": 4, "open": 5, "openn": 6}
+    clock_a = (inverter("openn", "open", 6.3, 12.6, fingers=6)
+               + inverter("open", "openb", 6.3, 12.6, fingers=6)[1:]
                # the window's NAND: inb next to the output
                + [BRK, Gap("vss", "openn"), Col((2.52, 0.15, "load"), (0.42, 0.15, "load")), Gap(None, "vdd"),
-                  Col((2.52, 0.15, "inb"), (2.52, 0.15, "inb")), Gap("openn", "openn")])
+                  Col((2.52, 0.15, "inx"), (2.52, 0.15, "inx")), Gap("openn", "openn")])
     places_a, x_a = row_a.draw("clock_a", LEFT, clock_a, a_tracks)
     x_open = next(x for x, item in zip(places_a, clock_a) if isinstance(item, Gap) and item.n == "open")
     x_openb_a = next(x for x, item in zip(places_a, clock_a) if isinstance(item, Gap) and item.n == "openb")
@@ -496,9 +498,8 @@ def build():
     a_stage.update({f"fa{k}_enb": 2 for k in range(8)})
     # INPUT BUFFER: the port, the only gate the mux drives, sits between the clock generator and
     # stage A; inx runs back to the generator and on through the stage
-    buffer = (inverter("in", "inb", 2.0, 4.0, fingers=2)
-              + inverter("inb", "inx", 2.5, 5.0, fingers=2)[1:])
-    places_buf, x_buf = row_a.draw("buffer", x_a, buffer, {"in": 0, "inb": 2, "inx": 1})
+    buffer = inverter("in", "inx", 2.5, 5.0, fingers=2)
+    places_buf, x_buf = row_a.draw("buffer", x_a, buffer, {"in": 0, "inx": 1})
     label(MET1, "in", places_buf[1], row_a.track_y(0))
     stage_a = stage("inx", "mid", "fa", STAGE_A, 1.65, 3.0, 2)
     places_sa, x_sa = row_a.draw("stage_a", x_buf, stage_a, a_stage)
@@ -518,13 +519,11 @@ def build():
     x_passb = next(x for x, item in zip(places_b, clock_b) if isinstance(item, Gap) and item.n == "passb")
 
     # STAGE B AND THE OUTPUT BUFFER
-    b_stage = {"mid": 1, "stage_b": 3, "outb": 4, "out": 5}
+    b_stage = {"mid": 1, "stage_b": 3, "out": 5}
     b_stage.update({f"fb{k}_en": 0 for k in range(8)})
     b_stage.update({f"fb{k}_enb": 2 for k in range(8)})
     stage_b = (stage("mid", "stage_b", "fb", STAGE_B, 1.0, 1.5, 1) + [BRK]
-               + [Gap("outb", "outb"), Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("vss", "vdd"),
-                  Col((1.25, 0.15, "stage_b"), (1.5, 0.15, "stage_b")), Gap("outb", "outb"), BRK]
-               + inverter("outb", "out", 1.5, 3.0, fingers=2))
+               + inverter("stage_b", "out", 1.5, 2.25, fingers=2))
     places_sb, x_sb = row_b.draw("stage_b", x_b, stage_b, b_stage)
     enable_b = enable_vias(stage_b, places_sb)
     x_out = places_sb[-3]
