@@ -7,7 +7,7 @@ Between the diffusions each row has horizontal met1 tracks; a terminal rises on 
 track. met2 runs vertically between rows and met3 carries the enable jogs.
 
 Rows, from the bottom: fa units 0 to 3, fa units 4 to 7, stage A with the first half of the clock
-generator at the input end, stage B with the second half and the output buffer, fb units 4 to 7
+generator at the input end, stage B with the second half and the output inverter, fb units 4 to 7
 and fb units 0 to 3. A unit is a bit's two latches and its enable inverter; the unit rows carry
 the four latch clocks as met1 rails, pass and passb for the first rank, open and openb for the
 second. Sections sit in order of weight.
@@ -480,11 +480,11 @@ def build():
         width = max(width, x)
 
     # CLOCK GENERATOR, FIRST HALF (stage A row): the open and openb drivers, and the window's NAND
-    # next to the input buffer, whose inb it takes
+    # next to the input inverter, whose inx it takes
     a_tracks = {"load": 0, "inx": 1, "mid": 3, "openb": 4, "open": 5, "openn": 6}
     clock_a = (inverter("openn", "open", 6.3, 12.6, fingers=6)
                + inverter("open", "openb", 6.3, 12.6, fingers=6)[1:]
-               # the window's NAND: inb next to the output
+               # the window's NAND: inx next to the output
                + [BRK, Gap("vss", "openn"), Col((2.52, 0.15, "load"), (0.42, 0.15, "load")), Gap(None, "vdd"),
                   Col((2.52, 0.15, "inx"), (2.52, 0.15, "inx")), Gap("openn", "openn")])
     places_a, x_a = row_a.draw("clock_a", LEFT, clock_a, a_tracks)
@@ -496,9 +496,9 @@ def build():
     a_stage = {"inx": 1, "mid": 3}
     a_stage.update({f"fa{k}_en": 0 for k in range(8)})
     a_stage.update({f"fa{k}_enb": 2 for k in range(8)})
-    # INPUT BUFFER: the port, the only gate the mux drives, sits between the clock generator and
-    # stage A; inx runs back to the generator and on through the stage
-    buffer = inverter("in", "inx", 2.5, 5.0, fingers=2)
+    # INPUT INVERTER: the port, the only gate the mux drives, sits between the clock generator
+    # and stage A; inx runs back to the generator and on through the stage
+    buffer = inverter("in", "inx", 3.75, 7.5, fingers=3)
     places_buf, x_buf = row_a.draw("buffer", x_a, buffer, {"in": 0, "inx": 1})
     label(MET1, "in", places_buf[1], row_a.track_y(0))
     stage_a = stage("inx", "mid", "fa", STAGE_A, 1.65, 3.0, 2)
@@ -518,12 +518,12 @@ def build():
     x_pass = next(x for x, item in zip(places_b, clock_b) if isinstance(item, Gap) and item.n == "pass")
     x_passb = next(x for x, item in zip(places_b, clock_b) if isinstance(item, Gap) and item.n == "passb")
 
-    # STAGE B AND THE OUTPUT BUFFER
+    # STAGE B AND THE OUTPUT INVERTER
     b_stage = {"mid": 1, "stage_b": 3, "out": 5}
     b_stage.update({f"fb{k}_en": 0 for k in range(8)})
     b_stage.update({f"fb{k}_enb": 2 for k in range(8)})
     stage_b = (stage("mid", "stage_b", "fb", STAGE_B, 1.0, 1.5, 1) + [BRK]
-               + inverter("stage_b", "out", 1.5, 2.25, fingers=2))
+               + inverter("stage_b", "out", 1.5, 3.0, fingers=2))
     places_sb, x_sb = row_b.draw("stage_b", x_b, stage_b, b_stage)
     enable_b = enable_vias(stage_b, places_sb)
     x_out = places_sb[-3]
