@@ -1697,7 +1697,110 @@ The clean-clone run of ``.ci/run`` on commit 9be1e82 (branch of the drawn line) 
 ``tap_mux_high_time`` at ff. The loop's leaf was high 51.6 % at tt and 52.6 % at ff and the gate's
 narrowest phase 47.1, 45.4 and 46.0 %. The models configuration ended SIGNOFF FAIL, with those
 two rows and ``carry_shift`` at ss (4.2 fine steps against 2, latency bench's carry run) among its
-failures; the carry was not traced. The drawn line stays off the main line.
+failures; the carry was not traced. Read row by row, that run also left lock, skew, dither and
+model agreement without a value at ss (``loop``: feedback never moved), the drift rows without a
+value (``drift`` at ss, 1.71 V and −40 °C: fine codes 0, 8 and 16 did not move the leaf), and
+``supply_jitter`` without a value at ff (the ripple bench's fine code change fell 142 ps from a
+``line_out`` edge, 150 ps needed) and at 69.6 ps at ss, where the 500 MHz lock fell two periods out.
+
+Code loading on the drawn line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We reran the failing decks of that CI run with ngspice and signoff's start-up settings, with the
+extraction swapped for each change below. Every figure in this section comes from such a rerun,
+on the extracted line, unless it names a ``signoff`` run.
+
+- At ss, 1.71 V and −40 °C the mux's ``out`` is high for only 477 of 1250 ps at coarse 0, and
+  ``inx`` for 460 ps. The first rank opened only while ``inx`` was high and the second rank was
+  closed, and the second rank closed 315 ps after ``inx`` rose (ready 113 ps, openb 202 ps), so
+  ``passn`` fell to 0.63 V for 100 ps and no code ever loaded.
+- At ss and 125 °C the borrow's coarse step down shortens ``inx``'s low phase to 513 ps, while
+  the second rank took 645 ps from ``inx``'s fall to the enables (ready 134, openb 170, open 130,
+  latch and enable 211 ps). One fbk edge came 90 ps early, 4.2 fine steps beyond either phase.
+
+The clock generator was rebuilt around both.
+
+- The first rank is transparent whenever ``load`` is high and the second rank is closed
+  (``passn`` = NAND of ``openb`` and ``load``), so it no longer needs ``in``'s high phase.
+- The second rank's window is a small NAND of ``inx`` and ``load``, whose output drives the
+  ``open`` rail driver and ``open`` drives the ``openb`` driver. ``ready`` and the ``mid`` input
+  are gone, so an enable may change while the falling edge is in the stages, which moves only
+  that falling edge.
+- The second rank's pass gates (1.28/1.68 um), output inverters and enable inverters (1.68/3.36
+  um) and rail drivers (12.6/6.3 um) are 1.5 to 2 times the first rank's. The unit rows'
+  nfets grew from 0.84 to 1.28 um for the pass gates, and the block to 69.3 by 54.7 um (3835 um²
+  by signoff's figure). The stage rows fill only the left half of their width.
+
+With these the carry run at ss gives 0.86 and 0.90 fine steps beyond the old or new phase for the
+carry and the borrow (limit 2), where the enables settle 39 ps before ``inx`` falls and the
+enable inverters' outputs 26 ps after it. The second of these moves only the pfet enables of
+stage A while its output rises, and is the thinnest margin in the block.
+
+Leaf duty and forward delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn line is slower than the schematic's, and the leaf's high time spreads more over the
+corners. The 500 MHz lock at ss needs the forward delay at coarse 0 under about 1884 ps, so that
+coarse 0 and 1 both read late before the sweep accepts a transition. The ripple bench's phase run
+gave 1848 ps on the schematic line, and 1981 ps with the line's first rebuild, which moved the
+lock one period out and doubled the supply jitter. We took the two-inverter input buffer and the
+two-inverter output buffer down to one inverter each, and set the sizes by the open-loop leaf of
+the twins deck (coarse 0, 800 MHz) and its ``line_out`` to leaf delay at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine line and mux output
+     - leaf high, tt / ss / ff (%)
+     - ``line_out`` to leaf at ss (ps)
+   * - two-inverter buffers, first inverter 1/2 um, out1 pfet 1.26 um
+     - 52.4 / 48.9 / 53.6
+     - 890
+   * - same, out1 pfet 1.68 um
+     - 50.8 / 46.6 / 52.3
+     -
+   * - first inverter 2/4 um, output nfet 2.5 um
+     - 51.0 / 48.1 / 51.6
+     - 818
+   * - one input inverter 5/2.5 um, one output inverter 3/1.5 um
+     - 52.8 / 50.0 / 53.3
+     - 716
+   * - second rank resized, output pfet 2.25 um
+     - 51.3 / 48.1 / 52.0
+     - 735
+   * - input inverter 7.5/3.75 um, output pfet 3 um
+     - 51.6 / 49.0 / 51.9
+     - 693
+
+The ripple bench at ss gave a forward delay of 1892 ps at coarse 0 with the fifth row
+(``signoff sim`` of ``ripple``), still two periods at lock, and the last row is the line as
+built. The mux's out1 pfet went from 1.26 to 1.68 um because ``out`` was high 54 ps over half a
+period at ff. With the last row, ``tapmux`` gave a narrowest phase margin of 0.8, 1.4 and 2.2 ps
+and ``out`` high 16.8, −20.1 and 29.7 ps over half a period at tt, ss and ff.
+
+The phase margins sit within the bench's time resolution. Its 25 ps step limit puts few points on
+an edge, and the same runs at a 5 ps limit, on the line before the input inverter change, gave
+phase margins of −1.6, 4.4 and −1.6 ps where the 25 ps runs gave 2.4, 0.1 and 3.5 ps, and ``out``
+high 9 ps longer at ff. The rule is met at the bench's own step, and the finer runs are listed in
+``signoff/pending``.
+
+``signoff run -j 7 signoff/cahdel.toml`` on commit cf1b5d2 of this branch ran beside other
+simulations and ran the machine out of memory, so the kernel killed several of its ngspice runs
+and most rows got no value. The runs that finished gave the following.
+
+- ``ripple``: one period at lock at every corner, forward delay at coarse 0 of 1367, 1870 and
+  1026 ps and supply jitter of 32.3, 35.9 and 27.0 ps at tt, ss and ff.
+- ``loop`` at tt: locked, skew 1.9 ps, leaf high 51.7 %, twin error 0.2 ps, model error 6.9 %.
+- ``tapmux``: phase margin −0.34 ps at tt (missed) and 2.15 ps at ss, ``out`` high 15.7 and
+  −20.7 ps over half a period.
+- ``loop`` at ss: feedback never moved. In its check run the fine steps of both updates reach
+  fbk over four to five edges (−6.4, −1.4 and −1.0 ps for the first, 3 to 4 ps an edge for the
+  second), so no single edge moves by half a fine step. This was not traced further.
+- ``signoff run signoff/fine_line.toml`` passed (largest drawn step 14.8 ps at ss, both faults
+  caught).
+
+The drawn line therefore stays off the main line: the phase rule at tt and the check run at ss
+are still missed, and the other rows were not rerun.
 
 Circuit faults
 --------------
