@@ -1784,7 +1784,7 @@ phase margins of −1.6, 4.4 and −1.6 ps where the 25 ps runs gave 2.4, 0.1 an
 high 9 ps longer at ff. The rule is met at the bench's own step, and the finer runs are listed in
 ``signoff/pending``.
 
-``signoff run -j 7 signoff/cahdel.toml`` on commit cf1b5d2 of this branch ran beside other
+``signoff run -j 7 signoff/cahdel.toml`` on commit 284b207 of this branch ran beside other
 simulations and ran the machine out of memory, so the kernel killed several of its ngspice runs
 and most rows got no value. The runs that finished gave the following.
 
