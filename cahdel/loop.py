@@ -36,6 +36,7 @@ CODE_DELAY_PS = {"tt": 800.0, "ss": 1700.0, "ff": 500.0}
 # 8 ps between edges 6 and 8), so the second update is the one judged.
 FIRST_UPDATE_EDGE = 8
 CHECKED_UPDATE_EDGE = 16
+PATTERN_EDGE = 3
 DECISION_EDGE = 7
 
 CODE_NETS = ([f"c{bit}" for bit in range(6)] + [f"fa{bit}" for bit in range(8)]
@@ -166,9 +167,12 @@ def analyse_check(wave, vdd, step_ps):
 
     # LATENCY
     # refd edges from the one that raised clk_ctl to the first whose fbk partner moved by more
-    # than MOVE_FRACTION of a fine step. At ff one fbk edge can sit 6 ps off its neighbours, and at
-    # ss the offset drifts 2 to 4 ps an edge for a few edges after each code change.
-    moved_edge = measure.first_moved_edge(refd, fbk, CHECKED_UPDATE_EDGE, MOVE_FRACTION * step_ps * 1e-12)
+    # than MOVE_FRACTION of a fine step. Every load pulse delays the mux output by about 5 ps for
+    # three edges, on the very edges where a new code arrives, so a falling step can hide under it.
+    # Each fbk offset is therefore taken less the one at the same place in the update before the
+    # first code change, from edge 3 on, past the start-up edges.
+    moved_edge = measure.first_moved_edge(refd, fbk, CHECKED_UPDATE_EDGE, MOVE_FRACTION * step_ps * 1e-12,
+                                          pattern=(PATTERN_EDGE, model.UPDATE_CYCLES))
     latency_edges = moved_edge + 1 - CHECKED_UPDATE_EDGE
 
     # SKEW AND POWER

@@ -654,7 +654,7 @@ def code_steps(coarse, fine, phases):
     return np.array(fine_moves), carries
 
 
-def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline=3):
+def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline=3, pattern=None):
     """Index of the first reference edge from `quiet` on whose paired feedback edge jumped.
 
     Each reference edge is paired with the nearest feedback edge. A code change moves the
@@ -664,6 +664,10 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline
     and whose mean with the two edges after differs by as much from the mean of the two edges
     before the one before it, so that an edge coming back from a lone excursion does not count. The
     `baseline` edges before `quiet` must all be paired and change by under twice `threshold`.
+
+    `pattern` (first edge, length) names a stretch of edges before any code move, one update
+    long. Each later offset is then taken less the offset at the same place in that stretch,
+    which removes a disturbance that repeats with every update.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     feedback_edges = np.asarray(feedback_edges, dtype=float)
@@ -675,6 +679,15 @@ def first_moved_edge(reference_edges, feedback_edges, quiet, threshold, baseline
     nearest = np.where(np.abs(reference_edges - below) <= np.abs(above - reference_edges), below, above)
     offsets = nearest - reference_edges
     paired = np.abs(offsets) < spacing / 2
+    if pattern is not None:
+        first, length = pattern
+        if first < 0 or length < 1 or first + length > quiet - baseline:
+            raise MeasureError("the repeating pattern must end before the baseline edges")
+        if not np.all(paired[first:first + length]):
+            raise MeasureError("no feedback edge beside the reference edges of the pattern")
+        later = np.arange(first + length, offsets.size)
+        offsets = offsets.copy()
+        offsets[later] -= offsets[first + (later - first) % length]
     if not np.all(paired[quiet - baseline:quiet]):
         raise MeasureError("no feedback edge beside the reference edges before the move")
     steady = np.abs(np.diff(offsets[quiet - baseline:quiet]))

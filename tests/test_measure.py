@@ -420,6 +420,37 @@ def test_first_moved_edge_finds_the_move_either_way():
     assert measure.first_moved_edge(reference, late, 8, 2.0) == 13
 
 
+def test_first_moved_edge_removes_a_disturbance_that_repeats_each_update():
+    reference = 100.0 + 1000.0 * np.arange(26)
+    disturbance = np.zeros(26)
+    for start in (5, 13, 21):
+        disturbance[start:start + 3] += (6.0, 5.0, 4.0)
+    for step in (-10.0, 10.0):
+        feedback = reference + 3.0 + disturbance
+        feedback[13:] += step
+        feedback[21:] += step
+        assert measure.first_moved_edge(reference, feedback, 16, 5.0, pattern=(3, 8)) == 21
+    # a falling step hides under the disturbance's rise when each edge is taken alone
+    masked = reference + 3.0 + disturbance
+    masked[13:] -= 10.0
+    masked[21:] -= 10.0
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, masked, 16, 5.0)
+
+
+def test_first_moved_edge_refuses_a_bad_pattern():
+    reference = 100.0 + 1000.0 * np.arange(26)
+    feedback = reference + 3.0
+    feedback[21:] += 10.0
+    assert measure.first_moved_edge(reference, feedback, 16, 5.0, pattern=(3, 8)) == 21
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, feedback, 16, 5.0, pattern=(6, 8))
+    unpaired = feedback.copy()
+    unpaired[4] += 600.0
+    with pytest.raises(MeasureError):
+        measure.first_moved_edge(reference, unpaired, 16, 5.0, pattern=(3, 8))
+
+
 def test_first_moved_edge_refuses():
     reference = 100.0 + 1000.0 * np.arange(16)
     with pytest.raises(MeasureError):
