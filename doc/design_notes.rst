@@ -1793,14 +1793,32 @@ and most rows got no value. The runs that finished gave the following.
 - ``loop`` at tt: locked, skew 1.9 ps, leaf high 51.7 %, twin error 0.2 ps, model error 6.9 %.
 - ``tapmux``: phase margin −0.34 ps at tt (missed) and 2.15 ps at ss, ``out`` high 15.7 and
   −20.7 ps over half a period.
-- ``loop`` at ss: feedback never moved. In its check run the fine steps of both updates reach
-  fbk over four to five edges (−6.4, −1.4 and −1.0 ps for the first, 3 to 4 ps an edge for the
-  second), so no single edge moves by half a fine step. This was not traced further.
+- ``loop`` at ss: feedback never moved.
 - ``signoff run signoff/fine_line.toml`` passed (largest drawn step 14.8 ps at ss, both faults
   caught).
 
-The drawn line therefore stays off the main line: the phase rule at tt and the check run at ss
-are still missed, and the other rows were not rerun.
+Load pulse at the mux output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check run at ss was rerun with the fine line's inputs, enables and output saved (``check``
+deck of the ``loop`` bench, extracted line of commit 284b207, outside signoff with its start-up
+settings). The fine line's own delay stepped cleanly: its rising delay from ``line_out`` went
+from 400.7 to 388.7 ps on one edge and its falling delay from 403.3 to 394.2 ps. But ``line_out``
+itself is 5 to 7 ps late on the three edges of every ``load`` pulse, every eight cycles, with or
+without a new code, and a new code reaches the fine line on the first of those three edges. A step
+that shortens the line therefore shows at fbk as −6.4 ps on that edge and the rest three edges
+later, when the pulse ends, so no single edge moved by half a fine step (6.2 ps). A step that
+lengthens it adds to the pulse, which is why the same check passed on the schematic line, where
+fbk jumped by 23 ps and fell back 10 ps over the following edges.
+
+The pulse is a real disturbance of the forward path, a few picoseconds once per update, and stays
+within the dither row. The check run now compares each fbk offset with the one at the same place
+in the first update, edges 3 to 10, before any code has reached fbk, so the pulse cancels
+(``first_moved_edge`` with a pattern). On the clean-clone CI runs of commit 9d8f0cc (schematic
+line) it finds the same edges as before at tt, ss and ff (20, 21 and 20), and on the drawn line at
+ss edge 21, a latency of 6 edges. With it the ``loop`` bench at ss on the drawn line (rerun outside
+signoff with its corner's settings, extracted line) locked, with a skew of 0.6 ps, dither of
+14.6 ps, power of 7.77 mW, model error of 9.0 %, a twin error of 0.02 ps and the leaf high 48.6 %.
 
 Circuit faults
 --------------
