@@ -341,7 +341,7 @@ def analyse_settle(wave, updates, line, vdd, preset, offset_ps):
 def path_figures(path, model_loop, offset_ps):
     """The model's leaf phase on each code interval, and the largest gap to the loop's.
 
-    The gap counts the leading intervals where the loop and the model hold the same code; once
+    The gap counts the first intervals where the loop and the model hold the same code; once
     they dither differently the two phases are no longer comparable interval by interval.
     """
     coarse, fine, phases = path

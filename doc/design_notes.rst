@@ -1728,7 +1728,7 @@ The clock generator was rebuilt around both.
   that falling edge.
 - The second rank's pass gates (1.28/1.68 um), output inverters and enable inverters (1.68/3.36
   um) and rail drivers (12.6/6.3 um) are 1.5 to 2 times the first rank's. The unit rows'
-  nfets grew from 0.84 to 1.28 um for the pass gates, and the block to 69.3 by 54.7 um (3835 um²
+  nfets grew from 0.84 to 1.28 um for the pass gates, and the block to 69.3 by 55.3 um (3835 um²
   by signoff's figure). The stage rows fill only the left half of their width.
 
 With these the carry run at ss gives 0.86 and 0.90 fine steps beyond the old or new phase for the
@@ -1909,7 +1909,7 @@ The flow settings beyond the kit's defaults came from trial runs.
 The first bench run, on commit 330c226, missed setup by 3.551 ns at slow and 0.720 ns at fast.
 ``ref_late`` reached 58 registers through the reversal against ``previous_late``, the agreement
 count, the acceleration compare, the fine step and the section thermometer, nine logic cells and
-two buffers that took 4.80 ns at slow, where the 0.62 ns lead and the 0.85 ns clock tree leave
+two buffers that took 4.80 ns at slow, where the 0.62 ns advance and the 0.85 ns clock tree leave
 1.25 ns. No flow setting recovers that, so the RTL was changed.
 
 - dll_ctrl works out every next value twice, once for each decision, from registered state

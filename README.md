@@ -17,7 +17,7 @@ This loop has one spine segment, its return path and dummy, and one leaf. The fu
 
 ### Drawn fine line
 
-The fine line is drawn (`layout/fine_line.py`, klayout.db, `make layout` writes `build/gds/fine_line.gds`): 69.3 by 54.7 µm, 3835 µm², in six rows. The two stages sit in the middle rows with their sections in weight order, the clock generator at the input end and an input inverter between them, so the tap mux drives one inverter. Above and below them, each unit row holds four bits' latch pairs and enable inverters on four met1 clock rails. `signoff/fine_line.toml` signs it off alone: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/fine_line.spice`, capacitance-only extraction, and the drawn line's row under mismatch. Every bench of `signoff/cahdel.toml` simulates that extraction in place of the schematic's wires. The rest of the DLL is still schematic, with estimated wire loads, and no area is given for it yet.
+The fine line is drawn (`layout/fine_line.py`, klayout.db, `make layout` writes `build/gds/fine_line.gds`): 69.3 by 55.3 µm, 3835 µm², in six rows. The two stages sit in the middle rows with their sections in weight order, the clock generator at the input end and an input inverter between them, so the tap mux drives one inverter. Above and below them, each unit row holds four bits' latch pairs and enable inverters on four met1 clock rails. `signoff/fine_line.toml` signs it off alone: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/fine_line.spice`, capacitance-only extraction, and the drawn line's row under mismatch. Every bench of `signoff/cahdel.toml` simulates that extraction in place of the schematic's wires. The rest of the DLL is still schematic, with estimated wire loads, and no area is given for it yet.
 
 ![fine line layout](doc/plots/fine_line_layout.png)
 
