@@ -1,169 +1,152 @@
 .subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
 
 * FLOORPLAN
-* Rows 32 um long on a 3.5 um pitch, with the clock generator at the input end and the two MOS
-* loads and the buffer at the output end:
+* Drawn by layout/fine_line.py: six rows 66.7 um long, 52.9 um in all, from the bottom:
 *
-*                 fb latch pairs   b7 .. b0   on
-*   clock         ======== pass, passb, open, openb ========
-*   generator     fa latch pairs   a7 .. a0   on
-*   (in, load)    stage A          ======== in along the top ========
-*                 ================ mid ==============================   MOS load
-*                 stage B          ======== stage_b along the bottom =   MOS load, buffer, out
+*   fa units 4-7     pass, open, openb, passb rails along each unit row
+*   fa units 0-3
+*   clock generator, first half (open, openb, openn's NAND)   input buffer (in)   stage A
+*   clock generator, second half (passn, pass, passb)         stage B   output buffer, out
+*   fb units 0-3
+*   fb units 4-7
 *
-* The two latch rows face each other across their clocks. Each fa pair's en and enb drop about
-* 4 um into its section, and each fb pair's run 14 um past the fa row and stage A. Nets are met1,
-* 0.14 um wide with one neighbour 0.28 um away: 3.6 aF/um area, 81 aF/um fringe and 83 aF/um
-* sidewall from the sky130A.tech extraction rules, 0.17 fF/um.
+* A unit is one bit's two latches and its enable inverter. The clocks rise from their drivers on
+* met2 trunks at the input end and run each unit row as met1 rails. Each enable runs on met2 from
+* its unit to a met3 jog beside its stage. Drawn wiring, with capacitance-only extraction at tt
+* (signoff extract): in 1.2 fF, inb 3.3, inx 17.1, mid 20.5, stage_b 8.1, openn 6.0, pass 51.0,
+* passb 48.6, open 62.8, openb 61.5, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in
+* for these wires in every bench, so this netlist holds no wire load.
 
-* WIRE LOADS
-cin in vss {cwire*5.9f}  $ 35 um
-cmid mid vss {cwire*6.9f}  $ 41 um, up to the clock generator
-cstage_b stage_b vss {cwire*5.9f}  $ 35 um
-cpass pass vss {cwire*5.7f}  $ 34 um
-cpassb passb vss {cwire*5.7f}  $ 34 um
-copen open vss {cwire*5.7f}  $ 34 um
-copenb openb vss {cwire*5.7f}  $ 34 um
-.param cenable={cwire*2.4f}  $ 14 um
-cfb0_en fb0_en vss {cenable}
-cfb0_enb fb0_enb vss {cenable}
-cfb1_en fb1_en vss {cenable}
-cfb1_enb fb1_enb vss {cenable}
-cfb2_en fb2_en vss {cenable}
-cfb2_enb fb2_enb vss {cenable}
-cfb3_en fb3_en vss {cenable}
-cfb3_enb fb3_enb vss {cenable}
-cfb4_en fb4_en vss {cenable}
-cfb4_enb fb4_enb vss {cenable}
-cfb5_en fb5_en vss {cenable}
-cfb5_enb fb5_enb vss {cenable}
-cfb6_en fb6_en vss {cenable}
-cfb6_enb fb6_enb vss {cenable}
-cfb7_en fb7_en vss {cenable}
-cfb7_enb fb7_enb vss {cenable}
+* INPUT INVERTER
+* The drawn line puts 15 fF of wire and about 20 fF of gates on inx, so one inverter takes them
+* off the mux's output, which then drives only its gate and 1 fF of wire. The stages run on the
+* inverted clock, and the line's rising edge at in is a falling edge at inx. 7.5/3.75 um keeps the
+* forward path at coarse 0 short enough at ss for the 500 MHz lock within one period, and puts
+* the open-loop leaf at 51.6, 49.0 and 51.9 % high at tt, ss and ff (twins deck, extracted).
+xinxp inx in vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xinxn inx in vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * LATCH CLOCKS
 * Both ranks open only while load is high. In the cycle after a loaded one, load stays high for the
-* mux flop's clock to q after in rises, so the first rank opens for a moment again. That runt is
-* harmless, since the codes never move within a cycle of load.
-xloadbp loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadbn loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mux flop's clock to q after in rises, so the first rank may open for a moment again. That runt
+* is harmless, since the codes never move within a cycle of load.
 
-* ready: in low and load high, with in next to the output because it arrives last
-xreadyp1 readym loadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyp2 ready in readym vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xreadyn1 ready in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreadyn2 ready loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The second latches are open while in is low: openn = not (inx and load). The window starts
+* one gate after in falls, so that after a coarse step down at ss and 800 MHz, which shortens in's
+* low phase by a step, the enables settle before in rises. An enable may change while the falling
+* edge is in the stages, which moves only that falling edge. inx sits next to the output, since
+* it arrives last, and its pullup alone closes the window.
+xopennp1 openn inx vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopennp2 openn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xopennn1 openn inx openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xopennn2 openm load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* The second latches open once in is low and mid is high, when neither stage input moves, and
-* close two gates after in rises. The stage B output may still be falling then, which moves only
-* that falling edge. Only the ready pullup closes them. Mid sits at the bottom of the stack, so the
-* rising openb does not pull on mid's falling edge through the gate overlap, which would slow the
-* edges of every loaded cycle at high codes.
-xopenbp1 openb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbp2 openb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xopenbn1 openb ready openm vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xopenbn2 openm mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* Each clock driver carries 16 latch gates and 50 to 63 fF of drawn rail; openb follows open by
+* one inverter. The second rank's drivers, pass gates, output inverters and enable inverters are
+* 1.5 to 2 times the first rank's, so that after a coarse step down at ss the enables settle before
+* the stage input moves.
+xopenp open openn vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xopenn open openn vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xopenbp openb open vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xopenbn openb open vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* Each clock driver carries 16 latch gates and 34 um of wire, and the open path must settle the
-* enables before in rises at ss and 800 MHz, with mid rising slowly at code 16.
-xopenp open openb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xopenn open openb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-
-* The first latches are transparent while in and load are high, but only once the second latches
-* have closed, so a code never runs through both on a rising edge.
-xpassnp1 passn in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassnp3 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassnn1 passn in passm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassnn2 passm openb passl vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassnn3 passl load vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* The first latches are transparent while load is high and the second latches are closed, from
+* openb's rise after in rises to openb's fall in the low phase, so a code never runs through both
+* on a rising edge and the first rank keeps its window when in's high phase is short (460 ps
+* at coarse 0 at ss, 1.71 V and -40 C, drift bench). Where the two ranks overlap as the second opens, the codes are
+* steady: they never move within a cycle of load.
+xpassnp1 passn openb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpassnp2 passn load vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xpassnn1 passn openb passl vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassnn2 passl load vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpassp pass passn vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpassn pass passn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xpassbp passb pass vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpassbn passb pass vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * CODE LATCHES
 xfa0_first fa0 fa0_x1 fa0_y1 pass passb vdd vss fine_line_latch
-xfa0_second fa0_y1 fa0_x2 fa0_en open openb vdd vss fine_line_latch
+xfa0_second fa0_y1 fa0_x2 fa0_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa0_enb fa0_en fa0_enb vdd vss fine_line_inv
 xfa1_first fa1 fa1_x1 fa1_y1 pass passb vdd vss fine_line_latch
-xfa1_second fa1_y1 fa1_x2 fa1_en open openb vdd vss fine_line_latch
+xfa1_second fa1_y1 fa1_x2 fa1_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa1_enb fa1_en fa1_enb vdd vss fine_line_inv
 xfa2_first fa2 fa2_x1 fa2_y1 pass passb vdd vss fine_line_latch
-xfa2_second fa2_y1 fa2_x2 fa2_en open openb vdd vss fine_line_latch
+xfa2_second fa2_y1 fa2_x2 fa2_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa2_enb fa2_en fa2_enb vdd vss fine_line_inv
 xfa3_first fa3 fa3_x1 fa3_y1 pass passb vdd vss fine_line_latch
-xfa3_second fa3_y1 fa3_x2 fa3_en open openb vdd vss fine_line_latch
+xfa3_second fa3_y1 fa3_x2 fa3_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa3_enb fa3_en fa3_enb vdd vss fine_line_inv
 xfa4_first fa4 fa4_x1 fa4_y1 pass passb vdd vss fine_line_latch
-xfa4_second fa4_y1 fa4_x2 fa4_en open openb vdd vss fine_line_latch
+xfa4_second fa4_y1 fa4_x2 fa4_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa4_enb fa4_en fa4_enb vdd vss fine_line_inv
 xfa5_first fa5 fa5_x1 fa5_y1 pass passb vdd vss fine_line_latch
-xfa5_second fa5_y1 fa5_x2 fa5_en open openb vdd vss fine_line_latch
+xfa5_second fa5_y1 fa5_x2 fa5_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa5_enb fa5_en fa5_enb vdd vss fine_line_inv
 xfa6_first fa6 fa6_x1 fa6_y1 pass passb vdd vss fine_line_latch
-xfa6_second fa6_y1 fa6_x2 fa6_en open openb vdd vss fine_line_latch
+xfa6_second fa6_y1 fa6_x2 fa6_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa6_enb fa6_en fa6_enb vdd vss fine_line_inv
 xfa7_first fa7 fa7_x1 fa7_y1 pass passb vdd vss fine_line_latch
-xfa7_second fa7_y1 fa7_x2 fa7_en open openb vdd vss fine_line_latch
+xfa7_second fa7_y1 fa7_x2 fa7_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfa7_enb fa7_en fa7_enb vdd vss fine_line_inv
 xfb0_first fb0 fb0_x1 fb0_y1 pass passb vdd vss fine_line_latch
-xfb0_second fb0_y1 fb0_x2 fb0_en open openb vdd vss fine_line_latch
+xfb0_second fb0_y1 fb0_x2 fb0_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb0_enb fb0_en fb0_enb vdd vss fine_line_inv
 xfb1_first fb1 fb1_x1 fb1_y1 pass passb vdd vss fine_line_latch
-xfb1_second fb1_y1 fb1_x2 fb1_en open openb vdd vss fine_line_latch
+xfb1_second fb1_y1 fb1_x2 fb1_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb1_enb fb1_en fb1_enb vdd vss fine_line_inv
 xfb2_first fb2 fb2_x1 fb2_y1 pass passb vdd vss fine_line_latch
-xfb2_second fb2_y1 fb2_x2 fb2_en open openb vdd vss fine_line_latch
+xfb2_second fb2_y1 fb2_x2 fb2_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb2_enb fb2_en fb2_enb vdd vss fine_line_inv
 xfb3_first fb3 fb3_x1 fb3_y1 pass passb vdd vss fine_line_latch
-xfb3_second fb3_y1 fb3_x2 fb3_en open openb vdd vss fine_line_latch
+xfb3_second fb3_y1 fb3_x2 fb3_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb3_enb fb3_en fb3_enb vdd vss fine_line_inv
 xfb4_first fb4 fb4_x1 fb4_y1 pass passb vdd vss fine_line_latch
-xfb4_second fb4_y1 fb4_x2 fb4_en open openb vdd vss fine_line_latch
+xfb4_second fb4_y1 fb4_x2 fb4_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb4_enb fb4_en fb4_enb vdd vss fine_line_inv
 xfb5_first fb5 fb5_x1 fb5_y1 pass passb vdd vss fine_line_latch
-xfb5_second fb5_y1 fb5_x2 fb5_en open openb vdd vss fine_line_latch
+xfb5_second fb5_y1 fb5_x2 fb5_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb5_enb fb5_en fb5_enb vdd vss fine_line_inv
 xfb6_first fb6 fb6_x1 fb6_y1 pass passb vdd vss fine_line_latch
-xfb6_second fb6_y1 fb6_x2 fb6_en open openb vdd vss fine_line_latch
+xfb6_second fb6_y1 fb6_x2 fb6_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb6_enb fb6_en fb6_enb vdd vss fine_line_inv
 xfb7_first fb7 fb7_x1 fb7_y1 pass passb vdd vss fine_line_latch
-xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch
+xfb7_second fb7_y1 fb7_x2 fb7_en open openb vdd vss fine_line_latch gn=1.28 gp=1.68 wn=1.68 wp=3.36
 xfb7_enb fb7_en fb7_enb vdd vss fine_line_inv
 
 * STAGE A
-* Steps are the fine bench's at tt (schematic), measured at the spine repeater's output. Sections
+* Steps are the fine bench's at tt on the schematic with the estimated wire loads that came before
+* the drawing, measured at the spine repeater's output; the drawn line's steps are 11 to 14 ps at
+* tt under mismatch (extracted, signoff sim signoff/fine_line.toml fine). Sections
 * are weakest first. Enable lengths stop near 2 um (n) and 0.5 um (p), because a longer channel
 * stores enough charge on the stack node to make the section faster again. A section weaker
 * than that gets a narrower data pfet instead.
-* always-on: pulls down as 4.8 mean sections and up as 5.0 (saturation current at
-* mid-rail, tt, schematic)
-xaonp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xaonn mid in vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
+* always-on: the nfet is 1.65 um where the sections were sized with 1.44, so that under the drawn
+* wiring the rising steps at ss stay within those of the falling edge (the drawn fine line)
+xaonp mid inx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xaonn mid inx vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 * section 0: 9.4 ps rising and 9.5 ps falling step at tt
-xasec0 in mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
+xasec0 inx mid fa0_en fa0_enb vdd vss fine_line_section wn=0.42 lne=0.64 wp=0.84 wpe=0.42 lpe=0.17
 * section 1: 9.3 ps rising and 9.4 ps falling step at tt
-xasec1 in mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
+xasec1 inx mid fa1_en fa1_enb vdd vss fine_line_section wn=0.42 lne=0.47 wp=0.84 wpe=0.47 lpe=0.15
 * section 2: 9.4 ps rising and 9.4 ps falling step at tt
-xasec2 in mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
+xasec2 inx mid fa2_en fa2_enb vdd vss fine_line_section wn=0.42 lne=0.32 wp=0.84 wpe=0.62 lpe=0.15
 * section 3: 9.3 ps rising and 9.5 ps falling step at tt
-xasec3 in mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
+xasec3 inx mid fa3_en fa3_enb vdd vss fine_line_section wn=0.42 lne=0.16 wp=0.87 wpe=0.87 lpe=0.15
 * section 4: 9.4 ps rising and 9.5 ps falling step at tt
-xasec4 in mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
+xasec4 inx mid fa4_en fa4_enb vdd vss fine_line_section wn=0.54 lne=0.15 wp=1.09 wpe=1.09 lpe=0.15
 * section 5: 9.1 ps rising and 9.5 ps falling step at tt
-xasec5 in mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
+xasec5 inx mid fa5_en fa5_enb vdd vss fine_line_section wn=0.64 lne=0.15 wp=1.39 wpe=1.39 lpe=0.15
 * section 6: 9.5 ps rising and 9.5 ps falling step at tt
-xasec6 in mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
+xasec6 inx mid fa6_en fa6_enb vdd vss fine_line_section wn=0.81 lne=0.15 wp=1.84 wpe=1.84 lpe=0.15
 * section 7: 9.1 ps rising and 9.6 ps falling step at tt
-xasec7 in mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
+xasec7 inx mid fa7_en fa7_enb vdd vss fine_line_section wn=1.03 lne=0.15 wp=2.58 wpe=2.58 lpe=0.15
 
 * STAGE B
-* Stage B drives only its fixed load and the output buffer, so its edge, which slows with the
+* Stage B drives only its wiring and the output buffer, so its edge, which slows with the
 * code, never reaches the spine.
-* always-on: pulls down as 4.5 mean sections and up as 4.9 (same measure)
-xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+* always-on: the pfet is 1.5 um where the sections were sized with 1.31, for the same reason
+xbonp stage_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbonn stage_b mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * section 0: 9.3 ps rising and 8.6 ps falling step at tt
 xbsec0 mid stage_b fb0_en fb0_enb vdd vss fine_line_section wn=0.42 lne=1.09 wp=0.42 wpe=0.42 lpe=0.5
@@ -182,26 +165,10 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 * section 7: 9.3 ps rising and 9.1 ps falling step at tt
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
-* STAGE LOADS
-* Fixed MOS loads on mid and stage_b set the step to about 9.3 ps at tt, so the span stays above
-* 1.3 coarse steps at ss under mismatch, and they keep stage B's weakest pullup section inside the
-* enable length limit. An nfet and a pfet share each load, so the node sees about the same load
-* over its whole swing.
-xloadn vss stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xloadp vdd stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmidloadn vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmidloadp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* OUTPUT BUFFER
-* Stage B's rising edge is 81 to 239 ps (20 to 80%) over the code at tt in the fine bench
-* (schematic). The strong nfet puts the first inverter's switching point low, so that edge
-* moves its rising delay little. The pfet keeps the line's rising and falling delays within
-* 6 ps of each other at tt.
-xbuf1p outb stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf1n outb stage_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* first spine repeater (11 fF) and 30 um of wire: 49 ps edge at tt in the fine bench (schematic)
-xbuf2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuf2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* OUTPUT INVERTER
+* first spine repeater (11 fF) and 30 um of wire
+xoutp out stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutn out stage_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends fine_line
 
 * Tristate inverter with the enable devices on the rails. A weak section gets a long enable
@@ -216,18 +183,19 @@ xenn nmid en vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lne} ad={0.29*wn} as={0.2
 * Transparent while clk is high. The keeper is a plain inverter behind a long device, weak
 * enough for the gate to overwrite it at ss, so the latch needs one clock phase per gate.
 * The long devices sit on the rails: with their gates on y they would load the enables.
-.subckt fine_line_latch d x y clk clkb vdd vss
-xgaten x clk d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xgatep x clkb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutp y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xoutn y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt fine_line_latch d x y clk clkb vdd vss gn=0.64 gp=0.84 wn=0.84 wp=1.68
+xgaten x clk d vss sky130_fd_pr__nfet_01v8 w={gn} l=0.15 ad={0.29*gn} as={0.29*gn} pd={2*(gn+0.29)} ps={2*(gn+0.29)}
+xgatep x clkb d vdd sky130_fd_pr__pfet_01v8 w={gp} l=0.15 ad={0.29*gp} as={0.29*gp} pd={2*(gp+0.29)} ps={2*(gp+0.29)}
+xoutp y x vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xoutn y x vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xkeepp x y keepp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xweakp keepp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeepn x y keepn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xweakn keepn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends fine_line_latch
 
+* The enable inverter drives a section's pfet enable and 5 to 14 fF of drawn wire.
 .subckt fine_line_inv in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends fine_line_inv

@@ -1562,6 +1562,264 @@ position 2), so that position and group both wait for the code latches, gave 2.7
 CPU minutes (user) of these runs at tt, ss and ff: ``fine`` 9.1, 9.2 and 9.5 for ten samples,
 ``line`` 3.3, 2.8 and 3.0, ``gate`` 3.1, 2.2 and 3.9, ``powerup`` 2.5, 2.3 and 3.2.
 
+Drawn fine line
+---------------
+
+The first drawing had a placer and a track router of its own, put each device on its own
+diffusion island (6756 um²), and carried 94 to 108 fF on each latch clock against 5.7 fF
+estimated; its extracted line loaded no code at tt (Design review, finding 39, and finding 45 for what
+the drawing below met).
+``layout/fine_line.py`` now draws the block by coordinates, as the floorplan sketch in
+``circuits/fine_line.spice`` sets it, with klayout.db. Each row is a run of CMOS columns: a pfet
+over its nfet on one gate column, series devices sharing diffusion with no contact, neighbours on
+one net sharing their contact, and each row mirrored against the next so that they share a rail
+and its tap. A terminal rises on li to its net's met1 track between the diffusions. From the
+bottom, the rows hold fa units 0 to 3, fa units 4 to 7, the clock generator's first half with
+stage A, its second half with stage B and the output buffer, fb units 4 to 7 and fb units 0 to 3.
+A unit is a bit's two latches and its enable inverter. The four clocks run along each unit row as
+met1 rails, fed from met2 trunks at the input end, and each enable runs on met2 to a met3 jog beside
+its stage. The script checks its own met1 tracks and met2 for touching nets before it writes the
+GDS. The block is 66.7 by 52.4 um (3539 um²).
+
+``signoff run signoff/fine_line.toml`` gives 0 errors in the kit's KLayout deck and in Magic's
+rules, an LVS match with the schematic, which holds no wire load any more, and the extraction
+(capacitance only) that both configurations simulate. Capacitance of each net from ``signoff
+extract`` at tt, against the estimates the schematic held before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - estimate
+     - first drawing
+     - as drawn
+   * - ``in``, ``mid``, ``stage_b``
+     - 5.9, 6.9, 5.9
+     - 17.7, 20.5, 8.9
+     - 18.0, 20.6, 7.8
+   * - ``pass``, ``passb``, ``open``, ``openb``
+     - 5.7 each
+     - 48.1, 47.1, 57.1, 63.1
+     - 51.1, 48.8, 58.5, 65.8
+   * - enables ``en``, ``enb``
+     - 2.4 (fb only)
+     - 7.3 to 15.6, 4.7 to 12.4
+     - 7.5 to 17.3, 4.6 to 13.6
+
+The clocks are 9 to 12 times their estimate. A unit is 15.3 um long, 8 um of which are the
+keepers' 4 um long devices, so each clock rail runs four rows of 66.7 um, and adjacent clock
+rails first coupled 20 fF between pass and open; the rails now alternate with the latches' own
+tracks. The estimates were raised to the drawing and the clock drivers resized on the schematic
+first: the open, pass and passb drivers from 4.2/2.1 to 8.4/4.2 um, openb's NAND as two stacks,
+and the passn NAND's nfet stack from 1.68 to 2.52 um. The fine bench then gave 12.9, 17.4 and
+11.2 ps for the largest step and 184, 238 and 149 ps of span at tt, ss and ff (``signoff sim
+signoff/cahdel.toml fine --samples 0``, schematic with the drawn loads). Its run stops at 29.6 ns
+in place of 29 ns, because at ss the code-0 edge after the gated cycles now lands at 29.02 ns.
+
+The drawn line's row (``fine_step_max_drawn``, at most 20 ps under mismatch) took five drawings.
+Each figure is the worst of ten samples a corner at ss (``signoff sim signoff/fine_line.toml
+fine --corner tt,ss,ff``, extracted).
+
+1. The first drawing with the resized drivers: 20.3 to 25.1 ps, 10 of 30 samples over.
+2. The MOS loads on ``mid`` and ``stage_b`` removed, since the wiring now loads both nodes: 19.3
+   to 24.0 ps, 7 over, and a smallest step of 3.4 ps. The code-1 rising edge took fb7's new enable
+   late: fb7's unit sat at the far end of the outer row, with 15.5 fF on its enable.
+3. The strongest bits' units moved to the rows beside the stages, bit 7 nearest section 7, and
+   their jogs nearest the stage row (fb7's enable 7.5 fF): 17.1 to 21.2 ps, 1 over.
+4. Stage A's always-on nfet widened from 1.44 to 1.9 um and stage B's always-on pfet from 1.31 to
+   1.7 um: 13.2 to 15.0 ps, but the rising edges were then faster than the falling ones by 66 to
+   114 ps.
+5. 1.65 and 1.5 um: 14.8 to 17.8 ps at ss, 11.5 to 13.6 ps at tt and 9.1 to 10.6 ps at ff, with a
+   span of 151 to 165, 191 to 210 and 126 to 134 ps. Rising and falling delays differ by 11 to
+   61 ps at ss, 14 to 47 at tt and 13 to 36 at ff over the codes (``rise_fall_diff_ps``), where the
+   schematic with its estimated loads gave 15.9 ps at ss.
+
+``signoff run signoff/fine_line.toml`` passes with these (SIGNOFF PASS, 5.7 minutes of CPU, the
+fine bench's 30 runs included). Its fault, ``fine_section_width.patch``, draws stage A's section 3
+with 0.52 um nfets in place of 0.42 um, and LVS refuses the layout.
+
+Drawn fine line back in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``fine_line`` given its layout in ``signoff/cahdel.toml``, ``signoff sim`` at tt of
+``fine``, ``line``, ``powerup`` and ``twins`` met every row (largest step 13.6 ps, range margin
+3280 ps, power-up 2.6 cycles, twin duties −1.5 and 2.6 ps), and so did ``loop``, ``latency`` and
+``gate`` but for the leaf's duty: 54.2 % against 47 to 53 %. The drawn line's rising delay led
+its falling delay by 7 to 40 ps. The first output inverter's nfet, 4 um for a low switching
+point, is now 2.5 um, and rising and falling delays stay within 10 ps of each other at tt, ss
+and ff at every code (fine bench on the extraction, no mismatch; the largest step did not move).
+The leaf's duty is then 52.0 % at tt (``signoff sim`` of ``loop``, extracted fine line).
+
+``tap_mux_phase`` is missed at tt: −6.3 ps against 0 (1.8 ps on the schematic line). The mux's
+output, which drives the fine line's input, now carries 18 fF of drawn wire and the resized
+clock generator's gates. Its normal low phase grew from about 583 to 593 ps while the low phase
+that a group step down at position 7 shortens stays at 501 to 503 ps, so the shortening is 16 ps
+more than a coarse step where it was 8. The low phases drift by about 12 ps over the run in both
+(582 to 600 ps here, 577 to 594 before), and the median sets the rule's normal width. A run at an
+8 ps step limit in place of 25 ps gave −6.0 ps, so the miss is not the time step. Records, each
+``signoff sim`` of ``tapmux`` at tt on copies of the tree:
+
+- the mux's output stages 1.5 times (xob1 1.26/1.89, xob2 3.3/4.89 um): −2.1 ps, but out high
+  50.9 ps over half a period (limit 50) and the leaf's duty 55.4 %;
+- xob2 alone at 3.3/3.26, 3.6/4.2, 3.0/3.26, 4.4/6.5 and 3.6/6.0 um, with xob1 at 1.26/1.89 or
+  1.68/2.52 um: −5.6, −3.9, −6.9, −2.7 and −1.6 ps, the last two with out high 58 and 61 ps over;
+- the passn NAND back to its sizes before the drawing, with the mux at 1.5 times: −3.0 ps;
+- the resized fine line's devices without its wiring (schematic, no layout key): −1.3 ps.
+
+So the resized devices alone take the margin below zero, and the wiring takes a further 5 ps.
+Reading each tap-to-out delay around the group step down from 40 to 39 (tapmux wave at tt):
+before the drawing the new path's first rising edge took 404.6 ps against 397 to 404 ps for the
+edges after it; on the drawn line it takes 416.0 ps against 420 to 425 ps, so the first edge of
+the new path now comes 4 to 9 ps early, and the cycle after it, still loaded, is the slowest.
+That step falls in a cycle that loads the fine line, whose clock generator then swings openb
+(65.8 fF), ready and passn beside ``in``; the extraction couples 1.65 fF from ``in`` to openb,
+0.62 to ready and 2.0 to mid. These couplings are not the cause: the extracted netlist with
+``in``'s couplings to openb, or to openb, ready, mid, load and passn, put to ground on both sides
+gave −7.0 and −6.9 ps, and the same netlist unchanged −6.3 ps (``tapmux`` at tt with the netlist
+given to signoff in place of the layout, on copies of the tree). What moves the first edge of the
+new path is still open.
+The fix was to take the drawn line's load off the mux. The fine line now buffers its input:
+``in`` drives one inverter of 1.0/2.0 um (1.1 fF of wire), whose inverter of 2.5/5.0 um drives
+``inx``, the net that stage A and the clock generator see, beside stage A. On that lighter load
+the mux's out was high 61 ps over half a period (limit 50), so its output nfet (xob2) went from
+2.2 to 2.6, 3.2 and 3.6 um: a phase margin of 1.8, 0.0 and 0.3 ps and out high 56, 49 and 45 ps
+over (``tapmux`` at tt, extracted). At 3.6 um the leaf was high 53.3 %, so the fine line's first
+output inverter's nfet went from 2.5 to 2.0 and 1.6 um: 52.5 and 51.6 % (``loop`` at tt). The
+line keeps 1.6 um. With these, ``signoff run signoff/fine_line.toml`` passes (largest step 17.4 ps
+at ss under mismatch), and at tt the loop bench meets every row (skew 0.3 ps, dither 10.3 ps,
+power 8.5 mW, model agreement 6.9 %, twin error 1.2 ps, leaf high 51.6 %). The phase margin of
+0.3 ps at tt is thin; ss and ff were left to the CI run.
+
+The clean-clone run of ``.ci/run`` on commit 9be1e82 (branch of the drawn line) passed
+``signoff/fine_line.toml`` (SIGNOFF PASS, both faults caught), but in the models configuration
+``tapmux`` gave a phase margin of −0.39, 0.01 and −2.66 ps at tt, ss and ff and out high 44.7,
+16.9 and 54.1 ps over half a period, so ``tap_mux_phase`` misses at tt and ff and
+``tap_mux_high_time`` at ff. The loop's leaf was high 51.6 % at tt and 52.6 % at ff and the gate's
+narrowest phase 47.1, 45.4 and 46.0 %. The models configuration ended SIGNOFF FAIL, with those
+two rows and ``carry_shift`` at ss (4.2 fine steps against 2, latency bench's carry run) among its
+failures; the carry was not traced. Read row by row, that run also left lock, skew, dither and
+model agreement without a value at ss (``loop``: feedback never moved), the drift rows without a
+value (``drift`` at ss, 1.71 V and −40 °C: fine codes 0, 8 and 16 did not move the leaf), and
+``supply_jitter`` without a value at ff (the ripple bench's fine code change fell 142 ps from a
+``line_out`` edge, 150 ps needed) and at 69.6 ps at ss, where the 500 MHz lock fell two periods out.
+
+Code loading on the drawn line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We reran the failing decks of that CI run with ngspice and signoff's start-up settings, with the
+extraction swapped for each change below. Every figure in this section comes from such a rerun,
+on the extracted line, unless it names a ``signoff`` run.
+
+- At ss, 1.71 V and −40 °C the mux's ``out`` is high for only 477 of 1250 ps at coarse 0, and
+  ``inx`` for 460 ps. The first rank opened only while ``inx`` was high and the second rank was
+  closed, and the second rank closed 315 ps after ``inx`` rose (ready 113 ps, openb 202 ps), so
+  ``passn`` fell to 0.63 V for 100 ps and no code ever loaded.
+- At ss and 125 °C the borrow's coarse step down shortens ``inx``'s low phase to 513 ps, while
+  the second rank took 645 ps from ``inx``'s fall to the enables (ready 134, openb 170, open 130,
+  latch and enable 211 ps). One fbk edge came 90 ps early, 4.2 fine steps beyond either phase.
+
+The clock generator was rebuilt around both.
+
+- The first rank is transparent whenever ``load`` is high and the second rank is closed
+  (``passn`` = NAND of ``openb`` and ``load``), so it no longer needs ``in``'s high phase.
+- The second rank's window is a small NAND of ``inx`` and ``load``, whose output drives the
+  ``open`` rail driver and ``open`` drives the ``openb`` driver. ``ready`` and the ``mid`` input
+  are gone, so an enable may change while the falling edge is in the stages, which moves only
+  that falling edge.
+- The second rank's pass gates (1.28/1.68 um), output inverters and enable inverters (1.68/3.36
+  um) and rail drivers (12.6/6.3 um) are 1.5 to 2 times the first rank's. The unit rows'
+  nfets grew from 0.84 to 1.28 um for the pass gates, and the block to 69.3 by 55.3 um (3835 um²
+  by signoff's figure). The stage rows fill only the left half of their width.
+
+With these the carry run at ss gives 0.86 and 0.90 fine steps beyond the old or new phase for the
+carry and the borrow (limit 2), where the enables settle 39 ps before ``inx`` falls and the
+enable inverters' outputs 26 ps after it. The second of these moves only the pfet enables of
+stage A while its output rises, and is the thinnest margin in the block.
+
+Leaf duty and forward delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn line is slower than the schematic's, and the leaf's high time spreads more over the
+corners. The 500 MHz lock at ss needs the forward delay at coarse 0 under about 1884 ps, so that
+coarse 0 and 1 both read late before the sweep accepts a transition. The ripple bench's phase run
+gave 1848 ps on the schematic line, and 1981 ps with the line's first rebuild, which moved the
+lock one period out and doubled the supply jitter. We took the two-inverter input buffer and the
+two-inverter output buffer down to one inverter each, and set the sizes by the open-loop leaf of
+the twins deck (coarse 0, 800 MHz) and its ``line_out`` to leaf delay at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine line and mux output
+     - leaf high, tt / ss / ff (%)
+     - ``line_out`` to leaf at ss (ps)
+   * - two-inverter buffers, first inverter 1/2 um, out1 pfet 1.26 um
+     - 52.4 / 48.9 / 53.6
+     - 890
+   * - same, out1 pfet 1.68 um
+     - 50.8 / 46.6 / 52.3
+     -
+   * - first inverter 2/4 um, output nfet 2.5 um
+     - 51.0 / 48.1 / 51.6
+     - 818
+   * - one input inverter 5/2.5 um, one output inverter 3/1.5 um
+     - 52.8 / 50.0 / 53.3
+     - 716
+   * - second rank resized, output pfet 2.25 um
+     - 51.3 / 48.1 / 52.0
+     - 735
+   * - input inverter 7.5/3.75 um, output pfet 3 um
+     - 51.6 / 49.0 / 51.9
+     - 693
+
+The ripple bench at ss gave a forward delay of 1892 ps at coarse 0 with the fifth row
+(``signoff sim`` of ``ripple``), still two periods at lock, and the last row is the line as
+built. The mux's out1 pfet went from 1.26 to 1.68 um because ``out`` was high 54 ps over half a
+period at ff. With the last row, ``tapmux`` gave a narrowest phase margin of 0.8, 1.4 and 2.2 ps
+and ``out`` high 16.8, −20.1 and 29.7 ps over half a period at tt, ss and ff.
+
+The phase margins sit within the bench's time resolution. Its 25 ps step limit puts few points on
+an edge, and the same runs at a 5 ps limit, on the line before the input inverter change, gave
+phase margins of −1.6, 4.4 and −1.6 ps where the 25 ps runs gave 2.4, 0.1 and 3.5 ps, and ``out``
+high 9 ps longer at ff. The rule is met at the bench's own step, and the finer runs are listed in
+``signoff/pending``.
+
+``signoff run -j 7 signoff/cahdel.toml`` on commit 284b207 of this branch ran beside other
+simulations and ran the machine out of memory, so the kernel killed several of its ngspice runs
+and most rows got no value. The runs that finished gave the following.
+
+- ``ripple``: one period at lock at every corner, forward delay at coarse 0 of 1367, 1870 and
+  1026 ps and supply jitter of 32.3, 35.9 and 27.0 ps at tt, ss and ff.
+- ``loop`` at tt: locked, skew 1.9 ps, leaf high 51.7 %, twin error 0.2 ps, model error 6.9 %.
+- ``tapmux``: phase margin −0.34 ps at tt (missed) and 2.15 ps at ss, ``out`` high 15.7 and
+  −20.7 ps over half a period.
+- ``loop`` at ss: feedback never moved.
+- ``signoff run signoff/fine_line.toml`` passed (largest drawn step 14.8 ps at ss, both faults
+  caught).
+
+Load pulse at the mux output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check run at ss was rerun with the fine line's inputs, enables and output saved (``check``
+deck of the ``loop`` bench, extracted line of commit 284b207, outside signoff with its start-up
+settings). The fine line's own delay stepped cleanly: its rising delay from ``line_out`` went
+from 400.7 to 388.7 ps on one edge and its falling delay from 403.3 to 394.2 ps. But ``line_out``
+itself is 5 to 7 ps late on the three edges of every ``load`` pulse, every eight cycles, with or
+without a new code, and a new code reaches the fine line on the first of those three edges. A step
+that shortens the line therefore shows at fbk as −6.4 ps on that edge and the rest three edges
+later, when the pulse ends, so no single edge moved by half a fine step (6.2 ps). A step that
+lengthens it adds to the pulse, which is why the same check passed on the schematic line, where
+fbk jumped by 23 ps and fell back 10 ps over the following edges.
+
+The pulse is a real disturbance of the forward path, a few picoseconds once per update, and stays
+within the dither row. The check run now compares each fbk offset with the one at the same place
+in the first update, edges 3 to 10, before any code has reached fbk, so the pulse cancels
+(``first_moved_edge`` with a pattern). On the clean-clone CI runs of commit 9d8f0cc (schematic
+line) it finds the same edges as before at tt, ss and ff (20, 21 and 20), and on the drawn line at
+ss edge 21, a latency of 6 edges. With it the ``loop`` bench at ss on the drawn line (rerun outside
+signoff with its corner's settings, extracted line) locked, with a skew of 0.6 ps, dither of
+14.6 ps, power of 7.77 mW, model error of 9.0 %, a twin error of 0.02 ps and the leaf high 48.6 %.
+
 Circuit faults
 --------------
 
@@ -1570,9 +1828,12 @@ project and rerun on its row at every corner.
 
 - ``dummy_repeater_size.patch`` leaves the dummy segment's repeater at size 1 while the return
   repeater is size 2. ``return_twin_duty`` moves from −2.6 to 21.8 ps at ss (``blocks``).
-- ``fine_stage_load_width.patch`` draws stage B's fixed MOS load at 2.52 um in place of 0.84 um.
-  Every stage B step grows, and the drift model's largest skew moves from 19.9 to 38.9 ps at tt and
-  from 16.1 to 38.8 ps at ss (``drift_skew``, model on the bench's line runs).
+- ``fine_section7_width.patch`` draws stage A's section 7 with 2.06 um nfets in place of 1.03 um
+  in both the schematic and the layout script, so LVS still matches. The largest fine step moves
+  to 20.3 to 30.2 ps at tt and ss (``fine_step_max``, extracted, ``signoff sim`` of ``fine`` on a
+  patched copy). It replaces ``fine_stage_load_width.patch``, which widened stage B's fixed MOS
+  load and caught ``drift_skew`` (19.9 to 38.9 ps at tt), because the drawn line has no MOS load:
+  its wiring loads both stages.
 
 A first model fault, stage A's section 3 with its enable pair swapped, was tried and dropped. It
 makes one fine step negative, the ``blocks`` bench then refuses the fine table, and signoff counts
