@@ -64,6 +64,11 @@ crossings: deps rtl
 	$(SIGNOFF) sim benches/crossings.toml fine --corner $(CROSSINGS) \
 		--samples 2 -j 2 --out $(BUILD)/crossings-fine
 
+# The random jitter estimate at every corner
+.PHONY: noise
+noise:
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
+
 # The ripple bench with a run of equal length without ripple, at every corner
 .PHONY: ripple
 ripple:
