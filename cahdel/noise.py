@@ -88,15 +88,14 @@ def forward_path(coarse, mid_cell=None, tap_cell=None):
     """The path of a rising leaf edge from ref_in, one entry for each node in the order it crosses.
 
     An entry's weight is the number of nodes its kicks and noise stand for, 0 where it is only
-    crossed. Coarse cells 1 to `coarse` are alike, so one cell's mid node and one cell's tap, the
-    middle cell's by default, stand for all of them. The wire and the leaf trunk each move as one
-    node, so each is one entry.
+    crossed. Coarse cells 1 to `coarse` are alike, so one cell's mid node and one cell's tap stand
+    for all of them. The wire and the leaf trunk each move as one node, so each is one entry.
     """
     if not 1 <= coarse <= model.COARSE_MAX:
         raise ValueError(f"coarse code {coarse} out of range")
-    middle = (coarse + 1) // 2
-    mid_cell = middle if mid_cell is None else mid_cell
-    tap_cell = middle if tap_cell is None else tap_cell
+    default_mid, default_tap = sampled_cells(coarse)
+    mid_cell = default_mid if mid_cell is None else mid_cell
+    tap_cell = default_tap if tap_cell is None else tap_cell
     if not (1 <= mid_cell <= coarse and 1 <= tap_cell <= coarse):
         raise ValueError(f"cells {mid_cell} and {tap_cell} are not on the path at coarse {coarse}")
     path = [Stage("ref_in", "source", True)]
@@ -123,6 +122,16 @@ def forward_path(coarse, mid_cell=None, tap_cell=None):
     path.append(Stage("xleaf.xdriver.mid", "leaf", False, 1))
     path.append(Stage("xleaf.n0", "leaf", True, 1, [f"xleaf.n{k}" for k in range(1, 9)] + ["leaf_far"]))
     return path
+
+
+def sampled_cells(coarse):
+    """The cells whose mid node and tap stand for the line, near its middle.
+
+    The tap lies two cells after the mid node, five entries on, so that the two scans can share
+    edges. Below coarse 3 they cannot, and the kick run grows by seven edges.
+    """
+    mid_cell = max(1, (coarse + 1) // 2 - 1)
+    return mid_cell, min(coarse, mid_cell + 2)
 
 
 def held_nodes(path, coarse, fine=FINE):
@@ -757,8 +766,8 @@ def main():
     # LOCK CODE
     coarse, predicted = phase_run(corner)
     path = forward_path(coarse)
-    middle = (coarse + 1) // 2
-    sampled = (f"xline.xcell{middle}.mid", f"tap{middle}")
+    mid_cell, tap_cell = sampled_cells(coarse)
+    sampled = (f"xline.xcell{mid_cell}.mid", f"tap{tap_cell}")
 
     # QUIET RUN
     times, bias = quiet_run(corner, coarse, path)

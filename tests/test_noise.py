@@ -403,11 +403,15 @@ def test_forward_path_limits():
         noise.forward_path(coarse=0)
 
 
-def test_forward_path_samples_the_middle_cell():
+def test_forward_path_samples_the_middle_cells():
     path = noise.forward_path(coarse=7)
     weighted = {stage.node: stage.weight for stage in path if stage.block == "coarse_line" and stage.weight > 1}
-    assert weighted == {"xline.xcell4.mid": 7, "tap4": 7}
-    assert [stage.node for stage in path].index("xmux.tapb7") > 0
+    assert weighted == {"xline.xcell3.mid": 7, "tap5": 7}
+    nodes = [stage.node for stage in path]
+    assert nodes.index("tap5") - nodes.index("xline.xcell3.mid") == noise.SEGMENT_AFTER + 2
+    assert noise.sampled_cells(14) == (6, 8)
+    assert noise.sampled_cells(2) == (1, 2)
+    assert noise.sampled_cells(1) == (1, 1)
 
 
 def test_selects_and_enables():
