@@ -1,4 +1,4 @@
-"""Datasheet plots from a loop or loop_full bench run folder.
+"""Datasheet plots from a loop, loop_full or noise bench run folder.
 
     python3 -m cahdel.plots RUN_FOLDER OUTPUT_FOLDER
 """
@@ -107,11 +107,39 @@ def lock_transient(folder, output):
     plt.close(figure)
 
 
+def jitter_by_source(folder, output):
+    """The noise bench's random jitter estimate by block, from its printed figures."""
+    found = figures((folder / "command.log").read_text())
+    blocks = ("rx", "line_gate", "coarse_line", "tap_mux", "fine_line", "repeater", "leaf")
+    values = np.array(require(found, [f"rj_{block}_ps" for block in blocks], "command.log")) * 1e3
+    (total, coarse) = require(found, ["rj_rms_ps", "coarse_code"], "command.log")
+    share = values ** 2 / np.sum(values ** 2) * 100
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    bars = axis.barh(np.arange(len(blocks)), values)
+    for bar, percent in zip(bars, share):
+        axis.text(bar.get_width(), bar.get_y() + bar.get_height() / 2, f" {percent:.0f} %", va="center",
+                  fontsize=8)
+    axis.set_yticks(np.arange(len(blocks)), blocks)
+    axis.invert_yaxis()
+    axis.set_xlabel("rms at the leaf (fs), with its share of the variance")
+    axis.set_xlim(0, 1.2 * np.max(values))
+    axis.grid(axis="x", alpha=0.3)
+    figure.suptitle(f"Random jitter estimate by block, noise bench at {folder.name} (schematic)\n"
+                    f"800 MHz, coarse {coarse:.0f}, fine 8: {total:.2f} ps rms", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "jitter_by_source.png", dpi=90)
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
+    if (folder / "noise_kicks.txt").is_file():
+        jitter_by_source(folder, output)
+        return
     delay_tables(folder, output)
     if (folder / "settle.txt").is_file():
         settling_path(folder, output)
