@@ -17,17 +17,19 @@ FINE = model.FINE_RESET
 
 # PHASE RUN
 # One run at coarse 0 gives the leaf's delay and every tap's step on the edge from reference
-# edge PHASE_EDGE. By its stop that edge has passed tap 34 at ss, well beyond any lock code at
-# 800 MHz.
+# edge PHASE_EDGE. By its stop that edge has passed tap 22 at ss, beyond any lock code at
+# 800 MHz. It only chooses the code, so it takes a longer step than the runs that measure.
 PHASE_EDGE = 1
-PHASE_STOP_NS = 6.0
+PHASE_STOP_NS = 4.5
+PHASE_STEP_PS = 10.0
 
 # QUIET RUN
 # Its crossings at PLACE_EDGE place the kicks and bias the noise decks. It runs at the kick run's
 # step: at 15 ps each coarse cell came out 0.7 ps slower, and the kicks landed up to 29 ps early
-# at the leaf. Its stop lets the edge reach the leaf at ss.
-QUIET_STOP_NS = 7.0
+# at the leaf. It stops QUIET_MARGIN_PS after the phase run's forward delay from that edge.
 PLACE_EDGE = 2
+QUIET_MARGIN_PS = 500.0
+SOURCE_START_PS = 200.0
 
 # At ss the mux's segment delays on reference edge 3 stood 70 to 80 fs off those on edges 8 to 15,
 # which agreed within 3 fs, so the reference edges start at edge 6.
@@ -238,12 +240,19 @@ class Kick:
 
 
 def plan_kicks(path, interval_ps, scanned):
-    """Kicks at every weighted entry's crossing in both sizes, and a scan across the crossing of
-    each entry in `scanned`."""
+    """Kicks at every weighted entry's crossing, a second size on every other one and on each
+    entry in `scanned`, and a scan across the crossing of each entry in `scanned`.
+
+    The second size only checks that the shift is linear in the charge. On every entry it
+    lengthened the kick run by three edges at ff, where the short line leaves few entries between
+    the weighted ones.
+    """
     kicks = []
-    for index, stage in enumerate(path):
-        if stage.weight > 0:
-            kicks += [Kick(index, 0.0, size) for size in range(len(KICK_FRACTIONS))]
+    weighted = [index for index, stage in enumerate(path) if stage.weight > 0]
+    for number, index in enumerate(weighted):
+        kicks.append(Kick(index, 0.0, 0))
+        if number % 2 == 0 or index in scanned:
+            kicks += [Kick(index, 0.0, size) for size in range(1, len(KICK_FRACTIONS))]
     for index in scanned:
         kicks += [Kick(index, fraction * interval_ps[index], 0) for fraction in SCAN_OFFSETS]
     return kicks
@@ -477,7 +486,7 @@ def transient_deck(corner, name, coarse, stop_ps, step_ps, vectors, probes=""):
     return prepare(DECK, corner, name=name, replace={
         "HALF_PERIOD": f"{PERIOD_PS / 2:g}p", "FIXED_COARSE": coarse, "FINE_SOURCES": held_fine(FINE),
         "INITIAL_CONDITIONS": start_state(corner.vdd, coarse, FINE, scope=""),
-        "REFERENCE_SOURCE": "pulse(0 {vdd} 0.2n {edge} {edge} {half-edge} {2*half})",
+        "REFERENCE_SOURCE": f"pulse(0 {{vdd}} {SOURCE_START_PS:g}p {{edge}} {{edge}} {{half-edge}} {{2*half}})",
         ".include circuits/leaf.spice": ".include leaf_lumped.spice",
         "PROBES": probes or "* none",
         "ANALYSIS": transient_analysis(name, stop_ps, step_ps, vectors)})
@@ -615,8 +624,9 @@ def lock_coarse(forward, taps, period, min_coarse):
 # RUNS
 
 def phase_run(corner):
+    """The coarse code nearest lock and the forward delay that the phase run predicts there."""
     vectors = ["v(ref_in)", "v(leaf_far)"] + [f"v(tap{k})" for k in range(model.COARSE_CODES)]
-    deck = transient_deck(corner, "noise_phase", 0, PHASE_STOP_NS * 1000, KICK_STEP_PS, vectors)
+    deck = transient_deck(corner, "noise_phase", 0, PHASE_STOP_NS * 1000, PHASE_STEP_PS, vectors)
     run(deck)
     wave = measure.read_wrdata(corner.folder / "noise_phase.txt")
     for vector in vectors:
@@ -628,10 +638,11 @@ def phase_run(corner):
     return lock_coarse(forward, taps, PERIOD_PS * 1e-12, written_min_coarse(1e6 / PERIOD_PS))
 
 
-def quiet_run(corner, coarse, path):
+def quiet_run(corner, coarse, path, predicted):
     vectors = [f"v({node})" for node in held_nodes(path, coarse)] + ["v(ref_in)"]
     vectors = list(dict.fromkeys(vectors))
-    deck = transient_deck(corner, "noise_quiet", coarse, QUIET_STOP_NS * 1000, KICK_STEP_PS, vectors)
+    stop_ps = SOURCE_START_PS + PLACE_EDGE * PERIOD_PS + predicted * 1e12 + QUIET_MARGIN_PS
+    deck = transient_deck(corner, "noise_quiet", coarse, stop_ps, KICK_STEP_PS, vectors)
     run(deck)
     wave = measure.read_wrdata(corner.folder / "noise_quiet.txt")
     period = PERIOD_PS * 1e-12
@@ -752,9 +763,9 @@ def analyse(path, kicks, shifts, landed, interval_ps, scanned, spectra):
 
     total = sum(total_variance.values())
     linearity = 0.0
-    for index, sensitivity in crossing.items():
+    for index, sensitivity in doubled.items():
         if total_variance[index] >= 0.01 * total:
-            linearity = max(linearity, abs(doubled[index] / sensitivity - 1) * 100)
+            linearity = max(linearity, abs(sensitivity / crossing[index] - 1) * 100)
     return rows, ratios, linearity
 
 
@@ -770,7 +781,7 @@ def main():
     sampled = (f"xline.xcell{mid_cell}.mid", f"tap{tap_cell}")
 
     # QUIET RUN
-    times, bias = quiet_run(corner, coarse, path)
+    times, bias = quiet_run(corner, coarse, path, predicted)
     interval_ps = intervals(times) * 1e12
     scanned = [next(index for index, stage in enumerate(path) if stage.node == node) for node in sampled]
 

@@ -317,6 +317,20 @@ def test_schedule_keeps_kicks_apart():
     assert references[1] - references[0] == 3
 
 
+def test_plan_kicks():
+    path = noise.forward_path(coarse=7)
+    mid, tap = (next(index for index, stage in enumerate(path) if stage.node == node)
+                for node in ("xline.xcell3.mid", "tap5"))
+    kicks = noise.plan_kicks(path, np.full(len(path), 100.0), [mid, tap])
+    weighted = [index for index, stage in enumerate(path) if stage.weight > 0]
+    at_crossing = [(kick.index, kick.size) for kick in kicks if kick.offset_ps == 0]
+    assert sorted(index for index, size in at_crossing if size == 0) == weighted
+    doubled = {index for index, size in at_crossing if size == 1}
+    assert set(weighted[::2]) | {mid, tap} == doubled
+    scan = sorted(kick.offset_ps for kick in kicks if kick.index == tap and kick.offset_ps != 0)
+    assert scan == pytest.approx([100 * fraction for fraction in sorted(noise.SCAN_OFFSETS)])
+
+
 def shifted_trains(shift, upstream=0.0, edge=6):
     """Crossings of a four-entry path and leaf_far with `shift` added from entry 2 on at `edge`,
     and `upstream` added to every entry at that edge."""
