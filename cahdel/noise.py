@@ -31,8 +31,8 @@ PLACE_EDGE = 2
 QUIET_MARGIN_PS = 500.0
 SOURCE_START_PS = 200.0
 
-# At ss the mux's segment delays on reference edge 3 stood 70 to 80 fs off those on edges 8 to 15,
-# which agreed within 3 fs, so the reference edges start at edge 6.
+# At ss and coarse 16 the mux's segment delays on reference edge 3 stood 70 to 80 fs off those on
+# edges 8 to 15, which agreed within 3 fs, so the reference edges start at edge 6.
 FIRST_REFERENCE = 6
 
 # KICK RUN

@@ -897,6 +897,112 @@ We note the following about these runs:
   requires. Moving them 0.1 ns later would centre them between the ss and ff margins. This was not
   run.
 
+Random jitter
+-------------
+
+The ``noise`` bench estimates the random jitter that the forward path adds to the leaf's rising
+edge. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+figure joins two kinds of run. ``.noise`` gives each node's noise current at the bias the node
+has as the edge crosses it, and small charge kicks in one transient give how far a charge at that
+node moves the leaf edge. The reference is noiseless and the supply ideal, so the figure holds the
+forward path's own devices and nothing else.
+
+The deck (``benches/noise.sp``) is the ripple bench's forward path on a clean supply at 800 MHz:
+the receiver, the line gate held open, the coarse line, the tap mux with load held high, the fine
+line at fine 8, the spine repeater and wire, and the leaf with its flops lumped, with the heads of
+the dummy and return paths as loads. The bench makes four kinds of run:
+
+- A run at coarse 0 reads the leaf's delay and every tap's step on one edge. The bench takes the
+  coarse code nearest lock at fine 8, next to where the controller's sweep from MIN_COARSE stops
+  at the first whole number of periods.
+- A quiet run at that code follows the edge from reference edge 2 through every node of the path
+  (53 at tt), each in its own direction, and keeps every node's voltage at each crossing.
+- Two ``.noise`` decks hold every path node at those voltages through 1 GH, and put each on 1 mF
+  to ground except the node being measured, so that node sees only the noise of the devices and
+  resistors at it. They give its noise current from 10 kHz to 100 GHz and, from its impedance at
+  1 and 10 GHz, its capacitance. The mux is left out of the deck for the nodes outside it.
+- A kick run puts a Gaussian charge pulse of 0.25 % of C·vdd on each of 26 nodes at its
+  crossing, one of 0.5 % on every other node and on the two sampled coarse nodes, and seven
+  pulses across the crossing of one coarse cell's mid node and of another cell's tap, with
+  unkicked reference edges between them. The shift of each kicked segment against the reference
+  edges gives the sensitivity, and the scan gives the window over which it acts.
+
+A node's rms is its sensitivity times the rms of the charge that its noise current carries in
+the window W. The current is taken as steady at its density at the crossing and is integrated
+from 10 kHz to 1/(2 W). Nodes are taken as uncorrelated, so their variances add, and the two
+sampled coarse nodes stand for every cell from 1 to the code.
+
+Figures of ``signoff sim signoff/cahdel.toml noise --corner C`` (schematic), one corner at a
+time on commit 32a1b9c, with other simulations on about seven of the machine's eight cores. The
+CPU is the bench's own with every simulation it started. The specification's stretch row is
+2 ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coarse code (forward delay)
+     - Random jitter, rms
+     - above 1 MHz
+     - coarse line, tap mux
+     - largest node (share of the variance)
+     - CPU (minutes)
+   * - tt
+     - 14 (2459 ps)
+     - 0.695 ps
+     - 0.686 ps
+     - 0.541, 0.351 ps
+     - a coarse cell's mid node (28.8 % for all 14)
+     - 9.0
+   * - ss
+     - 6 (2466 ps)
+     - 0.931 ps
+     - 0.919 ps
+     - 0.582, 0.612 ps
+     - a coarse cell's mid node (19.9 % for all 6)
+     - 8.9
+   * - ff
+     - 4 (1217 ps)
+     - 0.454 ps
+     - 0.451 ps
+     - 0.257, 0.304 ps
+     - a coarse tap (19.2 % for all 4)
+     - 13.7
+
+The coarse line and the tap mux set the figure at every corner, and together hold 77 to 86 % of
+the variance. At tt the line's mid nodes and taps carry about equal shares, with 6 to 7 ps/fC
+over windows of 64 to 74 ps, about 0.1 ps a node. The mux's share is spread over its eight
+nodes, the largest being merge (4.8 % at tt). The mux takes the larger share where the lock code
+is low (ss and ff), since fewer cells are on the path. The receiver, the line gate and the fine
+line hold 3 to 8 % each, and the spine repeater and leaf, whose large nodes move little for a
+given charge, under 1 %. Within the band the devices' thermal noise dominates: the part above
+1 MHz is within 2 % of the whole at every corner. A plot of the tt run by block is in
+``doc/plots/jitter_by_source.png`` (``python3 -m cahdel.plots RUN_FOLDER doc/plots``).
+
+We note the following about the estimate:
+
+- It is an estimate, not a simulation of noise in time. The bias of each node is that of its own
+  crossing on one edge, and the noise in the rest of the window is taken at that bias.
+- Only the two sampled coarse nodes are scanned. Every other node's window is the time between
+  its neighbours' crossings, which the scans put at 1.1 to 1.3 times their own windows at tt, so
+  those nodes' rms is high by up to about 15 %.
+- The kicks must be linear and clean. Where both sizes are kicked, on every node with 1 % of the
+  variance or more, the two sensitivities must agree within 25 % (0.7, 8.7 and 17.8 % at tt, ss
+  and ff, the last on the mux's groupbuf0). The reference edges must lie within a tenth of the
+  median kick shift of the line through their neighbours, and every kick must land within 10 ps
+  of its crossing. In a first run at ss and coarse 16, the mux's segment delays on reference
+  edge 3 stood 70 to 80 fs off those on edges 8 to 15, so the reference edges start at edge 6.
+- The same bench on commit 5ea4959, which kicked both sizes on every node, gave 0.697, 0.931 and
+  0.442 ps at tt, ss and ff, with 8.7, 7.9 and 17.3 minutes of CPU. At ff the mux's groupbuf0
+  moved from 2.14 to 2.80 ps/fC between the two kick schedules, so kicks on neighbouring mux
+  nodes of one edge can reach each other. That moves the figure by about 3 %.
+- The figure is for 800 MHz alone. At tt the lock also falls at two periods from about 660 MHz
+  up, where two periods are up to 0.5 ns longer than at 800 MHz, all of it coarse line. Scaling
+  the coarse line's variance by its cells (20 in place of 14) gives about 0.78 ps there. That case
+  was not run.
+- The detector, the return path, the dummy, the controller, the reference and the supply add no
+  noise here. The loop's own dither is the dither row's.
+
 Line gate
 ---------
 

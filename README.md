@@ -82,7 +82,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew had no bench then), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -117,6 +117,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
 | locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.28 ps | 0.54 ps | 0.02 ps | `loop`, duty run at 7 ps |
 | jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.1 ps, 1 | 37.2 ps, 1 | 29.6 ps, 1 | `ripple`, forward path |
+| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.45 ps | `noise` (`signoff sim` on commit 32a1b9c), forward path |
 | drift runs raising range_error, of 224 ‡ | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
 | largest skew through the drift ramps ‡ | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
 | cold lock, worst start phase, 500 and 800 MHz, README's MIN_COARSE ‡ | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
