@@ -158,6 +158,7 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make signoff` | `signoff run` over every bench a row names, at every corner |
 | `make tapmux` | the `tapmux` short run of every coarse step kind at 800, 650 and 500 MHz at tt, ss and ff |
 | `make tapmux-walk` | the tap-mux code walk of 0 to 63 and back at 800 MHz at tt, ss and ff |
+| `make noise` | the `noise` bench's random jitter estimate at tt, ss and ff, one corner at a time |
 | `make crossings` | each block's shortest bench once at ss −40 °C, ff 125 °C and 1.71 V, and tt with high and with low passives (benches/crossings.toml) |
 
 ## Layout of the repository
