@@ -67,7 +67,7 @@ crossings: deps rtl
 # The random jitter estimate at every corner
 .PHONY: noise
 noise:
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff -j 1
 
 # The ripple bench with a run of equal length without ripple, at every corner
 .PHONY: ripple
