@@ -125,6 +125,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
 | locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.09 ps | 0.60 ps | 0.07 ps | `loop`, duty run at 7 ps |
 | jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 36.3 ps, 1 | 28.0 ps, 1 | `ripple`, forward path |
+| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.45 ps | `noise` (`signoff sim` on commit 32a1b9c), forward path |
 | drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
 | largest skew through the drift ramps | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
 | cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
@@ -166,6 +167,7 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make signoff` | `signoff run` of both configurations, every bench a row names at every corner |
 | `make tapmux` | the `tapmux` short run of every coarse step kind at 800, 650 and 500 MHz at tt, ss and ff |
 | `make tapmux-walk` | the tap-mux code walk of 0 to 63 and back at 800 MHz at tt, ss and ff |
+| `make noise` | the `noise` bench's random jitter estimate at tt, ss and ff, one corner at a time |
 | `make crossings` | each block's shortest bench once at ss −40 °C, ff 125 °C and 1.71 V, and tt with high and with low passives (benches/crossings.toml) |
 
 ## Layout of the repository
