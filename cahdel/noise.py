@@ -115,7 +115,7 @@ def forward_path(coarse, mid_cell=None, tap_cell=None):
                          (f"xmux.groupbuf{row}", True), ("xmux.merge", True), ("xmux.out1", False),
                          ("line_out", True)):
         path.append(Stage(node, "tap_mux", rising, 1))
-    for node, rising in (("xfine.mid", False), ("xfine.stage_b", True), ("xfine.outb", False),
+    for node, rising in (("xfine.inx", False), ("xfine.mid", True), ("xfine.stage_b", False),
                          ("fine_out", True)):
         path.append(Stage(node, "fine_line", rising, 1))
     path.append(Stage("xspine_rep.mid", "repeater", False, 1))
