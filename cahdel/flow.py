@@ -17,14 +17,17 @@ PLATFORM = "sky130hd"
 CORES = 2
 CLOCK = "clk_ctl"
 CODE_WIDTHS = {"coarse": 6, "fine_a": 8, "fine_b": 8}
+LINE_ENABLE = "line_on"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results", "design")
 
-# Each corner's Liberty and the kit's matching RC rules
+# Each corner's Liberty and the kit's matching RC rules. The flow repairs at slow and fast only,
+# and typical is timed on the same routed block for the loop decks' tt code delay.
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 KIT_RC_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 CORNERS = {
     "slow": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "max"),
     "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "min"),
+    "typical": ("sky130_fd_sc_hd__tt_025C_1v80.lib", "nom"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -71,13 +74,14 @@ def clock_latency(text, clock=CLOCK):
     return early, late
 
 
-def output_arrivals(text, side, widths=CODE_WIDTHS):
+def output_arrivals(text, side, widths=CODE_WIDTHS, single=(LINE_ENABLE,)):
     """Arrival at each output bit from an end-format table, setup (max) or hold (min)."""
     header = {"max": "max_delay/setup group", "min": "min_delay/hold group"}[side]
     starts = [match.end() for match in re.finditer(rf"^{re.escape(header)} \S+\s*$", text, re.MULTILINE)]
     if not starts:
         raise FlowError(f"no '{header}' table")
     expected = {f"{name}[{bit}]" for name, width in widths.items() for bit in range(width)}
+    expected.update(single)
     row = re.compile(rf"^(\S+) \(output\)\s+({NUMBER})\s+(\S+)\s+({NUMBER})\s")
     arrivals = {}
     for start in starts:
@@ -110,6 +114,8 @@ def corner_figures(text, corner, widths=CODE_WIDTHS):
     early, late = clock_latency(text)
     latest = output_arrivals(text, "max", widths)
     earliest = output_arrivals(text, "min", widths)
+    enable_latest = latest.pop(LINE_ENABLE)
+    enable_earliest = earliest.pop(LINE_ENABLE)
     return {
         f"setup_slack_{corner}_ns": worst_slack(text, "max"),
         f"hold_slack_{corner}_ns": worst_slack(text, "min"),
@@ -117,6 +123,9 @@ def corner_figures(text, corner, widths=CODE_WIDTHS):
         f"clock_latency_min_{corner}_ns": early,
         f"clock_to_output_{corner}_ns": max(latest.values()),
         f"clock_to_output_min_{corner}_ns": min(earliest.values()),
+        f"clock_to_line_on_{corner}_ns": enable_latest,
+        f"clock_to_line_on_min_{corner}_ns": enable_earliest,
+        f"code_delay_{corner}_ns": max(enable_latest, *latest.values()),
     }
 
 

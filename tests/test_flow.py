@@ -44,7 +44,21 @@ def test_corner_figures_known_answer(corner_text):
         "clock_latency_min_slow_ns": pytest.approx(0.621),
         "clock_to_output_slow_ns": pytest.approx(1.521),
         "clock_to_output_min_slow_ns": pytest.approx(1.301),
+        "clock_to_line_on_slow_ns": pytest.approx(1.563),
+        "clock_to_line_on_min_slow_ns": pytest.approx(1.401),
+        "code_delay_slow_ns": pytest.approx(1.563),
     }
+
+
+def test_code_delay_takes_the_later_of_codes_and_line_on(corner_text):
+    # line_on is the later one in the case; moved below every code the codes must give the figure.
+    early = corner_text.replace("line_on (output)                        1.6500    1.5630",
+                                "line_on (output)                        1.6500    1.1630")
+    assert early != corner_text
+    assert flow.corner_figures(corner_text, "slow", WIDTHS)["code_delay_slow_ns"] == pytest.approx(1.563)
+    found = flow.corner_figures(early, "slow", WIDTHS)
+    assert found["code_delay_slow_ns"] == pytest.approx(1.521)
+    assert found["clock_to_line_on_slow_ns"] == pytest.approx(1.163)
 
 
 def test_latest_output_in_either_order(corner_text):
@@ -53,7 +67,7 @@ def test_latest_output_in_either_order(corner_text):
                       "fine_a[0] (output)                      1.6500    1.4620")
     assert moved != corner_text
     for text in (corner_text, moved):
-        assert max(flow.output_arrivals(text, "max", WIDTHS).values()) == pytest.approx(1.521)
+        assert flow.corner_figures(text, "slow", WIDTHS)["clock_to_output_slow_ns"] == pytest.approx(1.521)
 
 
 def test_earliest_output_in_either_order(corner_text):
@@ -61,7 +75,7 @@ def test_earliest_output_in_either_order(corner_text):
                       "coarse[1] (output)                      0.0500")
     assert moved != corner_text
     for text in (corner_text, moved):
-        assert min(flow.output_arrivals(text, "min", WIDTHS).values()) == pytest.approx(1.301)
+        assert flow.corner_figures(text, "slow", WIDTHS)["clock_to_output_min_slow_ns"] == pytest.approx(1.301)
 
 
 def test_setup_and_hold_tables_kept_apart(corner_text):
@@ -81,6 +95,18 @@ def test_missing_output_bit_fails(corner_text):
     text = corner_text.replace("coarse[0] (output)                      1.6500", "coarse[7] (output)     1.6500")
     with pytest.raises(FlowError, match=r"max table has no coarse\[0\]"):
         flow.output_arrivals(text, "max", WIDTHS)
+
+
+def test_missing_line_on_fails(corner_text):
+    text = corner_text.replace("line_on (output)                        0.0500", "line_off (output)       0.0500")
+    with pytest.raises(FlowError, match="min table has no line_on"):
+        flow.corner_figures(text, "slow", WIDTHS)
+
+
+def test_garbled_line_on_fails(corner_text):
+    text = corner_text.replace("1.6500    1.5630", "1.6500    1.56.30")
+    with pytest.raises(FlowError, match="arrival at line_on"):
+        flow.corner_figures(text, "slow", WIDTHS)
 
 
 def test_full_width_table_expected(corner_text):

@@ -19,7 +19,7 @@ report_worst_slack -min -digits 4
 report_clock_latency -clock clk_ctl -digits 4
 
 # CODE OUTPUTS
-set codes [get_ports {coarse[*] fine_a[*] fine_b[*]}]
+set codes [get_ports {coarse[*] fine_a[*] fine_b[*] line_on}]
 report_checks -path_delay max -to $codes -format end -group_path_count 100 -endpoint_path_count 1 -digits 4
 report_checks -path_delay min -to $codes -format end -group_path_count 100 -endpoint_path_count 1 -digits 4
 
