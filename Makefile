@@ -23,13 +23,23 @@ include rtl/Makefile.inc
 rtl: ctrl-cosim
 
 # MAIN JOB
+# signoff keeps a bench's output in the run's own log until the bench ends, so the loop jobs follow
+# those logs and show each simulation as it starts and ends.
+LOOP_OUT := $(BUILD)/loop
+follow = tail -F -q -n +1 --pid=$$run $(foreach corner,$(1),$(LOOP_OUT)/spec/loop_full/$(corner)/command.log) \
+	2>/dev/null | grep --line-buffered -E '^\S+ at \S+: (started|ended)'
+
 # The whole closed loop on transistors at typical, with dll_ctrl co-simulated in Icarus.
 loop: deps rtl
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+	rm -rf $(LOOP_OUT)
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt --out $(LOOP_OUT) & run=$$!; \
+	$(call follow,tt); wait $$run
 
 # The same at every corner, over an hour of CPU each; its figures go in the design notes.
 loop-corners: deps rtl
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt,ss,ff
+	rm -rf $(LOOP_OUT)
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt,ss,ff --out $(LOOP_OUT) & run=$$!; \
+	$(call follow,tt ss ff); wait $$run
 
 # TESTS
 test: deps rtl

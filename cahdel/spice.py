@@ -78,12 +78,18 @@ def run(deck, allow=None):
     """
     deck = Path(deck)
     log = deck.with_suffix(".log")
+    label = f"{deck.name} at {os.environ.get('SIGNOFF_CORNER') or 'no corner'}"
+
+    # Progress on stdout, flushed, since a whole-loop bench can run half an hour
+    print(f"{label}: started", flush=True)
     before = os.times()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"{label}: ended after {cpu / 60:.1f} minutes of CPU", flush=True)
+
     text = log.read_text(errors="replace")
     lines = text.splitlines()
     if allow is not None:
