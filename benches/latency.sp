@@ -47,7 +47,7 @@ xbuf_fb7 qfb7 0 0 vdd vdd fb7 sky130_fd_sc_hd__buf_2
 xbuf_line_on qline_on 0 0 vdd vdd line_on sky130_fd_sc_hd__buf_2
 
 * CODE STEPS
-* The codes follow clk_ctl by the controller's estimated clock tree and clock to Q, as in the loop.
+* The codes follow clk_ctl by the routed controller's clock tree and clock to output, as in the loop.
 vqline_on qline_on 0 {vdd}
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p

@@ -25,10 +25,10 @@ CHECK_CYCLES = 26           # two updates in lock and the second one's code back
 MOVE_FRACTION = 0.5         # of a fine step: a jump of fbk against refd that counts as a move
 
 # CONTROLLER TIMING
-# Clock tree plus clock to Q of the synthesised controller after clk_ctl rises, estimated from
-# the kit's Liberty (dfxtp_1 and two clock buffer levels): up to 1 ns of tree at the slow corner.
-# These estimates stay until the controller's flow reports its own figures.
-CODE_DELAY_PS = {"tt": 800.0, "ss": 1700.0, "ff": 500.0}
+# Latest arrival of the codes or line_on at the controller's pins after clk_ctl rises there, clock
+# tree included, from the routed block (flow bench on commit bfdedd7, 5 % late derate). line_on is
+# the latest at each Liberty: ss_100C_1v60 for ss, tt_025C_1v80 for tt and ff_n40C_1v95 for ff.
+CODE_DELAY_PS = {"tt": 957.0, "ss": 1811.0, "ff": 630.0}
 
 # The ripple divider counts down (p3 p2 p1) on refd rising edges and clk_ctl is p3, so from 111
 # (start_state) clk_ctl rises on refd edges 8 and 16 and the capture takes the decisions of edges
@@ -52,7 +52,7 @@ def build(folder, top, sources):
 
 
 def code_delay(corner, environ=None):
-    """The estimate for CI's corners, or the one a crossing corner names as its code_delay_ps."""
+    """The flow's figure for CI's corners, or the one a crossing corner names as its code_delay_ps."""
     environ = os.environ if environ is None else environ
     if corner.name in CODE_DELAY_PS:
         return CODE_DELAY_PS[corner.name]

@@ -1305,33 +1305,34 @@ it. It is kept outside signoff/, since the check that CI runs covers every confi
      - 1.71 V
      - −40 °C
      - high, 1.1
-     - 1700 ps
+     - 1811 ps
    * - ``ff_hot_low``
      - ff
      - 1.71 V
      - 125 °C
      - low, 0.9
-     - 800 ps
+     - 957 ps
    * - ``tt_passives_high``
      - tt
      - 1.80 V
      - 25 °C
      - high, 1.1
-     - 800 ps
+     - 957 ps
    * - ``tt_passives_low``
      - tt
      - 1.80 V
      - 25 °C
      - low, 0.9
-     - 800 ps
+     - 957 ps
 
-The kit's Liberty has no corner for the controller's clock-to-code delay at these points, so each
-crossing names its estimate as the parameter ``code_delay_ps``. The cold ss corner keeps the
-ss figure and the hot ff corner at low supply takes the tt figure.
+The flow bench does not time the controller at these points, so each crossing names its code
+delay as the parameter ``code_delay_ps``. The cold ss corner keeps the ss figure and the hot ff
+corner at low supply takes the tt figure, both from the flow bench on commit bfdedd7 (Controller
+flow).
 
 The crossings were last run on commit 3902ea0's circuits, after the forward duty repair, the
 decision at refd edge 7 and the fine margins (``make crossings``, with ``twins`` added to its
-benches). The whole loop, the latency and ripple benches and the tap-mux walks were not run there.
+benches), with the earlier estimates of 1700 ps at ss_cold and 800 ps elsewhere. The whole loop, the latency and ripple benches and the tap-mux walks were not run there.
 The model's cold lock and relock below still used the carry of 10 fine codes.
 
 .. list-table::
