@@ -1100,7 +1100,8 @@ schematic). The controller's clock tree adds to the setup at its flops.
 
 ``load`` keeps its timing (registered in cycle 2, high to cycle 4). At ss and 800 MHz it rises
 3.70 ns after the update's refd edge and 1.2 ns after the codes settle with the estimated 1.7 ns
-of clock tree and clock to output. One cycle earlier it would rise before they settle.
+of clock tree and clock to output, or about 1.1 ns with the routed controller's 1.811 ns (Code
+timing at the line). One cycle earlier it would rise before they settle.
 
 We measure the latency with the ``latency`` bench. An open-loop run at coarse 0 and fine 8 with
 every coarse tap probed places a code at the first late-to-early crossing at each frequency. The
@@ -1587,7 +1588,9 @@ dll_ctrl goes through the kit's stock OpenROAD flow (platform sky130hd) to a rou
 the RTL into its run folder, runs the flow on two cores with repair at both Liberty corners
 (``CORNERS = slow fast``, 0.1 ns of hold margin, ``OR_SEED`` 7), and then times the routed block in
 one OpenROAD session for each corner. Each session loads that corner's Liberty alone, extracts the
-layout with the kit's matching RC rules and reads the committed SDC again.
+layout with the kit's matching RC rules and reads the committed SDC again. The typical corner is
+timed on the same routed block but takes no part in the repair. It gives the loop decks their tt
+code delay.
 
 .. list-table::
    :header-rows: 1
@@ -1601,6 +1604,9 @@ layout with the kit's matching RC rules and reads the committed SDC again.
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - rules.openrcx.sky130A.min.calibre
+   * - typical
+     - sky130_fd_sc_hd__tt_025C_1v80
+     - rules.openrcx.sky130A.nom.calibre
 
 The SDC puts a 5 % derate, early and late, on cells and nets, and 50 ps of uncertainty on
 clk_ctl. Every budget counts from clk at the controller's port.
@@ -1624,9 +1630,9 @@ clk_ctl. Every budget counts from clk at the controller's port.
 The decision is launched on refd's falling edge and not from the controller's tree, so its budget
 counts from the port and the tree adds to its setup, as in the architecture's loop timing. The advance
 of 0.62 ns is the smaller of 0.5 T and the 621 to 633 ps that the ``blocks`` bench measures from
-the ``ref_late`` change to clk_ctl. The codes are held to the 1.7 ns of clock tree and clock to
-output that the loop decks take at ss (``CODE_DELAY_PS``), so a miss there means that estimate is
-low.
+the ``ref_late`` change to clk_ctl. The codes are held to 1.7 ns, the loop decks' own estimate of
+clock tree and clock to output at ss when the SDC was written. The decks now take the flow's
+figures, and the line needs less than that budget (Code timing at the line, below).
 
 The flow settings beyond the kit's defaults came from trial runs.
 
@@ -1735,8 +1741,73 @@ The fast setup row passes. The slow one misses on the code outputs alone.
   synthesis balances all 101 flops with no setting for that.
 - The slow Liberty is at 1.60 V and 100 °C and the fast at 1.95 V and −40 °C, against 1.71 V and
   125 °C and 1.89 V and −40 °C at the transistor corners. At fast the codes and ``line_on``
-  leave 0.52 to 0.63 ns after clk against the decks' 0.5 ns. The decks keep ``CODE_DELAY_PS``
-  until the latency row is run again with these figures (finding 29).
+  leave 0.52 to 0.63 ns after clk against the 0.5 ns that the decks then took.
+
+The bench on commit bfdedd7 also reads ``line_on`` in the output tables and times the typical
+corner. Its slow and fast figures are those of commit eb9eeeb to the last printed digit
+(9.4 minutes of CPU, 7.3 minutes of wall time). Every figure below includes the SDC's 5 %
+derate, late for the latest arrival and early for the earliest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure on commit bfdedd7 (ns)
+     - slow
+     - typical
+     - fast
+   * - Worst setup slack
+     - −0.161
+     - 0.335
+     - 0.435
+   * - Worst hold slack
+     - 0.278
+     - 0.147
+     - 0.091
+   * - Clock latency at the registers
+     - 0.835 to 0.933
+     - 0.472 to 0.529
+     - 0.319 to 0.358
+   * - clk to ``coarse``, ``fine_a`` and ``fine_b``
+     - 1.450 to 1.715
+     - 0.788 to 0.913
+     - 0.521 to 0.599
+   * - clk to ``line_on``
+     - 1.559 to 1.811
+     - 0.842 to 0.957
+     - 0.557 to 0.630
+
+The loop decks now delay the codes and ``line_on`` by the latest of these arrivals, 1811 ps at ss,
+957 ps at tt and 630 ps at ff (``CODE_DELAY_PS``), in place of the estimates of 1700, 800 and
+500 ps (finding 29). ``line_on`` is the latest output at every corner. The typical Liberty matches
+the tt transistor corner (1.80 V, 25 °C). The slow one is 0.11 V lower and 25 °C cooler than ss,
+and the fast one 0.06 V higher than ff at the same temperature, so the ss figure errs late and the
+ff figure early.
+
+Code timing at the line
+~~~~~~~~~~~~~~~~~~~~~~~
+
+This is an analysis of the capture and loading timing already recorded in these notes, and no
+new run. The codes must have settled at the tap mux and the fine line before ``load`` rises,
+since from then on a cycle of ``out`` can take them. ``load`` is registered on refd's falling
+edge in cycle 2 after the update, so at 800 MHz and ss it rises 3.70 ns after the update's refd
+edge, and clk_ctl rises 0.61 ns after that edge (clean-clone CI run on commit ec990d7,
+schematic). That leaves 3.09 ns from clk_ctl to ``load``. In the same run the code bits at the line
+moved 1.9 ns after clk_ctl with a code delay of 1.7 ns, so the kit buffer and the code bus take
+about 0.2 ns. The codes must therefore arrive within about 2.9 ns of clk at the controller's pins,
+less the mux's select decode (a buffered NAND3 on each position line), which was not measured on
+its own. At 500 MHz ``load`` comes about 1.9 ns later against nearly the same clk_ctl, so 800 MHz
+sets the figure.
+
+The routed codes arrive 1.715 ns after clk at slow, which leaves about 1.2 ns for the decode. The
+SDC's 1.7 ns budget is therefore about 1.2 ns tighter than loading needs, and the 65 ps by which
+the codes miss it with the clock uncertainty does not reach the line.
+
+``line_on`` has no such deadline. Its fall at reset comes from the asynchronous reset, a whole
+update before the code register takes its reset value, and at standby the codes are held while
+it changes. The line gate samples it on the reference with a master that regenerates all the
+time (Line gate), so its arrival inside the update does not matter to the cycle. Its 1.811 ns at
+slow, which sets the slow setup miss, is a miss against the SDC's grouping of ``line_on`` with the
+codes and not against the line.
 
 CPU by bench
 ------------

@@ -32,18 +32,18 @@ dll_ctrl makes one update on every rising edge of clk_ctl, and its codes move ju
 
 Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the second clk_ctl edge in reset. `line_on` falls with reset, so the gate has closed the line a whole update before the code moves, and the mux takes the new code while its output stays low. `line_on` rises at the third edge after release.
 
-The decision `ref_late` arrives about 1.25 ns before the controller's clock reaches its flops at the slow Liberty, so every next value is computed for both decisions from registered state, and `ref_late` selects between the two in one kept mux cell before each flop. The flow bench (`make flow`, `python3 -m cahdel.flow`) takes dll_ctrl through the kit's stock OpenROAD flow on sky130hd, routed, at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5 % derate. Figures from `signoff sim signoff/cahdel.toml flow` on commit eb9eeeb, which the clean-clone CI run on commit 9d8f0cc gave again to the last digit:
+The decision `ref_late` arrives about 1.25 ns before the controller's clock reaches its flops at the slow Liberty, so every next value is computed for both decisions from registered state, and `ref_late` selects between the two in one kept mux cell before each flop. The flow bench (`make flow`, `python3 -m cahdel.flow`) takes dll_ctrl through the kit's stock OpenROAD flow on sky130hd, routed, at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5 % derate, and times the same routed block at the typical Liberty (tt, 25 °C, 1.80 V). Figures from `signoff sim signoff/cahdel.toml flow` on commit bfdedd7, whose slow and fast figures are those of commit eb9eeeb and of the clean-clone CI run on commit 9d8f0cc to the last digit:
 
-| Figure | slow | fast |
-|---|---|---|
-| routing violations | 0 | |
-| setup slack | −0.161 ns | 0.435 ns |
-| hold slack | 0.278 ns | 0.091 ns |
-| clock latency at the flops | 0.835 to 0.933 ns | 0.319 to 0.358 ns |
-| clk to coarse and fine codes | 1.450 to 1.715 ns | 0.521 to 0.599 ns |
-| clk to `line_on` | 1.811 ns | 0.630 ns |
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| routing violations | 0 | | |
+| setup slack | −0.161 ns | 0.335 ns | 0.435 ns |
+| hold slack | 0.278 ns | 0.147 ns | 0.091 ns |
+| clock latency at the flops | 0.835 to 0.933 ns | 0.472 to 0.529 ns | 0.319 to 0.358 ns |
+| clk to coarse and fine codes | 1.450 to 1.715 ns | 0.788 to 0.913 ns | 0.521 to 0.599 ns |
+| clk to `line_on` | 1.559 to 1.811 ns | 0.842 to 0.957 ns | 0.557 to 0.630 ns |
 
-The slow setup miss is on the code outputs against the 1.7 ns that the loop decks assume for clock tree and clock to output, and it stays in `signoff/pending`. The decks still use their estimates (1.7 ns at ss, 0.5 ns at ff), and the latency row has not been rerun with the flow's figures.
+The loop decks delay the codes and `line_on` after clk_ctl by the latest of these arrivals, 1811 ps at ss, 957 ps at tt and 630 ps at ff. The slow setup miss is on `line_on` and the codes against the SDC's 1.7 ns, which was the decks' earlier estimate, and it stays in `signoff/pending`. By the capture and loading timing the codes need to settle within about 2.9 ns of clk less the mux's select decode at ss and 800 MHz, and `line_on` within about an update (design notes, Code timing at the line).
 
 ### Line gate
 
@@ -137,7 +137,7 @@ The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loo
 
 ## Setup and use
 
-Two commands do all of the set-up on a fresh machine. The first runs the main job, the whole closed loop on transistors at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. The second passes the tests.
+Two commands do all of the set-up on a fresh machine. The first runs the main job, the whole closed loop on transistors at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. It takes about 30 minutes of CPU and prints each simulation as it starts and its CPU minutes as it ends. The second passes the tests.
 
 ```
 make loop
