@@ -1196,6 +1196,53 @@ runs a carry and a borrow at 800 MHz from fine 12: every fbk edge stayed within 
 bench may take, and the blocks and drift rows were not rerun on these figures before the end of
 this work.
 
+With the routed controller's code delay in the decks (1811, 957 and 630 ps at ss, tt and ff in
+place of 1700, 800 and 500 ps, Controller flow), ``signoff sim signoff/cahdel.toml latency
+--corner X`` on commit 3d7d7fa gave the figures below (schematic, one spine segment, placement at
+code 4 at every corner, one corner at a time with other simulations on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - 800 MHz, fine −4: moved edge, margin
+     - 5, 2.56 ns
+     - 6, 1.32 ns
+     - 5, 2.55 ns
+   * - 800 MHz, coarse +1
+     - 5, 2.48 ns
+     - 6, 1.20 ns
+     - 5, 2.49 ns
+   * - 500 MHz, coarse −1
+     - 5, 4.11 ns
+     - 5, 4.10 ns
+     - 5, 4.08 ns
+   * - ``latency_margin_ns`` (row at least 0.3 ns)
+     - 2.48 ns
+     - 1.20 ns
+     - 2.49 ns
+   * - Carry and borrow: largest shift beyond both phases, lost edges
+     - 1.14 fine steps, 0
+     - 0.64 fine steps, 0
+     - 0.66 fine steps, 0
+   * - CPU minutes
+     - 14.8
+     - 9.6
+     - 19.8
+
+fbk moves 1.20 ns before the decision edge at ss and 800 MHz, against the row's 0.3 ns, and the
+coarse and the fine step still reach fbk on the same refd edge at 800 MHz. The margins agree
+within 10 ps with the earlier runs on the estimated delays above, although those placed tt and ss
+at code 0. The longer delay does not move them because ``load`` and not the code sets when the mux
+and the fine line take a code, and the codes still settle 1.06 ns before ``load`` at ss and 2.0
+and 2.4 ns before it at tt and ff in these runs' waveforms (Code timing at the line). The model's
+latency of one update therefore stands and was not changed. The carry figures moved by up to
+0.26 fine steps, which was not traced. At ff the bench took 19.8 minutes of CPU, past the 15 that
+a CI bench may take.
+
 Reference duty cycle
 --------------------
 
@@ -1786,21 +1833,37 @@ ff figure early.
 Code timing at the line
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-This is an analysis of the capture and loading timing already recorded in these notes, and no
-new run. The codes must have settled at the tap mux and the fine line before ``load`` rises,
-since from then on a cycle of ``out`` can take them. ``load`` is registered on refd's falling
-edge in cycle 2 after the update, so at 800 MHz and ss it rises 3.70 ns after the update's refd
-edge, and clk_ctl rises 0.61 ns after that edge (clean-clone CI run on commit ec990d7,
-schematic). That leaves 3.09 ns from clk_ctl to ``load``. In the same run the code bits at the line
-moved 1.9 ns after clk_ctl with a code delay of 1.7 ns, so the kit buffer and the code bus take
-about 0.2 ns. The codes must therefore arrive within about 2.9 ns of clk at the controller's pins,
-less the mux's select decode (a buffered NAND3 on each position line), which was not measured on
-its own. At 500 MHz ``load`` comes about 1.9 ns later against nearly the same clk_ctl, so 800 MHz
-sets the figure.
+This is an analysis of the capture and loading timing, read from the waveforms of the ``latency``
+bench at ss on commit 3d7d7fa (schematic, 1811 ps of code delay), with no deck of its own. The
+codes must have settled at the tap mux and the fine line before ``load`` rises, since from then on
+a cycle of ``out`` can take them. ``load`` is registered on refd's falling edge in cycle 2 after
+the update.
 
-The routed codes arrive 1.715 ns after clk at slow, which leaves about 1.2 ns for the decode. The
-SDC's 1.7 ns budget is therefore about 1.2 ns tighter than loading needs, and the 65 ps by which
-the codes miss it with the clock uncertainty does not reach the line.
+.. list-table::
+   :header-rows: 1
+
+   * - At ss, after the update's refd edge (ns)
+     - 800 MHz
+     - 500 MHz
+   * - clk_ctl rises
+     - 0.61
+     - 0.61
+   * - code bits at the line, after the kit buffers
+     - 2.62 to 2.63
+     - 2.64
+   * - ``load`` rises
+     - 3.69 to 3.70
+     - 5.57
+
+``load`` therefore rises 3.09 ns after clk_ctl at 800 MHz and 4.96 ns at 500 MHz, so 800 MHz sets
+the figure. The kit buffer and the code bus take 0.20 to 0.22 ns after the controller's pins. The
+codes must therefore arrive within about 2.87 ns of clk at the controller's pins, less the mux's
+select decode (a buffered NAND3 on each position line), which was not measured on its own.
+
+The routed codes arrive 1.715 ns after clk at slow, which leaves about 1.15 ns for the decode, and
+in the bench's waveforms ``load`` rose 1.06 to 1.07 ns after the last code bit. The SDC's 1.7 ns
+budget is therefore about 1.2 ns tighter than loading needs, and the 65 ps by which the codes miss
+it with the clock uncertainty does not reach the line.
 
 ``line_on`` has no such deadline. Its fall at reset comes from the asynchronous reset, a whole
 update before the code register takes its reset value, and at standby the codes are held while

@@ -266,9 +266,11 @@ part is not built yet is marked open.
        Liberty.
      - code timing margin
      - The controller flow's figures replace the estimates.
-     - The ``flow`` bench reports the clock tree and clock to output at the slow and fast Liberty
-       (design notes, Controller flow). The loop, gate and latency benches keep the estimates
-       (``CODE_DELAY_PS``) until the latency row is rerun with the flow's figures.
+     - The ``flow`` bench reports the clock tree and the latest code and ``line_on`` arrival at
+       the slow, typical and fast Liberty, and the loop, gate and latency benches take them
+       (``CODE_DELAY_PS``, 1811, 957 and 630 ps at ss, tt and ff from the flow bench on commit
+       bfdedd7). The ``latency`` row, rerun with them at every corner on commit 3d7d7fa, gave
+       2.48, 1.20 and 2.49 ns (schematic, design notes, Decision edge and latency).
    * - 30
      - A per-segment duty rule does not scale to four return segments, whose errors add in one
        direction (12.5 ps at ss).

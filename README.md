@@ -82,7 +82,7 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt and ss on the mux of commit c9efe65 and at ff with the placement at code 4 (commit 7c41d17), `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `.ci/run` in a clean clone of the project at commit 3d50d37 (`signoff run -j 4 signoff/cahdel.toml`, spec OPEN with 24 of 30 items passed, faults 3 of 3), at 800 MHz unless a row says otherwise. The tap mux was rebuilt after that run (design notes, Tap-mux switch timing). Rows marked ‡ come from runs of the rebuilt mux: `tapmux` at tt, ss and ff in a clean-clone CI run on commit 7c41d17 that was stopped before its end, `signoff sim` of `latency` at tt, ss and ff on commit 3d7d7fa with the routed controller's code delay, `signoff sim` of `powerup` at tt, and `signoff sim` of `drift` and `blocks` at tt, ss and ff with the band table made again from the rebuilt mux's drift runs (commit d09d7e0's circuits). A clean-clone run of `.ci/run` on commit 06580e3, on the rebuilt mux, ended SIGNOFF OPEN with every binding row met but the five flow rows, which were open then (the stretch rows random_jitter and leaf_skew have no bench yet), and caught all three faults; the rows without ‡ still show the figures of commit 3d50d37, since that run's figures were not copied into this table. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and everything after the line on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 | leaf jump at each carry | about one fine step | −0.2 ps | 9.1 ps | no carry | `loop`, settling run |
 | power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 7.75 mW | 6.99 mW | 8.42 mW | `loop`, transistor run |
 | margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz ‡ | ≥ 0.3 ns | 2.48 ns | 1.20 ns | 2.49 ns | `latency` |
-| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz ‡ | ≤ 2 fine steps | 1.40 | 0.77 | 0.58 | `latency` |
+| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz ‡ | ≤ 2 fine steps | 1.14 | 0.64 | 0.66 | `latency` |
 | refd edges without an fbk edge across that carry and borrow ‡ | 0 | 0 | 0 | 0 | `latency` |
 | `out` edges added or lost, every coarse step kind at 800 MHz ‡ | 0 | 0 | 0 | 0 | `tapmux` |
 | narrowest `out` phase against the phase rule ‡ | ≥ 0 ps | 1.8 ps | 4.2 ps | 10.5 ps | `tapmux` |
@@ -125,7 +125,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
-On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.4 fine steps of the old or the new phase.
+On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.2 fine steps of the old or the new phase. With the routed controller's code delay in place of the estimates the margins moved by under 10 ps, since `load` and not the code sets when the line takes a new code.
 
 The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux (design notes, Whole loop at every corner); it was not rerun on the rebuilt one. The code walk of the tap mux (`make tapmux-walk`) was not run on the rebuilt mux, and at ss, 1.71 V and −40 °C its switches miss their interval by up to 26 ps and `out` is high for 546 of 1250 ps (design notes, Tap-mux switch timing). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
