@@ -1243,6 +1243,45 @@ latency of one update therefore stands and was not changed. The carry figures mo
 0.26 fine steps, which was not traced. At ff the bench took 19.8 minutes of CPU, past the 15 that
 a CI bench may take.
 
+The ``loop`` bench ran with the same delays at ss and ff on commit 3d7d7fa (``signoff sim
+signoff/cahdel.toml loop --corner X``, schematic), one corner at a time. It was not run at tt,
+whose delay moved from 800 to 957 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - Locked, count and correction on transistors
+     - yes
+     - yes
+   * - Static skew, twin error in the transistor run
+     - 1.1 ps, −1.5 ps
+     - 0.8 ps, 0.2 ps
+   * - Leaf high time
+     - 49.9 %
+     - 52.7 %
+   * - Dither, pp
+     - 13.0 ps
+     - 17.5 ps
+   * - Recovery, loop against model
+     - 87.9 / 80 (9.0 %)
+     - 143.6 / 136 (5.3 %)
+   * - fbk moved at refd edge
+     - 6
+     - 5
+   * - Power, DLL supply
+     - 7.48 mW
+     - 9.24 mW
+   * - CPU minutes
+     - 13.7
+     - 22.1
+
+Every row of the bench holds at both corners. The leaf's high time at ff sits 0.3 % inside the
+53 % limit. No run of the same commit with the estimated delays was made, so these figures
+cannot separate the change of delay from the circuit changes since the last recorded loop runs.
+
 Reference duty cycle
 --------------------
 
