@@ -1206,7 +1206,8 @@ schematic). The controller's clock tree adds to the setup at its flops.
 
 ``load`` keeps its timing (registered in cycle 2, high to cycle 4). At ss and 800 MHz it rises
 3.70 ns after the update's refd edge and 1.2 ns after the codes settle with the estimated 1.7 ns
-of clock tree and clock to output. One cycle earlier it would rise before they settle.
+of clock tree and clock to output, or about 1.1 ns with the routed controller's 1.811 ns (Code
+timing at the line). One cycle earlier it would rise before they settle.
 
 We measure the latency with the ``latency`` bench. An open-loop run at coarse 0 and fine 8 with
 every coarse tap probed places a code at the first late-to-early crossing at each frequency. The
@@ -1300,6 +1301,92 @@ runs a carry and a borrow at 800 MHz from fine 12: every fbk edge stayed within 
 14.3 minutes of CPU at tt and 17.5 at ff with other simulations beside it, past the 15 that a CI
 bench may take, and the blocks and drift rows were not rerun on these figures before the end of
 this work.
+
+With the routed controller's code delay in the decks (1811, 957 and 630 ps at ss, tt and ff in
+place of 1700, 800 and 500 ps, Controller flow), ``signoff sim signoff/cahdel.toml latency
+--corner X`` on commit 3d7d7fa gave the figures below (schematic, one spine segment, placement at
+code 4 at every corner, one corner at a time with other simulations on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - 800 MHz, fine −4: moved edge, margin
+     - 5, 2.56 ns
+     - 6, 1.32 ns
+     - 5, 2.55 ns
+   * - 800 MHz, coarse +1
+     - 5, 2.48 ns
+     - 6, 1.20 ns
+     - 5, 2.49 ns
+   * - 500 MHz, coarse −1
+     - 5, 4.11 ns
+     - 5, 4.10 ns
+     - 5, 4.08 ns
+   * - ``latency_margin_ns`` (row at least 0.3 ns)
+     - 2.48 ns
+     - 1.20 ns
+     - 2.49 ns
+   * - Carry and borrow: largest shift beyond both phases, lost edges
+     - 1.14 fine steps, 0
+     - 0.64 fine steps, 0
+     - 0.66 fine steps, 0
+   * - CPU minutes
+     - 14.8
+     - 9.6
+     - 19.8
+
+fbk moves 1.20 ns before the decision edge at ss and 800 MHz, against the row's 0.3 ns, and the
+coarse and the fine step still reach fbk on the same refd edge at 800 MHz. The margins agree
+within 10 ps with the earlier runs on the estimated delays above, although those placed tt and ss
+at code 0. The longer delay does not move them because ``load`` and not the code sets when the mux
+and the fine line take a code, and the codes still settle 1.06 ns before ``load`` at ss and 2.0
+and 2.4 ns before it at tt and ff in these runs' waveforms (Code timing at the line). The model's
+latency of one update therefore stands and was not changed. The carry figures moved by up to
+0.26 fine steps, which was not traced. At ff the bench took 19.8 minutes of CPU, past the 15 that
+a CI bench may take.
+
+The ``loop`` bench ran with the same delays at ss and ff on commit 3d7d7fa (``signoff sim
+signoff/cahdel.toml loop --corner X``, schematic), one corner at a time. It was not run at tt,
+whose delay moved from 800 to 957 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - Locked, count and correction on transistors
+     - yes
+     - yes
+   * - Static skew, twin error in the transistor run
+     - 1.1 ps, −1.5 ps
+     - 0.8 ps, 0.2 ps
+   * - Leaf high time
+     - 49.9 %
+     - 52.7 %
+   * - Dither, pp
+     - 13.0 ps
+     - 17.5 ps
+   * - Recovery, loop against model
+     - 87.9 / 80 (9.0 %)
+     - 143.6 / 136 (5.3 %)
+   * - fbk moved at refd edge
+     - 6
+     - 5
+   * - Power, DLL supply
+     - 7.48 mW
+     - 9.24 mW
+   * - CPU minutes
+     - 13.7
+     - 22.1
+
+Every row of the bench holds at both corners. The leaf's high time at ff sits 0.3 % inside the
+53 % limit. No run of the same commit with the estimated delays was made, so these figures
+cannot separate the change of delay from the circuit changes since the last recorded loop runs.
 
 Reference duty cycle
 --------------------
@@ -1411,33 +1498,34 @@ it. It is kept outside signoff/, since the check that CI runs covers every confi
      - 1.71 V
      - −40 °C
      - high, 1.1
-     - 1700 ps
+     - 1811 ps
    * - ``ff_hot_low``
      - ff
      - 1.71 V
      - 125 °C
      - low, 0.9
-     - 800 ps
+     - 957 ps
    * - ``tt_passives_high``
      - tt
      - 1.80 V
      - 25 °C
      - high, 1.1
-     - 800 ps
+     - 957 ps
    * - ``tt_passives_low``
      - tt
      - 1.80 V
      - 25 °C
      - low, 0.9
-     - 800 ps
+     - 957 ps
 
-The kit's Liberty has no corner for the controller's clock-to-code delay at these points, so each
-crossing names its estimate as the parameter ``code_delay_ps``. The cold ss corner keeps the
-ss figure and the hot ff corner at low supply takes the tt figure.
+The flow bench does not time the controller at these points, so each crossing names its code
+delay as the parameter ``code_delay_ps``. The cold ss corner keeps the ss figure and the hot ff
+corner at low supply takes the tt figure, both from the flow bench on commit bfdedd7 (Controller
+flow).
 
 The crossings were last run on commit 3902ea0's circuits, after the forward duty repair, the
 decision at refd edge 7 and the fine margins (``make crossings``, with ``twins`` added to its
-benches). The whole loop, the latency and ripple benches and the tap-mux walks were not run there.
+benches), with the earlier estimates of 1700 ps at ss_cold and 800 ps elsewhere. The whole loop, the latency and ripple benches and the tap-mux walks were not run there.
 The model's cold lock and relock below still used the carry of 10 fine codes.
 
 .. list-table::
@@ -1953,7 +2041,9 @@ dll_ctrl goes through the kit's stock OpenROAD flow (platform sky130hd) to a rou
 the RTL into its run folder, runs the flow on two cores with repair at both Liberty corners
 (``CORNERS = slow fast``, 0.1 ns of hold margin, ``OR_SEED`` 7), and then times the routed block in
 one OpenROAD session for each corner. Each session loads that corner's Liberty alone, extracts the
-layout with the kit's matching RC rules and reads the committed SDC again.
+layout with the kit's matching RC rules and reads the committed SDC again. The typical corner is
+timed on the same routed block but takes no part in the repair. It gives the loop decks their tt
+code delay.
 
 .. list-table::
    :header-rows: 1
@@ -1967,6 +2057,9 @@ layout with the kit's matching RC rules and reads the committed SDC again.
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - rules.openrcx.sky130A.min.calibre
+   * - typical
+     - sky130_fd_sc_hd__tt_025C_1v80
+     - rules.openrcx.sky130A.nom.calibre
 
 The SDC puts a 5 % derate, early and late, on cells and nets, and 50 ps of uncertainty on
 clk_ctl. Every budget counts from clk at the controller's port.
@@ -1990,9 +2083,9 @@ clk_ctl. Every budget counts from clk at the controller's port.
 The decision is launched on refd's falling edge and not from the controller's tree, so its budget
 counts from the port and the tree adds to its setup, as in the architecture's loop timing. The advance
 of 0.62 ns is the smaller of 0.5 T and the 621 to 633 ps that the ``blocks`` bench measures from
-the ``ref_late`` change to clk_ctl. The codes are held to the 1.7 ns of clock tree and clock to
-output that the loop decks take at ss (``CODE_DELAY_PS``), so a miss there means that estimate is
-low.
+the ``ref_late`` change to clk_ctl. The codes are held to 1.7 ns, the loop decks' own estimate of
+clock tree and clock to output at ss when the SDC was written. The decks now take the flow's
+figures, and the line needs less than that budget (Code timing at the line, below).
 
 The flow settings beyond the kit's defaults came from trial runs.
 
@@ -2101,8 +2194,89 @@ The fast setup row passes. The slow one misses on the code outputs alone.
   synthesis balances all 101 flops with no setting for that.
 - The slow Liberty is at 1.60 V and 100 °C and the fast at 1.95 V and −40 °C, against 1.71 V and
   125 °C and 1.89 V and −40 °C at the transistor corners. At fast the codes and ``line_on``
-  leave 0.52 to 0.63 ns after clk against the decks' 0.5 ns. The decks keep ``CODE_DELAY_PS``
-  until the latency row is run again with these figures (finding 29).
+  leave 0.52 to 0.63 ns after clk against the 0.5 ns that the decks then took.
+
+The bench on commit bfdedd7 also reads ``line_on`` in the output tables and times the typical
+corner. Its slow and fast figures are those of commit eb9eeeb to the last printed digit
+(9.4 minutes of CPU, 7.3 minutes of wall time). Every figure below includes the SDC's 5 %
+derate, late for the latest arrival and early for the earliest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure on commit bfdedd7 (ns)
+     - slow
+     - typical
+     - fast
+   * - Worst setup slack
+     - −0.161
+     - 0.335
+     - 0.435
+   * - Worst hold slack
+     - 0.278
+     - 0.147
+     - 0.091
+   * - Clock latency at the registers
+     - 0.835 to 0.933
+     - 0.472 to 0.529
+     - 0.319 to 0.358
+   * - clk to ``coarse``, ``fine_a`` and ``fine_b``
+     - 1.450 to 1.715
+     - 0.788 to 0.913
+     - 0.521 to 0.599
+   * - clk to ``line_on``
+     - 1.559 to 1.811
+     - 0.842 to 0.957
+     - 0.557 to 0.630
+
+The loop decks now delay the codes and ``line_on`` by the latest of these arrivals, 1811 ps at ss,
+957 ps at tt and 630 ps at ff (``CODE_DELAY_PS``), in place of the estimates of 1700, 800 and
+500 ps (finding 29). ``line_on`` is the latest output at every corner. The typical Liberty matches
+the tt transistor corner (1.80 V, 25 °C). The slow one is 0.11 V lower and 25 °C cooler than ss,
+and the fast one 0.06 V higher than ff at the same temperature, so the ss figure errs late and the
+ff figure early.
+
+Code timing at the line
+~~~~~~~~~~~~~~~~~~~~~~~
+
+This is an analysis of the capture and loading timing, read from the waveforms of the ``latency``
+bench at ss on commit 3d7d7fa (schematic, 1811 ps of code delay), with no deck of its own. The
+codes must have settled at the tap mux and the fine line before ``load`` rises, since from then on
+a cycle of ``out`` can take them. ``load`` is registered on refd's falling edge in cycle 2 after
+the update.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At ss, after the update's refd edge (ns)
+     - 800 MHz
+     - 500 MHz
+   * - clk_ctl rises
+     - 0.61
+     - 0.61
+   * - code bits at the line, after the kit buffers
+     - 2.62 to 2.63
+     - 2.64
+   * - ``load`` rises
+     - 3.69 to 3.70
+     - 5.57
+
+``load`` therefore rises 3.09 ns after clk_ctl at 800 MHz and 4.96 ns at 500 MHz, so 800 MHz sets
+the figure. The kit buffer and the code bus take 0.20 to 0.22 ns after the controller's pins. The
+codes must therefore arrive within about 2.87 ns of clk at the controller's pins, less the mux's
+select decode (a buffered NAND3 on each position line), which was not measured on its own.
+
+The routed codes arrive 1.715 ns after clk at slow, which leaves about 1.15 ns for the decode, and
+in the bench's waveforms ``load`` rose 1.06 to 1.07 ns after the last code bit. The SDC's 1.7 ns
+budget is therefore about 1.2 ns tighter than loading needs, and the 65 ps by which the codes miss
+it with the clock uncertainty does not reach the line.
+
+``line_on`` has no such deadline. Its fall at reset comes from the asynchronous reset, a whole
+update before the code register takes its reset value, and at standby the codes are held while
+it changes. The line gate samples it on the reference with a master that regenerates all the
+time (Line gate), so its arrival inside the update does not matter to the cycle. Its 1.811 ns at
+slow, which sets the slow setup miss, is a miss against the SDC's grouping of ``line_on`` with the
+codes and not against the line.
 
 CPU by bench
 ------------

@@ -38,18 +38,18 @@ dll_ctrl makes one update on every rising edge of clk_ctl, and its codes move ju
 
 Reset asserts asynchronously and releases through a two-flop synchroniser. Every register resets at once except the code register, which takes coarse 0 and fine 8 at the second clk_ctl edge in reset. `line_on` falls with reset, so the gate has closed the line a whole update before the code moves, and the mux takes the new code while its output stays low. `line_on` rises at the third edge after release.
 
-The decision `ref_late` arrives about 1.25 ns before the controller's clock reaches its flops at the slow Liberty, so every next value is computed for both decisions from registered state, and `ref_late` selects between the two in one kept mux cell before each flop. The flow bench (`make flow`, `python3 -m cahdel.flow`) takes dll_ctrl through the kit's stock OpenROAD flow on sky130hd, routed, at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5 % derate. Figures from `signoff sim signoff/cahdel.toml flow` on commit eb9eeeb, which the clean-clone CI run on commit 9d8f0cc gave again to the last digit:
+The decision `ref_late` arrives about 1.25 ns before the controller's clock reaches its flops at the slow Liberty, so every next value is computed for both decisions from registered state, and `ref_late` selects between the two in one kept mux cell before each flop. The flow bench (`make flow`, `python3 -m cahdel.flow`) takes dll_ctrl through the kit's stock OpenROAD flow on sky130hd, routed, at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5 % derate, and times the same routed block at the typical Liberty (tt, 25 °C, 1.80 V). Figures from `signoff sim signoff/cahdel.toml flow` on commit bfdedd7, whose slow and fast figures are those of commit eb9eeeb and of the clean-clone CI run on commit 9d8f0cc to the last digit:
 
-| Figure | slow | fast |
-|---|---|---|
-| routing violations | 0 | |
-| setup slack | −0.161 ns | 0.435 ns |
-| hold slack | 0.278 ns | 0.091 ns |
-| clock latency at the flops | 0.835 to 0.933 ns | 0.319 to 0.358 ns |
-| clk to coarse and fine codes | 1.450 to 1.715 ns | 0.521 to 0.599 ns |
-| clk to `line_on` | 1.811 ns | 0.630 ns |
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| routing violations | 0 | | |
+| setup slack | −0.161 ns | 0.335 ns | 0.435 ns |
+| hold slack | 0.278 ns | 0.147 ns | 0.091 ns |
+| clock latency at the flops | 0.835 to 0.933 ns | 0.472 to 0.529 ns | 0.319 to 0.358 ns |
+| clk to coarse and fine codes | 1.450 to 1.715 ns | 0.788 to 0.913 ns | 0.521 to 0.599 ns |
+| clk to `line_on` | 1.559 to 1.811 ns | 0.842 to 0.957 ns | 0.557 to 0.630 ns |
 
-The slow setup miss is on the code outputs against the 1.7 ns that the loop decks assume for clock tree and clock to output, and it stays in `signoff/pending`. The decks still use their estimates (1.7 ns at ss, 0.5 ns at ff), and the latency row has not been rerun with the flow's figures.
+The loop decks delay the codes and `line_on` after clk_ctl by the latest of these arrivals, 1811 ps at ss, 957 ps at tt and 630 ps at ff. The slow setup miss is on `line_on` and the codes against the SDC's 1.7 ns, which was the decks' earlier estimate, and it stays in `signoff/pending`. By the capture and loading timing the codes need to settle within about 2.9 ns of clk less the mux's select decode at ss and 800 MHz, and `line_on` within about an update (design notes, Code timing at the line).
 
 ### Line gate
 
@@ -134,7 +134,7 @@ Every figure below is from the schematic (no layout is drawn into the loop yet) 
 
 The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
 
-On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.3 fine steps of the old or the new phase.
+On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.2 fine steps of the old or the new phase. With the routed controller's code delay in place of the estimates the margins moved by under 10 ps, since `load` and not the code sets when the line takes a new code.
 
 The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux (design notes, Whole loop at every corner); it was not rerun on the rebuilt one. The code walk of the tap mux (`make tapmux-walk`) was not run on the rebuilt mux, and at ss, 1.71 V and −40 °C its switches miss their interval by up to 26 ps and `out` is high for 546 of 1250 ps (design notes, Tap-mux switch timing). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
 
@@ -146,7 +146,7 @@ The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loo
 
 ## Setup and use
 
-Two commands do all of the set-up on a fresh machine. The first runs the main job, the whole closed loop on transistors at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. The second passes the tests.
+Two commands do all of the set-up on a fresh machine. The first runs the main job, the whole closed loop on transistors at typical with dll_ctrl co-simulated in Icarus, and prints lock, skew, dither and power. It takes about 30 minutes of CPU and prints each simulation as it starts and its CPU minutes as it ends. The second passes the tests.
 
 ```
 make loop
