@@ -2014,6 +2014,60 @@ ss edge 21, a latency of 6 edges. With it the ``loop`` bench at ss on the drawn 
 signoff with its corner's settings, extracted line) locked, with a skew of 0.6 ps, dither of
 14.6 ps, power of 7.77 mW, model error of 9.0 %, a twin error of 0.02 ps and the leaf high 48.6 %.
 
+Drawn line in the loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run -j 3 signoff/cahdel.toml`` on commit 71775b8 of the drawn line's branch, with the
+check run's new comparison, the old code delay estimates and the extracted line in every bench,
+was stopped after 68 minutes to free the machine for the clean-clone CI run, so its drift,
+twins, power-up, logic and fault checks and latency at tt and ff never finished. The benches that
+finished gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted fine line)
+     - tt
+     - ss
+     - ff
+   * - ``loop``: locked, skew (ps), dither (ps pp)
+     - yes, 1.9, 11.5
+     - yes, 0.6, 14.6
+     - yes, −1.7, 17.3
+   * - ``loop``: power (mW), model error (%), latency (edges)
+     - 8.67, 6.9, 5
+     - 7.77, 9.0, 6
+     - 9.76, 0.3, 5
+   * - ``loop``: twin error (ps), leaf high (%)
+     - 0.25, 51.7
+     - 0.02, 48.6
+     - 0.04, 52.2
+   * - ``ripple``: supply jitter (ps), periods at lock, code 0 forward delay (ps)
+     - 32.3, 1, 1367
+     - 35.9, 1, 1870
+     - 27.0, 1, 1026
+   * - ``tapmux``: phase margin (ps), out high less half a period (ps)
+     - −0.34, 15.7
+     - 2.15, 20.7
+     - 0.87, 29.4
+   * - ``gate``: narrowest leaf phase (%)
+     - 47.0
+     - 46.2
+     - 46.4
+   * - ``blocks``: return and receiver twin errors (ps), cold lock and relock (cycles, model)
+     - −1.4, 1.8, 328, 112
+     - −2.3, 1.7, 288, 136
+     - −0.8, 0.8, 376, 168
+   * - ``latency``: margin to refd edge 7 (ns), carry beyond either phase (fine steps)
+     -
+     - 1.18, 0.41
+     -
+
+``tap_mux_phase`` is the one row missed, at tt by 0.34 ps. It stays on the pending list with the
+attempts recorded above, and the drawn line replaces the schematic line in the loop on the main
+line. The ``noise`` bench on the drawn line at tt (``signoff sim``, commit 35b9329, extracted)
+gave 0.699 ps rms, the fine line's share 0.146 ps.
+
 Circuit faults
 --------------
 
