@@ -2048,7 +2048,7 @@ finished gave the following.
      - 27.0, 1, 1026
    * - ``tapmux``: phase margin (ps), out high less half a period (ps)
      - −0.34, 15.7
-     - 2.15, 20.7
+     - 2.15, −20.7
      - 0.87, 29.4
    * - ``gate``: narrowest leaf phase (%)
      - 47.0
