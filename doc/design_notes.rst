@@ -2077,9 +2077,11 @@ project and rerun on its row at every corner.
 - ``dummy_repeater_size.patch`` leaves the dummy segment's repeater at size 1 while the return
   repeater is size 2. ``return_twin_duty`` moves from −2.6 to 21.8 ps at ss (``blocks``).
 - ``fine_section7_width.patch`` draws stage A's section 7 with 2.06 um nfets in place of 1.03 um
-  in both the schematic and the layout script, so LVS still matches. The largest fine step moves
+  in both the schematic and the layout script, so LVS still matches. The largest fine step moved
   to 20.3 to 30.2 ps at tt and ss (``fine_step_max``, extracted, ``signoff sim`` of ``fine`` on a
-  patched copy). It replaces ``fine_stage_load_width.patch``, which widened stage B's fixed MOS
+  patched copy) before the input inverter grew to 7.5/3.75 um. In the clean-clone CI run on commit
+  f888fd2 the patched line's largest step was 15.2 ps against 14.8 ps as built, so the row no longer
+  catches it, and the case is listed in ``signoff/pending``. It replaces ``fine_stage_load_width.patch``, which widened stage B's fixed MOS
   load and caught ``drift_skew`` (19.9 to 38.9 ps at tt), because the drawn line has no MOS load:
   its wiring loads both stages.
 
