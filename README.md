@@ -90,59 +90,85 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 The [datasheet](doc/datasheet.rst) gives the pins, registers and operating modes with every figure, the power split, the area and the CPU by bench.
 
-Every figure below is from the schematic (no layout is drawn into the loop yet) with estimated wire loads, made by `signoff run` in a clean clone of the project at commit 9d8f0cc (the CI run), at 800 MHz unless a row says otherwise. The circuits, benches and RTL of this version are those of 9d8f0cc. That run ended SIGNOFF FAIL. Its spec check was OPEN with 35 of 36 items met, the miss being the controller's setup at the slow Liberty, and its fault check caught 2 of 3 faults and ended in an error, because the logic fault's patch no longer applied to the RTL. The patch was made again on commit e1330a5, and no signoff run of it is recorded since. The stretch rows random_jitter and leaf_skew have no bench yet. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+Every bench of `signoff/cahdel.toml` now simulates the drawn fine line's extraction, and the loop decks take the routed controller's code delay (957, 1811 and 630 ps at tt, ss and ff). No complete run of `signoff/cahdel.toml` on this version is recorded, so the figures below come from three kinds of run, and the Source column of each row says which:
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs |
-| mean static skew at the leaf | ±30 ps | −0.1 ps | 0.9 ps | 4.6 ps | `loop`, transistor run and settled detector phase |
-| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 1.2 ps | −1.5 ps | 0.2 ps | `loop`, transistor run |
-| leaf high time | 47 to 53 % | 52.0 % | 49.9 % | 52.7 % | `loop`, transistor run |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 19.2 ps | 12.7 ps | 8.6 ps | `loop`, settling run |
-| cycles to recover from the 100 ps error, loop against model | within 20 % | 103.8 / 104 (0.2 %) | 87.9 / 80 (9.0 %) | 143.6 / 136 (5.3 %) | `loop`, settling run and model |
-| the same on the whole transistor loop (outside CI, earlier tap mux, commit 3d50d37's circuits) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) |
-| largest fine step the loop shows at the leaf | | 9.7 ps | 13.5 ps | 9.2 ps | `loop`, settling run |
-| leaf jump at each carry | about one fine step | no carry | 8.9 ps | −7.4 ps | `loop`, settling run |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 8.40 mW | 7.48 mW | 9.24 mW | `loop`, transistor run |
-| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 2.48 ns | 1.20 ns | 2.49 ns | `latency` |
-| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz | ≤ 2 fine steps | 1.28 | 0.65 | 0.79 | `latency` |
-| refd edges without an fbk edge across that carry and borrow | 0 | 0 | 0 | 0 | `latency` |
-| `out` edges added or lost, every coarse step kind at 800 MHz | 0 | 0 | 0 | 0 | `tapmux` |
-| narrowest `out` phase against the phase rule | ≥ 0 ps | 1.8 ps | 4.2 ps | 10.5 ps | `tapmux` |
-| least select-switch margin to the both-low interval | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` |
-| `out` high time less half a period | ≤ 50 ps | 41.6 ps | 20.4 ps | 48.1 ps | `tapmux` |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3270 ps | 5309 ps | 2001 ps | `line` |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3119 ps | 5107 ps | 1878 ps | `line` |
-| mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` |
-| ref_in to fine line output at code 0, line gate included | | 1014 ps | 1400 ps | 754 ps | `line` |
-| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` |
-| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` |
-| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` |
-| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 2.8 | 2.4 | `powerup` |
-| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 46.4 % | 47.5 % | 46.0 % | `gate` |
-| twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` |
-| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.5, 2.4 ps | −2.3, 1.3 ps | −1.1, 1.5 ps | `twins` |
-| skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` |
-| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.09 ps | 0.60 ps | 0.07 ps | `loop`, duty run at 7 ps |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 36.3 ps, 1 | 28.0 ps, 1 | `ripple`, forward path |
-| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.45 ps | `noise` (`signoff sim` on commit 32a1b9c), forward path |
-| drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` (model on line runs at the four ends) |
-| largest skew through the drift ramps | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` (model) |
-| cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 320 | 288 | 376 | `blocks` (model) |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 160 | `blocks` (model) |
-| failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` (RTL in Icarus around the model) |
+- **extracted**: `signoff run -j 3 signoff/cahdel.toml` on commit 71775b8 of the drawn line's branch, with the extracted fine line in every bench but the earlier code delay estimates (800, 1700 and 500 ps). The run was stopped after 68 minutes, before its drift, twins, powerup and logic benches, latency at tt and ff and its fault check (design notes, Drawn line in the loop).
+- **schematic**: the clean-clone CI run (`signoff run`) on commit 9d8f0cc, with the schematic fine line and its estimated wire loads. That run ended SIGNOFF FAIL, with the controller's setup at the slow Liberty the one spec miss and a fault check that ended in an error on the logic fault's patch, which was made again on commit e1330a5.
+- **model**: the sampled loop model on the block or line runs of the run named.
 
-The logic bench drives dll_ctrl in Icarus with the model's controller in lockstep, around a plant built from the line tables at each process and at both ends of its supply and temperature range (`tests/cases/plant_*.txt`). Its 49 cases and a reset test cover cold lock over 16 start phases, relock over drifts of 0 to 150 ps, standby in the sweep, in tracking and during relock, loss of lock, drift past either end of the line, a period beyond the span, a stuck detector, restart and manual writes, MIN_COARSE and supply and temperature drift at 500 and 800 MHz, and register writes. Rerun alone with CARRY_CODES 9, its worst figures were a cold lock of 408 cycles (ff, 500 MHz), a relock of 176 cycles over every drift (ff, 800 MHz) and a drift skew of 16.3 ps (ff, 500 MHz), from the model's plant.
+The noise row comes from `signoff sim` of the `noise` bench, one corner at a time. The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figures are in the second table. Every figure is at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
-On the rebuilt mux the latency bench finds the coarse and the fine step reaching fbk on the same refd edge at every corner (edge 5 after the update at tt and ff, 6 at ss), and a carry and a borrow on transistors keep every edge within 1.2 fine steps of the old or the new phase. With the routed controller's code delay in place of the estimates the margins moved by under 10 ps, since `load` and not the code sets when the line takes a new code.
+| Figure | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs | extracted |
+| mean static skew at the leaf | ±30 ps | 1.9 ps | 0.6 ps | −1.7 ps | `loop`, transistor run and settled detector phase | extracted |
+| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 0.25 ps | 0.02 ps | 0.04 ps | `loop`, transistor run | extracted |
+| leaf high time | 47 to 53 % | 51.7 % | 48.6 % | 52.2 % | `loop`, transistor run | extracted |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 11.5 ps | 14.6 ps | 17.3 ps | `loop`, settling run | extracted |
+| recovery from the 100 ps error, loop against model | within 20 % | 6.9 % | 9.0 % | 0.3 % | `loop`, settling run and model | extracted and model |
+| the same on the whole transistor loop (outside CI, earlier tap mux, commit 3d50d37's circuits) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) | schematic |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 8.67 mW | 7.77 mW | 9.76 mW | `loop`, transistor run | extracted |
+| largest fine step the loop shows at the leaf | | 9.7 ps | 13.5 ps | 9.2 ps | `loop`, settling run | schematic |
+| leaf jump at each carry | about one fine step | no carry | 8.9 ps | −7.4 ps | `loop`, settling run | schematic |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.09 ps | 0.60 ps | 0.07 ps | `loop`, duty run at 7 ps | schematic |
+| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 2.48 ns | 1.18 ns | 2.49 ns | `latency` | extracted at ss, schematic at tt and ff |
+| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz | ≤ 2 fine steps | 1.28 | 0.41 | 0.79 | `latency` | extracted at ss, schematic at tt and ff |
+| refd edges without an fbk edge across that carry and borrow | 0 | 0 | 0 | 0 | `latency` | schematic |
+| `out` edges added or lost, every coarse step kind at 800 MHz | 0 | 0 | 0 | 0 | `tapmux` | schematic |
+| narrowest `out` phase against the phase rule | ≥ 0 ps | **−0.34 ps, missed** | 2.15 ps | 0.87 ps | `tapmux` | extracted |
+| least select-switch margin to the both-low interval | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` | schematic |
+| `out` high time less half a period | ≤ 50 ps | 15.7 ps | −20.7 ps | 29.4 ps | `tapmux` | extracted |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3270 ps | 5309 ps | 2001 ps | `line` | schematic |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3119 ps | 5107 ps | 1878 ps | `line` | schematic |
+| mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` | schematic |
+| ref_in to fine line output at code 0, line gate included | | 1014 ps | 1400 ps | 754 ps | `line` | schematic |
+| forward delay at coarse 0, as the ripple bench's phase run reads it | | 1367 ps | 1870 ps | 1026 ps | `ripple` | extracted |
+| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` | schematic |
+| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` | schematic |
+| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` | schematic |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 2.8 | 2.4 | `powerup` | schematic |
+| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.0 % | 46.2 % | 46.4 % | `gate` | extracted |
+| twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` | extracted |
+| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.5, 2.4 ps | −2.3, 1.3 ps | −1.1, 1.5 ps | `twins` | schematic |
+| skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` | schematic |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 35.9 ps, 1 | 27.0 ps, 1 | `ripple`, forward path | extracted |
+| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.45 ps | `noise`, forward path | extracted at tt (commit 35b9329), schematic at ss and ff (commit 32a1b9c) |
+| drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` | model on schematic line runs |
+| largest skew through the drift ramps | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` | model on schematic line runs |
+| cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 328 | 288 | 376 | `blocks` | model on extracted block runs |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` | model on extracted block runs |
+| failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` | RTL in Icarus around the model, CI run on 9d8f0cc |
 
-The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux (design notes, Whole loop at every corner); it was not rerun on the rebuilt one. The code walk of the tap mux (`make tapmux-walk`) was not run on the rebuilt mux, and at ss, 1.71 V and −40 °C its switches miss their interval by up to 26 ps and `out` is high for 546 of 1250 ps (design notes, Tap-mux switch timing). Both are open and listed in `signoff/pending`, with every other row that is not met or not built.
+The drawn fine line on its own, from the clean-clone CI run on commit f888fd2 (`signoff/fine_line.toml`, extracted):
+
+| Figure | Limit | Value |
+|---|---|---|
+| largest fine step of the drawn line at the repeater, worst of 10 mismatch samples at each of tt, ss and ff (`fine_step_max_drawn`) | ≤ 20 ps | 14.8 ps over all 30 runs |
+| area, drawn (signoff's figure) | | 69.3 by 55.3 µm, 3835 µm² |
+| section drawn wider in the layout alone (`fine_section_width`) | caught | caught by LVS |
+| stage A's section 7 drawn twice as wide in both views (`fine_section7_width`) | caught | **not caught**, 15.2 ps against 14.8 ps as built |
+
+On the schematic line the noise bench gave 0.695 ps at tt, and on the drawn line 0.699 ps, of which the fine line holds 0.146 ps. The fine bench's rows of `signoff/cahdel.toml` run on the extraction too, but no record of them on the drawn line from a signoff run is kept here. The latency bench with the routed code delay on commit 3d7d7fa (schematic) gave margins of 2.48, 1.20 and 2.49 ns at tt, ss and ff, within 10 ps of the runs on the estimates, since `load` and not the code sets when the line takes a new code. The loop bench with that delay on the same commit met every row at ss and ff (schematic). No loop run combines the drawn line with the routed code delay.
+
+These rows are not met, and each is listed in `signoff/pending` with its reason and best figure:
+
+- `tap_mux_phase` misses at tt by 0.34 ps on the drawn line, where the schematic line met it by 1.8 ps. The phase margins at every corner lie within the bench's 25 ps time step.
+- The controller misses setup at the slow Liberty by 0.161 ns, on `line_on` and the codes against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more than that.
+- The fault `fine_section7_width` is no longer caught by the drawn line's row.
+- The full spine of four segments with two leaves is built on branch spine but not merged, so the loop and power figures cover one segment and one leaf. The leaf_skew stretch row has no bench, and the leaves' own flop clock power is not measured beside the DLL's.
+- At ff the tap mux misses its phase rule by 41 ps at 500 MHz and its high time by up to 3 ps at 650 MHz (schematic), and the code walk of 0 to 63 and back was not run on it.
+- At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and `out` is high for 546 of 1250 ps.
+- A CI run takes about twice its 120 minutes of CPU, and `loop` and `latency` at ff exceed the 15 minutes a bench may take.
+
+The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux and the schematic line (design notes, Whole loop at every corner). It was not rerun on the rebuilt mux or the drawn line.
 
 ![Settling run at tt](doc/plots/settling_tt.png)
 
 ![Delay steps at tt](doc/plots/delay_tables.png)
 
-The plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from a `loop` run folder, here the one at tt of the CI run on commit 9d8f0cc.
+![Random jitter by block at tt](doc/plots/jitter_by_source.png)
+
+The settling and delay plots are made by `python3 -m cahdel.plots RUN_FOLDER doc/plots` from the `loop` run folder at tt of the CI run on commit 9d8f0cc (schematic), and the jitter plot by the same command from the `noise` run at tt on commit 32a1b9c (schematic).
 
 ## Setup and use
 
