@@ -9,9 +9,10 @@ no step is unbounded. The analog blocks are hand-written SPICE on the kit's devi
 controller is SystemVerilog taken through the kit's OpenROAD flow.
 
 This version holds the first loop, with one spine segment, its return path and dummy, and one leaf
-of 64 flops. The four-segment spine with two leaves is not built yet, and no layout is
-extracted into the loop, so every transistor figure below comes from the schematic with
-estimated wire loads.
+of 64 flops. The four-segment spine with two leaves is not on this version yet. The fine line is
+drawn, and every testbench simulates its extraction. The rest of the DLL is schematic with
+estimated wire loads, so each transistor figure below says whether it comes from a run with the
+extracted fine line or from an earlier run on the schematic line.
 
 Block diagram
 -------------
@@ -25,8 +26,9 @@ The forward path runs from the reference pin to the leaf:
 - The coarse line is 64 inverter-pair cells folded into eight rows of eight. The tap mux selects
   one of its 64 taps through a two-level transmission-gate tree in reflected order, so a ±1 step
   switches one level only.
-- The fine line has two tristate-inverter stages, each with an always-on section and eight
-  graded sections enabled by a thermometer code, and its own code latches.
+- The fine line has one input inverter, two tristate-inverter stages, each with an always-on
+  section and eight graded sections enabled by a thermometer code, and its own code latches. It
+  is the one analog block drawn so far.
 - A size-4 repeater drives 1 mm of spine into the leaf driver and a leaf of 64
   sky130_fd_sc_hd__dfxtp_1 clock pins on their own supply.
 
@@ -397,22 +399,34 @@ margin against another measure of the line.
 Results
 -------
 
-Every figure in this section comes from ``signoff run`` on commit 9d8f0cc in a clean clone
-(the CI run), unless a row names another run. The circuits, testbenches and RTL of this version are
-those of 9d8f0cc. Transistor figures are from the schematic with estimated wire loads, at
-800 MHz unless a row says otherwise, on the one-segment loop.
+Every testbench of this version simulates the drawn fine line's extraction in place of the
+schematic line, and the loop decks delay the codes and ``line_on`` by the routed controller's
+figures (957, 1811 and 630 ps at tt, ss and ff). No complete ``signoff run`` of the DLL on this
+version is recorded, so the figures below come from the runs listed here, and the Source column
+of each row names its own.
 
-The run ended SIGNOFF FAIL. Its spec check was OPEN with 35 of 36 items met, and the one miss is the
-controller's setup at the slow Liberty. Its fault check caught 2 of 3 faults and ended in an error,
-because the patch of the logic fault (``standby_keeps_lock``) no longer applied to the RTL. That
-patch was made again on commit e1330a5 and applies to this version's RTL, but no signoff run of the
-faults on it is recorded.
+- Extracted: ``signoff run -j 3 signoff/cahdel.toml`` on commit 71775b8 of the drawn line's
+  branch, with the extracted fine line in every testbench and the earlier code delay estimates of
+  800, 1700 and 500 ps. The run was stopped after 68 minutes, before its ``drift``, ``twins``,
+  ``powerup`` and ``logic`` benches, ``latency`` at tt and ff and its fault check had finished
+  (design notes, Drawn line in the loop). Of the rows whose benches finished, only
+  ``tap_mux_phase`` was missed.
+- Schematic: ``signoff run`` on commit 9d8f0cc in a clean clone (the CI run), with the schematic
+  fine line and estimated wire loads. That run ended SIGNOFF FAIL. Its spec check was OPEN with
+  35 of 36 items met, the miss being the controller's setup at the slow Liberty, and its fault
+  check caught 2 of 3 faults and ended in an error, because the patch of the logic fault
+  (``standby_keeps_lock``) no longer applied to the RTL. The patch was made again on commit
+  e1330a5, and no signoff run of the faults on it is recorded.
+- Model: the sampled loop model on the block or line runs of the run named.
+- The drawn fine line alone: the clean-clone CI run on commit f888fd2, ``signoff/fine_line.toml``,
+  extracted.
 
-The loop is judged in the specification's two-run form. The settling run keeps the receiver, spine,
-leaf, return path, dummy and detector on transistors, with the line, dividers, capture and
-controller behavioural, and starts 100 ps early of lock from preset codes. The check run is 26
-reference cycles on transistors alone, started beside lock, over two controller updates. Both lump
-the leaf's flops to their clock-pin capacitance.
+Transistor figures are at 800 MHz unless a row says otherwise, on the one-segment loop. The loop
+is judged in the specification's two-run form. The settling run keeps the receiver, spine, leaf,
+return path, dummy and detector on transistors, with the line, dividers, capture and controller
+behavioural, and starts 100 ps early of lock from preset codes. The check run is 26 reference
+cycles on transistors alone, started beside lock, over two controller updates. Both lump the
+leaf's flops to their clock-pin capacitance.
 
 The specification's rows
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -461,70 +475,71 @@ The specification's rows
      - yes
      - yes
      - ``loop``, both runs
-     - schematic
+     - extracted
    * - mean static skew at the leaf (``skew``)
      - ±30 ps
-     - −0.1 ps
-     - 0.9 ps
-     - 4.6 ps
+     - 1.9 ps
+     - 0.6 ps
+     - −1.7 ps
      - ``loop``, check run and settled detector phase
-     - schematic
+     - extracted
    * - bang-bang dither at the leaf, pp (``dither``)
      - ≤ 70 ps
-     - 19.2 ps
-     - 12.7 ps
-     - 8.6 ps
+     - 11.5 ps
+     - 14.6 ps
+     - 17.3 ps
      - ``loop``, settling run
-     - schematic
+     - extracted
    * - power, DLL supply (``power``)
      - ≤ 15 mW at tt
-     - 8.40 mW
-     - 7.48 mW, not judged
-     - 9.24 mW, not judged
+     - 8.67 mW
+     - 7.77 mW, not judged
+     - 9.76 mW, not judged
      - ``loop``, check run
-     - schematic
-   * - cycles to recover from a 100 ps step, loop against model (``model_agreement``)
+     - extracted
+   * - recovery from a 100 ps step, loop against model (``model_agreement``)
      - within 20 %
-     - 103.8 / 104 (0.2 %)
-     - 87.9 / 80 (9.0 %)
-     - 143.6 / 136 (5.3 %)
+     - 6.9 %
+     - 9.0 %
+     - 0.3 %
      - ``loop``, settling run and model
-     - schematic and model
+     - extracted and model
    * - jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code (``supply_jitter``)
      - ≤ 45 ps
      - 32.3 ps
-     - 36.3 ps
-     - 28.0 ps
+     - 35.9 ps
+     - 27.0 ps
      - ``ripple``, forward path, one period at lock
-     - schematic
+     - extracted
    * - cold lock, worst start phase, 500 and 800 MHz (``cold_lock``)
      - ≤ 1000 cycles
-     - 320
+     - 328
      - 288
      - 376
      - ``blocks``
-     - model on schematic block runs
+     - model on extracted block runs
    * - relock after 100 ps of spine drift (``relock``)
      - ≤ 256 cycles
      - 112
      - 136
-     - 160
+     - 168
      - ``blocks``
-     - model on schematic block runs
+     - model on extracted block runs
    * - failed cases of the logic bench, unknown bits after reset (``logic_bench``, ``logic_reset``)
      - 0, 0
      - 0, 0
      -
      -
      - ``logic``
-     - RTL in Icarus around the model
-   * - added random jitter, rms (``random_jitter``, stretch)
+     - RTL in Icarus around the model, CI run on 9d8f0cc
+   * - added random jitter at the leaf, rms (``random_jitter``, stretch)
      - ≤ 2 ps
-     - not measured
-     - not measured
-     - not measured
-     - no bench
-     -
+     - 0.70 ps
+     - 0.93 ps
+     - 0.45 ps
+     - ``noise``, forward path
+     - extracted at tt (``signoff sim``, commit 35b9329), schematic at ss and ff (``signoff sim``,
+       commit 32a1b9c)
    * - leaf-to-leaf skew under mismatch (``leaf_skew``, stretch)
      - ≤ 20 ps
      - not measured
@@ -534,11 +549,22 @@ The specification's rows
      -
 
 The power row of the specification includes the spine and both leaves. The figure above covers
-one spine segment and one leaf, so it does not yet answer that row.
+one spine segment and one leaf, so it does not yet answer that row. The fine bench's rows run on
+the extraction in this version, but their figures above are still the schematic line's, and the
+drawn line's own row follows under Drawn fine line.
+
+The random jitter figure is an estimate from ``.noise`` at each node's crossing and charge-kick
+sensitivities at the 800 MHz lock code, with a noiseless reference and an ideal supply (design
+notes, Random jitter). On the schematic line it gave 0.695 ps at tt, and on the drawn line
+0.699 ps, of which the fine line holds 0.146 ps. The coarse line and the tap mux hold 77 to 86 %
+of the variance at every corner.
 
 The controller's rows come from the ``flow`` bench, which routes ``dll_ctrl`` in the kit's stock
 OpenROAD flow on sky130hd and times it at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C,
-1.95 V) Liberty with the kit's matching RC rules on the routed block and a 5 % derate.
+1.95 V) Liberty with the kit's matching RC rules on the routed block and a 5 % derate. The same
+routed block is timed at the typical Liberty (tt, 25 °C, 1.80 V), which judges no row. Figures from
+``signoff sim signoff/cahdel.toml flow`` on commit bfdedd7, whose slow and fast figures are those
+of the CI run on commit 9d8f0cc to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -546,23 +572,30 @@ OpenROAD flow on sky130hd and times it at the slow (ss, 100 °C, 1.60 V) and fas
    * - Row
      - Limit
      - slow
+     - typical
      - fast
    * - routing violations (``flow_routing``)
      - 0
      - 0
      -
+     -
    * - setup slack (``flow_setup_slow``, ``flow_setup_fast``)
      - ≥ 0
      - **−0.161 ns, missed**
+     - 0.335 ns
      - 0.435 ns
    * - hold slack (``flow_hold_slow``, ``flow_hold_fast``)
      - ≥ 0
      - 0.278 ns
+     - 0.147 ns
      - 0.091 ns
 
 The slow setup miss is on the code outputs. ``line_on`` arrives 1.81 ns and the codes 1.45 to
-1.72 ns after ``clk``, against the 1.7 ns of clock tree and clock to output that the loop decks
-assume at ss (design notes, Controller flow). The decision path meets with 71 ps to spare.
+1.72 ns after ``clk``, against the SDC's 1.7 ns, which was the loop decks' earlier estimate. The
+decision path meets with 71 ps to spare. By the capture and loading timing the codes need to
+settle within about 2.9 ns of ``clk`` less the mux's select decode at ss and 800 MHz, and
+``line_on`` has about an update (design notes, Code timing at the line). The loop decks now take
+the latest routed arrival at each corner, ``line_on``'s 957, 1811 and 630 ps at tt, ss and ff.
 
 The project's own rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -579,18 +612,18 @@ The project's own rows
      - Source
    * - twin error in the check run, leaf error less detector phase (``twin_skew``)
      - ±6 ps
-     - 1.2 ps
-     - −1.5 ps
-     - 0.2 ps
+     - 0.25 ps
+     - 0.02 ps
+     - 0.04 ps
      - ``loop``, check run
-     - schematic
+     - extracted
    * - leaf high time (``leaf_duty``)
      - 47 to 53 %
-     - 52.0 %
-     - 49.9 %
-     - 52.7 %
+     - 51.7 %
+     - 48.6 %
+     - 52.2 %
      - ``loop``, check run
-     - schematic
+     - extracted
    * - locked skew moved by a 48 or 52 % reference (``duty_cycle``)
      - ≤ 3 ps
      - 0.09 ps
@@ -610,18 +643,18 @@ The project's own rows
        and 800 MHz (``latency``)
      - ≥ 0.3 ns
      - 2.48 ns
-     - 1.20 ns
+     - 1.18 ns
      - 2.49 ns
      - ``latency``
-     - schematic
+     - extracted at ss, schematic at tt and ff
    * - ``fbk`` edge beyond both the old and the new phase across a carry and a borrow
        (``carry_shift``)
      - ≤ 2 fine steps
      - 1.28
-     - 0.65
+     - 0.41
      - 0.79
      - ``latency``
-     - schematic
+     - extracted at ss, schematic at tt and ff
    * - ``refd`` edges without an ``fbk`` edge across that carry and borrow (``carry_edges``)
      - 0
      - 0
@@ -638,11 +671,11 @@ The project's own rows
      - schematic
    * - narrowest ``out`` phase against the phase rule (``tap_mux_phase``)
      - ≥ 0
-     - 1.8 ps
-     - 4.2 ps
-     - 10.5 ps
+     - **−0.34 ps, missed**
+     - 2.15 ps
+     - 0.87 ps
      - ``tapmux``
-     - schematic
+     - extracted
    * - least select-switch margin to the both-low interval (``tap_mux_switch``)
      - ≥ 0
      - 39.4 ps
@@ -652,11 +685,11 @@ The project's own rows
      - schematic
    * - ``out`` high time less half a period (``tap_mux_high_time``)
      - ≤ 50 ps
-     - 41.6 ps
-     - 20.4 ps
-     - 48.1 ps
+     - 15.7 ps
+     - −20.7 ps
+     - 29.4 ps
      - ``tapmux``
-     - schematic
+     - extracted
    * - reference cycles to the first full-width mux output from no selected tap, worse of 500
        and 800 MHz (``tap_mux_power_up``)
      - ≤ 4
@@ -668,11 +701,11 @@ The project's own rows
    * - narrowest leaf phase through a reset on the running clock from coarse 40
        (``line_gate_phase``)
      - ≥ 40 %
+     - 47.0 %
+     - 46.2 %
      - 46.4 %
-     - 47.5 %
-     - 46.0 %
      - ``gate``
-     - schematic, controller co-simulated
+     - extracted, controller co-simulated
    * - drift runs that raise ``range_error``, of 256 (``drift_range``)
      - 0
      - 0
@@ -688,11 +721,51 @@ The project's own rows
      - ``drift``
      - model on schematic line runs
 
+``tap_mux_phase`` was missed at tt once the drawn line replaced the schematic line, which met it
+by 1.8 ps. The mux's output stages, the fine line's input buffering and its clock generator were
+resized in ten recorded attempts (design notes, Drawn fine line back in the loop), and the phase
+margins at every corner lie within the bench's 25 ps time step.
+
+The latency bench with the routed code delay, on commit 3d7d7fa (schematic, ``signoff sim`` one
+corner at a time), gave margins of 2.48, 1.20 and 2.49 ns at tt, ss and ff and carry shifts of
+1.14, 0.64 and 0.66 fine steps with no edge lost. The margins moved by under 10 ps from the runs on
+the estimates, since ``load`` and not the code sets when the line takes a new code. The loop
+bench with that delay on the same commit met every row at ss and ff (schematic). No loop run
+combines the drawn line with the routed code delay.
+
+Drawn fine line
+~~~~~~~~~~~~~~~
+
+The fine line is drawn by coordinates with klayout.db (``make layout``) and signed off on its own
+by ``signoff/fine_line.toml``, with DRC in the kit's KLayout deck and in Magic, LVS against its
+schematic, capacitance-only extraction and its row under mismatch. Figures from the clean-clone CI
+run on commit f888fd2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - largest fine step at the spine repeater, worst of 10 mismatch samples at each of tt, ss and
+       ff (``fine_step_max_drawn``)
+     - ≤ 20 ps
+     - 14.8 ps over the 30 runs
+   * - section drawn wider in the layout alone (fault ``fine_section_width``)
+     - caught
+     - caught by LVS
+   * - stage A's section 7 drawn twice as wide in both views (fault ``fine_section7_width``)
+     - caught
+     - **not caught**, 15.2 ps against 14.8 ps as built
+
+The second fault was caught (20.3 to 30.2 ps) before the input inverter grew to 7.5/3.75 um for
+the forward delay at ss. That inverter now drives the stage hard enough that section 7's nfet
+width barely moves the step.
+
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures belong to no row. They come from the same CI run and are schematic figures, except
-the cold lock split, which is the model's.
+These figures belong to no row. Each names its source as above.
 
 .. list-table::
    :header-rows: 1
@@ -702,102 +775,134 @@ the cold lock split, which is the model's.
      - ss
      - ff
      - Run
+     - Source
    * - mean coarse step
      - 83.4 ps
      - 115.7 ps
      - 63.2 ps
      - ``line``
+     - schematic
    * - fine span at the spine repeater, nominal
      - 151.9 ps
      - 203.1 ps
      - 122.9 ps
      - ``line``
+     - schematic
    * - sweep margin (62 coarse steps less 2 ns)
      - 3119 ps
      - 5107 ps
      - 1878 ps
      - ``line``
+     - schematic
    * - ``ref_in`` to the fine line's output at code 0, line gate included
      - 1014 ps
      - 1400 ps
      - 754 ps
      - ``line``
+     - schematic
+   * - forward delay at coarse 0, as the ripple bench's phase run reads it
+     - 1367 ps
+     - 1870 ps
+     - 1026 ps
+     - ``ripple``
+     - extracted
    * - ``ref_in`` to the leaf at code 0, slowest of the four supply and temperature ends
      - 1453.9 ps
      - 1855.1 ps
      - 1176.5 ps
      - ``drift``, line runs at 1.71 V and −40 °C
+     - schematic
    * - largest fine step that the loop shows at the leaf
      - 9.7 ps
      - 13.5 ps
      - 9.2 ps
      - ``loop``, settling run
+     - schematic
    * - leaf jump at the carry in the settling run
      - no carry
      - 8.9 ps
      - −7.4 ps
      - ``loop``, settling run
-   * - ``refd`` edge after the update at which ``fbk`` moves, coarse and fine steps at 800 MHz
-     - 5, 5
-     - 6, 6
-     - 5, 5
-     - ``latency``
+     - schematic
+   * - ``refd`` edge after the update at which ``fbk`` moves
+     - 5
+     - 6
+     - 5
+     - ``loop``, check run
+     - extracted
    * - receiver delay, edge sensitivity
      - 154 ps, 0.06 ps/ps
      - 199 ps, 0.12 ps/ps
      - 116 ps, 0.00 ps/ps
      - ``blocks``, block deck ``rx``
+     - schematic
    * - detector offset
      - −0.3 ps
      - −1.0 ps
      - −0.4 ps
      - ``blocks``, block deck ``bbpd``
+     - schematic
    * - ``ref_late`` change to ``clk_ctl``, 800 and 500 MHz
      - 633, 1008 ps
      - 629, 1005 ps
      - 621, 997 ps
      - ``blocks``, block deck ``divider``
+     - schematic
    * - line gate delay
      - 71 ps
      - 100 ps
      - 54 ps
      - ``blocks``, block deck ``rx``
+     - schematic
    * - return and receiver pair errors at equal duty
      - −1.4, 1.8 ps
      - −2.3, 1.7 ps
      - −0.8, 0.8 ps
      - ``blocks``, block deck ``spine``
+     - extracted
    * - skew moved by a 40 and a 100 ps pin edge
      - −1.8, 1.5 ps
      - −2.7, 3.4 ps
      - −0.2, −0.7 ps
      - ``blocks``, block deck ``spine``
-   * - cold lock at 500 and at 800 MHz (model)
+     - schematic
+   * - cold lock at 500 and at 800 MHz
      - 320, 264
      - 288, 240
      - 376, 296
      - ``blocks``
+     - model on schematic block runs
    * - lock code at 500 MHz (coarse, fine), periods at lock
      - 8, 5, one
      - 2, 1, one
      - 16, 3, one
      - ``ripple``
+     - schematic
+   * - random jitter above 1 MHz, rms
+     - 0.686 ps
+     - 0.919 ps
+     - 0.451 ps
+     - ``noise`` on commit 32a1b9c
+     - schematic
 
 The flow bench's routed controller has its clock at the flops 0.835 to 0.933 ns after ``clk``
-at slow and 0.319 to 0.358 ns at fast, and its codes leave 1.450 to 1.715 ns and 0.521 to
-0.599 ns after ``clk``.
+at slow, 0.472 to 0.529 ns at typical and 0.319 to 0.358 ns at fast, and its codes leave 1.450 to
+1.715 ns, 0.788 to 0.913 ns and 0.521 to 0.599 ns after ``clk``.
 
 The whole closed loop on transistors, with the line and dividers on transistors too, ran outside
-CI (``make loop-corners``) on commit 3d50d37's circuits, before the tap mux was rebuilt. It held
-lock at tt, ss and ff and recovered in 115.2, 91.4 and 131.0 cycles against the model's 112, 80
-and 120 (design notes, Whole loop at every corner). It has not been run on the rebuilt mux.
+CI (``make loop-corners``) on commit 3d50d37's circuits, before the tap mux was rebuilt and with
+the schematic fine line. It held lock at tt, ss and ff and recovered in 115.2, 91.4 and 131.0
+cycles against the model's 112, 80 and 120 (design notes, Whole loop at every corner). It has not
+been run on the rebuilt mux or the drawn line.
 
 Power
 -----
 
 The split at tt and 800 MHz comes from the testbenches of the CI run on commit 9d8f0cc, each
 measuring its own supply (schematic). The block testbenches run at other codes and loads than
-the loop, so the remainder by difference is a rough figure.
+the loop, so the remainder by difference is a rough figure. The loop with the drawn line
+(extracted, commit 71775b8) takes 8.67 mW at tt, 0.27 mW more than the schematic loop below, and
+its split was not made.
 
 .. list-table::
    :header-rows: 1
@@ -834,10 +939,9 @@ leaf's flops to their pin capacitance, so it carries none of their own clock pow
 Area
 ----
 
-Only the controller has been taken to a routed block in this version. The fine line's drawing
-here is its first placement, and a compacted drawing through DRC and LVS is kept apart on its own
-branch, so the drawn fine line's figure is not yet in this version. The other analog blocks
-are estimated from the floorplan sketches in their circuit files.
+The controller is a routed block and the fine line is drawn, through DRC and LVS in
+``signoff/fine_line.toml``. The other analog blocks are estimated from the floorplan sketches in
+their circuit files.
 
 .. list-table::
    :header-rows: 1
@@ -850,10 +954,10 @@ are estimated from the floorplan sketches in their circuit files.
      - 136.8 by 136.8 um die
      - 18724 (9198 in 1261 cells)
      - ``flow`` bench, CI run on commit 9d8f0cc
-   * - fine line
-     - 84.9 by 79.8 um
-     - 6775, an upper bound
-     - first placement by the layout script in this version, one device a slot, no DRC or LVS
+   * - fine line, drawn
+     - 69.3 by 55.3 um
+     - 3835
+     - signoff's figure for the drawing of ``make layout``
    * - coarse line and tap mux
      - eight 2.72 um rows by 49 um
      - 1066
@@ -883,9 +987,11 @@ are estimated from the floorplan sketches in their circuit files.
      - 200
      - sketch
 
-The sketched analog blocks come to about 2000 um² before routing between them. The repeaters
-are sketched by height only and are not counted. The spine, return and dummy wires (1 mm each,
-of met4) are clock routing and the leaf's flops are the clock's load, so neither is counted.
+The fine line's stage rows fill only the left half of their width, so a compacted drawing can be
+smaller. The sketched analog blocks come to about 2000 um² before routing between them. The
+repeaters are sketched by height only and are not counted. The spine, return and dummy wires
+(1 mm each, of met4) are clock routing and the leaf's flops are the clock's load, so neither is
+counted.
 
 CPU by bench
 ------------
@@ -893,7 +999,10 @@ CPU by bench
 The specification's CI budget is 120 minutes of CPU for a run and 15 minutes for a bench at one
 corner. The clean-clone CI run on commit 9d8f0cc, with the flow bench, took 235.3 minutes of CPU
 (231.5 user and 3.8 system) and 69.5 minutes of wall time, with another simulation beside it for
-part of the run. Its table by bench was not made.
+part of the run. Its table by bench was not made. Since then the drawn fine line adds its own
+configuration (5.7 minutes of CPU) and its extraction to every testbench, and the ``noise`` bench
+runs in CI because a row names it. It took 9.0, 8.9 and 13.7 minutes of CPU at tt, ss and ff
+(``signoff sim`` on commit 32a1b9c, other simulations beside it).
 
 The design notes keep the printed CPU of the benches in the clean-clone run on
 commit 06580e3, the first on the rebuilt tap mux, which took 218.5 minutes of CPU in all. Up to
@@ -935,9 +1044,12 @@ amount that was not measured (design notes, CPU by bench).
 The other benches come from the clean-clone run on commit 3d50d37, before the mux was rebuilt,
 as wall time with other runs sharing the machine: ``fine`` (ten samples) 2.4, 2.3 and 2.5 minutes,
 ``line`` 2.8, 2.6 and 2.8, ``powerup`` 1.7, 1.6 and 2.4, ``twins`` 1.3, 1.2 and 2.1 and
-``blocks`` 1.7, 1.6 and 1.9 at tt, ss and ff. The ``flow`` bench took 9.6 minutes of CPU on
-commit eb9eeeb, and the whole transistor loop outside CI took 30.0, 23.7 and 34.6 minutes a
-corner on commit 3d50d37's circuits.
+``blocks`` 1.7, 1.6 and 1.9 at tt, ss and ff. The ``flow`` bench took 9.4 minutes of CPU on
+commit bfdedd7, and the whole transistor loop outside CI took 30.0, 23.7 and 34.6 minutes a
+corner on commit 3d50d37's circuits. On commit 3d7d7fa, with the routed code delay, ``latency``
+took 14.8, 9.6 and 19.8 minutes and ``loop`` 13.7 and 22.1 minutes at ss and ff, one corner at a
+time with other simulations on the machine. ``make loop`` prints each ngspice run as it starts and
+its CPU when it ends.
 
 Plots
 -----
@@ -954,28 +1066,45 @@ Plots
    ``lock`` rises at the dashed line. The line, dividers and controller are behavioural here and
    the spine, leaf, return path and detector are transistors (schematic).
 
-Both are made by ``python3 -m cahdel.plots RUN_FOLDER doc/plots`` from the ``loop`` run folder at
-tt. Two plots are not made yet.
+.. figure:: plots/jitter_by_source.png
 
-- Jitter by source needs a noise bench for its random part.
-- The layout plot waits for the drawn fine line to reach this version.
+   Random jitter estimate at the leaf by block, ``noise`` bench at tt, 800 MHz, coarse 14 and
+   fine 8 (``signoff sim`` on commit 32a1b9c, schematic). Each bar is the block's rms, with its
+   share of the variance.
+
+.. figure:: plots/fine_line_layout.png
+
+   The drawn fine line, 69.3 by 55.3 um. The stages and the clock generator sit in the two middle
+   rows, and each outer pair of rows holds the latch pairs and enable inverters of eight bits.
+
+The first three are made by ``python3 -m cahdel.plots RUN_FOLDER doc/plots`` from the ``loop``
+and ``noise`` run folders at tt, and the layout plot by ``make doc/plots/fine_line_layout.png``.
 
 Open items
 ----------
 
-The pending list holds every row that is not met and every part not yet built.
-Its items are these:
+The pending list holds every row that is not met and every part not yet built, with its reason and
+best figure. Its items are these:
 
-- The controller misses setup at the slow Liberty by 0.161 ns, on the code outputs.
-- The stretch rows for random jitter and leaf-to-leaf skew have no bench in this version.
-- The full spine of four segments with two leaves is not built, so the power row and the loop
-  figures cover one segment and one leaf.
-- The fine line is drawn but not signed off in this version, and no layout fault exists yet.
+- The controller misses setup at the slow Liberty by 0.161 ns, on ``line_on`` and the code
+  outputs against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more.
+- ``tap_mux_phase`` is missed at tt by 0.34 ps since the drawn line's extraction replaced the
+  schematic line in the loop. A compacted drawing with shorter stage rows is the next step.
+- The phase rule's margins of 0.8 to 2.2 ps in the drawn line's ``tapmux`` runs lie within the
+  bench's 25 ps step. At a 5 ps step an earlier version of the line missed it at tt and ff.
+- The fault ``fine_section7_width`` is no longer caught by the drawn line's row. The layout fault
+  ``fine_section_width`` is still caught by LVS.
+- The full spine of four segments with two leaves is built on branch spine (schematic) but not
+  merged, because through it latency at ss, supply jitter at ss and the leaf's high time at ff
+  are missed. The power row and the loop figures therefore cover one segment and one leaf.
+- The stretch row for leaf-to-leaf skew has no bench, since it needs the second leaf.
+- The leaf flops' own clock power must be given for both leaves beside the DLL's. One leaf takes
+  1.15 mW on this line and both take 1.74 mW on branch spine at tt.
 - At ff the tap mux misses its phase rule by 41 ps at 500 MHz, and its high time is 53 ps from
-  half a period at 650 MHz against 50 ps. CI runs the mux at 800 MHz only, and the code walk of
-  0 to 63 and back has not been run on it.
+  half a period at 650 MHz against 50 ps (schematic). CI runs the mux at 800 MHz only, and the code
+  walk of 0 to 63 and back has not been run on it.
 - At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and ``out``
-  is high 79 ps short of half a period.
-- The leaf flops' own clock power is not measured in the loop.
+  is high 79 ps short of half a period (schematic).
 - CI takes about twice its CPU budget, and ``loop`` and ``latency`` at ff exceed a bench's.
-- This datasheet lacks the jitter-by-source and layout plots.
+- This datasheet gives no figure for the full spine, and the lock transient on transistors alone
+  was last run on the earlier mux and the schematic line.
