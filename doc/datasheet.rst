@@ -405,21 +405,21 @@ figures (957, 1811 and 630 ps at tt, ss and ff). No complete ``signoff run`` of 
 version is recorded, so the figures below come from the runs listed here, and the Source column
 of each row names its own.
 
-- Extracted: ``signoff run -j 3 signoff/cahdel.toml`` on commit 71775b8 of the drawn line's
-  branch, with the extracted fine line in every testbench and the earlier code delay estimates of
-  800, 1700 and 500 ps. The run was stopped after 68 minutes, before its ``drift``, ``twins``,
-  ``powerup`` and ``logic`` benches, ``latency`` at tt and ff and its fault check had finished
-  (design notes, Drawn line in the loop). Of the rows whose benches finished, only
-  ``tap_mux_phase`` was missed.
-- Schematic: ``signoff run`` on commit 9d8f0cc in a clean clone (the CI run), with the schematic
-  fine line and estimated wire loads. That run ended SIGNOFF FAIL. Its spec check was OPEN with
-  35 of 36 items met, the miss being the controller's setup at the slow Liberty, and its fault
-  check caught 2 of 3 faults and ended in an error, because the patch of the logic fault
-  (``standby_keeps_lock``) no longer applied to the RTL. The patch was made again on commit
-  e1330a5, and no signoff run of the faults on it is recorded.
-- Model: the sampled loop model on the block or line runs of the run named.
-- The drawn fine line alone: the clean-clone CI run on commit f888fd2, ``signoff/fine_line.toml``,
-  extracted.
+- Extracted figures come from ``signoff run -j 3 signoff/cahdel.toml`` on commit 71775b8 of the
+  drawn line's branch, with the extracted fine line in every testbench and the earlier code delay
+  estimates of 800, 1700 and 500 ps. The run was stopped after 68 minutes, before its ``drift``,
+  ``twins``, ``powerup`` and ``logic`` benches, ``latency`` at tt and ff and its fault check had
+  finished (design notes, Drawn line in the loop). Of the transistor benches' rows that finished,
+  only ``tap_mux_phase`` was missed.
+- Schematic figures come from ``signoff run`` on commit 9d8f0cc in a clean clone (the CI run),
+  with the schematic fine line and estimated wire loads. That run ended SIGNOFF FAIL. Its spec
+  check was OPEN with 35 of 36 items met, the miss being the controller's setup at the slow
+  Liberty, and its fault check caught 2 of 3 faults and ended in an error, because the patch of
+  the logic fault (``standby_keeps_lock``) no longer applied to the RTL. The patch was made again
+  on commit e1330a5, and no signoff run of the faults on it is recorded.
+- Model figures come from the sampled loop model on the block or line runs of the run named.
+- The drawn fine line's own figures come from the clean-clone CI run on commit f888fd2
+  (``signoff/fine_line.toml``, extracted).
 
 Transistor figures are at 800 MHz unless a row says otherwise, on the one-segment loop. The loop
 is judged in the specification's two-run form. The settling run keeps the receiver, spine, leaf,

@@ -90,11 +90,11 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 The [datasheet](doc/datasheet.rst) gives the pins, registers and operating modes with every figure, the power split, the area and the CPU by bench.
 
-Every bench of `signoff/cahdel.toml` now simulates the drawn fine line's extraction, and the loop decks take the routed controller's code delay (957, 1811 and 630 ps at tt, ss and ff). No complete run of `signoff/cahdel.toml` on this version is recorded, so the figures below come from three kinds of run, and the Source column of each row says which:
+Every bench of `signoff/cahdel.toml` now simulates the drawn fine line's extraction, and the loop decks take the routed controller's code delay (957, 1811 and 630 ps at tt, ss and ff). No complete run of `signoff/cahdel.toml` on this version is recorded, so the figures below come from three kinds of run, and the Source column of each row says which.
 
-- **extracted**: `signoff run -j 3 signoff/cahdel.toml` on commit 71775b8 of the drawn line's branch, with the extracted fine line in every bench but the earlier code delay estimates (800, 1700 and 500 ps). The run was stopped after 68 minutes, before its drift, twins, powerup and logic benches, latency at tt and ff and its fault check (design notes, Drawn line in the loop).
-- **schematic**: the clean-clone CI run (`signoff run`) on commit 9d8f0cc, with the schematic fine line and its estimated wire loads. That run ended SIGNOFF FAIL, with the controller's setup at the slow Liberty the one spec miss and a fault check that ended in an error on the logic fault's patch, which was made again on commit e1330a5.
-- **model**: the sampled loop model on the block or line runs of the run named.
+- **Extracted.** `signoff run -j 3 signoff/cahdel.toml` on commit 71775b8 of the drawn line's branch, with the extracted fine line in every bench but the earlier code delay estimates (800, 1700 and 500 ps). The run was stopped after 68 minutes, before its drift, twins, powerup and logic benches, latency at tt and ff and its fault check (design notes, Drawn line in the loop).
+- **Schematic.** The clean-clone CI run (`signoff run`) on commit 9d8f0cc, with the schematic fine line and its estimated wire loads. That run ended SIGNOFF FAIL, with the controller's setup at the slow Liberty the one spec miss and a fault check that ended in an error on the logic fault's patch, which was made again on commit e1330a5.
+- **Model.** The sampled loop model on the block or line runs of the run named.
 
 The noise row comes from `signoff sim` of the `noise` bench, one corner at a time. The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figures are in the second table. Every figure is at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
