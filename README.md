@@ -90,53 +90,53 @@ MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock poi
 
 The [datasheet](doc/datasheet.rst) gives the pins, registers and operating modes with every figure, the power split, the area and the CPU by bench.
 
-Every bench of `signoff/cahdel.toml` now simulates the drawn fine line's extraction, and the loop decks take the routed controller's code delay (957, 1811 and 630 ps at tt, ss and ff). No complete run of `signoff/cahdel.toml` on this version is recorded, so the figures below come from three kinds of run, and the Source column of each row says which.
+Every bench of `signoff/cahdel.toml` simulates the drawn fine line's extraction, and the loop decks take the routed controller's code delay (957, 1811 and 630 ps at tt, ss and ff). Rows marked "extracted, CI f888fd2" come from the clean-clone run of `.ci/run` on commit f888fd2, whose `signoff run` of `signoff/cahdel.toml` ended with its spec check OPEN, 34 of 36 items met, the two misses being on the pending list (the controller's setup at the slow Liberty and the tap-mux phase rule at tt). The other rows name their own source:
 
-- **Extracted.** `signoff run -j 3 signoff/cahdel.toml` on commit 71775b8 of the drawn line's branch, with the extracted fine line in every bench but the earlier code delay estimates (800, 1700 and 500 ps). The run was stopped after 68 minutes, before its drift, twins, powerup and logic benches, latency at tt and ff and its fault check (design notes, Drawn line in the loop).
-- **Schematic.** The clean-clone CI run (`signoff run`) on commit 9d8f0cc, with the schematic fine line and its estimated wire loads. That run ended SIGNOFF FAIL, with the controller's setup at the slow Liberty the one spec miss and a fault check that ended in an error on the logic fault's patch, which was made again on commit e1330a5.
+- **Extracted.** `signoff run -j 3 signoff/cahdel.toml` on commit 71775b8 of the drawn line's branch, with the earlier code delay estimates (800, 1700 and 500 ps), stopped after 68 minutes (design notes, Drawn line in the loop).
+- **Schematic.** The clean-clone CI run on commit 9d8f0cc, with the schematic fine line and its estimated wire loads.
 - **Model.** The sampled loop model on the block or line runs of the run named.
 
-The noise row comes from `signoff sim` of the `noise` bench, one corner at a time. The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figures are in the second table. Every figure is at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
+The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figures are in the second table. Every figure is at 800 MHz unless a row says otherwise. The loop is judged in the specification's two-run form: a settling run with the line, dividers and capture behavioural and the receiver, spine, leaf, return path, dummy and detector on transistors, started 100 ps early of lock from preset codes, and 26 reference cycles on transistors alone, started beside lock, with two controller updates, at a 7 ps step limit and with the leaf's flops lumped to their clock-pin capacitance.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs | extracted |
-| mean static skew at the leaf | ±30 ps | 1.9 ps | 0.6 ps | −1.7 ps | `loop`, transistor run and settled detector phase | extracted |
-| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 0.25 ps | 0.02 ps | 0.04 ps | `loop`, transistor run | extracted |
-| leaf high time | 47 to 53 % | 51.7 % | 48.6 % | 52.2 % | `loop`, transistor run | extracted |
-| bang-bang dither at the leaf, pp | ≤ 70 ps | 11.5 ps | 14.6 ps | 17.3 ps | `loop`, settling run | extracted |
-| recovery from the 100 ps error, loop against model | within 20 % | 6.9 % | 9.0 % | 0.3 % | `loop`, settling run and model | extracted and model |
+| loop settles and holds lock, right count and correction on transistors | locked | yes | yes | yes | `loop`, both runs | extracted, CI f888fd2 |
+| mean static skew at the leaf | ±30 ps | 1.3 ps | 0.9 ps | −1.5 ps | `loop`, transistor run and settled detector phase | extracted, CI f888fd2 |
+| twin error in the transistor run (leaf error less detector phase) | ±6 ps | 0.24 ps | 0.02 ps | 0.07 ps | `loop`, transistor run | extracted, CI f888fd2 |
+| leaf high time | 47 to 53 % | 51.7 % | 48.6 % | 52.2 % | `loop`, transistor run | extracted, CI f888fd2 |
+| bang-bang dither at the leaf, pp | ≤ 70 ps | 11.7 ps | 14.9 ps | 17.2 ps | `loop`, settling run | extracted, CI f888fd2 |
+| recovery from the 100 ps error, loop against model | within 20 % | 6.9 % | 9.0 % | 0.3 % | `loop`, settling run and model | extracted, CI f888fd2, and model |
 | the same on the whole transistor loop (outside CI, earlier tap mux, commit 3d50d37's circuits) | within 20 % | 115.2 / 112 (2.7 %) | 91.4 / 80 (12.5 %) | 131.0 / 120 (8.4 %) | `loop_full` (`make loop-corners`) | schematic |
-| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 8.67 mW | 7.77 mW | 9.76 mW | `loop`, transistor run | extracted |
-| largest fine step the loop shows at the leaf | | 9.7 ps | 13.5 ps | 9.2 ps | `loop`, settling run | schematic |
-| leaf jump at each carry | about one fine step | no carry | 8.9 ps | −7.4 ps | `loop`, settling run | schematic |
-| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.09 ps | 0.60 ps | 0.07 ps | `loop`, duty run at 7 ps | schematic |
-| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 2.48 ns | 1.18 ns | 2.49 ns | `latency` | extracted at ss, schematic at tt and ff |
-| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz | ≤ 2 fine steps | 1.28 | 0.41 | 0.79 | `latency` | extracted at ss, schematic at tt and ff |
-| refd edges without an fbk edge across that carry and borrow | 0 | 0 | 0 | 0 | `latency` | schematic |
-| `out` edges added or lost, every coarse step kind at 800 MHz | 0 | 0 | 0 | 0 | `tapmux` | schematic |
-| narrowest `out` phase against the phase rule | ≥ 0 ps | **−0.34 ps, missed** | 2.15 ps | 0.87 ps | `tapmux` | extracted |
-| least select-switch margin to the both-low interval | ≥ 0 ps | 39 ps | 23 ps | 15 ps | `tapmux` | schematic |
-| `out` high time less half a period | ≤ 50 ps | 15.7 ps | −20.7 ps | 29.4 ps | `tapmux` | extracted |
-| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3270 ps | 5309 ps | 2001 ps | `line` | schematic |
-| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3119 ps | 5107 ps | 1878 ps | `line` | schematic |
-| mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` | schematic |
-| ref_in to fine line output at code 0, line gate included | | 1014 ps | 1400 ps | 754 ps | `line` | schematic |
-| forward delay at coarse 0, as the ripple bench's phase run reads it | | 1367 ps | 1870 ps | 1026 ps | `ripple` | extracted |
-| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 10.6 ps | 15.2 ps | 9.6 ps | `fine` | schematic |
-| smallest fine step, worst of 10 | > 0 | 7.5 ps | 8.9 ps | 6.0 ps | `fine` | schematic |
-| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.49 | 1.36 | 1.65 | `fine` | schematic |
-| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 2.8 | 2.4 | `powerup` | schematic |
-| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.0 % | 46.2 % | 46.4 % | `gate` | extracted |
-| twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` | extracted |
-| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.5, 2.4 ps | −2.3, 1.3 ps | −1.1, 1.5 ps | `twins` | schematic |
-| skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` | schematic |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 35.9 ps, 1 | 27.0 ps, 1 | `ripple`, forward path | extracted |
-| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.45 ps | `noise`, forward path | extracted at tt (commit 35b9329), schematic at ss and ff (commit 32a1b9c) |
-| drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` | model on schematic line runs |
-| largest skew through the drift ramps | ≤ 30 ps | 11.6 ps | 14.3 ps | 21.4 ps | `drift` | model on schematic line runs |
-| cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 328 | 288 | 376 | `blocks` | model on extracted block runs |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` | model on extracted block runs |
+| power, DLL supply, one spine segment and one leaf | ≤ 15 mW at tt | 8.67 mW | 7.77 mW | 9.76 mW | `loop`, transistor run | extracted, CI f888fd2 |
+| largest fine step the loop shows at the leaf | | 11.1 ps | 14.1 ps | 10.4 ps | `loop`, settling run | extracted, CI f888fd2 |
+| leaf jump at each carry | about one fine step | −7.5 ps | 8.3 ps | −15.7 ps | `loop`, settling run | extracted, CI f888fd2 |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.16 ps | 0.31 ps | 0.04 ps | `loop`, duty run at 7 ps | extracted, CI f888fd2 |
+| margin from the first moved fbk edge to the decision at refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | 2.46 ns | 1.18 ns | 2.48 ns | `latency` | extracted, CI f888fd2 |
+| fbk edge beyond both the old and the new phase across a carry and a borrow at 800 MHz | ≤ 2 fine steps | 0.62 | 0.40 | 1.05 | `latency` | extracted, CI f888fd2 |
+| refd edges without an fbk edge across that carry and borrow | 0 | 0 | 0 | 0 | `latency` | extracted, CI f888fd2 |
+| `out` edges added or lost, every coarse step kind at 800 MHz | 0 | 0 | 0 | 0 | `tapmux` | extracted, CI f888fd2 |
+| narrowest `out` phase against the phase rule | ≥ 0 ps | **−0.34 ps, missed** | 2.15 ps | 0.87 ps | `tapmux` | extracted, CI f888fd2 |
+| least select-switch margin to the both-low interval | ≥ 0 ps | 34 ps | 21 ps | 14 ps | `tapmux` | extracted, CI f888fd2 |
+| `out` high time less half a period | ≤ 50 ps | 15.7 ps | −20.7 ps | 29.4 ps | `tapmux` | extracted, CI f888fd2 |
+| range margin (coarse + fine span − 2 ns − one step) | ≥ 0 | 3274 ps | 5308 ps | 2006 ps | `line` | extracted, CI f888fd2 |
+| sweep margin (62 coarse steps − 2 ns) | ≥ 0 | 3118 ps | 5106 ps | 1878 ps | `line` | extracted, CI f888fd2 |
+| mean coarse step | | 83.4 ps | 115.7 ps | 63.2 ps | `line` | extracted, CI f888fd2 |
+| ref_in to fine line output at code 0, line gate included | | 1023 ps | 1417 ps | 764 ps | `line` | extracted, CI f888fd2 |
+| forward delay at coarse 0, as the ripple bench's phase run reads it | | 1367 ps | 1870 ps | 1026 ps | `ripple` | extracted, CI f888fd2 |
+| largest fine step at the repeater, worst of 10 mismatch samples | ≤ 20 ps | 12.6 ps | 14.8 ps | 11.3 ps | `fine` | extracted, CI f888fd2 |
+| smallest fine step, worst of 10 | > 0 | 6.6 ps | 6.8 ps | 5.4 ps | `fine` | extracted, CI f888fd2 |
+| fine span over the largest coarse step, worst of 10 | ≥ 1.2 | 1.52 | 1.35 | 1.69 | `fine` | extracted, CI f888fd2 |
+| reference cycles to the first full-width mux output from no selected tap, worse of 500 and 800 MHz | ≤ 4 | 2.6 | 2.8 | 2.4 | `powerup` | extracted, CI f888fd2 |
+| narrowest leaf phase through a reset on the running clock from coarse 40 | ≥ 40 % | 47.0 % | 46.2 % | 46.4 % | `gate` | extracted, CI f888fd2 |
+| twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` | extracted, CI f888fd2 |
+| twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 1.6 ps | −2.6, 1.9 ps | −0.9, 0.7 ps | `twins` | extracted, CI f888fd2 |
+| skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` | extracted, CI f888fd2 |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 35.9 ps, 1 | 27.0 ps, 1 | `ripple`, forward path | extracted, CI f888fd2 |
+| added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.46 ps | `noise`, forward path | extracted, CI f888fd2 |
+| drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` | model on extracted line runs, CI f888fd2 |
+| largest skew through the drift ramps | ≤ 30 ps | 12.4 ps | 13.7 ps | 20.2 ps | `drift` | model on extracted line runs, CI f888fd2 |
+| cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 328 | 288 | 376 | `blocks` | model on extracted block runs, CI f888fd2 |
+| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` | model on extracted block runs, CI f888fd2 |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` | RTL in Icarus around the model, CI run on 9d8f0cc |
 
 The drawn fine line on its own, from the clean-clone CI run on commit f888fd2 (`signoff/fine_line.toml`, extracted):
