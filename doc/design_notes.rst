@@ -2063,6 +2063,13 @@ finished gave the following.
      - 1.18, 0.41
      -
 
+The clean-clone run of ``.ci/run`` on commit f888fd2, which adds the routed controller's code
+delay and the noise bench to this line, gave the same figures within 0.6 ps on the loop rows
+(skew 1.3, 0.9 and −1.5 ps, dither 11.7, 14.9 and 17.2 ps), a latency margin of 2.46, 1.18 and
+2.48 ns and random jitter of 0.70, 0.93 and 0.46 ps at tt, ss and ff. Its models configuration
+ended SIGNOFF OPEN with 34 of 36 spec items met, the two misses on the pending list, and both of
+its faults caught, in 330.4 minutes of CPU and 99.8 minutes wall for both configurations.
+
 ``tap_mux_phase`` is the one row missed, at tt by 0.34 ps. It stays on the pending list with the
 attempts recorded above, and the drawn line replaces the schematic line in the loop on the main
 line. The ``noise`` bench on the drawn line at tt (``signoff sim``, commit 35b9329, extracted)
