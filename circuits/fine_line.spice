@@ -1,21 +1,22 @@
 .subckt fine_line in out fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 load vdd vss
 
 * FLOORPLAN
-* Drawn by layout/fine_line.py: six rows 66.7 um long, 52.9 um in all, from the bottom:
+* Drawn by layout/fine_line.py: six rows 69.3 um long, 55.3 um in all, from the bottom:
 *
 *   fa units 4-7     pass, open, openb, passb rails along each unit row
 *   fa units 0-3
-*   clock generator, first half (open, openb, openn's NAND)   input buffer (in)   stage A
-*   clock generator, second half (passn, pass, passb)         stage B   output buffer, out
+*   clock generator, first half (open, openb, openn's NAND)   input inverter (in)   stage A
+*   clock generator, second half (passn, pass, passb)         stage B   output inverter, out
 *   fb units 0-3
 *   fb units 4-7
 *
 * A unit is one bit's two latches and its enable inverter. The clocks rise from their drivers on
 * met2 trunks at the input end and run each unit row as met1 rails. Each enable runs on met2 from
-* its unit to a met3 jog beside its stage. Drawn wiring, with capacitance-only extraction at tt
-* (signoff extract): in 1.2 fF, inb 3.3, inx 17.1, mid 20.5, stage_b 8.1, openn 6.0, pass 51.0,
-* passb 48.6, open 62.8, openb 61.5, en 7.5 to 17.3 and enb 4.6 to 13.6. The extraction stands in
-* for these wires in every bench, so this netlist holds no wire load.
+* its unit to a met3 jog beside its stage. Each net's capacitance in the capacitance-only
+* extraction, couplings included (fine bench at tt, clean-clone CI run on commit f888fd2): in
+* 2.7 fF, inx 16.1, mid 19.4, stage_b 7.9, openn 8.2, pass 53.3, passb 50.1, open 67.0, openb
+* 61.6, en 8.3 to 18.9 and enb 4.6 to 14.1. The extraction stands in for these wires in every
+* bench, so this netlist holds no wire load.
 
 * INPUT INVERTER
 * The drawn line puts 15 fF of wire and about 20 fF of gates on inx, so one inverter takes them
@@ -166,7 +167,9 @@ xbsec6 mid stage_b fb6_en fb6_enb vdd vss fine_line_section wn=0.62 lne=0.15 wp=
 xbsec7 mid stage_b fb7_en fb7_enb vdd vss fine_line_section wn=0.83 lne=0.15 wp=1.13 wpe=1.13 lpe=0.15
 
 * OUTPUT INVERTER
-* first spine repeater (11 fF) and 30 um of wire
+* Drives the first spine repeater (11 fF) and 30 um of wire. One inverter in place of two takes
+* about 100 ps off the forward path at ss, and the 3 um pfet sets the open-loop leaf's high time
+* (design notes, Leaf duty and forward delay).
 xoutp out stage_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoutn out stage_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends fine_line
