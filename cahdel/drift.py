@@ -12,7 +12,7 @@ import numpy as np
 from cahdel import measure, model, plant
 from cahdel.blocks import MIN_COARSE_BANDS, written_min_coarse
 from cahdel.loop import flop_pin_cap, lumped_leaf
-from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
+from cahdel.spice import ROOT, Corner, SimulationError, parallel, prepare, run
 from cahdel.tables import fine_sources
 
 # The specification's supply and temperature ranges
@@ -307,8 +307,10 @@ def bench():
     corner = Corner()
     leaf, _ = lumped_leaf(corner, flop_pin_cap(corner))
     ends, found, cpu = {}, {}, 0.0
-    for name, (supply, temp) in ENDS.items():
-        ends[name], seconds = end_run(end_header(corner, supply, temp, name), leaf)
+    # The four end runs share no result, so they run side by side.
+    headers = [end_header(corner, supply, temp, name) for name, (supply, temp) in ENDS.items()]
+    for name, (end, seconds) in zip(ENDS, parallel(*((end_run, header, leaf) for header in headers))):
+        ends[name] = end
         cpu += seconds
         found[f"drift_{name}_forward_ps"] = ends[name].d0_ps
         found[f"drift_{name}_coarse_step_ps"] = float(np.mean(np.diff(ends[name].coarse_ps)))

@@ -2,7 +2,7 @@ import subprocess
 import sys
 
 from cahdel import measure
-from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, require, run
+from cahdel.spice import ROOT, Corner, SimulationError, figures, parallel, prepare, require, run
 
 FINE_DECK = ROOT / "benches" / "fine.sp"
 TAPS_DECK = ROOT / "benches" / "fine_taps.sp"
@@ -24,8 +24,9 @@ def fine_figures(corner, name="fine"):
     one edge has passed tap 63 and would otherwise be carried through the whole fine sweep.
     """
     found = {}
-    for deck, suffix in ((FINE_DECK, ""), (TAPS_DECK, "_taps")):
-        text, _ = run(prepare(deck, corner, name=f"{name}{suffix}"))
+    decks = [prepare(deck, corner, name=f"{name}{suffix}")
+             for deck, suffix in ((FINE_DECK, ""), (TAPS_DECK, "_taps"))]
+    for deck, (text, _) in zip(decks, parallel(*((run, deck) for deck in decks))):
         printed = figures(text)
         repeated = set(printed) & set(found)
         if repeated:

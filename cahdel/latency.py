@@ -5,7 +5,7 @@ import numpy as np
 
 from cahdel import measure, model
 from cahdel.loop import DECISION_EDGE, SOURCE_START_PS, build, code_delay, flop_pin_cap, lumped_leaf
-from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, prepare, run
+from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, parallel, prepare, run
 from cahdel.tables import start_state
 
 PERIODS_PS = {"800": 1250.0, "500": 2000.0}
@@ -310,10 +310,16 @@ def latency(corner):
     missed = []
     total = cpu
 
-    # STEPS
-    for label, period in PERIODS_PS.items():
-        code, predicted = lock_code(phase, delays, period)
-        results, cpu = step_run(corner, label, period, (code, model.FINE_RESET), leaf)
+    # STEPS, AND THE CARRY AND BORROW
+    # The three runs share no result, so they run side by side.
+    starts = {label: lock_code(phase, delays, period) for label, period in PERIODS_PS.items()}
+    carry_code, _ = lock_code(phase, delays, PERIODS_PS["800"])
+    runs = parallel(*[(step_run, corner, label, period, (starts[label][0], model.FINE_RESET), leaf)
+                      for label, period in PERIODS_PS.items()],
+                    (step_run, corner, CARRY_LABEL, PERIODS_PS["800"], (carry_code, CARRY_START_FINE),
+                     leaf, CARRY_STEPS))
+    for (label, period), (results, cpu) in zip(PERIODS_PS.items(), runs):
+        code, predicted = starts[label]
         found[f"start_coarse_{label}"] = code
         found[f"placed_phase_{label}_ps"] = predicted
         figures, misses = step_figures(label, results, period)
@@ -322,10 +328,7 @@ def latency(corner):
         found[f"step_{label}_cpu_minutes"] = cpu / 60
         total += cpu
 
-    # CARRY AND BORROW
-    code, _ = lock_code(phase, delays, PERIODS_PS["800"])
-    results, cpu = step_run(corner, CARRY_LABEL, PERIODS_PS["800"], (code, CARRY_START_FINE), leaf,
-                            CARRY_STEPS)
+    results, cpu = runs[-1]
     if "move_800_fine_down_ps" not in found:
         raise SimulationError("the 800 MHz fine step, which scales the carry figures, was not found")
     found.update(carry_figures(results, abs(found["move_800_fine_down_ps"] / STEPS["800"][0][1])))

@@ -9,7 +9,7 @@ import numpy as np
 
 from cahdel import measure, model
 from cahdel.duty import duty_figures
-from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, prepare, require, run
+from cahdel.spice import COSIM_REVERSAL, ROOT, Corner, SimulationError, figures, parallel, prepare, require, run
 from cahdel.tables import SOURCE_EDGE_PS, SOURCE_START_PS, line_tables, loop_phase, start_state
 
 PERIOD_PS = 1250.0
@@ -443,9 +443,9 @@ def two_run(corner):
     build(corner.folder, "ctrl_cosim", ["benches/ctrl_cosim.sv", "rtl/dll_ctrl.sv"])
     build(corner.folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ctrl_cosim.sv",
                                           "rtl/dll_ctrl.sv"])
-    pin_cap = flop_pin_cap(corner)
+    (tables, found), pin_cap = parallel((line_tables, corner), (flop_pin_cap, corner))
     leaf, _ = lumped_leaf(corner, pin_cap)
-    tables, found, phase, placement = block_runs(corner, leaf)
+    phase, placement = loop_phase(corner, tables, leaf)
 
     # MODEL
     coarse, fine, start_error = choose_preset(phase, PERIOD_PS, PHASE_ERROR_PS)
@@ -457,17 +457,18 @@ def two_run(corner):
     ramp = found["out_edge_code0_ps"] / 0.6
     line_table(corner, tables, placement["line_ps"], placement["code"], ramp)
     updates = lock_updates + HOLD_UPDATES + MARGIN_UPDATES
-    wave, update_rows, line_rows, cpu = settle_run(corner, (coarse, fine), updates, ramp, pin_cap)
-    settle = analyse_settle(wave, update_rows, line_rows, corner.vdd, (coarse, fine), placement["offset_ps"])
 
     # TRANSISTORS, IN LOCK
     step = float(tables.fine_ps[-1] / model.FINE_MAX)
     lock_coarse, lock_fine, lock_error = check_code(phase, placement, PERIOD_PS, step)
-    check = check_run(corner, lock_coarse, lock_fine, step, leaf)
 
-    # REFERENCE DUTY CYCLE
-    # At the check run's code, with the same lumped leaf.
-    duty = duty_figures(corner, leaf, lock_coarse, lock_fine)
+    # The settling run, the check run and the duty run (at the check run's code, with the same
+    # lumped leaf) share no result, so they run side by side.
+    (wave, update_rows, line_rows, cpu), check, duty = parallel(
+        (settle_run, corner, (coarse, fine), updates, ramp, pin_cap),
+        (check_run, corner, lock_coarse, lock_fine, step, leaf),
+        (duty_figures, corner, leaf, lock_coarse, lock_fine))
+    settle = analyse_settle(wave, update_rows, line_rows, corner.vdd, (coarse, fine), placement["offset_ps"])
 
     # The model takes the loop's latency from the transistor run.
     latency = 1 if check["latency_edges"] <= DECISION_EDGE else 2

@@ -8,7 +8,7 @@ from cahdel import measure, model
 from cahdel.blocks import written_min_coarse
 from cahdel.loop import flop_pin_cap, lumped_leaf
 from cahdel.ripple import held_fine
-from cahdel.spice import ROOT, Corner, SimulationError, figures, prepare, run
+from cahdel.spice import ROOT, Corner, SimulationError, figures, parallel, prepare, run
 from cahdel.tables import start_state
 
 DECK = ROOT / "benches" / "noise.sp"
@@ -667,9 +667,11 @@ def bias_runs(corner, coarse, path, bias):
     core = [index for index in measured if path[index].block != "tap_mux"]
     mux = [index for index in measured if path[index].block == "tap_mux"]
     spectra = {}
-    for name, chosen, with_mux in (("noise_bias_mux", mux, True), ("noise_bias_core", core, False)):
-        deck, checks = bias_deck(corner, name, coarse, path, chosen, bias, with_mux)
-        text, _ = run(deck)
+    # The two decks share no node, so they run side by side.
+    decks = [(bias_deck(corner, name, coarse, path, chosen, bias, with_mux), chosen)
+             for name, chosen, with_mux in (("noise_bias_mux", mux, True), ("noise_bias_core", core, False))]
+    texts = parallel(*((run, deck) for (deck, _), _ in decks))
+    for ((deck, checks), chosen), (text, _) in zip(decks, texts):
         spectra.update(read_bias_run(corner, deck, text, chosen, checks))
     return spectra
 

@@ -8,7 +8,7 @@ import numpy as np
 from cahdel import measure, model
 from cahdel.blocks import written_min_coarse
 from cahdel.loop import flop_pin_cap, lumped_leaf
-from cahdel.spice import ROOT, Corner, SimulationError, prepare, run
+from cahdel.spice import ROOT, Corner, SimulationError, parallel, prepare, run
 from cahdel.tables import fine_sources, start_state
 
 PERIOD_PS = 2000.0
@@ -310,9 +310,10 @@ def main():
 
     # RIPPLE
     # The crest run is the trough run half a ripple period later.
-    trough, trough_cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV, TROUGH_NS, "ripple_trough")
-    crest, crest_cpu = ripple_run(corner, coarse, fine, expected, RIPPLE_PP_MV,
-                                  TROUGH_NS + 0.5e9 / RIPPLE_HZ, "ripple_crest")
+    # The two runs share no result, so they run side by side.
+    (trough, trough_cpu), (crest, crest_cpu) = parallel(
+        (ripple_run, corner, coarse, fine, expected, RIPPLE_PP_MV, TROUGH_NS, "ripple_trough"),
+        (ripple_run, corner, coarse, fine, expected, RIPPLE_PP_MV, TROUGH_NS + 0.5e9 / RIPPLE_HZ, "ripple_crest"))
     forward = float(np.median(np.concatenate([trough[1], crest[1]])))
     found = {
         "lock_coarse": coarse,

@@ -1,6 +1,10 @@
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +32,50 @@ COSIM_REVERSAL = re.compile(r"Error: time reversal \([-+.\deE]+->[-+.\deE]+\) in
 
 class SimulationError(RuntimeError):
     pass
+
+
+# SIMULATION SLOTS
+# An ngspice run of the DLL core with the drawn line's extraction holds about 2.5 GB, and signoff
+# runs several benches at once, each of which may run several decks side by side. Every run
+# takes one of a fixed number of slots shared by all the benches on the machine, at most one a
+# core and one for each 4 GiB of memory, which leaves room for the decks that signoff runs itself
+# (at most three beside a command bench at signoff -j 4).
+SLOT_BYTES = 4 * 2 ** 30
+SLOT_WAIT_SECONDS = 0.5
+
+
+def slot_count(environ=None):
+    environ = os.environ if environ is None else environ
+    if environ.get("CAHDEL_SIMULATIONS"):
+        count = int(environ["CAHDEL_SIMULATIONS"])
+        if count < 1:
+            raise SimulationError(f"CAHDEL_SIMULATIONS={count}: at least one simulation must run")
+        return count
+    memory = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
+    return max(1, min(len(os.sched_getaffinity(0)), memory // SLOT_BYTES))
+
+
+@contextlib.contextmanager
+def slot(folder=None, count=None):
+    """Hold one simulation slot, a lock on one of `count` files, for as long as the block runs."""
+    folder = Path(folder or os.environ.get("CAHDEL_SLOTS") or ROOT / "build" / "slots")
+    count = count or slot_count()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(count):
+            handle = open(folder / f"slot{number}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT_SECONDS)
 
 
 class Corner:
@@ -80,14 +128,15 @@ def run(deck, allow=None):
     log = deck.with_suffix(".log")
     label = f"{deck.name} at {os.environ.get('SIGNOFF_CORNER') or 'no corner'}"
 
-    # Progress on stdout, flushed, since a whole-loop bench can run half an hour
-    print(f"{label}: started", flush=True)
-    before = os.times()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    # Progress on stdout, flushed, since a whole-loop bench can run half an hour. The child's own
+    # rusage gives its CPU, so the figure stays its own while other runs overlap it.
+    with slot(), open(log, "w") as handle:
+        print(f"{label}: started", flush=True)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     print(f"{label}: ended after {cpu / 60:.1f} minutes of CPU", flush=True)
 
     text = log.read_text(errors="replace")
@@ -95,10 +144,19 @@ def run(deck, allow=None):
     if allow is not None:
         lines = [allow.sub("", line) for line in lines]
     faults = [line for line in lines if FAULT.search(line)]
-    if result.returncode != 0 or faults:
-        detail = "; ".join(faults[:5]) or f"exit code {result.returncode}"
+    if process.returncode != 0 or faults:
+        detail = "; ".join(faults[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"{deck.name}: {detail} (see {log})")
     return text, cpu
+
+
+def parallel(*calls):
+    """Run independent simulations side by side, each call a (function, arguments...) tuple;
+    return their results in order. Each ngspice run is one process on one thread, so a bench
+    takes at most len(calls) cores for that part."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 def figures(text):

@@ -73,6 +73,15 @@ transistor run sets the dividers to 111 so that clk_ctl rises on refd edges 8 an
 - A divider whose clock is high at the start holds its state on ``qb`` through ``x2``, which needs
   ``x1`` low. With ``qb`` alone set, the third divider flipped in its first 64 ps and clk_ctl
   rose after refd edge 2.
+- The operating point with these ``.ic`` lines fails its first Newton solve at every corner and
+  converges in dynamic gmin stepping, which at ff takes about 160 s of the open-loop deck's
+  246 s of CPU (``open_start`` at ff on commit 8cde5ac's circuits, extracted line, run outside
+  signoff on copies of the deck that were not kept). Source stepping (``gminsteps=0`` with 2 to 10
+  steps) fails and so does the transient operating point after it; ``itl1=1000`` and ``.nodeset``
+  lines at the forced solution of the same deck at another code still fall back to gmin
+  stepping; ``rshunt`` of 1 GΩ took about a third off it, but its effect on the figures was not
+  run, so it is not used. A plain ``.op`` without the ``.ic`` lines converges in about 10 s but
+  leaves the line gate's latch at 0.84 V, so the decks keep their ``.ic`` lines.
 
 Settling of the line at ss and ff
 ---------------------------------
