@@ -1094,12 +1094,13 @@ best figure. Its items are these:
   bench's 25 ps step. At a 5 ps step an earlier version of the line missed it at tt and ff.
 - The fault ``fine_section7_width`` is no longer caught by the drawn line's row. The layout fault
   ``fine_section_width`` is still caught by LVS.
-- The full spine of four segments with two leaves is built on branch spine (schematic) but not
-  merged, because through it latency at ss, supply jitter at ss and the leaf's high time at ff
-  are missed. The power row and the loop figures therefore cover one segment and one leaf.
+- The full spine of four segments with two leaves was built on a side branch (schematic) that
+  was not merged, because through it latency at ss, supply jitter at ss and the leaf's high time
+  at ff were missed. That branch is no longer in the repository, so the spine must be built
+  again. The power row and the loop figures cover one segment and one leaf.
 - The stretch row for leaf-to-leaf skew has no bench, since it needs the second leaf.
 - The leaf flops' own clock power must be given for both leaves beside the DLL's. One leaf takes
-  1.15 mW on this line and both take 1.74 mW on branch spine at tt.
+  1.15 mW on this line, and both took 1.74 mW at tt on the side branch's spine.
 - At ff the tap mux misses its phase rule by 41 ps at 500 MHz, and its high time is 53 ps from
   half a period at 650 MHz against 50 ps (schematic). CI runs the mux at 800 MHz only, and the code
   walk of 0 to 63 and back has not been run on it.

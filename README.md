@@ -155,7 +155,7 @@ These rows are not met, and each is listed in `signoff/pending` with its reason 
 - `tap_mux_phase` misses at tt by 0.34 ps on the drawn line, where the schematic line met it by 1.8 ps. The phase margins at every corner lie within the bench's 25 ps time step.
 - The controller misses setup at the slow Liberty by 0.161 ns, on `line_on` and the codes against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more than that.
 - The fault `fine_section7_width` is no longer caught by the drawn line's row.
-- The full spine of four segments with two leaves is built on branch spine but not merged, so the loop and power figures cover one segment and one leaf. The leaf_skew stretch row has no bench, and the flops' own clock power is not yet given for both leaves beside the DLL's.
+- The full spine of four segments with two leaves was built on a side branch (commit 12ce2ed, schematic) that was never merged and is no longer in the repository, so it must be built again. The loop and power figures cover one segment and one leaf. The leaf_skew stretch row has no bench, and the flops' own clock power is not yet given for both leaves beside the DLL's.
 - At ff the tap mux misses its phase rule by 41 ps at 500 MHz and its high time by up to 3 ps at 650 MHz (schematic), and the code walk of 0 to 63 and back was not run on it.
 - At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and `out` is high for 546 of 1250 ps.
 - A CI run takes about twice its 120 minutes of CPU, and `loop` and `latency` at ff exceed the 15 minutes a bench may take.
