@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cahdel.toml
 BUILD := build
 
-.PHONY: all deps rtl layout test logic flow loop loop-corners signoff tapmux tapmux-walk crossings clean
+.PHONY: all deps rtl layout test logic flow loop loop-corners loop-corners-spine signoff spine tapmux tapmux-walk crossings clean
 
 all: rtl
 
@@ -66,6 +66,17 @@ flow:
 signoff: deps rtl layout
 	$(SIGNOFF) run -j 4 $(CONFIG)
 	$(SIGNOFF) run -j 4 signoff/fine_line.toml
+
+# The full spine's benches, by hand until its rows are met: the twins deck, ripple, the latency and
+# carry runs and the loop's two runs through four segments and two leaves, at every corner. Over
+# four hours of CPU, most of it at ff (design notes, Full spine).
+spine: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) spine ripple_spine latency_spine loop_spine --corner tt,ss,ff -j 3
+
+# The whole closed transistor loop through the full spine at every corner, hours of CPU each.
+loop-corners-spine: deps rtl layout
+	rm -rf $(LOOP_OUT)
+	$(SIGNOFF) sim $(CONFIG) loop_full_spine --corner tt,ss,ff --out $(LOOP_OUT)
 
 tapmux: deps layout
 	$(SIGNOFF) sim $(CONFIG) tapmux tapmux_low --corner tt,ss,ff -j 3

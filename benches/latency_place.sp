@@ -74,7 +74,7 @@ vqline_on qline_on 0 {vdd}
 
 .options method=trap klu reltol=2e-3
 .save v(xcore.refd) v(xcore.fbk) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(xcore.tap31) v(xcore.tap32) v(xcore.tap33) v(xcore.tap34) v(xcore.tap35) v(xcore.tap36) v(xcore.tap37) v(xcore.tap38) v(xcore.tap39) v(xcore.tap40) v(xcore.tap41) v(xcore.tap42) v(xcore.tap43) v(xcore.tap44) v(xcore.tap45) v(xcore.tap46) v(xcore.tap47) v(xcore.tap48) v(xcore.tap49) v(xcore.tap50) v(xcore.tap51) v(xcore.tap52) v(xcore.tap53) v(xcore.tap54) v(xcore.tap55) v(xcore.tap56) v(xcore.tap57) v(xcore.tap58) v(xcore.tap59) v(xcore.tap60) v(xcore.tap61) v(xcore.tap62) v(xcore.tap63)
-.tran 10p 7n 0 25p
+.tran 10p PLACE_STOP 0 25p
 
 .control
 run

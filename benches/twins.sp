@@ -99,6 +99,13 @@ meas tran dummy_segment trig v(xcore.refr) val=$mid rise=5 targ v(xcore.xpath.du
 meas tran reference_rx trig v(ref_in) val=$mid rise=5 targ v(xcore.refr) val=$mid rise=5 > /dev/null
 meas tran dummy_rx trig v(xcore.xpath.dum_b) val=$mid rise=5 targ v(xcore.refd) val=$mid rise=5 > /dev/null
 
+* FORWARD DELAY AND POWER
+* The leaf's fourth edge is ref_in's fourth, as above. The supplies are averaged over three steady
+* periods; the flops' own clock power is vsink's.
+meas tran forward trig v(ref_in) val=$mid rise=4 targ v(leaf_far) val=$mid rise=4 > /dev/null
+meas tran i_dll avg i(vdd) from=4.45n to=8.2n > /dev/null
+meas tran i_sink avg i(vsink) from=4.45n to=8.2n > /dev/null
+
 * FIGURES
 * Errors are the leaf's offset from ref_in once fbk and refd align, positive when it is late.
 let open_leaf_high_pct = leaf_steady/(2*625e-12)*100
@@ -109,6 +116,9 @@ let leaf_first_high_ps = leaf_first*1e12
 let return_twin_duty_ps = (dummy_segment - return_segment)*1e12
 let rx_twin_duty_ps = (reference_rx + dummy_rx - return_rx)*1e12
 let twin_skew_duty_ps = return_twin_duty_ps + rx_twin_duty_ps
+let forward_ps = forward*1e12
+let dll_power_mw = -i_dll*vd*1e3
+let sink_power_mw = -i_sink*vd*1e3
 echo "open_leaf_high_pct = $&open_leaf_high_pct"
 echo "open_refr_high_pct = $&open_refr_high_pct"
 echo "mux_first_high_ps = $&mux_first_high_ps"
@@ -117,5 +127,8 @@ echo "leaf_first_high_ps = $&leaf_first_high_ps"
 echo "return_twin_duty_ps = $&return_twin_duty_ps"
 echo "rx_twin_duty_ps = $&rx_twin_duty_ps"
 echo "twin_skew_duty_ps = $&twin_skew_duty_ps"
+echo "forward_ps = $&forward_ps"
+echo "dll_power_mw = $&dll_power_mw"
+echo "sink_power_mw = $&sink_power_mw"
 .endc
 .end

@@ -13,6 +13,9 @@ PLACE_PERIOD_PS = 1250.0
 # The placement run opens the line at code 4, since codes 0 to 2 share tap driver 0 as the mux's
 # timing source and so give tap 0 a load that the other taps do not have.
 PLACE_CODE = 4
+# Long enough for three fbk edges through the spine and its return path at ss: four segments each
+# way add about 2 ns to the single segment's loop.
+PLACE_STOP_NS = {"segment": 7.0, "full": 9.0}
 UPDATE_EDGES = model.UPDATE_CYCLES
 FIRST_UPDATE_INDEX = 5      # clk_ctl rises after refd edge 6 with the dividers started at 101
 SPAN_EDGES = 7              # refd edges after an update searched for the move, to the decision edge
@@ -302,6 +305,7 @@ def latency(corner):
     deck = prepare(ROOT / "benches" / "latency_place.sp", corner, name="place", replace={
         "OPEN_COARSE": PLACE_CODE, "OPEN_FINE": model.FINE_RESET, "HALF_PERIOD": f"{PLACE_PERIOD_PS / 2:g}p",
         "INITIAL_CONDITIONS": start_state(corner.vdd, PLACE_CODE, model.FINE_RESET),
+        "PLACE_STOP": f"{PLACE_STOP_NS[corner.spine]:g}n",
         ".include circuits/leaf.spice": f".include {leaf.name}"})
     _, cpu = run(deck)
     phase, delays = place(measure.read_wrdata(corner.folder / "place.txt"), corner.vdd)

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
@@ -8,7 +7,7 @@ import numpy as np
 from cahdel import measure, model
 from cahdel.blocks import written_min_coarse
 from cahdel.loop import flop_pin_cap, lumped_leaf
-from cahdel.spice import ROOT, Corner, SimulationError, parallel, prepare, run
+from cahdel.spice import ROOT, Corner, SimulationError, own_cpu_minutes, parallel, prepare, run
 from cahdel.tables import fine_sources, start_state
 
 PERIOD_PS = 2000.0
@@ -192,7 +191,9 @@ def phase_run(corner):
     """The leaf's delay from ref_in at coarse 0 and fine reset, the fine table and every tap's step."""
     vectors = ["v(ref_in)", "v(line_in)", "v(line_out)", "v(leaf_far)"] + [
         f"v(tap{k})" for k in range(model.COARSE_CODES)] + [f"v({name})" for name in FINE_BITS]
-    stop_ns = (SOURCE_START_PS + (len(PHASE_CODES) - 1) * PERIOD_PS + 2500.0) / 1000
+    # The last code's edge reaches the leaf about 2.4 ns later at ss through the full spine.
+    tail_ps = 3500.0 if corner.spine == "full" else 2500.0
+    stop_ns = (SOURCE_START_PS + (len(PHASE_CODES) - 1) * PERIOD_PS + tail_ps) / 1000
     wave, cpu = deck_run(corner, "ripple_phase", 0, PHASE_CODES, stop_ns, vectors)
     found = analyse_phase(wave, corner.vdd)
     found["cpu"] = cpu
@@ -333,9 +334,7 @@ def main():
         quiet, cpu = ripple_run(corner, coarse, fine, expected, 0.0, TROUGH_NS, "ripple_quiet")
         found.update({"quiet_pp_ps": window_pp(*quiet), "quiet_cpu_minutes": cpu / 60})
 
-    # The bench's own CPU with every simulation it started.
-    times = os.times()
-    found["cpu_minutes"] = (times.user + times.system + times.children_user + times.children_system) / 60
+    found["cpu_minutes"] = own_cpu_minutes()
     measure.print_figures(found)
 
 

@@ -7,6 +7,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cahdel import spine
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Figures are echoed as "name = value" with single spaces, which keeps ngspice's own measure
@@ -35,12 +37,15 @@ class SimulationError(RuntimeError):
 
 
 # SIMULATION SLOTS
-# An ngspice run of the DLL core with the drawn line's extraction holds about 2.5 GB, and signoff
-# runs several benches at once, each of which may run several decks side by side. Every run
-# takes one of a fixed number of slots shared by all the benches on the machine, at most one a
-# core and one for each 4 GiB of memory, which leaves room for the decks that signoff runs itself
-# (at most three beside a command bench at signoff -j 4).
-SLOT_BYTES = 4 * 2 ** 30
+# An ngspice run of the DLL core with the drawn line's extraction holds 2.5 to 3.2 GB (the twins
+# deck 3.2 GB at tt), since each of the kit's devices carries its own model, and signoff runs
+# several benches at once, each of which may run several decks side by side. Every run takes one
+# of a fixed number of slots shared by all the benches on the machine, at most one a core and one
+# for each 5 GiB of memory, which leaves room for the decks that signoff runs itself (at most three
+# beside a command bench at signoff -j 4). With one for each 4 GiB, a clean-clone CI run on this
+# kind of machine lost two twins runs to the kernel's out-of-memory killer while other
+# simulations ran beside it.
+SLOT_BYTES = 5 * 2 ** 30
 SLOT_WAIT_SECONDS = 0.5
 
 
@@ -95,6 +100,10 @@ class Corner:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.cwire = float(environ.get("SIGNOFF_CWIRE", "1.0"))
+        try:
+            self.spine = spine.chosen(environ)
+        except spine.SpineError as error:
+            raise SimulationError(str(error)) from None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
@@ -113,6 +122,13 @@ def prepare(deck, corner, name=None, replace=None):
         if key not in body:
             raise SimulationError(f"{deck} has no {key} to replace")
         body = body.replace(key, str(value))
+    if getattr(corner, "spine", "segment") == "full":
+        try:
+            body, core = spine.full_spine(body, (ROOT / "circuits" / "dll_core.spice").read_text())
+        except spine.SpineError as error:
+            raise SimulationError(f"{deck}: {error}") from None
+        if core is not None:
+            (corner.folder / "dll_core_full.spice").write_text(core)
     text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", body, ""])
     target = corner.folder / f"{name or deck.stem}.sp"
     target.write_text(text)
@@ -148,6 +164,12 @@ def run(deck, allow=None):
         detail = "; ".join(faults[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"{deck.name}: {detail} (see {log})")
     return text, cpu
+
+
+def own_cpu_minutes():
+    """The bench's own CPU so far, with every simulation it started and waited for, in minutes."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
 
 
 def parallel(*calls):

@@ -1,4 +1,4 @@
-.subckt wire_1mm a b vss w=2
+.subckt wire_1mm a b vss w=2 space=1.2
 
 * FLOORPLAN
 * A straight 1 mm run of met4, w um wide, in ten 100 um sections.
@@ -7,9 +7,10 @@
 *
 * Capacitance from the met4 rows of the PDK's Magic extraction rules (sky130A.tech, extract
 * style ngspice): 8.42 aF/um2 area and 36.68 aF/um fringe per edge to substrate, and sidewall
-* coupling of 94 aF/um over (space + 0.57 um). Spine wires keep 1.2 um to a quiet neighbour on
-* each side. The PDK's cap corner does not reach plain capacitors, so cwire scales them instead.
-.param csection={cwire*100e-18*(8.42*w + 2*36.68 + 2*94/(1.2 + 0.57))}
+* coupling of 94 aF/um over (space + 0.57 um). A wire keeps `space` um to a quiet neighbour on
+* each side, 1.2 um unless its instance says otherwise. The PDK's cap corner does not reach plain
+* capacitors, so cwire scales them instead.
+.param csection={cwire*100e-18*(8.42*w + 2*36.68 + 2*94/(space + 0.57))}
 
 * SECTIONS
 r1 a n1 sky130_fd_pr__res_generic_m4 w={w} l=100

@@ -2350,6 +2350,167 @@ time (Line gate), so its arrival inside the update does not matter to the cycle.
 slow, which sets the slow setup miss, is a miss against the SDC's grouping of ``line_on`` with the
 codes and not against the line.
 
+Full spine
+----------
+
+The full spine is four repeaters, each at the head of 1 mm of 2 um met4 (``wire_1mm``), split at
+the far end into two leaves of 64 kit flops each (``circuits/spine.spice``). The far tap of leaf a
+starts the return path, four repeaters on 1 mm of minimum met4 each (``circuits/return_path.spice``),
+and the dummy is the same subcircuit driven by ``refr``. ``circuits/spine_loop_full.spice`` is the
+plant with the single segment's ports. With ``CAHDEL_SPINE=full`` in a bench's environment,
+``prepare`` swaps it in for the single segment in every deck that holds that segment (through
+``dll_core`` or on its own, with the heads of the return and dummy paths where a forward-path deck
+writes them out) and stops on a deck that holds a segment in any other form. The benches
+``spine``, ``ripple_spine``, ``latency_spine`` and ``loop_spine`` run the twins, ripple, latency
+and loop benches through it (``make spine``), and ``loop_full_spine`` the whole closed loop
+(``make loop-corners-spine``). No row names their figures, so ``signoff run`` does not run them:
+the rows still judge the single segment, and the full spine stays on the pending list until its
+runs meet them. The ``leaves`` bench, which the stretch row ``leaf_skew`` names, runs in CI.
+
+Sizing
+~~~~~~
+
+Copies of a deck with the four segments, both leaves of kit flops and the return and dummy paths
+behind a two-inverter source, run outside signoff at the corners' settings (schematic, not kept
+in the repository), gave these figures. Delays run from the spine's input to the far leaf's tap
+and power is the DLL supply's at tt and 800 MHz, flops' own power apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spine repeater, wire spacing
+     - spine and leaves at tt, ss (ps)
+     - return path at tt, ss (ps)
+     - power: spine and leaves, return, dummy (mW)
+   * - size 4, taper 4, 1.2 um (the single segment's)
+     - 689, 903
+     - not run
+     - not run
+   * - size 8, taper 3, 1.2 um
+     - 516, 668
+     - 1063, not run
+     - 6.25, 2.33, 2.35
+   * - size 8, taper 3, 3 um
+     - 476, 615
+     - 905, 1257
+     - 5.69, 1.78, 1.80
+   * - size 4, taper 4, 3 um (built)
+     - 614, 806
+     - 906, 1257
+     - 4.63, 1.78, 1.80
+
+Three more hazards moved the choice:
+
+- Supply jitter. At ss the 500 MHz lock lies at two periods whatever the spine's size, so the
+  spine's speed does not reach the row. The ripple bench's phase run through the spine of size 8
+  put ``ref_in`` to ``line_in`` (receiver and gate) at 301 ps, the first coarse cell at 112 ps,
+  the tap mux at 746 ps and the fine line, spine and leaf at 1089 ps, 2248 ps in all, where one
+  period needs under about 1.88 ns. The spine can give back about 200 ps; the rest must come from
+  the mux and the line ahead of it.
+- Power. The twins deck through the spine of size 8 on 1.2 um spacing drew 17.31 mW at tt and
+  coarse 0 without the controller, against 15 mW for the row. Wider spacing on all three 4 mm
+  runs and the single segment's repeater size bring it to 14.51 mW (``spine`` bench below). The
+  line, mux, fine line, receivers, detector and dividers take about 6.4 mW of that, and the
+  single segment's twins deck 9.75 mW in all.
+- Latency at ss. ``latency_spine`` at ss with the spine of size 8 on 3 um spacing gave a margin of
+  −0.047 ns at 800 MHz (fine step 0.082 ns), the moved fbk edge at refd edge 7 as before. With the
+  return path and dummy at size 4 and a taper of 4 (694 ps against 1257 ps at ss) the margin was
+  −0.090 ns, since at lock fbk sits on the refd grid and a shorter return path only moves the
+  lock code: the first moved edge stays at edge 7 until the path from ``load`` to fbk loses most
+  of a period. That return path also put its 9 um input on ``refr`` and raised the receiver twin
+  error to 16.6 ps at ss (twins deck), so it was not kept.
+
+The built spine keeps the single segment's repeater sizes and puts 3 um between each 4 mm run and
+its neighbours.
+
+Runs through the full spine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/cahdel.toml spine ripple_spine latency_spine loop_spine leaves --corner
+tt,ss,ff -j 3`` on the built spine (extracted fine line, the rest schematic), and ``loop_spine``
+alone after a change that let its fine-step decks through, with up to four simulations at once
+and nothing else on the machine. The twins deck at ff was stopped after 75 minutes of CPU,
+where its operating point and transient through the full spine had not ended:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss
+     - ff
+   * - forward delay at code 0, from ``ref_in`` to the far leaf (``ripple_spine`` phase run)
+     - 1731.5 ps
+     - 2350.8 ps
+     - 1303.7 ps
+   * - 500 MHz lock, periods; supply jitter, pp (``ripple_spine``; row 45 ps)
+     - 1; 32.8 ps
+     - 2; **68.9 ps, missed**
+     - 1; 27.6 ps
+   * - latency margin at 800 and 500 MHz, moved fbk edge (``latency_spine``; row 0.3 ns)
+     - no figure: the placement run's operating point met a singular matrix
+     - **−0.090 ns, missed**; 2.081 ns; edge 7
+     - 1.256 ns; 4.107 ns; edge 6
+   * - carry beyond either phase, lost edges (``latency_spine``; row 2 fine steps)
+     - no figure
+     - 1.29; 0
+     - 0.32; 0
+   * - twins deck at coarse 0: leaf high, return and receiver twin errors (``spine``)
+     - 52.5 %; −1.17, 2.76 ps
+     - 49.5 %; −2.35, 1.72 ps
+     - stopped after 75 minutes without a figure
+   * - twins deck: DLL supply without the controller, flops' own clock power (``spine``)
+     - 14.51 mW; 1.75 mW
+     - 13.00 mW; 1.54 mW
+     - stopped
+   * - loop, two runs: locked, skew, dither, model error (``loop_spine``)
+     - yes; −0.22 ps; 11.3 ps; 15.6 %
+     - yes; 0.44 ps; 26.1 ps; 9.8 %
+     - yes; 0.79 ps; 8.5 ps; 8.4 %
+   * - loop check run: twin error, leaf high (row 47 to 53 %), power (row 15 mW at tt)
+     - 1.23 ps; **53.03 %, missed**; 13.91 mW
+     - 0.20 ps; 50.10 %; 12.75 mW
+     - 0.45 ps; **53.47 %, missed**; 15.16 mW
+   * - loop duty run: locked skew moved by a 48 and a 52 % reference (row 3 ps)
+     - 0.47, 0.43 ps
+     - **6.38, 4.48 ps, missed**
+     - 0.52, 0.80 ps
+   * - leaf-to-leaf skew, worst of 10 samples (``leaves``; stretch row 20 ps)
+     - 1.78 ps
+     - 2.50 ps
+     - 1.21 ps
+   * - CPU of ``spine``, ``ripple_spine``, ``latency_spine``, ``loop_spine`` (minutes)
+     - 4.2, 5.8, no figure, 14.6
+     - 5.1, 7.9, 12.9, 15.4
+     - over 75 (stopped), 24.7, 43.1, 43.7
+
+Through the full spine the loop locks at tt, ss and ff with skew, dither, model agreement, twin error
+and power inside their rows, and the carry and borrow of the latency runs at ss and ff keep every
+edge. Four rows that the single segment
+meets are missed:
+
+- Supply jitter at ss, 68.9 ps pp against 45: the 500 MHz lock lies at two periods. Three
+  recorded attempts gave 69.0 ps (the side branch's spine, size 4 on 1.2 um spacing), 69.0 ps (size
+  8 with a taper of 3, 1.2 um, code 0 at 2248 ps) and 68.9 ps (the built spine, code 0 at 2351 ps).
+  One period needs the forward delay at code 0 under about 1.88 ns at ss; the tap mux's 746 ps is
+  the largest part, so the next step is a shorter path through the mux, not the spine.
+- Latency at ss, best −0.047 ns against 0.3 ns at 800 MHz (spine of size 8 on 3 um), −0.090 ns on
+  the built spine and −0.090 ns with a faster return path: the first moved fbk edge is refd edge 7
+  in all three. By the loading timing (Code timing at the line) the code would have to leave the
+  mux about a period earlier, where the routed controller's codes settle 1.81 ns after clk_ctl at
+  ss and ``load`` waits for cycle 2, or the path from the mux to fbk would have to lose most of a
+  period. This is analysis; neither was run.
+- The leaf's high time at tt and ff, 53.03 and 53.47 % against 53 %: four repeaters and the leaf
+  driver each stretch the high phase a little. One attempt, this run.
+- The locked skew moved by a 48 % reference at ss, 6.38 ps against 3 ps (4.48 ps at 52 %): the
+  4 mm return path and dummy now carry different duty cycles over four segments each, and the
+  refd and fbk edges move apart. One attempt, this run.
+
+The latency run at tt stopped on ngspice's note of a singular matrix at the mux's group node
+``group2`` in the placement run's first operating point, which dynamic gmin stepping then
+resolved; the bench treats the note as a fault, so it gave no figure. The single segment's
+placement run does not meet it.
+
 CPU by bench
 ------------
 

@@ -100,3 +100,11 @@ def test_slot_count(monkeypatch):
         spice.slot_count({"CAHDEL_SIMULATIONS": "0"})
     with pytest.raises(ValueError):
         spice.slot_count({"CAHDEL_SIMULATIONS": "four"})
+
+
+def test_own_cpu_minutes_grows_with_work():
+    before = spice.own_cpu_minutes()
+    total = sum(i * i for i in range(2_000_000))
+    assert total > 0
+    after = spice.own_cpu_minutes()
+    assert after > before >= 0

@@ -13,7 +13,7 @@ ref_in ─►[rx]─┬─►[line_gate]─►[coarse_line 64]─►[tap_mux]─
                                                       [capture]─► ref_late, load
 ```
 
-This loop has one spine segment, its return path and dummy, and one leaf. The full four-segment spine with two leaves comes later.
+Every row of `signoff run` judges this loop with one spine segment, its return path and dummy, and one leaf. The full spine is built too: four repeaters on 1 mm of 2 um met4, split into two leaves of 64 kit flops, with a 4 mm return path and a 4 mm dummy (`circuits/spine.spice`, `circuits/return_path.spice`, `circuits/spine_loop_full.spice`). With `CAHDEL_SPINE=full` the benches run through it in place of the single segment (`make spine`), but at ss it misses the supply-jitter and latency rows that the single segment meets, so it stays on the pending list and out of the rows (see Results).
 
 ### Drawn fine line
 
@@ -150,12 +150,26 @@ The drawn fine line on its own, from the clean-clone CI run on commit f888fd2 (`
 
 On the schematic line the noise bench gave 0.695 ps at tt, and on the drawn line 0.699 ps, of which the fine line holds 0.146 ps. The fine bench's rows of `signoff/cahdel.toml` run on the extraction too, but no record of them on the drawn line from a signoff run is kept here. The latency bench with the routed code delay on commit 3d7d7fa (schematic) gave margins of 2.48, 1.20 and 2.49 ns at tt, ss and ff, within 10 ps of the runs on the estimates, since `load` and not the code sets when the line takes a new code. The loop bench with that delay on the same commit met every row at ss and ff (schematic). No loop run combines the drawn line with the routed code delay.
 
+Through the full spine, from `signoff sim` of the benches `spine`, `ripple_spine`, `latency_spine`, `loop_spine` and `leaves` by hand (extracted fine line, the rest schematic; design notes, Full spine). No row judges these figures yet:
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| loop settles and holds lock; skew; dither | locked; ±30 ps; ≤ 70 ps | yes; −0.22 ps; 11.3 ps | yes; 0.44 ps; 26.1 ps | yes; 0.79 ps; 8.5 ps | `loop_spine` |
+| recovery, loop against model | within 20 % | 15.6 % | 9.8 % | 8.4 % | `loop_spine` |
+| power, DLL supply, full spine and both leaves, check run | ≤ 15 mW at tt | 13.91 mW | 12.75 mW | 15.16 mW | `loop_spine` |
+| DLL supply at coarse 0 without the controller; flops' own clock power; sum | | 14.51; 1.75; 16.26 mW | 13.00; 1.54; 14.54 mW | stopped, no figure | `spine`, kit flops on both leaves |
+| leaf high time in the check run | 47 to 53 % | **53.03 %** | 50.10 % | **53.47 %** | `loop_spine` |
+| locked skew moved by a 48 or 52 % reference | ≤ 3 ps | 0.47 ps | **6.38 ps** | 0.80 ps | `loop_spine`, duty run |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.8 ps, 1 | **68.9 ps, 2** | 27.6 ps, 1 | `ripple_spine` |
+| latency margin to refd edge 7, worse of 500 and 800 MHz | ≥ 0.3 ns | no figure | **−0.090 ns** | 1.256 ns | `latency_spine` |
+| leaf-to-leaf skew, worst of 10 mismatch samples (stretch) | ≤ 20 ps | 1.78 ps | 2.50 ps | 1.21 ps | `leaves` |
+
 These rows are not met, and each is listed in `signoff/pending` with its reason and best figure:
 
 - `tap_mux_phase` misses at tt by 0.34 ps on the drawn line, where the schematic line met it by 1.8 ps. The phase margins at every corner lie within the bench's 25 ps time step.
 - The controller misses setup at the slow Liberty by 0.161 ns, on `line_on` and the codes against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more than that.
 - The fault `fine_section7_width` is no longer caught by the drawn line's row.
-- The full spine of four segments with two leaves was built on a side branch (commit 12ce2ed, schematic) that was never merged and is no longer in the repository, so it must be built again. The loop and power figures cover one segment and one leaf. The leaf_skew stretch row has no bench, and the flops' own clock power is not yet given for both leaves beside the DLL's.
+- Through the full spine the loop misses supply jitter and latency at ss after three recorded attempts each, the leaf's high time at tt and ff and the duty-cycle row at ss, so the rows above still judge one segment and one leaf. The latency run at tt gave no figure (a singular-matrix note in its first operating point).
 - At ff the tap mux misses its phase rule by 41 ps at 500 MHz and its high time by up to 3 ps at 650 MHz (schematic), and the code walk of 0 to 63 and back was not run on it.
 - At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and `out` is high for 546 of 1250 ps.
 - A CI run takes about twice its 120 minutes of CPU, and `loop` and `latency` at ff exceed the 15 minutes a bench may take.
@@ -191,6 +205,8 @@ The project needs these tools, which the machine provides: ngspice 45 with XSPIC
 | `make logic` | the controller's bench in Icarus around the model (`logic`), every case and the reset test |
 | `make layout` | draws the fine line (`build/gds/fine_line.gds`) |
 | `make signoff` | `signoff run` of both configurations, every bench a row names at every corner |
+| `make spine` | the full spine's benches by hand: twins deck, ripple, latency and the loop's two runs through four segments and two leaves, at tt, ss and ff |
+| `make loop-corners-spine` | the whole closed loop on transistors through the full spine at tt, ss and ff |
 | `make tapmux` | the `tapmux` short run of every coarse step kind at 800, 650 and 500 MHz at tt, ss and ff |
 | `make tapmux-walk` | the tap-mux code walk of 0 to 63 and back at 800 MHz at tt, ss and ff |
 | `make noise` | the `noise` bench's random jitter estimate at tt, ss and ff, one corner at a time |
