@@ -18,16 +18,22 @@ RIPPLE_HZ = 10e6
 # PHASE RUN
 # The line starts empty at coarse 0. The fine code is the reset code on reference edges 0 to 2,
 # then 0 and 16, one edge each, and the table between them is taken as even within each half, as
-# the grading makes it. Each change lands 1.38 ns after the reference edge before the one it is
+# the grading makes it. Each change lands 1.46 ns after the reference edge before the one it is
 # meant for, inside line_out's high phase at every corner, so the fine line's first latches take
 # it and the second pass it on at the next rising edge. That phase runs from 1.13 to 2.17 ns after
-# the reference edge at ss and from 0.59 to 1.64 ns at ff (drawn fine line), so the change sits
-# about 250 ps inside both ends. The tap steps are read on the edge
-# launched by reference edge TAP_EDGE, which reaches tap 63 at about 10 ns at ss.
+# the reference edge at ss, from 0.59 to 1.64 ns at ff and from 1.25 ns on at ss, 1.71 V and
+# -40 C (drawn fine line), so the change sits about 180 ps inside the ends that bind. The tap
+# steps are read on the edge launched by reference edge TAP_EDGE, which reaches tap 63 at about
+# 10 ns at ss.
 PHASE_CODES = (model.FINE_RESET,) * 3 + (0, model.FINE_MAX)     # on each reference edge
-CHANGE_CYCLES = -0.31           # from the reference edge that carries the new code
+CHANGE_CYCLES = -0.27           # from the reference edge that carries the new code
 CHANGE_MARGIN_PS = 150.0        # least time from a fine code bit's change to a line_out edge
 TAP_EDGE = 1
+# Tap driver 0 also drives the timing pass gates of codes 0 to 2, so the mux is slower at code 0
+# than tap 0 predicts. Group 1's node carries tap 15 through a driver of the usual load, and the
+# two group nodes are alike, so the difference of their delays from their taps is that excess.
+GROUP_NODES = ("xmux.group0", "xmux.group1")
+GROUP1_TAP = 15
 FINE_BITS = tuple(f"{stage}{bit}" for stage in ("fa", "fb") for bit in range(8))
 
 # RIPPLE RUNS
@@ -190,7 +196,8 @@ def edges(wave, name, vdd, edge="rise"):
 def phase_run(corner):
     """The leaf's delay from ref_in at coarse 0 and fine reset, the fine table and every tap's step."""
     vectors = ["v(ref_in)", "v(line_in)", "v(line_out)", "v(leaf_far)"] + [
-        f"v(tap{k})" for k in range(model.COARSE_CODES)] + [f"v({name})" for name in FINE_BITS]
+        f"v(tap{k})" for k in range(model.COARSE_CODES)] + [f"v({name})" for name in FINE_BITS] + [
+        f"v({name})" for name in GROUP_NODES]
     # The last code's edge reaches the leaf about 2.4 ns later at ss through the full spine.
     tail_ps = 3500.0 if corner.spine == "full" else 2500.0
     stop_ns = (SOURCE_START_PS + (len(PHASE_CODES) - 1) * PERIOD_PS + tail_ps) / 1000
@@ -245,8 +252,26 @@ def analyse_phase(wave, vdd, period_ps=PERIOD_PS):
         last_rise = rises[0]
         taps.append(last_rise - line_in[TAP_EDGE])
     taps = np.array(taps) * 1e12
-    return {"forward_ps": float(by_code[model.FINE_RESET]), "coarse_ps": taps - taps[0], "fine_ps": fine,
-            "change_margin_ps": margin}
+
+    # CODE 0 THROUGH THE MUX
+    # The forward delay is read at code 0, so every other code's delay drops by code 0's excess.
+    start = line_in[TAP_EDGE]
+    through = []
+    for node, tap in zip(GROUP_NODES, (0, GROUP1_TAP)):
+        tap_rise = start + taps[tap] * 1e-12
+        rises = edges(wave, node, vdd)
+        rises = rises[rises > tap_rise]
+        if rises.size == 0:
+            raise SimulationError(f"the edge from tap {tap} never reached {node}")
+        through.append((rises[0] - tap_rise) * 1e12)
+    excess = through[0] - through[1]
+    step = float(np.mean(np.diff(taps)))
+    if not -step < excess < step:
+        raise SimulationError(f"code 0's excess through the mux is {excess:.1f} ps, beyond a coarse step")
+    coarse = taps - taps[0]
+    coarse[1:] -= excess
+    return {"forward_ps": float(by_code[model.FINE_RESET]), "coarse_ps": coarse, "fine_ps": fine,
+            "change_margin_ps": margin, "code0_excess_ps": excess}
 
 
 def lock_code(phase, period_ps=PERIOD_PS):
@@ -323,7 +348,8 @@ def main():
         "lock_forward_ps": forward,
         "predicted_forward_ps": expected,
         "code0_forward_ps": phase["forward_ps"],
-        "coarse_step_ps": float(np.mean(np.diff(phase["coarse_ps"]))),
+        "coarse_step_ps": float(np.mean(np.diff(phase["coarse_ps"][1:]))),
+        "code0_excess_ps": phase["code0_excess_ps"],
         "fine_span_ps": float(phase["fine_ps"][-1]),
         "code_change_margin_ps": phase["change_margin_ps"],
         "jitter_pp_ps": ripple_jitter(trough, crest),

@@ -10,7 +10,8 @@ controller is SystemVerilog taken through the kit's OpenROAD flow.
 
 The rows are judged on the first loop, with one spine segment, its return path and dummy, and one
 leaf of 64 flops. The four-segment spine with two leaves is built and its benches run by hand,
-but at ss it misses the supply-jitter and latency rows (Full spine, below). The fine line is
+but at ss it misses the supply-jitter and latency rows (Full spine, below). The single segment
+misses supply jitter too, with slow transistors at 1.71 V and −40 °C. The fine line is
 drawn, and every testbench simulates its extraction. The rest of the DLL is schematic with
 estimated wire loads, so each transistor figure below says whether it comes from a run with the
 extracted fine line or from an earlier run on the schematic line.
@@ -278,7 +279,9 @@ COARSE and FINE read the code register, which takes coarse 0 and fine 8 at the s
 CARRY_CODES resets to one coarse step in fine steps at tt. The mean coarse step over the mean
 fine step of the loop bench's tables is 9.0, 9.5 and 8.4 at tt, ss and ff (84.2 ps over
 149.3 / 16 ps at tt, CI run on commit 9d8f0cc), so a carry leaves the leaf within about one fine
-step of where it was.
+step of where it was, except a carry or borrow between coarse 0 and 1. The step from code 0 to 1
+through the tap mux is much shorter than the others, so there the leaf moves by several fine steps
+against the correction, and the fine code then walks it back.
 
 Operation
 ---------
@@ -329,8 +332,9 @@ so the gate holds the line input low, while the dummy, the dividers and ``clk_ct
 On exit the gate opens, the controller waits two updates and returns to the state it left. A
 standby taken in tracking resumes from the held codes with acceleration armed and needs four new
 reversals for ``lock``. A standby taken in the sweep resumes the sweep. The relock time after
-100 ps of spine drift runs from standby exit to the new ``lock`` and is given under Results
-(``relock``).
+100 ps of spine drift runs from the update that leaves standby, which comes after the pin's
+two-flop synchroniser, to the new ``lock``, and is given under Results (``relock``). A host that
+times from the pin's fall sees some updates more.
 
 Standby has not been simulated on transistors. The ``gate`` bench closes and reopens the gate
 through a reset, which drives ``line_on`` the same way.
@@ -419,6 +423,10 @@ of each row names its own.
   the logic fault (``standby_keeps_lock``) no longer applied to the RTL. The patch was made again
   on commit e1330a5, and no signoff run of the faults on it is recorded.
 - Model figures come from the sampled loop model on the block or line runs of the run named.
+- The supply-jitter figures come from ``signoff sim signoff/cahdel.toml ripple`` at tt, ss and
+  ff and at ss with the temperature at −40 °C, on the circuits of commit 61c952f with the
+  extracted fine line, after the bench's lock rule took in code 0's excess through the mux
+  (design notes, Supply jitter, slow and cold).
 - The drawn fine line's own figures come from the clean-clone CI run on commit f888fd2
   (``signoff/fine_line.toml``, extracted).
 
@@ -507,11 +515,18 @@ The specification's rows
      - extracted and model
    * - jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code (``supply_jitter``)
      - ≤ 45 ps
-     - 32.3 ps
-     - 35.9 ps
-     - 27.0 ps
+     - 33.3 ps
+     - 37.4 ps
+     - 28.3 ps
      - ``ripple``, forward path, one period at lock
-     - extracted
+     - extracted, ``signoff sim``
+   * - the same with slow transistors at 1.71 V and −40 °C (``supply_jitter_cold``)
+     - ≤ 45 ps
+     -
+     - **54.6 ps, missed**
+     -
+     - ``ripple`` at ss and −40 °C, one period at lock (coarse 2)
+     - extracted, ``signoff sim``
    * - cold lock, worst start phase, 500 and 800 MHz (``cold_lock``)
      - ≤ 1000 cycles
      - 328
@@ -1160,6 +1175,10 @@ best figure. Its items are these:
 
 - The controller misses setup at the slow Liberty by 0.161 ns, on ``line_on`` and the code
   outputs against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more.
+- Supply jitter with slow transistors at 1.71 V and −40 °C is 54.6 ps pp against 45 ps, at
+  the one-period 500 MHz lock. Low-Vt devices in the forward path lower it, but they lengthen the
+  forward delay at ss and 125 °C past a one-period lock. Three attempts are recorded in the
+  design notes.
 - ``tap_mux_phase`` is missed at tt by 0.34 ps since the drawn line's extraction replaced the
   schematic line in the loop. A compacted drawing with shorter stage rows is the next step.
 - The phase rule's margins of 0.8 to 2.2 ps in the drawn line's ``tapmux`` runs lie within the

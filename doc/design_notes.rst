@@ -2511,6 +2511,94 @@ The latency run at tt stopped on ngspice's note of a singular matrix at the mux'
 resolved; the bench treats the note as a fault, so it gave no figure. The single segment's
 placement run does not meet it.
 
+Supply jitter, slow and cold
+----------------------------
+
+Supply jitter must hold at every corner, and slow transistors at 1.71 V and −40 °C bind it. The
+``ripple`` bench there (``signoff sim signoff/cahdel.toml ripple --corner ss --at temp=-40``,
+extracted fine line, the rest schematic) gives 54.6 ps pp against 45 at the 500 MHz lock of
+coarse 2 and fine 0, one period, the lock that the controller's sweep reaches on the bench's own
+tables. The whole loop was not run at this corner. The row
+``supply_jitter_cold`` judges it in CI, and it stays on the pending list.
+
+At the lock the forward path is one period of CMOS stages whatever the code, and at this corner
+both device types have the least gate overdrive of the range (thresholds of about 0.85 V for the
+nfet and 0.79 V for the pfet at 1.71 V). We split the path by holding the lock code open loop with
+the supply at 1.71 V ± 9 mV, static, in copies of the ripple deck run outside signoff with the
+corner's models (not kept in the repository). The sum gives 54.7 ps for 18 mV, so the ripple acts
+as a slow change of supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, coarse 2 and fine 1
+     - delay (ps)
+     - supply gain (ps per mV)
+   * - receiver
+     - 217
+     - 0.24
+   * - line gate
+     - 99
+     - 0.16
+   * - coarse cells 0 to 2
+     - 342
+     - 0.41
+   * - tap mux, tap to ``out``
+     - 743
+     - 1.37
+   * - fine line
+     - 288
+     - 0.41
+   * - spine repeater and wire
+     - 170
+     - 0.22
+   * - leaf driver and trunk
+     - 148
+     - 0.23
+
+The coarse cells follow the supply at 1.2 ps per mV per ns, and the loop fills any delay taken
+out of the other blocks with them, so 2 ns of coarse cells alone would give 43 ps. The mux runs at
+1.85 ps per mV per ns, and 2.5 from a group node to its buffer's output, where the node rises
+slowly through its pass gate. A block helps only where it follows the supply less closely than the
+coarse cells. We estimate the figure at the lock from the gain at code 0 and fine 8, plus the
+coarse cells' 1.2 ps per mV per ns for the rest of the period, and read the forward delay at code 0
+at ss and 125 °C. For the one-period lock at 500 MHz code 1 must still read late there, and it
+adds only 50 ps to code 0 through the mux (below), so code 0 must stay under about 1950 ps (1870 ps
+as built). As built, code 0 gives 1953 ps and 3.07 ps per mV at −40 °C.
+
+- Low-Vt devices throughout the receiver, line gate, tap drivers, pass gates, group and output
+  buffers, spine repeater and leaf driver, with the pfets at the kit's 0.35 um least length and
+  1.3 times the width: 1998 ps and 2.19 ps per mV at −40 °C, about 40 ps at the lock, but
+  2313 ps at code 0 at 125 °C. The 500 MHz lock at ss would then fall two periods out, which
+  doubles its jitter.
+- Wider standard devices in the mux (pass-gate pfets 2.5 times, tap-driver and buffer pfets 1.5
+  times): 1833 ps and 2.70 ps per mV, about 52 ps at the lock, and 1780 ps at 125 °C. Low-Vt
+  pass-gate pfets alone at 1.5 times: 1920 ps and 2.80 ps per mV, about 52 ps, and 1885 ps at
+  125 °C.
+- Low-Vt pfets at 1.5 times in the line gate and the mux's pass gates, and at 1.5 and 2 times in
+  its drivers and buffers, with low-Vt nfets in the receiver, gate, tap drivers, repeater and leaf
+  driver: 1852 and 1830 ps, 2.24 and 2.18 ps per mV, about 43.5 and 43 ps at the lock, but 2027
+  and 2020 ps at code 0 at 125 °C, so two periods at ss. Low-Vt nfets alone gave 1887 ps and 2.92
+  ps per mV, about 55 ps.
+
+The kit's low-Vt pfet conducts as well as the standard one at −40 °C (threshold 0.55 V against
+0.79 V), but its 0.35 um channel makes a stage about a third slower at 125 °C (68 against 51 ps
+in an inverter chain at ss), and the ss forward delay at code 0 has about 80 ps to spare. Summed
+block by block from these runs, the low-Vt changes that fit in those 80 ps (tap drivers, pass
+gates, the mux's output inverter and the line gate) give about 50 ps, which is analysis, not a
+run. None of the three attempts was kept. The delay the rest add at 125 °C must come out of the
+path first, with fewer stages ahead of the fine line, as the full spine also needs (Full spine).
+
+The bench first put this lock two periods out (coarse 18, 98.4 ps), since its lock rule took
+code 0's delay through the mux as that of every code. Tap driver 0 also drives the timing pass
+gates of codes 0 to 2, so the mux is 87.5 ps slower at code 0 than tap 0 predicts, and code 1
+read early in the model where it reads late in the loop. The phase run now reads that excess as
+the delay from tap 0 to group 0 less that from tap 15 to group 1, and takes it off codes 1 and
+up. Its fine code changes also moved from 1.38 to 1.46 ns after the reference edge, because
+``line_out`` rises 1.25 ns after it at this corner and the change fell 118 ps from that edge.
+With both changes the bench gives 33.3, 37.4 and 28.3 ps at tt, ss and ff (code 0's excess 55.7,
+65.6 and 50.3 ps), against 32.3, 35.9 and 27.0 ps with the earlier lock rule, each at one period.
+
 CPU by bench
 ------------
 

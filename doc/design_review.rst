@@ -158,8 +158,8 @@ part is not built yet is marked open.
      - a misaligned clock with lock asserted
      - Standby entry clears ``lock`` without setting ``lost``; four new reversals assert it again.
      - ``logic`` bench, ``relock_*`` and ``standby_*`` cases: ``lock`` low from standby entry
-       until the new lock. ``blocks`` bench ``relock_cycles`` runs from the standby exit to the
-       new ``lock``.
+       until the new lock. ``blocks`` bench ``relock_cycles`` runs from the update that leaves
+       standby, after the pin's synchroniser, to the new ``lock``.
    * - 17
      - The fine steps were measured at the fine line's own output, while the spine repeater's
        delay moves with stage B's output edge. The ss loop showed 20 to 27 ps at every stage-B
@@ -301,7 +301,8 @@ part is not built yet is marked open.
      - carry jump
      - The reset value is 9, the ratio at tt since the fine steps grew by about 10 % (it was 10).
        The ratio is 9.5 and 8.5 at ss and ff, and 7.4 to 10.0 over the ends of the supply and
-       temperature range, where a carry moves the leaf by up to about 1.6 fine steps.
+       temperature range, where a carry moves the leaf by up to about 1.6 fine steps. Between coarse 0
+       and 1 the step through the mux is much shorter, so the leaf moves by several fine steps.
      - ``loop`` bench prints every carry's leaf jump.
    * - 34
      - The tap mux's high-time rule and a 40 % narrowest-phase rule cannot both hold at ss,
@@ -469,3 +470,9 @@ more, and cases were worked through them (findings 42 to 44).
        rising and falling delays then differ by up to 61 ps at ss.
      - ``fine_step_max_drawn`` and ``fine_step_max`` on the extracted view, and the leaf's duty
        in the loop bench.
+   * - 46
+     - With slow transistors at 1.71 V and −40 °C the one-period 500 MHz lock gives 54.6 ps of
+       supply jitter against 45.
+     - supply jitter
+     - None yet. Low-Vt pfets push the 125 °C lock to two periods (design notes).
+     - ``supply_jitter_cold``, pending.

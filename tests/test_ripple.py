@@ -188,10 +188,11 @@ CODE_DELAYS = {0: 1300.0, 8: 1368.0, 16: 1448.0}
 
 
 def phase_record(step=85e-12, tap0=0.1e-9, line_in=0.2e-9, line_out=0.8e-9, code_delays=CODE_DELAYS,
-                 change=1.25e-9, first_leaf=None):
-    """ref_in, line_in, line_out, taps, code bits and leaf edges at fixed delays from each ref_in
-    edge; the leaf's delay follows the code on each edge, and each code bit changes `change` after
-    the reference edge before the one it is meant for."""
+                 change=1.25e-9, first_leaf=None, group=0.15e-9, excess=40e-12):
+    """ref_in, line_in, line_out, taps, group nodes, code bits and leaf edges at fixed delays from
+    each ref_in edge; the leaf's delay follows the code on each edge, each code bit changes `change`
+    after the reference edge before the one it is meant for, and group 0 follows tap 0 by `excess`
+    more than group 1 follows tap 15."""
     t = np.arange(0.0, 11e-9, STEP)
     reference = launches(len(PHASE_CODES))
     wave = {"time": t, "v(ref_in)": train(t, reference, reference + PERIOD / 2)}
@@ -201,6 +202,9 @@ def phase_record(step=85e-12, tap0=0.1e-9, line_in=0.2e-9, line_out=0.8e-9, code
     for k in range(model.COARSE_CODES):
         rises = reference + line_in + tap0 + k * step
         wave[f"v(tap{k})"] = train(t, rises, rises + PERIOD / 2)
+    for name, tap, delay in (("xmux.group0", 0, group + excess), ("xmux.group1", 15, group)):
+        rises = reference + line_in + tap0 + tap * step + delay
+        wave[f"v({name})"] = train(t, rises, rises + PERIOD / 2)
     leaf = reference + np.array([code_delays[code] for code in PHASE_CODES]) * 1e-12
     if first_leaf is not None:
         leaf[0] = reference[0] + first_leaf
@@ -242,10 +246,35 @@ def test_phase_run_reads_taps_codes_and_forward_delay():
     assert found["forward_ps"] == pytest.approx(1368.0, abs=0.5)
     assert found["fine_ps"][16] == pytest.approx(148.0, abs=0.5)
     assert found["fine_ps"][8] == pytest.approx(68.0, abs=0.5)
-    assert np.allclose(np.diff(found["coarse_ps"]), 85.0, atol=0.5)
+    # Code 0 is 40 ps slower through the mux than tap 0 predicts, so codes 1 and up lose 40 ps.
+    assert found["code0_excess_ps"] == pytest.approx(40.0, abs=0.5)
     assert found["coarse_ps"][0] == 0.0
+    assert found["coarse_ps"][1] == pytest.approx(45.0, abs=0.5)
+    assert np.allclose(np.diff(found["coarse_ps"][1:]), 85.0, atol=0.5)
     # line_out is high from 0.8 to 1.8 ns after each reference edge, the changes come at 1.25 ns.
     assert found["change_margin_ps"] == pytest.approx(450.0, abs=2.0)
+
+
+def test_code0_excess_takes_its_sign_and_size():
+    # Group 0 faster than group 1 gives a negative excess, and the codes above 0 gain it.
+    found = analyse_phase(phase_record(excess=-30e-12), VDD)
+    assert found["code0_excess_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert found["coarse_ps"][1] == pytest.approx(115.0, abs=0.5)
+
+    # An excess of a whole coarse step or more is no excess of a driver's load, and fails.
+    with pytest.raises(SimulationError, match="beyond a coarse step"):
+        analyse_phase(phase_record(excess=90e-12), VDD)
+
+
+def test_phase_run_without_a_group_node_fails():
+    wave = phase_record()
+    del wave["v(xmux.group1)"]
+    with pytest.raises(SimulationError, match="group1"):
+        analyse_phase(wave, VDD)
+    wave = phase_record()
+    wave["v(xmux.group0)"] = np.zeros_like(wave["time"])
+    with pytest.raises((SimulationError, MeasureError)):
+        analyse_phase(wave, VDD)
 
 
 def test_code_change_outside_the_high_phase_fails():

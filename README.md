@@ -13,7 +13,7 @@ ref_in ─►[rx]─┬─►[line_gate]─►[coarse_line 64]─►[tap_mux]─
                                                       [capture]─► ref_late, load
 ```
 
-Every row of `signoff run` judges this loop with one spine segment, its return path and dummy, and one leaf. The full spine is built too: four repeaters on 1 mm of 2 um met4, split into two leaves of 64 kit flops, with a 4 mm return path and a 4 mm dummy (`circuits/spine.spice`, `circuits/return_path.spice`, `circuits/spine_loop_full.spice`). With `CAHDEL_SPINE=full` the benches run through it in place of the single segment (`make spine`), but at ss it misses the supply-jitter and latency rows that the single segment meets, so it stays on the pending list and out of the rows (see Results).
+Every row of `signoff run` judges this loop with one spine segment, its return path and dummy, and one leaf. The full spine is built too: four repeaters on 1 mm of 2 um met4, split into two leaves of 64 kit flops, with a 4 mm return path and a 4 mm dummy (`circuits/spine.spice`, `circuits/return_path.spice`, `circuits/spine_loop_full.spice`). With `CAHDEL_SPINE=full` the benches run through it in place of the single segment (`make spine`), but at ss it misses the latency row, which the single segment meets, and the supply-jitter row at 125 °C, where the single segment meets it, so it stays on the pending list and out of the rows (see Results).
 
 ### Drawn fine line
 
@@ -71,7 +71,7 @@ Registers are 8 bits wide, written synchronously to clk_ctl. A write acts from t
 
 A write of a value outside the range given is ignored. The states are idle 0, fill 1, sweep 2, confirm 3, track 4, standby 5, wait 6, walk 7, manual 8 and halt 9.
 
-CARRY_CODES resets to 9, one coarse step in fine steps at tt (84 ps against about 9.3 ps at the spine repeater's output), so a carry leaves the leaf within about one fine step of where it was. The ratio is 9.0, 9.5 and 8.5 at tt, ss and ff, and from 7.4 to 10.0 over the four ends of the supply and temperature range at the three processes (drift bench), so a carry can move the leaf by up to about 1.6 fine steps.
+CARRY_CODES resets to 9, one coarse step in fine steps at tt (84 ps against about 9.3 ps at the spine repeater's output), so a carry leaves the leaf within about one fine step of where it was, except a carry or borrow between coarse 0 and 1. The step from code 0 to 1 through the tap mux is much shorter than the others, so there the leaf moves by several fine steps against the correction, and the fine code walks it back. The ratio is 9.0, 9.5 and 8.5 at tt, ss and ff, and from 7.4 to 10.0 over the four ends of the supply and temperature range at the three processes (drift bench), so a carry between any two codes from 1 up can move the leaf by up to about 1.6 fine steps.
 
 MIN_COARSE must be written with the frequency before ENABLE. It keeps a lock point above code 0 where the supply and temperature can drift while the loop runs. Room below the lock point is needed only where the forward delay at code 0, at the slowest end of the supply and temperature range, exceeds the lock period, because a transition passed over lengthens the path by a period and doubles its supply jitter. The values below are the largest over the three processes, from the running line at the four ends of the range of each, as the drift bench reads it (`cahdel.blocks.min_coarse_bands` on `tests/cases/drift_*.txt`, made by `python3 -m cahdel.drift --write-ends` from the drift bench's runs, schematic with the line gate, one spine segment). They hold no margin against another measure of the line.
 
@@ -131,12 +131,13 @@ The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figur
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` | extracted, CI f888fd2 |
 | twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 1.6 ps | −2.6, 1.9 ps | −0.9, 0.7 ps | `twins` | extracted, CI f888fd2 |
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` | extracted, CI f888fd2 |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 32.3 ps, 1 | 35.9 ps, 1 | 27.0 ps, 1 | `ripple`, forward path | extracted, CI f888fd2 |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.3 ps, 1 | 37.4 ps, 1 | 28.3 ps, 1 | `ripple`, forward path, lock rule with code 0's excess through the mux | extracted, `signoff sim` on commit 61c952f's circuits |
+| the same with slow transistors at 1.71 V and −40 °C (`supply_jitter_cold`) | ≤ 45 ps | | **54.6 ps, 1, missed** | | `ripple` at ss and −40 °C, lock at coarse 2 | extracted, `signoff sim` on commit 61c952f's circuits |
 | added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.46 ps | `noise`, forward path | extracted, CI f888fd2 |
 | drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` | model on extracted line runs, CI f888fd2 |
 | largest skew through the drift ramps | ≤ 30 ps | 12.4 ps | 13.7 ps | 20.2 ps | `drift` | model on extracted line runs, CI f888fd2 |
 | cold lock, worst start phase, 500 and 800 MHz, the MIN_COARSE table above | ≤ 1000 cycles | 328 | 288 | 376 | `blocks` | model on extracted block runs, CI f888fd2 |
-| relock after 100 ps of drift, standby exit to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` | model on extracted block runs, CI f888fd2 |
+| relock after 100 ps of drift, from the update that leaves standby (after the pin's two-flop synchroniser) to the new lock | ≤ 256 cycles | 112 | 136 | 168 | `blocks` | model on extracted block runs, CI f888fd2 |
 | failed cases of the logic bench, reset bits left unknown | 0, 0 | 0, 0 | | | `logic` | RTL in Icarus around the model, CI run on 9d8f0cc |
 
 The drawn fine line on its own, from the clean-clone CI run on commit f888fd2 (`signoff/fine_line.toml`, extracted):
@@ -166,6 +167,7 @@ Through the full spine, from `signoff sim` of the benches `spine`, `ripple_spine
 
 These rows are not met, and each is listed in `signoff/pending` with its reason and best figure:
 
+- Supply jitter with slow transistors at 1.71 V and −40 °C is 54.6 ps against 45 ps, at the one-period 500 MHz lock. In three recorded attempts, low-Vt devices in the forward path brought the estimate near 40 ps but made the forward delay at ss and 125 °C too long for a one-period lock, which doubles the jitter there.
 - `tap_mux_phase` misses at tt by 0.34 ps on the drawn line, where the schematic line met it by 1.8 ps. The phase margins at every corner lie within the bench's 25 ps time step.
 - The controller misses setup at the slow Liberty by 0.161 ns, on `line_on` and the codes against the SDC's 1.7 ns. By the loading timing the codes have about 1.2 ns more than that.
 - The fault `fine_section7_width` is no longer caught by the drawn line's row.
