@@ -1091,6 +1091,9 @@ configuration (5.7 minutes of CPU) and its extraction to every testbench, and th
 runs in CI because a row names it. It took 9.0, 8.9 and 13.7 minutes of CPU at tt, ss and ff
 (``signoff sim`` on commit 32a1b9c, other simulations beside it).
 
+The latest clean-clone CI run, on commit 1e74e2b with nothing beside it, took 398.3 minutes of CPU
+and 118.8 minutes of wall time. ``loop`` and ``latency`` took 36.1 and 36.3 minutes of CPU at ff.
+
 The design notes keep the printed CPU of the benches in the clean-clone run on
 commit 06580e3, the first on the rebuilt tap mux, which took 218.5 minutes of CPU in all. Up to
 twelve other simulations shared the machine for much of that run, so these figures run high by an
