@@ -1083,16 +1083,17 @@ counted.
 CPU by bench
 ------------
 
-The specification's CI budget is 120 minutes of CPU for a run and 15 minutes for a bench at one
-corner. The clean-clone CI run on commit 9d8f0cc, with the flow bench, took 235.3 minutes of CPU
+CI aims at 30 minutes of wall time, with at most 180 minutes of CPU for a run and 12 minutes for
+a bench at one corner. The clean-clone CI run on commit 9d8f0cc, with the flow bench, took 235.3 minutes of CPU
 (231.5 user and 3.8 system) and 69.5 minutes of wall time, with another simulation beside it for
 part of the run. Its table by bench was not made. Since then the drawn fine line adds its own
 configuration (5.7 minutes of CPU) and its extraction to every testbench, and the ``noise`` bench
 runs in CI because a row names it. It took 9.0, 8.9 and 13.7 minutes of CPU at tt, ss and ff
 (``signoff sim`` on commit 32a1b9c, other simulations beside it).
 
-The latest clean-clone CI run, on commit 1e74e2b with nothing beside it, took 398.3 minutes of CPU
-and 118.8 minutes of wall time. ``loop`` and ``latency`` took 36.1 and 36.3 minutes of CPU at ff.
+The latest clean-clone CI run, on commit 32aadb3 with nothing beside it, took 254.7 minutes of CPU
+and 64.3 minutes of wall time. ``loop``, ``latency`` and ``noise`` took 25.6, 22.5 and 12.0 minutes
+of CPU at ff.
 
 The design notes keep the printed CPU of the benches in the clean-clone run on
 commit 06580e3, the first on the rebuilt tap mux, which took 218.5 minutes of CPU in all. Up to

@@ -174,7 +174,7 @@ These rows are not met, and each is listed in `signoff/pending` with its reason 
 - Through the full spine the loop misses supply jitter and latency at ss after three recorded attempts each, the leaf's high time at tt and ff and the duty-cycle row at ss, so the rows above still judge one segment and one leaf. The latency run at tt gave no figure (a singular-matrix note in its first operating point).
 - At ff the tap mux misses its phase rule by 41 ps at 500 MHz and its high time by up to 3 ps at 650 MHz (schematic), and the code walk of 0 to 63 and back was not run on it.
 - At ss, 1.71 V and −40 °C the mux's switches land up to 26 ps past their interval and `out` is high for 546 of 1250 ps.
-- A CI run takes 398 minutes of CPU and 119 minutes of wall time on this machine (clean-clone run on commit 1e74e2b), against 180 minutes of CPU, and `loop`, `latency` and `noise` exceed 12 minutes of CPU a corner.
+- A CI run takes 255 minutes of CPU and 64 minutes of wall time on this machine (clean-clone run on commit 32aadb3), against 180 minutes of CPU and the 45 minutes of wall time a run should take on 8 cores, and `loop`, `latency` and `noise` exceed 12 minutes of CPU at ff.
 
 The whole closed loop on transistors (`make loop-corners`, outside CI) held lock at tt, ss and ff and agreed with the model within 20 % at each on the earlier mux and the schematic line (design notes, Whole loop at every corner). It was not rerun on the rebuilt mux or the drawn line.
 
