@@ -1084,63 +1084,52 @@ CPU by bench
 ------------
 
 CI aims at 30 minutes of wall time, with at most 180 minutes of CPU for a run and 12 minutes for
-a bench at one corner. The clean-clone CI run on commit 9d8f0cc, with the flow bench, took 235.3 minutes of CPU
-(231.5 user and 3.8 system) and 69.5 minutes of wall time, with another simulation beside it for
-part of the run. Its table by bench was not made. Since then the drawn fine line adds its own
-configuration (5.7 minutes of CPU) and its extraction to every testbench, and the ``noise`` bench
-runs in CI because a row names it. It took 9.0, 8.9 and 13.7 minutes of CPU at tt, ss and ff
-(``signoff sim`` on commit 32a1b9c, other simulations beside it).
-
-The latest clean-clone CI run, on commit 32aadb3 with nothing beside it, took 254.7 minutes of CPU
-and 64.3 minutes of wall time. ``loop``, ``latency`` and ``noise`` took 25.6, 22.5 and 12.0 minutes
-of CPU at ff.
-
-The design notes keep the printed CPU of the benches in the clean-clone run on
-commit 06580e3, the first on the rebuilt tap mux, which took 218.5 minutes of CPU in all. Up to
-twelve other simulations shared the machine for much of that run, so these figures run high by an
-amount that was not measured (design notes, CPU by bench).
+a bench at one corner. The latest clean-clone CI run, on commit 32aadb3 with nothing beside it,
+took 254.7 minutes of CPU and 64.3 minutes of wall time, so the run is over budget
+(``cpu_budget`` in ``signoff/pending``). The project's commands give their printed CPU. The
+benches that signoff runs itself print none, so for those the table gives the wall time of their
+single-thread ngspice run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench (CI run on 06580e3, minutes)
+   * - Bench (CI run on 32aadb3, minutes)
      - tt
      - ss
      - ff
-   * - ``loop``
-     - 13.7
-     - 14.6
-     - 21.8
-   * - ``latency``
-     - 10.0
-     - 8.5
-     - 16.3
-   * - ``ripple``
-     - 5.1
-     - 5.9
-     - 9.4
-   * - ``drift``
-     - 5.0
-     - 4.7
-     - 4.7
-   * - ``gate``
-     - 3.5
-     - 3.2
-     - 5.7
-   * - ``tapmux``
-     - 4.1
-     - 3.4
+   * - ``loop`` (printed CPU)
+     - 11.5
+     - 10.9
+     - 25.6
+   * - ``latency`` (printed CPU)
+     - 8.8
+     - 8.0
+     - 22.5
+   * - ``noise`` (printed CPU)
+     - 6.7
      - 6.5
+     - 12.0
+   * - ``ripple`` (printed CPU; ss at −40 °C 3.8)
+     - 3.8
+     - 3.6
+     - 7.4
+   * - ``drift``, ``gate``, ``tapmux`` (printed CPU)
+     - 3.9, 4.1, 3.3
+     - 3.8, 3.2, 2.8
+     - 4.4, 6.0, 5.8
+   * - ``line``, ``powerup``, ``twins`` (wall time)
+     - 5.1, 2.5, 2.8
+     - 4.6, 2.5, 2.3
+     - 5.3, 4.2, 5.7
+   * - ``blocks``; ``fine`` and ``leaves``, ten samples each (wall time)
+     - 1.5; 2.4, 0.2
+     - 1.5; 2.1, 0.2
+     - 1.8; 2.7, 0.2
 
-The other benches come from the clean-clone run on commit 3d50d37, before the mux was rebuilt,
-as wall time with other runs sharing the machine: ``fine`` (ten samples) 2.4, 2.3 and 2.5 minutes,
-``line`` 2.8, 2.6 and 2.8, ``powerup`` 1.7, 1.6 and 2.4, ``twins`` 1.3, 1.2 and 2.1 and
-``blocks`` 1.7, 1.6 and 1.9 at tt, ss and ff. The ``flow`` bench took 9.4 minutes of CPU on
-commit bfdedd7, and the whole transistor loop outside CI took 30.0, 23.7 and 34.6 minutes a
-corner on commit 3d50d37's circuits. On commit 3d7d7fa, with the routed code delay, ``latency``
-took 14.8, 9.6 and 19.8 minutes and ``loop`` 13.7 and 22.1 minutes at ss and ff, one corner at a
-time with other simulations on the machine. ``make loop`` prints each ngspice run as it starts and
-its CPU when it ends.
+``flow`` printed 7.2 minutes of CPU. ``loop`` and ``latency`` at ff, and ``noise`` at ff, are
+over 12 minutes. The whole transistor loop outside CI took 30.0, 23.7 and 34.6 minutes a corner
+on commit 3d50d37's circuits. It was not run again. ``make loop`` prints each ngspice run as it
+starts, and its CPU when it ends.
 
 Plots
 -----

@@ -2689,3 +2689,51 @@ the kit's device subcircuits before it starts (``rusage`` on a drift end run: 21
 and 8.5 s of parsing against 35.9 s of transient), a cost that grows faster than the instance
 count. ngspice's ``bypass`` option saved 3 % on that run, and looser ``vntol`` and ``abstol`` or
 ``chgtol`` and ``trtol`` saved nothing, so neither is used.
+
+The clean-clone run of ``.ci/run`` on commit 32aadb3, alone on the machine, took 64.3 minutes and
+254.7 minutes of CPU in all (250.1 user and 4.7 system, ``/usr/bin/time``; SIGNOFF OPEN, exit 0).
+The spec check took 52 minutes, and the fault reruns 10 minutes beside the fine line's
+configuration. The project's commands give their printed CPU. The benches that signoff runs
+itself print none, so the table gives their wall time instead, from the times of the files in
+their run folders. Each of those is one ngspice run in one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run on 32aadb3, minutes)
+     - tt
+     - ss
+     - ff
+   * - ``loop`` (printed CPU)
+     - 11.5
+     - 10.9
+     - 25.6
+   * - ``latency`` (printed CPU)
+     - 8.8
+     - 8.0
+     - 22.5
+   * - ``noise`` (printed CPU)
+     - 6.7
+     - 6.5
+     - 12.0
+   * - ``ripple``, and at ss and −40 °C (printed CPU)
+     - 3.8
+     - 3.6, 3.8
+     - 7.4
+   * - ``drift``, ``gate``, ``tapmux`` (printed CPU)
+     - 3.9, 4.1, 3.3
+     - 3.8, 3.2, 2.8
+     - 4.4, 6.0, 5.8
+   * - ``line``, ``powerup``, ``twins`` (wall time)
+     - 5.1, 2.5, 2.8
+     - 4.6, 2.5, 2.3
+     - 5.3, 4.2, 5.7
+   * - ``blocks``; ``fine`` and ``leaves``, ten samples each (wall time)
+     - 1.5; 2.4, 0.2
+     - 1.5; 2.1, 0.2
+     - 1.8; 2.7, 0.2
+
+``flow`` printed 7.2 minutes of CPU. ``loop`` and ``latency`` at ff, and ``noise`` at ff by
+0.04 minutes, are over the 12 minutes a bench may take at one corner. The run is over the 180
+minutes of CPU that a run may take and the 45 minutes of wall time that it should take on 8 cores,
+so ``cpu_budget`` stays in ``signoff/pending``.

@@ -131,7 +131,7 @@ The drawn fine line alone is signed off by `signoff/fine_line.toml`, whose figur
 | twin pair errors at equal duty, return and receivers | within 6 ps each | −1.4, 1.8 ps | −2.3, 1.7 ps | −0.8, 0.8 ps | `blocks` | extracted, CI f888fd2 |
 | twin pair errors at the duty each twin sees, return and receivers | within 6 ps each | −1.4, 1.6 ps | −2.6, 1.9 ps | −0.9, 0.7 ps | `twins` | extracted, CI f888fd2 |
 | skew moved by a 40 and a 100 ps pin edge | | −1.8, 1.5 ps | −2.7, 3.4 ps | −0.2, −0.7 ps | `blocks` | extracted, CI f888fd2 |
-| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.3 ps, 1 | 37.4 ps, 1 | 28.3 ps, 1 | `ripple`, forward path, lock rule with code 0's excess through the mux | extracted, `signoff sim` on commit 61c952f's circuits |
+| jitter for 18 mV pp of 10 MHz ripple at the 500 MHz lock code, periods at lock | ≤ 45 ps | 33.3 ps, 1 | 37.4 ps, 1 | 28.3 ps, 1 | `ripple`, forward path, lock rule with code 0's excess through the mux | extracted, CI 32aadb3 |
 | the same with slow transistors at 1.71 V and −40 °C (`supply_jitter_cold`) | ≤ 45 ps | | **54.6 ps, 1, missed** | | `ripple` at ss and −40 °C, lock at coarse 2 | extracted, CI 32aadb3 |
 | added random jitter at the leaf, rms, an estimate from .noise and kick sensitivities at the 800 MHz lock code (stretch) | ≤ 2 ps | 0.70 ps | 0.93 ps | 0.46 ps | `noise`, forward path | extracted, CI f888fd2 |
 | drift runs raising range_error, of 256 | 0 | 0 | 0 | 0 | `drift` | model on extracted line runs, CI f888fd2 |
